@@ -5,7 +5,6 @@ import dataclasses
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -23,7 +22,6 @@ REFERENCE_PERIOD = 4e-9
 RATIO = 16
 TIN_TARGET = 0.46
 LOCK_START_ERROR = 0.03
-STEP_FREQUENCY = 0.005
 RUN_CYCLES = 24
 BANDWIDTH = 5e6
 DAMPING = 1.0
@@ -90,8 +88,7 @@ def tdc_calibration(vdd):
         name = f"tdc_{round(ratio * 100)}"
         body = tdcbench.body(vdd, tdcbench.edge_train(starts, REFERENCE_PERIOD / 2, vdd),
                              tdcbench.edge_train(starts + ratio * REFERENCE_PERIOD, REFERENCE_PERIOD / 4, vdd),
-                             starts[-1] + REFERENCE_PERIOD / 2 + 0.2e-9, f"{name}.txt", vdd)
-        body = body.replace(" 0 1p uic", f" 0 {MAX_STEP} uic")
+                             starts[-1] + REFERENCE_PERIOD / 2 + 0.2e-9, f"{name}.txt", vdd, MAX_STEP)
         jobs.append((name, spicerun.deck(f"TDC at Tin/Ts {ratio}", body, includes=["tdc.sp"])))
     spicerun.run_parallel(jobs, 2)
     means = []
@@ -249,14 +246,19 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, beha
     return time.time() - began, stop_time, buffer_delay
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def fine_codes(lines, vdd):
+    """The fine code on the oscillator's pins at each sample, the first line its least significant bit."""
+    if not lines:
+        raise measure.MeasureError("no fine-code lines to read")
+    return sum((np.asarray(line) > vdd / 2).astype(int) << bit for bit, line in enumerate(lines))
 
 
-def fine_codes(time_axis, lines, vdd):
-    """The fine code on the oscillator's pins at each sample."""
-    return sum((line > vdd / 2).astype(int) << bit for bit, line in enumerate(lines))
+def correction_right(correction, tin_error):
+    """1 when the fine code moved against the phase error: a late Stop (Tin long) means a slow oscillator, which
+    fewer load capacitors speed up, so the code must fall."""
+    if correction == 0 or tin_error == 0:
+        return 0
+    return int((correction < 0) == (tin_error > 0))
 
 
 def main():
@@ -268,7 +270,7 @@ def main():
     presets = presets_at_corner(vdd)
     print(f"loop: presets band {presets.band}, fine {presets.fine:.3f}, Dtarget {presets.dtarget:.4f}, "
           f"Tst {presets.state_time * 1e12:.2f} ps, Kp {presets.kp:.4f}, Ki {presets.ki:.5f}", flush=True)
-    blocks_cpu = child_cpu_seconds()
+    blocks_cpu = tdcbench.child_cpu_minutes() * 60
     fine_vectors = " " + " ".join(f"v(xpll.fine{bit})" for bit in range(7))
 
     # The full transistor loop takes longer than 30 minutes for 24 cycles, so the lock row rests on two runs:
@@ -322,7 +324,7 @@ def main():
     tail, good = loopcycles.locked(loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD), RATIO, TIN_TARGET,
                                    last=TRANSISTOR_RUN_CYCLES)
     ratios = [cycle.tin_ratio for cycle in tail]
-    codes = fine_codes(time_axis, lines, vdd)
+    codes = fine_codes(lines, vdd)
     window = time_axis >= tail[2].start
     correction = float(np.mean(codes[window])) - presets.fine
     power = measure.average_power(time_axis, current, vdd, tail[0].start, tail[-1].start + REFERENCE_PERIOD)
@@ -332,7 +334,7 @@ def main():
     spicerun.figure("transistor_counted_cycles", sum(cycle.count == RATIO for cycle in tail))
     spicerun.figure("transistor_locked_cycles", len(good))
     spicerun.figure("transistor_correction_codes", correction)
-    spicerun.figure("transistor_correction_right", int(correction < 0))
+    spicerun.figure("transistor_correction_right", correction_right(correction, TRANSISTOR_START_ERROR))
     spicerun.figure("block_cpu_s", blocks_cpu)
     for name, (seconds, stop_time, _) in outcome.items():
         spicerun.figure(f"{name}_s_per_cycle", seconds * REFERENCE_PERIOD / stop_time)

@@ -29,7 +29,7 @@ def edge_train(rises, width, vdd):
     return "pwl(" + " ".join(f"{moment:.6e} {level:.4f}" for moment, level in points) + ")"
 
 
-def body(supply, start_wave, stop_wave, stop_time, table, vdd):
+def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p"):
     """Deck body: the TDC alone, driven through source resistances and loaded like the logic."""
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"cload_{name} {name} 0 {{1f*cscale}}" for name in OUTPUTS)
@@ -51,7 +51,7 @@ xtdc start stop stop_mask {outputs} vdd vss tdc
 {loads}
 .ic {ring_ic} v(xtdc.xctl.q)=0 v(xtdc.xctl.q_n)={vdd}
 .option method=trap interp
-.tran {OUTPUT_STEP:.3e} {stop_time:.6e} 0 1p uic
+.tran {OUTPUT_STEP:.3e} {stop_time:.6e} 0 {max_step} uic
 {spicerun.control("run", f"wrdata {table} {vectors}")}
 """
 
