@@ -152,6 +152,7 @@ def main():
     share = (dcotune.TARGET - slow[band]) / (fast[band] - slow[band])
     spicerun.figure("power_4ghz_mw", 1e3 * (power_slow[band] + share * (power_fast[band] - power_slow[band])))
     spicerun.figure("load_shift_pct", shift)
+    spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
     if np.any(np.diff(fast) <= 0) or np.any(np.diff(slow) <= 0):
         print("dco: warning: the frequency does not rise at every band step", file=sys.stderr, flush=True)
 

@@ -305,6 +305,7 @@ def main():
     spicerun.figure("delay_ps", float(np.mean(delay)) * 1e12)
     spicerun.figure("div4_errors", quarter_errors)
     spicerun.figure("power_4ghz_mw", at_4ghz["power"] * 1e3)
+    spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 
 if __name__ == "__main__":

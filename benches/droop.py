@@ -139,6 +139,7 @@ def main():
     print(f"droop: simulated in {time.time() - began:.0f} s", flush=True)
     spicerun.figure("stretch_pct", worst_stretch(stretches))
     spicerun.figure("sensitivity", float(np.mean(ratios)))
+    spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -270,7 +270,7 @@ def main():
     presets = presets_at_corner(vdd)
     print(f"loop: presets band {presets.band}, fine {presets.fine:.3f}, Dtarget {presets.dtarget:.4f}, "
           f"Tst {presets.state_time * 1e12:.2f} ps, Kp {presets.kp:.4f}, Ki {presets.ki:.5f}", flush=True)
-    blocks_cpu = tdcbench.child_cpu_minutes() * 60
+    blocks_cpu = spicerun.cpu_minutes() * 60
     fine_vectors = " " + " ".join(f"v(xpll.fine{bit})" for bit in range(7))
 
     # The full transistor loop takes longer than 30 minutes for 24 cycles, so the lock row rests on two runs:
@@ -317,6 +317,7 @@ def main():
         ratios = [cycle.tin_ratio for cycle in settling_tail]
         spicerun.figure("tin_ratio_min", min(ratios))
         spicerun.figure("tin_ratio_max", max(ratios))
+        spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
         return
 
     # Count, correction, Tin/Ts and power: the ten cycles on transistors alone
@@ -338,6 +339,7 @@ def main():
     spicerun.figure("block_cpu_s", blocks_cpu)
     for name, (seconds, stop_time, _) in outcome.items():
         spicerun.figure(f"{name}_s_per_cycle", seconds * REFERENCE_PERIOD / stop_time)
+    spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 
 if __name__ == "__main__":

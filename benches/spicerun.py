@@ -2,6 +2,7 @@
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -183,3 +184,12 @@ def figure(name, value, digits=6):
     if value is None or not np.isfinite(value):
         raise SimError(f"figure {name} has no finite value")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def cpu_minutes():
+    """CPU time of this bench and the simulations it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60

@@ -269,6 +269,7 @@ def main():
     spicerun.figure("swing_min_v", min(swings))
     spicerun.figure("slew_max_ps", slew * 1e12)
     spicerun.figure("power_4ghz_mw", results["nominal_4ghz"]["power"] * 1e3)
+    spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -59,7 +59,7 @@ def main():
     jobs = [deck(ratio, cycles, vdd) for ratio in RATIOS]
     minutes = 60 + 10 * cycles
     tdcbench.run_all([(name, text) for name, text, _ in jobs], minutes)
-    print(f"tdc_psr: simulations done after {tdcbench.child_cpu_minutes():.1f} CPU minutes", flush=True)
+    print(f"tdc_psr: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
 
     # Measure the tones
     tones, ring_tones, misses = {}, {}, 0
@@ -91,7 +91,7 @@ def main():
     spicerun.figure("rejection_ring_db", 20 * np.log10(ring_tones[RATIOS[1]] / ring_tones[RATIOS[0]]))
     spicerun.figure("counter_misses", misses)
     spicerun.figure("cycles", cycles)
-    spicerun.figure("cpu_minutes", tdcbench.child_cpu_minutes())
+    spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -108,7 +108,7 @@ def main():
     jobs = [deck("sweep_a", period, tin, FIRST_START, samples, vdd),
             deck("sweep_b", period, tin, FIRST_START + shift, samples, vdd)]
     tdcbench.run_all([(name, text) for name, text, _ in jobs], 30 + 4 * samples)
-    print(f"tdc_sweep: simulations done after {tdcbench.child_cpu_minutes():.1f} CPU minutes", flush=True)
+    print(f"tdc_sweep: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
 
     # Compare every decoded difference with the ideal one and the ring's own
     errors, position_errors, phases, moves, tsts = [], [], [], 0, []
@@ -147,7 +147,7 @@ def main():
     spicerun.figure("step_ps", step * 1e12)
     spicerun.figure("period_ns", period * 1e9)
     spicerun.figure("max_gap_ps", tdcring.largest_gap(phases, tdccode.STATES * tst_b) * 1e12)
-    spicerun.figure("cpu_minutes", tdcbench.child_cpu_minutes())
+    spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 
 if __name__ == "__main__":

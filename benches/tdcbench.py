@@ -1,6 +1,5 @@
 # Shared parts of the TDC benches
 import concurrent.futures
-import resource
 
 import numpy as np
 
@@ -104,8 +103,3 @@ def run_all(jobs, minutes):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = [pool.submit(spicerun.run, name, text, None, minutes) for name, text in jobs]
         return [future.result() for future in futures]
-
-
-def child_cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60

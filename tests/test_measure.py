@@ -1,4 +1,7 @@
 # Waveform measurement tests
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -111,3 +114,12 @@ def test_solvable_raises_only_tiny_resistors():
     assert fixed[2] == "rx a b 0.001"
     assert fixed[3] == "c1 a b 1e-5"
     assert fixed[4] == "Xr1 a b cell"
+
+
+def test_cpu_minutes_counts_a_finished_child():
+    print("half a CPU second in a child process")
+    before = spicerun.cpu_minutes()
+    burn = "import time\nwhile time.process_time() < 0.5: pass"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    added = spicerun.cpu_minutes() - before
+    assert 0.45 / 60 <= added <= 1.5 / 60
