@@ -74,22 +74,14 @@ def test_correction_sign_in_both_directions():
     assert loop.correction_right(0.0, 0.01) == 0
 
 
-def test_divider_delay_known_answer(tmp_path):
-    print("divider output 25 ps after the counted oscillator edge")
+@pytest.mark.parametrize("delay", [25e-12, 200e-12])
+def test_divider_delay_known_answer(tmp_path, delay):
+    print(f"divider output {delay * 1e12:.0f} ps after the counted oscillator edge, not before the next one")
     time_axis = np.arange(0, 6e-9, 1e-12)
     dco = square(time_axis, 250e-12, delay=10e-12)
-    stop = square(time_axis, 4e-9, delay=10e-12 + 3 * 250e-12 + 25e-12 + 1e-9)
+    stop = square(time_axis, 4e-9, delay=10e-12 + 3 * 250e-12 + delay + 1e-9)
     write_align(tmp_path, dco, stop, time_axis)
-    assert loop.divider_delay(tmp_path, VDD) == pytest.approx(25e-12, abs=1.5e-12)
-
-
-def test_divider_delay_is_not_the_time_to_the_next_edge(tmp_path):
-    print("a late divider edge still reads from the edge before it")
-    time_axis = np.arange(0, 6e-9, 1e-12)
-    dco = square(time_axis, 250e-12, delay=10e-12)
-    stop = square(time_axis, 4e-9, delay=10e-12 + 3 * 250e-12 + 200e-12 + 1e-9)
-    write_align(tmp_path, dco, stop, time_axis)
-    assert loop.divider_delay(tmp_path, VDD) == pytest.approx(200e-12, abs=1.5e-12)
+    assert loop.divider_delay(tmp_path, VDD) == pytest.approx(delay, abs=1.5e-12)
 
 
 def test_divider_delay_fails_without_edges(tmp_path):
