@@ -29,6 +29,8 @@ Two commands do everything on a fresh clone of this repository:
 
 The project needs these tools on the path: ngspice 45 with the XSPICE `d_cosim` model and its Icarus library, xschem, Icarus Verilog, Yosys, Verilator, Python 3 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is its verdict, and only a last line that reads `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
+`make loop` prints every figure of the loop bench and the rows that they meet. Until the phase-domain model exists, the bench prints no `model_error_pct`, so `signoff sim` reports the `model_agreement` row as not measured and `make loop` exits with an error after printing the other rows.
+
 Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make tdc-psr`, `make tdc-sweep`, `make div` and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
 
 ## Results

@@ -10,6 +10,7 @@ The architecture estimated the CPU time of each bench before any circuit existed
 | 24-cycle lock run of the whole loop (`loop` bench, first version) | every block on transistors, logic in Icarus | 99 ns asked | stopped unfinished after 30.5 min | more than 74 s |
 | ten-cycle transistor run (`loop` bench) | every block on transistors, logic in Icarus | 46 ns | about 27 min | about 140 s |
 | 24-cycle settling run (`loop` bench, two-run form) | behavioural oscillator and dividers, transistor TDC, spine and kit buffers | 101 ns | 2,671 s elapsed at a load average near 10 | about 105 s elapsed |
+| `make loop` at tt, whole bench, on an otherwise idle machine | block measurements, then the settling and ten-cycle transistor runs side by side | 101 ns and 46 ns | 71.7 min user time, 41.6 min elapsed; block measurements 574 s | settling run 77 s, transistor run 119 s elapsed |
 | 24-cycle behavioural loop | behavioural oscillator, dividers and TDC, kit buffers and spine on transistors | 100 ns | about 10 min | about 25 s |
 
 The whole transistor loop therefore needs about an hour for its 24 cycles at tt, more than the 30 minutes that the specification allows a corner. The `loop` bench uses the specification's two-run form instead: a 24-cycle settling run with the behavioural oscillator and dividers fitted at the corner and the TDC on transistors, and ten cycles on transistors alone. Note that on a loaded machine the settling run itself took 44 minutes elapsed, because it keeps the transistor TDC; the two runs run side by side, so a corner's loop bench takes about an hour of elapsed time.
