@@ -103,14 +103,37 @@ def tdc_calibration(vdd):
     return means[0], 2 / slope
 
 
-def presets_at_corner(vdd):
-    """Block measurements at this corner: the 4.0 GHz code, the DCO gain, Dtarget and the TDC state time."""
-    print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
-    code = dcotune.find_code(RATIO / REFERENCE_PERIOD, LOOP_LOADS, LOOP_LOAD_LEVELS)
-    print("loop: measuring the TDC at Tin/Ts 0.46 and 0.52", flush=True)
-    dtarget, state_time = tdc_calibration(vdd)
-    kp, ki = loop_gains(code.fine_gain, state_time)
-    return Presets(code.band, code.fine, quantised_target(dtarget), kp, ki, code.fine_gain, state_time)
+def fitted_divider_delay(presets, vdd):
+    """The transistor divider's delay at this corner, for the behavioural divider of the settling run."""
+    fit = spicerun.workdir() / "divider_fit"
+    fit.mkdir(parents=True, exist_ok=True)
+    spicerun.run("divider_fit", align_deck("divider delay", TRANSISTOR_LEVELS, presets, presets.fine, vdd, False), fit)
+    delay = divider_delay(fit, vdd)
+    if not 0 < delay < REFERENCE_PERIOD / RATIO:
+        raise measure.MeasureError(f"the divider's delay of {delay * 1e12:.1f} ps is not within one DCO period")
+    print(f"loop: transistor divider delay {delay * 1e12:.1f} ps", flush=True)
+    return delay
+
+
+def presets_at_corner(vdd, fit_divider):
+    """Block measurements at this corner: the 4.0 GHz code, the DCO gain, Dtarget, the TDC state time and, for
+    the settling run, the divider's delay.
+
+    The TDC runs side by side with the oscillator's, because the loop bench's block measurements lie on CI's
+    longest path."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        print("loop: measuring the TDC at Tin/Ts 0.46 and 0.52", flush=True)
+        tdc = pool.submit(tdc_calibration, vdd)
+        print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
+        code = dcotune.find_code(RATIO / REFERENCE_PERIOD, LOOP_LOADS, LOOP_LOAD_LEVELS)
+        presets = Presets(code.band, code.fine, 0.0, 0.0, 0.0, code.fine_gain, 0.0)
+        if fit_divider:
+            presets.divider_delay = fitted_divider_delay(presets, vdd)
+        dtarget, state_time = tdc.result()
+    presets.dtarget = quantised_target(dtarget)
+    presets.state_time = state_time
+    presets.kp, presets.ki = loop_gains(code.fine_gain, state_time)
+    return presets
 
 
 def compile_logic(folder, presets, fine):
@@ -267,7 +290,7 @@ def main():
     folder = spicerun.workdir()
     behavioural = os.environ.get("LOOP_BLOCKS", "") == "behavioural"
     print(f"loop: {'behavioural' if behavioural else 'transistor'} blocks at {corner['corner']}", flush=True)
-    presets = presets_at_corner(vdd)
+    presets = presets_at_corner(vdd, fit_divider=not behavioural)
     print(f"loop: presets band {presets.band}, fine {presets.fine:.3f}, Dtarget {presets.dtarget:.4f}, "
           f"Tst {presets.state_time * 1e12:.2f} ps, Kp {presets.kp:.4f}, Ki {presets.ki:.5f}", flush=True)
     blocks_cpu = spicerun.cpu_minutes() * 60
@@ -282,16 +305,6 @@ def main():
         runs = {"settling": (SETTLING_LEVELS, TIN_TARGET + LOCK_START_ERROR, RUN_CYCLES, ""),
                 "transistor": (TRANSISTOR_LEVELS, TIN_TARGET + TRANSISTOR_START_ERROR, TRANSISTOR_RUN_CYCLES,
                                fine_vectors)}
-    # Fit the behavioural divider's delay to the transistor divider at this corner
-    if not behavioural:
-        fit = folder / "divider_fit"
-        fit.mkdir(parents=True, exist_ok=True)
-        spicerun.run("divider_fit", align_deck("divider delay", TRANSISTOR_LEVELS, presets, presets.fine, vdd, False), fit)
-        presets.divider_delay = divider_delay(fit, vdd)
-        if not 0 < presets.divider_delay < REFERENCE_PERIOD / RATIO:
-            raise measure.MeasureError(f"the divider's delay of {presets.divider_delay * 1e12:.1f} ps is not within one DCO period")
-        print(f"loop: transistor divider delay {presets.divider_delay * 1e12:.1f} ps", flush=True)
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(closed_run, name, folder / name, levels, presets, presets.fine, ratio, cycles, vdd,
                                      "behav/dco.sp" in levels, vectors)
