@@ -16,7 +16,9 @@ SOURCES = {
     "tdc_psr": "transistors, TDC bench",
     "tdc_sweep": "transistors, TDC bench",
     "div": "transistors, divider bench",
-    "loop": "transistors, closed loop with the logic in Icarus",
+    "loop.lock_cycles": "settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator "
+                        "and dividers fitted at the corner, logic in Icarus",
+    "loop": "ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus",
     "model": "model",
     "logic": "logic simulation",
     "pnr": "logic flow",
@@ -43,8 +45,9 @@ def table(found, limits):
     for row in found:
         figure = limits.get(row["row"], ("", ""))[0]
         bench = figure.split(".")[0]
+        source = SOURCES.get(figure, SOURCES.get(bench, bench))
         lines.append(f"| {row['row']} | `{figure}` | {row['where']} | {float(row['value']):.4g} | {row['unit']} | "
-                     f"{limits.get(row['row'], ('', ''))[1]} | {SOURCES.get(bench, bench)}, {row['netlist']} |")
+                     f"{limits.get(row['row'], ('', ''))[1]} | {source}, {row['netlist']} |")
     return "\n".join(lines)
 
 
@@ -61,10 +64,15 @@ def limits_of(path):
 
 
 def main():
+    if len(sys.argv) != 2 or not sys.argv[1].strip():
+        raise SystemExit("usage: python3 doc/results.py 'which whole sign-off run made the figures'")
     found = rows(RUN)
     text = table(found, limits_of(ROOT / "signoff" / "pll.limits.toml"))
-    header = ("Each value below was printed by the run `signoff run signoff/pll.toml` (the whole sign-off) "
-              "and written here by `python3 doc/results.py`, which generated this table; do not edit it by hand.")
+    header = (f"Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in {sys.argv[1].strip()}. "
+              "`python3 doc/results.py` generated this table from that run's values; do not edit it by hand. "
+              "Every figure comes from simulated schematic netlists with no layout, and the last column names the run and "
+              "which of its blocks were transistors. Rows that gave no figure are listed with their reasons in "
+              "`signoff/pending`.")
     (ROOT / "doc" / "results.md").write_text(f"# Results\n\n{header}\n\n{text}\n")
     readme = ROOT / "README.md"
     content = readme.read_text()

@@ -1,6 +1,6 @@
 # CPU time
 
-The architecture estimated the CPU time of each bench before any circuit existed. The figures below were measured instead, on this project's benches at the typical corner, on an 8-core machine that was running other simulations at the same time (load average 6 to 10). Each ngspice run uses one core. Times vary with load by up to a factor of two, so treat them as sizes, not limits.
+The architecture estimated the CPU time of each bench before any circuit existed. The figures below were measured instead. Those of the closed loop come from the typical corner on an 8-core machine that was running other simulations at the same time (load average 6 to 10), unless a row says otherwise. Each ngspice run uses one core. Times vary with load by up to a factor of two, so treat them as sizes, not limits.
 
 ## Closed loop
 
@@ -10,20 +10,31 @@ The architecture estimated the CPU time of each bench before any circuit existed
 | 24-cycle lock run of the whole loop (`loop` bench, first version) | every block on transistors, logic in Icarus | 99 ns asked | stopped unfinished after 30.5 min | more than 74 s |
 | ten-cycle transistor run (`loop` bench) | every block on transistors, logic in Icarus | 46 ns | about 27 min | about 140 s |
 | 24-cycle settling run (`loop` bench, two-run form) | behavioural oscillator and dividers, transistor TDC, spine and kit buffers | 101 ns | 2,671 s elapsed at a load average near 10 | about 105 s elapsed |
-| `make loop` at tt, whole bench, on an otherwise idle machine | block measurements, then the settling and ten-cycle transistor runs side by side | 101 ns and 46 ns | 71.7 min user time, 41.6 min elapsed; block measurements 574 s | settling run 77 s, transistor run 119 s elapsed |
+| `make loop` at tt, whole bench, on an otherwise idle machine | block measurements, then the settling and ten-cycle transistor runs side by side | 101 ns and 46 ns | 71.7 min user time, 41.6 min elapsed; block measurements 574 s, run one after another before the TDC calibration moved beside the code search | settling run 77 s, transistor run 119 s elapsed |
 | 24-cycle behavioural loop | behavioural oscillator, dividers and TDC, kit buffers and spine on transistors | 100 ns | about 10 min | about 25 s |
 
 The whole transistor loop therefore needs about an hour for its 24 cycles at tt, more than the 30 minutes that the specification allows a corner. The `loop` bench uses the specification's two-run form instead: a 24-cycle settling run with the behavioural oscillator and dividers fitted at the corner and the TDC on transistors, and ten cycles on transistors alone. Note that on a loaded machine the settling run itself took 44 minutes elapsed, because it keeps the transistor TDC; the two runs run side by side, so a corner's loop bench takes about an hour of elapsed time.
 
 Most of the time goes into the TDC: its 11-stage ring, 11 sampling flops and two 5-bit turn counters hold about 700 of the loop's 1,300 transistors and switch every state time (33 ps). A BSIM-CMG device costs about 9 us of CPU an iteration here, and a kit cell with its extracted parasitics about twice that.
 
-## Benches
+## Benches in the sign-off
+
+Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit eb2f505 with an empty HOME on 8 cores, which took 65 minutes from install to verdict. Sign-off ran twelve bench runs at once at its start, so elapsed times there are longer than CPU times would suggest.
+
+| Bench | tt | ss | ff | Note |
+|---|---|---|---|---|
+| `loop` | 85.0 min | 73.1 min | 100.6 min | block measurements 14.4 / 14.1 / 15.1 min, then the settling and ten-cycle transistor runs side by side |
+| `dco` | 11.9 min | 18.1 min | 7.3 min | two ngspice runs side by side, 1 ps steps |
+| `droop` | 4.8 min | 5.2 min | 4.8 min | four step phases, two at a time |
+| `spine` | 13.5 min | 13.6 min | 13.3 min | 20 seeds at 4.0 and 2.0 GHz, two runs at a time |
+
+The loop bench at ff sets the length of CI. Its settling run took 2,788 s elapsed (111 s a reference cycle) and its transistor run 1,986 s (172 s a cycle), and the bench ended 65 minutes after CI began. To shorten that path the TDC calibration runs side by side with the oscillator's code search and the divider fit. The run before that change (commit 86cd788, same benches otherwise) took 74 minutes.
+
+## Benches outside the sign-off
 
 | Bench | CPU time at tt | Note |
 |---|---|---|
-| `dco` | 7.4 min | two ngspice runs side by side, 1 ps steps |
-| `droop` | 3.7 min | four step phases, two at a time |
-| `loop`, block measurements | about 6 min for the code search, 3.5 min for the two TDC calibration runs side by side | before the two closed runs |
 | TDC calibration run | 3.5 min for 20 ns | TDC alone, 2 ps steps |
 | `tdc_psr` | more than 80 min a record | two 100-cycle records side by side, 1 ps steps; run outside CI as `make tdc-psr` |
+| `tdc_sweep`, `div` | not measured at every corner yet | defined in the configuration, but no row uses them, so sign-off does not run them |
 | logic tests (`tests/test_rtl.py`) | 22 s | Icarus testbenches, Yosys synthesis, Verilator lint |
