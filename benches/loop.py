@@ -103,11 +103,11 @@ def tdc_calibration(vdd):
     return means[0], 2 / slope
 
 
-def fitted_divider_delay(presets, vdd):
+def fitted_divider_delay(band, fine, vdd):
     """The transistor divider's delay at this corner, for the behavioural divider of the settling run."""
     fit = spicerun.workdir() / "divider_fit"
     fit.mkdir(parents=True, exist_ok=True)
-    spicerun.run("divider_fit", align_deck("divider delay", TRANSISTOR_LEVELS, presets, presets.fine, vdd, False), fit)
+    spicerun.run("divider_fit", align_deck("divider delay", band, fine, vdd), fit)
     delay = divider_delay(fit, vdd)
     if not 0 < delay < REFERENCE_PERIOD / RATIO:
         raise measure.MeasureError(f"the divider's delay of {delay * 1e12:.1f} ps is not within one DCO period")
@@ -126,14 +126,10 @@ def presets_at_corner(vdd, fit_divider):
         tdc = pool.submit(tdc_calibration, vdd)
         print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
         code = dcotune.find_code(RATIO / REFERENCE_PERIOD, LOOP_LOADS, LOOP_LOAD_LEVELS)
-        presets = Presets(code.band, code.fine, 0.0, 0.0, 0.0, code.fine_gain, 0.0)
-        if fit_divider:
-            presets.divider_delay = fitted_divider_delay(presets, vdd)
+        delay = fitted_divider_delay(code.band, code.fine, vdd) if fit_divider else DIVIDER_DELAY
         dtarget, state_time = tdc.result()
-    presets.dtarget = quantised_target(dtarget)
-    presets.state_time = state_time
-    presets.kp, presets.ki = loop_gains(code.fine_gain, state_time)
-    return presets
+    kp, ki = loop_gains(code.fine_gain, state_time)
+    return Presets(code.band, code.fine, quantised_target(dtarget), kp, ki, code.fine_gain, state_time, delay)
 
 
 def compile_logic(folder, presets, fine):
@@ -175,26 +171,25 @@ def code_lines(band, fine, vdd):
     return "\n".join(lines)
 
 
-def align_deck(title, levels, presets, fine, vdd, behavioural):
-    """The oscillator, dividers and spine alone, from the same start as the loop, with the logic's reset codes."""
+def align_deck(title, band, fine, vdd):
+    """The transistor oscillator, dividers and spine alone, from the same start as the loop, with the logic's
+    reset codes."""
     bands = " ".join(f"band{bit}" for bit in range(6))
     fines = " ".join(f"fine{bit}" for bit in range(7))
     ratios = " ".join(f"ratio{bit}" for bit in range(5))
-    extra = behaviour_parameters(presets) if behavioural else ""
     analysis = f"tran 1p {ALIGN_TIME:.6e} 0 {MAX_STEP} uic"
     body = f"""
 Vsupply vdd 0 {{vdd}}
-{code_lines(presets.band, int(fine), vdd)}
+{code_lines(band, int(fine), vdd)}
 xdco {bands} {fines} clk_spine clk_div vdd 0 dco
 xdiv clk_div {ratios} stop vdd 0 div
 xdiv4 clk_div clk_sd vdd 0 div4
 xspine clk_spine clk_tile vdd 0 spine
 Ctile clk_tile 0 {{50f*cscale}}
-{extra}
 .option method=trap
 {spicerun.control(analysis, "wrdata align.txt v(clk_div) v(stop)")}
 """
-    return spicerun.deck(title, body, includes=[level for level in levels if "tdc" not in level and "pll" not in level])
+    return spicerun.deck(title, body, includes=LOOP_LOAD_LEVELS)
 
 
 def loop_deck(title, levels, reference_delay, stop_time, vdd, behavioural, presets, extra_vectors=""):
