@@ -6,9 +6,9 @@ import time
 
 import numpy as np
 
-import dcotune
-import measure
-import spicerun
+from benchlib import dcotune
+from benchlib import measure
+from benchlib import spicerun
 
 FINE_OFF = 0
 FINE_ON = dcotune.FINE_CODES - 1

@@ -7,9 +7,9 @@ import time
 
 import numpy as np
 
-import kitcells
-import measure
-import spicerun
+from benchlib import kitcells
+from benchlib import measure
+from benchlib import spicerun
 
 RATIOS = list(range(8, 17))
 # 1.2 times the highest DCO frequency the corner needs (6.5 GHz at tt, scaled by the corner's speed)

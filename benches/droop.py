@@ -7,9 +7,9 @@ import time
 
 import numpy as np
 
-import dcotune
-import measure
-import spicerun
+from benchlib import dcotune
+from benchlib import measure
+from benchlib import spicerun
 
 DROOP = 0.10
 EDGE = 1.0e-9

@@ -11,12 +11,12 @@ import time
 
 import numpy as np
 
-import dcotune
-import loopcycles
-import measure
-import spicerun
-import tdcbench
-import tdccode
+from benchlib import dcotune
+from benchlib import loopcycles
+from benchlib import measure
+from benchlib import spicerun
+from benchlib import tdcbench
+from benchlib import tdccode
 
 REFERENCE_PERIOD = 4e-9
 RATIO = 16

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-import kitcells
-import measure
-import spicerun
+from benchlib import kitcells
+from benchlib import measure
+from benchlib import spicerun
 
 try:
     import dcotune

@@ -5,11 +5,11 @@ import sys
 
 import numpy as np
 
-import measure
-import spicerun
-import tdcbench
-import tdccode
-import tdcring
+from benchlib import measure
+from benchlib import spicerun
+from benchlib import tdcbench
+from benchlib import tdccode
+from benchlib import tdcring
 
 PERIOD = 0.8e-9
 PERIOD_STATES = 25

@@ -3,5 +3,4 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for folder in ("benches", "model"):
-    sys.path.insert(0, str(ROOT / folder))
+sys.path.insert(0, str(ROOT))

@@ -2,10 +2,10 @@
 import numpy as np
 import pytest
 
-import dco
-import dcotune
-import measure
-import spicerun
+from benches import dco
+from benchlib import dcotune
+from benchlib import measure
+from benchlib import spicerun
 
 FAST = [2.0, 2.1, 2.2]
 SLOW = [1.5, 1.6, 1.75]

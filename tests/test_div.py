@@ -2,9 +2,9 @@
 import numpy as np
 import pytest
 
-import div
-import kitcells
-import measure
+from benches import div
+from benchlib import kitcells
+from benchlib import measure
 
 
 def clock(period, span, step=1e-12, high=0.7, delay=0.0, width=None):

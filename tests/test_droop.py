@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-import droop
-import measure
+from benches import droop
+from benchlib import measure
 
 
 def stepped_edges(before, after, period=250e-12, start=1e-9):

@@ -4,9 +4,9 @@ import math
 import numpy as np
 import pytest
 
-import loop
-import measure
-import spicerun
+from benches import loop
+from benchlib import measure
+from benchlib import spicerun
 
 VDD = 0.7
 

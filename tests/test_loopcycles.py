@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-import loopcycles
-import measure
+from benchlib import loopcycles
+from benchlib import measure
 
 PERIOD = 4e-9
 

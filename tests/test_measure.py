@@ -5,8 +5,8 @@ import sys
 import numpy as np
 import pytest
 
-import measure
-import spicerun
+from benchlib import measure
+from benchlib import spicerun
 
 
 def square(frequency, duty, span, step=1e-13, low=0.0, high=0.7, delay=0.0):

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-import spine
+from benches import spine
 
 
 def test_duty_bounds_known_answer():

@@ -2,10 +2,10 @@
 import numpy as np
 import pytest
 
-import spicerun
-import tdcbench
-import tdccode
-import tdcring
+from benchlib import spicerun
+from benchlib import tdcbench
+from benchlib import tdccode
+from benchlib import tdcring
 from test_tdcring import ring_waves
 
 VDD = 0.7

@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-import tdccode
-from tdccode import TdcCodeError
+from benchlib import tdccode
+from benchlib.tdccode import TdcCodeError
 
 
 def ideal_samples(positions, offset_a=5, offset_b=17, direction_b=1):

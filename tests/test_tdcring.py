@@ -2,9 +2,9 @@
 import numpy as np
 import pytest
 
-import tdccode
-import tdcring
-from tdcring import RingError
+from benchlib import tdccode
+from benchlib import tdcring
+from benchlib.tdcring import RingError
 
 VDD = 0.7
 

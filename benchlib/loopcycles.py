@@ -3,7 +3,7 @@ import dataclasses
 
 import numpy as np
 
-import measure
+from . import measure
 
 
 @dataclasses.dataclass

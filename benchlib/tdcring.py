@@ -1,8 +1,8 @@
 # Ring waveform and TDC record measurements
 import numpy as np
 
-import measure
-import tdccode
+from . import measure
+from . import tdccode
 
 STAGES = tdccode.STAGES
 STATES = tdccode.STATES

@@ -3,10 +3,10 @@ import concurrent.futures
 
 import numpy as np
 
-import measure
-import spicerun
-import tdccode
-import tdcring
+from . import measure
+from . import spicerun
+from . import tdccode
+from . import tdcring
 
 STAGES = tdccode.STAGES
 EDGE = 20e-12

@@ -4,8 +4,8 @@ import math
 
 import numpy as np
 
-import measure
-import spicerun
+from . import measure
+from . import spicerun
 
 TARGET = 4.0e9
 BANDS = 64

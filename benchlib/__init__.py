@@ -1,0 +1,1 @@
+# Measurement library of the benches, the model and the logic bench
