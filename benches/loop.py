@@ -39,14 +39,6 @@ BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div
 RTL = ["rtl/reset_sync.sv", "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_sdm.sv", "rtl/pll_regs.sv",
        "rtl/pll_ctrl.sv", "rtl/cosim/pll_ctrl_cosim.sv"]
 
-# The oscillator's loads in the loop, for its code search
-LOOP_LOADS = """
-xspine clk_spine clk_tile vdd_load 0 spine
-Ctile clk_tile 0 {50f*cscale}
-xdivider clk_div 0 0 0 0 vdd_load stop vdd_load 0 div
-xquarter clk_div clk_sd vdd_load 0 div4
-"""
-LOOP_LOAD_LEVELS = ["dco.sp", "spine.sp", "div.sp", "div4.sp"]
 
 
 @dataclasses.dataclass
@@ -125,7 +117,7 @@ def presets_at_corner(vdd, fit_divider):
         print("loop: measuring the TDC at Tin/Ts 0.46 and 0.52", flush=True)
         tdc = pool.submit(tdc_calibration, vdd)
         print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
-        code = dcotune.find_code(RATIO / REFERENCE_PERIOD, LOOP_LOADS, LOOP_LOAD_LEVELS)
+        code = dcotune.find_code(RATIO / REFERENCE_PERIOD, dcotune.LOOP_LOADS, dcotune.LOOP_LOAD_LEVELS)
         delay = fitted_divider_delay(code.band, code.fine, vdd) if fit_divider else DIVIDER_DELAY
         dtarget, state_time = tdc.result()
     kp, ki = loop_gains(code.fine_gain, state_time)
@@ -189,7 +181,7 @@ Ctile clk_tile 0 {{50f*cscale}}
 .option method=trap
 {spicerun.control(analysis, "wrdata align.txt v(clk_div) v(stop)")}
 """
-    return spicerun.deck(title, body, includes=LOOP_LOAD_LEVELS)
+    return spicerun.deck(title, body, includes=dcotune.LOOP_LOAD_LEVELS)
 
 
 def loop_deck(title, levels, reference_delay, stop_time, vdd, behavioural, presets, extra_vectors=""):

@@ -32,6 +32,15 @@ Cdivider clk_div 0 1f
 """
 SPINE_LEVELS = ["dco.sp", "spine.sp"]
 
+# The oscillator's loads in the closed loop
+LOOP_LOADS = """
+xspine clk_spine clk_tile vdd_load 0 spine
+Ctile clk_tile 0 {50f*cscale}
+xdivider clk_div 0 0 0 0 vdd_load stop vdd_load 0 div
+xquarter clk_div clk_sd vdd_load 0 div4
+"""
+LOOP_LOAD_LEVELS = ["dco.sp", "spine.sp", "div.sp", "div4.sp"]
+
 
 class TuneError(RuntimeError):
     pass
