@@ -13,7 +13,9 @@ NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists loop loop-behavioural droop tdc-psr tdc-sweep dco spine div rtl-test unit-test signoff test clean
+MODEL_CORNERS ?= tt,ss,ff
+
+.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine div rtl-test unit-test signoff test clean
 
 all: netlists
 
@@ -26,9 +28,24 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/device
 	@xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(NETLIST_DIR) $< >$(NETLIST_DIR)/$*.log 2>&1
 	@grep -qi "^\.subckt $* " $@ || { echo "xschem wrote no subcircuit $* (see $(NETLIST_DIR)/$*.log)"; exit 1; }
 
+# Run one bench through signoff sim and show its progress lines as they come; signoff prints the rows last
+# $(1) bench, $(2) corners with commas between them
+define simulate
+	@out=$(BUILD)/signoff/sim-$(1); rm -rf $$out; \
+	$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --out $$out & pid=$$!; \
+	tail -F -n +1 --pid=$$pid $(foreach corner,$(subst $(comma), ,$(2)),$$out/spec/$(1)/$(corner)/command.log) 2>/dev/null; \
+	wait $$pid
+endef
+comma := ,
+
 # Closed transistor loop at one corner; SEED > 0 adds threshold mismatch
+loop: export LOOP_SEED = $(SEED)
 loop: netlists
-	LOOP_SEED=$(SEED) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(call simulate,loop,$(CORNER))
+
+# Block runs for the phase-domain model, the fit and its rows at every corner
+model: netlists
+	$(call simulate,model,$(MODEL_CORNERS))
 
 # Closed loop on behavioural oscillator, dividers and TDC, with the real logic
 loop-behavioural: netlists

@@ -33,9 +33,19 @@ MAX_STEP = "2p"
 DIVIDER_DELAY = 25e-12
 TRANSISTOR_RUN_CYCLES = 10
 TRANSISTOR_START_ERROR = 0.01
+STEP = 0.005
 TRANSISTOR_LEVELS = ["tdc.sp", "dco.sp", "div.sp", "div4.sp", "spine.sp", "pll.sp"]
 SETTLING_LEVELS = ["tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "pll.sp"]
 BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "pll.sp"]
+
+# The settling run's pins: Start from the reference through the kit buffer, Stop from the behavioural divider's
+# bridge, an ideal source with 10 ps edges
+SETTLING_DRIVERS = """
+rreference start_source start_in {50*rscale}
+xreference_buffer vss vdd start_in start BUFx4_ASAP7_75t_R
+vstop_bridge stop_source stop 0
+"""
+BRIDGE_EDGE = 10e-12
 RTL = ["rtl/reset_sync.sv", "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_sdm.sv", "rtl/pll_regs.sv",
        "rtl/pll_ctrl.sv", "rtl/cosim/pll_ctrl_cosim.sv"]
 
@@ -50,7 +60,12 @@ class Presets:
     ki: float
     fine_gain: float
     state_time: float
+    path_offset: float
     divider_delay: float = DIVIDER_DELAY
+
+    def lock_ratio(self):
+        """Tin/Ts where D with the settling run's pin drivers meets Dtarget."""
+        return 0.5 + self.dtarget * self.state_time / (2 * REFERENCE_PERIOD) - self.path_offset / REFERENCE_PERIOD
 
 
 def loop_gains(fine_gain, state_time):
@@ -72,27 +87,55 @@ def quantised_target(code):
     return round(code * 16) / 16
 
 
-def tdc_calibration(vdd):
-    """The TDC's mean D at Tin/Ts of 0.46 and 0.52: Dtarget, and the state time from the slope."""
-    jobs = []
+def calibration_job(name, ratio, vdd, drivers=tdcbench.SOURCE_RESISTORS, stop_edge=tdcbench.EDGE):
     starts = 0.4e-9 + REFERENCE_PERIOD * np.arange(CALIBRATION_CYCLES)
-    for ratio in CALIBRATION_RATIOS:
-        name = f"tdc_{round(ratio * 100)}"
-        body = tdcbench.body(vdd, tdcbench.edge_train(starts, REFERENCE_PERIOD / 2, vdd),
-                             tdcbench.edge_train(starts + ratio * REFERENCE_PERIOD, REFERENCE_PERIOD / 4, vdd),
-                             starts[-1] + REFERENCE_PERIOD / 2 + 0.2e-9, f"{name}.txt", vdd, MAX_STEP)
-        jobs.append((name, spicerun.deck(f"TDC at Tin/Ts {ratio}", body, includes=["tdc.sp"])))
-    spicerun.run_parallel(jobs, 2)
-    means = []
-    for name, _ in jobs:
-        record = tdcbench.Record(spicerun.workdir() / f"{name}.txt", vdd)
-        differences = tdccode.decode(record.samples(), strict=True).differences
-        means.append(float(np.mean(differences)))
-        print(f"loop: {name}: D = {' '.join(str(int(value)) for value in differences)}", flush=True)
+    body = tdcbench.body(vdd, tdcbench.edge_train(starts, REFERENCE_PERIOD / 2, vdd),
+                         tdcbench.edge_train(starts + ratio * REFERENCE_PERIOD, REFERENCE_PERIOD / 4, vdd, stop_edge),
+                         starts[-1] + REFERENCE_PERIOD / 2 + 0.2e-9, f"{name}.txt", vdd, MAX_STEP, drivers)
+    return name, spicerun.deck(f"TDC at Tin/Ts {ratio}", body, includes=["tdc.sp"])
+
+
+def decoded_record(name, vdd):
+    record = tdcbench.Record(spicerun.workdir() / f"{name}.txt", vdd)
+    differences = tdccode.decode(record.samples(), strict=True).differences
+    print(f"loop: {name}: D = {' '.join(str(int(value)) for value in differences)}", flush=True)
+    return record, differences
+
+
+def path_offset(starts, stops, differences, state_time):
+    """Tin seen by the ring minus Tin at the pins, from D = (2 (Tin + offset) - Ts) / Tst over the sampled cycles.
+
+    The i-th difference spans the cycle from the i-th to the next sampled Start, whose Tin runs to the first Stop
+    after that Start."""
+    starts = np.asarray(starts, dtype=float)[:len(differences)]
+    stops = np.asarray(stops, dtype=float)
+    if len(differences) == 0 or starts.size < len(differences):
+        raise measure.MeasureError("the record holds fewer Start edges than differences")
+    tins = []
+    for start in starts:
+        later = stops[stops > start]
+        if later.size == 0:
+            raise measure.MeasureError(f"no Stop follows the Start at {start:.4e} s")
+        tins.append(later[0] - start)
+    return float(np.mean(differences)) * state_time / 2 - float(np.mean(tins)) + REFERENCE_PERIOD / 2
+
+
+def tdc_calibration(vdd):
+    """The TDC's mean D at Tin/Ts of 0.46 and 0.52 through equal source resistances, which give Dtarget and the
+    state time from the slope; and a run at 0.46 with the settling run's own pin drivers, which gives the path
+    offset that sets the lock point of that run (and of the model that replays it)."""
+    jobs = [calibration_job(f"tdc_{round(ratio * 100)}", ratio, vdd) for ratio in CALIBRATION_RATIOS]
+    jobs.append(calibration_job("tdc_pins_46", TIN_TARGET, vdd, SETTLING_DRIVERS, BRIDGE_EDGE))
+    spicerun.run_parallel(jobs, len(jobs))
+    means = [float(np.mean(decoded_record(name, vdd)[1])) for name, _ in jobs[:2]]
     slope = (means[1] - means[0]) / ((CALIBRATION_RATIOS[1] - CALIBRATION_RATIOS[0]) * REFERENCE_PERIOD)
     if slope <= 0:
         raise measure.MeasureError("D does not rise with Tin: the TDC runs the wrong way")
-    return means[0], 2 / slope
+    state_time = 2 / slope
+    record, differences = decoded_record(jobs[2][0], vdd)
+    offset = path_offset(record.starts, record.stops, differences, state_time)
+    print(f"loop: path offset with the settling run's pin drivers {offset * 1e12:.2f} ps", flush=True)
+    return means[0], state_time, offset
 
 
 def fitted_divider_delay(band, fine, vdd):
@@ -114,14 +157,14 @@ def presets_at_corner(vdd, fit_divider):
     The TDC runs side by side with the oscillator's, because the loop bench's block measurements lie on CI's
     longest path."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        print("loop: measuring the TDC at Tin/Ts 0.46 and 0.52", flush=True)
+        print("loop: measuring the TDC at Tin/Ts 0.46 and 0.52, and at 0.46 with the settling run's pin drivers", flush=True)
         tdc = pool.submit(tdc_calibration, vdd)
         print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
         code = dcotune.find_code(RATIO / REFERENCE_PERIOD, dcotune.LOOP_LOADS, dcotune.LOOP_LOAD_LEVELS)
         delay = fitted_divider_delay(code.band, code.fine, vdd) if fit_divider else DIVIDER_DELAY
-        dtarget, state_time = tdc.result()
+        dtarget, state_time, offset = tdc.result()
     kp, ki = loop_gains(code.fine_gain, state_time)
-    return Presets(code.band, code.fine, quantised_target(dtarget), kp, ki, code.fine_gain, state_time, delay)
+    return Presets(code.band, code.fine, quantised_target(dtarget), kp, ki, code.fine_gain, state_time, offset, delay)
 
 
 def compile_logic(folder, presets, fine):
@@ -286,22 +329,27 @@ def main():
     # The full transistor loop takes longer than 30 minutes for 24 cycles, so the lock row rests on two runs:
     # a settling run with behavioural oscillator and dividers fitted at this corner and the transistor TDC, and
     # ten cycles on transistors alone, started near lock, for the count, the sign of the correction, Tin/Ts and power.
+    # The step run, in the settling run's form, starts at the lock point with the oscillator 0.5 % slow.
     if behavioural:
-        runs = {"settling": (BEHAVIOURAL_LEVELS, TIN_TARGET + LOCK_START_ERROR, RUN_CYCLES, "")}
+        runs = {"settling": (BEHAVIOURAL_LEVELS, TIN_TARGET + LOCK_START_ERROR, RUN_CYCLES, presets.fine, "")}
     else:
-        runs = {"settling": (SETTLING_LEVELS, TIN_TARGET + LOCK_START_ERROR, RUN_CYCLES, ""),
+        runs = {"settling": (SETTLING_LEVELS, TIN_TARGET + LOCK_START_ERROR, RUN_CYCLES, presets.fine, ""),
+                "step": (SETTLING_LEVELS, presets.lock_ratio(), RUN_CYCLES, presets.fine + STEP / presets.fine_gain, ""),
                 "transistor": (TRANSISTOR_LEVELS, TIN_TARGET + TRANSISTOR_START_ERROR, TRANSISTOR_RUN_CYCLES,
-                               fine_vectors)}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(closed_run, name, folder / name, levels, presets, presets.fine, ratio, cycles, vdd,
+                               presets.fine, fine_vectors)}
+    print(f"loop: runs {', '.join(runs)} side by side; the step run starts at Tin/Ts {presets.lock_ratio():.4f}",
+          flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(closed_run, name, folder / name, levels, presets, fine, ratio, cycles, vdd,
                                      "behav/dco.sp" in levels, vectors)
-                   for name, (levels, ratio, cycles, vectors) in runs.items()}
+                   for name, (levels, ratio, cycles, fine, vectors) in runs.items()}
         outcome = {name: future.result() for name, future in futures.items()}
 
     report = {}
-    for name, (levels, _, _, vectors) in runs.items():
+    found_by_run = {}
+    for name, (_, _, _, _, vectors) in runs.items():
         starts, stops, dco, _, _, _ = edges(folder / name, vdd, columns=4 + len(vectors.split()))
-        found = loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD)
+        found = found_by_run[name] = loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD)
         report[name] = [dataclasses.asdict(cycle) for cycle in found]
         seconds, stop_time, buffer_delay = outcome[name]
         print(f"loop: {name} run took {seconds:.0f} s for {stop_time * 1e9:.1f} ns; reference buffer delay "
@@ -309,10 +357,10 @@ def main():
               + " ".join(f"{cycle.tin_ratio:.4f}/{cycle.count}" for cycle in found), flush=True)
     (folder / "cycles.json").write_text(json.dumps({"presets": dataclasses.asdict(presets), "runs": report}, indent=1))
 
-    # Lock: the last ten cycles of the settling run
-    starts, stops, dco, _, _, _ = edges(folder / "settling", vdd)
-    settling_tail, settled = loopcycles.locked(loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD), RATIO, TIN_TARGET)
+    # Lock and the lock point: the last ten cycles of the settling run
+    settling_tail, settled = loopcycles.locked(found_by_run["settling"], RATIO, TIN_TARGET)
     spicerun.figure("lock_cycles", len(settled))
+    spicerun.figure("tin_ratio_mean", float(np.mean([cycle.tin_ratio for cycle in settling_tail])))
     if behavioural:
         ratios = [cycle.tin_ratio for cycle in settling_tail]
         spicerun.figure("tin_ratio_min", min(ratios))

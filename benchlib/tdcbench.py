@@ -14,22 +14,29 @@ OUTPUTS = [f"phase{index}" for index in range(STAGES)] + [f"turns_a{index}" for 
     [f"turns_b{index}" for index in range(5)]
 RING = [f"xtdc.n{index}" for index in range(STAGES)]
 CAPTURE_DELAY = 2e-9
+
+# Both pins through equal source resistances
+SOURCE_RESISTORS = """
+rstart start_source start {1k*rscale}
+rstop stop_source stop {1k*rscale}
+"""
 OUTPUT_STEP = 5e-12
 
 
-def edge_train(rises, width, vdd):
+def edge_train(rises, width, vdd, edge=EDGE):
     """A PWL wave with a rising edge at each given moment, high for width."""
     rises = np.asarray(rises, dtype=float)
-    if np.any(np.diff(rises) <= width + 2 * EDGE):
+    if np.any(np.diff(rises) <= width + 2 * edge):
         raise spicerun.SimError("edges overlap: the high time is longer than their spacing")
     points = [(0.0, 0.0)]
     for rise in rises:
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + width, vdd), (rise + width + EDGE, 0.0)]
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + width, vdd), (rise + width + edge, 0.0)]
     return "pwl(" + " ".join(f"{moment:.6e} {level:.4f}" for moment, level in points) + ")"
 
 
-def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p"):
-    """Deck body: the TDC alone, driven through source resistances and loaded like the logic."""
+def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p", drivers=SOURCE_RESISTORS):
+    """Deck body: the TDC alone, its pins driven from start_source and stop_source through the drivers, and its
+    outputs loaded like the logic."""
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"cload_{name} {name} 0 {{1f*cscale}}" for name in OUTPUTS)
     ring_ic = " ".join(f"v({node})={0 if index % 2 == 0 else vdd}" for index, node in enumerate(RING))
@@ -42,9 +49,8 @@ def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p"):
 vsupply vdd 0 {supply}
 vground vss 0 0
 vstart start_source 0 {start_wave}
-rstart start_source start {{1k*rscale}}
 vstop stop_source 0 {stop_wave}
-rstop stop_source stop {{1k*rscale}}
+{drivers.strip()}
 vmask stop_mask 0 0
 xtdc start stop stop_mask {outputs} vdd vss tdc
 {loads}

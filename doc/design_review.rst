@@ -5,7 +5,9 @@ The architecture was reviewed against the specification before any design
 work, by reading and arithmetic alone. Each finding below was shown with a
 failing case and fixed in the architecture before the circuits were drawn. A
 second reading of the architecture and the specification found the cases S1
-to S4. No requirement was eased for any of them.
+to S4. The first closed loop was reviewed as built (cases B1 to B8), and the
+revised architecture was read again against the specification and the
+measured figures (cases P1 to P6). No requirement was eased for any of them.
 
 The last column names the test or run that covers the finding. Where that run
 does not exist yet, it names the key in ``signoff/pending`` under which it is
@@ -153,3 +155,115 @@ still to come.
        and the DCO's ``fine`` and ``band`` inputs are registers on ``clk_sd``.
      - ``tests/rtl`` handshake test (no intermediate integer code across
        63 31/32 to 64)
+   * - B1
+     - Over 20 seeds at 4 GHz the duty at ``clk_tile`` spread with a sigma of
+       1.93, 3.46 and 1.36 % at tt, ss and ff, mostly from the DCO's own
+       output, and the first repeater input slewed 89 ps at ss.
+     - serious
+     - Duty-cycle corrector closed around ``clk_tile``, and a tapered driver
+       chain with every repeater input under 30 ps at ss.
+     - ``spine`` bench, 20 seeds at 4.0 and 2.0 GHz at every corner; the
+       corrector is not built yet: ``pll:spec:duty_low``,
+       ``pll:spec:duty_high``
+   * - B2
+     - Settling runs ended at Tin/Ts 0.453 at every corner, because
+       ``Dtarget`` comes from a TDC driven through 1 kOhm while the loop
+       drives Start by a kit buffer and Stop by the divider.
+     - moderate
+     - The same driver cell and load on both TDC pins, in the loop and in
+       every TDC bench; settled mean Tin/Ts within +-0.004 of 0.46.
+     - ``loop`` bench prints the settled mean as ``tin_ratio_mean``; the
+       matched pin drivers are not built yet: ``matched_tdc_pins``
+   * - B3
+     - Two 100-cycle rejection records take over 80 CPU-minutes each, so the
+       rejection bench stays outside the configuration and its binding row is
+       never judged.
+     - serious
+     - Shorter records at 0.95, the 0.46 record in parallel pieces fitted
+       jointly, the time step from the state time; the 100-cycle sweep stays
+       as ``make tdc-psr``.
+     - ``pll:spec:tdc_rejection``
+   * - B4
+     - Sign-off runs only benches that a row uses, so ``tdc_sweep`` (the R7
+       run) and ``div`` never ran in CI.
+     - moderate
+     - Project rows in ``signoff/pll.toml`` for their figures.
+     - rows ``tdc_sweep_error`` and ``div_count`` at every corner
+   * - B5
+     - The spine bench read the duty in periods 2 and 3 after the ring
+       started from ``.ic``, and fell back silently to a kit-inverter source
+       when the DCO was missing.
+     - moderate
+     - Measure over at least 8 periods after 10 settled ones; a missing part
+       fails.
+     - ``spine`` bench and its unit tests; not changed yet:
+       ``spine_settled_periods``
+   * - B6
+     - The whole transistor loop costs 75 to 102 s a reference cycle, so lock
+       rests on a settling run with a behavioural DCO.
+     - moderate
+     - Profile one cycle and cut its cost, then run the whole-transistor lock
+       and step runs.
+     - ``loop`` bench CPU figures and ``doc/cpu_time.md``; the cut is not
+       made yet: ``whole_transistor_loop``
+   * - B7
+     - ``power_mw`` sums the analog supplies only; the logic runs in Icarus.
+     - moderate
+     - The flow's logic power joins the transistors' in a goal of at most
+       30 mW.
+     - ``flow`` (the ``pnr`` bench and the goal are not built yet)
+   * - B8
+     - The loop rows came fifth in the limits file, so the loop bench at ff
+       waited for a core and set CI's length.
+     - moderate
+     - Limits reordered, loop rows first; no row changed.
+     - CI wall time, ``doc/cpu_time.md``
+   * - P1
+     - At ff a lasting fall from 0.735 to 0.665 V needs 18.7 % more
+       frequency, but the centred fine code holds 13.6 %. Re-centring acted
+       only in lock, so ``lol`` restarted the band search under running
+       tiles.
+     - serious
+     - Re-centring in or out of lock (never in hold) after 64 cycles in the
+       outer eighth of the fine range, one band a step.
+     - ``band_recentring`` (not built yet; the logic bench's lasting 70 mV
+       steps at tt and ff parameters)
+   * - P2
+     - A 28 ps lock-point offset that the model does not hold is 23 % of a
+       0.03 Ts step's peak.
+     - serious
+     - Matched TDC pin drivers, the model's TDC fitted with the loop's own
+       drivers, agreement judged only on the runs that hold a step.
+     - ``loop`` bench ``model_error_pct`` on the lock and step runs, with the
+       path offset measured with the settling run's pin drivers; row
+       ``model_agreement``
+   * - P3
+     - At the measured rates the planned benches came to over 1,000
+       CPU-minutes, over 120 minutes on 8 cores.
+     - serious
+     - Rejection records split and shortened, whole-loop cycle cost cut,
+       agreement on the existing runs, a budget of 600 CPU-minutes.
+     - measured CI time each landing, ``doc/cpu_time.md``
+   * - P4
+     - A duty search after ``lock`` rose moved an edge by 6 to 8 % of the
+       period for 256 ns while tiles could run.
+     - moderate
+     - Search before ``lock`` rises, the code walked one step a cycle.
+     - ``duty_search`` (not built yet)
+   * - P5
+     - A 70 mV step moves a resistor divider's vdd/2 at once while the
+       averaged clock lags, reading as 5.6 % of duty.
+     - moderate
+     - vdd/2 through an identical two-pole RC (poles at most 90 MHz), and a
+       decision repeated when the droop detector fired.
+     - ``dcc_detect`` (not built yet; detector runs in the ``spine`` bench at
+       ss and ff)
+   * - P6
+     - A droop during gain calibration could scale the gains by 3 or flip
+       their sign; hold tested the wrapped D; an adjuster of +-30 ps is only
+       +-6 % at 2.0 GHz.
+     - moderate
+     - Calibration repeated when its slopes differ by 25 %, ratio clamped to
+       0.5 to 2; hold on the unwrapped phase step; adjuster range +-12 % at
+       2.0 GHz too.
+     - ``gain_calibration``, ``droop_hold``, ``dcc_adjust`` (not built yet)

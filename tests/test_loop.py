@@ -91,3 +91,36 @@ def test_divider_delay_fails_without_edges(tmp_path):
         loop.divider_delay(tmp_path, VDD)
     with pytest.raises(spicerun.SimError):
         loop.divider_delay(tmp_path / "missing", VDD)
+
+
+@pytest.mark.parametrize("offset", [6e-12, -4e-12])
+def test_path_offset_known_answer_both_signs(offset):
+    print(f"path offset {offset * 1e12:+.0f} ps back from D at Tin/Ts 0.46")
+    state_time = 33e-12
+    starts = 0.4e-9 + loop.REFERENCE_PERIOD * np.arange(4)
+    stops = starts + 0.46 * loop.REFERENCE_PERIOD
+    code = (2 * (0.46 * loop.REFERENCE_PERIOD + offset) - loop.REFERENCE_PERIOD) / state_time
+    found = loop.path_offset(starts, stops, [code] * 3, state_time)
+    assert found == pytest.approx(offset, abs=1e-15)
+
+
+def test_path_offset_needs_a_stop_after_each_start():
+    print("a Start with no Stop after it fails")
+    starts = np.array([0.4e-9, 4.4e-9])
+    with pytest.raises(measure.MeasureError):
+        loop.path_offset(starts, starts[:1] + 1.8e-9, [-9.0, -9.0], 33e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.path_offset(starts, starts + 1.8e-9, [], 33e-12)
+
+
+def test_lock_ratio_moves_against_the_path_offset():
+    print("a later ring (positive path offset) locks at a shorter Tin at the pins")
+    state_time = 33e-12
+    dtarget = (2 * 0.46 - 1) * loop.REFERENCE_PERIOD / state_time
+    presets = loop.Presets(band=30, fine=64.0, dtarget=dtarget, kp=1.0, ki=0.01, fine_gain=2e-3,
+                           state_time=state_time, path_offset=0.0)
+    assert presets.lock_ratio() == pytest.approx(0.46)
+    later = loop.Presets(**{**presets.__dict__, "path_offset": 20e-12})
+    assert later.lock_ratio() == pytest.approx(0.455)
+    earlier = loop.Presets(**{**presets.__dict__, "path_offset": -20e-12})
+    assert earlier.lock_ratio() == pytest.approx(0.465)
