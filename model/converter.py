@@ -1,0 +1,105 @@
+# IRO TDC
+import numpy as np
+
+from .logic import TARGET_SCALE, limit_target
+from .params import SKEW_STATES, FitError
+
+SPAN = 704
+HALF_SPAN = SPAN // 2
+
+
+def tin_per_code(converter):
+    """Tin that moves D by one code, 1/(1/Tf + 1/Tb), which is Tst/2 when both ways agree."""
+    return 1.0 / (1.0 / converter.forward_state_time + 1.0 / converter.backward_state_time)
+
+
+def state_time(converter):
+    """The effective state time 2/(1/Tf + 1/Tb), the Tst of the loop gains and of Dtarget."""
+    return 2.0 * tin_per_code(converter)
+
+
+def advance(converter, tin, period):
+    """Ring advance in states over one reference period: forward for Tin plus the path offset, backward for the rest.
+
+    This is D against Tin before quantisation, (2 Tin - Ts)/Tst for equal state times."""
+    forward = np.asarray(tin, dtype=float) + converter.path_offset
+    return forward / converter.forward_state_time - (period - forward) / converter.backward_state_time
+
+
+def tin_at(converter, code, period):
+    """The Tin whose ring advance is `code` states, the inverse of `advance`."""
+    forward = (code + period / converter.backward_state_time) * tin_per_code(converter)
+    return forward - converter.path_offset
+
+
+def skew_at(converter, position):
+    """phi_skew at the state boundary nearest the ring position, in seconds (boundary j lies at position j)."""
+    skew = np.asarray(converter.skew, dtype=float)
+    if skew.size != SKEW_STATES:
+        raise FitError(f"the skew curve has {skew.size} entries, expected {SKEW_STATES}")
+    nearest = np.floor(np.asarray(position, dtype=float) + 0.5).astype(int) % SKEW_STATES
+    return skew[nearest]
+
+
+def read(converter, position):
+    """The sampled ring code: the number of state boundaries below the position.
+
+    Boundary j is crossed phi_skew[j] late, which moves it by phi_skew[j]/Tst states, so the code is the floor
+    of the position less that shift at the nearest boundary."""
+    position = np.asarray(position, dtype=float)
+    return np.floor(position - skew_at(converter, position) / state_time(converter)).astype(int)
+
+
+def wrap(step):
+    """A phase step wrapped into the decoder's -352 to 351 codes."""
+    return (np.asarray(step) + HALF_SPAN) % SPAN - HALF_SPAN
+
+
+def codes(converter, tin, period, position=0.5):
+    """D for a sequence of Tin, one a reference cycle, with the ring's memory.
+
+    The ring is never reset, so each D is the difference of two floor-quantised positions and the quantisation
+    error is first-order shaped. Returns D and the ring position at the last sample."""
+    steps = advance(converter, tin, period)
+    positions = position + np.concatenate(([0.0], np.cumsum(steps)))
+    samples = read(converter, positions)
+    return wrap(np.diff(samples)), float(positions[-1])
+
+
+def skew_variance(skew):
+    """Variance of phi_skew over one ring turn, in s^2."""
+    skew = np.asarray(skew, dtype=float)
+    if skew.size != SKEW_STATES or not np.all(np.isfinite(skew)):
+        raise FitError(f"the skew curve must hold {SKEW_STATES} finite entries")
+    return float(np.var(skew))
+
+
+def quantisation_variance(converter):
+    """Tin-referred variance of one sample's floor quantisation, (Tst/2)^2/12."""
+    return tin_per_code(converter) ** 2 / 12
+
+
+def coherent_error(tin_ratio, reference_period, supply_coefficient, supply_volts):
+    """Tin-referred error of a supply change that holds over one reference period.
+
+    Both state times scale by 1 + c v, so D = (2 Tin - Ts)/Tst shrinks by that factor and the error, referred to
+    Tin by Tst/2, is -(2 Tin/Ts - 1)(Ts/2) c v. It vanishes at Tin = Ts/2 and its power goes as
+    (2 Tin/Ts - 1)^2. A negative c (faster ring at a higher supply) gives a positive error for Tin < Ts/2."""
+    if not reference_period > 0:
+        raise FitError("the reference period must be positive")
+    if not 0 <= tin_ratio <= 1:
+        raise FitError(f"Tin/Ts {tin_ratio!r} outside 0 to 1")
+    return -(2 * tin_ratio - 1) * (reference_period / 2) * supply_coefficient * supply_volts
+
+
+def lock_tin(corner):
+    """Tin at which the mean D equals the Dtarget that the filter holds."""
+    target = limit_target(corner.logic.dtarget) / TARGET_SCALE
+    return float(tin_at(corner.converter, target, corner.reference_period))
+
+
+def dead_zone_margin(corner):
+    """Distance in turns of the lock point's ring advance a cycle from the nearest whole turn, 0 to 0.5."""
+    turns = abs(float(advance(corner.converter, lock_tin(corner), corner.reference_period))) / SKEW_STATES
+    fraction = turns % 1.0
+    return min(fraction, 1.0 - fraction)

@@ -1,0 +1,250 @@
+# Corner parameters
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+SKEW_STATES = 22
+STATE_TIME_MIN = 15e-12
+STATE_TIME_MAX = 80e-12
+ISF_TOLERANCE = 0.30
+RATIO_MIN = 8
+RATIO_MAX = 16
+KP_BITS = 12
+KI_BITS = 16
+DTARGET_BITS = 16
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Oscillator:
+    frequency: float
+    band: int
+    fine: float
+    fine_gain: float
+    band_gain: float
+    supply_sensitivity: float
+    stages: int
+    isf_phase: list[float]
+    isf: list[float]
+    isf_dc: float
+    noise_phase: list[float]
+    noise_white: list[float]
+    noise_flicker: list[float]
+
+
+@dataclasses.dataclass
+class Converter:
+    forward_state_time: float
+    backward_state_time: float
+    path_offset: float
+    skew: list[float]
+    supply_coefficient: float
+
+
+@dataclasses.dataclass
+class Divider:
+    delay: float
+
+
+@dataclasses.dataclass
+class Logic:
+    ratio: int
+    kp: int
+    ki: int
+    dtarget: int
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    reference_period: float
+    oscillator: Oscillator
+    converter: Converter
+    divider: Divider
+    logic: Logic
+
+    def to_dict(self):
+        return dataclasses.asdict(self)
+
+    @classmethod
+    def from_dict(cls, data):
+        return _build(cls, data, "corner")
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=2) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except json.JSONDecodeError as error:
+            raise FitError(f"{path}: not JSON ({error})") from error
+        return cls.from_dict(data)
+
+
+def _build(cls, data, where):
+    if not isinstance(data, dict):
+        raise FitError(f"{where}: expected an object, got {type(data).__name__}")
+    fields = {field.name: field for field in dataclasses.fields(cls)}
+    missing = sorted(set(fields) - set(data))
+    extra = sorted(set(data) - set(fields))
+    if missing:
+        raise FitError(f"{where}: missing {', '.join(missing)}")
+    if extra:
+        raise FitError(f"{where}: unknown {', '.join(extra)}")
+    values = {}
+    for name, field in fields.items():
+        values[name] = _convert(field.type, data[name], f"{where}.{name}")
+    return cls(**values)
+
+
+def _convert(kind, value, where):
+    if dataclasses.is_dataclass(kind):
+        return _build(kind, value, where)
+    if kind is str:
+        if not isinstance(value, str):
+            raise FitError(f"{where}: expected a string")
+        return value
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise FitError(f"{where}: expected an integer, got {value!r}")
+        return value
+    if kind is float:
+        return _number(value, where)
+    if kind == list[float]:
+        if not isinstance(value, list):
+            raise FitError(f"{where}: expected a list")
+        return [_number(item, f"{where}[{index}]") for index, item in enumerate(value)]
+    raise FitError(f"{where}: unsupported field type {kind}")
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FitError(f"{where}: expected a number, got {value!r}")
+    if not math.isfinite(value):
+        raise FitError(f"{where}: not finite")
+    return float(value)
+
+
+def period_mean(phase, values):
+    """Mean over one period of samples at phases in 0..2pi, trapezoidal and periodic."""
+    phase = np.asarray(phase, dtype=float)
+    values = np.asarray(values, dtype=float)
+    order = np.argsort(phase)
+    phase = phase[order]
+    values = values[order]
+    if len(phase) == 1:
+        return float(values[0])
+    closed_phase = np.append(phase, phase[0] + 2 * np.pi)
+    closed_values = np.append(values, values[0])
+    area = np.sum(0.5 * (closed_values[1:] + closed_values[:-1]) * np.diff(closed_phase))
+    return float(area / (2 * np.pi))
+
+
+def _positive(value, where):
+    if not value > 0:
+        raise FitError(f"{where} must be positive, got {value!r}")
+
+
+def _finite(values, where):
+    if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+        raise FitError(f"{where} holds a value that is not finite")
+
+
+def _phases(phase, where):
+    phase = np.asarray(phase, dtype=float)
+    if len(phase) == 0:
+        raise FitError(f"{where} is empty")
+    _finite(phase, where)
+    if np.any(phase < 0) or np.any(phase > 2 * np.pi + 1e-9):
+        raise FitError(f"{where} lies outside 0..2pi")
+    if np.any(np.diff(np.sort(phase)) <= 0) or np.ptp(phase) >= 2 * np.pi:
+        raise FitError(f"{where} repeats a phase (0 and 2pi are the same point)")
+
+
+def validate(corner):
+    """Raise FitError when a fitted value lies outside its physical range."""
+    if not isinstance(corner, Corner):
+        raise FitError(f"expected a Corner, got {type(corner).__name__}")
+    oscillator = corner.oscillator
+    converter = corner.converter
+    logic = corner.logic
+
+    # check corner scalars
+    _positive(corner.vdd, "vdd")
+    _positive(corner.reference_period, "reference_period")
+    period = corner.reference_period
+
+    # check oscillator gains
+    _positive(oscillator.frequency, "oscillator.frequency")
+    _positive(oscillator.fine_gain, "oscillator.fine_gain")
+    _positive(oscillator.band_gain, "oscillator.band_gain")
+    _positive(oscillator.supply_sensitivity, "oscillator.supply_sensitivity")
+    _positive(oscillator.isf_dc, "oscillator.isf_dc")
+    _positive(oscillator.stages, "oscillator.stages")
+    if not 0 <= oscillator.band <= 63:
+        raise FitError(f"oscillator.band {oscillator.band} outside 0..63")
+    if not 0 <= oscillator.fine <= 127:
+        raise FitError(f"oscillator.fine {oscillator.fine} outside 0..127")
+
+    # check ISF against its DC value
+    if len(oscillator.isf) != len(oscillator.isf_phase):
+        raise FitError(f"oscillator.isf has {len(oscillator.isf)} entries "
+                       f"but isf_phase has {len(oscillator.isf_phase)}")
+    _phases(oscillator.isf_phase, "oscillator.isf_phase")
+    _finite(oscillator.isf, "oscillator.isf")
+    mean = period_mean(oscillator.isf_phase, oscillator.isf)
+    larger = max(abs(mean), abs(oscillator.isf_dc))
+    if abs(mean - oscillator.isf_dc) > ISF_TOLERANCE * larger:
+        raise FitError(f"ISF mean {mean:.3g} rad/C differs from isf_dc {oscillator.isf_dc:.3g} "
+                       f"by more than {ISF_TOLERANCE:.0%}: the ISF does not integrate to its DC value")
+
+    # check noise bias points
+    count = len(oscillator.noise_phase)
+    if len(oscillator.noise_white) != count or len(oscillator.noise_flicker) != count:
+        raise FitError(f"noise_phase, noise_white and noise_flicker have {count}, "
+                       f"{len(oscillator.noise_white)} and {len(oscillator.noise_flicker)} entries")
+    _phases(oscillator.noise_phase, "oscillator.noise_phase")
+    for name in ("noise_white", "noise_flicker"):
+        values = np.asarray(getattr(oscillator, name), dtype=float)
+        _finite(values, f"oscillator.{name}")
+        if np.any(values < 0):
+            raise FitError(f"oscillator.{name} holds a negative noise density")
+
+    # check converter
+    for name in ("forward_state_time", "backward_state_time"):
+        value = getattr(converter, name)
+        if not STATE_TIME_MIN <= value <= STATE_TIME_MAX:
+            raise FitError(f"converter.{name} {value * 1e12:.2f} ps outside "
+                           f"{STATE_TIME_MIN * 1e12:.0f} to {STATE_TIME_MAX * 1e12:.0f} ps")
+    if abs(converter.path_offset) > period / 4:
+        raise FitError(f"converter.path_offset {converter.path_offset * 1e12:.1f} ps "
+                       f"exceeds a quarter of the reference period")
+    if len(converter.skew) != SKEW_STATES:
+        raise FitError(f"converter.skew has {len(converter.skew)} entries, expected {SKEW_STATES}")
+    _finite(converter.skew, "converter.skew")
+    if not math.isfinite(converter.supply_coefficient):
+        raise FitError("converter.supply_coefficient is not finite")
+
+    # check divider
+    if not 0 <= corner.divider.delay < period / 2:
+        raise FitError(f"divider.delay {corner.divider.delay!r} s outside 0 to half a reference period")
+
+    # check register words
+    if not RATIO_MIN <= logic.ratio <= RATIO_MAX:
+        raise FitError(f"logic.ratio {logic.ratio} outside {RATIO_MIN}..{RATIO_MAX}")
+    if not 0 < logic.kp < (1 << KP_BITS):
+        raise FitError(f"logic.kp {logic.kp} outside 1..{(1 << KP_BITS) - 1}")
+    if not 0 < logic.ki < (1 << KI_BITS):
+        raise FitError(f"logic.ki {logic.ki} outside 1..{(1 << KI_BITS) - 1}")
+    limit = 1 << (DTARGET_BITS - 1)
+    if not -limit <= logic.dtarget < limit:
+        raise FitError(f"logic.dtarget {logic.dtarget} outside a signed {DTARGET_BITS}-bit word")
+    return corner

@@ -1,0 +1,147 @@
+"""The model's IRO TDC."""
+
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from model import converter as tdc
+from model.params import Converter, FitError
+from test_model_params import worked_corner
+
+TS = 4e-9
+
+
+def ring(forward=33.1e-12, backward=33.1e-12, offset=0.0, skew=None):
+    return Converter(forward_state_time=forward, backward_state_time=backward, path_offset=offset,
+                     skew=[0.0] * 22 if skew is None else skew, supply_coefficient=-2.6)
+
+
+def test_advance_equal_state_times():
+    print("converter: D against Tin", flush=True)
+    converter = ring()
+    assert tdc.advance(converter, 0.46 * TS, TS) == pytest.approx((2 * 0.46 - 1) * TS / 33.1e-12)
+    assert tdc.advance(converter, 0.5 * TS, TS) == pytest.approx(0.0, abs=1e-9)
+    assert tdc.tin_per_code(converter) == pytest.approx(16.55e-12)
+
+
+def test_advance_unequal_state_times_both_ways():
+    """Forward 30 ps and backward 40 ps: Tin of 2 ns gives 66.67 - 50 = +16.67 states, and swapped -16.67."""
+    assert tdc.advance(ring(30e-12, 40e-12), 2e-9, TS) == pytest.approx(2e-9 / 30e-12 - 2e-9 / 40e-12)
+    assert tdc.advance(ring(40e-12, 30e-12), 2e-9, TS) == pytest.approx(-(2e-9 / 30e-12 - 2e-9 / 40e-12))
+    assert tdc.state_time(ring(30e-12, 40e-12)) == pytest.approx(2 / (1 / 30e-12 + 1 / 40e-12))
+
+
+def test_path_offset_adds_to_tin():
+    """A ring that sees Tin 10 ps longer than the pins reads 10 ps / 16.55 ps = 0.604 codes more."""
+    base = tdc.advance(ring(), 1.84e-9, TS)
+    assert tdc.advance(ring(offset=10e-12), 1.84e-9, TS) - base == pytest.approx(10e-12 / 16.55e-12)
+    assert tdc.advance(ring(offset=-10e-12), 1.84e-9, TS) - base == pytest.approx(-10e-12 / 16.55e-12)
+
+
+def test_tin_at_inverts_advance():
+    converter = ring(30e-12, 41e-12, offset=7e-12)
+    for code in (-12.3, 0.0, 4.5):
+        assert tdc.advance(converter, tdc.tin_at(converter, code, TS), TS) == pytest.approx(code)
+
+
+def test_codes_have_memory():
+    """With a constant Tin the codes take the floor and ceiling of the advance, and their sum over any span is the
+    difference of two floored positions, never off by more than one code."""
+    converter = ring()
+    tin = np.full(500, 0.46 * TS)
+    codes, end = tdc.codes(converter, tin, TS, position=0.3)
+    advance = float(tdc.advance(converter, 0.46 * TS, TS))
+    assert set(codes) == {math.floor(advance), math.ceil(advance)}
+    running = np.cumsum(codes) - advance * np.arange(1, 501)
+    assert np.max(np.abs(running)) < 1.0
+    assert end == pytest.approx(0.3 + 500 * advance)
+    assert np.mean(codes) == pytest.approx(advance, abs=1.0 / 500)
+
+
+def test_codes_wrap_like_the_decoder():
+    assert tdc.wrap(352) == -352 and tdc.wrap(351) == 351 and tdc.wrap(-353) == 351
+    converter = ring(15e-12, 15e-12)
+    codes, _ = tdc.codes(converter, [3.999e-9], TS * 3)
+    assert -352 <= codes[0] <= 351
+
+
+def test_skew_moves_the_boundary_late():
+    """A boundary crossed 10 ps late (0.302 states at 33.1 ps) reads the state below it for 0.302 states longer."""
+    skew = [0.0] * 22
+    skew[5] = 10e-12
+    converter = ring(skew=skew)
+    assert tdc.read(converter, 5.25) == 4
+    assert tdc.read(converter, 5.35) == 5
+    assert tdc.read(ring(), 5.25) == 5
+
+    # An early boundary reads the state above it sooner
+    skew[5] = -10e-12
+    converter = ring(skew=skew)
+    assert tdc.read(converter, 4.75) == 5
+    assert tdc.read(converter, 4.65) == 4
+
+    # Boundary 5 of the next turn is the same state
+    skew[5] = 10e-12
+    assert tdc.read(ring(skew=skew), 27.25) == 26
+
+
+def test_skew_variance_of_a_sinusoid():
+    """A sinusoidal skew of amplitude A over a turn has variance A^2/2."""
+    amplitude = 2e-12
+    skew = amplitude * np.sin(2 * np.pi * np.arange(22) / 22 + 0.4)
+    assert tdc.skew_variance(skew) == pytest.approx(amplitude ** 2 / 2, rel=1e-9)
+    assert tdc.skew_variance(skew + 5e-12) == pytest.approx(amplitude ** 2 / 2, rel=1e-9)
+    with pytest.raises(FitError):
+        tdc.skew_variance(skew[:21])
+    with pytest.raises(FitError):
+        tdc.skew_variance(list(skew[:21]) + [float("nan")])
+
+
+def test_quantisation_variance():
+    assert tdc.quantisation_variance(ring()) == pytest.approx(16.55e-12 ** 2 / 12)
+
+
+def test_coherent_error_hand_value():
+    """At Tin/Ts 0.46, Ts 4 ns, -2.6 /V and 20 mV: -(-0.08)(2 ns)(-2.6)(0.02) = -8.32 ps."""
+    print("converter: coherent term", flush=True)
+    assert tdc.coherent_error(0.46, TS, -2.6, 0.02) == pytest.approx(-8.32e-12)
+    assert tdc.coherent_error(0.46, TS, -2.6, -0.02) == pytest.approx(8.32e-12)
+    assert tdc.coherent_error(0.54, TS, -2.6, 0.02) == pytest.approx(8.32e-12)
+    assert tdc.coherent_error(0.5, TS, -2.6, 0.02) == 0.0
+
+    # Power goes as (2 Tin/Ts - 1)^2: 0.95 against 0.46 is (0.9/0.08)^2, 21.0 dB
+    ratio = (tdc.coherent_error(0.95, TS, -2.6, 0.02) / tdc.coherent_error(0.46, TS, -2.6, 0.02)) ** 2
+    assert 10 * math.log10(ratio) == pytest.approx(20 * math.log10(0.9 / 0.08))
+
+
+def test_coherent_error_matches_scaled_state_times():
+    """The formula is the Tin-referred change of D when both state times scale by 1 + c v."""
+    converter = ring()
+    scaled = ring(33.1e-12 * (1 + -2.6 * 1e-4), 33.1e-12 * (1 + -2.6 * 1e-4))
+    change = tdc.advance(scaled, 0.46 * TS, TS) - tdc.advance(converter, 0.46 * TS, TS)
+    assert change * tdc.tin_per_code(converter) == pytest.approx(tdc.coherent_error(0.46, TS, -2.6, 1e-4), rel=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [(1.2, TS, -2.6, 0.02), (-0.1, TS, -2.6, 0.02), (0.46, 0.0, -2.6, 0.02)])
+def test_coherent_error_rejects_bad_inputs(arguments):
+    with pytest.raises(FitError):
+        tdc.coherent_error(*arguments)
+
+
+def test_lock_point():
+    """Dtarget -155/16 codes at 33.1 ps: Tin = Ts/2 + Dtarget Tst/2 = 2 ns - 160.33 ps."""
+    corner = worked_corner()
+    assert tdc.lock_tin(corner) == pytest.approx(2e-9 - 9.6875 * 16.55e-12)
+    shifted = copy.deepcopy(corner)
+    shifted.converter.path_offset = 20e-12
+    assert tdc.lock_tin(shifted) == pytest.approx(tdc.lock_tin(corner) - 20e-12)
+
+
+def test_dead_zone_margin():
+    """At the lock point the ring moves 9.69 of 22 states a cycle, 0.44 of a turn from a whole turn."""
+    corner = worked_corner()
+    assert tdc.dead_zone_margin(corner) == pytest.approx(9.6875 / 22)
+    corner.logic.dtarget = -21 * 16
+    assert tdc.dead_zone_margin(corner) == pytest.approx(1 / 22)

@@ -1,0 +1,220 @@
+"""The model's time-domain loop."""
+
+import copy
+import math
+import time
+
+import numpy as np
+import pytest
+
+from model import converter as tdc
+from model import loop
+from model import noise
+from model.logic import FineModulator
+from model.params import FitError
+from test_model_params import worked_corner
+
+TS = 4e-9
+RATIO = 16
+
+
+def start_at(ratio, corner=None, **changes):
+    corner = corner or worked_corner()
+    return loop.Start(tin=ratio * TS, fine_word=loop.lock_word(corner), frequency=4e9, **changes)
+
+
+def test_replay_is_quick_and_starts_like_the_rtl():
+    """The preset word holds until the falling edge of cycle 3, which moves it against the phase error."""
+    print("loop: replay of 24 cycles from Tin/Ts 0.49", flush=True)
+    corner = worked_corner()
+    began = time.process_time()
+    late = loop.replay(corner, start_at(0.49), 24)
+    assert time.process_time() - began < 1.0
+    assert len(late.tin) == len(late.d) == len(late.fine_word) == len(late.frequency) == 24
+    assert list(late.fine_word[:3]) == [2048] * 3
+    assert late.fine_word[3] < 2048
+    assert np.all(late.tin[:5] == pytest.approx(0.49 * TS, abs=1e-16))
+    assert late.tin[-1] < 0.47 * TS
+
+    early = loop.replay(corner, start_at(0.43), 24)
+    assert list(early.fine_word[:3]) == [2048] * 3
+    assert early.fine_word[3] > 2048
+    assert early.tin[-1] > 0.45 * TS
+
+    # A later first update delays the first move
+    delayed = loop.replay(corner, start_at(0.49, updates_after=5), 24)
+    assert list(delayed.fine_word[:5]) == [2048] * 5 and delayed.fine_word[5] < 2048
+
+
+def test_d_and_error_follow_the_converter():
+    corner = worked_corner()
+    result = loop.replay(corner, start_at(0.49), 24)
+    codes, _ = tdc.codes(corner.converter, result.tin, TS, position=loop.RING_START)
+    assert list(result.d) == list(codes)
+    assert result.error == pytest.approx((16 * result.d + 155) / 16)
+    assert result.d[0] in (math.floor((2 * 0.49 - 1) * TS / 33.1e-12), math.ceil((2 * 0.49 - 1) * TS / 33.1e-12))
+
+
+def test_stop_times_are_exact_at_a_constant_code():
+    """With no update and a whole word, every Stop lies N/f after the last one."""
+    corner = worked_corner()
+    start = loop.Start(tin=0.3 * TS, fine_word=64 * 32, frequency=3.99e9, updates_after=10 ** 6)
+    result = loop.replay(corner, start, 30)
+    assert np.diff(result.stop_times) == pytest.approx(np.full(29, RATIO / 3.99e9), abs=1e-18)
+    assert np.diff(result.tin) == pytest.approx(np.full(29, RATIO / 3.99e9 - TS), abs=1e-18)
+    assert result.frequency == pytest.approx(np.full(30, 3.99e9), rel=1e-12)
+
+
+def test_stop_times_follow_the_modulator_codes():
+    """With a word of 64.5 the Stop intervals are sums of four clk_sd ticks of 4/f(code), the codes coming from the
+    MASH out of reset, and the first tick after the first Start being the one four edges before the counted one."""
+    corner = worked_corner()
+    word = 64 * 32 + 16
+    start = loop.Start(tin=0.3 * TS, fine_word=word, frequency=4.0e9, updates_after=10 ** 6)
+    result = loop.replay(corner, start, 12)
+    modulator = FineModulator.after_reset(corner.oscillator.band, word)
+    codes = [modulator.rising_sd()[1] for _ in range(60)]
+    rate = [4.0e9 * (1 - 0.0025 * (code - word / 32)) for code in codes]
+    assert len(set(codes)) > 1
+    intervals = [sum(4 / rate[tick] for tick in range(1 + 4 * k, 5 + 4 * k)) for k in range(11)]
+    assert np.diff(result.stop_times) == pytest.approx(intervals, abs=1e-18)
+
+
+def linear_tin(corner, tin, cycles, updates_after=loop.UPDATES_AFTER, shift=0.0):
+    """The loop of the noise model as a difference equation, from a phase error with the DCO at N fref."""
+    transfer = noise.transfer(corner)
+    latency = transfer.latency + shift * TS
+    whole, fraction = int(latency // TS), latency / TS - int(latency // TS)
+    lock = tdc.lock_tin(corner)
+    tins, words, integrator = [tin], [], 0.0
+    for cycle in range(cycles - 1):
+        error = (tins[cycle] - lock) / transfer.tin_per_code
+        if cycle + 2 >= updates_after:
+            words.append(integrator - transfer.kp * error)
+            integrator -= transfer.ki * error
+        else:
+            words.append(0.0)
+        step = 0.0
+        if cycle - whole >= 0:
+            step += (1 - fraction) * words[cycle - whole]
+        if cycle - whole - 1 >= 0:
+            step += fraction * words[cycle - whole - 1]
+        tins.append(tins[cycle] + transfer.fine_gain * TS * step)
+    return np.asarray(tins)
+
+
+@pytest.mark.parametrize("ratio", [0.49, 0.43])
+def test_step_response_matches_the_noise_model(ratio):
+    """The time-domain loop and the transfer function that the jitter uses agree within 8 % of the phase step,
+    and a latency one cycle off in either direction would not."""
+    print(f"loop: step response from {ratio} against the noise model's loop", flush=True)
+    corner = worked_corner()
+    result = loop.replay(corner, start_at(ratio), 60)
+    step = abs(ratio * TS - tdc.lock_tin(corner))
+    difference = np.max(np.abs(result.tin - linear_tin(corner, ratio * TS, 60))) / step
+    assert difference < 0.08
+    for shift in (1.0, -1.0):
+        assert np.max(np.abs(result.tin - linear_tin(corner, ratio * TS, 60, shift=shift))) / step > 0.10
+
+
+def test_thermal_noise_matches_the_noise_model():
+    """With a hundred times the white noise the rms Tin of a long run agrees with the noise model's output density
+    integrated over 0 to fref/2 (DCO thermal, TDC and modulator)."""
+    print("loop: thermal noise in a 3000-cycle run", flush=True)
+    corner = worked_corner()
+    corner.oscillator.noise_white = [1e-21, 1e-21]
+    result = loop.run(corner, start_at(tdc.lock_tin(corner) / TS), 3000, noise=loop.Noise(), seed=1)
+    offset = np.linspace(1e3, 0.5 / TS, 100001)
+    density = noise.output_psd(corner, offset)
+    expected = math.sqrt(noise.integrate(offset, density["dco_thermal"] + density["tdc"] + density["modulator"]))
+    measured = float(np.std(result.tin[300:]))
+    print(f"loop: rms Tin {measured * 1e12:.2f} ps, model {expected * 1e12:.2f} ps", flush=True)
+    assert measured == pytest.approx(expected, rel=0.12)
+
+
+def test_supply_ripple_through_the_converter():
+    """A slow ripple on a DCO with almost no supply sensitivity acts only through the ring's state times: Tin
+    follows -coherent_error, which is +0.416 ns a volt at Tin/Ts 0.46 and -2.6 /V."""
+    corner = worked_corner()
+    corner.oscillator.supply_sensitivity = 1e-6
+    ripple = loop.Noise(thermal=False, ripple_volts=0.1, ripple_frequency=0.5e6)
+    result = loop.run(corner, start_at(tdc.lock_tin(corner) / TS), 1500, noise=ripple)
+    times = TS * (np.arange(1500) + 0.5)
+    basis = np.column_stack([np.sin(2 * np.pi * 0.5e6 * times), np.cos(2 * np.pi * 0.5e6 * times), np.ones(1500)])
+    fit, *_ = np.linalg.lstsq(basis[500:], result.tin[500:], rcond=None)
+    per_volt = -tdc.coherent_error(tdc.lock_tin(corner) / TS, TS, -2.6, 1.0)
+    assert per_volt == pytest.approx(0.416e-9, rel=0.01)
+    tracking = noise.transfer(corner).tracking(0.5e6)
+    assert fit[0] / 0.1 == pytest.approx(per_volt * tracking.real, rel=0.1)
+    assert abs(fit[1]) < 0.2 * abs(fit[0])
+
+
+def test_settle_time_of_the_worked_corner():
+    print("loop: settling from 4 % both ways", flush=True)
+    corner = worked_corner()
+    settle = loop.settle_time(corner)
+    print(f"loop: settle {settle * 1e9:.0f} ns", flush=True)
+    assert 80e-9 < settle < 200e-9
+
+    # The gear acts from 4 % and is off by the end
+    fast = loop.run(corner, loop.Start(tin=tdc.lock_tin(corner), fine_word=loop.lock_word(corner) - 512), 250)
+    assert fast.frequency[2] == pytest.approx(4e9 * 1.04, rel=1e-3)
+    assert np.any(fast.gear[:20]) and not np.any(fast.gear[-40:])
+    assert fast.frequency[-50:] == pytest.approx(np.full(50, 4e9), rel=0.003)
+
+
+def test_settled_after():
+    frequency = np.full(40, 4e9)
+    frequency[[3, 11]] = 4e9 * 1.0031
+    assert loop.settled_after(frequency, 4e9, 0.003, TS) == 12 * TS
+    frequency[11] = 4e9 * 0.9969
+    assert loop.settled_after(frequency, 4e9, 0.003, TS) == 12 * TS
+    assert loop.settled_after(np.full(40, 4e9), 4e9, 0.003, TS) == 0.0
+    frequency[30] = 4e9 * 1.01
+    with pytest.raises(FitError):
+        loop.settled_after(frequency, 4e9, 0.003, TS)
+
+
+@pytest.mark.parametrize("order", [(10, 30), (30, 10)])
+def test_settle_time_takes_the_worse_sign(monkeypatch, order):
+    """Whichever sign settles later sets the result."""
+    calls = []
+
+    def fake_run(corner, start, cycles, noise=None, seed=0):
+        calls.append(start.fine_word)
+        frequency = np.full(cycles, 4e9)
+        frequency[order[len(calls) - 1]] = 4.1e9
+        return loop.Run(*(np.zeros(cycles),) * 5, frequency, np.zeros(cycles))
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    assert loop.settle_time(worked_corner(), cycles=100) == 31 * TS
+    assert calls[0] < calls[1]
+
+
+def test_settle_time_fails_when_it_never_settles():
+    corner = worked_corner()
+    with pytest.raises(FitError):
+        loop.settle_time(corner, cycles=30)
+    weak = copy.deepcopy(corner)
+    weak.logic.kp, weak.logic.ki = 1, 1
+    with pytest.raises(FitError):
+        loop.settle_time(weak, cycles=100)
+
+
+@pytest.mark.parametrize("changes", [dict(tin=0.0), dict(tin=TS), dict(fine_word=4096), dict(fine_word=-1),
+                                     dict(updates_after=1), dict(frequency=-4e9)])
+def test_bad_start_fails(changes):
+    start = start_at(0.46)
+    for name, value in changes.items():
+        setattr(start, name, value)
+    with pytest.raises(FitError):
+        loop.run(worked_corner(), start, 10)
+
+
+def test_bad_corner_and_cycles_fail():
+    corner = worked_corner()
+    with pytest.raises(FitError):
+        loop.run(corner, start_at(0.46), 0)
+    corner.converter.forward_state_time = 5e-12
+    with pytest.raises(FitError):
+        loop.replay(corner, start_at(0.46), 24)
