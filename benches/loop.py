@@ -11,6 +11,9 @@ import time
 
 import numpy as np
 
+import model.logic
+import model.loop
+import model.params
 from benchlib import dcotune
 from benchlib import loopcycles
 from benchlib import measure
@@ -23,14 +26,13 @@ RATIO = 16
 TIN_TARGET = 0.46
 LOCK_START_ERROR = 0.03
 RUN_CYCLES = 24
-BANDWIDTH = 5e6
-DAMPING = 1.0
 RESET_RELEASE = 1.0e-9
 ALIGN_TIME = 7e-9
 CALIBRATION_CYCLES = 5
 CALIBRATION_RATIOS = (0.46, 0.52)
 MAX_STEP = "2p"
 DIVIDER_DELAY = 25e-12
+BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
 TRANSISTOR_START_ERROR = 0.01
 STEP = 0.005
@@ -66,25 +68,6 @@ class Presets:
     def lock_ratio(self):
         """Tin/Ts where D with the settling run's pin drivers meets Dtarget."""
         return 0.5 + self.dtarget * self.state_time / (2 * REFERENCE_PERIOD) - self.path_offset / REFERENCE_PERIOD
-
-
-def loop_gains(fine_gain, state_time):
-    """Proportional and integral gains, in fine codes per TDC code, for the tracking bandwidth and damping.
-
-    A fine code changes the period by fine_gain, which moves Tin by fine_gain Ts a cycle, and a TDC code is
-    Tst / 2 of Tin. The proportional loop gain a cycle is g = 2 Ts fine_gain Kp / Tst, the crossover lies near
-    g fref, and a damping of one wants an integral gain a cycle of (g / 2)^2."""
-    if fine_gain <= 0 or state_time <= 0:
-        raise measure.MeasureError("the DCO gain and the TDC state time must be positive")
-    per_cycle = 2 * math.pi * BANDWIDTH * REFERENCE_PERIOD
-    integral = (per_cycle / (2 * DAMPING)) ** 2
-    scale = state_time / (2 * REFERENCE_PERIOD * fine_gain)
-    return per_cycle * scale, integral * scale
-
-
-def quantised_target(code):
-    """Dtarget kept with four fractional bits."""
-    return round(code * 16) / 16
 
 
 def calibration_job(name, ratio, vdd, drivers=tdcbench.SOURCE_RESISTORS, stop_edge=tdcbench.EDGE):
@@ -163,8 +146,8 @@ def presets_at_corner(vdd, fit_divider):
         code = dcotune.find_code(RATIO / REFERENCE_PERIOD, dcotune.LOOP_LOADS, dcotune.LOOP_LOAD_LEVELS)
         delay = fitted_divider_delay(code.band, code.fine, vdd) if fit_divider else DIVIDER_DELAY
         dtarget, state_time, offset = tdc.result()
-    kp, ki = loop_gains(code.fine_gain, state_time)
-    return Presets(code.band, code.fine, quantised_target(dtarget), kp, ki, code.fine_gain, state_time, offset, delay)
+    kp, ki = model.logic.loop_gains(code.fine_gain, state_time)
+    return Presets(code.band, code.fine, model.logic.quantised_target(dtarget), kp, ki, code.fine_gain, state_time, offset, delay)
 
 
 def compile_logic(folder, presets, fine):
@@ -173,8 +156,9 @@ def compile_logic(folder, presets, fine):
     word = int(round(fine * 32))
     if not 0 <= word < 4096:
         raise spicerun.SimError(f"the fine word {fine:.3f} lies outside the fine range")
-    values = {"PRESET_BAND": presets.band, "PRESET_FINE": word, "PRESET_DTARGET": int(round(presets.dtarget * 16)),
-              "RATIO": RATIO, "KP": int(round(presets.kp * 256)), "KI": int(round(presets.ki * 65536))}
+    kp, ki, dtarget = model.logic.register_words(presets.kp, presets.ki, presets.dtarget)
+    values = {"PRESET_BAND": presets.band, "PRESET_FINE": word, "PRESET_DTARGET": dtarget, "RATIO": RATIO, "KP": kp,
+              "KI": ki}
     command = ["iverilog", "-g2012", "-s", "pll_ctrl_cosim", "-o", str(folder / "pll_ctrl_cosim.vvp")]
     command += [f"-Ppll_ctrl_cosim.{name}={value}" for name, value in values.items()]
     command += [str(spicerun.ROOT / path) for path in RTL]
@@ -187,7 +171,8 @@ def compile_logic(folder, presets, fine):
 def behaviour_parameters(presets):
     """The behavioural blocks' constants from this corner's block measurements."""
     return (f".param behaviour_f_lock={RATIO / REFERENCE_PERIOD:.6e} behaviour_band_lock={presets.band} "
-            f"behaviour_fine_lock={presets.fine:.4f} behaviour_fine_gain={presets.fine_gain:.6e} behaviour_band_gain=0.02\n"
+            f"behaviour_fine_lock={presets.fine:.4f} behaviour_fine_gain={presets.fine_gain:.6e} "
+            f"behaviour_band_gain={BEHAVIOURAL_BAND_GAIN}\n"
             f".param behaviour_ratio={RATIO} behaviour_divider_delay={presets.divider_delay:.3e} "
             f"behaviour_tst={presets.state_time:.6e}")
 
@@ -314,6 +299,54 @@ def correction_right(correction, tin_error):
     return int((correction < 0) == (tin_error > 0))
 
 
+def replay_corner(presets, vdd):
+    """The settling run's blocks as the model holds them: the behavioural oscillator (linear in the fine code and
+    noiseless, so its ISF and noise are placeholders of zero noise), the TDC with the state time and the path
+    offset of the settling run's pin drivers, the fitted divider delay and the logic's words."""
+    kp, ki, dtarget = model.logic.register_words(presets.kp, presets.ki, presets.dtarget)
+    oscillator = model.params.Oscillator(
+        frequency=RATIO / REFERENCE_PERIOD, band=presets.band, fine=presets.fine, fine_gain=presets.fine_gain,
+        band_gain=BEHAVIOURAL_BAND_GAIN, supply_sensitivity=1.0, stages=5, isf_phase=[0.0], isf=[1.0], isf_dc=1.0,
+        noise_phase=[0.0], noise_white=[0.0], noise_flicker=[0.0])
+    converter = model.params.Converter(
+        forward_state_time=presets.state_time, backward_state_time=presets.state_time,
+        path_offset=presets.path_offset, skew=[0.0] * 22, supply_coefficient=0.0)
+    return model.params.Corner(name="settling form", vdd=vdd, reference_period=REFERENCE_PERIOD,
+                               oscillator=oscillator, converter=converter,
+                               divider=model.params.Divider(delay=presets.divider_delay),
+                               logic=model.params.Logic(ratio=RATIO, kp=kp, ki=ki, dtarget=dtarget))
+
+
+def first_cycle(cycles_found, release=RESET_RELEASE + 20e-12):
+    """Index of cycle 0 of the logic: the first cycle whose Start follows the reset's release."""
+    for index, cycle in enumerate(cycles_found):
+        if cycle.start > release:
+            return index
+    raise measure.MeasureError("no cycle starts after the reset's release")
+
+
+def model_error(run_tin, model_tin):
+    """Largest difference of Tin between a run and the model from the same start, as a share of the run's peak
+    response (its largest departure from the first Tin)."""
+    run_tin = np.asarray(run_tin, dtype=float)
+    model_tin = np.asarray(model_tin, dtype=float)
+    if run_tin.size < 2 or run_tin.shape != model_tin.shape:
+        raise measure.MeasureError("the run and the model must give Tin for the same cycles, at least two")
+    peak = float(np.max(np.abs(run_tin - run_tin[0])))
+    if peak <= 0:
+        raise measure.MeasureError("the run's Tin never moves, so it holds no response to compare")
+    return float(np.max(np.abs(run_tin - model_tin))) / peak
+
+
+def replayed(corner, cycles_found, fine):
+    """The run's Tin from the logic's cycle 0 and the model's replay from the same start state, the oscillator's
+    frequency at the start word following from the corner's linear law as the behavioural oscillator's does."""
+    first = first_cycle(cycles_found)
+    run_tin = np.array([cycle.stop - cycle.start for cycle in cycles_found[first:]])
+    start = model.loop.Start(tin=float(run_tin[0]), fine_word=int(round(fine * 32)))
+    return run_tin, model.loop.replay(corner, start, run_tin.size).tin
+
+
 def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
@@ -367,6 +400,22 @@ def main():
         spicerun.figure("tin_ratio_max", max(ratios))
         spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
         return
+
+    # Model agreement: the lock and step runs replayed in the model from their start states
+    corner = replay_corner(presets, vdd)
+    errors = {}
+    for name in ("settling", "step"):
+        began = time.perf_counter()
+        run_tin, model_tin = replayed(corner, found_by_run[name], runs[name][3])
+        seconds = time.perf_counter() - began
+        errors[name] = model_error(run_tin, model_tin)
+        print(f"loop: {name} run against the model's replay ({seconds:.2f} s), Tin in ps by cycle: "
+              + " ".join(f"{run * 1e12:.1f}/{modelled * 1e12:.1f}" for run, modelled in zip(run_tin, model_tin)),
+              flush=True)
+        spicerun.figure(f"model_error_{'lock' if name == 'settling' else name}_pct", errors[name] * 100)
+        spicerun.figure(f"replay_{'lock' if name == 'settling' else name}_s", seconds)
+    spicerun.figure("model_error_pct", max(errors.values()) * 100)
+    spicerun.figure("lock_ratio_predicted", presets.lock_ratio())
 
     # Count, correction, Tin/Ts and power: the ten cycles on transistors alone
     starts, stops, dco, time_axis, current, lines = edges(folder / "transistor", vdd, columns=11)

@@ -19,7 +19,9 @@ SOURCES = {
     "loop.lock_cycles": "settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator "
                         "and dividers fitted at the corner, logic in Icarus",
     "loop": "ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus",
-    "model": "model",
+    "loop.model_error_pct": "model replay of the loop bench's lock and step runs against those runs (settling form: "
+                            "transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus)",
+    "model": "phase-domain model fitted to the model bench's transistor block runs at the corner",
     "logic": "logic simulation",
     "pnr": "logic flow",
 }
@@ -51,12 +53,12 @@ def table(found, limits):
     return "\n".join(lines)
 
 
-def limits_of(path):
-    """{row: (figure, limit text)} from the locked limits, read as plain TOML."""
+def limits_of(*paths):
+    """{row: (figure, limit text)} from the locked limits and the project's own rows, read as plain TOML."""
     import tomllib
-    data = tomllib.loads(path.read_text())
     found = {}
-    for spec in data.get("spec", []):
+    specs = [spec for path in paths for spec in tomllib.loads(path.read_text()).get("spec", [])]
+    for spec in specs:
         bound = " and ".join(text for text in (f"at least {spec['min']}" if "min" in spec else "",
                                                 f"at most {spec['max']}" if "max" in spec else "") if text)
         found[spec["name"]] = (spec["figure"], bound)
@@ -67,7 +69,7 @@ def main():
     if len(sys.argv) != 2 or not sys.argv[1].strip():
         raise SystemExit("usage: python3 doc/results.py 'which whole sign-off run made the figures'")
     found = rows(RUN)
-    text = table(found, limits_of(ROOT / "signoff" / "pll.limits.toml"))
+    text = table(found, limits_of(ROOT / "signoff" / "pll.limits.toml", ROOT / "signoff" / "pll.toml"))
     header = (f"Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in {sys.argv[1].strip()}. "
               "`python3 doc/results.py` generated this table from that run's values; do not edit it by hand. "
               "Every figure comes from simulated schematic netlists with no layout, and the last column names the run and "

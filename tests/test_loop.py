@@ -1,10 +1,10 @@
 # Closed-loop bench measurement tests
-import math
 
 import numpy as np
 import pytest
 
 from benches import loop
+from benchlib import loopcycles
 from benchlib import measure
 from benchlib import spicerun
 
@@ -23,33 +23,8 @@ def write_align(folder, dco, stop, time_axis):
     np.savetxt(folder / "align.txt", table)
 
 
-def test_gains_put_the_crossover_at_the_bandwidth():
-    print("loop gain a cycle from Kp, the DCO gain and the state time")
-    fine_gain, state_time = 2e-3, 33e-12
-    kp, ki = loop.loop_gains(fine_gain, state_time)
-    per_cycle = 2 * loop.REFERENCE_PERIOD * fine_gain * kp / state_time
-    assert per_cycle == pytest.approx(2 * math.pi * 5e6 * 4e-9)
-    assert ki == pytest.approx(kp * per_cycle / 4)
 
 
-def test_gains_follow_the_blocks_in_both_directions():
-    print("twice the DCO gain halves Kp, twice the state time doubles it")
-    kp, ki = loop.loop_gains(2e-3, 33e-12)
-    assert loop.loop_gains(4e-3, 33e-12) == pytest.approx((kp / 2, ki / 2))
-    assert loop.loop_gains(2e-3, 66e-12) == pytest.approx((kp * 2, ki * 2))
-
-
-def test_gains_refuse_non_physical_blocks():
-    with pytest.raises(measure.MeasureError):
-        loop.loop_gains(-1e-3, 33e-12)
-    with pytest.raises(measure.MeasureError):
-        loop.loop_gains(2e-3, 0.0)
-
-
-def test_target_keeps_four_fractional_bits():
-    assert loop.quantised_target(-2.49) == -2.5
-    assert loop.quantised_target(3.03) == 3.0
-    assert loop.quantised_target(3.04) == 3.0625
 
 
 def test_fine_code_reads_the_least_significant_line_first():
@@ -124,3 +99,32 @@ def test_lock_ratio_moves_against_the_path_offset():
     assert later.lock_ratio() == pytest.approx(0.455)
     earlier = loop.Presets(**{**presets.__dict__, "path_offset": -20e-12})
     assert earlier.lock_ratio() == pytest.approx(0.465)
+
+
+def test_model_error_is_the_largest_gap_over_the_peak_response():
+    print("model error: a 2 ps gap against a 20 ps response is 10 %, wherever the gap falls")
+    run_tin = np.array([1840, 1850, 1860, 1855, 1848]) * 1e-12
+    early = run_tin + np.array([0, 2, 0, 1, 0]) * 1e-12
+    late = run_tin + np.array([0, 0, -1, 0, 2]) * 1e-12
+    assert loop.model_error(run_tin, early) == pytest.approx(0.1)
+    assert loop.model_error(run_tin, late) == pytest.approx(0.1)
+    falling = 2 * run_tin[0] - run_tin
+    assert loop.model_error(falling, falling - np.array([0, 0, 4, 0, 0]) * 1e-12) == pytest.approx(0.2)
+
+
+def test_model_error_refuses_unmatched_or_still_runs():
+    print("model error: cycles that do not match, or a run that never moves, fail")
+    run_tin = np.array([1840, 1850, 1860]) * 1e-12
+    with pytest.raises(measure.MeasureError):
+        loop.model_error(run_tin, run_tin[:2])
+    with pytest.raises(measure.MeasureError):
+        loop.model_error(np.full(3, 1840e-12), run_tin)
+
+
+def test_first_cycle_follows_the_reset_release():
+    print("cycle 0 of the logic is the first Start after the reset's release")
+    found = [loopcycles.Cycle(start, start + 1.84e-9, 0.46, 16) for start in (0.6e-9, 4.6e-9, 8.6e-9)]
+    assert loop.first_cycle(found, release=1.02e-9) == 1
+    assert loop.first_cycle(found, release=0.5e-9) == 0
+    with pytest.raises(measure.MeasureError):
+        loop.first_cycle(found, release=9e-9)
