@@ -31,6 +31,12 @@ ALIGN_TIME = 7e-9
 CALIBRATION_CYCLES = 5
 CALIBRATION_RATIOS = (0.46, 0.52)
 MAX_STEP = "2p"
+
+# The settling form's runs take 4 ps steps (60 a DCO period) and the analog default trtol of 7, which ngspice
+# lowers to 1 whenever XSPICE devices are present. A 12 ns stretch of the settling run at tt took half the CPU
+# time this way and moved its Stop edges by at most 2 ps, no more than the time step itself did.
+SETTLING_MAX_STEP = "4p"
+SETTLING_OPTIONS = "xtrtol=7"
 DIVIDER_DELAY = 25e-12
 BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
@@ -212,13 +218,14 @@ Ctile clk_tile 0 {{50f*cscale}}
     return spicerun.deck(title, body, includes=dcotune.LOOP_LOAD_LEVELS)
 
 
-def loop_deck(title, levels, reference_delay, stop_time, vdd, behavioural, presets, extra_vectors=""):
+def loop_deck(title, levels, reference_delay, stop_time, vdd, presets, extra_vectors=""):
     seed = int(os.environ.get("LOOP_SEED", "0") or 0)
-    ideal_blocks = "behav/dco.sp" in levels
-    extra = behaviour_parameters(presets) if ideal_blocks else ""
+    settling_form = "behav/dco.sp" in levels
+    extra = behaviour_parameters(presets) if settling_form else ""
     if "tdc.sp" in levels:
         extra += "\n" + start_conditions(vdd)
-    analysis = f"tran 1p {stop_time:.6e} 0 {MAX_STEP} uic"
+    analysis = f"tran 1p {stop_time:.6e} 0 {SETTLING_MAX_STEP if settling_form else MAX_STEP} uic"
+    options = f"method=trap {SETTLING_OPTIONS}" if settling_form else "method=trap"
     body = f"""
 Vsupply vdd 0 {{vdd}}
 Vreference reference_source 0 pulse(0 {{vdd}} {reference_delay:.6e} 20p 20p {REFERENCE_PERIOD / 2 - 20e-12:.6e} {REFERENCE_PERIOD:.6e})
@@ -227,7 +234,7 @@ Vreset rst_n 0 pwl(0 {{vdd}} 50p {{vdd}} 70p 0 {RESET_RELEASE:.3e} 0 {RESET_RELE
 xpll ref rst_n clk_tile vdd 0 pll
 Ctile clk_tile 0 {{50f*cscale}}
 {extra}
-.option method=trap
+.option {options}
 {spicerun.control(analysis, "wrdata edges.txt v(xpll.start) v(xpll.stop) v(xpll.clk_div) i(Vsupply)" + extra_vectors)}
 """
     return spicerun.deck(title, body, includes=levels, mismatch=seed > 0, seed=seed or None)
@@ -254,7 +261,7 @@ def divider_delay(folder, vdd):
     return usable[0] - before[-1]
 
 
-def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, behavioural, extra_vectors=""):
+def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extra_vectors=""):
     """A short run of the same deck gives the first Stop edges and the reference buffer's delay; the reference is
     then delayed so that the first Start lies tin_ratio Ts ahead of a Stop, and the loop is run.
 
@@ -263,7 +270,7 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, beha
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, run_presets, fine)
     probe = 0.5e-9
-    spicerun.run(f"{name}_align", loop_deck(f"{name} alignment", levels, probe, ALIGN_TIME, vdd, behavioural, run_presets),
+    spicerun.run(f"{name}_align", loop_deck(f"{name} alignment", levels, probe, ALIGN_TIME, vdd, run_presets),
                  folder)
     starts, stops, _, _, _, _ = edges(folder, vdd)
 
@@ -279,7 +286,7 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, beha
     delay -= REFERENCE_PERIOD * math.floor((delay - 0.2e-9) / REFERENCE_PERIOD)
     stop_time = delay + (cycles + 0.7) * REFERENCE_PERIOD
     began = time.time()
-    spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, behavioural, run_presets, extra_vectors),
+    spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, run_presets, extra_vectors),
                  folder)
     return time.time() - began, stop_time, buffer_delay
 
@@ -373,8 +380,7 @@ def main():
     print(f"loop: runs {', '.join(runs)} side by side; the step run starts at Tin/Ts {presets.lock_ratio():.4f}",
           flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {name: pool.submit(closed_run, name, folder / name, levels, presets, fine, ratio, cycles, vdd,
-                                     "behav/dco.sp" in levels, vectors)
+        futures = {name: pool.submit(closed_run, name, folder / name, levels, presets, fine, ratio, cycles, vdd, vectors)
                    for name, (levels, ratio, cycles, fine, vectors) in runs.items()}
         outcome = {name: future.result() for name, future in futures.items()}
 
