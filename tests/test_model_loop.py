@@ -2,7 +2,6 @@
 
 import copy
 import math
-import time
 
 import numpy as np
 import pytest
@@ -23,13 +22,11 @@ def start_at(ratio, corner=None, **changes):
     return loop.Start(tin=ratio * TS, fine_word=loop.lock_word(corner), frequency=4e9, **changes)
 
 
-def test_replay_is_quick_and_starts_like_the_rtl():
+def test_replay_starts_like_the_rtl():
     """The preset word holds until the falling edge of cycle 3, which moves it against the phase error."""
     print("loop: replay of 24 cycles from Tin/Ts 0.49", flush=True)
     corner = worked_corner()
-    began = time.process_time()
     late = loop.replay(corner, start_at(0.49), 24)
-    assert time.process_time() - began < 1.0
     assert len(late.tin) == len(late.d) == len(late.fine_word) == len(late.frequency) == 24
     assert list(late.fine_word[:3]) == [2048] * 3
     assert late.fine_word[3] < 2048

@@ -25,11 +25,12 @@ Two commands do everything on a fresh clone of this repository:
 | Command | What it does |
 |---|---|
 | `make loop` | Netlists the leaf cells and runs the closed transistor loop at the typical corner (`CORNER=ss` or `ff` for the others, `SEED=3` for a threshold-mismatch draw). |
+| `make model` | Measures the blocks on transistors at tt, ss and ff, fits the phase-domain model at each corner, and prints its settling and jitter rows. |
 | `make test` | Builds everything from source, runs the project's tests (`pytest`, the logic testbenches in Icarus, Yosys and Verilator checks), runs the whole sign-off `signoff run signoff/pll.toml`, and prints `signoff/pending`. CI calls it through `.ci/run`. |
 
 The project needs these tools on the path: ngspice 45 with the XSPICE `d_cosim` model and its Icarus library, xschem, Icarus Verilog, Yosys, Verilator, Python 3 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is its verdict, and only a last line that reads `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-`make loop` prints every figure of the loop bench and the rows that they meet. Until the phase-domain model exists, the bench prints no `model_error_pct`, so `signoff sim` reports the `model_agreement` row as not measured and `make loop` exits with an error after printing the other rows.
+`make loop` and `make model` show the bench's progress lines as they come (a bench runs for 15 minutes to an hour), then the rows that `signoff sim` judged from its figures. They exit with 0 when every row that they judged holds.
 
 Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make tdc-psr`, `make tdc-sweep`, `make div` and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
 
@@ -75,7 +76,7 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 
 ## Closed-loop runs
 
-The `loop` bench first measures the blocks at the corner: the band and fractional fine code that put the oscillator at 4.0 GHz with its real loads, its gain a fine code, and the TDC's mean D at Tin/Ts of 0.46 and 0.52, which give `Dtarget` and the state time. The loop gains follow from these for a 5 MHz bandwidth with a damping of one. The logic is then compiled with these presets as its register reset values.
+The `loop` bench first measures the blocks at the corner: the band and fractional fine code that put the oscillator at 4.0 GHz with its real loads, its gain a fine code, and the TDC's mean D at Tin/Ts of 0.46 and 0.52, which give `Dtarget` and the state time. A third TDC run at 0.46, driven as the settling run drives it (Start through the kit reference buffer, Stop from the behavioural divider's bridge), gives the path offset between the pins and the ring, which sets where that run locks. The loop gains follow for a 5 MHz bandwidth with a damping of one (`model.logic.loop_gains`). The logic is then compiled with these presets as its register reset values.
 
 The whole loop on transistors takes longer than 30 minutes of CPU time for 24 reference cycles (see `doc/cpu_time.md`), so the lock rows rest on the specification's two-run form. Each figure names its run:
 
@@ -84,8 +85,24 @@ The whole loop on transistors takes longer than 30 minutes of CPU time for 24 re
 | `lock_cycles` | settling run: 24 cycles from 0.03 Ts of phase error, the last ten judged | behavioural oscillator and dividers fitted at the corner (lock frequency, gain a code, divider delay), transistor TDC, spine and kit buffers, logic in Icarus |
 | `tin_ratio_min`, `tin_ratio_max`, `power_mw` | transistor run: ten cycles started 0.01 Ts from the lock point | every block on transistors, logic in Icarus |
 | `transistor_counted_cycles`, `transistor_locked_cycles`, `transistor_correction_codes`, `transistor_correction_right` | transistor run | every block on transistors; the count of each cycle and the sign of the fine-code correction against the phase error |
+| `tin_ratio_mean` | settling run, the mean Tin/Ts of the last ten cycles | as the settling run |
+| `model_error_pct` | the settling run and the step run (24 cycles from the predicted lock point with the oscillator 0.5 % slow, in the settling run's form), each replayed in the model from its start state | the model against the runs' blocks; the larger of `model_error_lock_pct` and `model_error_step_pct` |
 
-The step run with a 0.5 % frequency step and the model's replay of both runs (`model_error_pct`) come with the phase-domain model and are listed in `signoff/pending`.
+The model's error is the largest difference of Tin between a run and the model's replay from the same start state (the first Tin, the preset word, the logic's reset timing), as a share of the run's peak response, its largest departure from that first Tin. The replay takes the settling run's blocks as the bench measured them: the behavioural oscillator's linear law, the TDC's state time and path offset, and the logic's register words.
+
+## Phase-domain model
+
+`model/` is a NumPy and SciPy model of the loop, one reference cycle a step. `model.loop.run` times each Stop from the oscillator's phase, tick by tick of the modulator clock, reads the TDC's D from a ring whose position carries over between cycles, and runs the loop filter, acquisition gear, word crossing and MASH 1-1 modulator exactly as `rtl/` computes them on the same integer formats (a test drives both with the same D sequence and compares every word). `model.noise` holds each noise source as a function of its physical inputs and integrates the output jitter through the loop's transfer functions.
+
+| Part | Module | Inputs |
+|---|---|---|
+| Oscillator: frequency against band, fine code and supply; phase noise from the impulse sensitivity function and `.noise` at the cycle's bias points, thermal and flicker | `model/oscillator.py` | the `model` bench's DCO runs |
+| TDC: state times, path offset, quantisation with the ring's memory, phi_skew(phi), the coherent (2Tin/Ts - 1)^2 term | `model/converter.py` | the `model` bench's TDC runs with the loop's own pin drivers |
+| Logic: loop filter, gear, modulator, register words and gains | `model/logic.py` | the RTL's formats |
+| Noise sources, transfer functions, jitter | `model/noise.py` | all of the above |
+| Loop, settling time, replay | `model/loop.py` | all of the above |
+
+The `model` bench (`make model`) measures the blocks on transistors at the corner, checks that every fitted parameter lies in its physical range, writes the fit to `corner.json` in its run folder, and prints `settle_ns` (the worse of a 4 % fast and a 4 % slow start, to within 0.3 %) and `jitter_ps` (1 to 125 MHz at 4.0 GHz) with the jitter of each source alone. Both are model figures. `python3 doc/plots/phase_noise.py corner.json doc/phase_noise_tt.png` draws the phase noise by source from a fit.
 
 ## Blocks
 
@@ -100,6 +117,10 @@ The step run with a 0.5 % frequency step and the model's replay of both runs (`m
 | Top | `spice/pll.sp` | All blocks, with the logic in Icarus through `d_cosim` and its outputs through kit buffers |
 
 Kit standard cells are used in three places: `BUFx4_ASAP7_75t_R` buffers the reference into the TDC and the logic, `BUFx2_ASAP7_75t_R` cells carry every logic output to the DCO and the divider, and the cells named in the TDC and divider schematics. Everything else is the project's own transistors.
+
+## Benches and their library
+
+Each bench is a command in `benches/` that sign-off runs as a module (`python3 -m benches.loop`) from the project's root. The code that the benches, the model and the tests share lives in `benchlib/`: running ngspice and building decks from the corner's header (`spicerun`), edge and power measurements (`measure`), the TDC's code and ring (`tdccode`, `tdcring`, `tdcbench`), the oscillator's code search (`dcotune`), kit cells (`kitcells`) and the loop's cycles (`loopcycles`). The model is the package `model/`.
 
 ## Documents
 
