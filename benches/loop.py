@@ -265,12 +265,13 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extr
     """A short run of the same deck gives the first Stop edges and the reference buffer's delay; the reference is
     then delayed so that the first Start lies tin_ratio Ts ahead of a Stop, and the loop is run.
 
-    The loop does not act before the third reference edge, so the short run's early Stop edges are the long run's."""
-    run_presets = dataclasses.replace(presets, fine=fine)
+    The loop does not act before the third reference edge, so the short run's early Stop edges are the long run's.
+    The logic starts from the fine word `fine`, while a behavioural oscillator keeps the lock code of the presets,
+    so a word off the lock code starts the run with a frequency error."""
     folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, run_presets, fine)
+    compile_logic(folder, presets, fine)
     probe = 0.5e-9
-    spicerun.run(f"{name}_align", loop_deck(f"{name} alignment", levels, probe, ALIGN_TIME, vdd, run_presets),
+    spicerun.run(f"{name}_align", loop_deck(f"{name} alignment", levels, probe, ALIGN_TIME, vdd, presets),
                  folder)
     starts, stops, _, _, _, _ = edges(folder, vdd)
 
@@ -286,7 +287,7 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extr
     delay -= REFERENCE_PERIOD * math.floor((delay - 0.2e-9) / REFERENCE_PERIOD)
     stop_time = delay + (cycles + 0.7) * REFERENCE_PERIOD
     began = time.time()
-    spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, run_presets, extra_vectors),
+    spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors),
                  folder)
     return time.time() - began, stop_time, buffer_delay
 

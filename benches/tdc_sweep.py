@@ -1,4 +1,5 @@
 # TDC sample-instant sweep over one ring turn
+import collections
 import math
 import os
 import sys
@@ -14,6 +15,7 @@ from benchlib import tdcring
 PERIOD = 0.8e-9
 PERIOD_STATES = 25
 WARMUP = 2
+DEFAULT_SAMPLES = 12
 FIRST_START = 0.8e-9
 CALIBRATION_CYCLES = 6
 TST_GUESS = 33e-12
@@ -37,10 +39,9 @@ def ring_only():
     return "\n".join(lines)
 
 
-def calibrate(vdd, folder):
-    """Forward and backward state times and the advance per cycle at a trial Tin."""
-    trial = 0.5 * (PERIOD + HALF_TURN * TST_GUESS)
-    starts = FIRST_START + PERIOD * np.arange(CALIBRATION_CYCLES)
+def calibrate(vdd, folder, period, trial, name="calibration"):
+    """Advance per cycle and forward and backward state times at a trial Tin."""
+    starts = FIRST_START + period * np.arange(CALIBRATION_CYCLES)
     stops = starts + trial
     ring_ic = " ".join(f"v(xring.n{index})={0 if index % 2 == 0 else vdd}" for index in range(tdccode.STAGES))
     vectors = " ".join([f"v(xring.n{index})" for index in range(tdccode.STAGES)] + ["v(start)", "v(stop)"])
@@ -48,25 +49,66 @@ def calibrate(vdd, folder):
 {ring_only()}
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vstart start_source 0 {tdcbench.edge_train(starts, PERIOD / 2, vdd)}
+vstart start_source 0 {tdcbench.edge_train(starts, period / 2, vdd)}
 rstart start_source start {{1k*rscale}}
-vstop stop_source 0 {tdcbench.edge_train(stops, PERIOD / 4, vdd)}
+vstop stop_source 0 {tdcbench.edge_train(stops, period / 4, vdd)}
 rstop stop_source stop {{1k*rscale}}
 vmask stop_mask 0 0
 xring start stop stop_mask vdd vss tdc_ring
 .ic {ring_ic} v(xring.xctl.q)=0 v(xring.xctl.q_n)={vdd}
 .option method=trap interp
-.tran {tdcbench.OUTPUT_STEP:.3e} {starts[-1] + PERIOD:.6e} 0 1p uic
-{spicerun.control("run", "wrdata calibration.txt " + vectors)}
+.tran {tdcbench.OUTPUT_STEP:.3e} {starts[-1] + period:.6e} 0 1p uic
+{spicerun.control("run", f"wrdata {name}.txt " + vectors)}
 """
-    spicerun.run("calibration", spicerun.deck("TDC ring calibration for the sweep", body), timeout_minutes=30)
-    time, values = spicerun.read_table(folder / "calibration.txt", columns=tdccode.STAGES + 2)
+    spicerun.run(name, spicerun.deck("TDC ring calibration for the sweep", body), timeout_minutes=30)
+    time, values = spicerun.read_table(folder / f"{name}.txt", columns=tdccode.STAGES + 2)
     moments, positions = tdcring.ring_track(time, values[:tdccode.STAGES], vdd / 2)
     start_edges = measure.crossings(time, values[-2], vdd / 2, "rise")
     tst_forward, tst_backward = tdcring.run_state_times(moments, positions)
     ring = tdcring.fractional_position(moments, positions, start_edges[2:] - RING_LEAD)
     advance = float(np.mean(np.diff(ring)))
-    return trial, advance, tst_forward, tst_backward
+    return advance, tst_forward, tst_backward
+
+
+Timing = collections.namedtuple("Timing", "period tin step samples tst_forward tst_backward")
+
+
+def ideal_tin(target, period, tst_forward, tst_backward):
+    """Tin at which an ideal ring advances by target states a period."""
+    return (target + period / tst_backward) / (1 / tst_forward + 1 / tst_backward)
+
+
+def choose_timing(measure_ring, samples=None, step_ps=None):
+    """Sweep period, Tin, step and sample count from ring measurements.
+
+    measure_ring(period, trial) returns the advance per cycle and the forward and backward state times.
+    """
+    # Measure the ring at the nominal period
+    trial = 0.5 * (PERIOD + HALF_TURN * TST_GUESS)
+    advance, tst_forward, tst_backward = measure_ring(PERIOD, trial)
+    tiro = tdccode.STATES * tst_backward
+    if step_ps is None:
+        samples = samples or DEFAULT_SAMPLES
+        step = tiro / (2 * samples)
+    else:
+        step = step_ps * 1e-12
+        samples = samples or math.ceil(tiro / (2 * step))
+
+    # Stretch the period at slow corners so that each half cycle outlasts the latch's reversal delay
+    period = max(PERIOD, PERIOD_STATES * tst_backward)
+    target = HALF_TURN + 0.5 * step / tst_backward
+
+    # Measure again at the stretched period and near the sweep's Tin. The advance through a reversal
+    # changes when the backward half cycle is short, so the nominal period's advance misplaces the samples.
+    if period > PERIOD:
+        trial = ideal_tin(target, period, tst_forward, tst_backward)
+        advance, tst_forward, tst_backward = measure_ring(period, trial)
+
+    # Choose Tin so that each cycle moves the ring half a turn plus half a step
+    tin = trial + (target - advance) / (1 / tst_forward + 1 / tst_backward)
+    if not 0.1 * period < tin < 0.9 * period:
+        raise spicerun.SimError(f"the sweep needs Tin = {tin * 1e12:.0f} ps, outside the period")
+    return Timing(period, tin, step, samples, tst_forward, tst_backward)
 
 
 def deck(name, period, tin, first, samples, vdd):
@@ -83,28 +125,20 @@ def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = spicerun.workdir()
-    samples = int(os.environ.get("TDC_SWEEP_SAMPLES", "12"))
+    samples = int(os.environ["TDC_SWEEP_SAMPLES"]) if "TDC_SWEEP_SAMPLES" in os.environ else None
     step_text = os.environ.get("TDC_SWEEP_STEP_PS")
+    step_ps = float(step_text) if step_text else None
 
-    # Measure the ring before choosing Tin
-    trial, advance, tst_forward, tst_backward = calibrate(vdd, folder)
-    tiro = tdccode.STATES * tst_backward
-    step = float(step_text) * 1e-12 if step_text else tiro / (2 * samples)
-    if step_text and "TDC_SWEEP_SAMPLES" not in os.environ:
-        samples = math.ceil(tiro / (2 * step))
-    print(f"tdc_sweep: corner {corner['corner']}, calibration Tst {tst_forward * 1e12:.2f} ps forward, "
-          f"{tst_backward * 1e12:.2f} ps backward; {2 * samples} samples {step * 1e12:.2f} ps apart", flush=True)
-
-    # Choose Tin so that each cycle moves the ring half a turn plus half a step
-    # Stretch the period at slow corners so that each half cycle outlasts the latch's reversal delay.
-    period = max(PERIOD, PERIOD_STATES * tst_backward)
-    target = HALF_TURN + 0.5 * step / tst_backward
-    tin = trial + (target - advance + (period - PERIOD) / tst_backward) / (1 / tst_forward + 1 / tst_backward)
-    if not 0.1 * period < tin < 0.9 * period:
-        raise spicerun.SimError(f"the sweep needs Tin = {tin * 1e12:.0f} ps, outside the period")
+    # Measure the ring and choose the sweep's timing
+    names = iter(["calibration", "calibration_stretched"])
+    timing = choose_timing(lambda period, trial: calibrate(vdd, folder, period, trial, next(names)), samples, step_ps)
+    period, tin, step, samples = timing.period, timing.tin, timing.step, timing.samples
+    print(f"tdc_sweep: corner {corner['corner']}, calibration Tst {timing.tst_forward * 1e12:.2f} ps forward, "
+          f"{timing.tst_backward * 1e12:.2f} ps backward; {2 * samples} samples {step * 1e12:.2f} ps apart, "
+          f"period {period * 1e9:.4f} ns, Tin {tin * 1e12:.1f} ps", flush=True)
 
     # Sweep two quarter-turn-shifted halves side by side
-    shift = 0.25 * tiro
+    shift = 0.25 * tdccode.STATES * timing.tst_backward
     jobs = [deck("sweep_a", period, tin, FIRST_START, samples, vdd),
             deck("sweep_b", period, tin, FIRST_START + shift, samples, vdd)]
     tdcbench.run_all([(name, text) for name, text, _ in jobs], 30 + 4 * samples)
