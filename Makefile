@@ -28,13 +28,13 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard cells/device
 	@xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(NETLIST_DIR) $< >$(NETLIST_DIR)/$*.log 2>&1
 	@grep -qi "^\.subckt $* " $@ || { echo "xschem wrote no subcircuit $* (see $(NETLIST_DIR)/$*.log)"; exit 1; }
 
-# Run one bench through signoff sim and show its progress lines as they come; signoff prints the rows last
+# Run one bench through signoff sim, show its progress lines as they come, then the rows that signoff judged
 # $(1) bench, $(2) corners with commas between them
 define simulate
-	@out=$(BUILD)/signoff/sim-$(1); rm -rf $$out; \
-	$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --out $$out & pid=$$!; \
+	@out=$(BUILD)/signoff/sim-$(1); rm -rf $$out; mkdir -p $(BUILD)/signoff; \
+	$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --out $$out >$$out.rows 2>&1 & pid=$$!; \
 	tail -F -n +1 --pid=$$pid $(foreach corner,$(subst $(comma), ,$(2)),$$out/spec/$(1)/$(corner)/command.log) 2>/dev/null; \
-	wait $$pid
+	wait $$pid; status=$$?; cat $$out.rows; exit $$status
 endef
 comma := ,
 
