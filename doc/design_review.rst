@@ -42,8 +42,8 @@ still to come.
        transistor loop takes longer than 30 minutes for 24 cycles, so the
        bench uses the specification's two-run form (a settling run with
        behavioural oscillator and dividers fitted at the corner, and ten
-       cycles on transistors alone); the step run and the model's replay:
-       ``pll:spec:model_agreement``
+       cycles on transistors alone); the step run, in the settling run's
+       form, and the model's replay of both: row ``model_agreement``
    * - R3
      - With the first DCO range, fmax at ss was 3.6 to 3.76 GHz and fmin at ff
        2.13 to 2.2 GHz.
@@ -57,8 +57,9 @@ still to come.
      - serious
      - Second-order sigma-delta on five fractional bits at a quarter of the
        output frequency.
-     - ``tests/rtl`` modulator test (mean and range); the jitter by source:
-       ``model``
+     - ``tests/rtl`` modulator test (mean and range); ``model`` bench prints
+       the jitter by source with and without the modulator's quantisation,
+       and the code quantisation without a modulator
    * - R5
      - Stepping the divider to N+1 for the trim set Tin/Ts to 0.5225 at
        N = 16, outside the lock window.
@@ -81,9 +82,11 @@ still to come.
      - serious
      - Two Gray counters on boundaries half a turn apart; the decoder reads
        the one at least a quarter turn from the sample.
-     - ``tdc_sweep`` bench (worst code error over one ring turn in 2 ps
-       steps); ``tests/rtl`` decoder test; the decode's Python twin in
-       ``tests/test_tdccode.py``
+     - ``tdc_sweep`` bench, row ``tdc_sweep_error`` at every corner (worst
+       code error over one ring turn, in CI with 24 Start instants a turn,
+       30 to 40 ps apart, not the 2 ps steps of the finding:
+       ``tdc_sweep_fine_steps``); ``tests/rtl`` decoder test; the decode's
+       Python twin in ``tests/test_tdccode.py``
    * - R8
      - Band search at mid fine code raised ``cal_error`` at ss, N = 16,
        although fmax passed.
