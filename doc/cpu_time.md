@@ -12,6 +12,9 @@ The architecture estimated the CPU time of each bench before any circuit existed
 | 24-cycle settling run (`loop` bench, two-run form) | behavioural oscillator and dividers, transistor TDC, spine and kit buffers | 101 ns | 2,671 s elapsed at a load average near 10 | about 105 s elapsed |
 | `make loop` at tt, whole bench, on an otherwise idle machine | block measurements, then the settling and ten-cycle transistor runs side by side | 101 ns and 46 ns | 71.7 min user time, 41.6 min elapsed; block measurements 574 s, run one after another before the TDC calibration moved beside the code search | settling run 77 s, transistor run 119 s elapsed |
 | 24-cycle behavioural loop | behavioural oscillator, dividers and TDC, kit buffers and spine on transistors | 100 ns | about 10 min | about 25 s |
+| `make loop` at tt, whole bench with the step run and the model's replay (load average 4 to 7 from other runs) | block measurements (three TDC runs beside the code search), then the settling, step and ten-cycle transistor runs side by side | 101 ns, 101 ns and 46 ns | 101.5 min user time, 48 min elapsed; block measurements 19.1 min | settling run 55.5 s, step run 56.4 s, transistor run 156.9 s; replay of a run 3 ms |
+
+The settling form's runs got cheaper by two changes, measured on the first 12 ns of the settling run at tt, one ngspice run each: with XSPICE devices in the deck ngspice lowers trtol from 7 to 1, and the 2 ps step limit set nearly every time point (6,343 points in 12 ns). The stock trtol of 7 (`.option xtrtol=7`) took the run from 298 s to 243 s, and a 4 ps limit on top from there to between 180 s (3.5 ps) and 150 s (5 ps). The Stop edges moved by at most 2 ps between these settings, as much as they moved between 2 ps steps with and without the trtol change. The ten-cycle transistor run keeps 2 ps and the lowered trtol, because its power figure moved by 4 % with the trtol change.
 
 The whole transistor loop therefore needs about an hour for its 24 cycles at tt, more than the 30 minutes that the specification allows a corner. The `loop` bench uses the specification's two-run form instead: a 24-cycle settling run with the behavioural oscillator and dividers fitted at the corner and the TDC on transistors, and ten cycles on transistors alone. Note that on a loaded machine the settling run itself took 44 minutes elapsed, because it keeps the transistor TDC; the two runs run side by side, so a corner's loop bench takes about an hour of elapsed time.
 
@@ -30,11 +33,19 @@ Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulati
 
 The loop bench at ff sets the length of CI. Its settling run took 2,788 s elapsed (111 s a reference cycle) and its transistor run 1,986 s (172 s a cycle), and the bench ended 65 minutes after CI began. To shorten that path the TDC calibration runs side by side with the oscillator's code search and the divider fit. The run before that change (commit 86cd788, same benches otherwise) took 74 minutes.
 
+## Benches that joined the sign-off
+
+Measured one bench at one corner at a time with `signoff sim`, while other simulations ran on the machine (load average 4 to 8).
+
+| Bench | tt | ss | ff | Note |
+|---|---|---|---|---|
+| `tdc_sweep` | 14.6 min (8 min elapsed) | 17.6 min (10 min) | 14.1 min (8 min) | two sweeps of 24 Start instants side by side |
+| `div` | 12.1 min (8 min) | 13.5 min (7 min) | 9.8 min (6 min) | every ratio at the corner's test frequency, 4.0 and 2.0 GHz, and faster probes |
+
 ## Benches outside the sign-off
 
 | Bench | CPU time at tt | Note |
 |---|---|---|
 | TDC calibration run | 3.5 min for 20 ns | TDC alone, 2 ps steps |
 | `tdc_psr` | more than 80 min a record | two 100-cycle records side by side, 1 ps steps; run outside CI as `make tdc-psr` |
-| `tdc_sweep`, `div` | not measured at every corner yet | defined in the configuration, but no row uses them, so sign-off does not run them |
 | logic tests (`tests/test_rtl.py`) | 22 s | Icarus testbenches, Yosys synthesis, Verilator lint |
