@@ -32,11 +32,11 @@ CALIBRATION_CYCLES = 5
 CALIBRATION_RATIOS = (0.46, 0.52)
 MAX_STEP = "2p"
 
-# The settling form's runs take 4 ps steps (60 a DCO period) and the analog default trtol of 7, which ngspice
-# lowers to 1 whenever XSPICE devices are present. A 12 ns stretch of the settling run at tt took half the CPU
-# time this way and moved its Stop edges by at most 2 ps, no more than the time step itself did.
+# Every loop run takes the analog default trtol of 7, which ngspice lowers to 1 whenever XSPICE devices are
+# present, and the settling form's runs take 4 ps steps (60 a DCO period). A 12 ns stretch of the settling run at tt
+# took half the CPU time this way and moved its Stop edges by at most 2 ps, no more than the time step itself did.
 SETTLING_MAX_STEP = "4p"
-SETTLING_OPTIONS = "xtrtol=7"
+LOOP_OPTIONS = "method=trap xtrtol=7"
 DIVIDER_DELAY = 25e-12
 BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
@@ -225,7 +225,6 @@ def loop_deck(title, levels, reference_delay, stop_time, vdd, presets, extra_vec
     if "tdc.sp" in levels:
         extra += "\n" + start_conditions(vdd)
     analysis = f"tran 1p {stop_time:.6e} 0 {SETTLING_MAX_STEP if settling_form else MAX_STEP} uic"
-    options = f"method=trap {SETTLING_OPTIONS}" if settling_form else "method=trap"
     body = f"""
 Vsupply vdd 0 {{vdd}}
 Vreference reference_source 0 pulse(0 {{vdd}} {reference_delay:.6e} 20p 20p {REFERENCE_PERIOD / 2 - 20e-12:.6e} {REFERENCE_PERIOD:.6e})
@@ -234,7 +233,7 @@ Vreset rst_n 0 pwl(0 {{vdd}} 50p {{vdd}} 70p 0 {RESET_RELEASE:.3e} 0 {RESET_RELE
 xpll ref rst_n clk_tile vdd 0 pll
 Ctile clk_tile 0 {{50f*cscale}}
 {extra}
-.option {options}
+.option {LOOP_OPTIONS}
 {spicerun.control(analysis, "wrdata edges.txt v(xpll.start) v(xpll.stop) v(xpll.clk_div) i(Vsupply)" + extra_vectors)}
 """
     return spicerun.deck(title, body, includes=levels, mismatch=seed > 0, seed=seed or None)

@@ -14,7 +14,7 @@ The architecture estimated the CPU time of each bench before any circuit existed
 | 24-cycle behavioural loop | behavioural oscillator, dividers and TDC, kit buffers and spine on transistors | 100 ns | about 10 min | about 25 s |
 | `make loop` at tt, whole bench with the step run and the model's replay (load average 4 to 7 from other runs) | block measurements (three TDC runs beside the code search), then the settling, step and ten-cycle transistor runs side by side | 101 ns, 101 ns and 46 ns | 101.5 min user time, 48 min elapsed; block measurements 19.1 min | settling run 55.5 s, step run 56.4 s, transistor run 156.9 s; replay of a run 3 ms |
 
-The settling form's runs got cheaper by two changes, measured on the first 12 ns of the settling run at tt, one ngspice run each: with XSPICE devices in the deck ngspice lowers trtol from 7 to 1, and the 2 ps step limit set nearly every time point (6,343 points in 12 ns). The stock trtol of 7 (`.option xtrtol=7`) took the run from 298 s to 243 s, and a 4 ps limit on top from there to between 180 s (3.5 ps) and 150 s (5 ps). The Stop edges moved by at most 2 ps between these settings, as much as they moved between 2 ps steps with and without the trtol change. The ten-cycle transistor run keeps 2 ps and the lowered trtol: it gives the power figure, and the mean supply current of the 12 ns stretch moved by 4 % with the trtol change.
+The settling form's runs got cheaper by two changes, measured on the first 12 ns of the settling run at tt, one ngspice run each: with XSPICE devices in the deck ngspice lowers trtol from 7 to 1, and the 2 ps step limit set nearly every time point (6,343 points in 12 ns). The stock trtol of 7 (`.option xtrtol=7`) took the run from 298 s to 243 s, and a 4 ps limit on top from there to between 180 s (3.5 ps) and 150 s (5 ps). The Stop edges moved by at most 2 ps between these settings, as much as they moved between 2 ps steps with and without the trtol change. Every loop run now takes trtol 7, and the ten-cycle transistor run keeps its 2 ps steps. Note that the mean supply current of the 12 ns stretch moved by 4 % with the trtol change, so the power figure of the transistor run may move by as much.
 
 The whole transistor loop therefore needs about an hour for its 24 cycles at tt, more than the 30 minutes that the specification allows a corner. The `loop` bench uses the specification's two-run form instead: a 24-cycle settling run with the behavioural oscillator and dividers fitted at the corner and the TDC on transistors, and ten cycles on transistors alone. Note that on a loaded machine the settling run itself took 44 minutes elapsed, because it keeps the transistor TDC; the two runs run side by side, so a corner's loop bench takes about an hour of elapsed time.
 
