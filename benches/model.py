@@ -1,0 +1,590 @@
+#!/usr/bin/env python3
+# Model bench
+import concurrent.futures
+import math
+import sys
+import threading
+import time
+
+import numpy as np
+
+import model
+import model.converter
+import model.logic
+import model.loop
+import model.noise
+from benchlib import dcotune
+from benchlib import isf
+from benchlib import measure
+from benchlib import spicerun
+from benchlib import stagenoise
+from benchlib import tdcbench
+from benchlib import tdccode
+from benchlib import tdcfit
+from benchlib import tdcring
+
+REFERENCE_PERIOD = 4e-9
+RATIO = 16
+TARGET = RATIO / REFERENCE_PERIOD
+STAGES = 5
+PROCESSES = 3
+
+# Oscillator gains
+SUPPLY_STEP = 0.02
+
+# Impulse sensitivity, DC current and bias points at the lock code
+KICKED_NODE = "ring3"
+KICKED_INPUT = "ring2"
+KICKS = 24
+KICK_CHARGE = 3e-15
+KICK_SPACING = 3
+KICK_SETTLE = 1.0
+FIRST_KICK = 2.5e-9
+FREE_LEAD = 2.5e-9
+DC_CURRENT = 40e-6
+DC_LEVELS = 6
+DC_HOLD_PERIODS = 5
+DC_SETTLE_PERIODS = 2
+DC_RAMP = isf.CURRENT_RAMP
+KICK_STEP = "1p"
+RESIDUAL_SHARE = 0.05
+GAP_SHARE = 1.8
+
+# The oscillator runs after the code search keep the spine but put the divider inputs' 1 fF in place of the divider
+# and divide-by-4, which double their run time. The ring sits behind two buffers: with the real divider the kick
+# steps agree within 0.1 fs and the frequency within 1e-7.
+KICK_LOADS = dcotune.SPINE_LOADS
+KICK_LEVELS = dcotune.SPINE_LEVELS
+
+# Stage noise
+NOISE_POINTS = 10
+NOISE_LOW = 1e3
+NOISE_HIGH = 1e9
+NOISE_PER_DECADE = 10
+
+# At ff the operating points with the input near a rail need more than the default 100 iterations
+NOISE_ITERATIONS = 1000
+
+# TDC with the loop's own pin drivers. Its runs take 3 ps steps: against 2 ps the fitted state times move by
+# 0.03 %, the path offset by 0.2 ps and the skew by 0.02 ps, for a quarter less CPU time.
+TIN_RATIOS = (0.46, 0.52)
+TIN_TOLERANCE = 0.005
+TDC_STARTS = 3
+TDC_STEP = "3p"
+CLOCK_EDGE = 20e-12
+CLOCK_START = 0.1e-9
+DRIVER_LEVELS = ["div.sp", "div4.sp"]
+PROBE_EDGE = 1.0e-9
+PROBE_GATE = 1.0e-9
+PROBE_LIMIT = 8e-9
+STOP_TOLERANCE = 5e-12
+READY = 0.2e-9
+TRACK_BEGIN = 0.3e-9
+RING_LEAD = 0.1e-9
+CAPTURE = 0.5e-9
+
+# The samplers catch the ring about 30 ps after the Start pin, and the first sample must let both turn counters be
+# read so that their offset is learned: start the ring so that this sample lands in the middle of states 4 to 9.
+SAMPLE_DELAY = 30e-12
+READABLE_STATE = 7.0
+TDC_SUPPLY_STEP = 0.02
+SUPPLY_RUN_START = 0.2e-9
+SUPPLY_RUN_FORWARD = 0.6e-9
+SUPPLY_RUN_BACKWARD = 0.6e-9
+
+SLOTS = threading.BoundedSemaphore(PROCESSES)
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def simulate(name, title, body, levels, minutes=60):
+    """Run one deck in its own folder once an ngspice slot is free; return the folder."""
+    folder = spicerun.workdir() / name
+    text = spicerun.deck(title, body, includes=levels)
+    with SLOTS:
+        began = time.time()
+        spicerun.run(name, text, folder, timeout_minutes=minutes)
+    say(f"{name} done in {time.time() - began:.0f} s")
+    return folder
+
+
+def code_sources(band, fine):
+    names = dcotune.line_names()
+    return "\n".join(f"V{name} {name} 0 {{vdd}}" if bit else f"V{name} {name} 0 0"
+                     for name, bit in zip(names, dcotune.code_bits(band, fine)))
+
+
+def scaled_supply(body, scale):
+    """A deck body with every {vdd} level, the oscillator's rails and code lines, scaled."""
+    return body.replace("{vdd}", f"{{vdd*{scale:.6f}}}")
+
+
+# Oscillator gains
+def gains(code, vdd):
+    """Band gain from the neighbouring bands and supply sensitivity from two supplies, at the lock code."""
+    fine = int(round(code.fine))
+    bands = [band for band in (code.band - 1, code.band, code.band + 1) if 0 <= band < dcotune.BANDS]
+    jobs = {"bands": ([(band, fine) for band in bands], 1.0)}
+    for name, scale in (("supply_high", 1 + SUPPLY_STEP), ("supply_low", 1 - SUPPLY_STEP)):
+        jobs[name] = ([(code.band, fine)], scale)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {}
+        for name, (codes, scale) in jobs.items():
+            body = scaled_supply(dcotune.sweep_body(codes, KICK_LOADS), scale)
+            futures[name] = pool.submit(simulate, name, f"DCO {name}", body, KICK_LEVELS)
+        results = {}
+        for name, future in futures.items():
+            codes, scale = jobs[name]
+            results[name] = [value for value, _ in dcotune.read_sweep(future.result() / "sweep.txt", codes, vdd * scale)]
+    found = dict(zip(bands, results["bands"]))
+    band_gain = band_step(found, code.band)
+    sensitivity = math.log(results["supply_high"][0] / results["supply_low"][0]) / \
+        math.log((1 + SUPPLY_STEP) / (1 - SUPPLY_STEP))
+    say("bands " + ", ".join(f"{band}: {value / 1e9:.4f} GHz" for band, value in found.items())
+        + f" at fine {fine}; {results['supply_high'][0] / 1e9:.4f} and {results['supply_low'][0] / 1e9:.4f} GHz "
+        f"at {1 + SUPPLY_STEP:.2f} and {1 - SUPPLY_STEP:.2f} of the supply")
+    return band_gain, sensitivity
+
+
+def band_step(frequencies, band):
+    """Share of the frequency gained per band at a band, from its neighbours (one-sided at either end)."""
+    if band not in frequencies:
+        raise measure.MeasureError(f"band {band} was not measured")
+    lower = frequencies.get(band - 1)
+    upper = frequencies.get(band + 1)
+    if lower is not None and upper is not None:
+        step = (upper - lower) / 2
+    elif upper is not None:
+        step = upper - frequencies[band]
+    elif lower is not None:
+        step = frequencies[band] - lower
+    else:
+        raise measure.MeasureError("the band gain needs a neighbouring band")
+    gain = step / frequencies[band]
+    if not gain > 0:
+        raise measure.MeasureError(f"the frequency does not rise with the band at band {band}")
+    return gain
+
+
+# Free-running oscillator and DC current
+def oscillator_deck(band, fine, sources, stop):
+    ports = " ".join(dcotune.line_names())
+    nodes = " ".join(f"v(xdco.ring{index})" for index in range(1, STAGES + 1))
+    return f"""
+Vdco vdd_dco 0 {{vdd}}
+Vload vdd_load 0 {{vdd}}
+xdco {ports} clk_spine clk_div vdd_dco 0 dco
+{KICK_LOADS.strip()}
+{code_sources(band, fine)}
+{sources}
+.ic v(xdco.ring1)=0 v(xdco.ring2)={{vdd}} v(xdco.ring3)=0 v(xdco.ring4)={{vdd}}
+.option method=trap
+{spicerun.control(f"tran 1p {stop:.6e} 0 {KICK_STEP} uic", f"wrdata oscillator.txt v(clk_spine) {nodes}")}
+"""
+
+
+def free_body(band, fine):
+    steps, end = isf.current_steps(FREE_LEAD, DC_HOLD_PERIODS / TARGET, DC_CURRENT, DC_LEVELS)
+    return oscillator_deck(band, fine, f"Idc 0 xdco.{KICKED_NODE} {steps}", end + 0.05e-9)
+
+
+def read_oscillator(folder, vdd):
+    time_axis, waves = spicerun.read_table(folder / "oscillator.txt", columns=1 + STAGES)
+    level = vdd / 2
+    clock, ring = waves[0], waves[1:]
+    kicked = ring[int(KICKED_NODE[-1]) - 1]
+    return (time_axis, measure.crossings(time_axis, clock, level, "rise"),
+            measure.crossings(time_axis, clock, level, "fall"), measure.crossings(time_axis, kicked, level, "rise"),
+            ring)
+
+
+def read_free(folder, vdd):
+    """Free-running frequency and noise bias points from the lead, and the DC sensitivity from the current steps."""
+    time_axis, rises, _, kicked_rises, ring = read_oscillator(folder, vdd)
+    free = isf.window_frequency(rises, FREE_LEAD / 2, FREE_LEAD)
+    period = 1.0 / free
+    dc, residual = isf.dc_sensitivity(rises, FREE_LEAD, DC_HOLD_PERIODS / TARGET, DC_LEVELS, DC_CURRENT,
+                                      DC_SETTLE_PERIODS * period)
+
+    # Take the bias points from the last whole cycle before the current steps
+    before = kicked_rises[kicked_rises + period < FREE_LEAD - DC_RAMP]
+    if before.size == 0:
+        raise measure.MeasureError("no whole cycle of the kicked node before the current steps")
+    kicked = ring[int(KICKED_NODE[-1]) - 1]
+    driving = ring[int(KICKED_INPUT[-1]) - 1]
+    bias = stagenoise.bias_points(time_axis, driving, kicked, before[-1], period, NOISE_POINTS)
+    say(f"free-running at {free / 1e9:.5f} GHz; d(omega)/dI {dc:.4g} rad/C from {DC_LEVELS} levels of "
+        f"+-{DC_CURRENT * 1e6:.0f} uA, worst period residual {residual * 1e15:.2f} fs")
+    return free, dc, bias
+
+
+# Impulse sensitivity
+def kick_plan(frequency):
+    period = 1.0 / frequency
+    centres = isf.kick_times(FIRST_KICK, period, KICKS, KICK_SPACING)
+    charges = isf.alternating_charges(isf.planned_phases(KICKS), KICK_CHARGE)
+    end = centres[-1] + (KICK_SPACING + 0.5) * period
+    return period, centres, charges, end
+
+
+def kick_body(band, fine, frequency):
+    _, centres, charges, end = kick_plan(frequency)
+    return oscillator_deck(band, fine, f"Ikick 0 xdco.{KICKED_NODE} {isf.kick_wave(centres, charges)}", end)
+
+
+def read_kicks(folder, frequency, vdd):
+    """Phase and ISF of each kick, read from the output's edges, which the kick reaches only through the buffer."""
+    _, centres, charges, end = kick_plan(frequency)
+    _, rises, falls, kicked_rises, _ = read_oscillator(folder, vdd)
+    period = 1.0 / isf.window_frequency(rises, FIRST_KICK / 2, centres[0])
+    steps, residuals = isf.phase_steps([rises, falls], centres, period, KICK_SETTLE * period, begin=FIRST_KICK / 2,
+                                       end=end)
+    worst = float(np.max(residuals))
+    limit = RESIDUAL_SHARE * float(np.max(np.abs(steps)))
+    if worst > limit:
+        raise measure.MeasureError(f"the kick fits leave {worst * 1e15:.1f} fs of residual, more than "
+                                   f"{limit * 1e15:.1f} fs")
+    phases = isf.kick_phases(kicked_rises, centres, period)
+    gap = tdcring.largest_gap(phases, 2 * math.pi)
+    if gap > GAP_SHARE * 2 * math.pi / KICKS:
+        raise measure.MeasureError(f"the kicks leave a gap of {gap:.3f} rad in the period: the oscillator ran at "
+                                   f"{1 / period / 1e9:.5f} GHz, not near the {frequency / 1e9:.5f} GHz they were "
+                                   "planned for")
+    values = isf.isf(steps, charges, period)
+    say(f"ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC: rms {isf.rms(phases, values):.4g} rad/C, mean "
+        f"{isf.period_mean(phases, values):.4g} rad/C, largest gap {gap:.3f} rad, worst fit residual "
+        f"{worst * 1e15:.2f} fs")
+    return isf.sorted_by_phase(phases, values)
+
+
+# Stage noise
+def noise_body(band, fine, inputs, outputs):
+    """One stage loaded by the next, its output held by a source whose current is the noise, and a .noise at
+    each bias point."""
+    ports = " ".join(dcotune.line_names())
+    commands = []
+    for index, (level_in, level_out) in enumerate(zip(inputs, outputs)):
+        commands += [f"alter Vin dc = {level_in:.6f}",
+                     f"alter Vhold dc = {level_out:.6f}",
+                     f"noise v(sense) Vin dec {NOISE_PER_DECADE} {NOISE_LOW:g} {NOISE_HIGH:g}",
+                     f"setplot noise{2 * index + 1}",
+                     f"wrdata point{index}.txt onoise_spectrum"]
+    return f"""
+Vsupply vdd 0 {{vdd}}
+{code_sources(band, fine)}
+Vin stage_in 0 dc 0 ac 1
+xstage stage_in {ports} stage_out vdd 0 dco_stage
+xload stage_out {ports} next vdd 0 dco_stage
+Vhold stage_out 0 dc 0
+Hsense sense 0 Vhold 1
+.option itl1={NOISE_ITERATIONS}
+{spicerun.control(*commands)}
+"""
+
+
+def read_noise(folder, count):
+    white, flicker = [], []
+    for index in range(count):
+        frequency, (density,) = spicerun.read_table(folder / f"point{index}.txt", columns=1)
+        fitted = stagenoise.fit(frequency, density ** 2, NOISE_LOW, NOISE_HIGH)
+        white.append(fitted[0])
+        flicker.append(fitted[1])
+    return white, flicker
+
+
+# TDC with the loop's pin drivers
+def drivers(reference_wave):
+    """The reference into Start through a kit buffer and the divider at 16 into Stop, as in the loop."""
+    period = 1.0 / TARGET
+    return f"""
+Vreference reference_source 0 {reference_wave}
+Rreference reference_source reference {{50*rscale}}
+xreference_buffer vss vdd reference start BUFx4_ASAP7_75t_R
+Vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_START:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {period / 2 - CLOCK_EDGE:.6e} {period:.6e})
+Rclock clock_source clock {{50*rscale}}
+xclock_buffer clock clk_div vdd vss dco_outbuf
+xdivider clk_div vss vss vss vss vdd stop vdd vss div
+xquarter clk_div clk_sd vdd vss div4
+"""
+
+
+def reference_pulses(delay):
+    return (f"pulse(0 {{vdd}} {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {REFERENCE_PERIOD / 2 - CLOCK_EDGE:.6e} "
+            f"{REFERENCE_PERIOD:.6e})")
+
+
+def reference_edge(moment):
+    return f"pwl(0 0 {moment:.6e} 0 {moment + CLOCK_EDGE:.6e} {{vdd}})"
+
+
+def tdc_body(reference_wave, ring_state, stop_time, vdd, first_stop_after=None):
+    """The TDC driven as in the loop, its ring started in a given state and its latch backward.
+
+    With first_stop_after set, the run ends at the first Stop edge after that moment."""
+    outputs = " ".join(tdcbench.OUTPUTS)
+    loads = "\n".join(f"Cload_{name} {name} 0 {{1f*cscale}}" for name in tdcbench.OUTPUTS)
+    levels = tdccode.phase_word(ring_state)
+    ring_ic = " ".join(f"v({node})={vdd if level else 0}" for node, level in zip(tdcbench.RING, levels))
+    vectors = " ".join([f"v({node})" for node in tdcbench.RING] + ["v(start)", "v(stop)"] +
+                       [f"v({name})" for name in tdcbench.OUTPUTS] + ["v(vdd)", "i(vsupply)"])
+    commands = [f"tran 1p {stop_time:.6e} 0 {TDC_STEP} uic", f"wrdata tdc.txt {vectors}", "wrdata clock.txt v(clk_div)"]
+    gate = ""
+    if first_stop_after is not None:
+        gate = f"Bstop_gate stop_gate 0 V = v(stop)*u(time-{first_stop_after:.4e})"
+        commands.insert(0, f"stop when v(stop_gate) > {vdd / 2:.4f}")
+    return f"""
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+{drivers(reference_wave).strip()}
+vmask stop_mask 0 0
+xtdc start stop stop_mask {outputs} vdd vss tdc
+{loads}
+{gate}
+.ic {ring_ic} v(xtdc.xctl.q)=0 v(xtdc.xctl.q_n)={vdd}
+.option method=trap
+{spicerun.control(*commands)}
+"""
+
+
+def first_stop(stops, clock_edges):
+    """The first Stop of the steady train, each one RATIO clock edges after the one before."""
+    stops = np.asarray(stops, dtype=float)
+    for index in range(stops.size - 1):
+        counted = np.count_nonzero((clock_edges > stops[index]) & (clock_edges <= stops[index + 1]))
+        if counted == RATIO:
+            return float(stops[index])
+    raise measure.MeasureError(f"the divider gave no two Stop edges {RATIO} clock edges apart")
+
+
+def ring_state_for(moments, positions, begin, end, moment, wanted):
+    """The starting state that puts the ring at position `wanted` at `moment`, from a track that starts in state 0.
+
+    The track runs backward between begin and end; past end it is carried on at the same state time. The ring's
+    stages are alike, so starting k states on moves every later position by k."""
+    inside = (moments >= begin) & (moments <= end)
+    if np.count_nonzero(inside) < 8:
+        raise measure.MeasureError("too few ring crossings before the probe edge to predict the ring")
+    times, places = moments[inside], positions[inside]
+    if np.any(np.diff(places) != -1):
+        raise measure.MeasureError("the ring did not run backward before the first Start")
+    state_time = (times[-1] - times[0]) / (places[0] - places[-1])
+    position = places[-1] + 1 - (moment - times[-1]) / state_time
+    return int(round(wanted - position)) % tdccode.STATES
+
+
+def probe_run(vdd):
+    """The main deck with one early Start edge and no more, up to the divider's first Stop after start-up.
+
+    It gives the first steady Stop, the reference buffer's delay with the real Start pin, and the ring's
+    backward motion, which the main runs repeat exactly up to their first Start because nothing else differs."""
+    folder = simulate("tdc_probe", "TDC probe run with the loop's drivers",
+                      tdc_body(reference_edge(PROBE_EDGE), 0, PROBE_LIMIT, vdd, first_stop_after=PROBE_GATE),
+                      ["tdc.sp"] + DRIVER_LEVELS)
+    record = tdcbench.Record(folder / "tdc.txt", vdd)
+    starts = record.starts[record.starts > PROBE_EDGE]
+    stops = record.stops[record.stops > PROBE_GATE]
+    if starts.size == 0:
+        raise measure.MeasureError("the probe run gave no Start edge at the pin")
+    if stops.size == 0:
+        raise measure.MeasureError(f"the divider gave no Stop edge within {PROBE_LIMIT * 1e9:.1f} ns")
+    buffer_delay = starts[0] - PROBE_EDGE - CLOCK_EDGE / 2
+    return stops[0], buffer_delay, record.moments, record.positions
+
+
+def read_tdc(folder, ratio, expected_stop, vdd):
+    """One run: its record with the start-up edges dropped, Tin at the pins, advances, D and divider delays."""
+    record = tdcbench.Record(folder / "tdc.txt", vdd)
+    time_axis, (clock,) = spicerun.read_table(folder / "clock.txt", columns=1)
+    clock_edges = measure.crossings(time_axis, clock, vdd / 2, "rise")
+    stop = first_stop(record.stops, clock_edges)
+    if abs(stop - expected_stop) > STOP_TOLERANCE:
+        raise measure.MeasureError(f"{folder.name}: the divider's first steady Stop came at {stop * 1e9:.4f} ns, "
+                                   f"not at {expected_stop * 1e9:.4f} ns as in the probe run")
+    record.starts = record.starts[record.starts > READY]
+    record.stops = record.stops[record.stops >= stop - 1e-12]
+    keep = record.moments >= TRACK_BEGIN
+    record.moments, record.positions = record.moments[keep], record.positions[keep]
+    if record.starts.size != TDC_STARTS:
+        raise measure.MeasureError(f"{folder.name}: {record.starts.size} Start edges, {TDC_STARTS} expected")
+    tins = tdcfit.cycle_tins(record.starts, record.stops, REFERENCE_PERIOD)
+    if np.any(np.abs(tins / REFERENCE_PERIOD - ratio) > TIN_TOLERANCE):
+        raise measure.MeasureError(f"{folder.name}: Tin/Ts at the pins is {np.mean(tins) / REFERENCE_PERIOD:.4f}, "
+                                   f"not {ratio}")
+    advances = tdcfit.ring_advances(record.moments, record.positions, record.starts, RING_LEAD)
+    decoded = tdccode.decode(record.samples(CAPTURE), strict=True)
+    delays = tdcfit.divider_delays(clock_edges, record.stops, RATIO, 1.0 / TARGET)
+    say(f"{folder.name}: Tin/Ts {' '.join(f'{value / REFERENCE_PERIOD:.4f}' for value in tins)}, "
+        f"states {' '.join(str(value) for value in decoded.states)}, "
+        f"D {' '.join(str(int(value)) for value in decoded.differences)}, "
+        f"advance {' '.join(f'{value:.3f}' for value in advances)}, divider "
+        f"{' '.join(f'{value * 1e12:.1f}' for value in delays)} ps")
+    if abs(np.mean(decoded.differences) - np.mean(advances)) > 1.0:
+        raise measure.MeasureError(f"{folder.name}: the decoded D and the ring's own advance differ by more than "
+                                   "one code")
+    point = tdcfit.Point(float(np.mean(tins)), float(np.mean(advances)), float(np.mean(decoded.differences)))
+    return record, point, delays
+
+
+def supply_body(supply):
+    """The TDC alone on a shifted supply: one forward stretch and one backward stretch of the ring."""
+    start = tdcbench.edge_train([SUPPLY_RUN_START], SUPPLY_RUN_FORWARD + SUPPLY_RUN_BACKWARD / 2, supply)
+    stop = tdcbench.edge_train([SUPPLY_RUN_START + SUPPLY_RUN_FORWARD], SUPPLY_RUN_BACKWARD / 2, supply)
+    end = SUPPLY_RUN_START + SUPPLY_RUN_FORWARD + SUPPLY_RUN_BACKWARD
+    return tdcbench.body(f"{supply:.6f}", start, stop, end, "tdc.txt", supply, TDC_STEP)
+
+
+def converter_runs(vdd):
+    """Both Tin points with the loop's drivers, side by side, then the state time at two supplies."""
+    stop_edge, buffer_delay, moments, positions = probe_run(vdd)
+    say(f"first steady Stop at {stop_edge * 1e9:.4f} ns, reference buffer {buffer_delay * 1e12:.1f} ps")
+    jobs = []
+    for ratio in TIN_RATIOS:
+        first = stop_edge - ratio * REFERENCE_PERIOD
+        if first - buffer_delay - CLOCK_EDGE / 2 < READY:
+            raise measure.MeasureError(f"the first Start would come at {first * 1e9:.3f} ns, before the ring is ready")
+        state = ring_state_for(moments, positions, TRACK_BEGIN, PROBE_EDGE, first + SAMPLE_DELAY, READABLE_STATE)
+        stop_time = first + (TDC_STARTS - 1) * REFERENCE_PERIOD + CAPTURE + 0.1e-9
+        body = tdc_body(reference_pulses(first - buffer_delay - CLOCK_EDGE / 2), state, stop_time, vdd)
+        jobs.append((ratio, f"tdc_{round(ratio * 100)}", body))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(simulate, name, f"TDC at Tin/Ts {ratio} with the loop's drivers", body,
+                               ["tdc.sp"] + DRIVER_LEVELS) for ratio, name, body in jobs]
+        runs = [read_tdc(future.result(), ratio, stop_edge, vdd) for future, (ratio, _, _) in zip(futures, jobs)]
+
+        # Run the ring at two supplies for the coherent term
+        supplies = (vdd * (1 + TDC_SUPPLY_STEP), vdd * (1 - TDC_SUPPLY_STEP))
+        futures = [pool.submit(simulate, name, f"TDC at {supply:.4f} V", supply_body(supply), ["tdc.sp"])
+                   for name, supply in zip(("tdc_supply_high", "tdc_supply_low"), supplies)]
+        states = []
+        for future, supply in zip(futures, supplies):
+            record = tdcbench.Record(future.result() / "tdc.txt", supply)
+            states.append(tdcfit.mean_state_time(*tdcring.run_state_times(record.moments, record.positions)))
+    coefficient = tdcfit.supply_coefficient(states[0], states[1], *supplies)
+    say(f"state time {states[0] * 1e12:.3f} ps at {supplies[0]:.4f} V, {states[1] * 1e12:.3f} ps at "
+        f"{supplies[1]:.4f} V")
+    return runs, coefficient
+
+
+def oscillator_runs(vdd):
+    """The 4.0 GHz code with the loop's loads, then the gains, the free-running and kicked transients and the
+    stage noise."""
+    say("finding the 4.0 GHz code with the loop's loads")
+    with SLOTS:
+        code = dcotune.find_code(TARGET, dcotune.LOOP_LOADS, dcotune.LOOP_LOAD_LEVELS)
+    fine = int(round(code.fine))
+
+    # Run the gains and the free-running oscillator with its DC current steps side by side
+    say(f"band, supply and free-running runs at band {code.band} fine {fine}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        free_run = pool.submit(simulate, "free", "DCO free-running and DC current steps", free_body(code.band, fine),
+                               KICK_LEVELS)
+        band_gain, sensitivity = gains(code, vdd)
+        free, dc, (noise_phases, inputs, outputs) = read_free(free_run.result(), vdd)
+
+    # Plan the kicks on the free-running frequency; run the stage noise beside them
+    say(f"kick transient with {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC; stage noise at {NOISE_POINTS} bias points")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        noise = pool.submit(simulate, "noise", "DCO stage noise at the bias points",
+                            noise_body(code.band, fine, inputs, outputs), [])
+        phases, values = read_kicks(simulate("kicks", "DCO charge kicks", kick_body(code.band, fine, free),
+                                             KICK_LEVELS), free, vdd)
+        folder = noise.result()
+    white, flicker = read_noise(folder, NOISE_POINTS)
+    return model.Oscillator(
+        frequency=TARGET, band=code.band, fine=code.fine, fine_gain=code.fine_gain, band_gain=band_gain,
+        supply_sensitivity=sensitivity, stages=STAGES, isf_phase=phases.tolist(), isf=values.tolist(), isf_dc=dc,
+        noise_phase=noise_phases.tolist(), noise_white=list(white), noise_flicker=list(flicker))
+
+
+def converter_fit(runs, coefficient):
+    """State times, path offset, skew, divider delay and the TDC's D at Tin/Ts 0.46."""
+    points = [point for _, point, _ in runs]
+    times = np.array([record.state_times() for record, _, _ in runs])
+    forward, backward, offset, scale = tdcfit.fit(points, *times.mean(axis=0), REFERENCE_PERIOD)
+    state_time = tdcfit.mean_state_time(forward, backward)
+    skew, counts = tdcfit.boundary_skew([(record.moments, record.positions) for record, _, _ in runs], state_time)
+    delay = float(np.mean(np.concatenate([delays for _, _, delays in runs])))
+    code = float(tdcfit.model_code(TIN_RATIOS[0] * REFERENCE_PERIOD, forward, backward, offset, REFERENCE_PERIOD))
+    say(f"ring track {times.mean(axis=0)[0] * 1e12:.3f} / {times.mean(axis=0)[1] * 1e12:.3f} ps, fitted "
+        f"{forward * 1e12:.3f} / {backward * 1e12:.3f} ps (scale {scale:.4f}), path offset {offset * 1e12:.2f} ps, "
+        f"skew rms {np.std(skew) * 1e12:.3f} ps over {counts.min()} to {counts.max()} crossings a boundary")
+    say(f"D at Tin/Ts {TIN_RATIOS[0]}: {code:.4f} from the fit, {points[0].code:.4f} decoded at Tin/Ts "
+        f"{points[0].tin / REFERENCE_PERIOD:.4f}")
+    converter = model.Converter(forward_state_time=forward, backward_state_time=backward, path_offset=offset,
+                                skew=skew.tolist(), supply_coefficient=coefficient)
+    return converter, model.Divider(delay=delay), code, scale
+
+
+def main():
+    settings = spicerun.corner()
+    vdd = settings["vdd"]
+    say(f"block runs at {settings['corner']}, {vdd:.3f} V, {settings['temp']:g} C")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        tdc = pool.submit(converter_runs, vdd)
+        oscillator = oscillator_runs(vdd)
+        runs, coefficient = tdc.result()
+    converter, divider, code, scale = converter_fit(runs, coefficient)
+    say(f"simulations done after {spicerun.cpu_minutes():.1f} CPU minutes")
+
+    # Build the corner
+    state_time = model.converter.state_time(converter)
+    kp, ki = model.logic.loop_gains(oscillator.fine_gain, state_time)
+    dtarget = model.logic.quantised_target(code)
+    words = model.logic.register_words(kp, ki, dtarget)
+    logic = model.Logic(ratio=RATIO, kp=words[0], ki=words[1], dtarget=words[2])
+    corner = model.Corner(name=settings["corner"], vdd=vdd, reference_period=REFERENCE_PERIOD, oscillator=oscillator,
+                          converter=converter, divider=divider, logic=logic)
+    model.validate(corner)
+    corner.to_json(spicerun.workdir() / "corner.json")
+    say(f"corner written to {spicerun.workdir() / 'corner.json'}: Kp {kp:.4f}, Ki {ki:.6f}, Dtarget {dtarget:.4f}")
+
+    # Run the model
+    settle = model.loop.settle_time(corner, 0.04)
+    jitter = model.noise.jitter(corner)
+    began = time.time()
+    model.loop.replay(corner, model.loop.Start(tin=model.converter.lock_tin(corner) + 0.03 * REFERENCE_PERIOD,
+                                               fine_word=model.loop.lock_word(corner)), 24)
+    replay = time.time() - began
+
+    spicerun.figure("settle_ns", settle * 1e9)
+    spicerun.figure("jitter_ps", jitter["total"] * 1e12)
+    for name in model.noise.RANDOM_SOURCES:
+        spicerun.figure(f"jitter_{name}_ps", jitter[name] * 1e12)
+    spicerun.figure("jitter_without_modulator_ps", jitter["total_without_modulator"] * 1e12)
+    spicerun.figure("jitter_code_without_modulator_ps", jitter["code_without_modulator"] * 1e12)
+    if "coherent" in jitter:
+        spicerun.figure("coherent_ripple_ps", jitter["coherent"] * 1e12)
+    spicerun.figure("replay_s", replay)
+    spicerun.figure("fine_gain_pct", oscillator.fine_gain * 100)
+    spicerun.figure("band_gain_pct", oscillator.band_gain * 100)
+    spicerun.figure("supply_sensitivity", oscillator.supply_sensitivity)
+    spicerun.figure("lock_band", oscillator.band)
+    spicerun.figure("lock_fine", oscillator.fine)
+    spicerun.figure("isf_rms", isf.rms(oscillator.isf_phase, oscillator.isf))
+    spicerun.figure("isf_mean", isf.period_mean(oscillator.isf_phase, oscillator.isf))
+    spicerun.figure("isf_dc", oscillator.isf_dc)
+    spicerun.figure("noise_white_max", max(oscillator.noise_white))
+    spicerun.figure("noise_flicker_max", max(oscillator.noise_flicker))
+    spicerun.figure("tst_forward_ps", converter.forward_state_time * 1e12)
+    spicerun.figure("tst_backward_ps", converter.backward_state_time * 1e12)
+    spicerun.figure("tst_ps", state_time * 1e12)
+    spicerun.figure("tst_scale", scale)
+    spicerun.figure("path_offset_ps", converter.path_offset * 1e12)
+    spicerun.figure("skew_rms_ps", float(np.std(converter.skew)) * 1e12)
+    spicerun.figure("tst_supply_per_v", converter.supply_coefficient)
+    spicerun.figure("divider_delay_ps", divider.delay * 1e12)
+    spicerun.figure("dtarget", logic.dtarget / 16)
+    spicerun.figure("kp", kp)
+    spicerun.figure("ki", ki)
+    spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimError, measure.MeasureError, dcotune.TuneError, tdccode.TdcCodeError, tdcring.RingError,
+            model.FitError) as error:
+        print(f"model: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
