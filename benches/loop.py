@@ -37,6 +37,10 @@ MAX_STEP = "2p"
 # took half the CPU time this way and moved its Stop edges by at most 2 ps, no more than the time step itself did.
 SETTLING_MAX_STEP = "4p"
 LOOP_OPTIONS = "method=trap xtrtol=7"
+
+# A run that stops on a time step too small is run again as the first build ran every loop run: 2 ps steps and the
+# trtol of 1 that ngspice takes with XSPICE devices. The step run at ff stopped so in a turn counter of the TDC.
+CAREFUL_OPTIONS = "method=trap"
 DIVIDER_DELAY = 25e-12
 BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
@@ -218,13 +222,14 @@ Ctile clk_tile 0 {{50f*cscale}}
     return spicerun.deck(title, body, includes=dcotune.LOOP_LOAD_LEVELS)
 
 
-def loop_deck(title, levels, reference_delay, stop_time, vdd, presets, extra_vectors=""):
+def loop_deck(title, levels, reference_delay, stop_time, vdd, presets, extra_vectors="", careful=False):
     seed = int(os.environ.get("LOOP_SEED", "0") or 0)
     settling_form = "behav/dco.sp" in levels
     extra = behaviour_parameters(presets) if settling_form else ""
     if "tdc.sp" in levels:
         extra += "\n" + start_conditions(vdd)
-    analysis = f"tran 1p {stop_time:.6e} 0 {SETTLING_MAX_STEP if settling_form else MAX_STEP} uic"
+    max_step = SETTLING_MAX_STEP if settling_form and not careful else MAX_STEP
+    analysis = f"tran 1p {stop_time:.6e} 0 {max_step} uic"
     body = f"""
 Vsupply vdd 0 {{vdd}}
 Vreference reference_source 0 pulse(0 {{vdd}} {reference_delay:.6e} 20p 20p {REFERENCE_PERIOD / 2 - 20e-12:.6e} {REFERENCE_PERIOD:.6e})
@@ -233,7 +238,7 @@ Vreset rst_n 0 pwl(0 {{vdd}} 50p {{vdd}} 70p 0 {RESET_RELEASE:.3e} 0 {RESET_RELE
 xpll ref rst_n clk_tile vdd 0 pll
 Ctile clk_tile 0 {{50f*cscale}}
 {extra}
-.option {LOOP_OPTIONS}
+.option {CAREFUL_OPTIONS if careful else LOOP_OPTIONS}
 {spicerun.control(analysis, "wrdata edges.txt v(xpll.start) v(xpll.stop) v(xpll.clk_div) i(Vsupply)" + extra_vectors)}
 """
     return spicerun.deck(title, body, includes=levels, mismatch=seed > 0, seed=seed or None)
@@ -286,8 +291,14 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extr
     delay -= REFERENCE_PERIOD * math.floor((delay - 0.2e-9) / REFERENCE_PERIOD)
     stop_time = delay + (cycles + 0.7) * REFERENCE_PERIOD
     began = time.time()
-    spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors),
-                 folder)
+    try:
+        spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors), folder)
+    except spicerun.SimError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"loop: {name}: {error}; running it again with 2 ps steps and trtol 1", flush=True)
+        spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors, careful=True),
+                     folder)
     return time.time() - began, stop_time, buffer_delay
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Phase noise by source
 #
-# Generates a PNG of the output phase noise L(f) by source (DCO thermal and flicker, TDC quantisation, skew,
+# Generates a PNG of the output phase noise L(f) by source (DCO thermal and flicker, TDC quantisation, skew, trim,
 # modulator, total) from 10 kHz to 1 GHz, from a corner's fitted parameters in JSON as model/params.py writes
 # them. Usage: doc/plots/phase_noise.py CORNER_JSON OUT_PNG
 import sys
@@ -19,7 +19,7 @@ from model import noise
 from model.params import Corner, FitError
 
 SOURCES = [("dco_thermal", "DCO thermal"), ("dco_flicker", "DCO flicker"), ("tdc", "TDC quantisation"),
-           ("skew", "TDC skew"), ("modulator", "modulator"), ("total", "total")]
+           ("skew", "TDC skew"), ("modulator", "modulator"), ("trim", "trim"), ("total", "total")]
 
 
 def main(arguments):

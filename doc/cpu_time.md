@@ -22,16 +22,21 @@ Most of the time goes into the TDC: its 11-stage ring, 11 sampling flops and two
 
 ## Benches in the sign-off
 
-Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit eb2f505 with an empty HOME on 8 cores, which took 65 minutes from install to verdict. Sign-off ran twelve bench runs at once at its start, so elapsed times there are longer than CPU times would suggest.
+Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit d80611b with an empty HOME on 8 cores, which took 66 minutes from install to verdict and failed: the step run of the loop bench at ff stopped on a time step too small, so the loop bench at ff printed no figures. Sign-off ran up to 18 ngspice processes at once (load average 17 to 24). During that run the settling, step and transistor loop runs were given a scheduling priority of -5 with `renice` after 40 minutes, because each ngspice run of a bench has a 60-minute limit and at a quarter to half a core each the loop runs came near it; this moved no figure.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| `loop` | 85.0 min | 73.1 min | 100.6 min | block measurements 14.4 / 14.1 / 15.1 min, then the settling and ten-cycle transistor runs side by side |
-| `dco` | 11.9 min | 18.1 min | 7.3 min | two ngspice runs side by side, 1 ps steps |
-| `droop` | 4.8 min | 5.2 min | 4.8 min | four step phases, two at a time |
-| `spine` | 13.5 min | 13.6 min | 13.3 min | 20 seeds at 4.0 and 2.0 GHz, two runs at a time |
+| `loop` | 96.8 min | 90.2 min | no figure | block measurements, then the settling, step and ten-cycle transistor runs side by side |
+| `model` | 18.0 min | 17.1 min | 19.7 min | at most three ngspice runs at a time |
+| `dco` | 12.4 min | 19.7 min | 8.7 min | two ngspice runs side by side, 1 ps steps |
+| `droop` | 5.8 min | 5.7 min | 5.0 min | four step phases, two at a time |
+| `spine` | 8.5 min | 8.9 min | 8.5 min | 20 seeds at 4.0 and 2.0 GHz, two runs at a time |
+| `tdc_sweep` | 14.0 min | 17.7 min | 13.7 min | two sweeps of 24 Start instants side by side |
+| `div` | 10.8 min | 13.3 min | 9.7 min | every ratio at the corner's test frequency, 4.0 and 2.0 GHz, and faster probes |
 
-The loop bench at ff sets the length of CI. Its settling run took 2,788 s elapsed (111 s a reference cycle) and its transistor run 1,986 s (172 s a cycle), and the bench ended 65 minutes after CI began. To shorten that path the TDC calibration runs side by side with the oscillator's code search and the divider fit. The run before that change (commit 86cd788, same benches otherwise) took 74 minutes.
+The whole run used 494 CPU-minutes.
+
+The run before it (commit eb2f505, without the model, step run, TDC sweep and divider benches) took 65 minutes; its loop bench took 85.0 / 73.1 / 100.6 CPU-minutes at tt / ss / ff.
 
 ## Benches that joined the sign-off
 
