@@ -39,27 +39,23 @@ Other targets run one bench at one corner through `signoff sim`: `make dco`, `ma
 The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit eb2f505 with an empty HOME, 65 minutes on 8 cores. `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit d80611b with an empty HOME, 66 minutes on 8 cores, which ended SIGNOFF FAIL because the loop bench's step run at ff stopped on a time step too small, so the loop rows have no figure at ff. `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | lock_typical | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| lock | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| lock | `loop.lock_cycles` | ss | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| lock | `loop.lock_cycles` | ff | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | tt | 0.471 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | ss | 0.4623 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | ff | 0.4698 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | tt | 0.4751 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | ss | 0.47 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | ff | 0.4734 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
 | power | `loop.power_mw` | tt | 4.148 | mW | at most 30 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| duty_low | `spine.duty_low_pct` | tt | 45.03 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_low | `spine.duty_low_pct` | ss | 37.9 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_low | `spine.duty_low_pct` | ff | 47.01 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | tt | 56.59 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | ss | 58.66 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | ff | 55.19 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
+| duty_low | `spine.duty_low_pct` | tt | 49.14 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
+| duty_low | `spine.duty_low_pct` | ss | 50.05 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
+| duty_low | `spine.duty_low_pct` | ff | 48.37 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
+| duty_high | `spine.duty_high_pct` | tt | 53.89 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
+| duty_high | `spine.duty_high_pct` | ss | 59.15 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
+| duty_high | `spine.duty_high_pct` | ff | 51.62 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
+| settle | `model.settle_ns` | tt | 140 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| settle | `model.settle_ns` | ss | 144 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| settle | `model.settle_ns` | ff | 140 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| jitter | `model.jitter_ps` | tt | 0.7672 | ps | at most 5 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| jitter_stretch | `model.jitter_ps` | tt | 0.7672 | ps | at most 4 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
 | fmin | `dco.fmin_ghz` | tt | 1.11 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
 | fmin | `dco.fmin_ghz` | ss | 0.6645 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
 | fmin | `dco.fmin_ghz` | ff | 1.825 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
@@ -72,6 +68,15 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | droop_stretch | `droop.stretch_pct` | tt | 13.34 | % | at least 6 | transistors, oscillator and spine, schematic |
 | droop_stretch | `droop.stretch_pct` | ss | 13.62 | % | at least 6 | transistors, oscillator and spine, schematic |
 | droop_stretch | `droop.stretch_pct` | ff | 12.41 | % | at least 6 | transistors, oscillator and spine, schematic |
+| tdc_sweep_error | `tdc_sweep.max_error_codes` | tt | 0.5368 | codes | at most 1 | transistors, TDC bench, schematic |
+| tdc_sweep_error | `tdc_sweep.max_error_codes` | ss | 0.6622 | codes | at most 1 | transistors, TDC bench, schematic |
+| tdc_sweep_error | `tdc_sweep.max_error_codes` | ff | 0.537 | codes | at most 1 | transistors, TDC bench, schematic |
+| div_count | `div.count_errors` | tt | 0 |  | at most 0 | transistors, divider bench, schematic |
+| div_count | `div.count_errors` | ss | 0 |  | at most 0 | transistors, divider bench, schematic |
+| div_count | `div.count_errors` | ff | 0 |  | at most 0 | transistors, divider bench, schematic |
+| div4_count | `div.div4_errors` | tt | 0 |  | at most 0 | transistors, divider bench, schematic |
+| div4_count | `div.div4_errors` | ss | 0 |  | at most 0 | transistors, divider bench, schematic |
+| div4_count | `div.div4_errors` | ff | 0 |  | at most 0 | transistors, divider bench, schematic |
 <!-- results: end -->
 
 ## Closed-loop runs
