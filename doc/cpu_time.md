@@ -22,7 +22,7 @@ Most of the time goes into the TDC: its 11-stage ring, 11 sampling flops and two
 
 ## Benches in the sign-off
 
-Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit d80611b with an empty HOME on 8 cores, which took 66 minutes from install to verdict and failed: the step run of the loop bench at ff stopped on a time step too small, so the loop bench at ff printed no figures. Sign-off ran up to 18 ngspice processes at once (load average 17 to 24). During that run the settling, step and transistor loop runs were given a scheduling priority of -5 with `renice` after 40 minutes, because each ngspice run of a bench has a 60-minute limit and at a quarter to half a core each the loop runs came near it; this moved no figure.
+Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit d80611b with an empty HOME on 8 cores, which took 66 minutes from install to verdict and failed: the step run of the loop bench at ff stopped on a time step too small, so the loop bench at ff printed no figures. Sign-off ran up to 18 ngspice processes at once (load average 17 to 24). During that run the settling, step and transistor loop runs were given a scheduling priority of -5 with `renice` 40 to 50 minutes after it began, because each ngspice run of a bench has a 60-minute limit and at a quarter to half a core each the loop runs came near it; this moved no figure.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
