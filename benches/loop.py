@@ -41,6 +41,9 @@ LOOP_OPTIONS = "method=trap xtrtol=7"
 # A run that stops on a time step too small is run again as the first build ran every loop run: 2 ps steps and the
 # trtol of 1 that ngspice takes with XSPICE devices. The step run at ff stopped so in a turn counter of the TDC.
 CAREFUL_OPTIONS = "method=trap"
+
+# A loop run shares its core with up to 18 others in a whole sign-off, so it gets more than spicerun's hour
+RUN_MINUTES = 140
 DIVIDER_DELAY = 25e-12
 BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
@@ -292,13 +295,14 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extr
     stop_time = delay + (cycles + 0.7) * REFERENCE_PERIOD
     began = time.time()
     try:
-        spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors), folder)
+        spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors), folder,
+                     RUN_MINUTES)
     except spicerun.SimError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"loop: {name}: {error}; running it again with 2 ps steps and trtol 1", flush=True)
         spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors, careful=True),
-                     folder)
+                     folder, RUN_MINUTES)
     return time.time() - began, stop_time, buffer_delay
 
 
