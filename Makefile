@@ -1,5 +1,7 @@
 # agrim-stretch build, benches and tests
 
+SHELL := /bin/bash
+
 CORNER ?= tt
 SEED ?= 0
 PYTHON ?= python3
@@ -75,9 +77,14 @@ unit-test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # Everything from source, the project's tests, then the whole sign-off
+# The sign-off's failed items and verdict are printed again last, so the end of a long log names them.
 test: unit-test
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	@mkdir -p $(BUILD); status=0; \
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== sign-off items that failed, and the verdict"; \
+	grep -E '^ +(error|fail) |^SIGNOFF ' $(BUILD)/signoff.log || echo "the sign-off printed no verdict"; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

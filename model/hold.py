@@ -1,0 +1,223 @@
+# Droop hold and band re-centring
+import dataclasses
+
+SPAN = 704
+HALF = 352
+D_MIN = -512
+D_MAX = 511
+FINE_WORD_MAX = 4095
+BAND_MAX = 63
+
+HOLD_CYCLES = 500
+FLOOR_DELAY = 4
+CALM_SAMPLES = 16
+DIVIDE_STEPS = 18
+QUOTIENT_MASK = (1 << DIVIDE_STEPS) - 1
+ROUND_HALF = 256
+
+# 123/1024 is 0.1201 of Ts/Tst, and 1311/128 is 10.242 for 0.32 x 32
+THRESHOLD_FACTOR = 123
+STEP_FACTOR = 1311
+
+LOW_BELOW = 512
+HIGH_FROM = 3584
+DWELL_CYCLES = 64
+
+
+def phase_step(current, previous):
+    """D[k] - D[k-1] wrapped once into -352..351, as the RTL's 11-bit difference."""
+    diff = current - previous
+    if diff >= HALF:
+        diff -= SPAN
+    elif diff < -HALF:
+        diff += SPAN
+    return diff
+
+
+def loop_rise(slope, word_change):
+    """S dw / 512 in Q.4 codes, rounded to nearest with ties upward."""
+    return (slope * word_change + ROUND_HALF) >> 9
+
+
+def threshold(dfull):
+    return (dfull * THRESHOLD_FACTOR) >> 10
+
+
+def scaled_dividend(dfull):
+    return (dfull * STEP_FACTOR) >> 7
+
+
+def floor_step(dfull, slope):
+    """W1, the fine-word step of a 1 % frequency change in Q7.5, as the divider leaves it."""
+    if slope == 0:
+        return FINE_WORD_MAX
+    return min(FINE_WORD_MAX, scaled_dividend(dfull) // slope)
+
+
+@dataclasses.dataclass
+class DroopHold:
+    """`rtl/droop_hold.sv`, one call of `falling` a falling clk_ref edge."""
+    d_last: int = 0
+    have_last: bool = False
+    word_last: int = 0
+    word_before: int = 0
+    held_word: int = 0
+    hold: bool = False
+    slow_last: bool = False
+    blocked: bool = False
+    hold_cycles: int = 0
+    floor_active: bool = False
+    floor_delay: int = 0
+    calm_count: int = 0
+    armed_last: bool = False
+    dfull_seen: int = 0
+    slope_seen: int = 0
+    divide_count: int = 0
+    remainder: int = 0
+    quotient: int = 0
+    floor_step: int = 0
+
+    @classmethod
+    def after_reset(cls):
+        return cls()
+
+    @property
+    def word_floor(self):
+        return self.held_word - self.floor_step if self.held_word >= self.floor_step else 0
+
+    def droop_step(self, d, slope):
+        """Delta_droop in Q.4 codes for a sample d against the stored history."""
+        rise = loop_rise(slope, self.word_last - self.word_before)
+        return (phase_step(d, self.d_last) << 4) - rise
+
+    def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small):
+        """Register one falling edge and return (hold, floor_active, word_floor) after it."""
+        if not D_MIN <= d <= D_MAX:
+            raise ValueError(f"D {d} does not fit the 10-bit input")
+        if not (0 <= fine_word <= FINE_WORD_MAX and 0 <= dfull < 1 << 14 and 0 <= slope < 1 << 12):
+            raise ValueError("a word does not fit its port")
+        armed, d_valid, withhold, e_small = bool(armed), bool(d_valid), bool(withhold), bool(e_small)
+
+        # Decide on this sample
+        accepted = d_valid and not withhold
+        decision = accepted and self.have_last
+        slow = self.droop_step(d, slope) > threshold(dfull)
+        hold_rises = armed and not self.hold and decision and slow and self.slow_last and not self.blocked
+        timed_out = self.hold and self.hold_cycles == HOLD_CYCLES - 1
+        hold_ends = self.hold and ((decision and not slow) or timed_out)
+        hold = self.hold
+
+        # Keep the sample and the words
+        self.have_last = accepted
+        if accepted:
+            self.d_last = d
+        self.word_before = self.word_last
+        self.word_last = fine_word
+        if hold:
+            self.held_word = fine_word
+
+        # Hold
+        if not armed:
+            self.hold = self.slow_last = self.blocked = False
+            self.hold_cycles = 0
+        else:
+            self.slow_last = decision and slow
+            if hold_rises:
+                self.hold = True
+                self.hold_cycles = 0
+            elif hold_ends:
+                self.hold = False
+            elif hold:
+                self.hold_cycles += 1
+            if decision and not slow:
+                self.blocked = False
+            elif timed_out:
+                self.blocked = True
+
+        # Word floor
+        if not armed or hold_rises:
+            self.floor_active = False
+            self.floor_delay = 0
+            self.calm_count = 0
+        elif hold_ends:
+            self.floor_delay = FLOOR_DELAY
+        elif self.floor_delay:
+            self.floor_delay -= 1
+            if self.floor_delay == 0:
+                self.floor_active = True
+        elif self.floor_active and accepted:
+            if not e_small:
+                self.calm_count = 0
+            elif self.calm_count == CALM_SAMPLES - 1:
+                self.floor_active = False
+                self.calm_count = 0
+            else:
+                self.calm_count += 1
+
+        # Divider
+        start = (armed and not self.armed_last) or dfull != self.dfull_seen or slope != self.slope_seen
+        self.armed_last = armed
+        if start:
+            self.dfull_seen = dfull
+            self.slope_seen = slope
+            self.quotient = scaled_dividend(dfull)
+            self.remainder = 0
+            self.divide_count = DIVIDE_STEPS
+        elif self.divide_count:
+            shifted = (self.remainder << 1) | (self.quotient >> (DIVIDE_STEPS - 1))
+            bit = shifted >= self.slope_seen
+            quotient = ((self.quotient << 1) & QUOTIENT_MASK) | int(bit)
+            self.remainder = ((shifted - self.slope_seen) if bit else shifted) & FINE_WORD_MAX
+            self.quotient = quotient
+            self.divide_count -= 1
+            if self.divide_count == 0:
+                self.floor_step = min(FINE_WORD_MAX, quotient)
+
+        return self.hold, self.floor_active, self.word_floor
+
+
+@dataclasses.dataclass
+class Recentre:
+    """`rtl/recentre.sv`, one call of `falling` a falling clk_ref edge."""
+    move: bool = False
+    band_next: int = 0
+    word_next: int = 0
+    exhausted: bool = False
+    side_high: bool = False
+    dwell_count: int = 0
+
+    @classmethod
+    def after_reset(cls):
+        return cls()
+
+    def falling(self, enable, hold, fine_word, band, band_step):
+        """Register one falling edge and return (move, band_next, word_next, exhausted) after it."""
+        if not (0 <= fine_word <= FINE_WORD_MAX and 0 <= band <= BAND_MAX and 0 <= band_step <= FINE_WORD_MAX):
+            raise ValueError("a word does not fit its port")
+        enable, hold = bool(enable), bool(hold)
+
+        # A high word is the slow rail, so the band steps down and the word with it
+        word_high = fine_word >= HIGH_FROM
+        word_low = fine_word < LOW_BELOW
+        at_limit = (word_high and band == 0) or (word_low and band == BAND_MAX)
+        counting = enable and not hold and not self.move and (word_high or word_low) and not at_limit
+
+        self.move = False
+        self.exhausted = enable and at_limit
+        if not counting:
+            self.dwell_count = 0
+        elif self.dwell_count == 0 or self.side_high != word_high:
+            self.dwell_count = 1
+            self.side_high = word_high
+        elif self.dwell_count == DWELL_CYCLES - 1:
+            self.dwell_count = 0
+            self.move = True
+            if word_high:
+                self.band_next = band - 1
+                self.word_next = max(0, fine_word - band_step)
+            else:
+                self.band_next = band + 1
+                self.word_next = min(FINE_WORD_MAX, fine_word + band_step)
+        else:
+            self.dwell_count += 1
+        return self.move, self.band_next, self.word_next, self.exhausted

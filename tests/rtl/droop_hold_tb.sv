@@ -1,0 +1,343 @@
+// Droop hold testbench
+`timescale 1ns/1ps
+
+module droop_hold_tb;
+
+    logic               clk_ref = 1'b1;
+    logic               rst_n = 1'b1;
+    logic               armed = 1'b0;
+    logic signed [9:0]  d = '0;
+    logic               d_valid = 1'b0;
+    logic               withhold = 1'b0;
+    logic [11:0]        fine_word = 12'd2048;
+    logic [13:0]        dfull = 14'd1920;
+    logic [11:0]        slope = 12'd160;
+    logic               e_small = 1'b0;
+    logic               hold;
+    logic               floor_active;
+    logic [11:0]        word_floor;
+
+    int passes = 0;
+    int failures = 0;
+    int phase = 0;
+    int high_cycles;
+    int count, cycle;
+    int stimulus, log;
+    int value_armed, value_d, value_valid, value_withhold, value_word, value_dfull, value_slope, value_small;
+    string stimulus_path, log_path;
+
+    droop_hold dut (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .armed        (armed),
+        .d            (d),
+        .d_valid      (d_valid),
+        .withhold     (withhold),
+        .fine_word    (fine_word),
+        .dfull        (dfull),
+        .slope        (slope),
+        .e_small      (e_small),
+        .hold         (hold),
+        .floor_active (floor_active),
+        .word_floor   (word_floor)
+    );
+
+    always #2 clk_ref = ~clk_ref;
+
+    // Pulse reset before the first falling edge
+    initial begin
+        #0.5 rst_n = 1'b0;
+        #0.5 rst_n = 1'b1;
+    end
+
+    task automatic check(input bit condition, input string what);
+        if (condition) passes++;
+        else begin
+            failures++;
+            if (failures <= 20) $display("FAIL %s at %0t", what, $time);
+        end
+    endtask
+
+    // Present D one phase step on from the last and take one falling edge
+    task automatic advance(input int step, input bit valid = 1'b1, input bit skip = 1'b0);
+        phase = phase + step;
+        while (phase >= 352) phase = phase - 704;
+        while (phase < -352) phase = phase + 704;
+        d = 10'(phase);
+        d_valid = valid;
+        withhold = skip;
+        @(negedge clk_ref);
+        #0.2;
+        d_valid = 1'b0;
+        withhold = 1'b0;
+    endtask
+
+    // A trim sample reads Ts/Tst and leaves the ring phase where it was
+    task automatic trim_sample();
+        d = 10'sd120;
+        d_valid = 1'b1;
+        withhold = 1'b1;
+        @(negedge clk_ref);
+        #0.2;
+        d_valid = 1'b0;
+        withhold = 1'b0;
+    endtask
+
+    task automatic settle(input int cycles);
+        repeat (cycles) advance(0);
+    endtask
+
+    // Enter a hold with two slow steps, then keep it for the given cycles
+    task automatic enter_hold(input int cycles);
+        advance(30);
+        advance(30);
+        check(hold, "hold after two slow steps");
+        repeat (cycles) advance(30);
+    endtask
+
+    task automatic directed();
+        $display("reset and divider");
+        @(negedge clk_ref);
+        #0.2;
+        check(!hold && !floor_active, "outputs low after reset");
+        settle(20);
+        check(dut.threshold == 19'sd230, "threshold 230/16 codes for Ts/Tst of 120");
+        check(dut.floor_step == 12'd122, "W1 of 122/32 codes for Ts/Tst 120 and S 10");
+        check(!hold, "no hold while not armed");
+
+        $display("not armed");
+        repeat (10) advance(30);
+        check(!hold, "slow clock ignored while not armed");
+        armed = 1'b1;
+        @(negedge clk_ref);
+        #0.2;
+        check(dut.divide_count == 5'd18, "divider restarts when armed rises");
+        settle(20);
+        check(dut.floor_step == 12'd122, "W1 unchanged after the restart");
+
+        $display("threshold");
+        repeat (10) advance(14);
+        check(!hold, "14 codes a cycle is below the threshold");
+        settle(2);
+        advance(15);
+        check(!hold, "one step of 15 codes does not hold");
+        advance(15);
+        check(hold, "two steps of 15 codes hold");
+        advance(15);
+        check(hold, "hold stays while the steps stay slow");
+        advance(0);
+        check(!hold, "hold falls on the first normal step");
+
+        $display("direction and single steps");
+        settle(40);
+        repeat (20) advance(-40);
+        check(!hold, "a fast clock never holds");
+        settle(3);
+        advance(20);
+        advance(0);
+        advance(20);
+        advance(0);
+        check(!hold, "slow steps apart do not hold");
+
+        $display("word change");
+        settle(40);
+        fine_word = 12'd500;
+        repeat (3) begin
+            fine_word = fine_word + 12'd512;
+            advance(0);
+        end
+        check(dut.droop_step == 19'sd0 - 19'sd160, "a rise of 16 codes explains 10 codes");
+        slope = 12'd256;
+        fine_word = fine_word + 12'd1;
+        advance(0);
+        check(dut.droop_step == 19'sd0 - 19'sd1, "half a step rounds up");
+        fine_word = fine_word - 12'd1;
+        advance(0);
+        check(dut.droop_step == 19'sd0, "minus half a step rounds up");
+        slope = 12'd160;
+        repeat (4) begin
+            fine_word = fine_word + 12'd512;
+            advance(20);
+        end
+        check(!hold, "the loop's own word change is subtracted");
+        settle(3);
+        repeat (4) begin
+            fine_word = fine_word - 12'd512;
+            advance(10);
+        end
+        check(hold, "a falling word adds back the loop's correction");
+        fine_word = 12'd2048;
+        settle(40);
+        check(!hold, "hold released");
+
+        $display("wrap");
+        phase = -176;
+        advance(0);
+        d = 10'sd176;
+        #0.1;
+        check(dut.delta == -10'sd352, "a step of 352 codes reads as -352");
+        settle(2);
+        advance(40);
+        high_cycles = 0;
+        repeat (40) begin
+            advance(40);
+            high_cycles += int'(hold);
+        end
+        check(high_cycles == 40, "hold stays through wraps of D");
+        settle(40);
+
+        $display("time-out");
+        high_cycles = 0;
+        repeat (520) begin
+            advance(20);
+            high_cycles += int'(hold);
+        end
+        check(high_cycles == 500, "hold lasts 500 cycles at most");
+        check(!hold && dut.blocked, "no hold again while the steps stay slow");
+        repeat (4) advance(20);
+        check(!hold, "still blocked");
+        advance(0);
+        check(!dut.blocked, "a normal step clears the block");
+        advance(20);
+        advance(20);
+        check(hold, "hold again after the block clears");
+        settle(40);
+
+        $display("withheld and invalid samples");
+        advance(20);
+        trim_sample();
+        advance(20);
+        advance(20);
+        check(!hold, "a trim sample breaks the pair");
+        advance(20);
+        check(hold, "two slow steps after the gap hold");
+        trim_sample();
+        check(hold, "a trim sample keeps the hold");
+        advance(20, 1'b0);
+        advance(20);
+        check(hold, "an invalid sample keeps the hold");
+        advance(20);
+        check(hold, "slow steps keep the hold after the gap");
+        settle(40);
+
+        $display("word floor");
+        fine_word = 12'd2500;
+        settle(2);
+        enter_hold(10);
+        advance(0);
+        check(!hold && !floor_active, "floor waits after the hold");
+        fine_word = 12'd2300;
+        repeat (3) begin
+            advance(0);
+            check(!floor_active, "floor low for four cycles");
+        end
+        advance(0);
+        check(floor_active, "floor rises four cycles after the hold");
+        check(word_floor == 12'd2378, "floor is the held word less W1");
+        fine_word = 12'd2600;
+        e_small = 1'b1;
+        repeat (15) advance(0);
+        e_small = 1'b0;
+        advance(0);
+        e_small = 1'b1;
+        repeat (15) advance(0);
+        check(floor_active, "a large error restarts the count");
+        trim_sample();
+        advance(0, 1'b0);
+        check(floor_active && word_floor == 12'd2378, "skipped samples do not count");
+        advance(0);
+        check(!floor_active, "floor falls after 16 small errors");
+        e_small = 1'b0;
+
+        $display("hold during the floor delay");
+        fine_word = 12'd2500;
+        enter_hold(3);
+        advance(0);
+        advance(20);
+        advance(20);
+        check(hold && !floor_active && dut.floor_delay == 3'd0, "a new hold cancels the floor delay");
+        advance(0);
+        repeat (4) advance(0);
+        check(floor_active, "floor after the second hold");
+
+        $display("armed falls");
+        armed = 1'b0;
+        advance(0);
+        check(!floor_active && !hold, "floor and hold clear when disarmed");
+        armed = 1'b1;
+        settle(20);
+        enter_hold(5);
+        armed = 1'b0;
+        advance(20);
+        check(!hold, "hold clears when disarmed");
+        repeat (6) advance(20);
+        check(!hold && !floor_active, "nothing while disarmed");
+        armed = 1'b1;
+        settle(20);
+
+        $display("divider");
+        slope = 12'd40;
+        advance(0);
+        repeat (17) begin
+            advance(0);
+            check(dut.floor_step == 12'd122, "old W1 while dividing");
+        end
+        advance(0);
+        check(dut.floor_step == 12'd491, "W1 of 491/32 codes for S of 2.5 codes");
+        dfull = 14'd3200;
+        slope = 12'd320;
+        settle(20);
+        check(dut.floor_step == 12'd102, "W1 for Ts/Tst 200 and S 20");
+        slope = 12'd4;
+        settle(20);
+        check(dut.floor_step == 12'hfff, "W1 saturates");
+        slope = 12'd0;
+        settle(20);
+        check(dut.floor_step == 12'hfff, "W1 saturates for a zero slope");
+        fine_word = 12'd2500;
+        enter_hold(2);
+        advance(0);
+        repeat (4) advance(0);
+        check(floor_active && word_floor == 12'd0, "floor limited at zero");
+    endtask
+
+    task automatic replay();
+        stimulus = $fopen(stimulus_path, "r");
+        if (!$value$plusargs("log=%s", log_path)) $fatal(1, "no +log file");
+        log = $fopen(log_path, "w");
+        if (stimulus == 0 || log == 0) $fatal(1, "cannot open the stimulus or the log");
+        cycle = 0;
+        forever begin
+            count = $fscanf(stimulus, "%d %d %d %d %d %d %d %d\n", value_armed, value_d, value_valid,
+                            value_withhold, value_word, value_dfull, value_slope, value_small);
+            if (count != 8) break;
+            armed = value_armed[0];
+            d = 10'(value_d);
+            d_valid = value_valid[0];
+            withhold = value_withhold[0];
+            fine_word = 12'(value_word);
+            dfull = 14'(value_dfull);
+            slope = 12'(value_slope);
+            e_small = value_small[0];
+            @(negedge clk_ref);
+            #0.2;
+            if (^{hold, floor_active, word_floor} === 1'bx) $fdisplay(log, "X");
+            else $fdisplay(log, "%0d %0d %0d", hold, floor_active, word_floor);
+            cycle++;
+        end
+        $fclose(log);
+        $display("droop_hold_tb: replayed %0d cycles", cycle);
+    endtask
+
+    initial begin
+        if ($value$plusargs("stimulus=%s", stimulus_path)) begin
+            replay();
+            $finish;
+        end
+        directed();
+        $display("droop_hold_tb: %0d passed, %0d failed", passes, failures);
+        if (failures != 0) $fatal(1, "droop_hold_tb failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,411 @@
+"""Droop hold and band re-centring: testbenches, lint, synthesis and the model twins."""
+
+import random
+import re
+from pathlib import Path
+
+import pytest
+
+from model import hold as twin
+from model.hold import DroopHold, Recentre
+from test_rtl import SUMMARY, require, run
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "rtl"
+BUILD = ROOT / "build" / "rtl_tests" / "droop_hold"
+
+MODULES = ("droop_hold", "recentre")
+HOLD_FIELDS = ("armed", "d", "d_valid", "withhold", "fine_word", "dfull", "slope", "e_small")
+RECENTRE_FIELDS = ("enable", "hold", "fine_word", "band", "band_step")
+LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*"
+
+
+@pytest.fixture(scope="module")
+def images():
+    require("iverilog")
+    require("vvp")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    compiled = {}
+    for module in MODULES:
+        image = BUILD / f"{module}_tb.vvp"
+        result = run(["iverilog", "-g2012", "-Wall", "-s", f"{module}_tb", "-o", image,
+                      BENCHES / f"{module}_tb.sv", RTL / f"{module}.sv"])
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert "warning" not in (result.stdout + result.stderr).lower(), result.stdout + result.stderr
+        compiled[module] = image
+    return compiled
+
+
+@pytest.mark.parametrize("module", MODULES)
+def test_testbench(images, module):
+    result = run(["vvp", "-n", images[module]], timeout=60)
+    print(result.stdout[-3000:])
+    summary = SUMMARY.findall(result.stdout)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    assert summary, "testbench printed no summary"
+    passed, failed = (int(count) for count in summary[-1])
+    assert failed == 0 and passed > 0
+
+
+@pytest.mark.parametrize("module", MODULES)
+def test_verilator_lint(module):
+    require("verilator")
+    result = run(["verilator", "--lint-only", "-Wall", "--top-module", module, RTL / f"{module}.sv"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("module", MODULES)
+def test_yosys_synthesis(module):
+    require("yosys")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    log = BUILD / f"{module}_yosys.log"
+    script = "; ".join([
+        f"read_slang {RTL / f'{module}.sv'}",
+        f"synth -top {module}",
+        "check -assert",
+        f"select -assert-none {LATCHES}",
+        "stat",
+    ])
+    result = run(["yosys", "-l", log, "-q", "-p", script], timeout=120)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    cells = re.findall(r"^\s+(\d+)\s+cells$", log.read_text(), re.MULTILINE)
+    print(f"{module}: {cells[-1] if cells else 'unknown'} cells")
+    assert cells and int(cells[-1]) > 50
+
+
+def replay(image, fields, lines, name):
+    """Run the testbench on a stimulus file and return its output lines."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    stimulus = BUILD / f"{name}_stimulus.txt"
+    log = BUILD / f"{name}_rtl.log"
+    stimulus.write_text("".join(" ".join(str(int(line[field])) for field in fields) + "\n" for line in lines))
+    result = run(["vvp", "-n", image, f"+stimulus={stimulus}", f"+log={log}"], timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    print(result.stdout.strip())
+    return log.read_text().splitlines()
+
+
+def wrap(value):
+    return (value + twin.HALF) % twin.SPAN - twin.HALF
+
+
+def clamp_word(value):
+    return max(0, min(twin.FINE_WORD_MAX, value))
+
+
+def hold_stimulus(seed=11):
+    """Lines for droop_hold with the fine word frozen whenever the twin holds, as the filter would freeze it,
+    and the twin's state after every edge."""
+    rng = random.Random(seed)
+    model = DroopHold.after_reset()
+    state = dict(armed=0, d_valid=1, withhold=0, fine_word=2048, dfull=1920, slope=160)
+    lines, states = [], []
+    phase = -10
+
+    def add(count, rise, noise=2, walk=16, word_step=None, small=0.5, invalid=0.02, extreme=0.0, **changes):
+        nonlocal phase
+        state.update(changes)
+        for _ in range(count):
+            phase = wrap(phase + (rise() if callable(rise) else rise) + rng.randint(-noise, noise))
+            if not model.hold:
+                step = rng.randint(-walk, walk) if word_step is None else word_step
+                state["fine_word"] = clamp_word(state["fine_word"] + step)
+            line = dict(state, d=phase, e_small=int(rng.random() < small))
+            if len(lines) % 256 == 255:
+                line.update(withhold=1, d=min(351, state["dfull"] >> 4))
+            elif rng.random() < invalid:
+                line.update(d_valid=0)
+            elif rng.random() < extreme:
+                line.update(d=rng.choice((-512, -400, 400, 511)))
+            model.falling(*(line[field] for field in HOLD_FIELDS))
+            lines.append(line)
+            states.append(dict(vars(model)))
+
+    # Unarmed, then locked with noise
+    add(6, 0)
+    add(12, 30)
+    add(40, 0, armed=1)
+
+    # Short droops, each followed by the floor and its release
+    for rise in (25, 40, 60, 17):
+        add(rng.randint(6, 30), rise)
+        add(50, 0, small=0.9)
+
+    # Steps about the threshold, a fast clock and wild words
+    add(60, 14, noise=1, small=0.3)
+
+    # Rounding ties that decide the threshold: 15 codes less 9.5 and 14 codes plus 6.5 stay at 230
+    add(20, 15, noise=0, word_step=19, slope=256, fine_word=1000)
+    add(20, 14, noise=0, word_step=-13)
+    add(30, -30)
+    add(40, 0, walk=2000, slope=4095)
+    add(40, lambda: rng.choice((20, 20, 0)), walk=600, slope=160)
+
+    # A droop past the time-out, a second hold, then the floor
+    add(560, 22)
+    add(5, 22)
+    add(3, 0)
+    add(10, 22)
+    add(40, 0, small=0.95)
+
+    # Disarm during a hold and during the floor
+    add(6, 30)
+    add(3, 30, armed=0)
+    add(10, 0, armed=1)
+    add(6, 30)
+    add(8, 0, small=0.0)
+    add(4, 0, armed=0)
+    add(10, 0, armed=1)
+
+    # New trim and gain values, some changed while dividing
+    add(30, 0, dfull=3200, slope=320)
+    add(30, 0, slope=0)
+    for _ in range(10):
+        add(3, 0, dfull=rng.randint(1104, 3200), slope=rng.randint(1, 400))
+    add(30, 0, slope=7)
+    add(8, 40)
+    add(20, 0)
+    add(30, 0, dfull=1104, slope=96)
+
+    # Random operation
+    for _ in range(60):
+        state.update(armed=int(rng.random() < 0.9))
+        if rng.random() < 0.2:
+            state.update(dfull=rng.randint(0, 16383), slope=rng.randint(0, 4095))
+        add(rng.randint(1, 12), rng.randint(-60, 60), noise=rng.randint(0, 30), walk=rng.choice((4, 64, 4095)),
+            small=rng.random(), invalid=0.1, extreme=0.03)
+    return lines, states
+
+
+def recentre_stimulus(seed=5):
+    """Lines for recentre where the band and word follow each move one cycle after it, as the filter loads them."""
+    rng = random.Random(seed)
+    model = Recentre.after_reset()
+    state = dict(enable=0, hold=0, fine_word=4000, band=3, band_step=260)
+    lines, outputs = [], []
+    pending = None
+
+    def add(count, drift, noise=20, hold=0.0, **changes):
+        nonlocal pending
+        state.update(changes)
+        for _ in range(count):
+            state["fine_word"] = clamp_word(state["fine_word"] + drift + rng.randint(-noise, noise))
+            line = dict(state, hold=int(rng.random() < hold) if hold else state["hold"])
+            lines.append(line)
+            if pending:
+                state.update(band=pending[0], fine_word=pending[1])
+                pending = None
+            output = model.falling(*(line[field] for field in RECENTRE_FIELDS))
+            outputs.append(output)
+            if output[0]:
+                pending = output[1:3]
+
+    # Disabled at the rail, then the slow rail down to band 0
+    add(10, 40)
+    add(400, 40, enable=1)
+    add(20, 40, enable=0)
+    add(20, 40, enable=1)
+
+    # Fast rail up to band 63
+    add(20, -400)
+    add(400, -40, band=60)
+
+    # Holds at the rail, and a word about the edges of the eighth
+    add(200, 40, band=30, hold=0.03)
+    add(150, 0, fine_word=3584, noise=30)
+    add(150, 0, fine_word=512, noise=30)
+    add(70, 0, fine_word=512, noise=0)
+    add(70, 0, fine_word=3583, noise=0)
+    add(70, 0, fine_word=3584, noise=0)
+
+    # Steps that clamp the word, and a disable in the count
+    add(70, 0, fine_word=3700, band=20, band_step=4000)
+    add(70, 0, fine_word=300, band_step=4095)
+    add(40, -30, band_step=100)
+    add(30, -30, enable=0)
+    add(70, -30, enable=1)
+
+    # Random operation
+    for _ in range(60):
+        if rng.random() < 0.3:
+            state.update(band_step=rng.randint(0, 4095))
+        if rng.random() < 0.2:
+            state.update(fine_word=rng.randint(0, 4095), band=rng.randint(0, 63))
+        add(rng.randint(1, 40), rng.randint(-50, 50), noise=rng.randint(0, 100), hold=rng.choice((0, 0, 0.05)),
+            enable=int(rng.random() < 0.9))
+    return lines, outputs
+
+
+def hold_log(lines):
+    """The twin's outputs for a stimulus, run open loop as the testbench runs it."""
+    model = DroopHold.after_reset()
+    return ["%d %d %d" % model.falling(*(line[field] for field in HOLD_FIELDS)) for line in lines]
+
+
+def test_droop_hold_matches_twin(images):
+    lines, states = hold_stimulus()
+    print(f"droop_hold: {len(lines)} cycles against the twin", flush=True)
+    expected = hold_log(lines)
+    found = replay(images["droop_hold"], HOLD_FIELDS, lines, "droop_hold")
+    assert "X" not in found
+    assert len(found) == len(expected)
+    for index, (rtl, model) in enumerate(zip(found, expected)):
+        assert rtl == model, f"cycle {index}: RTL {rtl}, twin {model}"
+
+    # Check that the stimulus reached what it is for
+    holds = [state["hold"] for state in states]
+    floors = [state["floor_active"] for state in states]
+    rises = sum(1 for before, after in zip(holds, holds[1:]) if after and not before)
+    calm_ends = sum(1 for before, after, line in zip(floors, floors[1:], lines[1:])
+                    if before and not after and line["armed"] and line["e_small"])
+    print(f"droop_hold: {rises} holds, {sum(holds)} cycles held, {calm_ends} floors released by small errors")
+    assert rises >= 8 and calm_ends >= 3
+    assert any(state["blocked"] for state in states)
+    assert any(before["hold"] and not after["hold"] and not line["armed"]
+               for before, after, line in zip(states, states[1:], lines[1:]))
+    assert {state["floor_step"] for state in states} >= {122, 102, 4095}
+    assert len({line["fine_word"] for line in lines}) > 500
+    assert any(line["withhold"] for line in lines) and any(not line["d_valid"] for line in lines)
+
+
+def test_recentre_matches_twin(images):
+    lines, outputs = recentre_stimulus()
+    print(f"recentre: {len(lines)} cycles against the twin", flush=True)
+    expected = ["%d %d %d %d" % output for output in outputs]
+    found = replay(images["recentre"], RECENTRE_FIELDS, lines, "recentre")
+    assert "X" not in found
+    assert len(found) == len(expected)
+    for index, (rtl, model) in enumerate(zip(found, expected)):
+        assert rtl == model, f"cycle {index}: RTL {rtl}, twin {model}"
+
+    moves = [(line, output) for line, output in zip(lines, outputs) if output[0]]
+    print(f"recentre: {len(moves)} moves")
+    assert any(output[1] == 0 for _, output in moves) and any(output[1] == 63 for _, output in moves)
+    assert any(output[2] == 0 for _, output in moves) and any(output[2] == 4095 for _, output in moves)
+    assert any(output[3] and line["band"] == 0 for line, output in zip(lines, outputs))
+    assert any(output[3] and line["band"] == 63 for line, output in zip(lines, outputs))
+
+
+def test_comparison_is_sensitive(images, monkeypatch):
+    """A twin with a threshold one step lower must disagree with the same RTL log."""
+    lines, _ = hold_stimulus()
+    found = replay(images["droop_hold"], HOLD_FIELDS, lines, "droop_hold_sensitive")
+    assert found == hold_log(lines)
+    monkeypatch.setattr(twin, "THRESHOLD_FACTOR", 120)
+    assert found != hold_log(lines)
+
+
+def test_phase_step_wraps():
+    assert twin.phase_step(351, -352) == -1
+    assert twin.phase_step(-352, 351) == 1
+    assert twin.phase_step(100, 50) == 50
+    assert twin.phase_step(-300, 300) == 104
+    assert twin.phase_step(0, 352) == -352
+    assert twin.phase_step(352, 0) == -352
+
+
+def test_threshold_and_loop_rise():
+    """0.12 Ts/Tst is 14.4 codes at Ts/Tst 120, and 123/1024 stays within 1 % of 0.12."""
+    assert abs(twin.THRESHOLD_FACTOR / 1024 / 0.12 - 1) < 0.01
+    assert twin.threshold(1920) == 230
+    assert twin.threshold(3200) == 384
+    assert twin.threshold(1104) == 132
+
+    # S of 10 codes and a word 16 codes higher explain 10 codes
+    assert twin.loop_rise(160, 512) == 160
+    assert twin.loop_rise(160, -512) == -160
+
+    # Rounded to nearest, ties upward
+    assert twin.loop_rise(100, 3) == 1
+    assert twin.loop_rise(100, -3) == -1
+    assert twin.loop_rise(256, 1) == 1
+    assert twin.loop_rise(256, -1) == 0
+    assert twin.loop_rise(4095, -4095) == -32752
+
+
+def test_floor_step_hand_values():
+    """W1 = 0.32 Ts/Tst / S codes: 3.84 codes (122.9 in Q7.5) at Ts/Tst 120 and S 10, truncated."""
+    assert abs(twin.STEP_FACTOR / 128 / 10.24 - 1) < 0.001
+    assert twin.floor_step(1920, 160) == 122
+    assert twin.floor_step(1920, 40) == 491
+    assert twin.floor_step(3200, 320) == 102
+    assert twin.floor_step(3200, 4) == 4095
+    assert twin.floor_step(1920, 0) == 4095
+    assert twin.floor_step(0, 160) == 0
+
+
+def test_divider_matches_the_quotient():
+    rng = random.Random(3)
+    pairs = [(rng.randint(0, 16383), rng.randint(0, 4095)) for _ in range(300)] + [(16383, 1), (16383, 0), (1, 4095)]
+    for dfull, slope in pairs:
+        model = DroopHold.after_reset()
+        for _ in range(twin.DIVIDE_STEPS + 1):
+            model.falling(False, 0, False, False, 2048, dfull, slope, False)
+        assert model.floor_step == twin.floor_step(dfull, slope), (dfull, slope)
+
+
+def armed_hold(dfull=1920, slope=160, word=2500):
+    model = DroopHold.after_reset()
+    for _ in range(20):
+        model.falling(True, 0, True, False, word, dfull, slope, False)
+    return model
+
+
+def ramp(model, rise, cycles, phase=0, word=2500, small=False, valid=True, armed=True):
+    outputs = []
+    for _ in range(cycles):
+        phase = wrap(phase + rise)
+        outputs.append(model.falling(armed, phase, valid, False, word, 1920, 160, small))
+    return outputs, phase
+
+
+def test_twin_hold_sequence():
+    """Two steps of 15 codes hold and a step of 0 releases, and the floor follows four cycles later."""
+    model = armed_hold()
+    assert model.floor_step == 122
+    outputs, phase = ramp(model, 14, 10)
+    assert not any(hold for hold, _, _ in outputs)
+    outputs, phase = ramp(model, 15, 4, phase)
+    assert [hold for hold, _, _ in outputs] == [False, True, True, True]
+    outputs, phase = ramp(model, 0, 6, phase)
+    assert [hold for hold, _, _ in outputs] == [False] * 6
+    assert [floor for _, floor, _ in outputs] == [False, False, False, False, True, True]
+    assert outputs[-1][2] == 2500 - 122
+
+    # Sixteen small errors release the floor
+    outputs, phase = ramp(model, 0, 16, phase, word=2000, small=True)
+    assert [floor for _, floor, _ in outputs] == [True] * 15 + [False]
+
+
+def test_twin_fast_clock_and_time_out():
+    model = armed_hold()
+    outputs, phase = ramp(model, -60, 30)
+    assert not any(hold for hold, _, _ in outputs)
+    outputs, phase = ramp(model, 20, 520, phase)
+    holds = [hold for hold, _, _ in outputs]
+    assert sum(holds) == 500 and holds[1] and holds[500] and not holds[501]
+    assert model.blocked
+    outputs, phase = ramp(model, 0, 1, phase)
+    outputs, phase = ramp(model, 20, 2, phase)
+    assert outputs[-1][0]
+
+
+def test_twin_recentre():
+    model = Recentre.after_reset()
+    outputs = [model.falling(True, False, 3700, 32, 260) for _ in range(64)]
+    assert [output[0] for output in outputs].index(True) == 63
+    assert outputs[-1] == (True, 31, 3440, False)
+    outputs = [model.falling(True, False, 300, 32, 260) for _ in range(65)]
+    assert outputs[-1] == (True, 33, 560, False)
+    assert model.falling(True, False, 3700, 0, 260) == (False, 33, 560, True)
+    assert model.falling(False, False, 3700, 0, 260)[3] is False
+    assert model.falling(True, False, 300, 63, 260)[3] is True
+
+
+def test_twin_rejects_bad_words():
+    with pytest.raises(ValueError):
+        DroopHold.after_reset().falling(True, 600, True, False, 2048, 1920, 160, False)
+    with pytest.raises(ValueError):
+        Recentre.after_reset().falling(True, False, 4096, 32, 260)

@@ -1,6 +1,6 @@
 # pll_ctrl control logic
 
-`pll_ctrl` closes the loop between the IRO TDC and the DCO. It decodes the TDC's sampled ring phase into a phase step D, filters the error `e = D − Dtarget` into a 12-bit fine word, and hands the fine word and the band to a second-order sigma-delta modulator that drives the DCO's `fine[6:0]` and `band[5:0]` pins. The loop runs on `clk_ref` (250 MHz) and the modulator on `clk_sd`, a quarter of the DCO frequency. The band search, lock detection, droop hold, phase-centring trim and gain calibration are not implemented yet, so you must start the loop from preset codes.
+`pll_ctrl` closes the loop between the IRO TDC and the DCO. It decodes the TDC's sampled ring phase into a phase step D, filters the error `e = D − Dtarget` into a 12-bit fine word, and hands the fine word and the band to a second-order sigma-delta modulator that drives the DCO's `fine[6:0]` and `band[5:0]` pins. The loop runs on `clk_ref` (250 MHz) and the modulator on `clk_sd`, a quarter of the DCO frequency. The band search, lock detection, droop hold, phase-centring trim, gain calibration and band re-centring exist as modules, each tested alone against its twin in `model/`, but `pll_ctrl` does not instantiate them yet, so you must still start the loop from preset codes.
 
 | Module | File | Clock | Function |
 |---|---|---|---|
@@ -11,6 +11,21 @@
 | `pll_regs` | `pll_regs.sv` | `clk_ref` | Register bus |
 | `reset_sync` | `reset_sync.sv` | any | Asynchronous assert, synchronous release |
 | `pll_ctrl_cosim` | `cosim/pll_ctrl_cosim.sv` | both | Simulation wrapper for ngspice `d_cosim` |
+
+### Modules not yet wired into `pll_ctrl`
+
+| Module | File | Clock | Function | Twin |
+|---|---|---|---|---|
+| `freq_count` | `freq_count.sv` | `div_clk`, `clk_ref` | Counts `div_clk` edges over 256 reference cycles after an 8-cycle guard; 256 is on target for any N | none (clock crossing) |
+| `band_search` | `band_search.sv` | `clk_ref` | Binary search over the band at mid-code, then the nearest of the band and its neighbours; a far-rail measurement at band 0 or 63 before `cal_error` | `model.search.BandSearch` |
+| `lol_detect` | `lol_detect.sv` | `clk_ref` | Loss of lock after four windows in a row off by more than one band spacing, without hold and with no band left | `model.search.LossOfLock` |
+| `trim` | `trim.sv` | `clk_ref` | Masks one Stop every 16 or 256 cycles, withholds that D, and sets `Dtarget` from the mean of 16 samples | `model.trim.Trim` |
+| `lock_detect` | `lock_detect.sv` | `clk_ref` | `lock` after 64 samples within 4 codes, cleared beyond three quarters of \|Dtarget\| | `model.trim.LockDetect` |
+| `gain_cal` | `gain_cal.sv` | `clk_ref` | Steps the held word by 16 codes up and down, measures the slope of D, scales Kp and Ki by the ratio to nominal | `model.gaincal.GainCalibration` |
+| `droop_hold` | `droop_hold.sv` | `clk_ref` | Freezes the filter while D rises faster than a 6 % slow clock, for at most 2 µs, then floors the word 1 % above the held frequency | `model.hold.DroopHold` |
+| `recentre` | `recentre.sv` | `clk_ref` | Moves the band one step toward the centre after 64 cycles in the outer eighth of the fine range | `model.hold.Recentre` |
+
+`tests/test_band_search.py`, `tests/test_trim.py`, `tests/test_gain_cal.py` and `tests/test_droop_hold.py` run each module's own Icarus testbench, lint it with Verilator, synthesise it with Yosys, and compare every output of every cycle with its twin on the same stimulus.
 
 ## Ports
 
