@@ -1,0 +1,78 @@
+# Logic bench cocotb test
+import json
+import os
+import time
+
+import cocotb
+from cocotb.triggers import ReadOnly, Timer
+
+from model.params import FitError
+
+from . import cases
+
+CLOCK_PINS = ("clk_ref", "clk_sd", "div_clk", "rst_n")
+
+
+async def close_loop(dut, plant, end):
+    """Drive pll_ctrl from the plant's events up to `end` ps and hand the logic's outputs back."""
+    pins = {name: getattr(dut, name) for name in CLOCK_PINS}
+    stop_mask = dut.stop_mask if hasattr(dut, "stop_mask") else None
+    phase, turns_a, turns_b = dut.phase, dut.turns_a, dut.turns_b
+    band, fine = dut.band, dut.fine
+
+    # Idle the bus and hold reset with every clock low
+    for pin in pins.values():
+        pin.value = 0
+    dut.bus_addr.value = 0
+    dut.bus_wdata.value = 0
+    dut.bus_we.value = 0
+    phase.value = 0
+    turns_a.value = 0
+    turns_b.value = 0
+
+    now = 0
+    while True:
+        event = plant.pop()
+        if event.time > end:
+            break
+        await Timer(event.time - now, "ps")
+        now = event.time
+        if event.stop:
+            plant.mask_stop(int(stop_mask.value) if stop_mask is not None else 0)
+        if event.pin in pins:
+            pins[event.pin].value = event.level
+        if event.word is not None:
+            phase.value, turns_a.value, turns_b.value = event.word
+        if event.take:
+            await ReadOnly()
+            plant.take(int(band.value), int(fine.value))
+
+
+@cocotb.test()
+async def logic_case(dut):
+    name = os.environ["LOGIC_CASE"]
+    setup = cases.set_up(cases.CASES[name])
+    duration = float(os.environ.get("LOGIC_DURATION") or setup.case.duration)
+    plant = setup.plant()
+    dut._log.info("case %s: %.2f us of closed loop", name, duration * 1e6)
+
+    # Run the loop, and fail the case if the plant leaves its range
+    wall, cpu = time.perf_counter(), time.process_time()
+    try:
+        await close_loop(dut, plant, plant.to_ps(duration))
+        error = None
+    except FitError as stopped:
+        error = str(stopped)
+    wall, cpu = time.perf_counter() - wall, time.process_time() - cpu
+
+    record = plant.record()
+    if error is None:
+        verdict = cases.check(setup, record, int(dut.ratio.value))
+    else:
+        verdict = cases.Verdict(False, f"plant stopped at cycle {plant.cycles}: {error}", {})
+    figures = dict(verdict.figures, cycles=len(record.tin), events=plant.events, microseconds=duration * 1e6,
+                   wall_seconds=wall, cpu_seconds=cpu)
+    result = {"case": name, "passed": verdict.passed, "reason": verdict.reason, "figures": figures}
+    with open(os.environ["LOGIC_RESULT"], "w") as file:
+        json.dump(result, file, indent=2)
+    assert verdict.passed, verdict.reason

@@ -1,0 +1,142 @@
+# Logic bench cases
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from model import converter as tdc
+from model import loop
+from model.logic import TARGET_SCALE, WORD_SCALE, loop_gains, register_words
+from model.params import Corner, FitError
+
+from .plant import BAND_GAIN, Plant, TdcDecode, encode
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# The sequencer tracks from the falling edge of cycle 3
+TRACK_FROM = loop.UPDATES_AFTER
+
+LOCK_RATIO = 0.46
+LOCK_WINDOW = 0.03
+LOCK_CYCLES = 64
+FREQUENCY_TOLERANCE = 1e-3
+COMPARE_CYCLES = 100
+TIN_TOLERANCE = 1e-15
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    name: str
+    corner: str
+    ratio: int
+    duration: float
+    start_error: float
+    check: str
+    band_gain: float = BAND_GAIN
+
+
+@dataclasses.dataclass
+class Setup:
+    """A case made concrete: the corner with the logic's words, the start state and the RTL parameters."""
+    case: Case
+    corner: Corner
+    start: loop.Start
+    parameters: dict
+
+    def plant(self):
+        return Plant(self.corner, self.case.ratio, self.start, band_gain=self.case.band_gain)
+
+
+@dataclasses.dataclass
+class Verdict:
+    passed: bool
+    reason: str
+    figures: dict
+
+
+CASES = {case.name: case for case in [
+    Case(name="preset_lock_tt", corner="tests/cases/model_corner.json", ratio=16, duration=2e-6,
+         start_error=0.01, check="preset_lock"),
+]}
+
+
+def set_up(case):
+    """Presets from the model: its gains for the corner, the corner's band and Dtarget, and a start word that
+    runs the DCO `start_error` fast of the lock word."""
+    corner = Corner.from_json(ROOT / case.corner)
+    oscillator = corner.oscillator
+    kp, ki = loop_gains(oscillator.fine_gain, tdc.state_time(corner.converter))
+    kp_word, ki_word, dtarget_word = register_words(kp, ki, corner.logic.dtarget / TARGET_SCALE)
+    logic = dataclasses.replace(corner.logic, ratio=case.ratio, kp=kp_word, ki=ki_word, dtarget=dtarget_word)
+    corner = dataclasses.replace(corner, logic=logic)
+
+    start_word = loop.lock_word(corner) - round(case.start_error / oscillator.fine_gain * WORD_SCALE)
+    if not 0 <= start_word < 1 << 12:
+        raise FitError(f"{case.name}: start word {start_word} outside the 12-bit fine word")
+    start = loop.Start(tin=tdc.lock_tin(corner), fine_word=start_word)
+    parameters = {"RATIO": case.ratio, "PRESET_BAND": oscillator.band, "PRESET_FINE": start_word,
+                  "PRESET_DTARGET": dtarget_word, "KP": kp_word, "KI": ki_word}
+    return Setup(case=case, corner=corner, start=start, parameters=parameters)
+
+
+def decoder_updates(codes, offsets=(0, 0)):
+    """Whether tdc_decode gives a valid D on each falling clk_ref edge, for the ring codes sampled at each Start.
+
+    The decoder captures from the falling edge of cycle 1, and its D is valid once two samples share a trusted
+    counter or once it has learned the counter offset."""
+    decoder = TdcDecode()
+    valid = [False]
+    for falling in range(1, len(codes)):
+        valid.append(decoder.output()[1])
+        decoder.falling(*encode(int(codes[falling]), offsets))
+    return valid
+
+
+def check(setup, record, ratio_pin):
+    return CHECKS[setup.case.check](setup, record, ratio_pin)
+
+
+def preset_lock(setup, record, ratio_pin):
+    """Lock at the end of the run and the first cycles as model.loop.run computes them from the same start."""
+    case, corner, period = setup.case, setup.corner, setup.corner.reference_period
+    figures = {}
+    failures = []
+    if ratio_pin != case.ratio:
+        failures.append(f"ratio pin {ratio_pin}, expected {case.ratio}")
+    if len(record.tin) < max(LOCK_CYCLES, COMPARE_CYCLES):
+        return Verdict(False, f"only {len(record.tin)} cycles recorded", figures)
+
+    # Check the lock window and the mean frequency at the end
+    tin_ratio = record.tin[-LOCK_CYCLES:] / period
+    offset = float(np.max(np.abs(tin_ratio - LOCK_RATIO)))
+    target = case.ratio / period
+    frequency_error = float(np.mean(record.frequency[-LOCK_CYCLES:]) / target - 1)
+    figures["tin_ratio_min"] = float(np.min(tin_ratio))
+    figures["tin_ratio_max"] = float(np.max(tin_ratio))
+    figures["frequency_error_pct"] = 100 * frequency_error
+    if offset >= LOCK_WINDOW:
+        failures.append(f"Tin/Ts {figures['tin_ratio_min']:.4f} to {figures['tin_ratio_max']:.4f} "
+                        f"in the last {LOCK_CYCLES} cycles")
+    if abs(frequency_error) >= FREQUENCY_TOLERANCE:
+        failures.append(f"mean frequency {100 * frequency_error:+.3f} % off N fref")
+
+    # Compare with the model from the same start, first update where the decoder gives its first valid D
+    valid = decoder_updates(record.code[:COMPARE_CYCLES + 3])
+    first = next((falling for falling in range(TRACK_FROM, len(valid)) if valid[falling]), None)
+    if first is None:
+        failures.append(f"the decoder gave no valid D in the first {COMPARE_CYCLES} cycles")
+        return Verdict(False, "; ".join(failures), figures)
+    dropped = [falling for falling in range(first, len(valid)) if not valid[falling]]
+    figures["first_update"] = first
+    figures["dropped_updates"] = len(dropped)
+    for name, updates_after in (("model", first), ("model_default", TRACK_FROM)):
+        reference = loop.run(corner, dataclasses.replace(setup.start, updates_after=updates_after), COMPARE_CYCLES)
+        figures[f"{name}_tin_fs"] = float(np.max(np.abs(record.tin[:COMPARE_CYCLES] - reference.tin))) * 1e15
+        figures[f"{name}_d_mismatches"] = int(np.count_nonzero(record.d[:COMPARE_CYCLES] != reference.d))
+    if not dropped and (figures["model_d_mismatches"] or figures["model_tin_fs"] > TIN_TOLERANCE * 1e15):
+        failures.append(f"{figures['model_d_mismatches']} D mismatches and Tin up to "
+                        f"{figures['model_tin_fs']:.3g} fs off model.loop.run in the first {COMPARE_CYCLES} cycles")
+    return Verdict(not failures, "; ".join(failures), figures)
+
+
+CHECKS = {"preset_lock": preset_lock}
