@@ -38,9 +38,13 @@ MAX_STEP = "2p"
 SETTLING_MAX_STEP = "4p"
 LOOP_OPTIONS = "method=trap xtrtol=7"
 
-# A run that stops on a time step too small is run again as the first build ran every loop run: 2 ps steps and the
-# trtol of 1 that ngspice takes with XSPICE devices. The step run at ff stopped so in a turn counter of the TDC.
-CAREFUL_OPTIONS = "method=trap"
+# A run that stops on a time step too small is run again with the next solver settings. The step run at ff stopped
+# so 27 ns in, in a turn counter of the TDC, with 4 ps steps, and again with 4 ps steps and any of trtol 1, gmin,
+# rshunt, itl4 or minbreak changed, with 3.5 ps steps, and with the gear method. With 3 ps steps and trtol 7 it ran
+# through in 30 minutes, and with the first build's setting, 2 ps steps and the trtol of 1 that ngspice takes with
+# XSPICE devices, in 47 minutes, which stays the last resort.
+SETTLING_FALLBACKS = (("method=trap xtrtol=7", "3p"), ("method=trap", MAX_STEP))
+TRANSISTOR_FALLBACKS = (("method=trap", MAX_STEP),)
 
 # A loop run shares its core with up to 18 others in a whole sign-off, so it gets more than spicerun's hour
 RUN_MINUTES = 140
@@ -225,13 +229,20 @@ Ctile clk_tile 0 {{50f*cscale}}
     return spicerun.deck(title, body, includes=dcotune.LOOP_LOAD_LEVELS)
 
 
-def loop_deck(title, levels, reference_delay, stop_time, vdd, presets, extra_vectors="", careful=False):
+def solver_settings(levels):
+    """The solver settings to try in turn for a loop run: (options, largest time step)."""
+    if "behav/dco.sp" in levels:
+        return ((LOOP_OPTIONS, SETTLING_MAX_STEP),) + SETTLING_FALLBACKS
+    return ((LOOP_OPTIONS, MAX_STEP),) + TRANSISTOR_FALLBACKS
+
+
+def loop_deck(title, levels, reference_delay, stop_time, vdd, presets, extra_vectors="", attempt=0):
     seed = int(os.environ.get("LOOP_SEED", "0") or 0)
     settling_form = "behav/dco.sp" in levels
     extra = behaviour_parameters(presets) if settling_form else ""
     if "tdc.sp" in levels:
         extra += "\n" + start_conditions(vdd)
-    max_step = SETTLING_MAX_STEP if settling_form and not careful else MAX_STEP
+    options, max_step = solver_settings(levels)[attempt]
     analysis = f"tran 1p {stop_time:.6e} 0 {max_step} uic"
     body = f"""
 Vsupply vdd 0 {{vdd}}
@@ -241,7 +252,7 @@ Vreset rst_n 0 pwl(0 {{vdd}} 50p {{vdd}} 70p 0 {RESET_RELEASE:.3e} 0 {RESET_RELE
 xpll ref rst_n clk_tile vdd 0 pll
 Ctile clk_tile 0 {{50f*cscale}}
 {extra}
-.option {CAREFUL_OPTIONS if careful else LOOP_OPTIONS}
+.option {options}
 {spicerun.control(analysis, "wrdata edges.txt v(xpll.start) v(xpll.stop) v(xpll.clk_div) i(Vsupply)" + extra_vectors)}
 """
     return spicerun.deck(title, body, includes=levels, mismatch=seed > 0, seed=seed or None)
@@ -294,15 +305,18 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extr
     delay -= REFERENCE_PERIOD * math.floor((delay - 0.2e-9) / REFERENCE_PERIOD)
     stop_time = delay + (cycles + 0.7) * REFERENCE_PERIOD
     began = time.time()
-    try:
-        spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors), folder,
-                     RUN_MINUTES)
-    except spicerun.SimError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"loop: {name}: {error}; running it again with 2 ps steps and trtol 1", flush=True)
-        spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors, careful=True),
-                     folder, RUN_MINUTES)
+    settings = solver_settings(levels)
+    for attempt, (options, max_step) in enumerate(settings):
+        try:
+            spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors, attempt),
+                         folder, RUN_MINUTES)
+            break
+        except spicerun.SimError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(settings) - 1:
+                raise
+            following = settings[attempt + 1]
+            print(f"loop: {name}: {error} ({options}, {max_step} steps); running it again with {following[0]} and "
+                  f"{following[1]} steps", flush=True)
     return time.time() - began, stop_time, buffer_delay
 
 
