@@ -48,6 +48,9 @@ TRANSISTOR_FALLBACKS = (("method=trap", MAX_STEP),)
 
 # A loop run shares its core with up to 18 others in a whole sign-off, so it gets more than spicerun's hour
 RUN_MINUTES = 140
+# The loop bench is the longest of a sign-off, and its runs take a fraction of a core each when every bench runs at
+# once, so it asks for a higher scheduling priority, which its ngspice runs inherit. Only root may raise it.
+PRIORITY = -5
 DIVIDER_DELAY = 25e-12
 BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
@@ -383,7 +386,19 @@ def replayed(corner, cycles_found, fine):
     return run_tin, model.loop.replay(corner, start, run_tin.size).tin
 
 
+def raise_priority(priority=PRIORITY):
+    """Raise this process's scheduling priority; say so, or say why not."""
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, priority)
+    except PermissionError:
+        print(f"loop: runs at the default scheduling priority, as only root may raise it to {priority}", flush=True)
+        return False
+    print(f"loop: runs at a scheduling priority of {os.getpriority(os.PRIO_PROCESS, 0)}", flush=True)
+    return True
+
+
 def main():
+    raise_priority()
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = spicerun.workdir()
