@@ -68,8 +68,8 @@ xreference_buffer vss vdd start_in start BUFx4_ASAP7_75t_R
 vstop_bridge stop_source stop 0
 """
 BRIDGE_EDGE = 10e-12
-RTL = ["rtl/reset_sync.sv", "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_sdm.sv", "rtl/pll_regs.sv",
-       "rtl/pll_ctrl.sv", "rtl/cosim/pll_ctrl_cosim.sv"]
+# The control logic's files, in the order of rtl/pll_ctrl.f, and the d_cosim wrapper
+RTL = (spicerun.ROOT / "rtl" / "pll_ctrl.f").read_text().split() + ["rtl/cosim/pll_ctrl_cosim.sv"]
 
 
 

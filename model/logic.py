@@ -20,6 +20,7 @@ ROUND_HALF = 1 << (INTEGRATOR_SHIFT - 1)
 DTARGET_LIMIT = 2559
 GEAR_ON_ABOVE = 256
 GEAR_OFF_BELOW = 128
+SMALL_ERROR = 64
 CALM_CYCLES = 32
 CODE_MAX = 127
 D_MIN = -512
@@ -77,6 +78,7 @@ class LoopFilter:
     kp_used: int = 0
     ki_used: int = 0
     dtarget_used: int = 0
+    error_small: bool = False
 
     @classmethod
     def after_reset(cls, reset_fine=2048):
@@ -96,13 +98,29 @@ class LoopFilter:
         integrator_next = max(0, min(INTEGRATOR_MAX, integrator_sum))
         return error, fine_next, integrator_next
 
-    def falling(self, d, d_valid, dtarget, kp, ki, run=True, load=False, load_fine=0):
-        """Register one falling edge and return fine_word_next, the word that the crossing takes on this edge."""
+    def falling(self, d, d_valid, dtarget, kp, ki, run=True, load=False, load_fine=0, skip=False,
+                offset_active=False, word_offset=0, floor_active=False, word_floor=0):
+        """Register one falling edge and return fine_word_next, the word that the crossing takes on this edge.
+
+        `skip` withholds a trim sample, an active offset moves only the word that the crossing takes (the gain
+        calibration), and an active floor keeps the word and the integrator at or above `word_floor` (the
+        recovery after a droop hold)."""
         if not D_MIN <= d <= D_MAX:
             raise ValueError(f"D {d} does not fit the filter's 10-bit input")
         error, fine_next, integrator_next = self.next_values(d)
-        update = run and d_valid
-        word_next = load_fine if load else fine_next if update else self.fine_word
+        if floor_active:
+            fine_next = max(fine_next, word_floor)
+            integrator_next = max(integrator_next, word_floor << INTEGRATOR_SHIFT)
+        update = run and d_valid and not skip
+        if load:
+            word_next = load_fine
+        elif offset_active:
+            word_next = max(0, min(FINE_WORD_MAX, self.fine_word + word_offset))
+        elif update:
+            word_next = fine_next
+        else:
+            word_next = self.fine_word
+        self.error_small = abs(error) <= SMALL_ERROR
         magnitude = abs(error)
         error_high = magnitude > GEAR_ON_ABOVE
         error_low = magnitude <= GEAR_OFF_BELOW

@@ -12,11 +12,17 @@ module loop_filter #(
     input  logic [11:0]        kp,
     input  logic [15:0]        ki,
     input  logic               run,
+    input  logic               skip,
     input  logic               load,
     input  logic [11:0]        load_fine,
+    input  logic               offset_active,
+    input  logic signed [12:0] word_offset,
+    input  logic               floor_active,
+    input  logic [11:0]        word_floor,
     output logic [11:0]        fine_word,
     output logic [11:0]        fine_word_next,
-    output logic               gear
+    output logic               gear,
+    output logic               error_small
 );
 
     // Integrator is Q7.20, the fine word Q7.5, both limited to 127 + 31/32
@@ -30,6 +36,7 @@ module loop_filter #(
     localparam logic [13:0] GEAR_ON_ABOVE = 14'd256;
     localparam logic [13:0] GEAR_OFF_BELOW = 14'd128;
     localparam logic [5:0]  CALM_CYCLES = 6'd32;
+    localparam logic [13:0] SMALL_ERROR = 14'd64;
 
     function automatic logic signed [13:0] limit_target(input logic signed [15:0] value);
         if (value > DTARGET_LIMIT)       return 14'(DTARGET_LIMIT);
@@ -60,8 +67,9 @@ module loop_filter #(
     logic [13:0]        magnitude;
     logic               error_high, error_low;
     logic signed [37:0] word_sum, integrator_sum;
-    logic [11:0]        fine_next;
-    logic [26:0]        integrator_next;
+    logic [11:0]        fine_next, fine_floored;
+    logic [26:0]        integrator_next, integrator_floored;
+    logic [11:0]        offset_word;
     logic               high_last;
     logic [5:0]         calm_count;
 
@@ -83,8 +91,21 @@ module loop_filter #(
     assign integrator_sum = $signed({11'd0, integrator}) - $signed({1'b0, ki_gear}) * error;
     assign integrator_next = clamp_integrator(integrator_sum);
 
-    assign update = run && d_valid;
-    assign fine_word_next = load ? load_fine : update ? fine_next : fine_word;
+    assign error_small = magnitude <= SMALL_ERROR;
+
+    // Keep the word and integrator at or above the floor while it is active
+    assign fine_floored = (floor_active && fine_next < word_floor) ? word_floor : fine_next;
+    assign integrator_floored = (floor_active && integrator_next < {word_floor, 15'd0})
+                              ? {word_floor, 15'd0} : integrator_next;
+
+    // An offset moves the word that the crossing takes, never the registers
+    assign offset_word = clamp_word(23'($signed({1'b0, fine_word})) + 23'(word_offset));
+
+    assign update = run && d_valid && !skip;
+    assign fine_word_next = load          ? load_fine
+                          : offset_active ? offset_word
+                          : update        ? fine_floored
+                          :                 fine_word;
 
     // Copy the settings on the falling edge, so the multiplier paths start
     // and end on the same edge and get a whole period.
@@ -117,8 +138,8 @@ module loop_filter #(
             high_last  <= 1'b0;
             calm_count <= '0;
         end else if (update) begin
-            integrator <= integrator_next;
-            fine_word  <= fine_next;
+            integrator <= integrator_floored;
+            fine_word  <= fine_floored;
             high_last  <= error_high;
 
             // Shift up after two high errors, down after 32 low ones

@@ -11,13 +11,14 @@ module pll_ctrl #(
     parameter logic [11:0]        PRESET_FINE    = 12'd2048,
     parameter logic signed [15:0] PRESET_DTARGET = -16'sd128,
     parameter logic [11:0]        KP             = 12'd84,
-    parameter logic [15:0]        KI             = 16'd682
+    parameter logic [15:0]        KI             = 16'd682,
+    parameter logic [11:0]        SLOPE          = 12'd98,
+    parameter logic [11:0]        BAND_STEP      = 12'd320,
+    parameter int                 CAL_PHASE      = 10,
+    parameter int                 CAL_SETTLE     = 4
 ) (
     input  logic        clk_ref,
-    // verilator lint_off UNUSEDSIGNAL
-    // The band search will count div_clk; it has no load until then.
     input  logic        div_clk,
-    // verilator lint_on UNUSEDSIGNAL
     input  logic        clk_sd,
     input  logic        rst_n,
     input  logic [10:0] phase,
@@ -29,31 +30,82 @@ module pll_ctrl #(
     output logic [15:0] bus_rdata,
     output logic [5:0]  band,
     output logic [6:0]  fine,
-    output logic [4:0]  ratio
+    output logic [4:0]  ratio,
+    output logic        stop_mask,
+    output logic        lock,
+    output logic        hold_out,
+    output logic        lol,
+    output logic        cal_error
 );
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         LOAD,
-        TRACK
+        SEARCH,
+        ACQUIRE,
+        CALIBRATE,
+        TRIM,
+        TRACK,
+        FAILED
     } sequence_state_t;
 
-    logic rst_ref_n, rst_sd_n;
+    // Acquisition ends after this many samples in a row within 8 codes, out of gear
+    localparam logic [5:0]  SETTLED_SAMPLES = 6'd32;
+    localparam logic [16:0] SETTLED_ERROR = 17'd128;
+    localparam logic [11:0] MID_CODE = 12'd2048;
 
-    logic               enable, preset_start, hold;
+    logic rst_ref_n, rst_sd_n, rst_div_n;
+
+    logic               enable, preset_start, open_loop, trim_enable;
     logic [5:0]         preset_band;
     logic [11:0]        preset_fine;
     logic signed [15:0] preset_dtarget;
-    logic [11:0]        kp;
-    logic [15:0]        ki;
+    logic [11:0]        kp_nominal, slope_nominal, band_step;
+    logic [15:0]        ki_nominal;
 
     sequence_state_t    sequence_state;
+    logic               searched;
     logic [5:0]         band_word, band_word_next;
-    logic signed [15:0] dtarget;
     logic [11:0]        fine_word, fine_word_next;
+    logic [11:0]        load_word;
+    logic               filter_load;
     logic signed [9:0]  d;
     logic               d_valid;
-    logic               gear;
+    logic               gear, error_small;
+    logic [5:0]         settled_count;
+    logic signed [16:0] acquire_error;
+    logic [16:0]        error_magnitude;
+    logic               settled_sample, move_now;
+
+    logic [11:0] count;
+    logic        count_valid;
+    logic        search_window, lol_window;
+    logic        search_start, search_done, search_error;
+
+    // Status that no register shows yet
+    // verilator lint_off UNUSEDSIGNAL
+    logic        counter_busy, search_busy, cal_freeze;
+    logic [9:0]  cal_ratio;
+    logic [2:0]  cal_attempts;
+    // verilator lint_on UNUSEDSIGNAL
+    logic [5:0]  search_band;
+    logic [11:0] search_word, count_kept, count_below, count_above, spacing;
+
+    logic               cal_start, cal_busy, cal_done, cal_fault;
+    logic signed [12:0] cal_offset;
+    logic [11:0]        kp, slope;
+    logic [15:0]        ki;
+
+    logic               trim_on, trim_fast, withhold, trim_measured;
+    logic signed [15:0] dtarget;
+    logic [13:0]        dfull;
+
+    logic        lock_enable, hold_armed, droop, floor_active;
+    logic [11:0] word_floor;
+    logic        recentre_enable, move, exhausted;
+    logic [5:0]  move_band;
+    logic [11:0] move_word;
+    logic        lol_enable, lol_pulse, lol_seen;
 
     // Release reset per clock domain
     reset_sync reset_ref (
@@ -68,6 +120,12 @@ module pll_ctrl #(
         .rst_sync_n (rst_sd_n)
     );
 
+    reset_sync reset_div (
+        .clk        (div_clk),
+        .rst_n      (rst_n),
+        .rst_sync_n (rst_div_n)
+    );
+
     pll_regs #(
         .ENABLE         (ENABLE),
         .PRESET_START   (PRESET_START),
@@ -78,51 +136,117 @@ module pll_ctrl #(
         .PRESET_FINE    (PRESET_FINE),
         .PRESET_DTARGET (PRESET_DTARGET),
         .KP             (KP),
-        .KI             (KI)
+        .KI             (KI),
+        .SLOPE          (SLOPE),
+        .BAND_STEP      (BAND_STEP)
     ) regs (
-        .clk_ref        (clk_ref),
-        .rst_n          (rst_ref_n),
-        .bus_addr       (bus_addr),
-        .bus_wdata      (bus_wdata),
-        .bus_we         (bus_we),
-        .bus_rdata      (bus_rdata),
-        .enable         (enable),
-        .preset_start   (preset_start),
-        .hold           (hold),
-        .ratio          (ratio),
-        .preset_band    (preset_band),
-        .preset_fine    (preset_fine),
-        .preset_dtarget (preset_dtarget),
-        .kp             (kp),
-        .ki             (ki),
-        .status_band    (band_word),
-        .status_gear    (gear),
-        .status_fine    (fine_word),
-        .status_dtarget (dtarget)
+        .clk_ref              (clk_ref),
+        .rst_n                (rst_ref_n),
+        .bus_addr             (bus_addr),
+        .bus_wdata            (bus_wdata),
+        .bus_we               (bus_we),
+        .bus_rdata            (bus_rdata),
+        .enable               (enable),
+        .preset_start         (preset_start),
+        .hold                 (open_loop),
+        .trim_enable          (trim_enable),
+        .ratio                (ratio),
+        .preset_band          (preset_band),
+        .preset_fine          (preset_fine),
+        .preset_dtarget       (preset_dtarget),
+        .kp                   (kp_nominal),
+        .ki                   (ki_nominal),
+        .slope                (slope_nominal),
+        .band_step            (band_step),
+        .status_band          (band_word),
+        .status_gear          (gear),
+        .status_fine          (fine_word),
+        .status_dtarget       (dtarget),
+        .status_lock          (lock),
+        .status_hold          (droop),
+        .status_lol           (lol_seen),
+        .status_cal_error     (cal_error),
+        .status_gain_fault    (cal_fault),
+        .status_trim_measured (trim_measured),
+        .status_sequence      (sequence_state),
+        .status_kp            (kp),
+        .status_ki            (ki),
+        .status_dfull         (dfull)
     );
 
-    // Sequence: load the presets, then track. The loop registers all run on
-    // the falling edge of clk_ref, after the TDC capture.
+    // Sequence: a preset start loads the registers and tracks; a cold start
+    // searches the band, acquires from mid-code, calibrates the gains and
+    // measures Ts/Tst before lock may rise. Every loop register runs on the
+    // falling edge of clk_ref, after the TDC capture.
+    assign acquire_error = 17'($signed({d, 4'd0})) - 17'(dtarget);
+    assign error_magnitude = acquire_error[16] ? 17'(-acquire_error) : acquire_error;
+    assign settled_sample = d_valid && !withhold && !gear && error_magnitude <= SETTLED_ERROR;
+    assign move_now = move && (sequence_state == ACQUIRE || sequence_state == TRIM || sequence_state == TRACK);
+
     always_ff @(negedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             sequence_state <= IDLE;
+            searched       <= 1'b0;
             band_word      <= PRESET_BAND;
-            dtarget        <= PRESET_DTARGET;
+            settled_count  <= '0;
+            cal_error      <= 1'b0;
+        end else if (!enable) begin
+            sequence_state <= IDLE;
         end else begin
             case (sequence_state)
-                IDLE: if (enable && preset_start) sequence_state <= LOAD;
+                IDLE: begin
+                    cal_error      <= 1'b0;
+                    searched       <= 1'b0;
+                    if (preset_start) sequence_state <= LOAD;
+                    else              sequence_state <= SEARCH;
+                end
                 LOAD: begin
                     band_word      <= preset_band;
-                    dtarget        <= preset_dtarget;
                     sequence_state <= TRACK;
                 end
-                TRACK: if (!enable) sequence_state <= IDLE;
+                SEARCH: if (search_done) begin
+                    band_word      <= search_band;
+                    searched       <= 1'b1;
+                    cal_error      <= search_error;
+                    settled_count  <= '0;
+                    if (search_error) sequence_state <= FAILED;
+                    else              sequence_state <= ACQUIRE;
+                end
+                ACQUIRE: begin
+                    if (move_now) band_word <= move_band;
+                    if (settled_sample)                   settled_count <= settled_count + 6'd1;
+                    else if (d_valid && !withhold)        settled_count <= '0;
+                    if (cal_start) sequence_state <= CALIBRATE;
+                end
+                CALIBRATE: begin
+                    if (cal_done && trim_enable) sequence_state <= TRIM;
+                    else if (cal_done)           sequence_state <= TRACK;
+                end
+                TRIM: begin
+                    if (move_now) band_word <= move_band;
+                    if (trim_measured) sequence_state <= TRACK;
+                end
+                TRACK: begin
+                    if (move_now) band_word <= move_band;
+                    if (lol_pulse) sequence_state <= SEARCH;
+                end
+                FAILED: ;
                 default: sequence_state <= IDLE;
             endcase
         end
     end
 
-    assign band_word_next = (sequence_state == LOAD) ? preset_band : band_word;
+    assign search_start = enable && ((sequence_state == IDLE && !preset_start) || (sequence_state == TRACK && lol_pulse));
+    assign cal_start = sequence_state == ACQUIRE && settled_count == SETTLED_SAMPLES - 6'd1 && settled_sample;
+
+    // The word enters the filter as the preset, as mid-code after a search,
+    // or corrected by a band move, in the crossing word of its band
+    assign filter_load = sequence_state == LOAD || (sequence_state == SEARCH && search_done) || move_now;
+    assign load_word = (sequence_state == LOAD) ? preset_fine : move_now ? move_word : MID_CODE;
+    assign band_word_next = (sequence_state == LOAD)                 ? preset_band
+                          : (sequence_state == SEARCH && search_done) ? search_band
+                          : move_now                                  ? move_band
+                          :                                             band_word;
 
     tdc_decode decode (
         .clk_ref (clk_ref),
@@ -134,6 +258,152 @@ module pll_ctrl #(
         .d_valid (d_valid)
     );
 
+    freq_count counter (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .div_clk      (div_clk),
+        .rst_div_n    (rst_div_n),
+        .window_start (search_window || lol_window),
+        .count        (count),
+        .count_valid  (count_valid),
+        .busy         (counter_busy)
+    );
+
+    band_search #(
+        .RESET_BAND (PRESET_BAND)
+    ) search (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .start        (search_start),
+        .count        (count),
+        .count_valid  (count_valid),
+        .window_start (search_window),
+        .band         (search_band),
+        .fine_word    (search_word),
+        .busy         (search_busy),
+        .done         (search_done),
+        .cal_error    (search_error),
+        .count_kept   (count_kept),
+        .count_below  (count_below),
+        .count_above  (count_above)
+    );
+
+    gain_cal #(
+        .PHASE_CYCLES   (CAL_PHASE),
+        .SETTLE_SAMPLES (CAL_SETTLE)
+    ) calibration (
+        .clk_ref       (clk_ref),
+        .rst_n         (rst_ref_n),
+        .start         (cal_start),
+        .d             (d),
+        .d_valid       (d_valid),
+        .kp_nominal    (kp_nominal),
+        .ki_nominal    (ki_nominal),
+        .slope_nominal (slope_nominal),
+        .busy          (cal_busy),
+        .freeze        (cal_freeze),
+        .word_offset   (cal_offset),
+        .done          (cal_done),
+        .kp            (kp),
+        .ki            (ki),
+        .ratio         (cal_ratio),
+        .slope         (slope),
+        .attempts      (cal_attempts),
+        .fault         (cal_fault)
+    );
+
+    assign trim_on = trim_enable && (sequence_state == TRIM || sequence_state == TRACK);
+    assign trim_fast = sequence_state == TRIM;
+
+    trim #(
+        .RESET_DTARGET (PRESET_DTARGET)
+    ) phase_trim (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .enable       (trim_on),
+        .fast         (trim_fast),
+        .load         (sequence_state == LOAD || (sequence_state == SEARCH && search_done)),
+        .dtarget_load (preset_dtarget),
+        .hold         (droop),
+        .d            (d),
+        .d_valid      (d_valid),
+        .stop_mask    (stop_mask),
+        .withhold     (withhold),
+        .dtarget      (dtarget),
+        .dfull        (dfull),
+        .measured     (trim_measured)
+    );
+
+    assign lock_enable = sequence_state == TRACK && !cal_error;
+
+    lock_detect lock_detector (
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_ref_n),
+        .enable   (lock_enable),
+        .d        (d),
+        .d_valid  (d_valid),
+        .withhold (withhold),
+        .dtarget  (dtarget),
+        .lock     (lock)
+    );
+
+    assign hold_armed = lock && trim_measured;
+
+    droop_hold hold_control (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .armed        (hold_armed),
+        .d            (d),
+        .d_valid      (d_valid),
+        .withhold     (withhold),
+        .fine_word    (fine_word_next),
+        .dfull        (dfull),
+        .slope        (slope),
+        .e_small      (error_small),
+        .hold         (droop),
+        .floor_active (floor_active),
+        .word_floor   (word_floor)
+    );
+
+    assign hold_out = droop;
+    assign recentre_enable = searched && (sequence_state == ACQUIRE || sequence_state == TRIM
+                                          || sequence_state == TRACK);
+
+    recentre band_centre (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_ref_n),
+        .enable    (recentre_enable),
+        .hold      (droop),
+        .fine_word (fine_word),
+        .band      (band_word),
+        .band_step (band_step),
+        .move      (move),
+        .band_next (move_band),
+        .word_next (move_word),
+        .exhausted (exhausted)
+    );
+
+    // One band spacing in counts, from the wider side of the kept band
+    assign spacing = (count_above - count_kept > count_kept - count_below) ? count_above - count_kept
+                                                                            : count_kept - count_below;
+    assign lol_enable = searched && sequence_state == TRACK;
+
+    lol_detect lol_monitor (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .enable       (lol_enable),
+        .hold         (droop),
+        .exhausted    (exhausted),
+        .count        (count),
+        .count_valid  (count_valid),
+        .spacing      ((spacing == 12'd0) ? 12'd1 : spacing),
+        .window_start (lol_window),
+        .lol          (lol_pulse),
+        .lol_seen     (lol_seen)
+    );
+
+    assign lol = lol_seen;
+
     loop_filter #(
         .RESET_FINE (PRESET_FINE)
     ) filter (
@@ -144,22 +414,30 @@ module pll_ctrl #(
         .dtarget        (dtarget),
         .kp             (kp),
         .ki             (ki),
-        .run            (sequence_state == TRACK && !hold),
-        .load           (sequence_state == LOAD),
-        .load_fine      (preset_fine),
+        .run            ((sequence_state == ACQUIRE || sequence_state == TRIM || sequence_state == TRACK
+                          || sequence_state == FAILED) && !open_loop && !droop),
+        .skip           (withhold),
+        .load           (filter_load),
+        .load_fine      (load_word),
+        .offset_active  (cal_busy),
+        .word_offset    (cal_offset),
+        .floor_active   (floor_active),
+        .word_floor     (word_floor),
         .fine_word      (fine_word),
         .fine_word_next (fine_word_next),
-        .gear           (gear)
+        .gear           (gear),
+        .error_small    (error_small)
     );
 
+    // During the search the oscillator takes the search's band and word
     fine_sdm #(
         .RESET_BAND (PRESET_BAND),
         .RESET_FINE (PRESET_FINE)
     ) modulator (
         .clk_ref   (clk_ref),
         .rst_ref_n (rst_ref_n),
-        .band_word (band_word_next),
-        .fine_word (fine_word_next),
+        .band_word ((sequence_state == SEARCH && !search_done) ? search_band : band_word_next),
+        .fine_word ((sequence_state == SEARCH && !search_done) ? search_word : fine_word_next),
         .clk_sd    (clk_sd),
         .rst_sd_n  (rst_sd_n),
         .band      (band),

@@ -11,7 +11,9 @@ module pll_regs #(
     parameter logic [11:0]        PRESET_FINE    = 12'd2048,
     parameter logic signed [15:0] PRESET_DTARGET = -16'sd128,
     parameter logic [11:0]        KP             = 12'd84,
-    parameter logic [15:0]        KI             = 16'd682
+    parameter logic [15:0]        KI             = 16'd682,
+    parameter logic [11:0]        SLOPE          = 12'd98,
+    parameter logic [11:0]        BAND_STEP      = 12'd320
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -22,16 +24,29 @@ module pll_regs #(
     output logic               enable,
     output logic               preset_start,
     output logic               hold,
+    output logic               trim_enable,
     output logic [4:0]         ratio,
     output logic [5:0]         preset_band,
     output logic [11:0]        preset_fine,
     output logic signed [15:0] preset_dtarget,
     output logic [11:0]        kp,
     output logic [15:0]        ki,
+    output logic [11:0]        slope,
+    output logic [11:0]        band_step,
     input  logic [5:0]         status_band,
     input  logic               status_gear,
     input  logic [11:0]        status_fine,
-    input  logic signed [15:0] status_dtarget
+    input  logic signed [15:0] status_dtarget,
+    input  logic               status_lock,
+    input  logic               status_hold,
+    input  logic               status_lol,
+    input  logic               status_cal_error,
+    input  logic               status_gain_fault,
+    input  logic               status_trim_measured,
+    input  logic [2:0]         status_sequence,
+    input  logic [11:0]        status_kp,
+    input  logic [15:0]        status_ki,
+    input  logic [13:0]        status_dfull
 );
 
     localparam logic [3:0] ADDR_CONTROL        = 4'h0;
@@ -40,20 +55,25 @@ module pll_regs #(
     localparam logic [3:0] ADDR_PRESET_DTARGET = 4'h3;
     localparam logic [3:0] ADDR_KP             = 4'h4;
     localparam logic [3:0] ADDR_KI             = 4'h5;
+    localparam logic [3:0] ADDR_SLOPE          = 4'h6;
+    localparam logic [3:0] ADDR_BAND_STEP      = 4'h7;
     localparam logic [3:0] ADDR_STATUS_BAND    = 4'h8;
     localparam logic [3:0] ADDR_STATUS_FINE    = 4'h9;
     localparam logic [3:0] ADDR_STATUS_DTARGET = 4'ha;
+    localparam logic [3:0] ADDR_STATUS         = 4'hb;
+    localparam logic [3:0] ADDR_STATUS_KP      = 4'hc;
+    localparam logic [3:0] ADDR_STATUS_KI      = 4'hd;
+    localparam logic [3:0] ADDR_STATUS_DFULL   = 4'he;
 
     localparam logic [4:0] RATIO_MIN = 5'd8;
     localparam logic [4:0] RATIO_MAX = 5'd16;
 
-    function automatic logic [4:0] limit_ratio(input logic [4:0] value);
-        if (value < RATIO_MIN)      return RATIO_MIN;
-        else if (value > RATIO_MAX) return RATIO_MAX;
-        else                        return value;
-    endfunction
+    logic write_error;
+    logic ratio_legal, band_legal;
 
-    logic trim_enable;
+    // A write out of range is refused whole and leaves a sticky error
+    assign ratio_legal = bus_wdata[12:8] >= RATIO_MIN && bus_wdata[12:8] <= RATIO_MAX && bus_wdata[15:13] == 3'd0;
+    assign band_legal = bus_wdata[15:6] == 10'd0;
 
     // Write
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -62,26 +82,39 @@ module pll_regs #(
             preset_start   <= PRESET_START;
             hold           <= HOLD;
             trim_enable    <= TRIM_ENABLE;
-            ratio          <= limit_ratio(RATIO);
+            ratio          <= (RATIO < RATIO_MIN) ? RATIO_MIN : (RATIO > RATIO_MAX) ? RATIO_MAX : RATIO;
             preset_band    <= PRESET_BAND;
             preset_fine    <= PRESET_FINE;
             preset_dtarget <= PRESET_DTARGET;
             kp             <= KP;
             ki             <= KI;
+            slope          <= SLOPE;
+            band_step      <= BAND_STEP;
+            write_error    <= 1'b0;
         end else if (bus_we) begin
             case (bus_addr)
                 ADDR_CONTROL: begin
-                    enable       <= bus_wdata[0];
-                    preset_start <= bus_wdata[1];
-                    hold         <= bus_wdata[2];
-                    trim_enable  <= bus_wdata[3];
-                    ratio        <= limit_ratio(bus_wdata[12:8]);
+                    if (ratio_legal) begin
+                        enable       <= bus_wdata[0];
+                        preset_start <= bus_wdata[1];
+                        hold         <= bus_wdata[2];
+                        trim_enable  <= bus_wdata[3];
+                        ratio        <= bus_wdata[12:8];
+                    end else begin
+                        write_error <= 1'b1;
+                    end
                 end
-                ADDR_PRESET_BAND:    preset_band    <= bus_wdata[5:0];
+                ADDR_PRESET_BAND: begin
+                    if (band_legal) preset_band <= bus_wdata[5:0];
+                    else            write_error <= 1'b1;
+                end
                 ADDR_PRESET_FINE:    preset_fine    <= bus_wdata[11:0];
                 ADDR_PRESET_DTARGET: preset_dtarget <= bus_wdata;
                 ADDR_KP:             kp             <= bus_wdata[11:0];
                 ADDR_KI:             ki             <= bus_wdata;
+                ADDR_SLOPE:          slope          <= bus_wdata[11:0];
+                ADDR_BAND_STEP:      band_step      <= bus_wdata[11:0];
+                ADDR_STATUS:         if (bus_wdata[15]) write_error <= 1'b0;
                 default: ;
             endcase
         end
@@ -96,9 +129,18 @@ module pll_regs #(
             ADDR_PRESET_DTARGET: bus_rdata = preset_dtarget;
             ADDR_KP:             bus_rdata = {4'd0, kp};
             ADDR_KI:             bus_rdata = ki;
+            ADDR_SLOPE:          bus_rdata = {4'd0, slope};
+            ADDR_BAND_STEP:      bus_rdata = {4'd0, band_step};
             ADDR_STATUS_BAND:    bus_rdata = {7'd0, status_gear, 2'd0, status_band};
             ADDR_STATUS_FINE:    bus_rdata = {4'd0, status_fine};
             ADDR_STATUS_DTARGET: bus_rdata = status_dtarget;
+            // Bits 13:8 are the duty code, zero until the duty corrector exists
+            ADDR_STATUS:         bus_rdata = {write_error, status_trim_measured, 6'd0, status_gain_fault,
+                                              status_cal_error, status_lol, status_hold, status_lock,
+                                              status_sequence};
+            ADDR_STATUS_KP:      bus_rdata = {4'd0, status_kp};
+            ADDR_STATUS_KI:      bus_rdata = status_ki;
+            ADDR_STATUS_DFULL:   bus_rdata = {2'd0, status_dfull};
             default:             bus_rdata = 16'd0;
         endcase
     end

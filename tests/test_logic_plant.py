@@ -265,3 +265,41 @@ def test_events_keep_order_and_release_reset_as_the_model_assumes():
     # Each Stop is a div_clk rising edge
     stops = [event.time for event in events if event.stop]
     assert stops == [plant.to_ps(stop) for stop in plant.stops[:len(stops)]]
+
+
+def cold_record(tin_ratio, frequency_ratio=1.0, cycles=80):
+    """A record whose last cycles sit at the given Tin/Ts and share of N fref."""
+    setup = cases.set_up(cases.CASES["cold_start_tt"])
+    period = setup.corner.reference_period
+    target = setup.case.ratio / period
+    record = type("Record", (), {})()
+    record.tin = np.full(cycles, tin_ratio * period)
+    record.frequency = np.full(cycles, frequency_ratio * target)
+    record.band = np.full(cycles, 41)
+    return setup, record
+
+
+def test_cold_lock_passes_a_locked_end():
+    setup, record = cold_record(0.46)
+    verdict = cases.cold_lock(setup, record, {"lock": 1, "cal_error": 0})
+    assert verdict.passed, verdict.reason
+
+
+@pytest.mark.parametrize("pins, tin_ratio, frequency_ratio, reason", [
+    ({"lock": 0, "cal_error": 0}, 0.46, 1.0, "lock is low"),
+    ({"lock": 1, "cal_error": 1}, 0.46, 1.0, "cal_error"),
+    ({"lock": 1, "cal_error": 0}, 0.495, 1.0, "Tin/Ts"),
+    ({"lock": 1, "cal_error": 0}, 0.425, 1.0, "Tin/Ts"),
+    ({"lock": 1, "cal_error": 0}, 0.46, 1.002, "mean frequency"),
+    ({"lock": 1, "cal_error": 0}, 0.46, 0.998, "mean frequency"),
+    ({}, 0.46, 1.0, "lock is low"),
+])
+def test_cold_lock_names_each_miss(pins, tin_ratio, frequency_ratio, reason):
+    setup, record = cold_record(tin_ratio, frequency_ratio)
+    verdict = cases.cold_lock(setup, record, pins)
+    assert not verdict.passed and reason in verdict.reason
+
+
+def test_cold_lock_fails_a_short_record():
+    setup, record = cold_record(0.46, cycles=10)
+    assert not cases.cold_lock(setup, record, {"lock": 1, "cal_error": 0}).passed

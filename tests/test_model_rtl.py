@@ -17,8 +17,7 @@ from test_model_params import worked_corner
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "model_rtl"
 SOURCES = [ROOT / "rtl" / "loop_filter.sv", ROOT / "rtl" / "fine_sdm.sv", ROOT / "tests" / "rtl" / "model_logic_tb.sv"]
-CONTROL = [ROOT / "rtl" / name for name in ("reset_sync.sv", "tdc_decode.sv", "loop_filter.sv", "fine_sdm.sv",
-                                            "pll_regs.sv", "pll_ctrl.sv")]
+CONTROL = [ROOT / line for line in (ROOT / "rtl" / "pll_ctrl.f").read_text().split()]
 
 REFERENCE_PS = 4000
 FIRST_FALLING_PS = 2000

@@ -12,14 +12,7 @@ RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 BUILD = ROOT / "build" / "rtl_tests"
 
-SOURCES = [
-    RTL / "reset_sync.sv",
-    RTL / "tdc_decode.sv",
-    RTL / "loop_filter.sv",
-    RTL / "fine_sdm.sv",
-    RTL / "pll_regs.sv",
-    RTL / "pll_ctrl.sv",
-]
+SOURCES = [ROOT / line for line in (RTL / "pll_ctrl.f").read_text().split()]
 COSIM_WRAPPER = RTL / "cosim" / "pll_ctrl_cosim.sv"
 
 TESTBENCHES = [

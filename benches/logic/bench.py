@@ -48,6 +48,13 @@ async def close_loop(dut, plant, end):
             plant.take(int(band.value), int(fine.value))
 
 
+async def read_status(dut):
+    """The status register (address 0xB) after the run."""
+    dut.bus_addr.value = 0xB
+    await Timer(1, "ps")
+    return int(dut.bus_rdata.value)
+
+
 @cocotb.test()
 async def logic_case(dut):
     name = os.environ["LOGIC_CASE"]
@@ -67,7 +74,10 @@ async def logic_case(dut):
 
     record = plant.record()
     if error is None:
-        verdict = cases.check(setup, record, int(dut.ratio.value))
+        pins = {name: int(getattr(dut, name).value) for name in ("lock", "cal_error", "hold_out", "lol")
+                if hasattr(dut, name)}
+        pins["status"] = await read_status(dut)
+        verdict = cases.check(setup, record, int(dut.ratio.value), pins)
     else:
         verdict = cases.Verdict(False, f"plant stopped at cycle {plant.cycles}: {error}", {})
     figures = dict(verdict.figures, cycles=len(record.tin), events=plant.events, microseconds=duration * 1e6,

@@ -33,6 +33,9 @@ class Case:
     start_error: float
     check: str
     band_gain: float = BAND_GAIN
+    cold: bool = False
+    lock_band: int | None = None
+    reset_band: int = 32
 
 
 @dataclasses.dataclass
@@ -44,7 +47,8 @@ class Setup:
     parameters: dict
 
     def plant(self):
-        return Plant(self.corner, self.case.ratio, self.start, band_gain=self.case.band_gain)
+        band = self.case.reset_band if self.case.cold else None
+        return Plant(self.corner, self.case.ratio, self.start, band_gain=self.case.band_gain, band=band)
 
 
 @dataclasses.dataclass
@@ -57,6 +61,8 @@ class Verdict:
 CASES = {case.name: case for case in [
     Case(name="preset_lock_tt", corner="tests/cases/model_corner.json", ratio=16, duration=2e-6,
          start_error=0.01, check="preset_lock"),
+    Case(name="cold_start_tt", corner="tests/cases/model_corner.json", ratio=16, duration=30e-6,
+         start_error=0.0, check="cold_lock", cold=True, lock_band=41),
 ]}
 
 
@@ -64,6 +70,8 @@ def set_up(case):
     """Presets from the model: its gains for the corner, the corner's band and Dtarget, and a start word that
     runs the DCO `start_error` fast of the lock word."""
     corner = Corner.from_json(ROOT / case.corner)
+    if case.lock_band is not None:
+        corner = dataclasses.replace(corner, oscillator=dataclasses.replace(corner.oscillator, band=case.lock_band))
     oscillator = corner.oscillator
     kp, ki = loop_gains(oscillator.fine_gain, tdc.state_time(corner.converter))
     kp_word, ki_word, dtarget_word = register_words(kp, ki, corner.logic.dtarget / TARGET_SCALE)
@@ -76,6 +84,12 @@ def set_up(case):
     start = loop.Start(tin=tdc.lock_tin(corner), fine_word=start_word)
     parameters = {"RATIO": case.ratio, "PRESET_BAND": oscillator.band, "PRESET_FINE": start_word,
                   "PRESET_DTARGET": dtarget_word, "KP": kp_word, "KI": ki_word}
+    if case.cold:
+        # A cold start begins at the reset band and mid-code, far from the lock point
+        start = loop.Start(tin=0.3 * corner.reference_period, fine_word=2048)
+        slope = 32 * oscillator.fine_gain * corner.reference_period / tdc.state_time(corner.converter)
+        parameters.update({"PRESET_START": 0, "TRIM_ENABLE": 1, "PRESET_BAND": case.reset_band,
+                           "PRESET_FINE": 2048, "SLOPE": round(slope * 16)})
     return Setup(case=case, corner=corner, start=start, parameters=parameters)
 
 
@@ -92,8 +106,33 @@ def decoder_updates(codes, offsets=(0, 0)):
     return valid
 
 
-def check(setup, record, ratio_pin):
+def check(setup, record, ratio_pin, pins=None):
+    if setup.case.check == "cold_lock":
+        return cold_lock(setup, record, pins or {})
     return CHECKS[setup.case.check](setup, record, ratio_pin)
+
+
+def cold_lock(setup, record, pins):
+    """Lock from cold: the lock flag up and no calibration error at the end, the band found, and the last 64
+    cycles inside the lock window on frequency."""
+    case, period = setup.case, setup.corner.reference_period
+    failures = []
+    figures = {name: float(value) for name, value in pins.items()}
+    if len(record.tin) < LOCK_CYCLES:
+        return Verdict(False, f"only {len(record.tin)} cycles recorded", figures)
+    tin_ratio = record.tin[-LOCK_CYCLES:] / period
+    frequency_error = float(np.mean(record.frequency[-LOCK_CYCLES:]) / (case.ratio / period) - 1)
+    figures.update(tin_ratio_min=float(np.min(tin_ratio)), tin_ratio_max=float(np.max(tin_ratio)),
+                   frequency_error_pct=100 * frequency_error, band_end=int(record.band[-1]))
+    if not pins.get("lock"):
+        failures.append("lock is low at the end")
+    if pins.get("cal_error"):
+        failures.append("cal_error is set")
+    if float(np.max(np.abs(tin_ratio - LOCK_RATIO))) >= LOCK_WINDOW:
+        failures.append(f"Tin/Ts {figures['tin_ratio_min']:.4f} to {figures['tin_ratio_max']:.4f} at the end")
+    if abs(frequency_error) >= FREQUENCY_TOLERANCE:
+        failures.append(f"mean frequency {100 * frequency_error:+.3f} % off N fref")
+    return Verdict(not failures, "; ".join(failures), figures)
 
 
 def preset_lock(setup, record, ratio_pin):

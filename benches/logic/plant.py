@@ -318,7 +318,14 @@ class Plant:
     def record(self):
         cycles = self.cycles
         starts = self.period * np.arange(cycles)
-        return Record(tin=np.asarray(self.stops[:cycles]) - starts,
+
+        # Tin runs to the first Stop after each Start, which keeps its meaning while the DCO is far off frequency
+        stops = np.asarray(self.stops)
+        following = np.searchsorted(stops, starts)
+        inside = following < stops.size
+        tin = np.full(cycles, np.nan)
+        tin[inside] = stops[following[inside]] - starts[inside]
+        return Record(tin=tin,
                       d=np.asarray(self.steps[:cycles]),
                       frequency=np.diff(np.asarray(self.start_phase[:cycles + 1])) / self.period,
                       band=np.asarray(self.bands[:cycles]),

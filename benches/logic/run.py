@@ -20,7 +20,7 @@ BUILD = ROOT / "build" / "logic"
 TOPLEVEL = "pll_ctrl"
 BUILD_JOBS = 2
 PARAMETER_WIDTHS = {"ENABLE": 1, "PRESET_START": 1, "HOLD": 1, "TRIM_ENABLE": 1, "RATIO": 5, "PRESET_BAND": 6,
-                    "PRESET_FINE": 12, "PRESET_DTARGET": 16, "KP": 12, "KI": 16}
+                    "PRESET_FINE": 12, "PRESET_DTARGET": 16, "KP": 12, "KI": 16, "SLOPE": 12, "BAND_STEP": 12}
 
 
 class BenchError(RuntimeError):

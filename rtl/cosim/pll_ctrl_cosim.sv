@@ -18,8 +18,10 @@ module pll_ctrl_cosim #(
 );
 
     // The bus stays idle, so every setting comes from the parameters
+    // The status outputs and stop_mask have no pin in the deck yet
     // verilator lint_off UNUSEDSIGNAL
     logic [15:0] bus_rdata;
+    logic        stop_mask, lock, hold, lol, cal_error;
     // verilator lint_on UNUSEDSIGNAL
 
     pll_ctrl #(
@@ -47,7 +49,12 @@ module pll_ctrl_cosim #(
         .bus_rdata (bus_rdata),
         .band      (d_out[5:0]),
         .fine      (d_out[12:6]),
-        .ratio     (d_out[17:13])
+        .ratio     (d_out[17:13]),
+        .stop_mask (stop_mask),
+        .lock      (lock),
+        .hold_out  (hold),
+        .lol       (lol),
+        .cal_error (cal_error)
     );
 
 endmodule

@@ -39,11 +39,17 @@ module model_logic_tb;
         .kp             (kp),
         .ki             (ki),
         .run            (run),
+        .skip           (1'b0),
         .load           (load),
         .load_fine      (load_fine),
+        .offset_active  (1'b0),
+        .word_offset    (13'sd0),
+        .floor_active   (1'b0),
+        .word_floor     (12'd0),
         .fine_word      (fine_word),
         .fine_word_next (fine_word_next),
-        .gear           (gear)
+        .gear           (gear),
+        .error_small    ()
     );
 
     fine_sdm #(

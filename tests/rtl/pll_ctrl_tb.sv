@@ -95,6 +95,8 @@ module pll_ctrl_tb;
         expect_register(4'h5, 16'd682, "Ki");
         expect_register(4'h8, 16'(PRESET_BAND), "status band");
         expect_register(4'ha, PRESET_DTARGET, "status Dtarget");
+        expect_register(4'h6, 16'd98, "nominal slope");
+        expect_register(4'h7, 16'd320, "band step");
         expect_register(4'hf, 16'd0, "unused address");
         check(ratio == RATIO && band == PRESET_BAND, "ratio and band outputs");
 
@@ -120,11 +122,30 @@ module pll_ctrl_tb;
         check(total_fine >= int'(value) * 32 - 2 && total_fine <= int'(value) * 32 + 2,
               "DCO code averages to the word");
 
-        $display("ratio limits");
+        $display("writes out of range are refused");
+        read(4'hb, value);
+        check(value[15] == 1'b0, "no write error after reset");
         write(4'h0, {3'd0, 5'd20, 4'd0, 4'b0111});
-        check(ratio == 5'd16, "ratio limited to 16");
+        check(ratio == RATIO, "N of 20 refused");
+        read(4'hb, value);
+        check(value[15] == 1'b1, "N of 20 sets the write error");
         write(4'h0, {3'd0, 5'd3, 4'd0, 4'b0111});
-        check(ratio == 5'd8, "ratio limited to 8");
+        check(ratio == RATIO, "N of 3 refused");
+        write(4'h1, 16'd64);
+        expect_register(4'h1, 16'(PRESET_BAND), "band 64 refused");
+        write(4'hb, 16'h8000);
+        read(4'hb, value);
+        check(value[15] == 1'b0, "write error cleared");
+        write(4'h1, 16'd70);
+        read(4'hb, value);
+        check(value[15] == 1'b1, "band 70 sets the write error");
+        write(4'hb, 16'h8000);
+        write(4'h0, {3'd0, 5'd16, 4'd0, 4'b0111});
+        check(ratio == 5'd16, "N of 16 taken");
+        write(4'h0, {3'd0, 5'd8, 4'd0, 4'b0111});
+        check(ratio == 5'd8, "N of 8 taken");
+        read(4'hb, value);
+        check(value[15] == 1'b0, "legal writes leave no error");
 
         $display("new presets through the bus");
         write(4'h0, {3'd0, 5'd9, 4'd0, 4'b0010});

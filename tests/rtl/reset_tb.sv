@@ -21,6 +21,7 @@ module reset_tb;
     logic [5:0]  band;
     logic [6:0]  fine;
     logic [4:0]  ratio;
+    logic        stop_mask, lock, hold, lol, cal_error;
 
     int passes = 0;
     int failures = 0;
@@ -46,7 +47,12 @@ module reset_tb;
         .bus_rdata (bus_rdata),
         .band      (band),
         .fine      (fine),
-        .ratio     (ratio)
+        .ratio     (ratio),
+        .stop_mask (stop_mask),
+        .lock      (lock),
+        .hold_out  (hold),
+        .lol       (lol),
+        .cal_error (cal_error)
     );
 
     always #2 clk_ref = ~clk_ref;
@@ -88,8 +94,9 @@ module reset_tb;
 
     always #0.1 begin
         if (checking) begin
-            check((^{band, fine, ratio, bus_rdata}) !== 1'bx,
-                  $sformatf("unknown output band %b fine %b ratio %b rdata %b", band, fine, ratio, bus_rdata));
+            check((^{band, fine, ratio, bus_rdata, stop_mask, lock, hold, lol, cal_error}) !== 1'bx,
+                  $sformatf("unknown output band %b fine %b ratio %b rdata %b status %b", band, fine, ratio,
+                            bus_rdata, {stop_mask, lock, hold, lol, cal_error}));
             if (in_reset)
                 check(band == PRESET_BAND && fine == PRESET_FINE[11:5] && ratio == RATIO,
                       "reset values during reset");

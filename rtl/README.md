@@ -1,10 +1,10 @@
 # pll_ctrl control logic
 
-`pll_ctrl` closes the loop between the IRO TDC and the DCO. It decodes the TDC's sampled ring phase into a phase step D, filters the error `e = D − Dtarget` into a 12-bit fine word, and hands the fine word and the band to a second-order sigma-delta modulator that drives the DCO's `fine[6:0]` and `band[5:0]` pins. The loop runs on `clk_ref` (250 MHz) and the modulator on `clk_sd`, a quarter of the DCO frequency. The band search, lock detection, droop hold, phase-centring trim, gain calibration and band re-centring exist as modules, each tested alone against its twin in `model/`, but `pll_ctrl` does not instantiate them yet, so you must still start the loop from preset codes.
+`pll_ctrl` closes the loop between the IRO TDC and the DCO. It decodes the TDC's sampled ring phase into a phase step D, filters the error `e = D − Dtarget` into a 12-bit fine word, and hands the fine word and the band to a second-order sigma-delta modulator that drives the DCO's `fine[6:0]` and `band[5:0]` pins. The loop runs on `clk_ref` (250 MHz) and the modulator on `clk_sd`, a quarter of the DCO frequency. A sequencer starts the loop either from preset codes or from cold: it searches the band, acquires from mid-code, calibrates the loop gains, measures Ts/Tst with the phase-centring trim and then lets `lock` rise. In lock a droop hold keeps the clock stretched during a supply droop, band re-centring follows slow drift, and loss of lock restarts the search.
 
 | Module | File | Clock | Function |
 |---|---|---|---|
-| `pll_ctrl` | `pll_ctrl.sv` | both | Top level, reset synchronisers, preset sequencer |
+| `pll_ctrl` | `pll_ctrl.sv` | all three | Top level, reset synchronisers, sequencer |
 | `tdc_decode` | `tdc_decode.sv` | `clk_ref` | Ring state, turn counters, phase step D |
 | `loop_filter` | `loop_filter.sv` | `clk_ref` | Proportional-integral filter with acquisition gear |
 | `fine_sdm` | `fine_sdm.sv` | both | Word crossing and MASH 1-1 modulator |
@@ -12,7 +12,7 @@
 | `reset_sync` | `reset_sync.sv` | any | Asynchronous assert, synchronous release |
 | `pll_ctrl_cosim` | `cosim/pll_ctrl_cosim.sv` | both | Simulation wrapper for ngspice `d_cosim` |
 
-### Modules not yet wired into `pll_ctrl`
+### Calibration and monitoring modules
 
 | Module | File | Clock | Function | Twin |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | `clk_ref` | in | 1 | Reference clock, the TDC's Start |
-| `div_clk` | in | 1 | Divider output, reserved for the band search and unused today |
+| `div_clk` | in | 1 | Divider output, counted by the band search and the loss-of-lock monitor |
 | `clk_sd` | in | 1 | Modulator clock, asynchronous to `clk_ref` |
 | `rst_n` | in | 1 | Reset, asserted low, released per clock domain |
 | `phase` | in | 11 | Ring node levels sampled at the rising edge of `clk_ref` |
@@ -42,6 +42,11 @@
 | `band` | out | 6 | DCO band, registered on `clk_sd` |
 | `fine` | out | 7 | DCO fine code, registered on `clk_sd` |
 | `ratio` | out | 5 | Divide ratio N from the control register |
+| `stop_mask` | out | 1 | Blocks the TDC's next Stop for the trim, registered on the falling edge |
+| `lock` | out | 1 | Lock status |
+| `hold_out` | out | 1 | Droop hold active |
+| `lol` | out | 1 | Loss of lock seen since the loop last tracked |
+| `cal_error` | out | 1 | No band reaches the target |
 
 ## Operation
 
@@ -79,7 +84,20 @@ For the flow, the paths from `modulator.slot_even`, `modulator.slot_odd` and `mo
 
 ### Sequencer
 
-Out of reset the sequencer waits in IDLE until `enable` and `preset_start` are both set. It then loads the band, the fine word and `Dtarget` from the preset registers in one cycle and goes to tracking. Clearing `enable` returns it to IDLE with the filter frozen, and setting it again reloads the presets. During reset the DCO outputs already carry the preset band and the integer part of the preset fine word.
+| State | Code | What runs | Leaves for |
+|---|---|---|---|
+| IDLE | 0 | nothing, filter frozen | LOAD with `preset_start`, else SEARCH, once `enable` is set |
+| LOAD | 1 | presets into band, filter and trim | TRACK |
+| SEARCH | 2 | band search at mid-code | ACQUIRE, or FAILED with `cal_error` |
+| ACQUIRE | 3 | loop from mid-code at the preset `Dtarget`, re-centring | CALIBRATE after 32 samples in a row within 8 codes, out of gear |
+| CALIBRATE | 4 | gain calibration, integrator held | TRIM if the trim is enabled, else TRACK |
+| TRIM | 5 | loop, trim masking every 16 cycles, re-centring | TRACK once 16 trim samples have set `Dtarget` |
+| TRACK | 6 | loop, lock detector, trim every 256 cycles, droop hold once locked and measured, re-centring and loss of lock after a search | SEARCH on loss of lock |
+| FAILED | 7 | loop at the kept band, `lock` held low | IDLE when `enable` is cleared |
+
+Clearing `enable` returns the sequencer to IDLE from any state, and setting it again starts over. During reset the DCO outputs already carry the preset band and the integer part of the preset fine word. The gain calibration uses 10-cycle phases and skips the first 4 samples of each, because a new word reaches the oscillator 1.5 reference periods and three to four modulator clocks after the filter registers it. The band step that re-centring adds to the word is the register at 0x7, not yet measured by the logic itself.
+
+The filter's `skip`, `offset_active` and `floor_active` inputs take the trim's withheld sample, the calibration's word offset and the droop hold's floor. With all three inactive it computes exactly what it did before they were added.
 
 ## Registers
 
@@ -93,11 +111,17 @@ Every reset value comes from a parameter of `pll_ctrl` with the name in the last
 | 0x3 | Preset `Dtarget` | 15:0, signed Q11.4 | R/W | `PRESET_DTARGET` |
 | 0x4 | Kp | 11:0, Q4.8 | R/W | `KP` |
 | 0x5 | Ki | 15:0, Q0.16 | R/W | `KI` |
+| 0x6 | Nominal slope S | 11:0, Q8.4 codes a cycle for 16 fine codes | R/W | `SLOPE` |
+| 0x7 | Band step | 11:0, Q7.5 fine codes | R/W | `BAND_STEP` |
 | 0x8 | Status band | 5:0 band in use, 8 gear | R | |
 | 0x9 | Status fine word | 11:0, Q7.5 | R | |
 | 0xA | Status `Dtarget` | 15:0, `Dtarget` in use | R | |
+| 0xB | Status | 2:0 sequencer state, 3 lock, 4 hold, 5 loss of lock, 6 `cal_error`, 7 gain calibration fault, 13:8 duty code (reads 0 until the duty corrector exists), 14 trim measured, 15 write error (write 1 to clear) | R, bit 15 W1C | |
+| 0xC | Calibrated Kp | 11:0, Q4.8 | R | |
+| 0xD | Calibrated Ki | 15:0, Q0.16 | R | |
+| 0xE | Ts/Tst | 13:0, Q.4, the trim's last 16-sample sum | R | |
 
-N is limited to 8 to 16 when it is written. The trim enable bit is stored and read back but has no effect yet.
+A write of N outside 8 to 16, or of a band above 63, is refused whole: the register keeps its value and the sticky write error in the status register is set. The nominal slope must match the nominal Kp: for a 5 MHz loop S·Kp = 32π·5 MHz·Ts = 2.01, so the reset values 98 (6.1 codes) and 84 (0.33) belong together.
 
 ## Co-simulation in ngspice
 
@@ -146,5 +170,5 @@ ngspice lowers the case of `sim_args`, so the vvp file must have a lowercase nam
 | `fine_sdm_tb` | Mean output over 1024 `clk_sd` cycles for nine fine words, output range at the rails, no unknowns, latency |
 | `handshake_tb` | Words alternating between 63 31/32 and 64 and between two bands at five `clk_sd` periods from 0.77 to 2.33 ns, no intermediate codes, band and fine taken together, holding registers stable for 1 ns around every capture |
 | `reset_tb` | No X or Z on any output from the assertion of reset on, with `clk_sd` stopped at power-up and with a reset between clock edges |
-| `pll_ctrl_tb` | Register reset values and writes, N limits, preset reload, hold, fine word direction for both signs of e |
+| `pll_ctrl_tb` | Register reset values and writes, refused writes of N and band with the sticky error, preset reload, hold, fine word direction for both signs of e |
 | `cosim_smoke.sp` | Presets at the `d_cosim` outputs during reset, fine code falling or rising for `Dtarget` of −8 and +8 codes with a constant TDC input |
