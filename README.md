@@ -109,6 +109,17 @@ The model's error is the largest difference of Tin between a run and the model's
 
 The `model` bench (`make model`) measures the blocks on transistors at the corner, checks that every fitted parameter lies in its physical range, writes the fit to `corner.json` in its run folder, and prints `settle_ns` (the worse of a 4 % fast and a 4 % slow start, to within 0.3 %) and `jitter_ps` (1 to 125 MHz at 4.0 GHz) with the jitter of each source alone. Both are model figures. `python3 doc/plots/phase_noise.py corner.json doc/phase_noise_tt.png` draws the phase noise by source from a fit.
 
+## Control logic and its bench
+
+`rtl/pll_ctrl.sv` starts the loop from preset codes or from cold (band search, acquisition, gain calibration, trim, lock) and holds it through droops; `rtl/README.md` gives its ports, states, registers and formats. The logic bench runs `pll_ctrl` in Verilator under cocotb, closed around the model's oscillator, divider and TDC (`benches/logic/`):
+
+```
+python3 -m benches.logic.run            # every case
+python3 -m benches.logic.run --case cold_start_tt
+```
+
+It prints a line for each case and then `failures`. Today it holds two cases on the made-up corner of `tests/cases/model_corner.json`: a preset start that matches `model.loop.run` cycle for cycle, and a cold start at tt that finds the band and locks. The specification's other cases, `make logic` and the sign-off's `logic` bench are not built yet (see `signoff/pending`).
+
 ## Blocks
 
 | Block | Where | Made of |
