@@ -347,7 +347,13 @@ module pll_ctrl #(
         .lock     (lock)
     );
 
-    assign hold_armed = lock && trim_measured;
+    // Hold stays armed from the first lock after a start, because a droop's
+    // first cycles take lock down before hold has seen two of them
+    always_ff @(negedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)                                     hold_armed <= 1'b0;
+        else if (!enable || sequence_state != TRACK)        hold_armed <= 1'b0;
+        else if (lock && trim_measured)                     hold_armed <= 1'b1;
+    end
 
     droop_hold hold_control (
         .clk_ref      (clk_ref),

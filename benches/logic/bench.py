@@ -4,6 +4,7 @@ import os
 import time
 
 import cocotb
+import numpy
 from cocotb.triggers import ReadOnly, Timer
 
 from model.params import FitError
@@ -13,8 +14,13 @@ from . import cases
 CLOCK_PINS = ("clk_ref", "clk_sd", "div_clk", "rst_n")
 
 
-async def close_loop(dut, plant, end):
-    """Drive pll_ctrl from the plant's events up to `end` ps and hand the logic's outputs back."""
+STATUS_ADDRESS = 0xB
+
+
+async def close_loop(dut, plant, end, status):
+    """Drive pll_ctrl from the plant's events up to `end` ps and hand the logic's outputs back.
+
+    The bus address rests on the status register, whose word is appended to `status` at every Start."""
     pins = {name: getattr(dut, name) for name in CLOCK_PINS}
     stop_mask = dut.stop_mask if hasattr(dut, "stop_mask") else None
     phase, turns_a, turns_b = dut.phase, dut.turns_a, dut.turns_b
@@ -23,7 +29,7 @@ async def close_loop(dut, plant, end):
     # Idle the bus and hold reset with every clock low
     for pin in pins.values():
         pin.value = 0
-    dut.bus_addr.value = 0
+    dut.bus_addr.value = STATUS_ADDRESS
     dut.bus_wdata.value = 0
     dut.bus_we.value = 0
     phase.value = 0
@@ -43,6 +49,8 @@ async def close_loop(dut, plant, end):
             pins[event.pin].value = event.level
         if event.word is not None:
             phase.value, turns_a.value, turns_b.value = event.word
+        if event.cycle is not None and event.pin == "clk_ref" and event.level == 1:
+            status.append(int(dut.bus_rdata.value))
         if event.take:
             await ReadOnly()
             plant.take(int(band.value), int(fine.value))
@@ -65,8 +73,9 @@ async def logic_case(dut):
 
     # Run the loop, and fail the case if the plant leaves its range
     wall, cpu = time.perf_counter(), time.process_time()
+    status = []
     try:
-        await close_loop(dut, plant, plant.to_ps(duration))
+        await close_loop(dut, plant, plant.to_ps(duration), status)
         error = None
     except FitError as stopped:
         error = str(stopped)
@@ -77,6 +86,7 @@ async def logic_case(dut):
         pins = {name: int(getattr(dut, name).value) for name in ("lock", "cal_error", "hold_out", "lol")
                 if hasattr(dut, name)}
         pins["status"] = await read_status(dut)
+        pins["status_by_cycle"] = status
         verdict = cases.check(setup, record, int(dut.ratio.value), pins)
     else:
         verdict = cases.Verdict(False, f"plant stopped at cycle {plant.cycles}: {error}", {})
@@ -85,4 +95,9 @@ async def logic_case(dut):
     result = {"case": name, "passed": verdict.passed, "reason": verdict.reason, "figures": figures}
     with open(os.environ["LOGIC_RESULT"], "w") as file:
         json.dump(result, file, indent=2)
+
+    # Keep the cycles beside the result for plots and diagnosis
+    trace = os.path.splitext(os.environ["LOGIC_RESULT"])[0] + ".npz"
+    numpy.savez(trace, tin=record.tin, d=record.d, frequency=record.frequency, band=record.band, fine=record.fine,
+                supply=record.supply, status=numpy.asarray(status, dtype=int))
     assert verdict.passed, verdict.reason

@@ -35,7 +35,25 @@ class Case:
     band_gain: float = BAND_GAIN
     cold: bool = False
     lock_band: int | None = None
+    lock_fine: float | None = None
+    frequency: float | None = None
     reset_band: int = 32
+    droop: tuple[float, float, float] | None = None
+
+
+@dataclasses.dataclass(frozen=True)
+class Droop:
+    """A supply droop of `depth` of the supply from `begin` for `length` seconds, with 1 ns linear edges."""
+    begin: float
+    length: float
+    depth: float
+    vdd: float
+    edge: float = 1e-9
+
+    def __call__(self, time):
+        fall = (time - self.begin) / self.edge
+        rise = (self.begin + self.length - time) / self.edge
+        return -self.depth * self.vdd * min(1.0, max(0.0, min(fall, rise)))
 
 
 @dataclasses.dataclass
@@ -48,7 +66,9 @@ class Setup:
 
     def plant(self):
         band = self.case.reset_band if self.case.cold else None
-        return Plant(self.corner, self.case.ratio, self.start, band_gain=self.case.band_gain, band=band)
+        supply = Droop(*self.case.droop, vdd=self.corner.vdd) if self.case.droop else None
+        return Plant(self.corner, self.case.ratio, self.start, supply=supply, band_gain=self.case.band_gain,
+                     band=band)
 
 
 @dataclasses.dataclass
@@ -63,6 +83,12 @@ CASES = {case.name: case for case in [
          start_error=0.01, check="preset_lock"),
     Case(name="cold_start_tt", corner="tests/cases/model_corner.json", ratio=16, duration=30e-6,
          start_error=0.0, check="cold_lock", cold=True, lock_band=41),
+    Case(name="unreachable_tt", corner="tests/cases/model_corner.json", ratio=16, duration=20e-6,
+         start_error=0.0, check="unreachable", cold=True, lock_band=63, lock_fine=0.0, frequency=3.6e9),
+    Case(name="one_count_below_band_tt", corner="tests/cases/model_corner.json", ratio=16, duration=30e-6,
+         start_error=0.0, check="cold_lock", cold=True, lock_band=41, lock_fine=65.56),
+    Case(name="droop_10pct_tt", corner="tests/cases/model_corner.json", ratio=16, duration=30e-6,
+         start_error=0.0, check="droop", cold=True, lock_band=41, droop=(18e-6, 5e-6, 0.10)),
 ]}
 
 
@@ -72,6 +98,11 @@ def set_up(case):
     corner = Corner.from_json(ROOT / case.corner)
     if case.lock_band is not None:
         corner = dataclasses.replace(corner, oscillator=dataclasses.replace(corner.oscillator, band=case.lock_band))
+    if case.lock_fine is not None:
+        corner = dataclasses.replace(corner, oscillator=dataclasses.replace(corner.oscillator, fine=case.lock_fine))
+    if case.frequency is not None:
+        corner = dataclasses.replace(corner, oscillator=dataclasses.replace(corner.oscillator,
+                                                                            frequency=case.frequency))
     oscillator = corner.oscillator
     kp, ki = loop_gains(oscillator.fine_gain, tdc.state_time(corner.converter))
     kp_word, ki_word, dtarget_word = register_words(kp, ki, corner.logic.dtarget / TARGET_SCALE)
@@ -107,8 +138,9 @@ def decoder_updates(codes, offsets=(0, 0)):
 
 
 def check(setup, record, ratio_pin, pins=None):
-    if setup.case.check == "cold_lock":
-        return cold_lock(setup, record, pins or {})
+    if setup.case.check in ("cold_lock", "unreachable", "droop"):
+        return {"cold_lock": cold_lock, "unreachable": unreachable, "droop": droop}[setup.case.check](
+            setup, record, pins or {})
     return CHECKS[setup.case.check](setup, record, ratio_pin)
 
 
@@ -117,7 +149,11 @@ def cold_lock(setup, record, pins):
     cycles inside the lock window on frequency."""
     case, period = setup.case, setup.corner.reference_period
     failures = []
-    figures = {name: float(value) for name, value in pins.items()}
+    status = pins.get("status_by_cycle", [])
+    figures = {name: float(value) for name, value in pins.items() if name != "status_by_cycle"}
+    lock_cycles = [index for index, word in enumerate(status) if word >> 3 & 1]
+    if lock_cycles:
+        figures["lock_rose_us"] = lock_cycles[0] * period * 1e6
     if len(record.tin) < LOCK_CYCLES:
         return Verdict(False, f"only {len(record.tin)} cycles recorded", figures)
     tin_ratio = record.tin[-LOCK_CYCLES:] / period
@@ -175,6 +211,68 @@ def preset_lock(setup, record, ratio_pin):
     if not dropped and (figures["model_d_mismatches"] or figures["model_tin_fs"] > TIN_TOLERANCE * 1e15):
         failures.append(f"{figures['model_d_mismatches']} D mismatches and Tin up to "
                         f"{figures['model_tin_fs']:.3g} fs off model.loop.run in the first {COMPARE_CYCLES} cycles")
+    return Verdict(not failures, "; ".join(failures), figures)
+
+
+def state_codes(pins):
+    """Sequencer state, lock, hold, loss of lock and cal_error from the status word of each cycle."""
+    status = np.asarray(pins.get("status_by_cycle", []), dtype=int)
+    return {"state": status & 7, "lock": status >> 3 & 1, "hold": status >> 4 & 1, "lol": status >> 5 & 1,
+            "cal_error": status >> 6 & 1}
+
+
+def unreachable(setup, record, pins):
+    """A target that no band reaches: cal_error set at the end and lock never up."""
+    codes = state_codes(pins)
+    figures = {"cal_error": float(pins.get("cal_error", 0)), "lock_cycles": int(np.sum(codes["lock"])),
+               "band_end": int(record.band[-1]) if len(record.band) else -1}
+    failures = []
+    if not pins.get("cal_error"):
+        failures.append("cal_error is low at the end")
+    if codes["lock"].size == 0:
+        failures.append("no status was recorded")
+    elif figures["lock_cycles"]:
+        failures.append(f"lock was up in {figures['lock_cycles']} cycles")
+    return Verdict(not failures, "; ".join(failures), figures)
+
+
+LOCK_LATENCY = 3
+OVERSHOOT = 0.01
+
+
+def droop(setup, record, pins):
+    """A droop after lock: no band search after lock, lock low whenever Tin/Ts leaves 0.43 to 0.49 (after the
+    logic's latency), the output never above 1.01 N fref, and lock again at the end."""
+    verdict = cold_lock(setup, record, pins)
+    failures = [verdict.reason] if verdict.reason else []
+    figures = dict(verdict.figures)
+    codes = state_codes(pins)
+    lock = codes["lock"]
+    period = setup.corner.reference_period
+    begin = int(setup.case.droop[0] / period)
+    if lock.size < len(record.tin):
+        return Verdict(False, "the status was not recorded every cycle", figures)
+    locked = np.flatnonzero(lock)
+    if locked.size == 0 or locked[0] >= begin:
+        failures.append("lock had not risen before the droop")
+        return Verdict(False, "; ".join(failures), figures)
+    after = slice(int(locked[0]), len(record.tin))
+    searches = np.flatnonzero(codes["state"][after] == 2)
+    figures["searches_after_lock"] = int(searches.size)
+    if searches.size:
+        failures.append("the band search ran after lock")
+    frequency = record.frequency[after] / (setup.case.ratio / period)
+    figures["frequency_max_ratio"] = float(np.max(frequency))
+    if figures["frequency_max_ratio"] > 1 + OVERSHOOT:
+        failures.append(f"the output reached {figures['frequency_max_ratio']:.4f} N fref")
+    tin_ratio = record.tin / period
+    outside = np.flatnonzero(np.abs(tin_ratio - LOCK_RATIO) > LOCK_WINDOW)
+    late = [cycle for cycle in outside if cycle + LOCK_LATENCY < lock.size and lock[cycle + LOCK_LATENCY]]
+    figures["hold_cycles"] = int(np.sum(codes["hold"]))
+    figures["cycles_outside_window"] = int(outside.size)
+    figures["lock_up_outside_window"] = len(late)
+    if late:
+        failures.append(f"lock stayed up {len(late)} cycles after Tin/Ts left 0.43 to 0.49")
     return Verdict(not failures, "; ".join(failures), figures)
 
 
