@@ -15,23 +15,23 @@ DIVIDE_STEPS = 18
 QUOTIENT_MASK = (1 << DIVIDE_STEPS) - 1
 ROUND_HALF = 256
 
-# 123/1024 is 0.1201 of Ts/Tst, and 1311/128 is 10.242 for 0.32 x 32
+# 123/1024 is 0.1201 of Ts/Tst, and 1180/128 is 9.219 for 0.9 x 0.32 x 32, a floor 0.9 % above the held frequency
 THRESHOLD_FACTOR = 123
-STEP_FACTOR = 1311
+STEP_FACTOR = 1180
 
 LOW_BELOW = 512
 HIGH_FROM = 3584
 DWELL_CYCLES = 64
 
 
-def phase_step(current, previous):
-    """D[k] - D[k-1] wrapped once into -352..351, as the RTL's 11-bit difference."""
-    diff = current - previous
-    if diff >= HALF:
-        diff -= SPAN
-    elif diff < -HALF:
-        diff += SPAN
-    return diff
+def step_in_cycle(current, previous, dfull):
+    """D[k] - D[k-1] in Q.4 codes, with a wrap of Tin (a move of 2 Ts/Tst) taken out, dfull being Ts/Tst in Q.4."""
+    step = (current - previous) << 4
+    if step > dfull:
+        step -= 2 * dfull
+    elif step < -dfull:
+        step += 2 * dfull
+    return step
 
 
 def loop_rise(slope, word_change):
@@ -61,13 +61,17 @@ class DroopHold:
     have_last: bool = False
     word_last: int = 0
     word_before: int = 0
+    word_third: int = 0
     held_word: int = 0
+    restore: bool = False
+    restore_word: int = 0
+    release_count: int = 0
     hold: bool = False
     slow_last: bool = False
+    normal_last: bool = False
     blocked: bool = False
     hold_cycles: int = 0
     floor_active: bool = False
-    floor_delay: int = 0
     calm_count: int = 0
     armed_last: bool = False
     dfull_seen: int = 0
@@ -85,13 +89,14 @@ class DroopHold:
     def word_floor(self):
         return self.held_word - self.floor_step if self.held_word >= self.floor_step else 0
 
-    def droop_step(self, d, slope):
+    def droop_step(self, d, slope, dfull):
         """Delta_droop in Q.4 codes for a sample d against the stored history."""
         rise = loop_rise(slope, self.word_last - self.word_before)
-        return (phase_step(d, self.d_last) << 4) - rise
+        return step_in_cycle(d, self.d_last, dfull) - rise
 
     def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small):
-        """Register one falling edge and return (hold, floor_active, word_floor) after it."""
+        """Register one falling edge and return (hold, floor_active, word_floor) after it; `restore` and
+        `restore_word` are left on the object."""
         if not D_MIN <= d <= D_MAX:
             raise ValueError(f"D {d} does not fit the 10-bit input")
         if not (0 <= fine_word <= FINE_WORD_MAX and 0 <= dfull < 1 << 14 and 0 <= slope < 1 << 12):
@@ -101,58 +106,60 @@ class DroopHold:
         # Decide on this sample
         accepted = d_valid and not withhold
         decision = accepted and self.have_last
-        slow = self.droop_step(d, slope) > threshold(dfull)
+        slow = self.droop_step(d, slope, dfull) > threshold(dfull)
+        releasing = self.release_count != 0
         hold_rises = armed and not self.hold and decision and slow and self.slow_last and not self.blocked
-        timed_out = self.hold and self.hold_cycles == HOLD_CYCLES - 1
-        hold_ends = self.hold and ((decision and not slow) or timed_out)
+        timed_out = self.hold and not releasing and self.hold_cycles == HOLD_CYCLES - 1
+        normal_pair = decision and not slow and self.normal_last
+        hold_ends = self.hold and not releasing and (normal_pair or timed_out)
         hold = self.hold
 
-        # Keep the sample and the words
+        # Keep the sample and the words, and the word to go back to
         self.have_last = accepted
         if accepted:
             self.d_last = d
+        self.restore = hold_rises
+        if hold_rises:
+            self.restore_word = self.word_third
+        self.word_third = self.word_before
         self.word_before = self.word_last
         self.word_last = fine_word
         if hold:
             self.held_word = fine_word
 
-        # Hold
+        # Hold, release and floor
         if not armed:
-            self.hold = self.slow_last = self.blocked = False
-            self.hold_cycles = 0
+            self.hold = self.slow_last = self.normal_last = self.blocked = self.floor_active = False
+            self.hold_cycles = self.release_count = self.calm_count = 0
         else:
             self.slow_last = decision and slow
+            self.normal_last = decision and not slow
             if hold_rises:
                 self.hold = True
                 self.hold_cycles = 0
+                self.floor_active = False
+                self.calm_count = 0
             elif hold_ends:
-                self.hold = False
+                self.release_count = FLOOR_DELAY
+            elif releasing:
+                self.release_count -= 1
+                if self.release_count == 0:
+                    self.hold = False
+                    self.floor_active = True
             elif hold:
                 self.hold_cycles += 1
-            if decision and not slow:
+            elif self.floor_active and accepted:
+                if not e_small:
+                    self.calm_count = 0
+                elif self.calm_count == CALM_SAMPLES - 1:
+                    self.floor_active = False
+                    self.calm_count = 0
+                else:
+                    self.calm_count += 1
+            if normal_pair:
                 self.blocked = False
             elif timed_out:
                 self.blocked = True
-
-        # Word floor
-        if not armed or hold_rises:
-            self.floor_active = False
-            self.floor_delay = 0
-            self.calm_count = 0
-        elif hold_ends:
-            self.floor_delay = FLOOR_DELAY
-        elif self.floor_delay:
-            self.floor_delay -= 1
-            if self.floor_delay == 0:
-                self.floor_active = True
-        elif self.floor_active and accepted:
-            if not e_small:
-                self.calm_count = 0
-            elif self.calm_count == CALM_SAMPLES - 1:
-                self.floor_active = False
-                self.calm_count = 0
-            else:
-                self.calm_count += 1
 
         # Divider
         start = (armed and not self.armed_last) or dfull != self.dfull_seen or slope != self.slope_seen

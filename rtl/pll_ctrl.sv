@@ -100,8 +100,8 @@ module pll_ctrl #(
     logic signed [15:0] dtarget;
     logic [13:0]        dfull;
 
-    logic        lock_enable, hold_armed, droop, floor_active;
-    logic [11:0] word_floor;
+    logic        lock_enable, hold_armed, droop, floor_active, restore;
+    logic [11:0] word_floor, restore_word;
     logic        recentre_enable, move, exhausted;
     logic [5:0]  move_band;
     logic [11:0] move_word;
@@ -241,8 +241,14 @@ module pll_ctrl #(
 
     // The word enters the filter as the preset, as mid-code after a search,
     // or corrected by a band move, in the crossing word of its band
-    assign filter_load = sequence_state == LOAD || (sequence_state == SEARCH && search_done) || move_now;
-    assign load_word = (sequence_state == LOAD) ? preset_fine : move_now ? move_word : MID_CODE;
+    // A droop hold takes the word back to where it stood before the droop's
+    // first samples moved it
+    assign filter_load = sequence_state == LOAD || (sequence_state == SEARCH && search_done) || move_now
+                       || (restore && sequence_state == TRACK);
+    assign load_word = (sequence_state == LOAD) ? preset_fine
+                     : move_now                 ? move_word
+                     : restore                  ? restore_word
+                     :                            MID_CODE;
     assign band_word_next = (sequence_state == LOAD)                 ? preset_band
                           : (sequence_state == SEARCH && search_done) ? search_band
                           : move_now                                  ? move_band
@@ -367,6 +373,8 @@ module pll_ctrl #(
         .slope        (slope),
         .e_small      (error_small),
         .hold         (droop),
+        .restore      (restore),
+        .restore_word (restore_word),
         .floor_active (floor_active),
         .word_floor   (word_floor)
     );

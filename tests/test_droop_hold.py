@@ -87,8 +87,14 @@ def replay(image, fields, lines, name):
     return log.read_text().splitlines()
 
 
-def wrap(value):
-    return (value + twin.HALF) % twin.SPAN - twin.HALF
+def wrap(value, dfull=1920):
+    """D kept within Ts/Tst of zero, as a wrap of Tin keeps it (dfull is Ts/Tst in Q.4)."""
+    span = max(1, min(dfull >> 4, 351))
+    while value > span:
+        value -= 2 * span
+    while value < -span:
+        value += 2 * span
+    return value
 
 
 def clamp_word(value):
@@ -108,7 +114,7 @@ def hold_stimulus(seed=11):
         nonlocal phase
         state.update(changes)
         for _ in range(count):
-            phase = wrap(phase + (rise() if callable(rise) else rise) + rng.randint(-noise, noise))
+            phase = wrap(phase + (rise() if callable(rise) else rise) + rng.randint(-noise, noise), state["dfull"])
             if not model.hold:
                 step = rng.randint(-walk, walk) if word_step is None else word_step
                 state["fine_word"] = clamp_word(state["fine_word"] + step)
@@ -241,7 +247,11 @@ def recentre_stimulus(seed=5):
 def hold_log(lines):
     """The twin's outputs for a stimulus, run open loop as the testbench runs it."""
     model = DroopHold.after_reset()
-    return ["%d %d %d" % model.falling(*(line[field] for field in HOLD_FIELDS)) for line in lines]
+    found = []
+    for line in lines:
+        hold, floor_active, word_floor = model.falling(*(line[field] for field in HOLD_FIELDS))
+        found.append(f"{int(hold)} {int(floor_active)} {word_floor} {int(model.restore)} {model.restore_word}")
+    return found
 
 
 def test_droop_hold_matches_twin(images):
@@ -265,8 +275,9 @@ def test_droop_hold_matches_twin(images):
     assert any(state["blocked"] for state in states)
     assert any(before["hold"] and not after["hold"] and not line["armed"]
                for before, after, line in zip(states, states[1:], lines[1:]))
-    assert {state["floor_step"] for state in states} >= {122, 102, 4095}
-    assert len({line["fine_word"] for line in lines}) > 500
+    assert {state["floor_step"] for state in states} >= {110, 92, 4095}
+    assert len({line["fine_word"] for line in lines}) > 400
+    assert sum(1 for state in states if state["restore"]) == rises
     assert any(line["withhold"] for line in lines) and any(not line["d_valid"] for line in lines)
 
 
@@ -297,13 +308,14 @@ def test_comparison_is_sensitive(images, monkeypatch):
     assert found != hold_log(lines)
 
 
-def test_phase_step_wraps():
-    assert twin.phase_step(351, -352) == -1
-    assert twin.phase_step(-352, 351) == 1
-    assert twin.phase_step(100, 50) == 50
-    assert twin.phase_step(-300, 300) == 104
-    assert twin.phase_step(0, 352) == -352
-    assert twin.phase_step(352, 0) == -352
+def test_step_in_cycle_takes_out_a_wrap_of_tin():
+    """At Ts/Tst 120 (1920 in Q.4) a wrap of Tin moves D by 240 codes, which the step takes out."""
+    assert twin.step_in_cycle(50, 20, 1920) == 480
+    assert twin.step_in_cycle(-100, 120, 1920) == (-220 + 240) * 16
+    assert twin.step_in_cycle(110, -100, 1920) == (210 - 240) * 16
+    assert twin.step_in_cycle(120, 0, 1920) == 1920
+    assert twin.step_in_cycle(-120, 0, 1920) == -1920
+    assert twin.step_in_cycle(121, 0, 1920) == (121 - 240) * 16
 
 
 def test_threshold_and_loop_rise():
@@ -326,11 +338,11 @@ def test_threshold_and_loop_rise():
 
 
 def test_floor_step_hand_values():
-    """W1 = 0.32 Ts/Tst / S codes: 3.84 codes (122.9 in Q7.5) at Ts/Tst 120 and S 10, truncated."""
-    assert abs(twin.STEP_FACTOR / 128 / 10.24 - 1) < 0.001
-    assert twin.floor_step(1920, 160) == 122
-    assert twin.floor_step(1920, 40) == 491
-    assert twin.floor_step(3200, 320) == 102
+    """W1 = 0.9 x 0.32 Ts/Tst / S codes: 3.456 codes (110.6 in Q7.5) at Ts/Tst 120 and S 10, truncated."""
+    assert abs(twin.STEP_FACTOR / 128 / (0.9 * 10.24) - 1) < 0.001
+    assert twin.floor_step(1920, 160) == 110
+    assert twin.floor_step(1920, 40) == 442
+    assert twin.floor_step(3200, 320) == 92
     assert twin.floor_step(3200, 4) == 4095
     assert twin.floor_step(1920, 0) == 4095
     assert twin.floor_step(0, 160) == 0
@@ -362,21 +374,37 @@ def ramp(model, rise, cycles, phase=0, word=2500, small=False, valid=True, armed
 
 
 def test_twin_hold_sequence():
-    """Two steps of 15 codes hold and a step of 0 releases, and the floor follows four cycles later."""
+    """Two steps of 15 codes hold, and two steps of 0 release it four cycles later, when the floor takes over."""
     model = armed_hold()
-    assert model.floor_step == 122
+    assert model.floor_step == 110
     outputs, phase = ramp(model, 14, 10)
     assert not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, 15, 4, phase)
     assert [hold for hold, _, _ in outputs] == [False, True, True, True]
     outputs, phase = ramp(model, 0, 6, phase)
-    assert [hold for hold, _, _ in outputs] == [False] * 6
-    assert [floor for _, floor, _ in outputs] == [False, False, False, False, True, True]
-    assert outputs[-1][2] == 2500 - 122
+    assert [hold for hold, _, _ in outputs] == [True, True, True, True, True, False]
+    assert [floor for _, floor, _ in outputs] == [False, False, False, False, False, True]
+    assert outputs[-1][2] == 2500 - 110
 
     # Sixteen small errors release the floor
     outputs, phase = ramp(model, 0, 16, phase, word=2000, small=True)
     assert [floor for _, floor, _ in outputs] == [True] * 15 + [False]
+
+
+def test_twin_restores_the_word_from_before_the_droop():
+    """The hold rises on the second slow step and takes the word back to the one of three edges before."""
+    model = armed_hold()
+    phase, words = 0, []
+    for cycle in range(12):
+        word = 2500 + 7 * cycle
+        words.append(word)
+        phase = wrap(phase + (30 if cycle >= 8 else 0))
+        model.falling(True, phase, True, False, word, 1920, 160, False)
+        if model.hold:
+            break
+    assert cycle == 9 and model.restore and model.restore_word == words[-4]
+    model.falling(True, wrap(phase + 30), True, False, words[-1], 1920, 160, False)
+    assert model.hold and not model.restore
 
 
 def test_twin_fast_clock_and_time_out():
@@ -385,9 +413,13 @@ def test_twin_fast_clock_and_time_out():
     assert not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, 20, 520, phase)
     holds = [hold for hold, _, _ in outputs]
-    assert sum(holds) == 500 and holds[1] and holds[500] and not holds[501]
+    assert sum(holds) == 504 and holds[1] and holds[504] and not holds[505]
     assert model.blocked
     outputs, phase = ramp(model, 0, 1, phase)
+    outputs, phase = ramp(model, 20, 2, phase)
+    assert not outputs[-1][0] and model.blocked
+    outputs, phase = ramp(model, 0, 2, phase)
+    assert not model.blocked
     outputs, phase = ramp(model, 20, 2, phase)
     assert outputs[-1][0]
 

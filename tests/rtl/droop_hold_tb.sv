@@ -16,6 +16,8 @@ module droop_hold_tb;
     logic               hold;
     logic               floor_active;
     logic [11:0]        word_floor;
+    logic               restore;
+    logic [11:0]        restore_word;
 
     int passes = 0;
     int failures = 0;
@@ -39,7 +41,9 @@ module droop_hold_tb;
         .e_small      (e_small),
         .hold         (hold),
         .floor_active (floor_active),
-        .word_floor   (word_floor)
+        .word_floor   (word_floor),
+        .restore      (restore),
+        .restore_word (restore_word)
     );
 
     always #2 clk_ref = ~clk_ref;
@@ -58,11 +62,12 @@ module droop_hold_tb;
         end
     endtask
 
-    // Present D one phase step on from the last and take one falling edge
+    // Present D one phase step on from the last and take one falling edge.
+    // D stays within Ts/Tst (120 codes) of zero, as a wrap of Tin keeps it.
     task automatic advance(input int step, input bit valid = 1'b1, input bit skip = 1'b0);
         phase = phase + step;
-        while (phase >= 352) phase = phase - 704;
-        while (phase < -352) phase = phase + 704;
+        while (phase > 120) phase = phase - 240;
+        while (phase < -120) phase = phase + 240;
         d = 10'(phase);
         d_valid = valid;
         withhold = skip;
@@ -102,7 +107,7 @@ module droop_hold_tb;
         check(!hold && !floor_active, "outputs low after reset");
         settle(20);
         check(dut.threshold == 19'sd230, "threshold 230/16 codes for Ts/Tst of 120");
-        check(dut.floor_step == 12'd122, "W1 of 122/32 codes for Ts/Tst 120 and S 10");
+        check(dut.floor_step == 12'd110, "W1 of 110/32 codes for Ts/Tst 120 and S 10");
         check(!hold, "no hold while not armed");
 
         $display("not armed");
@@ -113,7 +118,7 @@ module droop_hold_tb;
         #0.2;
         check(dut.divide_count == 5'd18, "divider restarts when armed rises");
         settle(20);
-        check(dut.floor_step == 12'd122, "W1 unchanged after the restart");
+        check(dut.floor_step == 12'd110, "W1 unchanged after the restart");
 
         $display("threshold");
         repeat (10) advance(14);
@@ -126,7 +131,11 @@ module droop_hold_tb;
         advance(15);
         check(hold, "hold stays while the steps stay slow");
         advance(0);
-        check(!hold, "hold falls on the first normal step");
+        check(hold, "hold stays up after the first normal step");
+        repeat (4) advance(0);
+        check(hold && !floor_active, "hold stays up for four cycles after the second normal step");
+        advance(0);
+        check(!hold && floor_active, "hold falls four cycles after the second normal step, with the floor");
 
         $display("direction and single steps");
         settle(40);
@@ -171,11 +180,12 @@ module droop_hold_tb;
         check(!hold, "hold released");
 
         $display("wrap");
-        phase = -176;
+        phase = 110;
         advance(0);
-        d = 10'sd176;
+        d = -10'sd110;
         #0.1;
-        check(dut.delta == -10'sd352, "a step of 352 codes reads as -352");
+        check(dut.delta == 18'sd320, "a wrap of Tin from 110 to -110 codes reads as a step of 20");
+        d = 10'sd110;
         settle(2);
         advance(40);
         high_cycles = 0;
@@ -192,12 +202,16 @@ module droop_hold_tb;
             advance(20);
             high_cycles += int'(hold);
         end
-        check(high_cycles == 500, "hold lasts 500 cycles at most");
+        check(high_cycles == 504, "hold lasts 500 cycles at most, and four more to release");
         check(!hold && dut.blocked, "no hold again while the steps stay slow");
         repeat (4) advance(20);
         check(!hold, "still blocked");
         advance(0);
-        check(!dut.blocked, "a normal step clears the block");
+        check(dut.blocked, "one normal step leaves the block");
+        advance(20);
+        advance(0);
+        advance(0);
+        check(!dut.blocked, "two normal steps in a row clear the block");
         advance(20);
         advance(20);
         check(hold, "hold again after the block clears");
@@ -225,15 +239,14 @@ module droop_hold_tb;
         settle(2);
         enter_hold(10);
         advance(0);
-        check(!hold && !floor_active, "floor waits after the hold");
-        fine_word = 12'd2300;
-        repeat (3) begin
+        check(hold && !floor_active, "floor waits while the hold releases");
+        repeat (4) begin
             advance(0);
             check(!floor_active, "floor low for four cycles");
         end
         advance(0);
-        check(floor_active, "floor rises four cycles after the hold");
-        check(word_floor == 12'd2378, "floor is the held word less W1");
+        check(!hold && floor_active, "floor rises as the hold falls");
+        check(word_floor == 12'd2390, "floor is the held word less W1");
         fine_word = 12'd2600;
         e_small = 1'b1;
         repeat (15) advance(0);
@@ -244,7 +257,7 @@ module droop_hold_tb;
         check(floor_active, "a large error restarts the count");
         trim_sample();
         advance(0, 1'b0);
-        check(floor_active && word_floor == 12'd2378, "skipped samples do not count");
+        check(floor_active && word_floor == 12'd2390, "skipped samples do not count");
         advance(0);
         check(!floor_active, "floor falls after 16 small errors");
         e_small = 1'b0;
@@ -255,10 +268,15 @@ module droop_hold_tb;
         advance(0);
         advance(20);
         advance(20);
-        check(hold && !floor_active && dut.floor_delay == 3'd0, "a new hold cancels the floor delay");
+        check(hold && !floor_active, "a normal step between slow ones keeps the hold up");
         advance(0);
-        repeat (4) advance(0);
-        check(floor_active, "floor after the second hold");
+        advance(0);
+        advance(20);
+        advance(20);
+        check(hold && !floor_active, "slow steps during the release keep the hold up");
+        advance(0);
+        advance(0);
+        check(!hold && floor_active, "the release ends four cycles after it began");
 
         $display("armed falls");
         armed = 1'b0;
@@ -280,14 +298,14 @@ module droop_hold_tb;
         advance(0);
         repeat (17) begin
             advance(0);
-            check(dut.floor_step == 12'd122, "old W1 while dividing");
+            check(dut.floor_step == 12'd110, "old W1 while dividing");
         end
         advance(0);
-        check(dut.floor_step == 12'd491, "W1 of 491/32 codes for S of 2.5 codes");
+        check(dut.floor_step == 12'd442, "W1 of 442/32 codes for S of 2.5 codes");
         dfull = 14'd3200;
         slope = 12'd320;
         settle(20);
-        check(dut.floor_step == 12'd102, "W1 for Ts/Tst 200 and S 20");
+        check(dut.floor_step == 12'd92, "W1 for Ts/Tst 200 and S 20");
         slope = 12'd4;
         settle(20);
         check(dut.floor_step == 12'hfff, "W1 saturates");
@@ -297,7 +315,7 @@ module droop_hold_tb;
         fine_word = 12'd2500;
         enter_hold(2);
         advance(0);
-        repeat (4) advance(0);
+        repeat (5) advance(0);
         check(floor_active && word_floor == 12'd0, "floor limited at zero");
     endtask
 
@@ -321,8 +339,8 @@ module droop_hold_tb;
             e_small = value_small[0];
             @(negedge clk_ref);
             #0.2;
-            if (^{hold, floor_active, word_floor} === 1'bx) $fdisplay(log, "X");
-            else $fdisplay(log, "%0d %0d %0d", hold, floor_active, word_floor);
+            if (^{hold, floor_active, word_floor, restore, restore_word} === 1'bx) $fdisplay(log, "X");
+            else $fdisplay(log, "%0d %0d %0d %0d %0d", hold, floor_active, word_floor, restore, restore_word);
             cycle++;
         end
         $fclose(log);
