@@ -66,7 +66,11 @@ still to come.
      - serious
      - Mask one Stop pulse instead (``stop_mask``); the divider's edge never
        moves.
-     - ``trim`` (the trim and its loop run are not built yet)
+     - ``rtl/trim.sv``; ``trim_tb`` runs it with the real decoder and a
+       behavioural ring whose Stop the mask blocks, at Tin/Ts 0.43, 0.46 and
+       0.49, and checks that every withheld D reads Ts/Tst and that ``lock``
+       stays high through every mask; the loop run with the trim firing is
+       still to come under ``trim``
    * - R6
      - A slow supply drift or a long droop railed a fine range of +-5 %, so the
        band search ran on a live tile clock.
@@ -93,21 +97,29 @@ still to come.
      - serious
      - 256-cycle count, upward search, re-measure at the far fine rail before
        ``cal_error``, keep the nearer of two bands.
-     - ``band_search`` (not built yet)
+     - ``rtl/band_search.sv``; ``band_search_tb`` and its twin comparison
+       (far rail failing and rescued at both ends, one count below band b+1);
+       the logic bench's cold start at tt; fitted ss and ff corners are still
+       to come under ``band_search``
    * - R9
      - Opening the loop after the search with 5 % error let Tin wrap within
        the 16 calibration cycles 80 % of the time.
      - moderate
      - Calibrate after acquisition and discard cycles where D jumps by more
        than 64 codes.
-     - ``gain_calibration`` (not built yet)
+     - ``rtl/gain_cal.sv``; ``gain_cal_tb`` and its twin comparison on a
+       plant with wraps and jumps, 5 % and 10 % gain error both ways; the
+       logic bench's cases with residual error are still to come under
+       ``gain_calibration``
    * - R10
      - A single trim sample read the 16.7-code jump as 16 or 17, so Tin hopped
        15 ps every 1 us.
      - moderate
      - Average at least 16 samples and keep four fractional bits of
        ``Dtarget``.
-     - ``trim`` (not built yet); ``Dtarget`` already has four fractional bits
+     - ``rtl/trim.sv`` averages 16 samples into a Q11.4 ``Dtarget``
+       (``trim_tb``, twin comparison); the model's jitter with the trim on
+       and off is still to come under ``trim``
    * - R11
      - A noiseless 50-cycle rejection record gave 16.8 to 21.8 dB by start
        phase.
@@ -130,7 +142,9 @@ still to come.
      - serious
      - Search with the fine word at mid-code, keep the band whose measured
        frequency is nearest the target, and start acquisition from mid-code.
-     - ``band_search`` (not built yet); the rule is in the logic description
+     - ``rtl/band_search.sv`` (mid-code search, nearest of three bands) and
+       the sequencer's acquisition from mid-code; the logic bench's cold
+       start at tt
    * - S2
      - A lasting supply rise within the allowed range drives D faster than the
        hold threshold; hold freezes the word, the error never falls, and loss
@@ -139,7 +153,10 @@ still to come.
      - Hold only while D shows a slow clock and for a stated maximum time,
        then resume tracking; loss of lock restarts the search only after
        tracking has failed to recover.
-     - ``droop_hold`` (not built yet); the rule is in the logic description
+     - ``rtl/droop_hold.sv`` (slow direction only, 2 us at most) and
+       ``rtl/lol_detect.sv`` (loss of lock only after four windows off by a
+       band spacing with no band left), each with its testbench and twin;
+       the logic bench's lasting steps are still to come under ``droop_hold``
    * - S3
      - The proportional correction of a 0.44 Ts phase error after the search
        moves D as a 7 % frequency error would, so hold freezes the word and
@@ -148,7 +165,11 @@ still to come.
      - Enable droop hold only after lock has risen and the trim has measured
        Ts/Tst, and subtract the loop's own commanded change from the slope
        that hold tests.
-     - ``droop_hold`` (not built yet); the rule is in the logic description
+     - ``rtl/droop_hold.sv`` armed by ``lock`` and the trim's measurement in
+       ``pll_ctrl``, with the loop's own word change subtracted
+       (``droop_hold_tb``, twin comparison); the logic bench's cold start
+       with the DCO 3 % fast at Tin/Ts 0.9 is still to come under
+       ``droop_hold``
    * - S4
      - Only the five fractional bits of the fine word crossed into ``clk_sd``
        by handshake, so a word moving from 63 31/32 to 64 could be captured
@@ -229,8 +250,9 @@ still to come.
      - serious
      - Re-centring in or out of lock (never in hold) after 64 cycles in the
        outer eighth of the fine range, one band a step.
-     - ``band_recentring`` (not built yet; the logic bench's lasting 70 mV
-       steps at tt and ff parameters)
+     - ``rtl/recentre.sv`` (``recentre_tb``, twin comparison), wired in
+       ``pll_ctrl``; the logic bench's lasting 70 mV steps at tt and ff are
+       still to come under ``band_recentring``
    * - P2
      - A 28 ps lock-point offset that the model does not hold is 23 % of a
        0.03 Ts step's peak.
@@ -269,4 +291,8 @@ still to come.
      - Calibration repeated when its slopes differ by 25 %, ratio clamped to
        0.5 to 2; hold on the unwrapped phase step; adjuster range +-12 % at
        2.0 GHz too.
-     - ``gain_calibration``, ``droop_hold``, ``dcc_adjust`` (not built yet)
+     - ``gain_cal_tb`` (a droop in one phase forces a repeat, the clamp at
+       both ends, four failed attempts); ``droop_hold_tb`` (the hold tests
+       the per-cycle change of D and stays up through wraps of D); the logic-bench cases are still to come under
+       ``gain_calibration`` and ``droop_hold``; ``dcc_adjust`` (not built
+       yet)
