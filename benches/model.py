@@ -201,7 +201,8 @@ def read_oscillator(folder, vdd):
 
 
 def read_free(folder, vdd):
-    """Free-running frequency and noise bias points from the lead, and the DC sensitivity from the current steps."""
+    """Free-running frequency and noise bias points from the stretch before the current steps, and the DC sensitivity
+    from the current steps."""
     time_axis, rises, _, kicked_rises, ring = read_oscillator(folder, vdd)
     free = isf.window_frequency(rises, FREE_LEAD / 2, FREE_LEAD)
     period = 1.0 / free

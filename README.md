@@ -39,12 +39,24 @@ Other targets run one bench at one corner through `signoff sim`: `make dco`, `ma
 The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit d80611b with an empty HOME, 66 minutes on 8 cores, which ended SIGNOFF FAIL because the loop bench's step run at ff stopped on a time step too small, so the loop rows have no figure at ff. `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit a8f61ab with an empty HOME on 8 cores (67 minutes, SIGNOFF FAIL only because the pending row of duty_low had become met; the row was then removed). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | lock_typical | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
+| lock | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
+| lock | `loop.lock_cycles` | ss | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
+| lock | `loop.lock_cycles` | ff | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | tt | 0.471 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | ss | 0.4623 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | ff | 0.4703 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | tt | 0.4751 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | ss | 0.47 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | ff | 0.4735 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
 | power | `loop.power_mw` | tt | 4.148 | mW | at most 30 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| model_agreement | `loop.model_error_pct` | tt | 5.722 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
+| model_agreement | `loop.model_error_pct` | ss | 5.639 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
+| model_agreement | `loop.model_error_pct` | ff | 7.545 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
 | duty_low | `spine.duty_low_pct` | tt | 49.14 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
 | duty_low | `spine.duty_low_pct` | ss | 50.05 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
 | duty_low | `spine.duty_low_pct` | ff | 48.37 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |

@@ -22,19 +22,21 @@ Most of the time goes into the TDC: its 11-stage ring, 11 sampling flops and two
 
 ## Benches in the sign-off
 
-Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit d80611b with an empty HOME on 8 cores, which took 66 minutes from install to verdict and failed: the step run of the loop bench at ff stopped on a time step too small, so the loop bench at ff printed no figures. Sign-off ran up to 18 ngspice processes at once (load average 17 to 24). During that run the settling, step and transistor loop runs were given a scheduling priority of -5 with `renice` 40 to 50 minutes after it began, because each ngspice run of a bench has a 60-minute limit and at a quarter to half a core each the loop runs came near it; this moved no figure.
+Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit a8f61ab with an empty HOME on 8 cores, which took 67 minutes from install to verdict (510 CPU-minutes of user time). The loop bench ran at a scheduling priority of -5, which it asks for itself, and every time-out was doubled (`patience = 2`). At ff the loop bench's step run stopped on a time step too small with 4 ps steps and ran again with 3 ps steps, so that run took 2,832 s against 1,826 to 1,942 s at ss and tt. The run before it, of commit 6faf586 with the same benches, took 74.6 minutes (551 CPU-minutes).
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| `loop` | 96.8 min | 90.2 min | no figure | block measurements, then the settling, step and ten-cycle transistor runs side by side |
-| `model` | 18.0 min | 17.1 min | 19.7 min | at most three ngspice runs at a time |
-| `dco` | 12.4 min | 19.7 min | 8.7 min | two ngspice runs side by side, 1 ps steps |
-| `droop` | 5.8 min | 5.7 min | 5.0 min | four step phases, two at a time |
-| `spine` | 8.5 min | 8.9 min | 8.5 min | 20 seeds at 4.0 and 2.0 GHz, two runs at a time |
-| `tdc_sweep` | 14.0 min | 17.7 min | 13.7 min | two sweeps of 24 Start instants side by side |
-| `div` | 10.8 min | 13.3 min | 9.7 min | every ratio at the corner's test frequency, 4.0 and 2.0 GHz, and faster probes |
+| `loop` | 96.0 min | 88.4 min | 116.1 min | block measurements, then the settling, step and ten-cycle transistor runs side by side; at ff the step run twice |
+| `model` | 18.5 min | 17.7 min | 17.3 min | at most three ngspice runs at a time |
+| `dco` | 10.7 min | 16.7 min | 7.4 min | two ngspice runs side by side, 1 ps steps |
+| `droop` | 4.8 min | 5.1 min | 4.9 min | four step phases, two at a time |
+| `spine` | 9.3 min | 9.6 min | 9.2 min | 20 seeds at 4.0 and 2.0 GHz, two runs at a time |
+| `tdc_sweep` | 14.3 min | 17.1 min | 13.6 min | two sweeps of 24 Start instants side by side |
+| `div` | 10.7 min | 13.0 min | 9.3 min | every ratio at the corner's test frequency, 4.0 and 2.0 GHz, and faster probes |
 
-The whole run used 494 CPU-minutes.
+The loop runs' time a reference cycle in that run, elapsed, at tt / ss / ff: settling run 79 / 74 / 82 s, step run 77 / 72 / 112 s (both tries at ff), ten-cycle transistor run 184 / 172 / 197 s.
+
+The sign-off of commit d80611b, without the loop bench's priority, took 66 minutes and failed with no loop figures at ff; there the loop runs were reniced by hand 40 to 50 minutes in, because each came near the 60-minute limit of an ngspice run.
 
 The run before it (commit eb2f505, without the model, step run, TDC sweep and divider benches) took 65 minutes; its loop bench took 85.0 / 73.1 / 100.6 CPU-minutes at tt / ss / ff.
 
@@ -54,3 +56,5 @@ Measured one bench at one corner at a time with `signoff sim`, while other simul
 | TDC calibration run | 3.5 min for 20 ns | TDC alone, 2 ps steps |
 | `tdc_psr` | more than 80 min a record | two 100-cycle records side by side, 1 ps steps; run outside CI as `make tdc-psr` |
 | logic tests (`tests/test_rtl.py`) | 22 s | Icarus testbenches, Yosys synthesis, Verilator lint |
+| logic bench (`python3 -m benches.logic.run --duration 20`, preset-lock case) | 20 us of closed loop (5,000 cycles): 2.0 to 4.9 s of CPU time for the loop; 5.4 to 8.3 s for the whole runner without a rebuild, and about 29 s of CPU to build `pll_ctrl` with Verilator | `pll_ctrl` in Verilator under cocotb around the model's oscillator, divider and TDC, on a machine with a load average near 5; not in the sign-off yet |
+| logic bench, every case (`python3 -m benches.logic.run`) | 0.17 CPU-minutes for the preset lock (2 us) and the cold start at tt (30 us) | printed as `cpu_minutes` by the runner; CPU of the Verilator build not counted when the build is reused |
