@@ -14,10 +14,13 @@ CALM_SAMPLES = 16
 DIVIDE_STEPS = 18
 QUOTIENT_MASK = (1 << DIVIDE_STEPS) - 1
 ROUND_HALF = 256
+WINDOW_SAMPLES = 256
+OFFSET_MAX = 4095
+GENTLE_WINDOWS = 4
 
-# 123/1024 is 0.1201 of Ts/Tst, and 1180/128 is 9.219 for 0.9 x 0.32 x 32, a floor 0.9 % above the held frequency
+# 123/1024 is 0.1201 of Ts/Tst, and 655/128 is 5.117 for 0.5 x 0.32 x 32, a floor 0.5 % above the held frequency
 THRESHOLD_FACTOR = 123
-STEP_FACTOR = 1180
+STEP_FACTOR = 655
 
 LOW_BELOW = 512
 HIGH_FROM = 3584
@@ -48,7 +51,7 @@ def scaled_dividend(dfull):
 
 
 def floor_step(dfull, slope):
-    """W1, the fine-word step of a 1 % frequency change in Q7.5, as the divider leaves it."""
+    """W1, the fine-word step of a 0.5 % frequency change in Q7.5, as the divider leaves it."""
     if slope == 0:
         return FINE_WORD_MAX
     return min(FINE_WORD_MAX, scaled_dividend(dfull) // slope)
@@ -80,6 +83,12 @@ class DroopHold:
     remainder: int = 0
     quotient: int = 0
     floor_step: int = 0
+    after_time_out: bool = False
+    lagging: bool = False
+    floor_offset: int = 0
+    window_count: int = 0
+    window_sum: int = 0
+    lag_windows: int = 0
 
     @classmethod
     def after_reset(cls):
@@ -87,20 +96,50 @@ class DroopHold:
 
     @property
     def word_floor(self):
-        return self.held_word - self.floor_step if self.held_word >= self.floor_step else 0
+        return max(0, self.held_word - self.floor_step - self.floor_offset)
+
+    @property
+    def pinned(self):
+        """The filter rests at the floor while the clock lags behind it."""
+        return self.floor_active and self.lagging
+
+    def floor_move(self, window_sum, dfull):
+        """The floor's move after a window that lagged: W1/4 for the first four, so that a droop of 5 us ends
+        under 1 % fast, then up to 4 W1 where the window's lag is at least twice the move."""
+        step = self.floor_step
+        if self.lag_windows < GENTLE_WINDOWS:
+            return step >> 2
+        for shift, move in ((5, step << 2), (4, step << 1), (3, step), (2, step >> 1)):
+            if window_sum >= dfull << shift:
+                return move
+        return step >> 2
+
+    def lead_move(self, window_sum, dfull):
+        """The word's move toward a slower clock after a window that led by over 1.56 %: W1, 2 W1 or 4 W1
+        where the lead is at least three times the move."""
+        step = self.floor_step
+        if -window_sum >= dfull << 5:
+            return step << 2
+        if -window_sum >= dfull << 4:
+            return step << 1
+        return step
 
     def droop_step(self, d, slope, dfull):
         """Delta_droop in Q.4 codes for a sample d against the stored history."""
         rise = loop_rise(slope, self.word_last - self.word_before)
         return step_in_cycle(d, self.d_last, dfull) - rise
 
-    def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small):
-        """Register one falling edge and return (hold, floor_active, word_floor) after it; `restore` and
-        `restore_word` are left on the object."""
+    def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small, shift=0, band_step=0):
+        """Register one falling edge and return (hold, floor_active, word_floor) after it; `restore`,
+        `restore_word` and `pinned` are left on the object. `shift` is +1 or -1 on the edge where band
+        re-centring moves the band up or down and the word with it by `band_step`."""
         if not D_MIN <= d <= D_MAX:
             raise ValueError(f"D {d} does not fit the 10-bit input")
-        if not (0 <= fine_word <= FINE_WORD_MAX and 0 <= dfull < 1 << 14 and 0 <= slope < 1 << 12):
+        if not (0 <= fine_word <= FINE_WORD_MAX and 0 <= dfull < 1 << 14 and 0 <= slope < 1 << 12
+                and 0 <= band_step <= FINE_WORD_MAX):
             raise ValueError("a word does not fit its port")
+        if shift not in (-1, 0, 1):
+            raise ValueError("shift is -1, 0 or +1")
         armed, d_valid, withhold, e_small = bool(armed), bool(d_valid), bool(withhold), bool(e_small)
 
         # Decide on this sample
@@ -108,29 +147,49 @@ class DroopHold:
         decision = accepted and self.have_last
         slow = self.droop_step(d, slope, dfull) > threshold(dfull)
         releasing = self.release_count != 0
-        hold_rises = armed and not self.hold and decision and slow and self.slow_last and not self.blocked
+        hold_rises = (armed and not self.hold and decision and slow and self.slow_last and not self.blocked
+                      and not self.pinned)
         timed_out = self.hold and not releasing and self.hold_cycles == HOLD_CYCLES - 1
         normal_pair = decision and not slow and self.normal_last
         hold_ends = self.hold and not releasing and (normal_pair or timed_out)
         hold = self.hold
+        window_ends = (armed and not self.hold and not releasing and decision
+                       and self.window_count == WINDOW_SAMPLES - 1)
+        window_sum = self.window_sum + step_in_cycle(d, self.d_last, dfull)
+        lags = window_ends and self.floor_active and window_sum > dfull >> 1
+        leads = window_ends and window_sum < -(dfull << 3)
+        pin_starts = armed and releasing and self.release_count == 1 and self.after_time_out
+        offset = min(OFFSET_MAX, self.floor_offset + self.floor_move(window_sum, dfull)) if lags else self.floor_offset
+        held_word = self.held_word
+        if shift > 0:
+            held_word = min(FINE_WORD_MAX, held_word + band_step)
+        elif shift < 0:
+            held_word = max(0, held_word - band_step)
 
         # Keep the sample and the words, and the word to go back to
         self.have_last = accepted
         if accepted:
             self.d_last = d
-        self.restore = hold_rises
+        self.restore = hold_rises or pin_starts or lags or leads
         if hold_rises:
             self.restore_word = self.word_third
+        elif pin_starts:
+            self.restore_word = max(0, held_word - self.floor_step)
+        elif lags:
+            self.restore_word = max(0, held_word - self.floor_step - offset)
+        elif leads:
+            self.restore_word = min(FINE_WORD_MAX, fine_word + self.lead_move(window_sum, dfull))
         self.word_third = self.word_before
         self.word_before = self.word_last
         self.word_last = fine_word
-        if hold:
-            self.held_word = fine_word
+        self.held_word = fine_word if hold else held_word
 
         # Hold, release and floor
         if not armed:
             self.hold = self.slow_last = self.normal_last = self.blocked = self.floor_active = False
             self.hold_cycles = self.release_count = self.calm_count = 0
+            self.after_time_out = self.lagging = False
+            self.floor_offset = self.window_count = self.window_sum = self.lag_windows = 0
         else:
             self.slow_last = decision and slow
             self.normal_last = decision and not slow
@@ -141,21 +200,40 @@ class DroopHold:
                 self.calm_count = 0
             elif hold_ends:
                 self.release_count = FLOOR_DELAY
+                self.after_time_out = timed_out
             elif releasing:
                 self.release_count -= 1
                 if self.release_count == 0:
                     self.hold = False
                     self.floor_active = True
+                    self.lagging = self.after_time_out
+                    self.floor_offset = self.window_count = self.window_sum = self.lag_windows = 0
             elif hold:
                 self.hold_cycles += 1
-            elif self.floor_active and accepted:
-                if not e_small:
-                    self.calm_count = 0
-                elif self.calm_count == CALM_SAMPLES - 1:
-                    self.floor_active = False
-                    self.calm_count = 0
-                else:
-                    self.calm_count += 1
+            else:
+                # Sum the phase steps over windows of 256 samples
+                if window_ends:
+                    self.window_count = self.window_sum = 0
+                elif decision:
+                    self.window_count += 1
+                    self.window_sum = window_sum
+
+                # The floor stays while the clock lags, and moves on after each window that lagged
+                if self.floor_active:
+                    lagging = self.lagging
+                    if window_ends:
+                        self.lagging = lags
+                        self.floor_offset = offset
+                        if lags and self.lag_windows < GENTLE_WINDOWS:
+                            self.lag_windows += 1
+                    if accepted:
+                        if lagging or not e_small:
+                            self.calm_count = 0
+                        elif self.calm_count == CALM_SAMPLES - 1:
+                            self.floor_active = False
+                            self.calm_count = 0
+                        else:
+                            self.calm_count += 1
             if normal_pair:
                 self.blocked = False
             elif timed_out:

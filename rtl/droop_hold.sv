@@ -12,11 +12,15 @@ module droop_hold (
     input  logic [13:0]       dfull,
     input  logic [11:0]       slope,
     input  logic              e_small,
+    input  logic              shift_up,
+    input  logic              shift_down,
+    input  logic [11:0]       band_step,
     output logic              hold,
     output logic              restore,
     output logic [11:0]       restore_word,
     output logic              floor_active,
-    output logic [11:0]       word_floor
+    output logic [11:0]       word_floor,
+    output logic              pinned
 );
 
     // Hold lasts 500 cycles (2 us) at most
@@ -25,6 +29,8 @@ module droop_hold (
     localparam logic [3:0] CALM_LAST_SAMPLE = 4'd15;
     localparam logic [4:0] DIVIDE_STEPS = 5'd18;
     localparam logic [17:0] STEP_MAX = 18'd4095;
+    localparam logic [7:0] WINDOW_LAST_SAMPLE = 8'd255;
+    localparam logic [2:0] GENTLE_WINDOWS = 3'd4;
 
     // S dw is Q.9 of a Q.4 code, rounded to nearest with ties upward
     localparam logic signed [25:0] ROUND_HALF = 26'sd256;
@@ -58,6 +64,12 @@ module droop_hold (
     logic [17:0]        quotient;
     logic [11:0]        floor_step;
 
+    logic               after_time_out, lagging;
+    logic [11:0]        floor_offset;
+    logic [7:0]         window_count;
+    logic signed [23:0] window_sum;
+    logic [2:0]         lag_windows;
+
     logic               accepted, decision;
     logic signed [17:0] delta;
     logic signed [12:0] word_change;
@@ -68,6 +80,15 @@ module droop_hold (
     logic signed [18:0] threshold;
     logic               slow;
     logic               hold_rises, timed_out, hold_ends, releasing, normal_pair;
+    logic               window_ends, lags, leads, pin_starts;
+    logic [13:0]        lead_move;
+    logic [14:0]        lead_sum;
+    logic signed [23:0] window_sum_next;
+    logic [13:0]        floor_move;
+    logic [14:0]        offset_sum;
+    logic [11:0]        offset_next, held_shifted;
+    logic [12:0]        held_up;
+    logic [13:0]        floor_subtrahend, pin_subtrahend, floor_total;
 
     logic               divide_start;
     logic [24:0]        dividend_scaled;
@@ -91,12 +112,52 @@ module droop_hold (
     assign threshold = $signed(19'(threshold_scaled >> 10));
     assign slow = droop_step > threshold;
 
-    assign hold_rises = armed && !hold && decision && slow && slow_last && !blocked;
+    // A word pinned at the floor already keeps the clock stretched
+    assign hold_rises = armed && !hold && decision && slow && slow_last && !blocked && !pinned;
     assign releasing = release_count != 3'd0;
     assign timed_out = hold && !releasing && hold_cycles == HOLD_LAST_CYCLE;
     // A wrap of Tin gives one short step in a droop, so release takes two normal ones
     assign normal_pair = decision && !slow && normal_last;
     assign hold_ends = hold && !releasing && (normal_pair || timed_out);
+
+    // Sum the phase steps over 256 samples while the floor stands; a window
+    // that lagged by over a quarter of Ts moves the floor on by W1/4
+    assign window_ends = armed && !hold && !releasing && decision && window_count == WINDOW_LAST_SAMPLE;
+    assign window_sum_next = window_sum + 24'(delta);
+    assign lags = window_ends && floor_active && window_sum_next > $signed({10'd0, dfull >> 1});
+    assign leads = window_ends && window_sum_next < -$signed({7'd0, dfull, 3'd0});
+
+    // A window that led by over 1.56 % moves the word slower by W1, 2 W1 or
+    // 4 W1, at most a third of the lead
+    always_comb begin
+        if (window_sum_next <= -$signed({5'd0, dfull, 5'd0}))      lead_move = {floor_step, 2'd0};
+        else if (window_sum_next <= -$signed({6'd0, dfull, 4'd0})) lead_move = {1'b0, floor_step, 1'b0};
+        else                                                       lead_move = {2'd0, floor_step};
+    end
+    assign lead_sum = {3'd0, fine_word} + {1'b0, lead_move};
+    assign pin_starts = armed && releasing && release_count == 3'd1 && after_time_out;
+
+    // The floor moves W1/4 for the first four windows, so that a droop of
+    // 5 us ends under 1 % fast, then up to 4 W1 where the lag is at least
+    // twice the move
+    always_comb begin
+        if (lag_windows < GENTLE_WINDOWS)                             floor_move = {4'd0, floor_step[11:2]};
+        else if (window_sum_next >= $signed({5'd0, dfull, 5'd0}))     floor_move = {floor_step, 2'd0};
+        else if (window_sum_next >= $signed({6'd0, dfull, 4'd0}))     floor_move = {1'b0, floor_step, 1'b0};
+        else if (window_sum_next >= $signed({7'd0, dfull, 3'd0}))     floor_move = {2'd0, floor_step};
+        else if (window_sum_next >= $signed({8'd0, dfull, 2'd0}))     floor_move = {3'd0, floor_step[11:1]};
+        else                                                          floor_move = {4'd0, floor_step[11:2]};
+    end
+    assign offset_sum = {3'd0, floor_offset} + {1'b0, floor_move};
+    assign offset_next = !lags ? floor_offset : (offset_sum > 15'd4095) ? 12'hfff : offset_sum[11:0];
+
+    // Follow a band move of re-centring, so the floor stays at the same frequency
+    assign held_up = {1'b0, held_word} + {1'b0, band_step};
+    assign held_shifted = shift_up   ? (held_up[12] ? 12'hfff : held_up[11:0])
+                        : shift_down ? ((held_word >= band_step) ? held_word - band_step : 12'd0)
+                        :              held_word;
+    assign pin_subtrahend = {2'd0, floor_step};
+    assign floor_subtrahend = {2'd0, floor_step} + {2'd0, offset_next};
 
     // Keep the last sample and the last two words
     always_ff @(negedge clk_ref or negedge rst_n) begin
@@ -116,10 +177,20 @@ module droop_hold (
             word_before <= word_last;
             word_third  <= word_before;
 
-            // Take the word back to where it stood before the droop's first samples moved it
-            restore <= hold_rises;
-            if (hold_rises) restore_word <= word_third;
-            if (hold) held_word <= fine_word;
+            // Take the word back to where it stood before the droop's first samples moved it,
+            // or down to the floor after a time-out and after each window that lagged
+            restore <= hold_rises || pin_starts || lags || leads;
+            if (hold_rises)
+                restore_word <= word_third;
+            else if (pin_starts)
+                restore_word <= ({2'd0, held_shifted} >= pin_subtrahend) ? 12'({2'd0, held_shifted} - pin_subtrahend)
+                                                                          : 12'd0;
+            else if (lags)
+                restore_word <= ({2'd0, held_shifted} >= floor_subtrahend)
+                              ? 12'({2'd0, held_shifted} - floor_subtrahend) : 12'd0;
+            else if (leads)
+                restore_word <= (lead_sum > 15'd4095) ? 12'hfff : lead_sum[11:0];
+            held_word <= hold ? fine_word : held_shifted;
         end
     end
 
@@ -136,6 +207,12 @@ module droop_hold (
             release_count <= '0;
             floor_active  <= 1'b0;
             calm_count    <= '0;
+            after_time_out <= 1'b0;
+            lagging       <= 1'b0;
+            floor_offset  <= '0;
+            window_count  <= '0;
+            window_sum    <= '0;
+            lag_windows   <= '0;
         end else if (!armed) begin
             hold          <= 1'b0;
             slow_last     <= 1'b0;
@@ -145,6 +222,12 @@ module droop_hold (
             release_count <= '0;
             floor_active  <= 1'b0;
             calm_count    <= '0;
+            after_time_out <= 1'b0;
+            lagging       <= 1'b0;
+            floor_offset  <= '0;
+            window_count  <= '0;
+            window_sum    <= '0;
+            lag_windows   <= '0;
         end else begin
             slow_last   <= decision && slow;
             normal_last <= decision && !slow;
@@ -155,23 +238,49 @@ module droop_hold (
                 floor_active <= 1'b0;
                 calm_count   <= '0;
             end else if (hold_ends) begin
-                release_count <= FLOOR_DELAY;
+                release_count  <= FLOOR_DELAY;
+                after_time_out <= timed_out;
             end else if (releasing) begin
                 release_count <= release_count - 3'd1;
                 if (release_count == 3'd1) begin
                     hold         <= 1'b0;
                     floor_active <= 1'b1;
+                    lagging      <= after_time_out;
+                    floor_offset <= '0;
+                    window_count <= '0;
+                    window_sum   <= '0;
+                    lag_windows  <= '0;
                 end
             end else if (hold) begin
                 hold_cycles <= hold_cycles + 9'd1;
-            end else if (floor_active && accepted) begin
-                if (!e_small) begin
-                    calm_count <= '0;
-                end else if (calm_count == CALM_LAST_SAMPLE) begin
-                    floor_active <= 1'b0;
-                    calm_count   <= '0;
-                end else begin
-                    calm_count <= calm_count + 4'd1;
+            end else begin
+                // Sum the phase steps over windows of 256 samples
+                if (window_ends) begin
+                    window_count <= '0;
+                    window_sum   <= '0;
+                end else if (decision) begin
+                    window_count <= window_count + 8'd1;
+                    window_sum   <= window_sum_next;
+                end
+
+                // The floor stays while the clock lags, and moves on after each window that lagged
+                if (floor_active) begin
+                    if (window_ends) begin
+                        lagging      <= lags;
+                        floor_offset <= offset_next;
+                        if (lags && lag_windows < GENTLE_WINDOWS) lag_windows <= lag_windows + 3'd1;
+                    end
+
+                    if (accepted) begin
+                        if (lagging || !e_small) begin
+                            calm_count <= '0;
+                        end else if (calm_count == CALM_LAST_SAMPLE) begin
+                            floor_active <= 1'b0;
+                            calm_count   <= '0;
+                        end else begin
+                            calm_count <= calm_count + 4'd1;
+                        end
+                    end
                 end
             end
 
@@ -181,14 +290,16 @@ module droop_hold (
         end
     end
 
-    assign word_floor = (held_word >= floor_step) ? held_word - floor_step : 12'd0;
+    assign floor_total = {2'd0, floor_step} + {2'd0, floor_offset};
+    assign word_floor = ({2'd0, held_word} >= floor_total) ? 12'({2'd0, held_word} - floor_total) : 12'd0;
+    assign pinned = floor_active && lagging;
 
-    // W1 is a 0.9 % frequency step, 0.9 x 10.24 dfull / slope in Q7.5, with
-    // 9.216 taken as 1180/128 and the quotient truncated, which leaves margin
-    // under the 1 % limit for the error of the measured slope.
+    // W1 is a 0.5 % frequency step, 0.5 x 10.24 dfull / slope in Q7.5, with
+    // 5.12 taken as 655/128 and the quotient truncated. The floor starts
+    // there, so a droop that outlasts the hold ends under the 1 % limit.
     assign divide_start = (armed && !armed_last) || dfull != dfull_seen || slope != slope_seen;
-    assign dividend_scaled = ({11'd0, dfull} << 10) + ({11'd0, dfull} << 7) + ({11'd0, dfull} << 5)
-                           - ({11'd0, dfull} << 2);
+    assign dividend_scaled = ({11'd0, dfull} << 9) + ({11'd0, dfull} << 7) + ({11'd0, dfull} << 4)
+                           - {11'd0, dfull};
     assign remainder_shifted = {remainder, quotient[17]};
     assign quotient_bit = remainder_shifted >= {1'b0, slope_seen};
     assign quotient_next = {quotient[16:0], quotient_bit};

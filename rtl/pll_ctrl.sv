@@ -100,7 +100,7 @@ module pll_ctrl #(
     logic signed [15:0] dtarget;
     logic [13:0]        dfull;
 
-    logic        lock_enable, hold_armed, droop, floor_active, restore;
+    logic        lock_enable, hold_armed, droop, floor_active, restore, pinned;
     logic [11:0] word_floor, restore_word;
     logic        recentre_enable, move, exhausted;
     logic [5:0]  move_band;
@@ -372,11 +372,15 @@ module pll_ctrl #(
         .dfull        (dfull),
         .slope        (slope),
         .e_small      (error_small),
+        .shift_up     (move_now && move_band > band_word),
+        .shift_down   (move_now && move_band < band_word),
+        .band_step    (band_step),
         .hold         (droop),
         .restore      (restore),
         .restore_word (restore_word),
         .floor_active (floor_active),
-        .word_floor   (word_floor)
+        .word_floor   (word_floor),
+        .pinned       (pinned)
     );
 
     assign hold_out = droop;
@@ -429,7 +433,7 @@ module pll_ctrl #(
         .kp             (kp),
         .ki             (ki),
         .run            ((sequence_state == ACQUIRE || sequence_state == TRIM || sequence_state == TRACK
-                          || sequence_state == FAILED) && !open_loop && !droop),
+                          || sequence_state == FAILED) && !open_loop && !droop && !pinned),
         .skip           (withhold),
         .load           (filter_load),
         .load_fine      (load_word),

@@ -16,7 +16,8 @@ BENCHES = ROOT / "tests" / "rtl"
 BUILD = ROOT / "build" / "rtl_tests" / "droop_hold"
 
 MODULES = ("droop_hold", "recentre")
-HOLD_FIELDS = ("armed", "d", "d_valid", "withhold", "fine_word", "dfull", "slope", "e_small")
+HOLD_FIELDS = ("armed", "d", "d_valid", "withhold", "fine_word", "dfull", "slope", "e_small", "shift_up",
+               "shift_down", "band_step")
 RECENTRE_FIELDS = ("enable", "hold", "fine_word", "band", "band_step")
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*"
 
@@ -106,28 +107,33 @@ def hold_stimulus(seed=11):
     and the twin's state after every edge."""
     rng = random.Random(seed)
     model = DroopHold.after_reset()
-    state = dict(armed=0, d_valid=1, withhold=0, fine_word=2048, dfull=1920, slope=160)
+    state = dict(armed=0, d_valid=1, withhold=0, fine_word=2048, dfull=1920, slope=160, band_step=300)
     lines, states = [], []
     phase = -10
 
-    def add(count, rise, noise=2, walk=16, word_step=None, small=0.5, invalid=0.02, extreme=0.0, **changes):
+    def add(count, rise, noise=2, walk=16, word_step=None, small=0.5, invalid=0.02, extreme=0.0, shifts=0.0,
+            **changes):
         nonlocal phase
         state.update(changes)
         for _ in range(count):
             phase = wrap(phase + (rise() if callable(rise) else rise) + rng.randint(-noise, noise), state["dfull"])
-            if not model.hold:
+            if model.restore:
+                state["fine_word"] = model.restore_word
+            elif not model.hold and not model.pinned:
                 step = rng.randint(-walk, walk) if word_step is None else word_step
                 state["fine_word"] = clamp_word(state["fine_word"] + step)
-            line = dict(state, d=phase, e_small=int(rng.random() < small))
+            shift = rng.choice((-1, 1)) if rng.random() < shifts else 0
+            line = dict(state, d=phase, e_small=int(rng.random() < small), shift_up=int(shift > 0),
+                        shift_down=int(shift < 0))
             if len(lines) % 256 == 255:
                 line.update(withhold=1, d=min(351, state["dfull"] >> 4))
             elif rng.random() < invalid:
                 line.update(d_valid=0)
             elif rng.random() < extreme:
                 line.update(d=rng.choice((-512, -400, 400, 511)))
-            model.falling(*(line[field] for field in HOLD_FIELDS))
+            falling(model, line)
             lines.append(line)
-            states.append(dict(vars(model)))
+            states.append(dict(vars(model), pinned=model.pinned))
 
     # Unarmed, then locked with noise
     add(6, 0)
@@ -153,6 +159,7 @@ def hold_stimulus(seed=11):
     add(560, 22)
     add(5, 22)
     add(3, 0)
+    add(520, 0, small=0.0)
     add(10, 22)
     add(40, 0, small=0.95)
 
@@ -174,6 +181,17 @@ def hold_stimulus(seed=11):
     add(8, 40)
     add(20, 0)
     add(30, 0, dfull=1104, slope=96)
+
+    # A fast clock, whose windows move the word slower
+    add(600, -30, walk=2)
+    add(300, -8, walk=2)
+
+    # A long droop: the time-out pins the word, lagging windows move the floor, band moves shift it
+    add(20, 0)
+    add(2600, 22, shifts=0.01)
+    add(600, 0, small=0.95, shifts=0.005)
+    add(20, 0, band_step=4000)
+    add(530, 25, shifts=0.05)
 
     # Random operation
     for _ in range(60):
@@ -233,6 +251,17 @@ def recentre_stimulus(seed=5):
     add(30, -30, enable=0)
     add(70, -30, enable=1)
 
+    # A fast clock, whose windows move the word slower
+    add(600, -30, walk=2)
+    add(300, -8, walk=2)
+
+    # A long droop: the time-out pins the word, lagging windows move the floor, band moves shift it
+    add(20, 0)
+    add(2600, 22, shifts=0.01)
+    add(600, 0, small=0.95, shifts=0.005)
+    add(20, 0, band_step=4000)
+    add(530, 25, shifts=0.05)
+
     # Random operation
     for _ in range(60):
         if rng.random() < 0.3:
@@ -244,13 +273,21 @@ def recentre_stimulus(seed=5):
     return lines, outputs
 
 
+def falling(model, line):
+    """One edge of the twin for a stimulus line."""
+    fields = [line[field] for field in HOLD_FIELDS[:8]]
+    shift = line["shift_up"] - line["shift_down"]
+    return model.falling(*fields, shift=shift, band_step=line["band_step"])
+
+
 def hold_log(lines):
     """The twin's outputs for a stimulus, run open loop as the testbench runs it."""
     model = DroopHold.after_reset()
     found = []
     for line in lines:
-        hold, floor_active, word_floor = model.falling(*(line[field] for field in HOLD_FIELDS))
-        found.append(f"{int(hold)} {int(floor_active)} {word_floor} {int(model.restore)} {model.restore_word}")
+        hold, floor_active, word_floor = falling(model, line)
+        found.append(f"{int(hold)} {int(floor_active)} {word_floor} {int(model.restore)} {model.restore_word} "
+                     f"{int(model.pinned)}")
     return found
 
 
@@ -275,9 +312,23 @@ def test_droop_hold_matches_twin(images):
     assert any(state["blocked"] for state in states)
     assert any(before["hold"] and not after["hold"] and not line["armed"]
                for before, after, line in zip(states, states[1:], lines[1:]))
-    assert {state["floor_step"] for state in states} >= {110, 92, 4095}
+    assert {state["floor_step"] for state in states} >= {61, 51, 4095}
+    pins = sum(1 for before, after in zip(states, states[1:]) if after["pinned"] and not before["pinned"])
+    slews = sum(1 for before, after in zip(states, states[1:]) if after["floor_offset"] > before["floor_offset"])
+    print(f"droop_hold: {pins} pinned floors, {slews} floor moves")
+    moves = [(after["floor_offset"] - before["floor_offset"], after["floor_step"])
+             for before, after in zip(states, states[1:]) if after["floor_offset"] > before["floor_offset"]]
+    print(f"droop_hold: floor moves {sorted(set(moves))[:12]}")
+    assert pins >= 2 and slews >= 8
+    assert any(move == 4 * step for move, step in moves) and any(move == step >> 2 for move, step in moves)
+    leads = sum(1 for before, after in zip(states, states[1:])
+                if after["restore"] and after["restore_word"] > before["word_last"] and not after["floor_active"])
+    print(f"droop_hold: {leads} windows that led")
+    assert leads >= 2
+    assert any(after["held_word"] != before["held_word"] and not before["hold"] and line["shift_up"]
+               for before, after, line in zip(states, states[1:], lines[1:]))
     assert len({line["fine_word"] for line in lines}) > 400
-    assert sum(1 for state in states if state["restore"]) == rises
+    assert sum(1 for state in states if state["restore"]) >= rises
     assert any(line["withhold"] for line in lines) and any(not line["d_valid"] for line in lines)
 
 
@@ -338,12 +389,13 @@ def test_threshold_and_loop_rise():
 
 
 def test_floor_step_hand_values():
-    """W1 = 0.9 x 0.32 Ts/Tst / S codes: 3.456 codes (110.6 in Q7.5) at Ts/Tst 120 and S 10, truncated."""
-    assert abs(twin.STEP_FACTOR / 128 / (0.9 * 10.24) - 1) < 0.001
-    assert twin.floor_step(1920, 160) == 110
-    assert twin.floor_step(1920, 40) == 442
-    assert twin.floor_step(3200, 320) == 92
-    assert twin.floor_step(3200, 4) == 4095
+    """W1 = 0.5 x 0.32 Ts/Tst / S codes: 1.92 codes (61.4 in Q7.5) at Ts/Tst 120 and S 10, truncated."""
+    assert abs(twin.STEP_FACTOR / 128 / (0.5 * 10.24) - 1) < 0.001
+    assert twin.floor_step(1920, 160) == 61
+    assert twin.floor_step(1920, 40) == 245
+    assert twin.floor_step(3200, 320) == 51
+    assert twin.floor_step(3200, 4) == 4093
+    assert twin.floor_step(3200, 3) == 4095
     assert twin.floor_step(1920, 0) == 4095
     assert twin.floor_step(0, 160) == 0
 
@@ -376,7 +428,7 @@ def ramp(model, rise, cycles, phase=0, word=2500, small=False, valid=True, armed
 def test_twin_hold_sequence():
     """Two steps of 15 codes hold, and two steps of 0 release it four cycles later, when the floor takes over."""
     model = armed_hold()
-    assert model.floor_step == 110
+    assert model.floor_step == 61
     outputs, phase = ramp(model, 14, 10)
     assert not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, 15, 4, phase)
@@ -384,7 +436,7 @@ def test_twin_hold_sequence():
     outputs, phase = ramp(model, 0, 6, phase)
     assert [hold for hold, _, _ in outputs] == [True, True, True, True, True, False]
     assert [floor for _, floor, _ in outputs] == [False, False, False, False, False, True]
-    assert outputs[-1][2] == 2500 - 110
+    assert outputs[-1][2] == 2500 - 61
 
     # Sixteen small errors release the floor
     outputs, phase = ramp(model, 0, 16, phase, word=2000, small=True)
@@ -419,7 +471,11 @@ def test_twin_fast_clock_and_time_out():
     outputs, phase = ramp(model, 20, 2, phase)
     assert not outputs[-1][0] and model.blocked
     outputs, phase = ramp(model, 0, 2, phase)
-    assert not model.blocked
+    assert not model.blocked and model.pinned
+    outputs, phase = ramp(model, 20, 2, phase)
+    assert not outputs[-1][0]
+    outputs, phase = ramp(model, 0, 510, phase)
+    assert not model.pinned
     outputs, phase = ramp(model, 20, 2, phase)
     assert outputs[-1][0]
 
@@ -441,3 +497,49 @@ def test_twin_rejects_bad_words():
         DroopHold.after_reset().falling(True, 600, True, False, 2048, 1920, 160, False)
     with pytest.raises(ValueError):
         Recentre.after_reset().falling(True, False, 4096, 32, 260)
+
+
+def test_twin_floor_after_a_time_out():
+    """A time-out pins the word at the floor, each lagging window moves the floor on by W1/4, a band move
+    shifts it by the band step, and a window that does not lag frees the loop."""
+    model = armed_hold()
+    outputs, phase = ramp(model, 20, 505)
+    assert [hold for hold, _, _ in outputs] == [False] + [True] * 504
+    outputs, phase = ramp(model, 20, 1, phase)
+    assert not outputs[-1][0] and model.pinned and model.restore and model.restore_word == 2500 - 61
+    outputs, phase = ramp(model, 20, 255, phase, word=2439)
+    assert model.pinned and not model.restore and outputs[-1][2] == 2439
+    outputs, phase = ramp(model, 20, 1, phase, word=2439)
+    assert model.restore and model.restore_word == 2439 - 15 and outputs[-1][2] == 2424
+    phase = wrap(phase + 20)
+    assert model.falling(True, phase, True, False, 2424, 1920, 160, False, shift=1, band_step=300)[2] == 2724
+    phase = wrap(phase + 20)
+    assert model.falling(True, phase, True, False, 2424, 1920, 160, False, shift=-1, band_step=300)[2] == 2424
+    outputs, phase = ramp(model, 20, 253, phase, word=2424, small=True)
+    assert model.pinned and outputs[-1][1]
+    outputs, phase = ramp(model, 0, 1, phase, word=2424, small=True)
+    assert model.pinned and model.restore and outputs[-1][2] == 2409
+    outputs, phase = ramp(model, 0, 256, phase, word=2409, small=True)
+    assert not model.pinned and outputs[-1][1] and outputs[-1][2] == 2409
+    outputs, phase = ramp(model, 0, 16, phase, word=2409, small=True)
+    assert not outputs[-1][1]
+    with pytest.raises(ValueError):
+        model.falling(True, 0, True, False, 2409, 1920, 160, False, shift=2)
+
+
+def test_twin_fast_clock_moves_the_word_slower():
+    """A window of 256 samples that leads by over 1.56 % loads the word slower by W1, 2 W1 or 4 W1."""
+    model = armed_hold()
+    assert model.window_count == 19
+    outputs, phase = ramp(model, -30, 236)
+    assert not model.restore and not any(hold for hold, _, _ in outputs)
+    outputs, phase = ramp(model, -30, 1, phase)
+    assert model.restore and model.restore_word == 2500 + 4 * 61
+    outputs, phase = ramp(model, -10, 256, phase)
+    assert model.restore and model.restore_word == 2500 + 2 * 61
+    outputs, phase = ramp(model, -4, 256, phase)
+    assert model.restore and model.restore_word == 2500 + 61
+    outputs, phase = ramp(model, -3, 256, phase)
+    assert not model.restore
+    outputs, phase = ramp(model, -1, 256, phase)
+    assert not model.restore

@@ -39,6 +39,8 @@ class Case:
     frequency: float | None = None
     reset_band: int = 32
     droop: tuple[float, float, float] | None = None
+    supply: tuple[tuple[float, float], ...] | None = None
+    overshoot_checked: bool = True
 
 
 @dataclasses.dataclass(frozen=True)
@@ -56,6 +58,27 @@ class Droop:
         return -self.depth * self.vdd * min(1.0, max(0.0, min(fall, rise)))
 
 
+@dataclasses.dataclass(frozen=True)
+class Profile:
+    """A piecewise-linear supply change through `points` of (seconds, share of the supply), held after the last."""
+    points: tuple[tuple[float, float], ...]
+    vdd: float
+
+    def __post_init__(self):
+        times = [time for time, _ in self.points]
+        if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise ValueError("a supply profile needs two or more points in rising time")
+
+    def __call__(self, time):
+        times = [point[0] for point in self.points]
+        shares = [point[1] for point in self.points]
+        return float(np.interp(time, times, shares)) * self.vdd
+
+    @property
+    def begin(self):
+        return self.points[0][0]
+
+
 @dataclasses.dataclass
 class Setup:
     """A case made concrete: the corner with the logic's words, the start state and the RTL parameters."""
@@ -66,7 +89,11 @@ class Setup:
 
     def plant(self):
         band = self.case.reset_band if self.case.cold else None
-        supply = Droop(*self.case.droop, vdd=self.corner.vdd) if self.case.droop else None
+        supply = None
+        if self.case.droop:
+            supply = Droop(*self.case.droop, vdd=self.corner.vdd)
+        elif self.case.supply:
+            supply = Profile(self.case.supply, vdd=self.corner.vdd)
         return Plant(self.corner, self.case.ratio, self.start, supply=supply, band_gain=self.case.band_gain,
                      band=band)
 
@@ -89,6 +116,13 @@ CASES = {case.name: case for case in [
          start_error=0.0, check="cold_lock", cold=True, lock_band=41, lock_fine=65.56),
     Case(name="droop_10pct_tt", corner="tests/cases/model_corner.json", ratio=16, duration=30e-6,
          start_error=0.0, check="droop", cold=True, lock_band=41, droop=(18e-6, 5e-6, 0.10)),
+    Case(name="ramp_70mv_tt", corner="tests/cases/model_corner.json", ratio=16, duration=60e-6,
+         start_error=0.0, check="droop", cold=True, lock_band=41, supply=((18e-6, 0.0), (28e-6, -0.1))),
+    Case(name="lasting_step_down_tt", corner="tests/cases/model_corner.json", ratio=16, duration=120e-6,
+         start_error=0.0, check="droop", cold=True, lock_band=41, supply=((18e-6, 0.0), (18.001e-6, -0.1))),
+    Case(name="lasting_step_up_tt", corner="tests/cases/model_corner.json", ratio=16, duration=60e-6,
+         start_error=0.0, check="droop", cold=True, lock_band=41, supply=((18e-6, 0.0), (18.001e-6, 0.1)),
+         overshoot_checked=False),
 ]}
 
 
@@ -241,15 +275,17 @@ OVERSHOOT = 0.01
 
 
 def droop(setup, record, pins):
-    """A droop after lock: no band search after lock, lock low whenever Tin/Ts leaves 0.43 to 0.49 (after the
-    logic's latency), the output never above 1.01 N fref, and lock again at the end."""
+    """A supply droop, ramp or step after lock: no band search and no loss of lock after lock, lock low whenever
+    Tin/Ts leaves 0.43 to 0.49 (after the logic's latency), the output never above 1.01 N fref, and lock again
+    at the end. A step up makes the clock fast before any sample can act on it, so there the output's peak is
+    reported and not checked."""
     verdict = cold_lock(setup, record, pins)
     failures = [verdict.reason] if verdict.reason else []
     figures = dict(verdict.figures)
     codes = state_codes(pins)
     lock = codes["lock"]
     period = setup.corner.reference_period
-    begin = int(setup.case.droop[0] / period)
+    begin = int((setup.case.droop[0] if setup.case.droop else setup.case.supply[0][0]) / period)
     if lock.size < len(record.tin):
         return Verdict(False, "the status was not recorded every cycle", figures)
     locked = np.flatnonzero(lock)
@@ -261,9 +297,19 @@ def droop(setup, record, pins):
     figures["searches_after_lock"] = int(searches.size)
     if searches.size:
         failures.append("the band search ran after lock")
+    figures["lol_cycles"] = int(np.sum(codes["lol"][after]))
+    if figures["lol_cycles"]:
+        failures.append(f"loss of lock was up {figures['lol_cycles']} cycles")
+    figures["band_moves"] = int(np.count_nonzero(np.diff(record.band[after])))
     frequency = record.frequency[after] / (setup.case.ratio / period)
     figures["frequency_max_ratio"] = float(np.max(frequency))
-    if figures["frequency_max_ratio"] > 1 + OVERSHOOT:
+    figures["frequency_min_ratio"] = float(np.min(frequency))
+    relocked = np.flatnonzero(lock[begin:] == 0)
+    if relocked.size:
+        again = np.flatnonzero(lock[begin + relocked[-1]:])
+        if again.size:
+            figures["lock_again_us"] = (begin + relocked[-1] + again[0] - begin) * period * 1e6
+    if setup.case.overshoot_checked and figures["frequency_max_ratio"] > 1 + OVERSHOOT:
         failures.append(f"the output reached {figures['frequency_max_ratio']:.4f} N fref")
     tin_ratio = record.tin / period
     outside = np.flatnonzero(np.abs(tin_ratio - LOCK_RATIO) > LOCK_WINDOW)
