@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 
 MODEL_CORNERS ?= tt,ss,ff
 
-.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine div rtl-test unit-test signoff test clean
+.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine div logic rtl-test unit-test signoff test clean
 
 all: netlists
 
@@ -71,6 +71,10 @@ spine: netlists
 
 div: netlists
 	$(SIGNOFF) sim $(CONFIG) div --corner $(CORNER)
+
+# Logic bench: pll_ctrl in Verilator around the model, then the Icarus reset test
+logic:
+	$(PYTHON) -m benches.logic.run
 
 # Project tests: measurement code, logic, model
 unit-test: netlists

@@ -14,11 +14,12 @@ if str(ROOT) not in sys.path:
 
 from cocotb_tools import runner as cocotb_runner  # noqa: E402
 
-from benches.logic import cases  # noqa: E402
+from benches.logic import cases, reset  # noqa: E402
 
 BUILD = ROOT / "build" / "logic"
 TOPLEVEL = "pll_ctrl"
 BUILD_JOBS = 2
+UNREACHABLE_CASE = "unreachable_tt"
 PARAMETER_WIDTHS = {"ENABLE": 1, "PRESET_START": 1, "HOLD": 1, "TRIM_ENABLE": 1, "RATIO": 5, "PRESET_BAND": 6,
                     "PRESET_FINE": 12, "PRESET_DTARGET": 16, "KP": 12, "KI": 16, "SLOPE": 12, "BAND_STEP": 12}
 
@@ -105,6 +106,13 @@ def report(result):
               f"Tin within {figures['model_default_tin_fs']:.3g} fs", flush=True)
 
 
+def unreachable_flagged(result):
+    """1 when the unreachable case ended with cal_error set and lock never up, as its check requires."""
+    figures = result["figures"]
+    raised = figures.get("cal_error") == 1 and figures.get("lock_cycles") == 0
+    return int(bool(result["passed"]) and raised)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run pll_ctrl in Verilator around the phase-domain model.")
     parser.add_argument("--case", action="append", choices=sorted(cases.CASES), help="case to run (default all)")
@@ -117,6 +125,7 @@ def main(argv=None):
 
     failures = 0
     status = 0
+    flagged = None
     for name in arguments.case or list(cases.CASES):
         try:
             result = run_case(simulator, name, arguments.duration)
@@ -124,11 +133,27 @@ def main(argv=None):
             print(f"case {name}: FAIL {error}", flush=True)
             failures += 1
             status = 1
+            if name == UNREACHABLE_CASE:
+                flagged = 0
             continue
         report(result)
         failures += not result["passed"]
+        if name == UNREACHABLE_CASE:
+            flagged = unreachable_flagged(result)
+
+    # Run the Icarus reset test once
+    try:
+        unknowns = reset.reset_unknowns()
+    except (reset.ResetError, OSError, ValueError) as error:
+        print(f"reset test: FAIL {error}", flush=True)
+        unknowns = None
+        status = 1
 
     print(f"failures = {failures}")
+    if flagged is not None:
+        print(f"unreachable_flagged = {flagged}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
     return status
 

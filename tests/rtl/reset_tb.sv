@@ -92,8 +92,32 @@ module reset_tb;
     bit checking = 1'b0;
     bit in_reset = 1'b0;
 
+    // Outputs with an x or z bit, in the order of output_name
+    localparam int OUTPUT_COUNT = 9;
+    logic [OUTPUT_COUNT-1:0] unknown_now;
+    logic [OUTPUT_COUNT-1:0] unknown_seen = '0;
+
+    assign unknown_now = {$isunknown(bus_rdata), $isunknown(band), $isunknown(fine), $isunknown(ratio),
+                          $isunknown(stop_mask), $isunknown(lock), $isunknown(hold), $isunknown(lol),
+                          $isunknown(cal_error)};
+
+    function automatic string output_name(int index);
+        case (index)
+            8: return "bus_rdata";
+            7: return "band";
+            6: return "fine";
+            5: return "ratio";
+            4: return "stop_mask";
+            3: return "lock";
+            2: return "hold_out";
+            1: return "lol";
+            default: return "cal_error";
+        endcase
+    endfunction
+
     always #0.1 begin
         if (checking) begin
+            unknown_seen = unknown_seen | unknown_now;
             check((^{band, fine, ratio, bus_rdata, stop_mask, lock, hold, lol, cal_error}) !== 1'bx,
                   $sformatf("unknown output band %b fine %b ratio %b rdata %b status %b", band, fine, ratio,
                             bus_rdata, {stop_mask, lock, hold, lol, cal_error}));
@@ -120,6 +144,10 @@ module reset_tb;
         rst_n = 1'b1;
         #1500;
 
+        // Name every output that was ever unknown, then the count
+        for (int index = OUTPUT_COUNT - 1; index >= 0; index--)
+            if (unknown_seen[index]) $display("unknown output %s", output_name(index));
+        $display("reset_tb: %0d of %0d outputs unknown", $countones(unknown_seen), OUTPUT_COUNT);
         $display("reset_tb: %0d passed, %0d failed", passes, failures);
         if (failures != 0) $fatal(1, "reset_tb failed");
         $finish;

@@ -101,27 +101,52 @@ The filter's `skip`, `offset_active` and `floor_active` inputs take the trim's w
 
 ## Registers
 
-Every reset value comes from a parameter of `pll_ctrl` with the name in the last column. Unused addresses read as zero.
+The register block runs on the rising edge of `clk_ref` and is reset by the `clk_ref` reset synchroniser, so every register takes its reset value as soon as `rst_n` is asserted. A write is taken on a rising edge with `bus_we` high, and `bus_rdata` follows `bus_addr` combinationally. Each reset value of a read/write register comes from the `pll_ctrl` parameter named in the table. Unused bits and the unused address 0xF read as zero, and writes to 0x8 to 0xA and 0xC to 0xF are ignored.
 
-| Address | Name | Bits | Access | Reset parameter |
-|---|---|---|---|---|
-| 0x0 | Control | 0 enable, 1 preset start, 2 open-loop hold, 3 trim enable, 12:8 N | R/W | `ENABLE`, `PRESET_START`, `HOLD`, `TRIM_ENABLE`, `RATIO` |
-| 0x1 | Preset band | 5:0 | R/W | `PRESET_BAND` |
-| 0x2 | Preset fine word | 11:0, Q7.5 | R/W | `PRESET_FINE` |
-| 0x3 | Preset `Dtarget` | 15:0, signed Q11.4 | R/W | `PRESET_DTARGET` |
-| 0x4 | Kp | 11:0, Q4.8 | R/W | `KP` |
-| 0x5 | Ki | 15:0, Q0.16 | R/W | `KI` |
-| 0x6 | Nominal slope S | 11:0, Q8.4 codes a cycle for 16 fine codes | R/W | `SLOPE` |
-| 0x7 | Band step | 11:0, Q7.5 fine codes | R/W | `BAND_STEP` |
-| 0x8 | Status band | 5:0 band in use, 8 gear | R | |
-| 0x9 | Status fine word | 11:0, Q7.5 | R | |
-| 0xA | Status `Dtarget` | 15:0, `Dtarget` in use | R | |
-| 0xB | Status | 2:0 sequencer state, 3 lock, 4 hold, 5 loss of lock, 6 `cal_error`, 7 gain calibration fault, 13:8 duty code (reads 0 until the duty corrector exists), 14 trim measured, 15 write error (write 1 to clear) | R, bit 15 W1C | |
-| 0xC | Calibrated Kp | 11:0, Q4.8 | R | |
-| 0xD | Calibrated Ki | 15:0, Q0.16 | R | |
-| 0xE | Ts/Tst | 13:0, Q.4, the trim's last 16-sample sum | R | |
+| Address | Name | Bits | Field | Format | Reset | Access |
+|---|---|---|---|---|---|---|
+| 0x0 | Control | 0 | enable | 1 bit | `ENABLE` (1) | R/W |
+| | | 1 | preset start | 1 bit | `PRESET_START` (1) | R/W |
+| | | 2 | open-loop hold | 1 bit | `HOLD` (0) | R/W |
+| | | 3 | trim enable | 1 bit | `TRIM_ENABLE` (0) | R/W |
+| | | 12:8 | N | unsigned integer, 8 to 16 | `RATIO` (16), clamped to 8 to 16 | R/W |
+| 0x1 | Preset band | 5:0 | band | unsigned integer, 0 to 63 | `PRESET_BAND` (32) | R/W |
+| 0x2 | Preset fine word | 11:0 | fine word | unsigned Q7.5 | `PRESET_FINE` (2048, 64.0) | R/W |
+| 0x3 | Preset `Dtarget` | 15:0 | `Dtarget` | signed Q11.4, TDC codes | `PRESET_DTARGET` (−128, −8.0) | R/W |
+| 0x4 | Kp | 11:0 | nominal Kp | unsigned Q4.8, fine codes per D code | `KP` (84, 0.33) | R/W |
+| 0x5 | Ki | 15:0 | nominal Ki | unsigned Q0.16, fine codes per D code | `KI` (682, 0.0104) | R/W |
+| 0x6 | Nominal slope S | 11:0 | S | unsigned Q8.4, D codes a cycle for 16 fine codes | `SLOPE` (98, 6.1) | R/W |
+| 0x7 | Band step | 11:0 | band step | unsigned Q7.5, fine codes | `BAND_STEP` (320, 10.0) | R/W |
+| 0x8 | Status band | 5:0 | band in use | unsigned integer | `PRESET_BAND` | R |
+| | | 8 | gear | 1 bit, both gains doubled | 0 | R |
+| 0x9 | Status fine word | 11:0 | the filter's fine word | unsigned Q7.5 | `PRESET_FINE` | R |
+| 0xA | Status `Dtarget` | 15:0 | `Dtarget` in use | signed Q11.4, TDC codes | `PRESET_DTARGET` | R |
+| 0xB | Status | 15:0 | status word, below | fields below | 0x0000 | R, bit 15 W1C |
+| 0xC | Calibrated Kp | 11:0 | Kp in use | unsigned Q4.8 | `KP` | R |
+| 0xD | Calibrated Ki | 15:0 | Ki in use | unsigned Q0.16 | `KI` | R |
+| 0xE | Ts/Tst | 13:0 | sum of the trim's last 16 full-period samples | unsigned Q10.4, TDC codes | 0 | R |
 
-A write of N outside 8 to 16, or of a band above 63, is refused whole: the register keeps its value and the sticky write error in the status register is set. The nominal slope must match the nominal Kp: for a 5 MHz loop S·Kp = 32π·5 MHz·Ts = 2.01, so the reset values 98 (6.1 codes) and 84 (0.33) belong together.
+The status band and fine word show the sequencer's band and the filter's word. During the band search the DCO takes the search's own band and word instead, and these registers keep their values from before the search. The calibrated gains are the nominal gains scaled by the measured ratio, floored and saturated at the top of their fields. They read the nominal gains until a calibration finishes and again after a calibration fault. The Ts/Tst register reads 0 after a load or a search until the trim has taken 16 samples.
+
+### Status word (0xB)
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 2:0 | sequencer state | code from the sequencer table |
+| 3 | lock | the `lock` pin |
+| 4 | hold | droop hold active, the `hold_out` pin |
+| 5 | loss of lock | the `lol` pin |
+| 6 | `cal_error` | the `cal_error` pin |
+| 7 | gain calibration fault | four attempts failed and the nominal gains stand |
+| 13:8 | duty code | reads 0 until the duty corrector exists |
+| 14 | trim measured | the trim has set `Dtarget` from 16 samples since the last load or search |
+| 15 | write error | sticky, set by a refused write, write 1 to clear |
+
+### Refused writes
+
+A write to the control register is refused when N (bits 12:8) lies outside 8 to 16 or any of bits 15:13 is set. A write to the preset band is refused when any of bits 15:6 is set, which is a band above 63. A refused write leaves every field of its register unchanged and sets the write error. The error stays set through later good writes until you write the status register with bit 15 set. A write to 0xB with bit 15 clear changes nothing. The other read/write registers keep the bits that the table gives and ignore the rest, so they refuse no write.
+
+The nominal slope must match the nominal Kp. For a 5 MHz loop S·Kp = 32π·5 MHz·Ts = 2.01, so the reset values 98 (6.1 codes) and 84 (0.33) belong together.
 
 ## Co-simulation in ngspice
 
@@ -169,6 +194,39 @@ ngspice lowers the case of `sim_args`, so the vvp file must have a lowercase nam
 | `loop_filter_tb` | Exact step sizes and sign, fractional and limited `Dtarget`, hold and invalid samples, saturation and release at both ends, gear on and off |
 | `fine_sdm_tb` | Mean output over 1024 `clk_sd` cycles for nine fine words, output range at the rails, no unknowns, latency |
 | `handshake_tb` | Words alternating between 63 31/32 and 64 and between two bands at five `clk_sd` periods from 0.77 to 2.33 ns, no intermediate codes, band and fine taken together, holding registers stable for 1 ns around every capture |
-| `reset_tb` | No X or Z on any output from the assertion of reset on, with `clk_sd` stopped at power-up and with a reset between clock edges |
+| `reset_tb` | No X or Z on any output from the assertion of reset on, with `clk_sd` stopped at power-up and with a reset between clock edges, and the count of outputs that were ever unknown |
 | `pll_ctrl_tb` | Register reset values and writes, refused writes of N and band with the sticky error, preset reload, hold, fine word direction for both signs of e |
 | `cosim_smoke.sp` | Presets at the `d_cosim` outputs during reset, fine code falling or rising for `Dtarget` of −8 and +8 codes with a constant TDC input |
+
+## Logic bench
+
+The logic bench runs `pll_ctrl` in Verilator under cocotb, closed around the phase-domain model's DCO, divider and TDC, and then runs the Icarus reset test once. Run it from the project root with
+
+```
+make logic
+```
+
+which calls `python3 -m benches.logic.run`. To run some cases alone, give `--case NAME` once for each, and `--duration US` to change their length. The reset test runs once with any selection. The sign-off runs the same command as its bench `logic`, once and without corners (`signoff sim signoff/pll.toml logic`).
+
+| Case | What it checks |
+|---|---|
+| `preset_lock_tt` | Tin/Ts in the lock window and the frequency on target at the end, from the preset codes, and the first 100 cycles against `model.loop.run` from the same start |
+| `cold_start_tt` | band search, acquisition, gain calibration and trim from reset band 32 at mid-code, then lock |
+| `unreachable_tt` | a target that no band reaches, so `cal_error` is set at the end and `lock` never rises |
+| `one_count_below_band_tt` | a cold start with the target one count below band b+1 (lock at fine word 65.56 in band 41) |
+| `droop_10pct_tt` | a 10 % supply droop of 5 µs after lock, with no band search, `lock` low outside the lock window, and the output never above 1.01 N·fref |
+
+Every case prints `case NAME: pass` or `case NAME: FAIL` with the reasons, then a line with its model time, cycles, events and run times. The run ends with the figures that the sign-off judges, one `name = number` line each.
+
+| Line | Meaning |
+|---|---|
+| `failures` | cases that failed their check or could not run |
+| `unreachable_flagged` | 1 when `unreachable_tt` ended with `cal_error` set and `lock` never up, else 0, printed only when that case runs |
+| `reset_unknowns` | outputs of `pll_ctrl` with an x or z bit at any checked instant of the reset test, from the assertion of reset on |
+| `cpu_minutes` | CPU time of the runner and its simulators |
+
+The command exits with a non-zero status when a Verilator build or a simulation fails, or when the reset test gives no count. In that last case the `reset_unknowns` line is missing. A case that runs and fails its check only adds to `failures`.
+
+Each case leaves `build/logic/<case>/result.json` (verdict, reason and figures), `result.npz` (Tin, D, frequency, band, fine word, supply and status word of every cycle) and `sim.log`. The Verilator models are built once per parameter set in `build/logic/pll_ctrl_<hash>/`, and the reset test compiles and runs in `build/logic/reset/` (`compile.log`, `sim.log`).
+
+`tests/test_logic_reset.py` checks the reader of the reset count on good, missing and garbled logs, runs the real reset test for a count of 0, and applies the deliberate test bug `tests/cases/reset_tb_write_error_unreset.patch`, which leaves the write error flop without reset, to a copy of `rtl/`, where the count must rise above 0.
