@@ -544,6 +544,12 @@ def main():
     # Run the model
     settle = model.loop.settle_time(corner, 0.04)
     jitter = model.noise.jitter(corner)
+
+    # Deterministic jitter of noiseless runs in lock, with and without the trim's masked cycles and Dtarget steps
+    say(f"noiseless runs of {model.loop.JITTER_CYCLES} cycles in lock with the trim on and off")
+    trim_on = model.loop.trim_jitter(corner, model.loop.TrimSetting(measure_first=True))
+    trim_off = model.loop.trim_jitter(corner, None)
+
     began = time.time()
     model.loop.replay(corner, model.loop.Start(tin=model.converter.lock_tin(corner) + 0.03 * REFERENCE_PERIOD,
                                                fine_word=model.loop.lock_word(corner)), 24)
@@ -557,6 +563,8 @@ def main():
     spicerun.figure("jitter_code_without_modulator_ps", jitter["code_without_modulator"] * 1e12)
     if "coherent" in jitter:
         spicerun.figure("coherent_ripple_ps", jitter["coherent"] * 1e12)
+    spicerun.figure("trim_jitter_on_ps", trim_on * 1e12)
+    spicerun.figure("trim_jitter_off_ps", trim_off * 1e12)
     spicerun.figure("replay_s", replay)
     spicerun.figure("fine_gain_pct", oscillator.fine_gain * 100)
     spicerun.figure("band_gain_pct", oscillator.band_gain * 100)

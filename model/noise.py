@@ -20,6 +20,9 @@ TRIM_INTERVAL = 256
 RIPPLE_VOLTS = 0.02
 RIPPLE_FREQUENCY = 10e6
 GRID_POINTS = 4000
+JITTER_LOW = 1e6
+JITTER_HIGH = 125e6
+LOW_EDGE_PERIODS = 16
 
 
 @dataclasses.dataclass
@@ -234,7 +237,7 @@ def integrate(offset, density):
     return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(offset)))
 
 
-def jitter(corner, low=1e6, high=125e6):
+def jitter(corner, low=JITTER_LOW, high=JITTER_HIGH):
     """RMS output time jitter in seconds from low to high, by source and in total.
 
     `total` is the root sum of squares of the random sources with the modulator, `total_without_modulator`
@@ -252,3 +255,40 @@ def jitter(corner, low=1e6, high=125e6):
     tracking = abs(transfer(corner).tracking(_fold(RIPPLE_FREQUENCY, corner.reference_period)))
     result["coherent"] = coherent_amplitude(corner) / math.sqrt(2) * float(tracking)
     return result
+
+
+def record_jitter(time_error, period, low=JITTER_LOW, high=JITTER_HIGH):
+    """RMS of a time-error record sampled once a period, over the offsets from low to high, in its own unit.
+
+    The record loses a fitted straight line, which is phase and frequency offset rather than jitter, and takes a
+    Hann window. Its periodogram is summed over the bins in the band and scaled so that a sinusoid well inside
+    the band gives its own rms. The record must span at least 16 periods of `low`."""
+    if time_error is None:
+        raise FitError("there is no time-error record")
+    values = np.asarray(time_error, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise FitError("the time-error record must be one finite sequence")
+    if not period > 0 or not 0 < low < high:
+        raise FitError("the record needs a positive period and a band with 0 < low < high")
+    nyquist = 0.5 / period
+    if high > nyquist * (1 + 1e-9):
+        raise FitError(f"the band ends at {high / 1e6:g} MHz, above the record's {nyquist / 1e6:g} MHz Nyquist limit")
+    if values.size * period * low < LOW_EDGE_PERIODS:
+        raise FitError(f"a record of {values.size} samples is too short for {low / 1e6:g} MHz, "
+                       f"which needs {math.ceil(LOW_EDGE_PERIODS / (low * period))}")
+
+    # Detrend and window
+    samples = np.arange(values.size)
+    residual = values - np.polyval(np.polyfit(samples, values, 1), samples)
+    window = np.hanning(values.size)
+    spectrum = np.abs(np.fft.rfft(residual * window)) ** 2
+
+    # Sum the one-sided power within the band
+    offsets = np.fft.rfftfreq(values.size, period)
+    weight = np.full(offsets.size, 2.0)
+    weight[0] = 1.0
+    if values.size % 2 == 0:
+        weight[-1] = 1.0
+    inside = (offsets >= low) & (offsets <= high * (1 + 1e-9))
+    power = np.sum(weight[inside] * spectrum[inside]) / (values.size * np.sum(window ** 2))
+    return float(math.sqrt(power))
