@@ -2,6 +2,7 @@
 import dataclasses
 import json
 import math
+import types
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,8 @@ RATIO_MAX = 16
 KP_BITS = 12
 KI_BITS = 16
 DTARGET_BITS = 16
+BANDS = 64
+FINE_TOP = 127
 
 
 class FitError(ValueError):
@@ -61,6 +64,13 @@ class Logic:
 
 
 @dataclasses.dataclass
+class Bands:
+    """DCO frequency in Hz of every band with the fine bank off (fine 0) and on (fine 127)."""
+    fine_0: list[float]
+    fine_127: list[float]
+
+
+@dataclasses.dataclass
 class Corner:
     name: str
     vdd: float
@@ -69,12 +79,21 @@ class Corner:
     converter: Converter
     divider: Divider
     logic: Logic
+    bands: Bands | None = None
 
     def to_dict(self):
-        return dataclasses.asdict(self)
+        data = dataclasses.asdict(self)
+        if self.bands is None:
+            del data["bands"]
+        return data
 
     @classmethod
     def from_dict(cls, data):
+        # Drop the generator's note, which is provenance and not a parameter
+        if isinstance(data, dict) and "generated_by" in data:
+            if not isinstance(data["generated_by"], str):
+                raise FitError("corner.generated_by: expected a string")
+            data = {name: value for name, value in data.items() if name != "generated_by"}
         return _build(cls, data, "corner")
 
     def to_json(self, path):
@@ -93,7 +112,8 @@ def _build(cls, data, where):
     if not isinstance(data, dict):
         raise FitError(f"{where}: expected an object, got {type(data).__name__}")
     fields = {field.name: field for field in dataclasses.fields(cls)}
-    missing = sorted(set(fields) - set(data))
+    required = {name for name, field in fields.items() if field.default is dataclasses.MISSING}
+    missing = sorted(required - set(data))
     extra = sorted(set(data) - set(fields))
     if missing:
         raise FitError(f"{where}: missing {', '.join(missing)}")
@@ -101,11 +121,16 @@ def _build(cls, data, where):
         raise FitError(f"{where}: unknown {', '.join(extra)}")
     values = {}
     for name, field in fields.items():
-        values[name] = _convert(field.type, data[name], f"{where}.{name}")
+        if name in data:
+            values[name] = _convert(field.type, data[name], f"{where}.{name}")
     return cls(**values)
 
 
 def _convert(kind, value, where):
+    if isinstance(kind, types.UnionType):
+        if value is None and type(None) in kind.__args__:
+            return None
+        kind = next(member for member in kind.__args__ if member is not type(None))
     if dataclasses.is_dataclass(kind):
         return _build(kind, value, where)
     if kind is str:
@@ -247,4 +272,28 @@ def validate(corner):
     limit = 1 << (DTARGET_BITS - 1)
     if not -limit <= logic.dtarget < limit:
         raise FitError(f"logic.dtarget {logic.dtarget} outside a signed {DTARGET_BITS}-bit word")
+
+    # check band table
+    if corner.bands is not None:
+        validate_bands(corner.bands)
     return corner
+
+
+def validate_bands(bands):
+    """Raise FitError unless the table holds every band, each slower with the fine bank on, rising with band."""
+    fast = np.asarray(bands.fine_0, dtype=float)
+    slow = np.asarray(bands.fine_127, dtype=float)
+    if fast.shape != (BANDS,) or slow.shape != (BANDS,):
+        raise FitError(f"bands: expected {BANDS} bands at both fine ends, got {fast.size} and {slow.size}")
+    _finite(fast, "bands.fine_0")
+    _finite(slow, "bands.fine_127")
+    if np.any(slow <= 0):
+        raise FitError("bands.fine_127 holds a frequency that is not positive")
+    if np.any(slow >= fast):
+        band = int(np.argmax(slow >= fast))
+        raise FitError(f"bands: band {band} is not slower at fine {FINE_TOP} than at fine 0")
+    for name, column in (("fine_0", fast), ("fine_127", slow)):
+        if np.any(np.diff(column) <= 0):
+            band = int(np.argmax(np.diff(column) <= 0)) + 1
+            raise FitError(f"bands.{name}: band {band} is not faster than band {band - 1}")
+    return bands

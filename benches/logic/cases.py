@@ -9,7 +9,7 @@ from model import loop
 from model.logic import TARGET_SCALE, WORD_SCALE, loop_gains, register_words
 from model.params import Corner, FitError
 
-from .plant import BAND_GAIN, Plant, TdcDecode, encode
+from .plant import BAND_GAIN, BandTable, Plant, TdcDecode, encode
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -89,13 +89,21 @@ CASES = {case.name: case for case in [
          start_error=0.0, check="cold_lock", cold=True, lock_band=41, lock_fine=65.56),
     Case(name="droop_10pct_tt", corner="tests/cases/model_corner.json", ratio=16, duration=30e-6,
          start_error=0.0, check="droop", cold=True, lock_band=41, droop=(18e-6, 5e-6, 0.10)),
+    Case(name="cold_start_fit_tt", corner="tests/cases/logic_tt.json", ratio=16, duration=30e-6,
+         start_error=0.0, check="cold_lock_band", cold=True),
+    Case(name="cold_start_ss", corner="tests/cases/logic_ss.json", ratio=16, duration=30e-6,
+         start_error=0.0, check="cold_lock_band", cold=True),
+    Case(name="cold_start_ff", corner="tests/cases/logic_ff.json", ratio=8, duration=30e-6,
+         start_error=0.0, check="cold_lock_band", cold=True),
 ]}
 
 
 def set_up(case):
     """Presets from the model: its gains for the corner, the corner's band and Dtarget, and a start word that
-    runs the DCO `start_error` fast of the lock word."""
+    runs the DCO `start_error` fast of the lock word. A corner with a band table also sets the band step."""
     corner = Corner.from_json(ROOT / case.corner)
+    if corner.bands is not None and (case.lock_band, case.lock_fine, case.frequency) != (None, None, None):
+        raise FitError(f"{case.name}: a corner with a band table keeps its own fitted lock point")
     if case.lock_band is not None:
         corner = dataclasses.replace(corner, oscillator=dataclasses.replace(corner.oscillator, band=case.lock_band))
     if case.lock_fine is not None:
@@ -121,6 +129,12 @@ def set_up(case):
         slope = 32 * oscillator.fine_gain * corner.reference_period / tdc.state_time(corner.converter)
         parameters.update({"PRESET_START": 0, "TRIM_ENABLE": 1, "PRESET_BAND": case.reset_band,
                            "PRESET_FINE": 2048, "SLOPE": round(slope * 16)})
+
+    # Take the band step at the target from the band table, since re-centring never measures it
+    if corner.bands is not None:
+        table = BandTable(corner)
+        target = case.ratio / corner.reference_period
+        parameters["BAND_STEP"] = round(table.step(table.search(target), target) * WORD_SCALE)
     return Setup(case=case, corner=corner, start=start, parameters=parameters)
 
 
@@ -138,9 +152,9 @@ def decoder_updates(codes, offsets=(0, 0)):
 
 
 def check(setup, record, ratio_pin, pins=None):
-    if setup.case.check in ("cold_lock", "unreachable", "droop"):
-        return {"cold_lock": cold_lock, "unreachable": unreachable, "droop": droop}[setup.case.check](
-            setup, record, pins or {})
+    if setup.case.check in ("cold_lock", "cold_lock_band", "unreachable", "droop"):
+        return {"cold_lock": cold_lock, "cold_lock_band": cold_lock_band, "unreachable": unreachable,
+                "droop": droop}[setup.case.check](setup, record, pins or {})
     return CHECKS[setup.case.check](setup, record, ratio_pin)
 
 
@@ -168,6 +182,23 @@ def cold_lock(setup, record, pins):
         failures.append(f"Tin/Ts {figures['tin_ratio_min']:.4f} to {figures['tin_ratio_max']:.4f} at the end")
     if abs(frequency_error) >= FREQUENCY_TOLERANCE:
         failures.append(f"mean frequency {100 * frequency_error:+.3f} % off N fref")
+    return Verdict(not failures, "; ".join(failures), figures)
+
+
+def cold_lock_band(setup, record, pins):
+    """Lock from cold on a corner with a band table, ending in the band whose mid-code frequency in the table
+    lies nearest the target."""
+    verdict = cold_lock(setup, record, pins)
+    failures = [verdict.reason] if verdict.reason else []
+    figures = dict(verdict.figures)
+    table = BandTable(setup.corner)
+    target = setup.case.ratio / setup.corner.reference_period
+    expected = table.search(target)
+    figures.update(band_expected=expected, fine_expected=table.code(expected, target))
+    if len(record.fine) >= LOCK_CYCLES:
+        figures["fine_end"] = float(np.mean(record.fine[-LOCK_CYCLES:]))
+    if "band_end" in figures and figures["band_end"] != expected:
+        failures.append(f"band {figures['band_end']} at the end, expected {expected} from the band table")
     return Verdict(not failures, "; ".join(failures), figures)
 
 

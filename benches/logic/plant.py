@@ -9,9 +9,12 @@ import numpy as np
 from model import converter as tdc
 from model.logic import WORD_SCALE
 from model.loop import SD_DIVISION
-from model.params import RATIO_MAX, RATIO_MIN, FitError, validate
+from model.params import BANDS, FINE_TOP, RATIO_MAX, RATIO_MIN, FitError, validate
 
 BAND_GAIN = 1.02
+
+# Fine code of the band search
+SEARCH_CODE = 64
 
 STATES = 22
 SPAN = 704
@@ -150,6 +153,51 @@ def _phase_step(current, previous):
     return step
 
 
+class BandTable:
+    """The DCO of a corner's band table, scaled by one factor to pass through the fitted lock point.
+
+    The fine bank switches load capacitors, and a stage's delay grows linearly with its load, so the period is
+    interpolated linearly in the fine code between the two ends of a band. The frequency is not."""
+
+    def __init__(self, corner):
+        if corner.bands is None:
+            raise FitError(f"corner {corner.name} has no band table")
+        self.fast = 1 / np.asarray(corner.bands.fine_0, dtype=float)
+        self.slow = 1 / np.asarray(corner.bands.fine_127, dtype=float)
+        oscillator = corner.oscillator
+        self.scale = oscillator.frequency * self._period(oscillator.band, oscillator.fine)
+
+    def _period(self, band, code):
+        if not 0 <= band < BANDS or band != int(band):
+            raise FitError(f"band {band} outside 0 to {BANDS - 1}")
+        if not 0 <= code <= FINE_TOP + 1:
+            raise FitError(f"fine code {code} outside 0 to {FINE_TOP + 1}")
+        band = int(band)
+        return self.fast[band] + code / FINE_TOP * (self.slow[band] - self.fast[band])
+
+    def frequency(self, band, code):
+        """Frequency in Hz of a band at a fine code, without the supply.
+
+        A start word's mean code can reach 127 31/32, so codes up to 128 extend the last step of the fine bank."""
+        return self.scale / self._period(band, code)
+
+    def code(self, band, frequency):
+        """Fine code at which a band runs at `frequency`, beyond 0 to 127 where the band does not reach it."""
+        period = self.scale / frequency
+        return FINE_TOP * (period - self.fast[band]) / (self.slow[band] - self.fast[band])
+
+    def search(self, frequency):
+        """The band whose frequency at the search's mid-code lies nearest `frequency`, the lower on a tie."""
+        distance = [abs(self.frequency(band, SEARCH_CODE) - frequency) for band in range(BANDS)]
+        return int(np.argmin(distance))
+
+    def step(self, band, frequency):
+        """Fine codes between a band and its neighbours at `frequency`, the mean of the two where both exist."""
+        neighbours = [other for other in (band - 1, band + 1) if 0 <= other < BANDS]
+        return float(np.mean([abs(self.code(other, frequency) - self.code(band, frequency))
+                              for other in neighbours]))
+
+
 @dataclasses.dataclass(frozen=True)
 class Event:
     """One pin change for the runner, at `time` ps of simulator time.
@@ -183,7 +231,11 @@ class Plant:
     Time zero is the first Start after reset (cycle 0). The DCO runs at the start word until the first clk_sd edge
     after it, and from then on at the band and fine code that the logic drives at each clk_sd edge. Before time
     zero the plant holds rst_n low for a few clk_ref pulses and releases it two clk_sd edges ahead of the first
-    edge after the Start, so both reset synchronisers release as `model.loop.Start` assumes."""
+    edge after the Start, so both reset synchronisers release as `model.loop.Start` assumes.
+
+    With a band table in the corner, the DCO frequency comes from the table, and `band_gain` and the start
+    frequency do not apply. Without one, the frequency is linear in the fine code around the start word and
+    spaced by `band_gain` from band to band."""
 
     def __init__(self, corner, ratio, start, supply=None, band_gain=BAND_GAIN, band=None, turn_offsets=(0, 0)):
         validate(corner)
@@ -204,8 +256,11 @@ class Plant:
         self.delay = corner.divider.delay
         self.converter = corner.converter
         self.half = ratio // 2
+        self.table = None if corner.bands is None else BandTable(corner)
 
         # Anchor the DCO at the start word
+        if self.table is not None and start.frequency is not None:
+            raise FitError("a start frequency does not apply with a band table")
         if start.frequency is None:
             self.anchor_code, self.anchor_frequency = oscillator.fine, oscillator.frequency
         else:
@@ -351,6 +406,8 @@ class Plant:
     def _frequency(self, code, band, time):
         oscillator = self.corner.oscillator
         ratio_now = 1 + self._volts(time) / self.corner.vdd
+        if self.table is not None:
+            return self.table.frequency(band, code) * ratio_now ** oscillator.supply_sensitivity
         return (self.anchor_frequency * (1 - oscillator.fine_gain * (code - self.anchor_code))
                 * ratio_now ** oscillator.supply_sensitivity
                 * self.band_gain ** (band - oscillator.band))
