@@ -39,6 +39,12 @@ class Case:
     frequency: float | None = None
     reset_band: int = 32
     droop: tuple[float, float, float] | None = None
+    gain_error: float = 0.0
+    start_tin: float = 0.3
+    writes: tuple[tuple[int, int, int], ...] = ()
+    watch: tuple[int, ...] = ()
+    resets: tuple[tuple[int, int], ...] = ()
+    final_reads: tuple[int, ...] = ()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -117,10 +123,15 @@ def set_up(case):
                   "PRESET_DTARGET": dtarget_word, "KP": kp_word, "KI": ki_word}
     if case.cold:
         # A cold start begins at the reset band and mid-code, far from the lock point
-        start = loop.Start(tin=0.3 * corner.reference_period, fine_word=2048)
+        start = loop.Start(tin=case.start_tin * corner.reference_period, fine_word=2048)
         slope = 32 * oscillator.fine_gain * corner.reference_period / tdc.state_time(corner.converter)
         parameters.update({"PRESET_START": 0, "TRIM_ENABLE": 1, "PRESET_BAND": case.reset_band,
                            "PRESET_FINE": 2048, "SLOPE": round(slope * 16)})
+
+    # The registers keep the nominal gain, and the plant's DCO departs from it by `gain_error`
+    if case.gain_error:
+        corner = dataclasses.replace(corner, oscillator=dataclasses.replace(
+            oscillator, fine_gain=oscillator.fine_gain * (1 + case.gain_error)))
     return Setup(case=case, corner=corner, start=start, parameters=parameters)
 
 
@@ -138,9 +149,8 @@ def decoder_updates(codes, offsets=(0, 0)):
 
 
 def check(setup, record, ratio_pin, pins=None):
-    if setup.case.check in ("cold_lock", "unreachable", "droop"):
-        return {"cold_lock": cold_lock, "unreachable": unreachable, "droop": droop}[setup.case.check](
-            setup, record, pins or {})
+    if setup.case.check in PIN_CHECKS:
+        return PIN_CHECKS[setup.case.check](setup, record, pins or {})
     return CHECKS[setup.case.check](setup, record, ratio_pin)
 
 
@@ -277,3 +287,10 @@ def droop(setup, record, pins):
 
 
 CHECKS = {"preset_lock": preset_lock}
+PIN_CHECKS = {"cold_lock": cold_lock, "unreachable": unreachable, "droop": droop}
+
+# Add the cases of the control logic
+from .cases_control import CONTROL_CASES, CONTROL_CHECKS  # noqa: E402
+
+CASES.update(CONTROL_CASES)
+PIN_CHECKS.update(CONTROL_CHECKS)
