@@ -18,9 +18,10 @@ WINDOW_SAMPLES = 256
 OFFSET_MAX = 4095
 GENTLE_WINDOWS = 4
 
-# 123/1024 is 0.1201 of Ts/Tst, and 655/128 is 5.117 for 0.5 x 0.32 x 32, a floor 0.5 % above the held frequency
+# 123/1024 is 0.1201 of Ts/Tst, and 524/128 is 4.094 for 0.4 x 0.32 x 32, a floor 0.4 % above the held frequency
 THRESHOLD_FACTOR = 123
-STEP_FACTOR = 655
+STEP_FACTOR = 524
+STOPLESS_MARGIN = 48
 
 LOW_BELOW = 512
 HIGH_FROM = 3584
@@ -51,7 +52,7 @@ def scaled_dividend(dfull):
 
 
 def floor_step(dfull, slope):
-    """W1, the fine-word step of a 0.5 % frequency change in Q7.5, as the divider leaves it."""
+    """W1, the fine-word step of a 0.4 % frequency change in Q7.5, as the divider leaves it."""
     if slope == 0:
         return FINE_WORD_MAX
     return min(FINE_WORD_MAX, scaled_dividend(dfull) // slope)
@@ -71,6 +72,8 @@ class DroopHold:
     release_count: int = 0
     hold: bool = False
     slow_last: bool = False
+    stopless_last: bool = False
+    kept_floor: bool = False
     normal_last: bool = False
     blocked: bool = False
     hold_cycles: int = 0
@@ -85,6 +88,7 @@ class DroopHold:
     floor_step: int = 0
     after_time_out: bool = False
     lagging: bool = False
+    freeing: bool = False
     floor_offset: int = 0
     window_count: int = 0
     window_sum: int = 0
@@ -129,7 +133,8 @@ class DroopHold:
         rise = loop_rise(slope, self.word_last - self.word_before)
         return step_in_cycle(d, self.d_last, dfull) - rise
 
-    def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small, shift=0, band_step=0):
+    def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small, shift=0, band_step=0,
+                dtarget=0):
         """Register one falling edge and return (hold, floor_active, word_floor) after it; `restore`,
         `restore_word` and `pinned` are left on the object. `shift` is +1 or -1 on the edge where band
         re-centring moves the band up or down and the word with it by `band_step`."""
@@ -140,12 +145,18 @@ class DroopHold:
             raise ValueError("a word does not fit its port")
         if shift not in (-1, 0, 1):
             raise ValueError("shift is -1, 0 or +1")
+        if not -(1 << 15) <= dtarget < 1 << 15:
+            raise ValueError("Dtarget does not fit 16 bits")
         armed, d_valid, withhold, e_small = bool(armed), bool(d_valid), bool(withhold), bool(e_small)
 
         # Decide on this sample
         accepted = d_valid and not withhold
         decision = accepted and self.have_last
-        slow = self.droop_step(d, slope, dfull) > threshold(dfull)
+        # A cycle with no Stop reads D at Ts/Tst and splits a slow step in two, so it and the cycle after are slow
+        # when D was rising into it
+        stopless = (accepted and self.have_last and dfull > STOPLESS_MARGIN
+                    and (d << 4) >= dfull - STOPLESS_MARGIN and step_in_cycle(d, self.d_last, dfull) >= 0)
+        slow = self.droop_step(d, slope, dfull) > threshold(dfull) or stopless or self.stopless_last
         releasing = self.release_count != 0
         hold_rises = (armed and not self.hold and decision and slow and self.slow_last and not self.blocked
                       and not self.pinned)
@@ -160,6 +171,9 @@ class DroopHold:
         leads = window_ends and window_sum < -(dfull << 3)
         pin_starts = armed and releasing and self.release_count == 1 and self.after_time_out
         offset = min(OFFSET_MAX, self.floor_offset + self.floor_move(window_sum, dfull)) if lags else self.floor_offset
+        nudges = (window_ends and self.floor_active and not lags and not leads and self.lagging
+                  and not self.freeing and not e_small)
+        late = (d << 4) > dtarget
         held_word = self.held_word
         if shift > 0:
             held_word = min(FINE_WORD_MAX, held_word + band_step)
@@ -170,32 +184,40 @@ class DroopHold:
         self.have_last = accepted
         if accepted:
             self.d_last = d
-        self.restore = hold_rises or pin_starts or lags or leads
+            self.stopless_last = stopless
+        self.restore = hold_rises or pin_starts or lags or leads or nudges
         if hold_rises:
             self.restore_word = self.word_third
         elif pin_starts:
-            self.restore_word = max(0, held_word - self.floor_step)
+            self.restore_word = max(0, held_word - self.floor_step - (self.floor_offset if self.kept_floor else 0))
         elif lags:
             self.restore_word = max(0, held_word - self.floor_step - offset)
         elif leads:
             self.restore_word = min(FINE_WORD_MAX, fine_word + self.lead_move(window_sum, dfull))
+        elif nudges:
+            # Move the phase toward the lock point at 0.25 %, so the word is freed at a small error
+            floor = max(0, held_word - self.floor_step - offset)
+            half = self.floor_step >> 1
+            self.restore_word = max(0, floor - half) if late else min(FINE_WORD_MAX, floor + half)
         self.word_third = self.word_before
         self.word_before = self.word_last
         self.word_last = fine_word
-        self.held_word = fine_word if hold else held_word
+        self.held_word = fine_word if hold and not self.kept_floor else held_word
 
         # Hold, release and floor
         if not armed:
             self.hold = self.slow_last = self.normal_last = self.blocked = self.floor_active = False
             self.hold_cycles = self.release_count = self.calm_count = 0
-            self.after_time_out = self.lagging = False
+            self.after_time_out = self.lagging = self.freeing = self.kept_floor = False
             self.floor_offset = self.window_count = self.window_sum = self.lag_windows = 0
         else:
             self.slow_last = decision and slow
             self.normal_last = decision and not slow
             if hold_rises:
+                # A droop during the floor of an earlier one keeps that floor, so floors never stack
                 self.hold = True
                 self.hold_cycles = 0
+                self.kept_floor = self.floor_active
                 self.floor_active = False
                 self.calm_count = 0
             elif hold_ends:
@@ -207,7 +229,11 @@ class DroopHold:
                     self.hold = False
                     self.floor_active = True
                     self.lagging = self.after_time_out
-                    self.floor_offset = self.window_count = self.window_sum = self.lag_windows = 0
+                    self.freeing = False
+                    self.window_count = self.window_sum = 0
+                    if not self.kept_floor:
+                        self.floor_offset = self.lag_windows = 0
+                    self.kept_floor = False
             elif hold:
                 self.hold_cycles += 1
             else:
@@ -220,12 +246,21 @@ class DroopHold:
 
                 # The floor stays while the clock lags, and moves on after each window that lagged
                 if self.floor_active:
+                    # A window that did not lag frees the word at the next small error, so the filter starts
+                    # without a kick, or at the end of the window after
                     lagging = self.lagging
                     if window_ends:
-                        self.lagging = lags
                         self.floor_offset = offset
-                        if lags and self.lag_windows < GENTLE_WINDOWS:
-                            self.lag_windows += 1
+                        if lags:
+                            self.lagging, self.freeing = True, False
+                            if self.lag_windows < GENTLE_WINDOWS:
+                                self.lag_windows += 1
+                        elif lagging and not self.freeing and not e_small:
+                            self.freeing = True
+                        else:
+                            self.lagging = self.freeing = False
+                    elif lagging and self.freeing and accepted and e_small:
+                        self.lagging = self.freeing = False
                     if accepted:
                         if lagging or not e_small:
                             self.calm_count = 0

@@ -9,7 +9,7 @@ FINE_FAST = 0
 FINE_SLOW = 4095
 LAST_OF_RUN = 3
 
-IDLE, SEARCH, NEIGHBOURS, DECIDE, EXTRA, CHECK, RAIL = range(7)
+IDLE, SEARCH, NEIGHBOURS, DECIDE, EXTRA, CHECK, RAIL, FINE = range(8)
 
 
 def distance(count):
@@ -162,9 +162,26 @@ class BandSearch:
             else:
                 self._finish()
         elif self.state == RAIL and taken:
-            self.cal_error = count < TARGET if self.fine_word == FINE_FAST else count > TARGET
-            self.fine_word = FINE_MID
-            self._finish()
+            # No band reaches the target, or the word lies between mid-code and the rail and is searched for
+            if (count < TARGET) if self.fine_word == FINE_FAST else (count > TARGET):
+                self.cal_error = True
+                self.fine_word = FINE_MID
+                self._finish()
+            else:
+                self.bit_index = 5
+                self.fine_word = 1024 if self.fine_word == FINE_FAST else 3072
+                self.window_start = True
+                self.state = FINE
+        elif self.state == FINE and taken:
+            bit = 32 << self.bit_index
+            kept = self.fine_word if count >= TARGET else self.fine_word & ~bit
+            if self.bit_index == 0:
+                self.fine_word = kept | 16
+                self._finish()
+            else:
+                self.bit_index -= 1
+                self.fine_word = kept | (bit >> 1)
+                self.window_start = True
         return self.outputs()
 
 

@@ -32,7 +32,8 @@ module band_search #(
         DECIDE,
         EXTRA,
         CHECK,
-        RAIL
+        RAIL,
+        FINE
     } search_state_t;
 
     function automatic logic [11:0] distance(input logic [11:0] value);
@@ -47,6 +48,7 @@ module band_search #(
     logic          taken;
     logic [11:0]   distance_below, distance_kept, distance_above;
     logic          keep_below, keep_above;
+    logic [11:0]   fine_bit, fine_kept;
 
     // A count that arrives while window_start is still out belongs to an
     // earlier window, because the counter only restarts on the next edge.
@@ -62,6 +64,11 @@ module band_search #(
     assign keep_below = (result != 6'd0) && distance_below <= distance_kept
                      && (result == 6'd63 || distance_below <= distance_above);
     assign keep_above = !keep_below && (result != 6'd63) && distance_above < distance_kept;
+
+    // Successive approximation on the fine word keeps a bit, a slower word,
+    // while the count still reaches the target
+    assign fine_bit = 12'd32 << bit_index;
+    assign fine_kept = (count >= TARGET) ? fine_word : fine_word & ~fine_bit;
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -188,12 +195,36 @@ module band_search #(
                         end
                     end
 
+                    // At the far rail: no band reaches the target, or the
+                    // word lies between mid-code and the rail, beyond the
+                    // loop's pull-in from mid-code, and is searched for
                     RAIL: if (taken) begin
-                        cal_error <= (fine_word == FINE_FAST) ? count < TARGET : count > TARGET;
-                        fine_word <= FINE_MID;
-                        busy      <= 1'b0;
-                        done      <= 1'b1;
-                        state     <= IDLE;
+                        if ((fine_word == FINE_FAST) ? count < TARGET : count > TARGET) begin
+                            cal_error <= 1'b1;
+                            fine_word <= FINE_MID;
+                            busy      <= 1'b0;
+                            done      <= 1'b1;
+                            state     <= IDLE;
+                        end else begin
+                            bit_index    <= 3'd5;
+                            fine_word    <= (fine_word == FINE_FAST) ? 12'd1024 : 12'd3072;
+                            window_start <= 1'b1;
+                            state        <= FINE;
+                        end
+                    end
+
+                    // Six steps leave the word within one code, then the middle of that code
+                    FINE: if (taken) begin
+                        if (bit_index == 3'd0) begin
+                            fine_word <= fine_kept | 12'd16;
+                            busy      <= 1'b0;
+                            done      <= 1'b1;
+                            state     <= IDLE;
+                        end else begin
+                            bit_index    <= bit_index - 3'd1;
+                            fine_word    <= fine_kept | (fine_bit >> 1);
+                            window_start <= 1'b1;
+                        end
                     end
 
                     default: state <= IDLE;

@@ -15,6 +15,7 @@ module droop_hold (
     input  logic              shift_up,
     input  logic              shift_down,
     input  logic [11:0]       band_step,
+    input  logic signed [15:0] dtarget,
     output logic              hold,
     output logic              restore,
     output logic [11:0]       restore_word,
@@ -31,6 +32,7 @@ module droop_hold (
     localparam logic [17:0] STEP_MAX = 18'd4095;
     localparam logic [7:0] WINDOW_LAST_SAMPLE = 8'd255;
     localparam logic [2:0] GENTLE_WINDOWS = 3'd4;
+    localparam logic [13:0] STOPLESS_MARGIN = 14'd48;
 
     // S dw is Q.9 of a Q.4 code, rounded to nearest with ties upward
     localparam logic signed [25:0] ROUND_HALF = 26'sd256;
@@ -64,7 +66,8 @@ module droop_hold (
     logic [17:0]        quotient;
     logic [11:0]        floor_step;
 
-    logic               after_time_out, lagging;
+    logic               after_time_out, lagging, freeing, kept_floor;
+    logic               stopless, stopless_last, slow_step;
     logic [11:0]        floor_offset;
     logic [7:0]         window_count;
     logic signed [23:0] window_sum;
@@ -80,7 +83,10 @@ module droop_hold (
     logic signed [18:0] threshold;
     logic               slow;
     logic               hold_rises, timed_out, hold_ends, releasing, normal_pair;
-    logic               window_ends, lags, leads, pin_starts;
+    logic               window_ends, lags, leads, pin_starts, nudges, late;
+    logic [13:0]        floor_now;
+    logic [11:0]        floor_word, nudge_word;
+    logic [12:0]        nudge_up;
     logic [13:0]        lead_move;
     logic [14:0]        lead_sum;
     logic signed [23:0] window_sum_next;
@@ -110,7 +116,13 @@ module droop_hold (
     // Threshold is 123/1024 of Ts/Tst (0.1201), the step of a 6 % slow clock
     assign threshold_scaled = ({7'd0, dfull} << 7) - ({7'd0, dfull} << 2) - {7'd0, dfull};
     assign threshold = $signed(19'(threshold_scaled >> 10));
-    assign slow = droop_step > threshold;
+    assign slow_step = droop_step > threshold;
+
+    // A cycle with no Stop reads D at Ts/Tst and splits a slow step in two,
+    // so it and the cycle after it count as slow when D was rising into it
+    assign stopless = decision && dfull > STOPLESS_MARGIN && delta >= 18'sd0
+                   && 18'($signed({d, 4'd0})) >= $signed({4'd0, dfull - STOPLESS_MARGIN});
+    assign slow = slow_step || stopless || stopless_last;
 
     // A word pinned at the floor already keeps the clock stretched
     assign hold_rises = armed && !hold && decision && slow && slow_last && !blocked && !pinned;
@@ -135,6 +147,17 @@ module droop_hold (
         else                                                       lead_move = {2'd0, floor_step};
     end
     assign lead_sum = {3'd0, fine_word} + {1'b0, lead_move};
+
+    // After a window that did not lag, move the phase toward the lock point
+    // at 0.25 %, so the word is freed at a small error
+    assign nudges = window_ends && floor_active && !lags && !leads && lagging && !freeing && !e_small;
+    assign late = 16'($signed({d, 4'd0})) > dtarget;
+    assign floor_now = {2'd0, floor_step} + {2'd0, offset_next};
+    assign floor_word = ({2'd0, held_shifted} >= floor_now) ? 12'({2'd0, held_shifted} - floor_now) : 12'd0;
+    assign nudge_up = {1'b0, floor_word} + {2'd0, floor_step[11:1]};
+    assign nudge_word = late ? ((floor_word >= {1'b0, floor_step[11:1]}) ? floor_word - {1'b0, floor_step[11:1]}
+                                                                          : 12'd0)
+                             : (nudge_up[12] ? 12'hfff : nudge_up[11:0]);
     assign pin_starts = armed && releasing && release_count == 3'd1 && after_time_out;
 
     // The floor moves W1/4 for the first four windows, so that a droop of
@@ -156,7 +179,7 @@ module droop_hold (
     assign held_shifted = shift_up   ? (held_up[12] ? 12'hfff : held_up[11:0])
                         : shift_down ? ((held_word >= band_step) ? held_word - band_step : 12'd0)
                         :              held_word;
-    assign pin_subtrahend = {2'd0, floor_step};
+    assign pin_subtrahend = {2'd0, floor_step} + (kept_floor ? {2'd0, floor_offset} : 14'd0);
     assign floor_subtrahend = {2'd0, floor_step} + {2'd0, offset_next};
 
     // Keep the last sample and the last two words
@@ -164,6 +187,7 @@ module droop_hold (
         if (!rst_n) begin
             d_last      <= '0;
             have_last   <= 1'b0;
+            stopless_last <= 1'b0;
             word_last    <= '0;
             word_before  <= '0;
             word_third   <= '0;
@@ -172,14 +196,17 @@ module droop_hold (
             restore_word <= '0;
         end else begin
             have_last   <= accepted;
-            if (accepted) d_last <= d;
+            if (accepted) begin
+                d_last        <= d;
+                stopless_last <= stopless;
+            end
             word_last   <= fine_word;
             word_before <= word_last;
             word_third  <= word_before;
 
             // Take the word back to where it stood before the droop's first samples moved it,
             // or down to the floor after a time-out and after each window that lagged
-            restore <= hold_rises || pin_starts || lags || leads;
+            restore <= hold_rises || pin_starts || lags || leads || nudges;
             if (hold_rises)
                 restore_word <= word_third;
             else if (pin_starts)
@@ -190,7 +217,9 @@ module droop_hold (
                               ? 12'({2'd0, held_shifted} - floor_subtrahend) : 12'd0;
             else if (leads)
                 restore_word <= (lead_sum > 15'd4095) ? 12'hfff : lead_sum[11:0];
-            held_word <= hold ? fine_word : held_shifted;
+            else if (nudges)
+                restore_word <= nudge_word;
+            held_word <= (hold && !kept_floor) ? fine_word : held_shifted;
         end
     end
 
@@ -209,6 +238,8 @@ module droop_hold (
             calm_count    <= '0;
             after_time_out <= 1'b0;
             lagging       <= 1'b0;
+            freeing       <= 1'b0;
+            kept_floor    <= 1'b0;
             floor_offset  <= '0;
             window_count  <= '0;
             window_sum    <= '0;
@@ -224,6 +255,8 @@ module droop_hold (
             calm_count    <= '0;
             after_time_out <= 1'b0;
             lagging       <= 1'b0;
+            freeing       <= 1'b0;
+            kept_floor    <= 1'b0;
             floor_offset  <= '0;
             window_count  <= '0;
             window_sum    <= '0;
@@ -233,8 +266,11 @@ module droop_hold (
             normal_last <= decision && !slow;
 
             if (hold_rises) begin
+                // A droop during the floor of an earlier one keeps that floor,
+                // so floors never stack
                 hold         <= 1'b1;
                 hold_cycles  <= '0;
+                kept_floor   <= floor_active;
                 floor_active <= 1'b0;
                 calm_count   <= '0;
             end else if (hold_ends) begin
@@ -246,10 +282,14 @@ module droop_hold (
                     hold         <= 1'b0;
                     floor_active <= 1'b1;
                     lagging      <= after_time_out;
-                    floor_offset <= '0;
+                    freeing      <= 1'b0;
                     window_count <= '0;
                     window_sum   <= '0;
-                    lag_windows  <= '0;
+                    kept_floor   <= 1'b0;
+                    if (!kept_floor) begin
+                        floor_offset <= '0;
+                        lag_windows  <= '0;
+                    end
                 end
             end else if (hold) begin
                 hold_cycles <= hold_cycles + 9'd1;
@@ -265,10 +305,24 @@ module droop_hold (
 
                 // The floor stays while the clock lags, and moves on after each window that lagged
                 if (floor_active) begin
+                    // A window that did not lag frees the word at the next small
+                    // error, so the filter starts without a kick, or at the end
+                    // of the window after
                     if (window_ends) begin
-                        lagging      <= lags;
                         floor_offset <= offset_next;
-                        if (lags && lag_windows < GENTLE_WINDOWS) lag_windows <= lag_windows + 3'd1;
+                        if (lags) begin
+                            lagging <= 1'b1;
+                            freeing <= 1'b0;
+                            if (lag_windows < GENTLE_WINDOWS) lag_windows <= lag_windows + 3'd1;
+                        end else if (lagging && !freeing && !e_small) begin
+                            freeing <= 1'b1;
+                        end else begin
+                            lagging <= 1'b0;
+                            freeing <= 1'b0;
+                        end
+                    end else if (lagging && freeing && accepted && e_small) begin
+                        lagging <= 1'b0;
+                        freeing <= 1'b0;
                     end
 
                     if (accepted) begin
@@ -294,12 +348,12 @@ module droop_hold (
     assign word_floor = ({2'd0, held_word} >= floor_total) ? 12'({2'd0, held_word} - floor_total) : 12'd0;
     assign pinned = floor_active && lagging;
 
-    // W1 is a 0.5 % frequency step, 0.5 x 10.24 dfull / slope in Q7.5, with
-    // 5.12 taken as 655/128 and the quotient truncated. The floor starts
-    // there, so a droop that outlasts the hold ends under the 1 % limit.
+    // W1 is a 0.4 % frequency step, 0.4 x 10.24 dfull / slope in Q7.5, with
+    // 4.096 taken as 524/128 and the quotient truncated. The floor starts
+    // there, so a droop that outlasts the hold ends under the 1 % limit even
+    // with the slope 25 % off at the present word.
     assign divide_start = (armed && !armed_last) || dfull != dfull_seen || slope != slope_seen;
-    assign dividend_scaled = ({11'd0, dfull} << 9) + ({11'd0, dfull} << 7) + ({11'd0, dfull} << 4)
-                           - {11'd0, dfull};
+    assign dividend_scaled = ({11'd0, dfull} << 9) + ({11'd0, dfull} << 3) + ({11'd0, dfull} << 2);
     assign remainder_shifted = {remainder, quotient[17]};
     assign quotient_bit = remainder_shifted >= {1'b0, slope_seen};
     assign quotient_next = {quotient[16:0], quotient_bit};

@@ -52,7 +52,6 @@ module pll_ctrl #(
     // Acquisition ends after this many samples in a row within 8 codes, out of gear
     localparam logic [5:0]  SETTLED_SAMPLES = 6'd32;
     localparam logic [16:0] SETTLED_ERROR = 17'd128;
-    localparam logic [11:0] MID_CODE = 12'd2048;
 
     logic rst_ref_n, rst_sd_n, rst_div_n;
 
@@ -239,7 +238,8 @@ module pll_ctrl #(
     assign search_start = enable && ((sequence_state == IDLE && !preset_start) || (sequence_state == TRACK && lol_pulse));
     assign cal_start = sequence_state == ACQUIRE && settled_count == SETTLED_SAMPLES - 6'd1 && settled_sample;
 
-    // The word enters the filter as the preset, as mid-code after a search,
+    // The word enters the filter as the preset, as the search's word (mid-code
+    // unless the band search looked between mid-code and a far rail),
     // or corrected by a band move, in the crossing word of its band
     // A droop hold takes the word back to where it stood before the droop's
     // first samples moved it
@@ -248,7 +248,7 @@ module pll_ctrl #(
     assign load_word = (sequence_state == LOAD) ? preset_fine
                      : move_now                 ? move_word
                      : restore                  ? restore_word
-                     :                            MID_CODE;
+                     :                            search_word;
     assign band_word_next = (sequence_state == LOAD)                 ? preset_band
                           : (sequence_state == SEARCH && search_done) ? search_band
                           : move_now                                  ? move_band
@@ -375,6 +375,7 @@ module pll_ctrl #(
         .shift_up     (move_now && move_band > band_word),
         .shift_down   (move_now && move_band < band_word),
         .band_step    (band_step),
+        .dtarget      (dtarget),
         .hold         (droop),
         .restore      (restore),
         .restore_word (restore_word),

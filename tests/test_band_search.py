@@ -189,12 +189,30 @@ def test_search_far_rail(table, kept, error, rail):
     239 reads 268. A rail count of exactly 256 reaches the target."""
     print(f"search model: band {kept} at fine word {rail}", flush=True)
     windows, outputs = run_search(table)
-    assert windows[-1] == (kept, rail)
-    assert all(fine == 2048 for _, fine in windows[:-1])
-    assert (outputs.band, outputs.cal_error, outputs.fine_word) == (kept, error, 2048)
+    rail_window = windows.index((kept, rail))
+    assert all(fine == 2048 for _, fine in windows[:rail_window])
+    assert (outputs.band, outputs.cal_error) == (kept, error)
+    if error:
+        assert rail_window == len(windows) - 1 and outputs.fine_word == 2048
+    else:
+        # Six windows between mid-code and the rail leave a word that reads the target within a count or two
+        fines = [fine for _, fine in windows[rail_window + 1:]]
+        assert len(fines) == 6 and fines[0] == (1024 if rail == 0 else 3072)
+        assert all((fine < 2048) if rail == 0 else (fine > 2048) for fine in fines + [outputs.fine_word])
+        assert abs(measured(table, kept, outputs.fine_word) - 256) <= 2
     neighbour = table[1] if kept == 0 else table[62]
     below, above = (table[0], neighbour) if kept == 0 else (neighbour, table[63])
     assert (outputs.count_below, outputs.count_kept, outputs.count_above) == (below, table[kept], above)
+
+
+def test_fine_search_by_hand():
+    """Band 63 reads 239 at mid-code: trials 1024, 512, 768, 896, 832 and 864 read 253, 261, 257, 255, 256 and
+    256, so bits 512, 256, 64 and 32 stay and the word is 864 + 16."""
+    windows, outputs = run_search(linear(50, 3))
+    assert [fine for _, fine in windows[-6:]] == [1024, 512, 768, 896, 832, 864]
+    assert [measured(linear(50, 3), 63, fine) for fine in (1024, 512, 768, 896, 832, 864)] == [
+        253, 261, 257, 255, 256, 256]
+    assert outputs.fine_word == 880
 
 
 def test_rail_hand_values():

@@ -17,7 +17,7 @@ BUILD = ROOT / "build" / "rtl_tests" / "droop_hold"
 
 MODULES = ("droop_hold", "recentre")
 HOLD_FIELDS = ("armed", "d", "d_valid", "withhold", "fine_word", "dfull", "slope", "e_small", "shift_up",
-               "shift_down", "band_step")
+               "shift_down", "band_step", "dtarget")
 RECENTRE_FIELDS = ("enable", "hold", "fine_word", "band", "band_step")
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*"
 
@@ -107,7 +107,7 @@ def hold_stimulus(seed=11):
     and the twin's state after every edge."""
     rng = random.Random(seed)
     model = DroopHold.after_reset()
-    state = dict(armed=0, d_valid=1, withhold=0, fine_word=2048, dfull=1920, slope=160, band_step=300)
+    state = dict(armed=0, d_valid=1, withhold=0, fine_word=2048, dfull=1920, slope=160, band_step=300, dtarget=-160)
     lines, states = [], []
     phase = -10
 
@@ -190,6 +190,11 @@ def hold_stimulus(seed=11):
     add(20, 0)
     add(2600, 22, shifts=0.01)
     add(600, 0, small=0.95, shifts=0.005)
+    add(900, 22)
+    add(600, 0, small=0.0, dtarget=-4000)
+    add(900, 22, dtarget=-160)
+    add(600, 0, small=0.0, dtarget=4000)
+    add(40, 0, small=0.9, dtarget=-160)
     add(20, 0, band_step=4000)
     add(530, 25, shifts=0.05)
 
@@ -259,6 +264,11 @@ def recentre_stimulus(seed=5):
     add(20, 0)
     add(2600, 22, shifts=0.01)
     add(600, 0, small=0.95, shifts=0.005)
+    add(900, 22)
+    add(600, 0, small=0.0, dtarget=-4000)
+    add(900, 22, dtarget=-160)
+    add(600, 0, small=0.0, dtarget=4000)
+    add(40, 0, small=0.9, dtarget=-160)
     add(20, 0, band_step=4000)
     add(530, 25, shifts=0.05)
 
@@ -277,7 +287,7 @@ def falling(model, line):
     """One edge of the twin for a stimulus line."""
     fields = [line[field] for field in HOLD_FIELDS[:8]]
     shift = line["shift_up"] - line["shift_down"]
-    return model.falling(*fields, shift=shift, band_step=line["band_step"])
+    return model.falling(*fields, shift=shift, band_step=line["band_step"], dtarget=line["dtarget"])
 
 
 def hold_log(lines):
@@ -312,7 +322,7 @@ def test_droop_hold_matches_twin(images):
     assert any(state["blocked"] for state in states)
     assert any(before["hold"] and not after["hold"] and not line["armed"]
                for before, after, line in zip(states, states[1:], lines[1:]))
-    assert {state["floor_step"] for state in states} >= {61, 51, 4095}
+    assert {state["floor_step"] for state in states} >= {49, 40, 4095}
     pins = sum(1 for before, after in zip(states, states[1:]) if after["pinned"] and not before["pinned"])
     slews = sum(1 for before, after in zip(states, states[1:]) if after["floor_offset"] > before["floor_offset"])
     print(f"droop_hold: {pins} pinned floors, {slews} floor moves")
@@ -320,6 +330,11 @@ def test_droop_hold_matches_twin(images):
              for before, after in zip(states, states[1:]) if after["floor_offset"] > before["floor_offset"]]
     print(f"droop_hold: floor moves {sorted(set(moves))[:12]}")
     assert pins >= 2 and slews >= 8
+    assert any(state["freeing"] for state in states)
+    nudges = [(after["restore_word"], line["dtarget"]) for before, after, line in zip(states, states[1:], lines[1:])
+              if after["restore"] and after["freeing"] and not before["freeing"]]
+    print(f"droop_hold: nudges {nudges}")
+    assert any(target > 0 for _, target in nudges) and any(target < 0 for _, target in nudges)
     assert any(move == 4 * step for move, step in moves) and any(move == step >> 2 for move, step in moves)
     leads = sum(1 for before, after in zip(states, states[1:])
                 if after["restore"] and after["restore_word"] > before["word_last"] and not after["floor_active"])
@@ -389,12 +404,12 @@ def test_threshold_and_loop_rise():
 
 
 def test_floor_step_hand_values():
-    """W1 = 0.5 x 0.32 Ts/Tst / S codes: 1.92 codes (61.4 in Q7.5) at Ts/Tst 120 and S 10, truncated."""
-    assert abs(twin.STEP_FACTOR / 128 / (0.5 * 10.24) - 1) < 0.001
-    assert twin.floor_step(1920, 160) == 61
-    assert twin.floor_step(1920, 40) == 245
-    assert twin.floor_step(3200, 320) == 51
-    assert twin.floor_step(3200, 4) == 4093
+    """W1 = 0.4 x 0.32 Ts/Tst / S codes: 1.536 codes (49.2 in Q7.5) at Ts/Tst 120 and S 10, truncated."""
+    assert abs(twin.STEP_FACTOR / 128 / (0.4 * 10.24) - 1) < 0.001
+    assert twin.floor_step(1920, 160) == 49
+    assert twin.floor_step(1920, 40) == 196
+    assert twin.floor_step(3200, 320) == 40
+    assert twin.floor_step(3200, 4) == 3275
     assert twin.floor_step(3200, 3) == 4095
     assert twin.floor_step(1920, 0) == 4095
     assert twin.floor_step(0, 160) == 0
@@ -428,7 +443,7 @@ def ramp(model, rise, cycles, phase=0, word=2500, small=False, valid=True, armed
 def test_twin_hold_sequence():
     """Two steps of 15 codes hold, and two steps of 0 release it four cycles later, when the floor takes over."""
     model = armed_hold()
-    assert model.floor_step == 61
+    assert model.floor_step == 49
     outputs, phase = ramp(model, 14, 10)
     assert not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, 15, 4, phase)
@@ -436,7 +451,7 @@ def test_twin_hold_sequence():
     outputs, phase = ramp(model, 0, 6, phase)
     assert [hold for hold, _, _ in outputs] == [True, True, True, True, True, False]
     assert [floor for _, floor, _ in outputs] == [False, False, False, False, False, True]
-    assert outputs[-1][2] == 2500 - 61
+    assert outputs[-1][2] == 2500 - 49
 
     # Sixteen small errors release the floor
     outputs, phase = ramp(model, 0, 16, phase, word=2000, small=True)
@@ -475,6 +490,8 @@ def test_twin_fast_clock_and_time_out():
     outputs, phase = ramp(model, 20, 2, phase)
     assert not outputs[-1][0]
     outputs, phase = ramp(model, 0, 510, phase)
+    assert model.pinned and model.freeing
+    outputs, phase = ramp(model, 0, 1, phase, small=True)
     assert not model.pinned
     outputs, phase = ramp(model, 20, 2, phase)
     assert outputs[-1][0]
@@ -506,25 +523,25 @@ def test_twin_floor_after_a_time_out():
     outputs, phase = ramp(model, 20, 505)
     assert [hold for hold, _, _ in outputs] == [False] + [True] * 504
     outputs, phase = ramp(model, 20, 1, phase)
-    assert not outputs[-1][0] and model.pinned and model.restore and model.restore_word == 2500 - 61
-    outputs, phase = ramp(model, 20, 255, phase, word=2439)
-    assert model.pinned and not model.restore and outputs[-1][2] == 2439
-    outputs, phase = ramp(model, 20, 1, phase, word=2439)
-    assert model.restore and model.restore_word == 2439 - 15 and outputs[-1][2] == 2424
+    assert not outputs[-1][0] and model.pinned and model.restore and model.restore_word == 2500 - 49
+    outputs, phase = ramp(model, 20, 255, phase, word=2451)
+    assert model.pinned and not model.restore and outputs[-1][2] == 2451
+    outputs, phase = ramp(model, 20, 1, phase, word=2451)
+    assert model.restore and model.restore_word == 2451 - 12 and outputs[-1][2] == 2439
     phase = wrap(phase + 20)
-    assert model.falling(True, phase, True, False, 2424, 1920, 160, False, shift=1, band_step=300)[2] == 2724
+    assert model.falling(True, phase, True, False, 2439, 1920, 160, False, shift=1, band_step=300)[2] == 2739
     phase = wrap(phase + 20)
-    assert model.falling(True, phase, True, False, 2424, 1920, 160, False, shift=-1, band_step=300)[2] == 2424
-    outputs, phase = ramp(model, 20, 253, phase, word=2424, small=True)
+    assert model.falling(True, phase, True, False, 2439, 1920, 160, False, shift=-1, band_step=300)[2] == 2439
+    outputs, phase = ramp(model, 20, 253, phase, word=2439, small=True)
     assert model.pinned and outputs[-1][1]
-    outputs, phase = ramp(model, 0, 1, phase, word=2424, small=True)
-    assert model.pinned and model.restore and outputs[-1][2] == 2409
-    outputs, phase = ramp(model, 0, 256, phase, word=2409, small=True)
-    assert not model.pinned and outputs[-1][1] and outputs[-1][2] == 2409
-    outputs, phase = ramp(model, 0, 16, phase, word=2409, small=True)
+    outputs, phase = ramp(model, 0, 1, phase, word=2439, small=True)
+    assert model.pinned and model.restore and outputs[-1][2] == 2427
+    outputs, phase = ramp(model, 0, 256, phase, word=2427, small=True)
+    assert not model.pinned and outputs[-1][1] and outputs[-1][2] == 2427
+    outputs, phase = ramp(model, 0, 16, phase, word=2427, small=True)
     assert not outputs[-1][1]
     with pytest.raises(ValueError):
-        model.falling(True, 0, True, False, 2409, 1920, 160, False, shift=2)
+        model.falling(True, 0, True, False, 2427, 1920, 160, False, shift=2)
 
 
 def test_twin_fast_clock_moves_the_word_slower():
@@ -534,12 +551,42 @@ def test_twin_fast_clock_moves_the_word_slower():
     outputs, phase = ramp(model, -30, 236)
     assert not model.restore and not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, -30, 1, phase)
-    assert model.restore and model.restore_word == 2500 + 4 * 61
+    assert model.restore and model.restore_word == 2500 + 4 * 49
     outputs, phase = ramp(model, -10, 256, phase)
-    assert model.restore and model.restore_word == 2500 + 2 * 61
+    assert model.restore and model.restore_word == 2500 + 2 * 49
     outputs, phase = ramp(model, -4, 256, phase)
-    assert model.restore and model.restore_word == 2500 + 61
+    assert model.restore and model.restore_word == 2500 + 49
     outputs, phase = ramp(model, -3, 256, phase)
     assert not model.restore
     outputs, phase = ramp(model, -1, 256, phase)
     assert not model.restore
+
+
+def test_twin_cycle_without_stop_counts_as_slow():
+    """D rising 10 codes a cycle (normal) into a D at Ts/Tst (a cycle with no Stop), then a step of 2 across the
+    wrap: the stuck sample and the one after it count as slow, so hold rises. Falling into it does not."""
+    model = armed_hold()
+    for d in range(10, 120, 10):
+        model.falling(True, d, True, False, 2500, 1920, 160, False)
+    assert not model.hold
+    model.falling(True, 120, True, False, 2500, 1920, 160, False)
+    assert model.stopless_last and not model.hold
+    model.falling(True, -118, True, False, 2500, 1920, 160, False)
+    assert model.hold
+
+    model = armed_hold()
+    for d in (-60, -100, 118, 100, 80):
+        model.falling(True, d, True, False, 2500, 1920, 160, False)
+        assert not model.stopless_last and not model.hold
+
+
+def test_twin_floors_never_stack():
+    """A droop during the floor of an earlier one keeps the earlier floor."""
+    model = armed_hold()
+    outputs, phase = ramp(model, 30, 3)
+    outputs, phase = ramp(model, 0, 6, phase)
+    assert outputs[-1][1] and outputs[-1][2] == 2500 - 49
+    outputs, phase = ramp(model, 30, 3, phase, word=2451)
+    assert model.hold and model.kept_floor
+    outputs, phase = ramp(model, 0, 6, phase, word=2451)
+    assert outputs[-1][1] and outputs[-1][2] == 2500 - 49 and not model.kept_floor

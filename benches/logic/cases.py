@@ -39,7 +39,7 @@ class Case:
     frequency: float | None = None
     reset_band: int = 32
     droop: tuple[float, float, float] | None = None
-    supply: tuple[tuple[float, float], ...] | None = None
+    supply: tuple[tuple[float, float], ...] | None = None  # (seconds, volts of the supply)
     overshoot_checked: bool = True
     gain_error: float = 0.0
     start_tin: float = 0.3
@@ -66,7 +66,8 @@ class Droop:
 
 @dataclasses.dataclass(frozen=True)
 class Profile:
-    """A piecewise-linear supply change through `points` of (seconds, share of the supply), held after the last."""
+    """A piecewise-linear supply through `points` of (seconds, volts), held before the first and after the last,
+    as a change from the corner's `vdd`."""
     points: tuple[tuple[float, float], ...]
     vdd: float
 
@@ -77,8 +78,8 @@ class Profile:
 
     def __call__(self, time):
         times = [point[0] for point in self.points]
-        shares = [point[1] for point in self.points]
-        return float(np.interp(time, times, shares)) * self.vdd
+        volts = [point[1] for point in self.points]
+        return float(np.interp(time, times, volts)) - self.vdd
 
     @property
     def begin(self):
@@ -120,15 +121,26 @@ CASES = {case.name: case for case in [
          start_error=0.0, check="unreachable", cold=True, lock_band=63, lock_fine=0.0, frequency=3.6e9),
     Case(name="one_count_below_band_tt", corner="tests/cases/model_corner.json", ratio=16, duration=30e-6,
          start_error=0.0, check="cold_lock", cold=True, lock_band=41, lock_fine=65.56),
-    Case(name="droop_10pct_tt", corner="tests/cases/model_corner.json", ratio=16, duration=30e-6,
-         start_error=0.0, check="droop", cold=True, lock_band=41, droop=(18e-6, 5e-6, 0.10)),
-    Case(name="ramp_70mv_tt", corner="tests/cases/model_corner.json", ratio=16, duration=60e-6,
-         start_error=0.0, check="droop", cold=True, lock_band=41, supply=((18e-6, 0.0), (28e-6, -0.1))),
-    Case(name="lasting_step_down_tt", corner="tests/cases/model_corner.json", ratio=16, duration=120e-6,
-         start_error=0.0, check="droop", cold=True, lock_band=41, supply=((18e-6, 0.0), (18.001e-6, -0.1))),
-    Case(name="lasting_step_up_tt", corner="tests/cases/model_corner.json", ratio=16, duration=60e-6,
-         start_error=0.0, check="droop", cold=True, lock_band=41, supply=((18e-6, 0.0), (18.001e-6, 0.1)),
+    Case(name="droop_10pct_tt", corner="tests/cases/logic_tt.json", ratio=16, duration=30e-6,
+         start_error=0.0, check="droop", cold=True, droop=(18e-6, 5e-6, 0.10)),
+    Case(name="droop_10pct_ss", corner="tests/cases/logic_ss.json", ratio=16, duration=36e-6,
+         start_error=0.0, check="droop", cold=True, droop=(24e-6, 5e-6, 0.10)),
+    Case(name="droop_10pct_ff", corner="tests/cases/logic_ff.json", ratio=8, duration=40e-6,
+         start_error=0.0, check="droop", cold=True, droop=(26e-6, 5e-6, 0.10)),
+    Case(name="ramp_70mv_tt", corner="tests/cases/logic_tt.json", ratio=16, duration=60e-6,
+         start_error=0.0, check="droop", cold=True, supply=((18e-6, 0.735), (28e-6, 0.665))),
+    Case(name="lasting_step_down_tt", corner="tests/cases/logic_tt.json", ratio=16, duration=120e-6,
+         start_error=0.0, check="droop", cold=True, supply=((18e-6, 0.735), (18.001e-6, 0.665))),
+    Case(name="lasting_step_up_tt", corner="tests/cases/logic_tt.json", ratio=16, duration=60e-6,
+         start_error=0.0, check="droop", cold=True, supply=((18e-6, 0.665), (18.001e-6, 0.735)),
          overshoot_checked=False),
+    Case(name="lasting_step_down_ff", corner="tests/cases/logic_ff.json", ratio=16, duration=120e-6,
+         start_error=0.0, check="droop", cold=True, supply=((18e-6, 0.735), (18.001e-6, 0.665))),
+    Case(name="lasting_step_up_ff", corner="tests/cases/logic_ff.json", ratio=16, duration=60e-6,
+         start_error=0.0, check="droop", cold=True, supply=((18e-6, 0.665), (18.001e-6, 0.735)),
+         overshoot_checked=False),
+    Case(name="lol_beyond_top_band_ss", corner="tests/cases/logic_ss.json", ratio=16, duration=80e-6,
+         start_error=0.0, check="loss_of_lock", cold=True, supply=((24e-6, 0.665), (24.001e-6, 0.595))),
     Case(name="cold_start_fit_tt", corner="tests/cases/logic_tt.json", ratio=16, duration=30e-6,
          start_error=0.0, check="cold_lock_band", cold=True),
     Case(name="cold_start_ss", corner="tests/cases/logic_ss.json", ratio=16, duration=30e-6,
@@ -364,7 +376,39 @@ def droop(setup, record, pins):
 
 
 CHECKS = {"preset_lock": preset_lock}
-PIN_CHECKS = {"cold_lock": cold_lock, "cold_lock_band": cold_lock_band, "unreachable": unreachable, "droop": droop}
+def loss_of_lock(setup, record, pins):
+    """A lasting supply step that no band can follow, from lock in the top band: the word runs to its rail,
+    re-centring runs out of bands, loss of lock rises and restarts the band search, which then raises cal_error;
+    lock is low at the end."""
+    codes = state_codes(pins)
+    period = setup.corner.reference_period
+    begin = int(setup.case.supply[0][0] / period)
+    figures = {"cal_error": float(pins.get("cal_error", 0)), "lol": float(pins.get("lol", 0))}
+    failures = []
+    if codes["lock"].size < begin:
+        return Verdict(False, "the status was not recorded every cycle", figures)
+    locked = np.flatnonzero(codes["lock"][:begin])
+    if locked.size == 0:
+        return Verdict(False, "lock had not risen before the step", figures)
+    lol = np.flatnonzero(codes["lol"][begin:])
+    searches = np.flatnonzero(codes["state"][begin:] == 2)
+    figures["searches_after_step"] = int(searches.size)
+    if lol.size:
+        figures["lol_rose_us"] = float(lol[0] * period * 1e6)
+    else:
+        failures.append("loss of lock never rose")
+    if not searches.size:
+        failures.append("the band search did not run again")
+    elif lol.size and searches[0] < lol[0]:
+        failures.append("the band search ran before loss of lock")
+    if not pins.get("cal_error"):
+        failures.append("cal_error is low at the end")
+    if pins.get("lock"):
+        failures.append("lock is up at the end")
+    return Verdict(not failures, "; ".join(failures), figures)
+
+
+PIN_CHECKS = {"cold_lock": cold_lock, "loss_of_lock": loss_of_lock, "cold_lock_band": cold_lock_band, "unreachable": unreachable, "droop": droop}
 
 # Add the cases of the control logic
 from .cases_control import CONTROL_CASES, CONTROL_CHECKS  # noqa: E402

@@ -145,7 +145,7 @@ module band_search_tb;
     // Wait for done and check the result against the table
     task automatic finish_search(input int kept, input bit error_expected, input string what);
         int cycles;
-        real rail;
+        int rail_index;
         cycles = 0;
         while (!done && cycles < 5000) begin
             check(busy, {what, ": busy during the search"});
@@ -157,7 +157,28 @@ module band_search_tb;
         check(!busy, {what, ": busy falls with done"});
         check(band == 6'(kept), $sformatf("%s: band %0d, expected %0d", what, band, kept));
         check(cal_error == error_expected, $sformatf("%s: cal_error %0d", what, cal_error));
-        check(fine_word == 12'd2048, {what, ": mid-code after the search"});
+        // Mid-code in every window up to a rail measurement; after a rail that
+        // reaches the target, six windows between mid-code and that rail
+        rail_index = -1;
+        for (int i = 0; i < window_fines.size(); i++)
+            if (rail_index < 0 && (kept == 0 || kept == BANDS - 1) && window_fines[i] == (kept == 0 ? 4095 : 0))
+                rail_index = i;
+        for (int i = 0; i < window_fines.size(); i++) begin
+            if (rail_index < 0 || i < rail_index)
+                check(window_fines[i] == 2048, $sformatf("%s: window %0d at fine word %0d", what, i,
+                                                         window_fines[i]));
+            else if (i > rail_index)
+                check(kept == 0 ? window_fines[i] > 2048 : window_fines[i] < 2048,
+                      $sformatf("%s: fine window %0d at word %0d", what, i, window_fines[i]));
+        end
+        if (rail_index >= 0 && !error_expected) begin
+            check(window_fines.size() == rail_index + 7, $sformatf("%s: six fine windows after the rail", what));
+            check(kept == 0 ? fine_word > 2048 : fine_word < 2048,
+                  $sformatf("%s: word %0d between mid-code and the rail", what, fine_word));
+        end else begin
+            check(rail_index < 0 || rail_index == window_fines.size() - 1, {what, ": the rail window comes last"});
+            check(fine_word == 12'd2048, {what, ": mid-code after the search"});
+        end
         check(near(count_kept, table_counts[kept]),
               $sformatf("%s: count_kept %0d, table %.0f", what, count_kept, table_counts[kept]));
         check(near(count_below, table_counts[kept == 0 ? 0 : kept - 1]),
@@ -165,14 +186,6 @@ module band_search_tb;
         check(near(count_above, table_counts[kept == BANDS - 1 ? kept : kept + 1]),
               $sformatf("%s: count_above %0d", what, count_above));
         check(window_gap_min >= 266, $sformatf("%s: windows %0d cycles apart", what, window_gap_min));
-
-        // Mid-code in every window but a rail measurement, which comes last
-        for (int i = 0; i < window_fines.size(); i++) begin
-            rail = (i == window_fines.size() - 1) && (kept == 0 || kept == BANDS - 1)
-                 && (window_fines[i] == (kept == 0 ? 4095 : 0));
-            check(window_fines[i] == 2048 || rail, $sformatf("%s: window %0d at fine word %0d", what, i,
-                                                           window_fines[i]));
-        end
 
         @(negedge clk_ref);
         #0.1;

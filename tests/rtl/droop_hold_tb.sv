@@ -16,6 +16,7 @@ module droop_hold_tb;
     logic               shift_up = 1'b0;
     logic               shift_down = 1'b0;
     logic [11:0]        band_step = 12'd0;
+    logic signed [15:0] dtarget = -16'sd160;
     logic               hold;
     logic               floor_active;
     logic [11:0]        word_floor;
@@ -30,7 +31,7 @@ module droop_hold_tb;
     int count, cycle;
     int stimulus, log;
     int value_armed, value_d, value_valid, value_withhold, value_word, value_dfull, value_slope, value_small;
-    int value_up, value_down, value_step;
+    int value_up, value_down, value_step, value_target;
     string stimulus_path, log_path;
 
     droop_hold dut (
@@ -47,6 +48,7 @@ module droop_hold_tb;
         .shift_up     (shift_up),
         .shift_down   (shift_down),
         .band_step    (band_step),
+        .dtarget      (dtarget),
         .hold         (hold),
         .floor_active (floor_active),
         .word_floor   (word_floor),
@@ -116,7 +118,7 @@ module droop_hold_tb;
         check(!hold && !floor_active, "outputs low after reset");
         settle(20);
         check(dut.threshold == 19'sd230, "threshold 230/16 codes for Ts/Tst of 120");
-        check(dut.floor_step == 12'd61, "W1 of 61/32 codes for Ts/Tst 120 and S 10");
+        check(dut.floor_step == 12'd49, "W1 of 49/32 codes for Ts/Tst 120 and S 10");
         check(!hold, "no hold while not armed");
 
         $display("not armed");
@@ -127,7 +129,7 @@ module droop_hold_tb;
         #0.2;
         check(dut.divide_count == 5'd18, "divider restarts when armed rises");
         settle(20);
-        check(dut.floor_step == 12'd61, "W1 unchanged after the restart");
+        check(dut.floor_step == 12'd49, "W1 unchanged after the restart");
 
         $display("threshold");
         repeat (10) advance(14);
@@ -224,7 +226,11 @@ module droop_hold_tb;
         check(!dut.blocked, "two normal steps in a row clear the block");
         check(pinned, "no hold while the word is pinned at the floor");
         repeat (510) advance(0);
-        check(!pinned && floor_active, "a window that did not lag frees the word");
+        check(pinned && floor_active, "without a small error the word stays pinned for one more window");
+        e_small = 1'b1;
+        advance(0);
+        e_small = 1'b0;
+        check(!pinned && floor_active, "a small error after a window that did not lag frees the word");
         advance(20);
         advance(20);
         check(hold, "hold again after the block clears");
@@ -248,6 +254,10 @@ module droop_hold_tb;
         settle(40);
 
         $display("word floor");
+        e_small = 1'b1;
+        settle(20);
+        e_small = 1'b0;
+        check(!floor_active, "earlier floor ended");
         fine_word = 12'd2500;
         settle(2);
         enter_hold(10);
@@ -259,7 +269,7 @@ module droop_hold_tb;
         end
         advance(0);
         check(!hold && floor_active, "floor rises as the hold falls");
-        check(word_floor == 12'd2439, "floor is the held word less W1");
+        check(word_floor == 12'd2451, "floor is the held word less W1");
         fine_word = 12'd2600;
         e_small = 1'b1;
         repeat (15) advance(0);
@@ -270,7 +280,7 @@ module droop_hold_tb;
         check(floor_active, "a large error restarts the count");
         trim_sample();
         advance(0, 1'b0);
-        check(floor_active && word_floor == 12'd2439, "skipped samples do not count");
+        check(floor_active && word_floor == 12'd2451, "skipped samples do not count");
         advance(0);
         check(!floor_active, "floor falls after 16 small errors");
         e_small = 1'b0;
@@ -313,31 +323,31 @@ module droop_hold_tb;
         repeat (8) advance(20);
         check(hold && !restore, "no restore while the hold releases");
         advance(20);
-        check(!hold && pinned && restore && restore_word == 12'd2439,
+        check(!hold && pinned && restore && restore_word == 12'd2451,
               "a time-out pins the word at the held word less W1");
-        fine_word = 12'd2439;
+        fine_word = 12'd2451;
         repeat (255) advance(20);
-        check(pinned && !restore && word_floor == 12'd2439, "the floor stays for a window");
+        check(pinned && !restore && word_floor == 12'd2451, "the floor stays for a window");
         advance(20);
-        check(pinned && restore && restore_word == 12'd2424 && word_floor == 12'd2424,
+        check(pinned && restore && restore_word == 12'd2439 && word_floor == 12'd2439,
               "a window that lagged moves the floor on by W1/4");
-        fine_word = 12'd2424;
+        fine_word = 12'd2439;
         band_step = 12'd300;
         shift_up = 1'b1;
         advance(20);
         shift_up = 1'b0;
-        check(word_floor == 12'd2724, "a band up moves the floor with the word");
+        check(word_floor == 12'd2739, "a band up moves the floor with the word");
         shift_down = 1'b1;
         advance(20);
         shift_down = 1'b0;
-        check(word_floor == 12'd2424, "a band down moves it back");
+        check(word_floor == 12'd2439, "a band down moves it back");
         e_small = 1'b1;
         repeat (253) advance(20);
         check(pinned && floor_active, "small errors do not end the floor while it lags");
         advance(0);
-        check(pinned && restore && word_floor == 12'd2409, "the second window lagged too");
+        check(pinned && restore && word_floor == 12'd2427, "the second window lagged too");
         repeat (256) advance(0);
-        check(!pinned && floor_active && word_floor == 12'd2409, "a window that did not lag frees the loop");
+        check(!pinned && floor_active && word_floor == 12'd2427, "a window that did not lag frees the loop");
         repeat (16) advance(0);
         check(!floor_active, "the floor falls after 16 small errors once free");
         e_small = 1'b0;
@@ -348,14 +358,14 @@ module droop_hold_tb;
         advance(0);
         repeat (17) begin
             advance(0);
-            check(dut.floor_step == 12'd61, "old W1 while dividing");
+            check(dut.floor_step == 12'd49, "old W1 while dividing");
         end
         advance(0);
-        check(dut.floor_step == 12'd245, "W1 of 245/32 codes for S of 2.5 codes");
+        check(dut.floor_step == 12'd196, "W1 of 196/32 codes for S of 2.5 codes");
         dfull = 14'd3200;
         slope = 12'd320;
         settle(20);
-        check(dut.floor_step == 12'd51, "W1 for Ts/Tst 200 and S 20");
+        check(dut.floor_step == 12'd40, "W1 for Ts/Tst 200 and S 20");
         slope = 12'd3;
         settle(20);
         check(dut.floor_step == 12'hfff, "W1 saturates");
@@ -376,10 +386,10 @@ module droop_hold_tb;
         if (stimulus == 0 || log == 0) $fatal(1, "cannot open the stimulus or the log");
         cycle = 0;
         forever begin
-            count = $fscanf(stimulus, "%d %d %d %d %d %d %d %d %d %d %d\n", value_armed, value_d, value_valid,
-                            value_withhold, value_word, value_dfull, value_slope, value_small, value_up,
-                            value_down, value_step);
-            if (count != 11) break;
+            count = $fscanf(stimulus, "%d %d %d %d %d %d %d %d %d %d %d %d\n", value_armed, value_d,
+                            value_valid, value_withhold, value_word, value_dfull, value_slope, value_small, value_up,
+                            value_down, value_step, value_target);
+            if (count != 12) break;
             armed = value_armed[0];
             d = 10'(value_d);
             d_valid = value_valid[0];
@@ -391,6 +401,7 @@ module droop_hold_tb;
             shift_up = value_up[0];
             shift_down = value_down[0];
             band_step = 12'(value_step);
+            dtarget = 16'(value_target);
             @(negedge clk_ref);
             #0.2;
             if (^{hold, floor_active, word_floor, restore, restore_word, pinned} === 1'bx) $fdisplay(log, "X");
