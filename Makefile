@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 
 MODEL_CORNERS ?= tt,ss,ff
 
-.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine div logic rtl-test unit-test signoff test clean
+.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine div logic unit-test test clean
 
 all: netlists
 

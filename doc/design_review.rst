@@ -69,8 +69,10 @@ still to come.
      - ``rtl/trim.sv``; ``trim_tb`` runs it with the real decoder and a
        behavioural ring whose Stop the mask blocks, at Tin/Ts 0.43, 0.46 and
        0.49, and checks that every withheld D reads Ts/Tst and that ``lock``
-       stays high through every mask; the loop run with the trim firing is
-       still to come under ``trim``
+       stays high through every mask; logic bench ``trim_in_lock_tt`` (35
+       trim events in lock, Tin/Ts inside the window across each); the
+       transistor loop runs without the trim until ``stop_mask`` has a pin
+       (``trim``)
    * - R6
      - A slow supply drift or a long droop railed a fine range of +-5 %, so the
        band search ran on a live tile clock.
@@ -78,8 +80,9 @@ still to come.
      - Fine range of at least 24 % with the lock code centred, droop hold,
        band re-centring in lock, loss of lock only on a wrong counted
        frequency, filter on the wrapped phase.
-     - ``dco`` bench (fine range); droop hold and re-centring: ``droop_hold``,
-       ``model``, ``logic_bench``
+     - ``dco`` bench (fine range); logic bench droops at tt, ss and ff, the
+       70 mV ramp and the lasting steps (no band search, ``lock`` low outside
+       the window, the output under 1.01 N fref)
    * - R7
      - A turn counter settles 35 to 79 ps after its node's edge while the
        flops see the wrap at once, so some samples read 22 codes wrong.
@@ -99,8 +102,8 @@ still to come.
        ``cal_error``, keep the nearer of two bands.
      - ``rtl/band_search.sv``; ``band_search_tb`` and its twin comparison
        (far rail failing and rescued at both ends, one count below band b+1);
-       the logic bench's cold start at tt; fitted ss and ff corners are still
-       to come under ``band_search``
+       logic bench ``cold_start_ss`` (N = 16, band 63), ``cold_start_ff``
+       (N = 8, band 0), ``one_count_below_band_tt`` and ``unreachable_tt``
    * - R9
      - Opening the loop after the search with 5 % error let Tin wrap within
        the 16 calibration cycles 80 % of the time.
@@ -108,9 +111,9 @@ still to come.
      - Calibrate after acquisition and discard cycles where D jumps by more
        than 64 codes.
      - ``rtl/gain_cal.sv``; ``gain_cal_tb`` and its twin comparison on a
-       plant with wraps and jumps, 5 % and 10 % gain error both ways; the
-       logic bench's cases with residual error are still to come under
-       ``gain_calibration``
+       plant with wraps and jumps, 5 % and 10 % gain error both ways; logic
+       bench ``gain_cal_plus5pct_tt``, ``gain_cal_minus5pct_tt``,
+       ``gain_cal_plus10pct_tt`` and ``gain_cal_minus10pct_tt``
    * - R10
      - A single trim sample read the 16.7-code jump as 16 or 17, so Tin hopped
        15 ps every 1 us.
@@ -118,8 +121,9 @@ still to come.
      - Average at least 16 samples and keep four fractional bits of
        ``Dtarget``.
      - ``rtl/trim.sv`` averages 16 samples into a Q11.4 ``Dtarget``
-       (``trim_tb``, twin comparison); the model's jitter with the trim on
-       and off is still to come under ``trim``
+       (``trim_tb``, twin comparison); the ``model`` bench prints
+       ``trim_jitter_on_ps`` and ``trim_jitter_off_ps``, the deterministic
+       jitter of noiseless model runs with the trim on and off
    * - R11
      - A noiseless 50-cycle rejection record gave 16.8 to 21.8 dB by start
        phase.
@@ -156,7 +160,9 @@ still to come.
      - ``rtl/droop_hold.sv`` (slow direction only, 2 us at most) and
        ``rtl/lol_detect.sv`` (loss of lock only after four windows off by a
        band spacing with no band left), each with its testbench and twin;
-       the logic bench's lasting steps are still to come under ``droop_hold``
+       logic bench ``lasting_step_down_tt``, ``lasting_step_up_tt``,
+       ``lasting_step_down_ff``, ``lasting_step_up_ff`` and
+       ``lol_beyond_top_band_ss``
    * - S3
      - The proportional correction of a 0.44 Ts phase error after the search
        moves D as a 7 % frequency error would, so hold freezes the word and
@@ -167,9 +173,8 @@ still to come.
        that hold tests.
      - ``rtl/droop_hold.sv`` armed by ``lock`` and the trim's measurement in
        ``pll_ctrl``, with the loop's own word change subtracted
-       (``droop_hold_tb``, twin comparison); the logic bench's cold start
-       with the DCO 3 % fast at Tin/Ts 0.9 is still to come under
-       ``droop_hold``
+       (``droop_hold_tb``, twin comparison); logic bench
+       ``cold_start_fast3pct_tt`` (acquisition starts 3 % fast, no hold)
    * - S4
      - Only the five fractional bits of the fine word crossed into ``clk_sd``
        by handshake, so a word moving from 63 31/32 to 64 could be captured
@@ -251,8 +256,10 @@ still to come.
      - Re-centring in or out of lock (never in hold) after 64 cycles in the
        outer eighth of the fine range, one band a step.
      - ``rtl/recentre.sv`` (``recentre_tb``, twin comparison), wired in
-       ``pll_ctrl``; the logic bench's lasting 70 mV steps at tt and ff are
-       still to come under ``band_recentring``
+       ``pll_ctrl``; logic bench ``lasting_step_down_tt``,
+       ``lasting_step_down_ff``, ``lasting_step_up_tt`` and
+       ``lasting_step_up_ff`` (re-centring moved the band 2 to 4 times, no
+       band search)
    * - P2
      - A 28 ps lock-point offset that the model does not hold is 23 % of a
        0.03 Ts step's peak.
@@ -293,6 +300,118 @@ still to come.
        2.0 GHz too.
      - ``gain_cal_tb`` (a droop in one phase forces a repeat, the clamp at
        both ends, four failed attempts); ``droop_hold_tb`` (the hold tests
-       the per-cycle change of D and stays up through wraps of D); the logic-bench cases are still to come under
-       ``gain_calibration`` and ``droop_hold``; ``dcc_adjust`` (not built
-       yet)
+       the per-cycle change of D and stays up through wraps of D); logic
+       bench ``gain_cal_droop_up_tt``, ``gain_cal_droop_down_tt`` and the
+       droop cases; ``dcc_adjust`` (not built yet)
+
+Review of the logic as built
+----------------------------
+
+The logic bench closed ``pll_ctrl`` around the model at fitted tt, ss and ff
+corners and found the cases H1 to H4. The architecture's droop hold and band
+search were revised for them, and the revision was reviewed again, by reading
+and arithmetic against the specification and the plan alone (cases V1 to V7).
+No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A 10 % droop held 5 us outlasts the 2 us hold. After the time-out the
+       loop tracked the wrapped phase of a clock 17 % slow, could not pull
+       in, and ended 19 % off frequency three bands down; a loop that removed
+       the error would run 17 % fast when the supply returns.
+     - serious
+     - After a time-out the word is pinned at a floor W1 (0.4 %) above the
+       held frequency, and each 256-sample window that lags moves the floor
+       on, by W1/8 for the first four and by up to 4 W1 after them.
+     - logic bench ``droop_10pct_tt``, ``droop_10pct_ss``,
+       ``droop_10pct_ff``; ``droop_hold_tb`` (floor after a time-out) and the
+       twin comparison in ``tests/test_droop_hold.py``
+   * - H2
+     - A lasting 70 mV step up left the clock about 20 % fast, beyond the
+       phase loop's pull-in, and lock never returned.
+     - serious
+     - While hold is armed, a window that leads by over 1.56 % moves the word
+       slower by W1, 2 W1 or 4 W1.
+     - logic bench ``lasting_step_up_tt``, ``lasting_step_up_ff``; twin test
+       of the leading window
+   * - H3
+     - At ss the target lies in band 63 at fine code 25, and acquisition from
+       mid-code started 10.6 % slow, beyond the pull-in of about 10 %; the
+       loop slipped a cycle every ten reference cycles.
+     - serious
+     - When the far rail of an end band reaches the target, six more count
+       windows search the fine word between mid-code and that rail, and
+       acquisition starts there.
+     - logic bench ``cold_start_ss``, ``cold_start_ff``; ``band_search_tb``
+       and ``tests/test_band_search.py`` (fine search by hand and against the
+       twin)
+   * - H4
+     - At ff a word freed with the phase 0.39 Ts from the lock point took a
+       50-code proportional kick, the clock ran 10 % slow, and hold rose and
+       fell at every wrap of Tin, so the loop stayed 10 % slow.
+     - serious
+     - A window that does not lag nudges the pinned word by W1/2 toward the
+       lock point and frees it at the next small error; see also V3.
+     - logic bench ``lasting_step_down_ff``
+   * - V1
+     - After four windows the ladder of floor moves had no rule below a lag
+       of 0.78 %, where every ladder ends, so the word stayed pinned or
+       floored too slow and lock never returned after a lasting step.
+     - serious
+     - A lagging window below 0.78 % moves the floor by W1/4.
+     - ``rtl/droop_hold.sv`` and its twin; logic bench
+       ``lasting_step_down_tt``, ``lasting_step_down_ff``
+   * - V2
+     - A window's sum of steps cannot measure lag unless each cycle slip
+       counts as one Ts, since D itself is bounded.
+     - moderate
+     - The step takes out a wrap of Tin (a move of 2 Ts/Tst from the trim),
+       so each slip counts one Ts.
+     - ``droop_hold_tb`` (wrap of Tin read as a step of 20 codes); logic
+       bench lasting steps
+   * - V3
+     - A cycle with no Stop splits one slow step into two that can both read
+       normal, so hold chattered during a lasting 25 to 45 mV step.
+     - moderate
+     - A D at Ts/Tst reached while D rises, and the sample after it, count as
+       slow.
+     - twin test ``test_twin_cycle_without_stop_counts_as_slow`` and the twin
+       comparison
+   * - V4
+     - A droop during the floor of an earlier one took its held word from
+       that floor, so floors stacked to 1.0137 N fref.
+     - moderate
+     - A hold that rises while a floor stands keeps that floor.
+     - twin test ``test_twin_floors_never_stack``; logic bench
+       ``droop_during_floor_tt``
+   * - V5
+     - ``lock`` cannot fall in the first cycle outside 0.43 to 0.49, because
+       the sample that shows it is captured a cycle later.
+     - minor
+     - The check reads ``lock`` from the status word three recorded cycles
+       after Tin/Ts leaves the window, which is the Status row's "within two
+       cycles" at the bench's sampling.
+     - logic bench droop, ramp and step checks
+   * - V6
+     - A 1.9 GHz fmin at ff would put the 2.0 GHz lock code 5.3 % from the
+       slow rail at the bottom band, against the 7 % budget.
+     - minor
+     - None needed as built: the DCO's slowest point at ff is 1.82 GHz, and
+       2.0 GHz lies 9.6 % above it.
+     - ``dco`` bench ``fmin_ghz`` at ff (transistors)
+   * - V7
+     - W1 is taken from the slope at the calibration word; a capacitor-tuned
+       ring's gain scales as 1/C, so at a word far from it W1 was 15 % short
+       and a 5 us droop reached 1.0101 N fref with a 0.5 % floor.
+     - minor
+     - W1 of 0.4 %, and W1/8 moves in the first four windows, so a 5 us droop
+       ends at most 0.55 % above the held frequency.
+     - logic bench ``droop_10pct_ss`` (the lock word at fine code 25)

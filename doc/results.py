@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "pll"
+LOGIC = ROOT / "build" / "logic"
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 # Where each bench's figure comes from
@@ -53,6 +54,31 @@ def table(found, limits):
     return "\n".join(lines)
 
 
+# Figures of a logic-bench case worth a column, in this order
+CASE_FIGURES = (("lock_rose_us", "lock rose, us", "{:.2f}"), ("frequency_max_ratio", "peak output / N fref", "{:.4f}"),
+                ("band_end", "band at the end", "{:d}"), ("band_moves", "band moves", "{:d}"))
+
+
+def logic_cases(folder, names):
+    """One row a logic-bench case from its result.json; every case of the bench must have one."""
+    import json
+    lines = ["| Case | Verdict | " + " | ".join(title for _, title, _ in CASE_FIGURES) + " | Reason |",
+             "|---|---|" + "---|" * len(CASE_FIGURES) + "---|"]
+    for name in names:
+        path = folder / name / "result.json"
+        if not path.is_file():
+            raise SystemExit(f"results: no {path}; run the logic bench first")
+        result = json.loads(path.read_text())
+        if result.get("case") != name or "passed" not in result or "figures" not in result:
+            raise SystemExit(f"results: {path} is not a result of case {name}")
+        figures = result["figures"]
+        cells = [form.format(int(figures[key]) if form == "{:d}" else figures[key]) if key in figures else ""
+                 for key, _, form in CASE_FIGURES]
+        verdict = "pass" if result["passed"] else "FAIL"
+        lines.append(f"| `{name}` | {verdict} | " + " | ".join(cells) + f" | {result.get('reason', '')} |")
+    return "\n".join(lines)
+
+
 def limits_of(*paths):
     """{row: (figure, limit text)} from the locked limits and the project's own rows, read as plain TOML."""
     import tomllib
@@ -75,7 +101,13 @@ def main():
               "Every figure comes from simulated schematic netlists with no layout, and the last column names the run and "
               "which of its blocks were transistors. Rows that gave no figure are listed with their reasons in "
               "`signoff/pending`.")
-    (ROOT / "doc" / "results.md").write_text(f"# Results\n\n{header}\n\n{text}\n")
+    sys.path.insert(0, str(ROOT))
+    from benches.logic.cases import CASES
+    cases = logic_cases(LOGIC, list(CASES))
+    case_header = ("## Logic bench cases\n\nEach case ran `pll_ctrl` in Verilator closed around the phase-domain "
+                   "model (model and RTL, no transistors) in the sign-off's `logic` bench of the same run; "
+                   "`python3 doc/results.py` generated this table from the cases' `build/logic/<case>/result.json`.")
+    (ROOT / "doc" / "results.md").write_text(f"# Results\n\n{header}\n\n{text}\n\n{case_header}\n\n{cases}\n")
     readme = ROOT / "README.md"
     content = readme.read_text()
     if BEGIN not in content or END not in content:

@@ -108,11 +108,11 @@ class DroopHold:
         return self.floor_active and self.lagging
 
     def floor_move(self, window_sum, dfull):
-        """The floor's move after a window that lagged: W1/4 for the first four, so that a droop of 5 us ends
-        under 1 % fast, then up to 4 W1 where the window's lag is at least twice the move."""
+        """The floor's move after a window that lagged: W1/8 for the first four, so that a droop of 5 us ends
+        well under 1 % fast, then up to 4 W1 where the window's lag is at least twice the move, and W1/4 below."""
         step = self.floor_step
         if self.lag_windows < GENTLE_WINDOWS:
-            return step >> 2
+            return step >> 3
         for shift, move in ((5, step << 2), (4, step << 1), (3, step), (2, step >> 1)):
             if window_sum >= dfull << shift:
                 return move

@@ -291,6 +291,7 @@ class _Control:
         dfull = 0 if trim is None else trim.dfull
         dtarget = self.dtarget
         droop = self.holding
+        pinned = hold is not None and hold.pinned
         floor_active = hold is not None and hold.floor_active
         word_floor = 0 if hold is None else hold.word_floor
         restore = hold is not None and hold.restore and in_track
@@ -298,15 +299,16 @@ class _Control:
         lock = self.lock is not None and self.lock.lock
 
         # Register the filter, then the twins around it
-        word = loop_filter.falling(d, valid, dtarget, logic.kp, logic.ki, run=not droop, load=restore,
-                                   load_fine=restore_word, skip=withhold, floor_active=floor_active,
+        word = loop_filter.falling(d, valid, dtarget, logic.kp, logic.ki, run=not droop and not pinned,
+                                   load=restore, load_fine=restore_word, skip=withhold, floor_active=floor_active,
                                    word_floor=word_floor)
         if trim is not None:
             trim.falling(enable=tracking, fast=self.fast, load=falling == UPDATES_AFTER - 1,
                          dtarget_load=logic.dtarget, hold=droop, d=d, d_valid=valid)
         if hold is not None:
             self.lock.falling(in_track, d, valid, withhold, dtarget)
-            hold.falling(self.armed, d, valid, withhold, word, dfull, self.slope, loop_filter.error_small)
+            hold.falling(self.armed, d, valid, withhold, word, dfull, self.slope, loop_filter.error_small,
+                         dtarget=dtarget)
             self.armed = in_track and (self.armed or (lock and measured))
 
         # Leave TRIM for TRACK once the first Dtarget is measured

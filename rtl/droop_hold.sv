@@ -160,11 +160,11 @@ module droop_hold (
                              : (nudge_up[12] ? 12'hfff : nudge_up[11:0]);
     assign pin_starts = armed && releasing && release_count == 3'd1 && after_time_out;
 
-    // The floor moves W1/4 for the first four windows, so that a droop of
-    // 5 us ends under 1 % fast, then up to 4 W1 where the lag is at least
-    // twice the move
+    // The floor moves W1/8 for the first four windows, so that a droop of
+    // 5 us ends well under 1 % fast, then up to 4 W1 where the lag is at
+    // least twice the move, and W1/4 below that
     always_comb begin
-        if (lag_windows < GENTLE_WINDOWS)                             floor_move = {4'd0, floor_step[11:2]};
+        if (lag_windows < GENTLE_WINDOWS)                             floor_move = {5'd0, floor_step[11:3]};
         else if (window_sum_next >= $signed({5'd0, dfull, 5'd0}))     floor_move = {floor_step, 2'd0};
         else if (window_sum_next >= $signed({6'd0, dfull, 4'd0}))     floor_move = {1'b0, floor_step, 1'b0};
         else if (window_sum_next >= $signed({7'd0, dfull, 3'd0}))     floor_move = {2'd0, floor_step};

@@ -335,7 +335,7 @@ def test_droop_hold_matches_twin(images):
               if after["restore"] and after["freeing"] and not before["freeing"]]
     print(f"droop_hold: nudges {nudges}")
     assert any(target > 0 for _, target in nudges) and any(target < 0 for _, target in nudges)
-    assert any(move == 4 * step for move, step in moves) and any(move == step >> 2 for move, step in moves)
+    assert any(move == 4 * step for move, step in moves) and any(move == step >> 3 for move, step in moves)
     leads = sum(1 for before, after in zip(states, states[1:])
                 if after["restore"] and after["restore_word"] > before["word_last"] and not after["floor_active"])
     print(f"droop_hold: {leads} windows that led")
@@ -517,7 +517,7 @@ def test_twin_rejects_bad_words():
 
 
 def test_twin_floor_after_a_time_out():
-    """A time-out pins the word at the floor, each lagging window moves the floor on by W1/4, a band move
+    """A time-out pins the word at the floor, each lagging window moves the floor on by W1/8, a band move
     shifts it by the band step, and a window that does not lag frees the loop."""
     model = armed_hold()
     outputs, phase = ramp(model, 20, 505)
@@ -527,21 +527,21 @@ def test_twin_floor_after_a_time_out():
     outputs, phase = ramp(model, 20, 255, phase, word=2451)
     assert model.pinned and not model.restore and outputs[-1][2] == 2451
     outputs, phase = ramp(model, 20, 1, phase, word=2451)
-    assert model.restore and model.restore_word == 2451 - 12 and outputs[-1][2] == 2439
+    assert model.restore and model.restore_word == 2451 - 6 and outputs[-1][2] == 2445
     phase = wrap(phase + 20)
-    assert model.falling(True, phase, True, False, 2439, 1920, 160, False, shift=1, band_step=300)[2] == 2739
+    assert model.falling(True, phase, True, False, 2445, 1920, 160, False, shift=1, band_step=300)[2] == 2745
     phase = wrap(phase + 20)
-    assert model.falling(True, phase, True, False, 2439, 1920, 160, False, shift=-1, band_step=300)[2] == 2439
-    outputs, phase = ramp(model, 20, 253, phase, word=2439, small=True)
+    assert model.falling(True, phase, True, False, 2445, 1920, 160, False, shift=-1, band_step=300)[2] == 2445
+    outputs, phase = ramp(model, 20, 253, phase, word=2445, small=True)
     assert model.pinned and outputs[-1][1]
-    outputs, phase = ramp(model, 0, 1, phase, word=2439, small=True)
-    assert model.pinned and model.restore and outputs[-1][2] == 2427
-    outputs, phase = ramp(model, 0, 256, phase, word=2427, small=True)
-    assert not model.pinned and outputs[-1][1] and outputs[-1][2] == 2427
-    outputs, phase = ramp(model, 0, 16, phase, word=2427, small=True)
+    outputs, phase = ramp(model, 0, 1, phase, word=2445, small=True)
+    assert model.pinned and model.restore and outputs[-1][2] == 2439
+    outputs, phase = ramp(model, 0, 256, phase, word=2439, small=True)
+    assert not model.pinned and outputs[-1][1] and outputs[-1][2] == 2439
+    outputs, phase = ramp(model, 0, 16, phase, word=2439, small=True)
     assert not outputs[-1][1]
     with pytest.raises(ValueError):
-        model.falling(True, 0, True, False, 2427, 1920, 160, False, shift=2)
+        model.falling(True, 0, True, False, 2439, 1920, 160, False, shift=2)
 
 
 def test_twin_fast_clock_moves_the_word_slower():

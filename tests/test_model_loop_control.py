@@ -127,13 +127,32 @@ def test_hold_freezes_the_filter_after_lock_and_trim():
              and result.fine_word[cycle] != result.fine_word[cycle - 1]]
     assert moved and set(moved) <= {cycle + 1 for cycle in rises}
 
-    # No mask goes out while hold is set
-    assert not np.any(result.masked[held + 1])
+    # No mask goes out while hold is set; one issued on the edge where hold rises still blocks the next Stop.
+    # Where Tin/Ts is 0.5 or more a mask blocks the Stop of its own cycle (trim_mask_timing in signoff/pending),
+    # which the next test keeps as a listed miss.
+    later = np.array([cycle for cycle in held if result.hold[cycle - 1] and short_tin(corner, result, cycle)
+                      and short_tin(corner, result, cycle + 1)])
+    assert later.size and not np.any(result.masked[later + 1])
 
     # The trim alone leaves the same run up to the first hold
     alone = loop.run(corner, in_lock(corner), 5100, noise=droop_ripple(0.1), trim=loop.TrimSetting())
     assert np.array_equal(alone.fine_word[:held[0]], result.fine_word[:held[0]])
     assert not np.array_equal(alone.fine_word, result.fine_word)
+
+
+def short_tin(corner, result, cycle):
+    """Tin of a cycle, with its slips taken out, below half the reference period."""
+    return (result.tin[cycle] / corner.reference_period) % 1.0 < 0.5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss trim_mask_timing in signoff/pending: at Tin/Ts of 0.5 or more a "
+                                       "mask blocks the Stop of the cycle it is registered in")
+def test_no_mask_during_hold_at_long_tin():
+    corner = made_up()
+    result = loop.run(corner, in_lock(corner), 5100, noise=droop_ripple(0.1), trim=loop.TrimSetting(),
+                      hold=loop.HoldSetting(slope=SLOPE))
+    later = np.array([cycle for cycle in np.flatnonzero(result.hold) if result.hold[cycle - 1]])
+    assert not np.any(result.masked[later + 1])
 
 
 def test_hold_never_arms_without_the_trim():

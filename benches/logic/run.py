@@ -3,6 +3,7 @@
 import argparse
 import hashlib
 import json
+import os
 import resource
 import sys
 import time
@@ -119,8 +120,10 @@ def main(argv=None):
     parser.add_argument("--duration", type=float, help="run length in us instead of each case's own")
     arguments = parser.parse_args(argv)
 
-    # Keep the C++ build to two jobs
+    # Keep the C++ build to two jobs, unoptimised: each parameter set is a fresh build, and the run's time goes
+    # to Python rather than to the compiled model
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
+    os.environ["MAKEFLAGS"] = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
     simulator = cocotb_runner.get_runner("verilator")
 
     failures = 0

@@ -123,14 +123,14 @@ The `model` bench (`make model`) measures the blocks on transistors at the corne
 
 ## Control logic and its bench
 
-`rtl/pll_ctrl.sv` starts the loop from preset codes or from cold (band search, acquisition, gain calibration, trim, lock) and holds it through droops; `rtl/README.md` gives its ports, states, registers and formats. The logic bench runs `pll_ctrl` in Verilator under cocotb, closed around the model's oscillator, divider and TDC (`benches/logic/`):
+`rtl/pll_ctrl.sv` starts the loop from preset codes or from cold (band search, acquisition, gain calibration, trim, lock) and holds it through droops; `rtl/README.md` gives its ports, states, registers and formats. The logic bench runs `pll_ctrl` in Verilator under cocotb, closed around the model's oscillator, divider and TDC (`benches/logic/`), and then the Icarus reset test:
 
 ```
-python3 -m benches.logic.run            # every case
-python3 -m benches.logic.run --case cold_start_tt
+make logic                               # every case, as the sign-off's logic bench runs it
+python3 -m benches.logic.run --case cold_start_ss
 ```
 
-It prints a line for each case and then `failures`. Today it holds two cases on the made-up corner of `tests/cases/model_corner.json`: a preset start that matches `model.loop.run` cycle for cycle, and a cold start at tt that finds the band and locks. The specification's other cases, `make logic` and the sign-off's `logic` bench are not built yet (see `signoff/pending`).
+It prints a line for each case, then `failures`, `unreachable_flagged` and `reset_unknowns`, the figures of the specification's logic rows. The cases run on parameter sets fitted at tt, ss and ff (`tests/cases/logic_tt.json` and its siblings, written by `python3 -m benches.logic.corners` from a sign-off's model and DCO runs) and on the made-up corner of `tests/cases/model_corner.json`. They cover cold starts at each corner, a target that no band reaches, a target one count below band b+1, 10 % droops held 5 us, a droop during the floor of an earlier one, a 70 mV ramp, lasting 70 mV steps both ways at tt and ff, loss of lock beyond the top band, gain calibration with residual gain errors and with a droop, the trim in lock, refused register writes, a reset during a band search and a fast start. `rtl/README.md` lists them, and `doc/results.md` gives the last run's verdicts.
 
 ## Blocks
 

@@ -17,12 +17,12 @@
 | Module | File | Clock | Function | Twin |
 |---|---|---|---|---|
 | `freq_count` | `freq_count.sv` | `div_clk`, `clk_ref` | Counts `div_clk` edges over 256 reference cycles after an 8-cycle guard; 256 is on target for any N | none (clock crossing) |
-| `band_search` | `band_search.sv` | `clk_ref` | Binary search over the band at mid-code, then the nearest of the band and its neighbours; a far-rail measurement at band 0 or 63 before `cal_error` | `model.search.BandSearch` |
+| `band_search` | `band_search.sv` | `clk_ref` | Binary search over the band at mid-code, then the nearest of the band and its neighbours; at band 0 or 63 a far-rail measurement, then `cal_error` or a six-step search for the fine word between mid-code and that rail | `model.search.BandSearch` |
 | `lol_detect` | `lol_detect.sv` | `clk_ref` | Loss of lock after four windows in a row off by more than one band spacing, without hold and with no band left | `model.search.LossOfLock` |
 | `trim` | `trim.sv` | `clk_ref` | Masks one Stop every 16 or 256 cycles, withholds that D, and sets `Dtarget` from the mean of 16 samples | `model.trim.Trim` |
 | `lock_detect` | `lock_detect.sv` | `clk_ref` | `lock` after 64 samples within 4 codes, cleared beyond three quarters of \|Dtarget\| | `model.trim.LockDetect` |
 | `gain_cal` | `gain_cal.sv` | `clk_ref` | Steps the held word by 16 codes up and down, measures the slope of D, scales Kp and Ki by the ratio to nominal | `model.gaincal.GainCalibration` |
-| `droop_hold` | `droop_hold.sv` | `clk_ref` | Freezes the filter while D rises faster than a 6 % slow clock, for at most 2 µs, then floors the word 1 % above the held frequency | `model.hold.DroopHold` |
+| `droop_hold` | `droop_hold.sv` | `clk_ref` | Freezes the filter while D rises faster than a 6 % slow clock, for at most 2 µs, then floors the word 0.4 % above the held frequency; after a time-out pins the word at the floor and moves the floor on after each 256-sample window that lagged; moves the word slower after a window that led by over 1.56 % | `model.hold.DroopHold` |
 | `recentre` | `recentre.sv` | `clk_ref` | Moves the band one step toward the centre after 64 cycles in the outer eighth of the fine range | `model.hold.Recentre` |
 
 `tests/test_band_search.py`, `tests/test_trim.py`, `tests/test_gain_cal.py` and `tests/test_droop_hold.py` run each module's own Icarus testbench, lint it with Verilator, synthesise it with Yosys, and compare every output of every cycle with its twin on the same stimulus.
@@ -64,7 +64,7 @@ The filter updates on every valid sample while the sequencer tracks and the open
 |---|---|---|
 | D | signed integer, 10 bits | TDC codes |
 | `Dtarget` | signed Q11.4, 16 bits | held within ±160 codes in the filter |
-| e | signed Q9.4, 14 bits | never overflows with `Dtarget` held |
+| e | signed Q9.4, 14 bits | never overflows with `Dtarget` held and D within −352 to 351, as the decoder gives it (a D of the full 10-bit range can wrap e) |
 | Kp | unsigned Q4.8, 12 bits | fine codes per D code (0.33 is 84) |
 | Ki | unsigned Q0.16, 16 bits | fine codes per D code (0.0104 is 682) |
 | Integrator I | unsigned Q7.20 | saturates at 0 and 127 + 31/32 |
@@ -88,8 +88,8 @@ For the flow, the paths from `modulator.slot_even`, `modulator.slot_odd` and `mo
 |---|---|---|---|
 | IDLE | 0 | nothing, filter frozen | LOAD with `preset_start`, else SEARCH, once `enable` is set |
 | LOAD | 1 | presets into band, filter and trim | TRACK |
-| SEARCH | 2 | band search at mid-code | ACQUIRE, or FAILED with `cal_error` |
-| ACQUIRE | 3 | loop from mid-code at the preset `Dtarget`, re-centring | CALIBRATE after 32 samples in a row within 8 codes, out of gear |
+| SEARCH | 2 | band search at mid-code, and at an end band the word between mid-code and the far rail | ACQUIRE, or FAILED with `cal_error` |
+| ACQUIRE | 3 | loop from the search's word (mid-code away from the end bands) at the preset `Dtarget`, re-centring | CALIBRATE after 32 samples in a row within 8 codes, out of gear |
 | CALIBRATE | 4 | gain calibration, integrator held | TRIM if the trim is enabled, else TRACK |
 | TRIM | 5 | loop, trim masking every 16 cycles, re-centring | TRACK once 16 trim samples have set `Dtarget` |
 | TRACK | 6 | loop, lock detector, trim every 256 cycles, droop hold once locked and measured, re-centring and loss of lock after a search | SEARCH on loss of lock |
@@ -98,6 +98,12 @@ For the flow, the paths from `modulator.slot_even`, `modulator.slot_odd` and `mo
 Clearing `enable` returns the sequencer to IDLE from any state, and setting it again starts over. During reset the DCO outputs already carry the preset band and the integer part of the preset fine word. The gain calibration uses 10-cycle phases and skips the first 4 samples of each, because a new word reaches the oscillator 1.5 reference periods and three to four modulator clocks after the filter registers it. The band step that re-centring adds to the word is the register at 0x7, not yet measured by the logic itself.
 
 The filter's `skip`, `offset_active` and `floor_active` inputs take the trim's withheld sample, the calibration's word offset and the droop hold's floor. With all three inactive it computes exactly what it did before they were added.
+
+### Droop hold
+
+Hold is armed from the first lock after a start, once the trim has measured Ts/Tst, until the sequencer leaves TRACK. It rises on two slow samples in a row, each a per-cycle step of D with a wrap of Tin taken out (a move of 2 Ts/Tst), less the rise that the loop's last word change explains, above the step of a 6 % slow clock. A cycle with no Stop, whose D reads Ts/Tst while D was rising, and the sample after it also count as slow. Hold freezes the filter and loads it with the word of three cycles before. It falls four cycles after two normal samples in a row, or after 500 cycles.
+
+When hold falls, a word floor stands W1 below the held word, W1 being the fine-word change of 0.4 % of frequency (0.4 · 10.24 · Ts/Tst / S in Q7.5, truncated). After a time-out the word is also pinned at the floor with the filter stopped. The unwrapped steps of D are summed over windows of 256 samples. A window that lags by more than a quarter of Ts moves the floor on by W1/8 for each of the first four such windows, then by W1/2, W1, 2 W1 or 4 W1 for a lag of at least 2, 4, 8 or 16 Ts (0.78 to 6.25 %), and W1/4 below that. A window that does not lag nudges the pinned word by W1/2 toward the lock point and frees it at the next sample within the lock threshold, or at the end of the next window. The floor ends after 16 small errors in a row once the word is free. A band move of re-centring shifts the floor with the word, and a hold that rises while a floor stands keeps that floor. Whenever hold is armed and not active, a window that leads by more than 8 Ts (1.56 %) loads the word slower by W1, 2 W1 or 4 W1 for a lead of at least 8, 16 or 32 Ts.
 
 ## Registers
 

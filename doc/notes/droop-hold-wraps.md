@@ -16,8 +16,5 @@ The logic bench ran `pll_ctrl` in Verilator around the model (made-up corner of 
 
 With these, and with a time-out block that one normal step cleared, the case passed: hold covered the whole droop (1,250 cycles) and the output peaked at 1.0010 N fref.
 
-## Still failing
-The block after a 2 us time-out now needs two normal steps in a row, as the release does, so that a lasting supply step cannot hold the word for ever. With that rule the 5 us droop fails: after the time-out the loop tracks the wrapped phase of a clock 17 % slow, cannot pull in, drives the word slow, and ends 19 % off frequency three bands down. The loop needs a frequency re-acquisition after a time-out (the mean phase step during the hold gives the frequency error, and with the measured slope the word and band change that removes it) before the lasting-step cases can pass. The case stays in the logic bench as a listed miss until then.
-
-## What the fix must reconcile
-A re-acquisition that removes the whole frequency error at the time-out cannot serve the specification's 5 us droop: the droop outlasts the 2 us hold, so when the supply returns the re-acquired oscillator would run 17 % fast, far above 1.01 N fref. After a time-out the word may therefore move toward a faster clock only as fast as the rest of the longest droop allows: a floor that follows the slow clock by at most about 0.03 % of frequency a microsecond keeps a 5 us droop under 1.01 N fref (0.9 % at the time-out plus 3 us of slew), and a lasting 70 mV step (18 % at a sensitivity of 1.8) would then take about 600 us to track, with re-centring moving the band and `lock` low meanwhile. Whether that is acceptable, or the hold's 2 us limit must grow to cover the longest droop, is a change to the architecture's droop hold and needs its review before it is built.
+## After the time-out
+With the hold's 2 us time-out, a 5 us droop first failed: the loop tracked the wrapped phase of a clock 17 % slow, could not pull in, and ended 19 % off frequency three bands down. The redesign that replaced the plain release after a time-out is described in `droop-hold-time-out.md`.
