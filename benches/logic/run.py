@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # Logic bench runner
 import argparse
+import concurrent.futures
 import hashlib
 import json
-import os
+import multiprocessing
 import resource
 import sys
 import time
@@ -20,6 +21,7 @@ from benches.logic import cases, reset  # noqa: E402
 BUILD = ROOT / "build" / "logic"
 TOPLEVEL = "pll_ctrl"
 BUILD_JOBS = 2
+WORKERS = 3
 UNREACHABLE_CASE = "unreachable_tt"
 PARAMETER_WIDTHS = {"ENABLE": 1, "PRESET_START": 1, "HOLD": 1, "TRIM_ENABLE": 1, "RATIO": 5, "PRESET_BAND": 6,
                     "PRESET_FINE": 12, "PRESET_DTARGET": 16, "KP": 12, "KI": 16, "SLOPE": 12, "BAND_STEP": 12}
@@ -63,9 +65,13 @@ def build(simulator, parameters):
     return folder
 
 
-def run_case(simulator, name, duration):
-    setup = cases.set_up(cases.CASES[name])
-    folder = build(simulator, setup.parameters)
+# The runner that built the models, which forked workers inherit: a runner can only test after a build
+BUILT = {}
+
+
+def run_built(name, folder, duration):
+    """Run one case on its built model, in a worker of its own so that cases can run side by side."""
+    simulator = BUILT["runner"]
     case_dir = BUILD / name
     case_dir.mkdir(parents=True, exist_ok=True)
     result_file = case_dir / "result.json"
@@ -90,6 +96,22 @@ def run_case(simulator, name, duration):
     result = json.loads(result_file.read_text())
     result["figures"]["run_seconds"] = wall
     return result
+
+
+def build_all(simulator, names):
+    """Build each set of preset parameters once, in turn, and name each case's model or its build failure."""
+    folders = {}
+    built = {}
+    for name in names:
+        parameters = cases.set_up(cases.CASES[name]).parameters
+        key = tuple(sorted(parameters.items()))
+        if key not in built:
+            try:
+                built[key] = build(simulator, parameters)
+            except BenchError as error:
+                built[key] = error
+        folders[name] = built[key]
+    return folders
 
 
 def report(result):
@@ -120,29 +142,38 @@ def main(argv=None):
     parser.add_argument("--duration", type=float, help="run length in us instead of each case's own")
     arguments = parser.parse_args(argv)
 
-    # Keep the C++ build to two jobs, unoptimised: each parameter set is a fresh build, and the run's time goes
-    # to Python rather than to the compiled model
+    # Keep the C++ build to two jobs
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
-    os.environ["MAKEFLAGS"] = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
     simulator = cocotb_runner.get_runner("verilator")
 
     failures = 0
     status = 0
     flagged = None
-    for name in arguments.case or list(cases.CASES):
-        try:
-            result = run_case(simulator, name, arguments.duration)
-        except BenchError as error:
-            print(f"case {name}: FAIL {error}", flush=True)
-            failures += 1
-            status = 1
+    names = arguments.case or list(cases.CASES)
+    wall = time.perf_counter()
+    folders = build_all(simulator, names)
+    BUILT["runner"] = simulator
+
+    # Run the cases side by side and report them in order
+    with concurrent.futures.ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("fork")) as pool:
+        pending = {name: pool.submit(run_built, name, folders[name], arguments.duration)
+                   for name in names if not isinstance(folders[name], BenchError)}
+        for name in names:
+            try:
+                if isinstance(folders[name], BenchError):
+                    raise folders[name]
+                result = pending[name].result()
+            except BenchError as error:
+                print(f"case {name}: FAIL {error}", flush=True)
+                failures += 1
+                status = 1
+                if name == UNREACHABLE_CASE:
+                    flagged = 0
+                continue
+            report(result)
+            failures += not result["passed"]
             if name == UNREACHABLE_CASE:
-                flagged = 0
-            continue
-        report(result)
-        failures += not result["passed"]
-        if name == UNREACHABLE_CASE:
-            flagged = unreachable_flagged(result)
+                flagged = unreachable_flagged(result)
 
     # Run the Icarus reset test once
     try:
@@ -158,6 +189,7 @@ def main(argv=None):
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    print(f"wall_minutes = {(time.perf_counter() - wall) / 60:.2f}")
     return status
 
 

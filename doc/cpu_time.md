@@ -48,6 +48,7 @@ Measured one bench at one corner at a time with `signoff sim`, while other simul
 |---|---|---|---|---|
 | `tdc_sweep` | 14.6 min (8 min elapsed) | 17.6 min (10 min) | 14.1 min (8 min) | two sweeps of 24 Start instants side by side |
 | `div` | 12.1 min (8 min) | 13.5 min (7 min) | 9.8 min (6 min) | every ratio at the corner's test frequency, 4.0 and 2.0 GHz, and faster probes |
+| `logic` (no corners) | 11.15 min (4.64 min elapsed) | | | every case of `python3 -m benches.logic.run` as committed after 2e7aef8, 27 cases, 6 Verilator builds of about 33 s of CPU each from an empty build folder, then three cases side by side, on an otherwise idle machine (with two side by side: 9.91 min, 5.09 min elapsed); the loop itself took 1.6 to 4.4 s of CPU for each 20 us of closed loop |
 
 ## Benches outside the sign-off
 
@@ -56,5 +57,4 @@ Measured one bench at one corner at a time with `signoff sim`, while other simul
 | TDC calibration run | 3.5 min for 20 ns | TDC alone, 2 ps steps |
 | `tdc_psr` | more than 80 min a record | two 100-cycle records side by side, 1 ps steps; run outside CI as `make tdc-psr` |
 | logic tests (`tests/test_rtl.py`) | 22 s | Icarus testbenches, Yosys synthesis, Verilator lint |
-| logic bench (`python3 -m benches.logic.run --duration 20`, preset-lock case) | 20 us of closed loop (5,000 cycles): 2.0 to 4.9 s of CPU time for the loop; 5.4 to 8.3 s for the whole runner without a rebuild, and about 29 s of CPU to build `pll_ctrl` with Verilator | `pll_ctrl` in Verilator under cocotb around the model's oscillator, divider and TDC, on a machine with a load average near 5; not in the sign-off yet |
-| logic bench, every case (`python3 -m benches.logic.run`) | 0.17 CPU-minutes for the preset lock (2 us) and the cold start at tt (30 us) | printed as `cpu_minutes` by the runner; CPU of the Verilator build not counted when the build is reused |
+| logic bench (`python3 -m benches.logic.run --duration 20`, preset-lock case) | 20 us of closed loop (5,000 cycles): 2.0 to 4.9 s of CPU time for the loop; 5.4 to 8.3 s for the whole runner without a rebuild, and about 29 s of CPU to build `pll_ctrl` with Verilator | `pll_ctrl` in Verilator under cocotb around the model's oscillator, divider and TDC, on a machine with a load average near 5 |

@@ -214,13 +214,27 @@ make logic
 
 which calls `python3 -m benches.logic.run`. To run some cases alone, give `--case NAME` once for each, and `--duration US` to change their length. The reset test runs once with any selection. The sign-off runs the same command as its bench `logic`, once and without corners (`signoff sim signoff/pll.toml logic`).
 
-| Case | What it checks |
-|---|---|
-| `preset_lock_tt` | Tin/Ts in the lock window and the frequency on target at the end, from the preset codes, and the first 100 cycles against `model.loop.run` from the same start |
-| `cold_start_tt` | band search, acquisition, gain calibration and trim from reset band 32 at mid-code, then lock |
-| `unreachable_tt` | a target that no band reaches, so `cal_error` is set at the end and `lock` never rises |
-| `one_count_below_band_tt` | a cold start with the target one count below band b+1 (lock at fine word 65.56 in band 41) |
-| `droop_10pct_tt` | a 10 % supply droop of 5 µs after lock, with no band search, `lock` low outside the lock window, and the output never above 1.01 N·fref |
+| Case | Parameter set | What it checks |
+|---|---|---|
+| `preset_lock_tt` | made-up | Tin/Ts in the lock window and the frequency on target at the end, from the preset codes, and the first 100 cycles against `model.loop.run` from the same start |
+| `cold_start_tt` | made-up | band search, acquisition, gain calibration and trim from reset band 32 at mid-code, then lock |
+| `unreachable_tt` | made-up | a target that no band reaches, so `cal_error` is set at the end and `lock` never rises |
+| `one_count_below_band_tt` | made-up | a cold start with the target one count below band b+1 (lock at fine word 65.56 in band 41) |
+| `cold_start_fit_tt`, `cold_start_ss`, `cold_start_ff` | tt, ss, ff | cold starts at N = 16, 16 and 8; the lock band is the table's nearest band (band 63 at ss and band 0 at ff, where the search looks for the word between mid-code and the far rail) |
+| `droop_10pct_tt`, `droop_10pct_ss`, `droop_10pct_ff` | tt, ss, ff | a 10 % droop of 5 µs with 1 ns edges after lock: no band search and no loss of lock, `lock` low whenever Tin/Ts leaves 0.43 to 0.49, the output never above 1.01 N·fref, lock again at the end |
+| `droop_during_floor_tt` | tt | a 1 µs droop, then a 5 µs droop during the first one's floor, with the same checks |
+| `ramp_70mv_tt` | tt | the supply ramps from 0.735 to 0.665 V over 10 µs in lock, with the same checks |
+| `lasting_step_down_tt`, `lasting_step_down_ff` | tt, ff | a lasting step from 0.735 to 0.665 V, tracked by the floor's moves and band re-centring, with the same checks |
+| `lasting_step_up_tt`, `lasting_step_up_ff` | tt, ff | a lasting step from 0.665 to 0.735 V, tracked by the leading windows and re-centring; the output's peak is reported, not checked, because the clock runs fast before any sample can act |
+| `lol_beyond_top_band_ss` | ss | locked in band 63, the supply falls 70 mV below the corner's 0.665 V: the word runs to its rail, re-centring runs out of bands, loss of lock restarts the search, which raises `cal_error` |
+| `gain_cal_plus5pct_tt`, `gain_cal_minus5pct_tt`, `gain_cal_plus10pct_tt`, `gain_cal_minus10pct_tt` | made-up | the DCO's gain off its nominal by ±5 % and ±10 %: the calibrated Kp and Ki bring the bandwidth within 5 MHz ±10 %, and the loop locks |
+| `gain_cal_droop_up_tt`, `gain_cal_droop_down_tt` | made-up | a droop during the calibration's up or down phase forces a repeat, and the result stays within the budget |
+| `trim_in_lock_tt` | made-up | 32 or more trim events in lock with Tin/Ts inside the window across each, and `Dtarget` steps under one code |
+| `register_writes_tt` | made-up | N = 7, N = 17 and band 64 refused with the sticky error set and cleared by writing one, in-range writes accepted, lock kept |
+| `reset_in_search_tt` | made-up | `rst_n` low during the band search: the sequencer starts again and locks |
+| `cold_start_fast3pct_tt` | made-up | acquisition starting 3 % fast: no hold and no loss of lock, one search, lock |
+
+The parameter sets `tests/cases/logic_tt.json`, `logic_ss.json` and `logic_ff.json` are written by `python3 -m benches.logic.corners` from a sign-off's model fit and DCO band table at each corner. The made-up set is `tests/cases/model_corner.json`.
 
 Every case prints `case NAME: pass` or `case NAME: FAIL` with the reasons, then a line with its model time, cycles, events and run times. The run ends with the figures that the sign-off judges, one `name = number` line each.
 
@@ -229,7 +243,8 @@ Every case prints `case NAME: pass` or `case NAME: FAIL` with the reasons, then 
 | `failures` | cases that failed their check or could not run |
 | `unreachable_flagged` | 1 when `unreachable_tt` ended with `cal_error` set and `lock` never up, else 0, printed only when that case runs |
 | `reset_unknowns` | outputs of `pll_ctrl` with an x or z bit at any checked instant of the reset test, from the assertion of reset on |
-| `cpu_minutes` | CPU time of the runner and its simulators |
+| `cpu_minutes` | CPU time of the runner, its builds and its simulators |
+| `wall_minutes` | wall time of the whole run, with three cases side by side after the builds |
 
 The command exits with a non-zero status when a Verilator build or a simulation fails, or when the reset test gives no count. In that last case the `reset_unknowns` line is missing. A case that runs and fails its check only adds to `failures`.
 
