@@ -179,6 +179,7 @@ class DroopHold:
             held_word = min(FINE_WORD_MAX, held_word + band_step)
         elif shift < 0:
             held_word = max(0, held_word - band_step)
+        floor_word = max(0, held_word - self.floor_step - offset)
 
         # Keep the sample and the words, and the word to go back to
         self.have_last = accepted
@@ -191,14 +192,13 @@ class DroopHold:
         elif pin_starts:
             self.restore_word = max(0, held_word - self.floor_step - (self.floor_offset if self.kept_floor else 0))
         elif lags:
-            self.restore_word = max(0, held_word - self.floor_step - offset)
+            self.restore_word = floor_word
         elif leads:
             self.restore_word = min(FINE_WORD_MAX, fine_word + self.lead_move(window_sum, dfull))
         elif nudges:
-            # Move the phase toward the lock point at 0.25 %, so the word is freed at a small error
-            floor = max(0, held_word - self.floor_step - offset)
+            # Move the phase toward the lock point at 0.2 %, so the word is freed at a small error
             half = self.floor_step >> 1
-            self.restore_word = max(0, floor - half) if late else min(FINE_WORD_MAX, floor + half)
+            self.restore_word = max(0, floor_word - half) if late else min(FINE_WORD_MAX, floor_word + half)
         self.word_third = self.word_before
         self.word_before = self.word_last
         self.word_last = fine_word

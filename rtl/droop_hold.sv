@@ -94,7 +94,7 @@ module droop_hold (
     logic [14:0]        offset_sum;
     logic [11:0]        offset_next, held_shifted;
     logic [12:0]        held_up;
-    logic [13:0]        floor_subtrahend, pin_subtrahend, floor_total;
+    logic [13:0]        pin_subtrahend, floor_total;
 
     logic               divide_start;
     logic [24:0]        dividend_scaled;
@@ -132,8 +132,9 @@ module droop_hold (
     assign normal_pair = decision && !slow && normal_last;
     assign hold_ends = hold && !releasing && (normal_pair || timed_out);
 
-    // Sum the phase steps over 256 samples while the floor stands; a window
-    // that lagged by over a quarter of Ts moves the floor on by W1/4
+    // Sum the phase steps over windows of 256 samples: one that lags by over
+    // a quarter of Ts while the floor stands moves the floor on, one that
+    // leads by over 8 Ts moves the word slower
     assign window_ends = armed && !hold && !releasing && decision && window_count == WINDOW_LAST_SAMPLE;
     assign window_sum_next = window_sum + 24'(delta);
     assign lags = window_ends && floor_active && window_sum_next > $signed({10'd0, dfull >> 1});
@@ -148,12 +149,14 @@ module droop_hold (
     end
     assign lead_sum = {3'd0, fine_word} + {1'b0, lead_move};
 
-    // After a window that did not lag, move the phase toward the lock point
-    // at 0.25 %, so the word is freed at a small error
-    assign nudges = window_ends && floor_active && !lags && !leads && lagging && !freeing && !e_small;
-    assign late = 16'($signed({d, 4'd0})) > dtarget;
+    // The floor after this window's move
     assign floor_now = {2'd0, floor_step} + {2'd0, offset_next};
     assign floor_word = ({2'd0, held_shifted} >= floor_now) ? 12'({2'd0, held_shifted} - floor_now) : 12'd0;
+
+    // After a window that did not lag, move the phase toward the lock point
+    // at 0.2 %, so the word is freed at a small error
+    assign nudges = window_ends && floor_active && !lags && !leads && lagging && !freeing && !e_small;
+    assign late = 16'($signed({d, 4'd0})) > dtarget;
     assign nudge_up = {1'b0, floor_word} + {2'd0, floor_step[11:1]};
     assign nudge_word = late ? ((floor_word >= {1'b0, floor_step[11:1]}) ? floor_word - {1'b0, floor_step[11:1]}
                                                                           : 12'd0)
@@ -180,7 +183,6 @@ module droop_hold (
                         : shift_down ? ((held_word >= band_step) ? held_word - band_step : 12'd0)
                         :              held_word;
     assign pin_subtrahend = {2'd0, floor_step} + (kept_floor ? {2'd0, floor_offset} : 14'd0);
-    assign floor_subtrahend = {2'd0, floor_step} + {2'd0, offset_next};
 
     // Keep the last sample and the last two words
     always_ff @(negedge clk_ref or negedge rst_n) begin
@@ -213,8 +215,7 @@ module droop_hold (
                 restore_word <= ({2'd0, held_shifted} >= pin_subtrahend) ? 12'({2'd0, held_shifted} - pin_subtrahend)
                                                                           : 12'd0;
             else if (lags)
-                restore_word <= ({2'd0, held_shifted} >= floor_subtrahend)
-                              ? 12'({2'd0, held_shifted} - floor_subtrahend) : 12'd0;
+                restore_word <= floor_word;
             else if (leads)
                 restore_word <= (lead_sum > 15'd4095) ? 12'hfff : lead_sum[11:0];
             else if (nudges)
