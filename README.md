@@ -119,7 +119,7 @@ The model's error is the largest difference of Tin between a run and the model's
 | Noise sources, transfer functions, jitter | `model/noise.py` | all of the above |
 | Loop, settling time, replay | `model/loop.py` | all of the above |
 
-The `model` bench (`make model`) measures the blocks on transistors at the corner, checks that every fitted parameter lies in its physical range, writes the fit to `corner.json` in its run folder, and prints `settle_ns` (the worse of a 4 % fast and a 4 % slow start, to within 0.3 %) and `jitter_ps` (1 to 125 MHz at 4.0 GHz) with the jitter of each source alone. Both are model figures. `python3 doc/plots/phase_noise.py corner.json doc/phase_noise_tt.png` draws the phase noise by source from a fit.
+The `model` bench (`make model`) measures the blocks on transistors at the corner, checks that every fitted parameter lies in its physical range, writes the fit to `corner.json` in its run folder, and prints `settle_ns` (the worse of a 4 % fast and a 4 % slow start, to within 0.3 %) and `jitter_ps` (1 to 125 MHz at 4.0 GHz) with the jitter of each source alone. It also prints `trim_jitter_on_ps` and `trim_jitter_off_ps`, the deterministic jitter over the same band of a noiseless model run in lock with the phase-centring trim on and off, which shows what the trim's masked cycles and `Dtarget` steps add. All are model figures. `python3 doc/plots/phase_noise.py corner.json doc/phase_noise_tt.png` draws the phase noise by source from a fit.
 
 ## Control logic and its bench
 
