@@ -23,7 +23,7 @@ SOURCES = {
     "loop.model_error_pct": "model replay of the loop bench's lock and step runs against those runs (settling form: "
                             "transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus)",
     "model": "phase-domain model fitted to the model bench's transistor block runs at the corner",
-    "logic": "logic simulation",
+    "logic": "logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test",
     "pnr": "logic flow",
 }
 

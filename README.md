@@ -39,7 +39,7 @@ Other targets run one bench at one corner through `signoff sim`: `make dco`, `ma
 The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit a8f61ab with an empty HOME on 8 cores (67 minutes, SIGNOFF FAIL only because the pending row of duty_low had become met; the row was then removed). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit ed456a2 with an empty HOME on 8 cores (66 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
@@ -80,6 +80,9 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | droop_stretch | `droop.stretch_pct` | tt | 13.34 | % | at least 6 | transistors, oscillator and spine, schematic |
 | droop_stretch | `droop.stretch_pct` | ss | 13.62 | % | at least 6 | transistors, oscillator and spine, schematic |
 | droop_stretch | `droop.stretch_pct` | ff | 12.41 | % | at least 6 | transistors, oscillator and spine, schematic |
+| logic_bench | `logic.failures` | tt | 0 |  | at most 0 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
+| logic_unreachable | `logic.unreachable_flagged` | tt | 1 |  | at least 1 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
+| logic_reset | `logic.reset_unknowns` | tt | 0 |  | at most 0 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
 | tdc_sweep_error | `tdc_sweep.max_error_codes` | tt | 0.5368 | codes | at most 1 | transistors, TDC bench, schematic |
 | tdc_sweep_error | `tdc_sweep.max_error_codes` | ss | 0.6622 | codes | at most 1 | transistors, TDC bench, schematic |
 | tdc_sweep_error | `tdc_sweep.max_error_codes` | ff | 0.537 | codes | at most 1 | transistors, TDC bench, schematic |

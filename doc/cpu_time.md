@@ -22,19 +22,20 @@ Most of the time goes into the TDC: its 11-stage ring, 11 sampling flops and two
 
 ## Benches in the sign-off
 
-Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit a8f61ab with an empty HOME on 8 cores, which took 67 minutes from install to verdict (510 CPU-minutes of user time). The loop bench ran at a scheduling priority of -5, which it asks for itself, and every time-out was doubled (`patience = 2`). At ff the loop bench's step run stopped on a time step too small with 4 ps steps and ran again with 3 ps steps, so that run took 2,832 s against 1,826 to 1,942 s at ss and tt. The run before it, of commit 6faf586 with the same benches, took 74.6 minutes (551 CPU-minutes).
+Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for). The figures below come from one whole sign-off, the run of `.ci/run` in a clean clone of commit ed456a2 with an empty HOME on 8 cores, which took 66 minutes from install to verdict (486 CPU-minutes of user time). The loop bench ran at a scheduling priority of -5, which it asks for itself, and every time-out was doubled (`patience = 2`). The run before it, of commit a8f61ab without the logic bench, took 67 minutes (510 CPU-minutes), and that of 6faf586 74.6 minutes (551 CPU-minutes).
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| `loop` | 96.0 min | 88.4 min | 116.1 min | block measurements, then the settling, step and ten-cycle transistor runs side by side; at ff the step run twice |
-| `model` | 18.5 min | 17.7 min | 17.3 min | at most three ngspice runs at a time |
-| `dco` | 10.7 min | 16.7 min | 7.4 min | two ngspice runs side by side, 1 ps steps |
-| `droop` | 4.8 min | 5.1 min | 4.9 min | four step phases, two at a time |
-| `spine` | 9.3 min | 9.6 min | 9.2 min | 20 seeds at 4.0 and 2.0 GHz, two runs at a time |
-| `tdc_sweep` | 14.3 min | 17.1 min | 13.6 min | two sweeps of 24 Start instants side by side |
-| `div` | 10.7 min | 13.0 min | 9.3 min | every ratio at the corner's test frequency, 4.0 and 2.0 GHz, and faster probes |
+| `loop` | 95.6 min | 89.8 min | 112.3 min | block measurements, then the settling, step and ten-cycle transistor runs side by side; at ff the step run stopped on a time step too small with 4 ps steps and ran again with 3 ps steps, as in the runs before |
+| `model` | 18.1 min | 17.4 min | 15.8 min | at most three ngspice runs at a time, and two noiseless model runs of 9,216 cycles for the trim's jitter |
+| `dco` | 10.2 min | 15.0 min | 6.2 min | two ngspice runs side by side, 1 ps steps |
+| `droop` | 3.8 min | 3.9 min | 3.6 min | four step phases, two at a time |
+| `spine` | 9.1 min | 9.7 min | 9.2 min | 20 seeds at 4.0 and 2.0 GHz, two runs at a time |
+| `tdc_sweep` | 10.6 min | 12.4 min | 10.2 min | two sweeps of 24 Start instants side by side |
+| `div` | 7.7 min | 8.9 min | 6.6 min | every ratio at the corner's test frequency, 4.0 and 2.0 GHz, and faster probes |
+| `logic` | 7.7 min (no corners) | | | 27 cases, 6 Verilator builds, three cases side by side; 6.5 minutes elapsed in the sign-off |
 
-The loop runs' time a reference cycle in that run, elapsed, at tt / ss / ff: settling run 79 / 74 / 82 s, step run 77 / 72 / 112 s (both tries at ff), ten-cycle transistor run 184 / 172 / 197 s.
+The loop runs' time a reference cycle in the run of a8f61ab, elapsed, at tt / ss / ff: settling run 79 / 74 / 82 s, step run 77 / 72 / 112 s (both tries at ff), ten-cycle transistor run 184 / 172 / 197 s.
 
 The sign-off of commit d80611b, without the loop bench's priority, took 66 minutes and failed with no loop figures at ff; there the loop runs were reniced by hand 40 to 50 minutes in, because each came near the 60-minute limit of an ngspice run.
 

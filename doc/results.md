@@ -1,6 +1,6 @@
 # Results
 
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit a8f61ab with an empty HOME on 8 cores (67 minutes, SIGNOFF FAIL only because the pending row of duty_low had become met; the row was then removed). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit ed456a2 with an empty HOME on 8 cores (66 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
@@ -41,6 +41,9 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | droop_stretch | `droop.stretch_pct` | tt | 13.34 | % | at least 6 | transistors, oscillator and spine, schematic |
 | droop_stretch | `droop.stretch_pct` | ss | 13.62 | % | at least 6 | transistors, oscillator and spine, schematic |
 | droop_stretch | `droop.stretch_pct` | ff | 12.41 | % | at least 6 | transistors, oscillator and spine, schematic |
+| logic_bench | `logic.failures` | tt | 0 |  | at most 0 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
+| logic_unreachable | `logic.unreachable_flagged` | tt | 1 |  | at least 1 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
+| logic_reset | `logic.reset_unknowns` | tt | 0 |  | at most 0 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
 | tdc_sweep_error | `tdc_sweep.max_error_codes` | tt | 0.5368 | codes | at most 1 | transistors, TDC bench, schematic |
 | tdc_sweep_error | `tdc_sweep.max_error_codes` | ss | 0.6622 | codes | at most 1 | transistors, TDC bench, schematic |
 | tdc_sweep_error | `tdc_sweep.max_error_codes` | ff | 0.537 | codes | at most 1 | transistors, TDC bench, schematic |
@@ -50,3 +53,37 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | div4_count | `div.div4_errors` | tt | 0 |  | at most 0 | transistors, divider bench, schematic |
 | div4_count | `div.div4_errors` | ss | 0 |  | at most 0 | transistors, divider bench, schematic |
 | div4_count | `div.div4_errors` | ff | 0 |  | at most 0 | transistors, divider bench, schematic |
+
+## Logic bench cases
+
+Each case ran `pll_ctrl` in Verilator closed around the phase-domain model (model and RTL, no transistors) in the sign-off's `logic` bench of the same run; `python3 doc/results.py` generated this table from the cases' `build/logic/<case>/result.json`.
+
+| Case | Verdict | lock rose, us | peak output / N fref | band at the end | band moves | Reason |
+|---|---|---|---|---|---|---|
+| `preset_lock_tt` | pass |  |  |  |  |  |
+| `cold_start_tt` | pass | 11.41 |  | 41 |  |  |
+| `unreachable_tt` | pass |  |  | 63 |  |  |
+| `one_count_below_band_tt` | pass | 12.47 |  | 41 |  |  |
+| `droop_10pct_tt` | pass | 12.54 | 1.0082 | 39 | 0 |  |
+| `droop_10pct_ss` | pass | 17.79 | 1.0059 | 63 | 0 |  |
+| `droop_10pct_ff` | pass | 17.96 | 1.0080 | 0 | 0 |  |
+| `droop_during_floor_tt` | pass | 12.54 | 1.0064 | 39 | 0 |  |
+| `ramp_70mv_tt` | pass | 11.48 | 1.0013 | 37 | 3 |  |
+| `lasting_step_down_tt` | pass | 11.48 | 1.0025 | 37 | 3 |  |
+| `lasting_step_up_tt` | pass | 11.41 | 1.2725 | 40 | 4 |  |
+| `lasting_step_down_ff` | pass | 12.54 | 1.0032 | 20 | 2 |  |
+| `lasting_step_up_ff` | pass | 11.42 | 1.3379 | 21 | 3 |  |
+| `lol_beyond_top_band_ss` | pass |  |  |  |  |  |
+| `cold_start_fit_tt` | pass | 12.54 |  | 39 |  |  |
+| `cold_start_ss` | pass | 17.79 |  | 63 |  |  |
+| `cold_start_ff` | pass | 17.96 |  | 0 |  |  |
+| `gain_cal_plus5pct_tt` | pass | 11.41 |  | 41 |  |  |
+| `gain_cal_minus5pct_tt` | pass | 11.41 |  | 41 |  |  |
+| `gain_cal_plus10pct_tt` | pass | 11.46 |  | 41 |  |  |
+| `gain_cal_minus10pct_tt` | pass | 11.42 |  | 41 |  |  |
+| `gain_cal_droop_up_tt` | pass | 11.50 |  | 41 |  |  |
+| `gain_cal_droop_down_tt` | pass | 11.50 |  | 41 |  |  |
+| `trim_in_lock_tt` | pass | 11.41 |  | 41 |  |  |
+| `register_writes_tt` | pass |  |  |  |  |  |
+| `reset_in_search_tt` | pass | 15.42 |  | 41 |  |  |
+| `cold_start_fast3pct_tt` | pass | 12.54 |  | 32 |  |  |
