@@ -128,10 +128,9 @@ class DroopHold:
             return step << 1
         return step
 
-    def droop_step(self, d, slope, dfull):
-        """Delta_droop in Q.4 codes for a sample d against the stored history."""
-        rise = loop_rise(slope, self.word_last - self.word_before)
-        return step_in_cycle(d, self.d_last, dfull) - rise
+    def droop_step(self, delta, slope):
+        """Delta_droop in Q.4 codes for the phase step `delta` of a sample, less the rise of the last word change."""
+        return delta - loop_rise(slope, self.word_last - self.word_before)
 
     def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small, shift=0, band_step=0,
                 dtarget=0):
@@ -154,9 +153,10 @@ class DroopHold:
         decision = accepted and self.have_last
         # A cycle with no Stop reads D at Ts/Tst and splits a slow step in two, so it and the cycle after are slow
         # when D was rising into it
+        delta = step_in_cycle(d, self.d_last, dfull)
         stopless = (accepted and self.have_last and dfull > STOPLESS_MARGIN
-                    and (d << 4) >= dfull - STOPLESS_MARGIN and step_in_cycle(d, self.d_last, dfull) >= 0)
-        slow = self.droop_step(d, slope, dfull) > threshold(dfull) or stopless or self.stopless_last
+                    and (d << 4) >= dfull - STOPLESS_MARGIN and delta >= 0)
+        slow = self.droop_step(delta, slope) > threshold(dfull) or stopless or self.stopless_last
         releasing = self.release_count != 0
         hold_rises = (armed and not self.hold and decision and slow and self.slow_last and not self.blocked
                       and not self.pinned)
@@ -166,7 +166,7 @@ class DroopHold:
         hold = self.hold
         window_ends = (armed and not self.hold and not releasing and decision
                        and self.window_count == WINDOW_SAMPLES - 1)
-        window_sum = self.window_sum + step_in_cycle(d, self.d_last, dfull)
+        window_sum = self.window_sum + delta
         lags = window_ends and self.floor_active and window_sum > dfull >> 1
         leads = window_ends and window_sum < -(dfull << 3)
         pin_starts = armed and releasing and self.release_count == 1 and self.after_time_out

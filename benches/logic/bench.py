@@ -161,13 +161,6 @@ async def read_registers(dut, addresses):
     return values
 
 
-async def read_status(dut):
-    """The status register (address 0xB) after the run."""
-    dut.bus_addr.value = 0xB
-    await Timer(1, "ps")
-    return int(dut.bus_rdata.value)
-
-
 @cocotb.test()
 async def logic_case(dut):
     name = os.environ["LOGIC_CASE"]
@@ -193,7 +186,7 @@ async def logic_case(dut):
     if error is None:
         pins = {name: int(getattr(dut, name).value) for name in ("lock", "cal_error", "hold_out", "lol")
                 if hasattr(dut, name)}
-        pins["status"] = await read_status(dut)
+        pins["status"] = (await read_registers(dut, [STATUS_ADDRESS]))[STATUS_ADDRESS]
         pins["status_by_cycle"] = status
         if script is not None:
             pins["bus"] = script.results()
