@@ -8,19 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import kitcells
+from benchlib import dcotune
 from benchlib import measure
 from benchlib import spicerun
 
-try:
-    import dcotune
-except ImportError:
-    dcotune = None
-
 TARGETS = (4.0e9, 2.0e9)
 SEEDS = range(1, 21)
-SETTLE_PERIODS = 1
-MEASURED_PERIODS = 2
+# The ring starts from its .ic, so the duty is read only after ten whole periods
+SETTLE_PERIODS = 10
+MEASURED_PERIODS = 8
 SURVEY_BANDS = (0, 16, 32, 48, 63)
 # The ring starts from its .ic and gives its first rising edge within this many periods
 FIRST_EDGE_PERIODS = 0.8
@@ -31,8 +27,6 @@ NODES = ["clk_in", "rep1_in", "rep1_out", "rep2_in", "rep2_out", "rep3_in", "rep
 REPEATER_INPUTS = ["rep1_in", "rep2_in", "rep3_in", "rep4_in"]
 SEGMENTS = [("clk_in", "rep1_in"), ("rep1_out", "rep2_in"), ("rep2_out", "rep3_in"), ("rep3_out", "rep4_in")]
 LEVELS = ["dco.sp", "spine.sp"]
-STAND_IN = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "INVx13_ASAP7_75t_R"]
-STAND_IN_PARALLEL = 4
 
 
 class DutyError(measure.MeasureError):
@@ -91,13 +85,15 @@ def seeded_header(folder):
 
 def make_deck(title, body, seed, folder):
     header, unseeded = seeded_header(folder)
-    text = spicerun.deck(title, body, includes=LEVELS if use_dco() else ["spine.sp"],
-                         mismatch=seed is not None, seed=seed)
+    text = spicerun.deck(title, body, includes=LEVELS, mismatch=seed is not None, seed=seed)
     return text.replace(f".include {header}", f".include {unseeded}", 1)
 
 
-def use_dco():
-    return dcotune is not None and (spicerun.SPICE / "dco.sp").is_file()
+def check_levels():
+    """Fail before any run when a SPICE level that the bench drives is missing."""
+    for name in LEVELS:
+        if not (spicerun.SPICE / name).is_file():
+            raise spicerun.SimError(f"missing SPICE level {spicerun.SPICE / name}: the spine is driven by the DCO alone")
 
 
 def dco_source(band, fine):
@@ -111,21 +107,6 @@ xdco {ports} clk_in clk_div vdd_dco 0 dco
 Cdivider clk_div 0 {{{DIVIDER_FARADS}*cscale}}
 {chr(10).join(lines)}
 .ic v(xdco.ring1)=0 v(xdco.ring2)={{vdd}} v(xdco.ring3)=0 v(xdco.ring4)={{vdd}}
-"""
-
-
-def stand_in_source(frequency):
-    period = 1.0 / frequency
-    edge = 0.2 * period
-    first, second, last = (kitcells.name(cell) for cell in STAND_IN)
-    drivers = "\n".join(f"xdriver{index} 0 vdd_src stand_b clk_in {last}" for index in range(STAND_IN_PARALLEL))
-    return f"""
-{kitcells.subckts(STAND_IN)}
-Vsrc vdd_src 0 {{vdd}}
-Vclock clock 0 pulse(0 {{vdd}} {0.25 * period:.4e} {edge:.4e} {edge:.4e} {0.5 * period - edge:.4e} {period:.4e})
-xstand_a 0 vdd_src clock stand_a {first}
-xstand_b 0 vdd_src stand_a stand_b {second}
-{drivers}
 """
 
 
@@ -204,16 +185,12 @@ def main():
     corner = spicerun.corner()
     folder = spicerun.workdir()
     began = time.time()
-    real = use_dco()
-    if real:
-        print("spine: driven by the DCO (spice/dco.sp), its transistors mismatched too", flush=True)
-        codes = find_codes()
-        sources = {target: dco_source(*codes[target]) for target in TARGETS}
-        for target in TARGETS:
-            print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}", flush=True)
-    else:
-        print("spine: no DCO yet; driven by a stand-in of kit inverters from a clean source", flush=True)
-        sources = {target: stand_in_source(target) for target in TARGETS}
+    check_levels()
+    print("spine: driven by the DCO (spice/dco.sp), its transistors mismatched too", flush=True)
+    codes = find_codes()
+    sources = {target: dco_source(*codes[target]) for target in TARGETS}
+    for target in TARGETS:
+        print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}", flush=True)
 
     # Nominal runs, then every seed at both frequencies
     jobs = []
@@ -275,11 +252,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, measure.MeasureError, kitcells.KitError) as error:
+    except (spicerun.SimError, measure.MeasureError, dcotune.TuneError) as error:
         print(f"spine: {error}", file=sys.stderr)
         sys.exit(1)
-    except Exception as error:
-        if dcotune is not None and isinstance(error, dcotune.TuneError):
-            print(f"spine: {error}", file=sys.stderr)
-            sys.exit(1)
-        raise

@@ -1,4 +1,10 @@
 # Spine bench measurement tests
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -83,7 +89,7 @@ def square(time, period, duty, delay, vdd=0.7, ramp=5e-12):
 def test_analyse_known_waveforms(tmp_path):
     print("duty, swing, slew, power and delays from a synthetic spine run")
     period, vdd = 250e-12, 0.7
-    time = np.arange(0.0, 8 * period, 0.1e-12)
+    time = np.arange(0.0, (spine.SETTLE_PERIODS + spine.MEASURED_PERIODS + 3) * period, 0.1e-12)
     delays = {"clk_in": 0.0, "rep1_in": 10e-12, "rep1_out": 20e-12 + 0.5 * period,
               "rep2_in": 30e-12 + 0.5 * period, "rep2_out": 40e-12, "rep3_in": 50e-12,
               "rep3_out": 60e-12 + 0.5 * period, "rep4_in": 70e-12 + 0.5 * period, "clk_tile": 80e-12}
@@ -125,3 +131,26 @@ def test_header_loses_its_seed(tmp_path, monkeypatch):
     assert original == header
     assert "seed" not in text
     assert ".temp 25" in text and ".include models.pm" in text and ".param vdd=0.7" in text
+
+
+def test_bench_fails_without_the_dco(tmp_path):
+    print("a copy of the project without spice/dco.sp must fail the bench before any run")
+    root = Path(spine.__file__).resolve().parent.parent
+    copy = tmp_path / "project"
+    for folder in ("benches", "benchlib", "model", "spice"):
+        shutil.copytree(root / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "spice" / "dco.sp").unlink()
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 25\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7",
+                       SIGNOFF_TEMP="25", SIGNOFF_RSCALE="1", SIGNOFF_CSCALE="1", SIGNOFF_CWIRE="1.5e-16",
+                       SIGNOFF_VTH_SIGMA="0.015")
+    done = subprocess.run([sys.executable, "-m", "benches.spine"], cwd=copy, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "dco.sp" in done.stderr
+    assert "duty_low_pct" not in done.stdout
+    assert not (tmp_path / "run").exists() or not any((tmp_path / "run").glob("**/*.sp"))
