@@ -225,8 +225,8 @@ still to come.
      - moderate
      - Measure over at least 8 periods after 10 settled ones; a missing part
        fails.
-     - ``spine`` bench and its unit tests; not changed yet:
-       ``spine_settled_periods``
+     - ``spine`` bench (8 periods after 10 settled ones at every seed);
+       ``tests/test_spine.py`` (``test_bench_fails_without_the_dco``)
    * - B6
      - The whole transistor loop costs 75 to 102 s a reference cycle, so lock
        rests on a settling run with a behavioural DCO.
@@ -415,3 +415,135 @@ No requirement was eased.
      - W1 of 0.4 %, and W1/8 moves in the first four windows, so a 5 us droop
        ends at most 0.55 % above the held frequency.
      - logic bench ``droop_10pct_ss`` (the lock word at fine code 25)
+
+Review of the model and logic build, and of the revised plan
+------------------------------------------------------------
+
+The landing with the model, the logic bench and the droop hold was read and
+measured against the specification (cases M1 to M9), and the plan's revisions
+after it were read again by arithmetic on the plan's own linearised loop
+(cases Q1 to Q5). No requirement was eased. Where a fix is not built yet, the
+last column names its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The spine bench imported the oscillator's code search by an old name
+       inside ``try``, caught the ``ImportError`` and drove the spine from kit
+       inverters on a clean source, so ``duty_low`` (49.1 / 50.1 / 48.4 %)
+       left the pending list on a stand-in. Driven by the DCO it gives
+       45.0 / 37.9 / 47.0 % low at tt / ss / ff.
+     - serious
+     - The stand-in and the caught import go; a missing DCO, level or import
+       fails the bench, which prints the band and fine code it runs at, and
+       reads each duty over 8 periods after 10 settled ones.
+     - ``spine`` bench at every corner; ``tests/test_spine.py``
+       (``test_bench_fails_without_the_dco``); ``duty_low`` is back on the
+       pending list until the DCO-driven figure meets it
+   * - M2
+     - The model shapes the TDC's skew noise by the ring's first difference,
+       where every mode change leaves its displacement in the ring, so the
+       skew term sits about 9 dB low over the jitter band.
+     - minor
+     - Unshaped skew term with a test against a hand-worked answer.
+     - ``model_tdc_skew``
+   * - M3
+     - The TDC ring's own phase noise, first-order shaped and independent of
+       Tin in an IRO, is missing from the model (about 0.3 ps at the output
+       by estimate, near the DCO's thermal term).
+     - serious
+     - The model bench measures the ring's impulse sensitivity function and
+       ``.noise`` as it does the DCO's, and the model adds the shaped term.
+     - ``model_tdc_ring_noise``
+   * - M4
+     - The fitted DCO noise gives a figure of merit of -167 dBc/Hz, 2 dB
+       beyond the thermal limit of an inverter ring.
+     - minor
+     - The model bench prints the ring's supply current and figure of merit,
+       and a noisy transient of the ring checks the scaling once.
+     - ``dco_noise_check``
+   * - M5
+     - The bandwidth was stated only as the proportional crossover, while the
+       closed loop's -3 dB point lies near 11 MHz with 2 dB of peaking.
+     - minor
+     - The plan states the convention; the datasheet gives crossover, -3 dB
+       point and peaking from the model.
+     - ``make-datasheet``
+   * - M6
+     - The logic bench's plant ignores the ``ratio`` pin, so no written N is
+       ever simulated.
+     - serious
+     - The plant's divider loads ``ratio`` at its own output edge, and cases
+       change N during a search and in lock.
+     - ``logic_ratio_pin``
+   * - M7
+     - The whole ``.ci/run`` took 360 to 550 CPU-minutes before the
+       rejection bench, the flow and the four faults, which would add about
+       250.
+     - serious
+     - CI within 700 CPU-minutes and 100 minutes on 8 cores, every bench
+       within its budget.
+     - ``doc/cpu_time.md`` from each whole run; the benches still to come
+       stand under ``pll:spec:tdc_rejection``, ``flow`` and the four
+       ``fault-`` keys
+   * - M8
+     - The model takes the ring's flicker as one summed current, so the
+       pull-down's and pull-up's independent sources cancel through the ISF's
+       opposite lobes (1/f^3 corner at 270 Hz at tt).
+     - minor
+     - Each device's noise is its own source with its own effective ISF.
+     - ``model_flicker_by_device``
+   * - M9
+     - A 1 % frequency step in the settling form agreed with the model only
+       within 17.3 %, against 5.5 % for the bench's 0.5 % step; the run turns
+       back a cycle early near the gear's threshold.
+     - serious
+     - Compare the RTL's words in such a run with the model's, mend the
+       model or the RTL, and keep a 1 % step run in ``make loop``.
+     - ``model_large_step``
+   * - Q1
+     - By arithmetic a droop of about 100 ns slips Tin by several Ts while
+       hold keeps the word, and a filter restarting on the wrapped error could
+       ask for 7 % more frequency. Droops of 50 ns to 1.9 us in a scratch copy
+       of the logic bench stayed at or below 1.0070 N fref.
+     - minor
+     - No change of mechanism; cases of 50 ns to 1.9 us droops at several
+       release phases hold the output at or below 1.01 N fref.
+     - ``logic_short_droops``
+   * - Q2
+     - At N = 8 the word's latency grows to about 3.8 Ts, the gear keeps 21
+       to 22 degrees of margin and the model settles in 324 to 352 ns.
+     - serious
+     - Settling judged at N = 8, 12 and 16; the gear keeps 30 degrees of
+       margin at N = 8.
+     - ``settle_over_n``
+   * - Q3
+     - A 24-cycle run from 0.03 Ts off still carries the loop's own tail
+       over cycles 16 to 24 (0.4537 in the model with an exact lock point),
+       so its mean is not the lock point.
+     - serious
+     - The static offset, run less the model's replay over cycles 16 to 24,
+       within +-0.004 Ts; matched pin drivers for the residual path offset.
+     - ``tin_offset`` and ``matched_tdc_pins``
+   * - Q4
+     - At 197 s a reference cycle the whole-transistor run needs 79
+       CPU-minutes in one serial run, and the rejection bench's records
+       93 to 96 CPU-minutes at 1 ps steps.
+     - serious
+     - The primary form only where its 24 cycles fit 30 CPU-minutes; every
+       bench with a budget, summing to 690 CPU-minutes.
+     - ``whole_transistor_loop``; ``doc/cpu_time.md``
+   * - Q5
+     - At ss and N = 16 every cold start takes the far-rail branch, and a
+       70 mV droop over half of that window brings the count under target,
+       so ``cal_error`` rises although the target is reachable.
+     - serious
+     - ``cal_error`` only after the far-rail count misses in three windows.
+     - ``band_search_three_windows``
