@@ -73,6 +73,7 @@ class DroopHold:
     hold: bool = False
     slow_last: bool = False
     stopless_last: bool = False
+    slow_sample: bool = False
     kept_floor: bool = False
     normal_last: bool = False
     blocked: bool = False
@@ -135,8 +136,8 @@ class DroopHold:
     def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small, shift=0, band_step=0,
                 dtarget=0):
         """Register one falling edge and return (hold, floor_active, word_floor) after it; `restore`,
-        `restore_word` and `pinned` are left on the object. `shift` is +1 or -1 on the edge where band
-        re-centring moves the band up or down and the word with it by `band_step`."""
+        `restore_word`, `pinned` and `slow_sample` are left on the object. `shift` is +1 or -1 on the edge where
+        band re-centring moves the band up or down and the word with it by `band_step`."""
         if not D_MIN <= d <= D_MAX:
             raise ValueError(f"D {d} does not fit the 10-bit input")
         if not (0 <= fine_word <= FINE_WORD_MAX and 0 <= dfull < 1 << 14 and 0 <= slope < 1 << 12
@@ -183,6 +184,7 @@ class DroopHold:
 
         # Keep the sample and the words, and the word to go back to
         self.have_last = accepted
+        self.slow_sample = decision and slow
         if accepted:
             self.d_last = d
             self.stopless_last = stopless

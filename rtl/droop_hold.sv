@@ -21,7 +21,8 @@ module droop_hold (
     output logic [11:0]       restore_word,
     output logic              floor_active,
     output logic [11:0]       word_floor,
-    output logic              pinned
+    output logic              pinned,
+    output logic              slow_sample
 );
 
     // Hold lasts 500 cycles (2 us) at most
@@ -190,6 +191,7 @@ module droop_hold (
             d_last      <= '0;
             have_last   <= 1'b0;
             stopless_last <= 1'b0;
+            slow_sample <= 1'b0;
             word_last    <= '0;
             word_before  <= '0;
             word_third   <= '0;
@@ -198,6 +200,9 @@ module droop_hold (
             restore_word <= '0;
         end else begin
             have_last   <= accepted;
+
+            // The slow test runs armed or not, for the duty search's decisions
+            slow_sample <= decision && slow;
             if (accepted) begin
                 d_last        <= d;
                 stopless_last <= stopless;

@@ -10,5 +10,6 @@ rtl/trim.sv
 rtl/lock_detect.sv
 rtl/droop_hold.sv
 rtl/recentre.sv
+rtl/duty_search.sv
 rtl/pll_regs.sv
 rtl/pll_ctrl.sv

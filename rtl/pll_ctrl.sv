@@ -14,6 +14,7 @@ module pll_ctrl #(
     parameter logic [15:0]        KI             = 16'd682,
     parameter logic [11:0]        SLOPE          = 12'd98,
     parameter logic [11:0]        BAND_STEP      = 12'd320,
+    parameter logic [5:0]         PRESET_DUTY    = 6'd32,
     parameter int                 CAL_PHASE      = 10,
     parameter int                 CAL_SETTLE     = 4
 ) (
@@ -24,6 +25,7 @@ module pll_ctrl #(
     input  logic [10:0] phase,
     input  logic [4:0]  turns_a,
     input  logic [4:0]  turns_b,
+    input  logic        dcc_high,
     input  logic [3:0]  bus_addr,
     input  logic [15:0] bus_wdata,
     input  logic        bus_we,
@@ -32,21 +34,24 @@ module pll_ctrl #(
     output logic [6:0]  fine,
     output logic [4:0]  ratio,
     output logic        stop_mask,
+    output logic [5:0]  duty,
+    output logic        dcc_az,
     output logic        lock,
     output logic        hold_out,
     output logic        lol,
     output logic        cal_error
 );
 
-    typedef enum logic [2:0] {
-        IDLE,
-        LOAD,
-        SEARCH,
-        ACQUIRE,
-        CALIBRATE,
-        TRIM,
-        TRACK,
-        FAILED
+    typedef enum logic [3:0] {
+        IDLE      = 4'd0,
+        LOAD      = 4'd1,
+        SEARCH    = 4'd2,
+        ACQUIRE   = 4'd3,
+        CALIBRATE = 4'd4,
+        TRIM      = 4'd5,
+        TRACK     = 4'd6,
+        FAILED    = 4'd7,
+        DUTY      = 4'd8
     } sequence_state_t;
 
     // Acquisition ends after this many samples in a row within 8 codes, out of gear
@@ -56,7 +61,7 @@ module pll_ctrl #(
     logic rst_ref_n, rst_sd_n, rst_div_n;
 
     logic               enable, preset_start, open_loop, trim_enable;
-    logic [5:0]         preset_band;
+    logic [5:0]         preset_band, preset_duty;
     logic [11:0]        preset_fine;
     logic signed [15:0] preset_dtarget;
     logic [11:0]        kp_nominal, slope_nominal, band_step;
@@ -105,6 +110,7 @@ module pll_ctrl #(
     logic [5:0]  move_band;
     logic [11:0] move_word;
     logic        lol_enable, lol_pulse, lol_seen;
+    logic        slow_sample, duty_start, duty_busy, duty_done, duty_slow;
 
     // Release reset per clock domain
     reset_sync reset_ref (
@@ -137,7 +143,8 @@ module pll_ctrl #(
         .KP             (KP),
         .KI             (KI),
         .SLOPE          (SLOPE),
-        .BAND_STEP      (BAND_STEP)
+        .BAND_STEP      (BAND_STEP),
+        .PRESET_DUTY    (PRESET_DUTY)
     ) regs (
         .clk_ref              (clk_ref),
         .rst_n                (rst_ref_n),
@@ -157,6 +164,7 @@ module pll_ctrl #(
         .ki                   (ki_nominal),
         .slope                (slope_nominal),
         .band_step            (band_step),
+        .preset_duty          (preset_duty),
         .status_band          (band_word),
         .status_gear          (gear),
         .status_fine          (fine_word),
@@ -170,17 +178,19 @@ module pll_ctrl #(
         .status_sequence      (sequence_state),
         .status_kp            (kp),
         .status_ki            (ki),
-        .status_dfull         (dfull)
+        .status_dfull         (dfull),
+        .status_duty          (duty)
     );
 
     // Sequence: a preset start loads the registers and tracks; a cold start
-    // searches the band, acquires from mid-code, calibrates the gains and
-    // measures Ts/Tst before lock may rise. Every loop register runs on the
-    // falling edge of clk_ref, after the TDC capture.
+    // searches the band, acquires from mid-code, calibrates the gains,
+    // measures Ts/Tst and searches the duty code before lock may rise. Every
+    // loop register runs on the falling edge of clk_ref, after the TDC capture.
     assign acquire_error = 17'($signed({d, 4'd0})) - 17'(dtarget);
     assign error_magnitude = acquire_error[16] ? 17'(-acquire_error) : acquire_error;
     assign settled_sample = d_valid && !withhold && !gear && error_magnitude <= SETTLED_ERROR;
-    assign move_now = move && (sequence_state == ACQUIRE || sequence_state == TRIM || sequence_state == TRACK);
+    assign move_now = move && (sequence_state == ACQUIRE || sequence_state == TRIM || sequence_state == DUTY
+                               || sequence_state == TRACK);
 
     always_ff @(negedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
@@ -219,11 +229,15 @@ module pll_ctrl #(
                 end
                 CALIBRATE: begin
                     if (cal_done && trim_enable) sequence_state <= TRIM;
-                    else if (cal_done)           sequence_state <= TRACK;
+                    else if (cal_done)           sequence_state <= DUTY;
                 end
                 TRIM: begin
                     if (move_now) band_word <= move_band;
-                    if (trim_measured) sequence_state <= TRACK;
+                    if (trim_measured) sequence_state <= DUTY;
+                end
+                DUTY: begin
+                    if (move_now) band_word <= move_band;
+                    if (duty_done) sequence_state <= TRACK;
                 end
                 TRACK: begin
                     if (move_now) band_word <= move_band;
@@ -318,7 +332,7 @@ module pll_ctrl #(
         .fault         (cal_fault)
     );
 
-    assign trim_on = trim_enable && (sequence_state == TRIM || sequence_state == TRACK);
+    assign trim_on = trim_enable && (sequence_state == TRIM || sequence_state == DUTY || sequence_state == TRACK);
     assign trim_fast = sequence_state == TRIM;
 
     trim #(
@@ -381,12 +395,13 @@ module pll_ctrl #(
         .restore_word (restore_word),
         .floor_active (floor_active),
         .word_floor   (word_floor),
-        .pinned       (pinned)
+        .pinned       (pinned),
+        .slow_sample  (slow_sample)
     );
 
     assign hold_out = droop;
     assign recentre_enable = searched && (sequence_state == ACQUIRE || sequence_state == TRIM
-                                          || sequence_state == TRACK);
+                                          || sequence_state == DUTY || sequence_state == TRACK);
 
     recentre band_centre (
         .clk_ref   (clk_ref),
@@ -433,8 +448,9 @@ module pll_ctrl #(
         .dtarget        (dtarget),
         .kp             (kp),
         .ki             (ki),
-        .run            ((sequence_state == ACQUIRE || sequence_state == TRIM || sequence_state == TRACK
-                          || sequence_state == FAILED) && !open_loop && !droop && !pinned),
+        .run            ((sequence_state == ACQUIRE || sequence_state == TRIM || sequence_state == DUTY
+                          || sequence_state == TRACK || sequence_state == FAILED) && !open_loop && !droop
+                         && !pinned),
         .skip           (withhold),
         .load           (filter_load),
         .load_fine      (load_word),
@@ -446,6 +462,31 @@ module pll_ctrl #(
         .fine_word_next (fine_word_next),
         .gear           (gear),
         .error_small    (error_small)
+    );
+
+    // The duty search starts on entering its state and its code tracks in
+    // lock. Idle and a preset start set the preset code, which also stops a
+    // search that a cleared enable cut short. Without the trim there is no
+    // Ts/Tst for the slow test, so no decision is repeated.
+    assign duty_start = sequence_state == DUTY && !duty_busy && !duty_done;
+    assign duty_slow = slow_sample && trim_measured;
+
+    duty_search #(
+        .RESET_CODE (PRESET_DUTY)
+    ) duty_control (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_ref_n),
+        .start     (duty_start),
+        .track     (sequence_state == TRACK),
+        .load      (sequence_state == IDLE || sequence_state == LOAD),
+        .load_code (preset_duty),
+        .slow      (duty_slow),
+        .hold      (droop),
+        .dcc_high  (dcc_high),
+        .duty      (duty),
+        .dcc_az    (dcc_az),
+        .busy      (duty_busy),
+        .done      (duty_done)
     );
 
     // During the search the oscillator takes the search's band and word

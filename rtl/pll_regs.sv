@@ -13,7 +13,8 @@ module pll_regs #(
     parameter logic [11:0]        KP             = 12'd84,
     parameter logic [15:0]        KI             = 16'd682,
     parameter logic [11:0]        SLOPE          = 12'd98,
-    parameter logic [11:0]        BAND_STEP      = 12'd320
+    parameter logic [11:0]        BAND_STEP      = 12'd320,
+    parameter logic [5:0]         PRESET_DUTY    = 6'd32
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -33,6 +34,7 @@ module pll_regs #(
     output logic [15:0]        ki,
     output logic [11:0]        slope,
     output logic [11:0]        band_step,
+    output logic [5:0]         preset_duty,
     input  logic [5:0]         status_band,
     input  logic               status_gear,
     input  logic [11:0]        status_fine,
@@ -43,10 +45,11 @@ module pll_regs #(
     input  logic               status_cal_error,
     input  logic               status_gain_fault,
     input  logic               status_trim_measured,
-    input  logic [2:0]         status_sequence,
+    input  logic [3:0]         status_sequence,
     input  logic [11:0]        status_kp,
     input  logic [15:0]        status_ki,
-    input  logic [13:0]        status_dfull
+    input  logic [13:0]        status_dfull,
+    input  logic [5:0]         status_duty
 );
 
     localparam logic [3:0] ADDR_CONTROL        = 4'h0;
@@ -64,16 +67,17 @@ module pll_regs #(
     localparam logic [3:0] ADDR_STATUS_KP      = 4'hc;
     localparam logic [3:0] ADDR_STATUS_KI      = 4'hd;
     localparam logic [3:0] ADDR_STATUS_DFULL   = 4'he;
+    localparam logic [3:0] ADDR_PRESET_DUTY    = 4'hf;
 
     localparam logic [4:0] RATIO_MIN = 5'd8;
     localparam logic [4:0] RATIO_MAX = 5'd16;
 
     logic write_error;
-    logic ratio_legal, band_legal;
+    logic ratio_legal, code_legal;
 
     // A write out of range is refused whole and leaves a sticky error
     assign ratio_legal = bus_wdata[12:8] >= RATIO_MIN && bus_wdata[12:8] <= RATIO_MAX && bus_wdata[15:13] == 3'd0;
-    assign band_legal = bus_wdata[15:6] == 10'd0;
+    assign code_legal = bus_wdata[15:6] == 10'd0;
 
     // Write
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -86,6 +90,7 @@ module pll_regs #(
             preset_band    <= PRESET_BAND;
             preset_fine    <= PRESET_FINE;
             preset_dtarget <= PRESET_DTARGET;
+            preset_duty    <= PRESET_DUTY;
             kp             <= KP;
             ki             <= KI;
             slope          <= SLOPE;
@@ -105,7 +110,11 @@ module pll_regs #(
                     end
                 end
                 ADDR_PRESET_BAND: begin
-                    if (band_legal) preset_band <= bus_wdata[5:0];
+                    if (code_legal) preset_band <= bus_wdata[5:0];
+                    else            write_error <= 1'b1;
+                end
+                ADDR_PRESET_DUTY: begin
+                    if (code_legal) preset_duty <= bus_wdata[5:0];
                     else            write_error <= 1'b1;
                 end
                 ADDR_PRESET_FINE:    preset_fine    <= bus_wdata[11:0];
@@ -134,13 +143,12 @@ module pll_regs #(
             ADDR_STATUS_BAND:    bus_rdata = {7'd0, status_gear, 2'd0, status_band};
             ADDR_STATUS_FINE:    bus_rdata = {4'd0, status_fine};
             ADDR_STATUS_DTARGET: bus_rdata = status_dtarget;
-            // Bits 13:8 are the duty code, zero until the duty corrector exists
-            ADDR_STATUS:         bus_rdata = {write_error, status_trim_measured, 6'd0, status_gain_fault,
-                                              status_cal_error, status_lol, status_hold, status_lock,
-                                              status_sequence};
-            ADDR_STATUS_KP:      bus_rdata = {4'd0, status_kp};
+            ADDR_STATUS:         bus_rdata = {write_error, status_trim_measured, status_duty, status_cal_error,
+                                              status_lol, status_hold, status_lock, status_sequence};
+            ADDR_STATUS_KP:      bus_rdata = {status_gain_fault, 3'd0, status_kp};
             ADDR_STATUS_KI:      bus_rdata = status_ki;
             ADDR_STATUS_DFULL:   bus_rdata = {2'd0, status_dfull};
+            ADDR_PRESET_DUTY:    bus_rdata = {10'd0, preset_duty};
             default:             bus_rdata = 16'd0;
         endcase
     end

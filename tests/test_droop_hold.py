@@ -297,7 +297,7 @@ def hold_log(lines):
     for line in lines:
         hold, floor_active, word_floor = falling(model, line)
         found.append(f"{int(hold)} {int(floor_active)} {word_floor} {int(model.restore)} {model.restore_word} "
-                     f"{int(model.pinned)}")
+                     f"{int(model.pinned)} {int(model.slow_sample)}")
     return found
 
 
@@ -590,3 +590,17 @@ def test_twin_floors_never_stack():
     assert model.hold and model.kept_floor
     outputs, phase = ramp(model, 0, 6, phase, word=2451)
     assert outputs[-1][1] and outputs[-1][2] == 2500 - 49 and not model.kept_floor
+
+
+def test_twin_slow_sample_while_not_armed():
+    """The slow test runs unarmed: a 15-code step is slow and a 14-code step is not, one flag a sample, no hold."""
+    print("droop_hold: slow samples before hold is armed", flush=True)
+    model = DroopHold.after_reset()
+    flags = []
+    for d in (0, 14, 28, 43, 58, 58, 43):
+        model.falling(False, d, True, False, 2500, 1920, 160, False)
+        flags.append(model.slow_sample)
+    assert flags == [False, False, False, True, True, False, False]
+    assert not model.hold
+    model.falling(False, 73, False, False, 2500, 1920, 160, False)
+    assert not model.slow_sample

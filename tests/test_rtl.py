@@ -116,7 +116,7 @@ def read_outputs(path):
     assert columns, f"{path} is empty"
     times = [row[0] for row in columns]
     levels = [[value > VDD / 2 for value in row[1::2]] for row in columns]
-    assert all(len(row) == 18 for row in levels), "expected 18 output bits"
+    assert all(len(row) == 25 for row in levels), "expected 25 output bits"
 
     def word(row, first, width):
         value = 0
@@ -124,7 +124,8 @@ def read_outputs(path):
             value = 2 * value + int(bit)
         return value
 
-    return [(time, word(row, 0, 6), word(row, 6, 7), word(row, 13, 5)) for time, row in zip(times, levels)]
+    return [(time, word(row, 0, 6), word(row, 6, 7), word(row, 13, 5), word(row, 18, 6), word(row, 24, 1))
+            for time, row in zip(times, levels)]
 
 
 def window(samples, start, stop):
@@ -137,11 +138,11 @@ def window(samples, start, stop):
 def test_cosim_smoke(dtarget, direction):
     require("ngspice")
     assert Path("/usr/local/lib/ngspice/ivlng.so").exists(), "ngspice has no ivlng.so"
-    band, fine, ratio = 37, 2064, 12
+    band, fine, ratio, duty = 37, 2064, 12, 45
     folder = BUILD / f"cosim_{direction}"
     if folder.exists():
         shutil.rmtree(folder)
-    compile_cosim(folder, PRESET_BAND=band, PRESET_FINE=fine, PRESET_DTARGET=dtarget, RATIO=ratio)
+    compile_cosim(folder, PRESET_BAND=band, PRESET_FINE=fine, PRESET_DTARGET=dtarget, RATIO=ratio, PRESET_DUTY=duty)
     shutil.copy(BENCHES / "cosim_smoke.sp", folder / "cosim_smoke.sp")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
 
@@ -154,12 +155,12 @@ def test_cosim_smoke(dtarget, direction):
     print(f"{len(samples)} samples from ngspice")
 
     # Presets during reset, which is released at 20 ns
-    for _, band_code, fine_code, ratio_code in window(samples, 1e-9, 19e-9):
-        assert (band_code, fine_code, ratio_code) == (band, fine // 32, ratio)
+    for _, band_code, fine_code, ratio_code, duty_code, auto_zero in window(samples, 1e-9, 19e-9):
+        assert (band_code, fine_code, ratio_code, duty_code, auto_zero) == (band, fine // 32, ratio, duty, 0)
 
-    # Band and ratio hold after reset
-    for _, band_code, _, ratio_code in window(samples, 19e-9, 420e-9):
-        assert (band_code, ratio_code) == (band, ratio)
+    # Band, ratio and duty code hold after reset; tracking decides first after 4096 cycles
+    for _, band_code, _, ratio_code, duty_code, auto_zero in window(samples, 19e-9, 420e-9):
+        assert (band_code, ratio_code, duty_code, auto_zero) == (band, ratio, duty, 0)
 
     # Fine code moves against the error: D is 0, so e = -Dtarget
     late = window(samples, 380e-9, 420e-9)

@@ -11,10 +11,11 @@ module pll_ctrl_cosim #(
     parameter logic [11:0]        PRESET_FINE    = 12'd2048,
     parameter logic signed [15:0] PRESET_DTARGET = -16'sd128,
     parameter logic [11:0]        KP             = 12'd84,
-    parameter logic [15:0]        KI             = 16'd682
+    parameter logic [15:0]        KI             = 16'd682,
+    parameter logic [5:0]         PRESET_DUTY    = 6'd32
 ) (
-    input  logic [24:0] d_in,
-    output logic [17:0] d_out
+    input  logic [25:0] d_in,
+    output logic [24:0] d_out
 );
 
     // The bus stays idle, so every setting comes from the parameters
@@ -34,7 +35,8 @@ module pll_ctrl_cosim #(
         .PRESET_FINE    (PRESET_FINE),
         .PRESET_DTARGET (PRESET_DTARGET),
         .KP             (KP),
-        .KI             (KI)
+        .KI             (KI),
+        .PRESET_DUTY    (PRESET_DUTY)
     ) core (
         .clk_ref   (d_in[0]),
         .div_clk   (d_in[1]),
@@ -43,6 +45,7 @@ module pll_ctrl_cosim #(
         .phase     (d_in[14:4]),
         .turns_a   (d_in[19:15]),
         .turns_b   (d_in[24:20]),
+        .dcc_high  (d_in[25]),
         .bus_addr  (4'd0),
         .bus_wdata (16'd0),
         .bus_we    (1'b0),
@@ -51,6 +54,8 @@ module pll_ctrl_cosim #(
         .fine      (d_out[12:6]),
         .ratio     (d_out[17:13]),
         .stop_mask (stop_mask),
+        .duty      (d_out[23:18]),
+        .dcc_az    (d_out[24]),
         .lock      (lock),
         .hold_out  (hold),
         .lol       (lol),

@@ -22,7 +22,7 @@ module droop_hold_tb;
     logic [11:0]        word_floor;
     logic               restore;
     logic [11:0]        restore_word;
-    logic               pinned;
+    logic               pinned, slow_sample;
 
     int passes = 0;
     int failures = 0;
@@ -54,7 +54,8 @@ module droop_hold_tb;
         .word_floor   (word_floor),
         .restore      (restore),
         .restore_word (restore_word),
-        .pinned       (pinned)
+        .pinned       (pinned),
+        .slow_sample  (slow_sample)
     );
 
     always #2 clk_ref = ~clk_ref;
@@ -404,9 +405,11 @@ module droop_hold_tb;
             dtarget = 16'(value_target);
             @(negedge clk_ref);
             #0.2;
-            if (^{hold, floor_active, word_floor, restore, restore_word, pinned} === 1'bx) $fdisplay(log, "X");
-            else $fdisplay(log, "%0d %0d %0d %0d %0d %0d", hold, floor_active, word_floor, restore, restore_word,
-                           pinned);
+            if (^{hold, floor_active, word_floor, restore, restore_word, pinned, slow_sample} === 1'bx)
+                $fdisplay(log, "X");
+            else
+                $fdisplay(log, "%0d %0d %0d %0d %0d %0d %0d", hold, floor_active, word_floor, restore, restore_word,
+                          pinned, slow_sample);
             cycle++;
         end
         $fclose(log);

@@ -35,6 +35,7 @@ module model_start_tb;
         .phase     (phase),
         .turns_a   (turns_a),
         .turns_b   (turns_b),
+        .dcc_high  (1'b0),
         .bus_addr  (4'h9),
         .bus_wdata (16'd0),
         .bus_we    (1'b0),

@@ -38,6 +38,7 @@ module pll_ctrl_tb;
         .phase     (phase),
         .turns_a   (turns_a),
         .turns_b   (turns_b),
+        .dcc_high  (1'b0),
         .bus_addr  (bus_addr),
         .bus_wdata (bus_wdata),
         .bus_we    (bus_we),
@@ -97,7 +98,10 @@ module pll_ctrl_tb;
         expect_register(4'ha, PRESET_DTARGET, "status Dtarget");
         expect_register(4'h6, 16'd98, "nominal slope");
         expect_register(4'h7, 16'd320, "band step");
-        expect_register(4'hf, 16'd0, "unused address");
+        expect_register(4'hf, 16'd32, "preset duty");
+        expect_register(4'hc, 16'd84, "calibrated Kp without a fault");
+        read(4'hb, value);
+        check(value[13:8] == 6'd32 && value[3:0] == 4'd6, $sformatf("status %h: duty 32, tracking", value));
         check(ratio == RATIO && band == PRESET_BAND, "ratio and band outputs");
 
         $display("constant phase with Dtarget -8 lowers the fine word");
@@ -140,6 +144,11 @@ module pll_ctrl_tb;
         read(4'hb, value);
         check(value[15] == 1'b1, "band 70 sets the write error");
         write(4'hb, 16'h8000);
+        write(4'hf, 16'd64);
+        expect_register(4'hf, 16'd32, "duty 64 refused");
+        read(4'hb, value);
+        check(value[15] == 1'b1, "duty 64 sets the write error");
+        write(4'hb, 16'h8000);
         write(4'h0, {3'd0, 5'd16, 4'd0, 4'b0111});
         check(ratio == 5'd16, "N of 16 taken");
         write(4'h0, {3'd0, 5'd8, 4'd0, 4'b0111});
@@ -154,6 +163,8 @@ module pll_ctrl_tb;
         write(4'h3, 16'sd160);
         write(4'h4, 16'd100);
         write(4'h5, 16'd900);
+        write(4'hf, 16'd20);
+        expect_register(4'hf, 16'd20, "preset duty written");
         expect_register(4'h4, 16'd100, "Kp written");
         expect_register(4'h5, 16'd900, "Ki written");
         write(4'h0, {3'd0, 5'd9, 4'd0, 4'b1011});
@@ -161,6 +172,8 @@ module pll_ctrl_tb;
         repeat (3) @(posedge clk_ref);
         expect_register(4'h8, 16'd12, "band loaded");
         expect_register(4'ha, 16'sd160, "Dtarget loaded");
+        read(4'hb, value);
+        check(value[13:8] == 6'd20, $sformatf("duty 20 loaded, status %h", value));
         repeat (4) @(posedge clk_sd);
         check(band == 6'd12, "band output follows");
         read(4'h9, first_fine);

@@ -22,6 +22,9 @@ module reset_tb;
     logic [6:0]  fine;
     logic [4:0]  ratio;
     logic        stop_mask, lock, hold, lol, cal_error;
+    logic [5:0]  duty;
+    logic        dcc_az;
+    logic        dcc_high = 1'b0;
 
     int passes = 0;
     int failures = 0;
@@ -41,6 +44,7 @@ module reset_tb;
         .phase     (phase),
         .turns_a   (turns_a),
         .turns_b   (turns_b),
+        .dcc_high  (dcc_high),
         .bus_addr  (bus_addr),
         .bus_wdata (bus_wdata),
         .bus_we    (bus_we),
@@ -49,6 +53,8 @@ module reset_tb;
         .fine      (fine),
         .ratio     (ratio),
         .stop_mask (stop_mask),
+        .duty      (duty),
+        .dcc_az    (dcc_az),
         .lock      (lock),
         .hold_out  (hold),
         .lol       (lol),
@@ -58,6 +64,7 @@ module reset_tb;
     always #2 clk_ref = ~clk_ref;
     always #0.53 if (sd_running) clk_sd = ~clk_sd;
     always #0.33 div_clk = ~div_clk;
+    always #1.37 dcc_high = ~dcc_high;
 
     task automatic check(input bit condition, input string what);
         if (condition) passes++;
@@ -93,21 +100,23 @@ module reset_tb;
     bit in_reset = 1'b0;
 
     // Outputs with an x or z bit, in the order of output_name
-    localparam int OUTPUT_COUNT = 9;
+    localparam int OUTPUT_COUNT = 11;
     logic [OUTPUT_COUNT-1:0] unknown_now;
     logic [OUTPUT_COUNT-1:0] unknown_seen = '0;
 
     assign unknown_now = {$isunknown(bus_rdata), $isunknown(band), $isunknown(fine), $isunknown(ratio),
-                          $isunknown(stop_mask), $isunknown(lock), $isunknown(hold), $isunknown(lol),
-                          $isunknown(cal_error)};
+                          $isunknown(stop_mask), $isunknown(duty), $isunknown(dcc_az), $isunknown(lock),
+                          $isunknown(hold), $isunknown(lol), $isunknown(cal_error)};
 
     function automatic string output_name(int index);
         case (index)
-            8: return "bus_rdata";
-            7: return "band";
-            6: return "fine";
-            5: return "ratio";
-            4: return "stop_mask";
+            10: return "bus_rdata";
+            9: return "band";
+            8: return "fine";
+            7: return "ratio";
+            6: return "stop_mask";
+            5: return "duty";
+            4: return "dcc_az";
             3: return "lock";
             2: return "hold_out";
             1: return "lol";
@@ -118,11 +127,11 @@ module reset_tb;
     always #0.1 begin
         if (checking) begin
             unknown_seen = unknown_seen | unknown_now;
-            check((^{band, fine, ratio, bus_rdata, stop_mask, lock, hold, lol, cal_error}) !== 1'bx,
-                  $sformatf("unknown output band %b fine %b ratio %b rdata %b status %b", band, fine, ratio,
-                            bus_rdata, {stop_mask, lock, hold, lol, cal_error}));
+            check((^{band, fine, ratio, bus_rdata, stop_mask, duty, dcc_az, lock, hold, lol, cal_error}) !== 1'bx,
+                  $sformatf("unknown output band %b fine %b ratio %b rdata %b duty %b status %b", band, fine,
+                            ratio, bus_rdata, duty, {stop_mask, dcc_az, lock, hold, lol, cal_error}));
             if (in_reset)
-                check(band == PRESET_BAND && fine == PRESET_FINE[11:5] && ratio == RATIO,
+                check(band == PRESET_BAND && fine == PRESET_FINE[11:5] && ratio == RATIO && duty == 6'd32 && !dcc_az,
                       "reset values during reset");
         end
     end
