@@ -73,8 +73,10 @@ div: netlists
 	$(SIGNOFF) sim $(CONFIG) div --corner $(CORNER)
 
 # Logic bench: pll_ctrl in Verilator around the model, then the Icarus reset test
+# LOGIC_ARGS passes options such as --workers 2 or --case NAME
+LOGIC_ARGS ?=
 logic:
-	$(PYTHON) -m benches.logic.run
+	$(PYTHON) -m benches.logic.run $(LOGIC_ARGS)
 
 # Project tests: measurement code, logic, model
 unit-test: netlists

@@ -37,6 +37,7 @@ async def close_loop(dut, plant, end, status, script=None):
     phase.value = 0
     turns_a.value = 0
     turns_b.value = 0
+    dut.dcc_high.value = 0
 
     now = 0
     while True:
@@ -55,6 +56,7 @@ async def close_loop(dut, plant, end, status, script=None):
         if event.word is not None:
             phase.value, turns_a.value, turns_b.value = event.word
         if event.cycle is not None and event.pin == "clk_ref" and event.level == 1:
+            dut.dcc_high.value = plant.compare(event.cycle, int(dut.duty.value), int(dut.dcc_az.value))
             if script is None:
                 status.append(int(dut.bus_rdata.value))
             else:
@@ -205,7 +207,7 @@ async def logic_case(dut):
     trace = os.path.splitext(os.environ["LOGIC_RESULT"])[0] + ".npz"
     watched = script.results()["watch"] if script is not None else {}
     numpy.savez(trace, tin=record.tin, d=record.d, frequency=record.frequency, band=record.band, fine=record.fine,
-                supply=record.supply, status=words(status),
+                supply=record.supply, duty=record.duty, dcc_high=record.dcc_high, status=words(status),
                 **{f"watch_{address:x}": words(values) for address, values in watched.items()})
     assert verdict.passed, verdict.reason
 

@@ -9,7 +9,7 @@ from model import loop
 from model.logic import TARGET_SCALE, WORD_SCALE, loop_gains, register_words
 from model.params import Corner, FitError
 
-from .plant import BAND_GAIN, BandTable, Plant, TdcDecode, encode
+from .plant import BAND_GAIN, BandTable, DutyDetector, Plant, TdcDecode, encode
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -22,6 +22,14 @@ LOCK_CYCLES = 64
 FREQUENCY_TOLERANCE = 1e-3
 COMPARE_CYCLES = 100
 TIN_TOLERANCE = 1e-15
+
+# Status word: sequencer state in bits 3:0, lock, hold, loss of lock and cal_error above it, duty code in 13:8
+STATE_MASK = 0xF
+LOCK_BIT = 4
+DUTY_SHIFT = 8
+DUTY_MASK = 0x3F
+SEARCH_STATE = 2
+DUTY_STATE = 8
 
 
 @dataclasses.dataclass(frozen=True)
@@ -47,6 +55,9 @@ class Case:
     watch: tuple[int, ...] = ()
     resets: tuple[tuple[int, int], ...] = ()
     final_reads: tuple[int, ...] = ()
+    duty_base: float = DutyDetector.base
+    duty_drift: float = 0.0
+    preset_duty: int | None = None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -102,7 +113,10 @@ class Setup:
         elif self.case.supply:
             supply = Profile(self.case.supply, vdd=self.corner.vdd)
         return Plant(self.corner, self.case.ratio, self.start, supply=supply, band_gain=self.case.band_gain,
-                     band=band)
+                     band=band, detector=self.detector())
+
+    def detector(self):
+        return DutyDetector(base=self.case.duty_base, drift=self.case.duty_drift)
 
 
 @dataclasses.dataclass
@@ -186,6 +200,9 @@ def set_up(case):
         parameters.update({"PRESET_START": 0, "TRIM_ENABLE": 1, "PRESET_BAND": case.reset_band,
                            "PRESET_FINE": 2048, "SLOPE": round(slope * 16)})
 
+    if case.preset_duty is not None:
+        parameters["PRESET_DUTY"] = case.preset_duty
+
     # Take the band step at the target from the band table, since re-centring never measures it
     if corner.bands is not None:
         table = BandTable(corner)
@@ -218,16 +235,39 @@ def check(setup, record, ratio_pin, pins=None):
     return CHECKS[setup.case.check](setup, record, ratio_pin)
 
 
+def lock_after_duty_search(status):
+    """The failure, if any, of a cold start whose lock rose before its first duty search ended, and the cycles
+    where that search ended and lock first rose."""
+    words = np.asarray([-1 if word is None else word for word in status], dtype=int)
+    known = words >= 0
+    searching = np.flatnonzero(known & ((words & STATE_MASK) == DUTY_STATE))
+    locked = np.flatnonzero(known & ((words >> LOCK_BIT & 1) == 1))
+    if searching.size == 0:
+        return "no duty search ran", None, None
+    gaps = np.flatnonzero(np.diff(searching) > 1)
+    end = int(searching[gaps[0]] + 1) if gaps.size else int(searching[-1] + 1)
+    first_lock = int(locked[0]) if locked.size else None
+    if first_lock is not None and first_lock < end:
+        return f"lock rose at cycle {first_lock}, before the duty search ended at {end}", end, first_lock
+    return None, end, first_lock
+
+
 def cold_lock(setup, record, pins):
-    """Lock from cold: the lock flag up and no calibration error at the end, the band found, and the last 64
-    cycles inside the lock window on frequency."""
+    """Lock from cold: the lock flag up and no calibration error at the end, the band found, the last 64 cycles
+    inside the lock window on frequency, and lock rising only after the duty search."""
     case, period = setup.case, setup.corner.reference_period
     failures = []
     status = pins.get("status_by_cycle", [])
     figures = {name: float(value) for name, value in pins.items() if name != "status_by_cycle"}
-    lock_cycles = [index for index, word in enumerate(status) if word >> 3 & 1]
+    lock_cycles = [index for index, word in enumerate(status) if word is not None and word >> LOCK_BIT & 1]
     if lock_cycles:
         figures["lock_rose_us"] = lock_cycles[0] * period * 1e6
+    if case.cold:
+        failure, end, _ = lock_after_duty_search(status)
+        if end is not None:
+            figures["duty_search_end_us"] = end * period * 1e6
+        if failure:
+            failures.append(failure)
     if len(record.tin) < LOCK_CYCLES:
         return Verdict(False, f"only {len(record.tin)} cycles recorded", figures)
     tin_ratio = record.tin[-LOCK_CYCLES:] / period
@@ -306,10 +346,11 @@ def preset_lock(setup, record, ratio_pin):
 
 
 def state_codes(pins):
-    """Sequencer state, lock, hold, loss of lock and cal_error from the status word of each cycle."""
+    """Sequencer state, lock, hold, loss of lock, cal_error and duty code from the status word of each cycle."""
     status = np.asarray(pins.get("status_by_cycle", []), dtype=int)
-    return {"state": status & 7, "lock": status >> 3 & 1, "hold": status >> 4 & 1, "lol": status >> 5 & 1,
-            "cal_error": status >> 6 & 1}
+    return {"state": status & STATE_MASK, "lock": status >> LOCK_BIT & 1, "hold": status >> LOCK_BIT + 1 & 1,
+            "lol": status >> LOCK_BIT + 2 & 1, "cal_error": status >> LOCK_BIT + 3 & 1,
+            "duty": status >> DUTY_SHIFT & DUTY_MASK}
 
 
 def unreachable(setup, record, pins):
@@ -350,7 +391,7 @@ def droop(setup, record, pins):
         failures.append("lock had not risen before the droop")
         return Verdict(False, "; ".join(failures), figures)
     after = slice(int(locked[0]), len(record.tin))
-    searches = np.flatnonzero(codes["state"][after] == 2)
+    searches = np.flatnonzero(codes["state"][after] == SEARCH_STATE)
     figures["searches_after_lock"] = int(searches.size)
     if searches.size:
         failures.append("the band search ran after lock")
@@ -395,7 +436,7 @@ def loss_of_lock(setup, record, pins):
     if locked.size == 0:
         return Verdict(False, "lock had not risen before the step", figures)
     lol = np.flatnonzero(codes["lol"][begin:])
-    searches = np.flatnonzero(codes["state"][begin:] == 2)
+    searches = np.flatnonzero(codes["state"][begin:] == SEARCH_STATE)
     figures["searches_after_step"] = int(searches.size)
     if lol.size:
         figures["lol_rose_us"] = float(lol[0] * period * 1e6)
@@ -419,3 +460,9 @@ from .cases_control import CONTROL_CASES, CONTROL_CHECKS  # noqa: E402
 
 CASES.update(CONTROL_CASES)
 PIN_CHECKS.update(CONTROL_CHECKS)
+
+# Add the cases of the duty-cycle search
+from .cases_duty import DUTY_CASES, DUTY_CHECKS  # noqa: E402
+
+CASES.update(DUTY_CASES)
+PIN_CHECKS.update(DUTY_CHECKS)

@@ -19,13 +19,15 @@ REFERENCE_PERIOD = 4e-9
 LOCK_BAND = 41
 
 # Sequencer states in the status word
-IDLE, LOAD, SEARCH, ACQUIRE, CALIBRATE, TRIM, TRACK, FAILED = range(8)
+IDLE, LOAD, SEARCH, ACQUIRE, CALIBRATE, TRIM, TRACK, FAILED, DUTY = range(9)
+STATE_MASK = cases.STATE_MASK
 
-# Status bits above the sequencer state
-LOCK_BIT = 3
-HOLD_BIT = 4
-LOL_BIT = 5
-GAIN_FAULT_BIT = 7
+# Status bits above the sequencer state, and the gain fault in the calibrated Kp register
+LOCK_BIT = 4
+HOLD_BIT = 5
+LOL_BIT = 6
+GAIN_FAULT_BIT = 15
+KP_MASK = 0xFFF
 MEASURED_BIT = 14
 WRITE_ERROR_BIT = 15
 
@@ -280,7 +282,10 @@ def gain_calibration(setup, record, pins):
         registers = pins.get("registers", {})
         if any(address not in registers for address in GAIN_READS):
             raise FitError("the gain registers were not read")
-        calibrations = runs(status & 7, CALIBRATE)
+        calibrations = runs(status & STATE_MASK, CALIBRATE)
+        fault_word = registers[ADDRESS_CALIBRATED_KP]
+        registers = dict(registers)
+        registers[ADDRESS_CALIBRATED_KP] = fault_word & KP_MASK
         if not calibrations:
             raise FitError("the sequencer never calibrated")
         first, end = calibrations[0]
@@ -302,9 +307,9 @@ def gain_calibration(setup, record, pins):
                    ki_calibrated=registers[ADDRESS_CALIBRATED_KI], gain_ratio=ratio,
                    bandwidth_mhz=bandwidth / 1e6, integral_scale=integral, loop_gain_residual_pct=100 * residual,
                    plant_gain_error_pct=100 * setup.case.gain_error)
-    if end >= status.size or status[end] & 7 not in (TRIM, TRACK):
-        failures.append("the calibration did not hand over to the trim or tracking")
-    if _bit(status[-1], GAIN_FAULT_BIT):
+    if end >= status.size or status[end] & STATE_MASK not in (TRIM, DUTY):
+        failures.append("the calibration did not hand over to the trim or the duty search")
+    if _bit(fault_word, GAIN_FAULT_BIT):
         failures.append("the gain calibration fault is set")
     if abs(bandwidth / BANDWIDTH - 1) > BANDWIDTH_TOLERANCE:
         failures.append(f"calibrated Kp {registers[ADDRESS_CALIBRATED_KP]} gives {bandwidth / 1e6:.2f} MHz")
@@ -427,7 +432,7 @@ def reset_in_search(setup, record, pins):
             raise FitError("the run ended inside the reset")
     except FitError as error:
         return Verdict(False, "; ".join(failures + [str(error)]), figures)
-    states = status & 7
+    states = status & STATE_MASK
     searches = runs(states, SEARCH)
     after = state_sequence(states[assert_cycle + 1:])
     figures.update(state_before_reset=int(states[assert_cycle]), states_after_reset=after,
@@ -435,7 +440,7 @@ def reset_in_search(setup, record, pins):
                                                                                              release_cycle + 1]])
     if states[assert_cycle] != SEARCH:
         failures.append(f"the reset met state {states[assert_cycle]}, not the band search")
-    if after[:6] != [IDLE, SEARCH, ACQUIRE, CALIBRATE, TRIM, TRACK] or len(after) != 6:
+    if after[:7] != [IDLE, SEARCH, ACQUIRE, CALIBRATE, TRIM, DUTY, TRACK] or len(after) != 7:
         failures.append(f"states after the reset ran {after}")
     if any(band != setup.case.reset_band for band in figures["band_in_reset"]):
         failures.append(f"the DCO band in reset ran {figures['band_in_reset']}")
@@ -460,7 +465,7 @@ def fast_start(setup, record, pins):
     figures = dict(verdict.figures)
     try:
         status = _status(pins)
-        acquisitions = runs(status & 7, ACQUIRE)
+        acquisitions = runs(status & STATE_MASK, ACQUIRE)
         if not acquisitions:
             raise FitError("the loop never acquired")
         first = acquisitions[0][0]
@@ -472,7 +477,8 @@ def fast_start(setup, record, pins):
     figures.update(acquire_start=first, acquire_frequency_error_pct=100 * float(record.frequency[first] / target - 1),
                    acquire_tin_ratio=float(record.tin[first] / setup.corner.reference_period),
                    start_tin_ratio=float(record.tin[0] / setup.corner.reference_period),
-                   searches=len(runs(status & 7, SEARCH)), hold_cycles=int(np.sum(_bit(status, HOLD_BIT))),
+                   searches=len(runs(status & STATE_MASK, SEARCH)),
+                   hold_cycles=int(np.sum(_bit(status, HOLD_BIT))),
                    lol_cycles=int(np.sum(_bit(status, LOL_BIT))))
     if figures["acquire_frequency_error_pct"] < 100 * FAST_START_MIN:
         failures.append(f"acquisition began only {figures['acquire_frequency_error_pct']:+.2f} % off")

@@ -16,6 +16,10 @@ BAND_GAIN = 1.02
 # Fine code of the band search
 SEARCH_CODE = 64
 
+# Duty code at mid-range, and the top code
+DUTY_MIDDLE = 32
+DUTY_CODE_MAX = 63
+
 STATES = 22
 SPAN = 704
 HALF_SPAN = 352
@@ -199,6 +203,65 @@ class BandTable:
 
 
 @dataclasses.dataclass(frozen=True)
+class DutyDetector:
+    """Duty of clk_tile against the code, and the detector that compares it with 50 %, at cycle resolution.
+
+    The duty is `base` at code 32, `step` a code, plus `drift` a second and `supply_gain` a volt of supply change.
+    The tile clock's average (duty times the supply) and vdd/2 pass two identical two-pole RC filters, each pole
+    at `pole` Hz, and the comparator decides on their difference with `residual` of duty left after its
+    auto-zero. While `dcc_az` is high, and in the first cycle after it falls, its output is a seeded random bit."""
+    base: float = 0.512
+    step: float = 0.00375
+    drift: float = 0.0
+    supply_gain: float = 0.2
+    pole: float = 90e6
+    residual: float = 0.0005
+    seed: int = 3
+
+    def __post_init__(self):
+        if not 0 < self.base < 1 or not self.step > 0 or not self.pole > 0:
+            raise FitError("the duty detector needs a base duty inside 0 to 1, a positive step and a positive pole")
+
+    def duty(self, code, time=0.0, volts=0.0):
+        """Duty of clk_tile as a fraction of the period."""
+        if not 0 <= code <= DUTY_CODE_MAX:
+            raise FitError(f"duty code {code} outside 0 to {DUTY_CODE_MAX}")
+        return self.base + self.step * (code - DUTY_MIDDLE) + self.drift * time + self.supply_gain * volts
+
+    def high(self, code, time=0.0):
+        """The settled comparator output at a code without a droop."""
+        return self.duty(code, time) + self.residual > 0.5
+
+
+class Detector:
+    """The state of a `DutyDetector`'s filters and comparator, one call of `cycle` a reference period."""
+
+    def __init__(self, model, vdd, period):
+        self.model = model
+        self.vdd = vdd
+        self.decay = math.exp(-2 * math.pi * model.pole * period)
+        self.clock = [vdd / 2, vdd / 2]
+        self.reference = [vdd / 2, vdd / 2]
+        self.zeroing = True
+        self.rng = np.random.default_rng(model.seed)
+
+    def _filter(self, state, value):
+        state[0] = value + (state[0] - value) * self.decay
+        state[1] = state[0] + (state[1] - state[0]) * self.decay
+
+    def cycle(self, code, az, time, volts):
+        """Advance the filters over one period at `code` and the supply change `volts`, and return dcc_high."""
+        supply = self.vdd + volts
+        self._filter(self.clock, self.model.duty(code, time, volts) * supply)
+        self._filter(self.reference, supply / 2)
+        settling = az or self.zeroing
+        self.zeroing = bool(az)
+        if settling:
+            return int(self.rng.integers(2))
+        return int((self.clock[1] - self.reference[1]) / self.vdd + self.model.residual > 0)
+
+
+@dataclasses.dataclass(frozen=True)
 class Event:
     """One pin change for the runner, at `time` ps of simulator time.
 
@@ -223,6 +286,8 @@ class Record:
     supply: np.ndarray
     code: np.ndarray
     masked: np.ndarray
+    duty: np.ndarray | None = None
+    dcc_high: np.ndarray | None = None
 
 
 class Plant:
@@ -237,7 +302,8 @@ class Plant:
     frequency do not apply. Without one, the frequency is linear in the fine code around the start word and
     spaced by `band_gain` from band to band."""
 
-    def __init__(self, corner, ratio, start, supply=None, band_gain=BAND_GAIN, band=None, turn_offsets=(0, 0)):
+    def __init__(self, corner, ratio, start, supply=None, band_gain=BAND_GAIN, band=None, turn_offsets=(0, 0),
+                 detector=None):
         validate(corner)
         if not RATIO_MIN <= ratio <= RATIO_MAX:
             raise FitError(f"the ratio {ratio} lies outside {RATIO_MIN} to {RATIO_MAX}")
@@ -285,6 +351,8 @@ class Plant:
         self.codes = []
         self.steps = []
         self.bands, self.fines, self.supplies = [], [], []
+        self.detector = Detector(detector or DutyDetector(), corner.vdd, self.period)
+        self.duties, self.highs = [], []
 
         self.events = 0
         self._queue = []
@@ -358,6 +426,16 @@ class Plant:
             raise FitError("the DCO frequency fell to zero")
         self._schedule_tick()
 
+    def compare(self, cycle, code, az):
+        """dcc_high to drive from the Start of `cycle` on, for the duty code and dcc_az that the logic shows then."""
+        if cycle != len(self.duties):
+            raise RuntimeError(f"the detector was asked for cycle {cycle} after {len(self.duties)} cycles")
+        time = cycle * self.period
+        high = self.detector.cycle(code, az, time, self._volts(time))
+        self.duties.append(code)
+        self.highs.append(high)
+        return high
+
     def mask_stop(self, mask):
         """stop_mask as it stood at the Stop just popped."""
         if self._last_stop is None:
@@ -387,7 +465,9 @@ class Plant:
                       fine=np.asarray(self.fines[:cycles]),
                       supply=np.asarray(self.supplies[:cycles]),
                       code=np.asarray(self.codes[:cycles + 1]),
-                      masked=np.asarray(self.masked[:cycles]))
+                      masked=np.asarray(self.masked[:cycles]),
+                      duty=np.asarray(self.duties[:cycles]),
+                      dcc_high=np.asarray(self.highs[:cycles]))
 
     # DCO, divider and TDC
 

@@ -24,7 +24,8 @@ BUILD_JOBS = 2
 WORKERS = 3
 UNREACHABLE_CASE = "unreachable_tt"
 PARAMETER_WIDTHS = {"ENABLE": 1, "PRESET_START": 1, "HOLD": 1, "TRIM_ENABLE": 1, "RATIO": 5, "PRESET_BAND": 6,
-                    "PRESET_FINE": 12, "PRESET_DTARGET": 16, "KP": 12, "KI": 16, "SLOPE": 12, "BAND_STEP": 12}
+                    "PRESET_FINE": 12, "PRESET_DTARGET": 16, "KP": 12, "KI": 16, "SLOPE": 12, "BAND_STEP": 12,
+                    "PRESET_DUTY": 6}
 
 
 class BenchError(RuntimeError):
@@ -140,6 +141,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run pll_ctrl in Verilator around the phase-domain model.")
     parser.add_argument("--case", action="append", choices=sorted(cases.CASES), help="case to run (default all)")
     parser.add_argument("--duration", type=float, help="run length in us instead of each case's own")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"cases side by side (default {WORKERS})")
     arguments = parser.parse_args(argv)
 
     # Keep the C++ build to two jobs
@@ -155,7 +157,10 @@ def main(argv=None):
     BUILT["runner"] = simulator
 
     # Run the cases side by side and report them in order
-    with concurrent.futures.ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("fork")) as pool:
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(arguments.workers, mp_context=context) as pool:
         pending = {name: pool.submit(run_built, name, folders[name], arguments.duration)
                    for name in names if not isinstance(folders[name], BenchError)}
         for name in names:
