@@ -262,7 +262,7 @@ def cold_lock(setup, record, pins):
     lock_cycles = [index for index, word in enumerate(status) if word is not None and word >> LOCK_BIT & 1]
     if lock_cycles:
         figures["lock_rose_us"] = lock_cycles[0] * period * 1e6
-    if case.cold:
+    if case.cold and len(status):
         failure, end, _ = lock_after_duty_search(status)
         if end is not None:
             figures["duty_search_end_us"] = end * period * 1e6

@@ -1,6 +1,6 @@
 # pll_ctrl control logic
 
-`pll_ctrl` closes the loop between the IRO TDC and the DCO. It decodes the TDC's sampled ring phase into a phase step D, filters the error `e = D − Dtarget` into a 12-bit fine word, and hands the fine word and the band to a second-order sigma-delta modulator that drives the DCO's `fine[6:0]` and `band[5:0]` pins. The loop runs on `clk_ref` (250 MHz) and the modulator on `clk_sd`, a quarter of the DCO frequency. A sequencer starts the loop either from preset codes or from cold: it searches the band, acquires from mid-code, calibrates the loop gains, measures Ts/Tst with the phase-centring trim and then lets `lock` rise. In lock a droop hold keeps the clock stretched during a supply droop, band re-centring follows slow drift, and loss of lock restarts the search.
+`pll_ctrl` closes the loop between the IRO TDC and the DCO. It decodes the TDC's sampled ring phase into a phase step D, filters the error `e = D − Dtarget` into a 12-bit fine word, and hands the fine word and the band to a second-order sigma-delta modulator that drives the DCO's `fine[6:0]` and `band[5:0]` pins. The loop runs on `clk_ref` (250 MHz) and the modulator on `clk_sd`, a quarter of the DCO frequency. A sequencer starts the loop either from preset codes or from cold: it searches the band, acquires from mid-code, calibrates the loop gains, measures Ts/Tst with the phase-centring trim, searches the duty-cycle corrector's code and then lets `lock` rise. In lock a droop hold keeps the clock stretched during a supply droop, band re-centring follows slow drift, the duty code follows the detector, and loss of lock restarts the search.
 
 | Module | File | Clock | Function |
 |---|---|---|---|
@@ -24,8 +24,9 @@
 | `gain_cal` | `gain_cal.sv` | `clk_ref` | Steps the held word by 16 codes up and down, measures the slope of D, scales Kp and Ki by the ratio to nominal | `model.gaincal.GainCalibration` |
 | `droop_hold` | `droop_hold.sv` | `clk_ref` | Freezes the filter while D rises faster than a 6 % slow clock, for at most 2 µs, then floors the word 0.4 % above the held frequency; after a time-out pins the word at the floor and moves the floor on after each 256-sample window that lagged; moves the word slower after a window that led by over 1.56 % | `model.hold.DroopHold` |
 | `recentre` | `recentre.sv` | `clk_ref` | Moves the band one step toward the centre after 64 cycles in the outer eighth of the fine range | `model.hold.Recentre` |
+| `duty_search` | `duty_search.sv` | `clk_ref` | Six-step binary search of the duty code before lock, one decision every 64 cycles, and one step every 4096 cycles toward the detector's decision in lock | `model.duty.DutySearch` |
 
-`tests/test_band_search.py`, `tests/test_trim.py`, `tests/test_gain_cal.py` and `tests/test_droop_hold.py` run each module's own Icarus testbench, lint it with Verilator, synthesise it with Yosys, and compare every output of every cycle with its twin on the same stimulus.
+`tests/test_band_search.py`, `tests/test_trim.py`, `tests/test_gain_cal.py`, `tests/test_droop_hold.py` and `tests/test_duty_search.py` run each module's own Icarus testbench, lint it with Verilator, synthesise it with Yosys, and compare every output of every cycle with its twin on the same stimulus.
 
 ## Ports
 
@@ -37,12 +38,15 @@
 | `rst_n` | in | 1 | Reset, asserted low, released per clock domain |
 | `phase` | in | 11 | Ring node levels sampled at the rising edge of `clk_ref` |
 | `turns_a`, `turns_b` | in | 5 each | Gray-coded turn counters sampled with `phase` |
+| `dcc_high` | in | 1 | Duty detector's comparator, high when the duty at `clk_tile` is above 50 %, asynchronous to `clk_ref` |
 | `bus_addr`, `bus_wdata`, `bus_we` | in | 4, 16, 1 | Register writes on the rising edge of `clk_ref` |
 | `bus_rdata` | out | 16 | Register read data, combinational from `bus_addr` |
 | `band` | out | 6 | DCO band, registered on `clk_sd` |
 | `fine` | out | 7 | DCO fine code, registered on `clk_sd` |
 | `ratio` | out | 5 | Divide ratio N from the control register |
 | `stop_mask` | out | 1 | Blocks the TDC's next Stop for the trim, registered on the falling edge |
+| `duty` | out | 6 | Duty-cycle adjuster code, a larger code giving a higher duty at `clk_tile`, registered on the falling edge |
+| `dcc_az` | out | 1 | Auto-zero of the detector's comparator, high while it stores its offset, registered on the falling edge |
 | `lock` | out | 1 | Lock status |
 | `hold_out` | out | 1 | Droop hold active |
 | `lol` | out | 1 | Loss of lock seen since the loop last tracked |
@@ -86,16 +90,17 @@ For the flow, the paths from `modulator.slot_even`, `modulator.slot_odd` and `mo
 
 | State | Code | What runs | Leaves for |
 |---|---|---|---|
-| IDLE | 0 | nothing, filter frozen | LOAD with `preset_start`, else SEARCH, once `enable` is set |
-| LOAD | 1 | presets into band, filter and trim | TRACK |
+| IDLE | 0 | filter frozen, preset duty code | LOAD with `preset_start`, else SEARCH, once `enable` is set |
+| LOAD | 1 | presets into band, filter, trim and duty code | TRACK |
 | SEARCH | 2 | band search at mid-code, and at an end band the word between mid-code and the far rail | ACQUIRE, or FAILED with `cal_error` |
 | ACQUIRE | 3 | loop from the search's word (mid-code away from the end bands) at the preset `Dtarget`, re-centring | CALIBRATE after 32 samples in a row within 8 codes, out of gear |
-| CALIBRATE | 4 | gain calibration, integrator held | TRIM if the trim is enabled, else TRACK |
-| TRIM | 5 | loop, trim masking every 16 cycles, re-centring | TRACK once 16 trim samples have set `Dtarget` |
-| TRACK | 6 | loop, lock detector, trim every 256 cycles, droop hold once locked and measured, re-centring and loss of lock after a search | SEARCH on loss of lock |
+| CALIBRATE | 4 | gain calibration, integrator held | TRIM if the trim is enabled, else DUTY |
+| TRIM | 5 | loop, trim masking every 16 cycles, re-centring | DUTY once 16 trim samples have set `Dtarget` |
+| DUTY | 8 | loop, trim every 256 cycles, re-centring, duty search | TRACK when the search has set its code |
+| TRACK | 6 | loop, lock detector, trim every 256 cycles, droop hold once locked and measured, duty tracking, re-centring and loss of lock after a search | SEARCH on loss of lock |
 | FAILED | 7 | loop at the kept band, `lock` held low | IDLE when `enable` is cleared |
 
-Clearing `enable` returns the sequencer to IDLE from any state, and setting it again starts over. During reset the DCO outputs already carry the preset band and the integer part of the preset fine word. The gain calibration uses 10-cycle phases and skips the first 4 samples of each, because a new word reaches the oscillator 1.5 reference periods and three to four modulator clocks after the filter registers it. The band step that re-centring adds to the word is the register at 0x7, not yet measured by the logic itself.
+The state code is four bits wide, and DUTY takes code 8 so that the codes of the other states are unchanged. Clearing `enable` returns the sequencer to IDLE from any state, and setting it again starts over. During reset the DCO outputs already carry the preset band and the integer part of the preset fine word. The gain calibration uses 10-cycle phases and skips the first 4 samples of each, because a new word reaches the oscillator 1.5 reference periods and three to four modulator clocks after the filter registers it. The band step that re-centring adds to the word is the register at 0x7, not yet measured by the logic itself.
 
 The filter's `skip`, `offset_active` and `floor_active` inputs take the trim's withheld sample, the calibration's word offset and the droop hold's floor. With all three inactive it computes exactly what it did before they were added.
 
@@ -105,9 +110,26 @@ Hold is armed from the first lock after a start, once the trim has measured Ts/T
 
 When hold falls, a word floor stands W1 below the held word, W1 being the fine-word change of 0.4 % of frequency (0.4 · 10.24 · Ts/Tst / S in Q7.5, truncated). After a time-out the word is also pinned at the floor with the filter stopped. The unwrapped steps of D are summed over windows of 256 samples. A window that lags by more than a quarter of Ts moves the floor on by W1/8 for each of the first four such windows, then by W1/2, W1, 2 W1 or 4 W1 for a lag of at least 2, 4, 8 or 16 Ts (0.78 to 6.25 %), and W1/4 below that. A window that does not lag nudges the pinned word by W1/2 toward the lock point and frees it at the next sample within the lock threshold, or at the end of the next window. The floor ends after 16 small errors in a row once the word is free. A band move of re-centring shifts the floor with the word, and a hold that rises while a floor stands keeps that floor. Whenever hold is armed and not active, a window that leads by more than 8 Ts (1.56 %) loads the word slower by W1, 2 W1 or 4 W1 for a lead of at least 8, 16 or 32 Ts.
 
+### Duty-cycle search
+
+The duty-cycle corrector has an adjuster in the clock path, set by `duty`, and a detector at `clk_tile` whose comparator gives `dcc_high`. A code step moves the duty by about 0.375 %, and code 32 lies near the middle. The detector's two-pole RC filters settle in 20 ns (5 reference cycles), and its comparator stores its offset while `dcc_az` is high and compares once it falls. `dcc_high` passes a two-flop synchroniser on the falling edge of `clk_ref`.
+
+Each decision takes a window of 64 reference cycles, counted from the falling edge that starts it.
+
+| Window cycles | Action |
+|---|---|
+| 0 to 31 | the code walks one step a cycle to the trial code, at most 16 steps between trials and 32 for the first walk from any code to 32 |
+| 0 to 39 | `dcc_az` high, so at least 8 cycles (32 ns) follow the last step of a 32-step walk |
+| 40 to 63 | `dcc_az` low, 24 cycles of compare |
+| end of 63 | the synchronised `dcc_high` is taken |
+
+The search is a successive approximation from the most significant bit. It tries code 32 first, and each trial sets the next bit below those kept. A decision of `dcc_high` = 1 means the duty is too high, so the trial bit is cleared. After six decisions the code walks at most one step to the result, so the search lasts 6 × 64 cycles plus three to four (1.55 µs). The result is the largest code at which the detector reads low. A decision during which the droop hold's slow-sample test fired is repeated with the same trial. The test runs whether or not hold is armed. It needs the trim's Ts/Tst, so without the trim no decision is repeated.
+
+In TRACK one decision is taken in the last window of every 4096 cycles, with the same auto-zero and compare cycles, and the code moves one step toward it (down when `dcc_high` is high), clamped to 0 and 63. A decision with a slow sample, or with hold active, in its window is skipped. Outside that window `dcc_az` stays low. A preset start loads the preset duty code and skips the search, and the code still tracks in TRACK. IDLE also sets the preset code, which stops a search that a cleared `enable` cut short.
+
 ## Registers
 
-The register block runs on the rising edge of `clk_ref` and is reset by the `clk_ref` reset synchroniser, so every register takes its reset value as soon as `rst_n` is asserted. A write is taken on a rising edge with `bus_we` high, and `bus_rdata` follows `bus_addr` combinationally. Each reset value of a read/write register comes from the `pll_ctrl` parameter named in the table. Unused bits and the unused address 0xF read as zero, and writes to 0x8 to 0xA and 0xC to 0xF are ignored.
+The register block runs on the rising edge of `clk_ref` and is reset by the `clk_ref` reset synchroniser, so every register takes its reset value as soon as `rst_n` is asserted. A write is taken on a rising edge with `bus_we` high, and `bus_rdata` follows `bus_addr` combinationally. Each reset value of a read/write register comes from the `pll_ctrl` parameter named in the table. Unused bits read as zero, and writes to 0x8 to 0xA and 0xC to 0xE are ignored.
 
 | Address | Name | Bits | Field | Format | Reset | Access |
 |---|---|---|---|---|---|---|
@@ -129,28 +151,29 @@ The register block runs on the rising edge of `clk_ref` and is reset by the `clk
 | 0xA | Status `Dtarget` | 15:0 | `Dtarget` in use | signed Q11.4, TDC codes | `PRESET_DTARGET` | R |
 | 0xB | Status | 15:0 | status word, below | fields below | 0x0000 | R, bit 15 W1C |
 | 0xC | Calibrated Kp | 11:0 | Kp in use | unsigned Q4.8 | `KP` | R |
+| | | 15 | gain calibration fault | four attempts failed and the nominal gains stand | 0 | R |
 | 0xD | Calibrated Ki | 15:0 | Ki in use | unsigned Q0.16 | `KI` | R |
 | 0xE | Ts/Tst | 13:0 | sum of the trim's last 16 full-period samples | unsigned Q10.4, TDC codes | 0 | R |
+| 0xF | Preset duty | 5:0 | duty code | unsigned integer, 0 to 63 | `PRESET_DUTY` (32) | R/W |
 
-The status band and fine word show the sequencer's band and the filter's word. During the band search the DCO takes the search's own band and word instead, and these registers keep their values from before the search. The calibrated gains are the nominal gains scaled by the measured ratio, floored and saturated at the top of their fields. They read the nominal gains until a calibration finishes and again after a calibration fault. The Ts/Tst register reads 0 after a load or a search until the trim has taken 16 samples.
+The gain calibration fault sits beside the calibrated Kp because the status word has no bit left for it. The status band and fine word show the sequencer's band and the filter's word. During the band search the DCO takes the search's own band and word instead, and these registers keep their values from before the search. The calibrated gains are the nominal gains scaled by the measured ratio, floored and saturated at the top of their fields. They read the nominal gains until a calibration finishes and again after a calibration fault. The Ts/Tst register reads 0 after a load or a search until the trim has taken 16 samples.
 
 ### Status word (0xB)
 
 | Bits | Field | Meaning |
 |---|---|---|
-| 2:0 | sequencer state | code from the sequencer table |
-| 3 | lock | the `lock` pin |
-| 4 | hold | droop hold active, the `hold_out` pin |
-| 5 | loss of lock | the `lol` pin |
-| 6 | `cal_error` | the `cal_error` pin |
-| 7 | gain calibration fault | four attempts failed and the nominal gains stand |
-| 13:8 | duty code | reads 0 until the duty corrector exists |
+| 3:0 | sequencer state | code from the sequencer table |
+| 4 | lock | the `lock` pin |
+| 5 | hold | droop hold active, the `hold_out` pin |
+| 6 | loss of lock | the `lol` pin |
+| 7 | `cal_error` | the `cal_error` pin |
+| 13:8 | duty code | the `duty` pins |
 | 14 | trim measured | the trim has set `Dtarget` from 16 samples since the last load or search |
 | 15 | write error | sticky, set by a refused write, write 1 to clear |
 
 ### Refused writes
 
-A write to the control register is refused when N (bits 12:8) lies outside 8 to 16 or any of bits 15:13 is set. A write to the preset band is refused when any of bits 15:6 is set, which is a band above 63. A refused write leaves every field of its register unchanged and sets the write error. The error stays set through later good writes until you write the status register with bit 15 set. A write to 0xB with bit 15 clear changes nothing. The other read/write registers keep the bits that the table gives and ignore the rest, so they refuse no write.
+A write to the control register is refused when N (bits 12:8) lies outside 8 to 16 or any of bits 15:13 is set. A write to the preset band or the preset duty is refused when any of bits 15:6 is set, which is a code above 63. A refused write leaves every field of its register unchanged and sets the write error. The error stays set through later good writes until you write the status register with bit 15 set. A write to 0xB with bit 15 clear changes nothing. The other read/write registers keep the bits that the table gives and ignore the rest, so they refuse no write.
 
 The nominal slope must match the nominal Kp. For a 5 MHz loop S·Kp = 32π·5 MHz·Ts = 2.01, so the reset values 98 (6.1 codes) and 84 (0.33) belong together.
 
@@ -162,6 +185,7 @@ The nominal slope must match the nominal Kp. For a 5 MHz loop S·Kp = 32π·5 MH
 iverilog -g2012 -s pll_ctrl_cosim \
     -P pll_ctrl_cosim.PRESET_BAND=37 -P pll_ctrl_cosim.PRESET_FINE=2064 \
     -P pll_ctrl_cosim.PRESET_DTARGET=-128 -P pll_ctrl_cosim.RATIO=12 \
+    -P pll_ctrl_cosim.PRESET_DUTY=32 \
     -o RUN/pll_ctrl_cosim.vvp rtl/cosim/pll_ctrl_cosim.sv rtl/*.sv
 ```
 
@@ -174,16 +198,20 @@ iverilog -g2012 -s pll_ctrl_cosim \
 | `d_in[14:4]` | `phase[10:0]` |
 | `d_in[19:15]` | `turns_a[4:0]` |
 | `d_in[24:20]` | `turns_b[4:0]` |
+| `d_in[25]` | `dcc_high` |
 | `d_out[5:0]` | `band[5:0]` |
 | `d_out[12:6]` | `fine[6:0]` |
 | `d_out[17:13]` | `ratio[4:0]` |
+| `d_out[23:18]` | `duty[5:0]` |
+| `d_out[24]` | `dcc_az` |
 
 Each bracketed node list of a `d_cosim` instance starts at the most significant bit of its vector. The instance and model are written as follows.
 
 ```
-alogic [tb4 tb3 tb2 tb1 tb0 ta4 ta3 ta2 ta1 ta0
+alogic [dcc_high tb4 tb3 tb2 tb1 tb0 ta4 ta3 ta2 ta1 ta0
 +  ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 rst_n clk_sd div_clk clk_ref]
-+ [ratio4 ratio3 ratio2 ratio1 ratio0 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ [dcc_az duty5 duty4 duty3 duty2 duty1 duty0
++  ratio4 ratio3 ratio2 ratio1 ratio0 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +  band5 band4 band3 band2 band1 band0] pll_ctrl_logic
 .model pll_ctrl_logic d_cosim(simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p)
 ```
@@ -201,8 +229,10 @@ ngspice lowers the case of `sim_args`, so the vvp file must have a lowercase nam
 | `fine_sdm_tb` | Mean output over 1024 `clk_sd` cycles for nine fine words, output range at the rails, no unknowns, latency |
 | `handshake_tb` | Words alternating between 63 31/32 and 64 and between two bands at five `clk_sd` periods from 0.77 to 2.33 ns, no intermediate codes, band and fine taken together, holding registers stable for 1 ns around every capture |
 | `reset_tb` | No X or Z on any output from the assertion of reset on, with `clk_sd` stopped at power-up and with a reset between clock edges, and the count of outputs that were ever unknown |
-| `pll_ctrl_tb` | Register reset values and writes, refused writes of N and band with the sticky error, preset reload, hold, fine word direction for both signs of e |
-| `cosim_smoke.sp` | Presets at the `d_cosim` outputs during reset, fine code falling or rising for `Dtarget` of −8 and +8 codes with a constant TDC input |
+| `pll_ctrl_tb` | Register reset values and writes, refused writes of N, band and duty code with the sticky error, preset reload with the duty code in the status word, hold, fine word direction for both signs of e |
+| `cosim_smoke.sp` | Presets at the `d_cosim` outputs during reset (the duty code among them, `dcc_az` low), fine code falling or rising for `Dtarget` of −8 and +8 codes with a constant TDC input and `dcc_high` low |
+
+`tests/test_duty_search.py` runs `duty_search_tb` (convergence on ten thresholds from both ends of the code, the first walk, at least 8 cycles of auto-zero after the last step and 16 of compare, no step while comparing, a repeated decision, tracking, hold, skipped decisions and clamps) and replays 57,000 cycles of searches and tracking through the RTL and `model.duty.DutySearch`, comparing every output on every cycle.
 
 ## Logic bench
 
@@ -212,7 +242,7 @@ The logic bench runs `pll_ctrl` in Verilator under cocotb, closed around the pha
 make logic
 ```
 
-which calls `python3 -m benches.logic.run`. To run some cases alone, give `--case NAME` once for each, and `--duration US` to change their length. The reset test runs once with any selection. The sign-off runs the same command as its bench `logic`, once and without corners (`signoff sim signoff/pll.toml logic`).
+which calls `python3 -m benches.logic.run`. To run some cases alone, give `--case NAME` once for each, `--duration US` to change their length and `--workers N` to run N cases side by side instead of three (`make logic LOGIC_ARGS="--workers 2"`). The reset test runs once with any selection. The sign-off runs the same command as its bench `logic`, once and without corners (`signoff sim signoff/pll.toml logic`).
 
 | Case | Parameter set | What it checks |
 |---|---|---|
@@ -233,6 +263,9 @@ which calls `python3 -m benches.logic.run`. To run some cases alone, give `--cas
 | `register_writes_tt` | made-up | N = 7, N = 17 and band 64 refused with the sticky error set and cleared by writing one, in-range writes accepted, lock kept |
 | `reset_in_search_tt` | made-up | `rst_n` low during the band search: the sequencer starts again and locks |
 | `cold_start_fast3pct_tt` | made-up | acquisition starting 3 % fast: no hold and no loss of lock, one search, lock |
+| `duty_search_low_tt`, `duty_search_high_tt` | made-up | cold starts whose right duty code is 2 and 61: the search settles on it exactly in six windows, then lock |
+| `duty_search_droop_tt` | made-up | a 10 % droop of 100 ns in the compare phase of the fourth decision, which lowers the duty by almost four codes: the decision is repeated and the code ends within one of the answer without a droop (40) |
+| `duty_tracking_tt` | made-up | a preset start at duty code 30 while the detector's answer drifts down one code every 10,240 cycles for 160 µs: no search, every move one code toward the detector's decision and at least 4096 cycles apart, the code within one of the answer from the second move on |
 
 The parameter sets `tests/cases/logic_tt.json`, `logic_ss.json` and `logic_ff.json` are written by `python3 -m benches.logic.corners` from a sign-off's model fit and DCO band table at each corner. The made-up set is `tests/cases/model_corner.json`.
 
@@ -248,6 +281,10 @@ Every case prints `case NAME: pass` or `case NAME: FAIL` with the reasons, then 
 
 The command exits with a non-zero status when a Verilator build or a simulation fails, or when the reset test gives no count. In that last case the `reset_unknowns` line is missing. A case that runs and fails its check only adds to `failures`.
 
-Each case leaves `build/logic/<case>/result.json` (verdict, reason and figures), `result.npz` (Tin, D, frequency, band, fine word, supply and status word of every cycle) and `sim.log`. The Verilator models are built once per parameter set in `build/logic/pll_ctrl_<hash>/`, and the reset test compiles and runs in `build/logic/reset/` (`compile.log`, `sim.log`).
+Every cold start also checks that `lock` first rises after its first duty search has ended.
+
+The plant models the duty at `clk_tile` as a base duty (51.2 % at code 32 unless a case sets it), 0.375 % a code, a drift a second and 0.2 of duty a volt of supply change, and the detector at cycle resolution: two identical two-pole filters with poles at 90 MHz on the clock's average and on vdd/2, and a comparator with a residual of 0.05 % of duty that reads a seeded random bit while `dcc_az` is high and in the cycle after it falls. The detector's output is driven at each rising edge of `clk_ref` from the `duty` and `dcc_az` that the logic shows then.
+
+Each case leaves `build/logic/<case>/result.json` (verdict, reason and figures), `result.npz` (Tin, D, frequency, band, fine word, supply, duty code, `dcc_high` and status word of every cycle) and `sim.log`. The Verilator models are built once per parameter set in `build/logic/pll_ctrl_<hash>/`, and the reset test compiles and runs in `build/logic/reset/` (`compile.log`, `sim.log`).
 
 `tests/test_logic_reset.py` checks the reader of the reset count on good, missing and garbled logs, runs the real reset test for a count of 0, and applies the deliberate test bug `tests/cases/reset_tb_write_error_unreset.patch`, which leaves the write error flop without reset, to a copy of `rtl/`, where the count must rise above 0.
