@@ -126,7 +126,7 @@ The `model` bench (`make model`) measures the blocks on transistors at the corne
 
 ## Control logic and its bench
 
-`rtl/pll_ctrl.sv` starts the loop from preset codes or from cold (band search, acquisition, gain calibration, trim, lock) and holds it through droops; `rtl/README.md` gives its ports, states, registers and formats. The logic bench runs `pll_ctrl` in Verilator under cocotb, closed around the model's oscillator, divider and TDC (`benches/logic/`), and then the Icarus reset test:
+`rtl/pll_ctrl.sv` starts the loop from preset codes or from cold (band search, acquisition, gain calibration, trim, duty search, lock) and holds it through droops; `rtl/README.md` gives its ports, states, registers and formats. The logic bench runs `pll_ctrl` in Verilator under cocotb, closed around the model's oscillator, divider and TDC (`benches/logic/`), and then the Icarus reset test:
 
 ```
 make logic                               # every case, as the sign-off's logic bench runs it
