@@ -50,7 +50,7 @@ Measured one bench at one corner at a time with `signoff sim`, while other simul
 | `tdc_sweep` | 14.6 min (8 min elapsed) | 17.6 min (10 min) | 14.1 min (8 min) | two sweeps of 24 Start instants side by side |
 | `div` | 12.1 min (8 min) | 13.5 min (7 min) | 9.8 min (6 min) | every ratio at the corner's test frequency, 4.0 and 2.0 GHz, and faster probes |
 | `logic` (no corners) | 11.15 min (4.64 min elapsed) | | | every case of `python3 -m benches.logic.run` as committed after 2e7aef8, 27 cases, 6 Verilator builds of about 33 s of CPU each from an empty build folder, then three cases side by side, on an otherwise idle machine (with two side by side: 9.91 min, 5.09 min elapsed); the loop itself took 1.6 to 4.4 s of CPU for each 20 us of closed loop |
-| `logic` with the duty search (no corners) | 12.61 min (7.53 min elapsed) | | | `make logic LOGIC_ARGS="--workers 2"` as committed after 62805aa, 31 cases (the four duty cases among them), 7 Verilator builds from an empty build folder, then two cases side by side, while other jobs' simulations ran (load average 5 to 7); the 160 us tracking case took 19.6 s of CPU for its loop, the other cases 0.4 to 7.0 s each; model and RTL, no transistors |
+| `logic` with the duty search (no corners) | 12.61 min (7.53 min elapsed) | | | `make logic LOGIC_ARGS="--workers 2"` on the bench as committed in a4ff77f, 31 cases (the four duty cases among them), 7 Verilator builds from an empty build folder, then two cases side by side, while other jobs' simulations ran (load average 5 to 7); the 160 us tracking case took 19.6 s of CPU for its loop, the other cases 0.4 to 7.0 s each; model and RTL, no transistors |
 
 ## Benches outside the sign-off
 
