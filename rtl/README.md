@@ -112,7 +112,7 @@ When hold falls, a word floor stands W1 below the held word, W1 being the fine-w
 
 ### Duty-cycle search
 
-The duty-cycle corrector has an adjuster in the clock path, set by `duty`, and a detector at `clk_tile` whose comparator gives `dcc_high`. A code step moves the duty by about 0.375 %, and code 32 lies near the middle. The detector's two-pole RC filters settle in 20 ns (5 reference cycles), and its comparator stores its offset while `dcc_az` is high and compares once it falls. `dcc_high` passes a two-flop synchroniser on the falling edge of `clk_ref`.
+The duty-cycle corrector has an adjuster in the clock path, set by `duty`, and a detector at `clk_tile` whose comparator gives `dcc_high`. A code step moves the duty by about 0.375 %, and code 32 lies near the middle. The detector's two-pole RC filters settle in 20 ns (5 reference cycles), and its comparator stores its offset while `dcc_az` is high and compares once it falls. `dcc_high` passes a two-flop synchroniser on the falling edge of `clk_ref`, so for the flow its path into `duty_control.high_sync` is asynchronous.
 
 Each decision takes a window of 64 reference cycles, counted from the falling edge that starts it.
 
