@@ -21,6 +21,8 @@ TILE_FARADS = "50f"
 SETTLE_SECONDS = 2e-9
 # Per-period duties within this distance of a flip are fitted with a line
 FIT_SECONDS = 4e-9
+# The filtered reference must lie this close to vdd/2 when az falls
+REFERENCE_VOLTS = 0.2e-3
 
 
 class DetectError(measure.MeasureError):
@@ -80,12 +82,15 @@ Cload dcc_high 0 {{1f*cscale}}
 Np out in vdd vdd pmos_rvt l=20n nfin=2
 Nn out in vss vss nmos_rvt l=20n nfin=2
 .ends
-* Start the operating point from the clock's low state: with some seeds gmin stepping lands on a false state of xrep3
+* Start the operating point from the clock's low state and the comparator at its trip points: with some seeds
+* gmin stepping otherwise lands on a false state of xrep3 or of the comparator
 .nodeset v(rep3_out)={vdd:.4g} v(rep4_in)={vdd:.4g} v(clk_tile)=0 v(az)={vdd:.4g}
+.nodeset v(xdet.x1)={vdd / 2:.4g} v(xdet.y1)={vdd / 2:.4g} v(xdet.x2)={vdd / 2:.4g} v(xdet.y2)={vdd / 2:.4g}
+.nodeset v(xdet.cin)={vdd / 2:.4g} v(xdet.hold)={vdd:.4g} v(xdet.sel)={vdd:.4g} v(xdet.hold_b)=0 v(xdet.sel_b)=0
 .ic v(xdet.fc1)={low:.4g} v(xdet.fc2)={low:.4g} v(xdet.fr1)={vdd / 2:.4g} v(xdet.fr2)={vdd / 2:.4g}
 .option {TRAN_OPTIONS}
 {spicerun.control(f"tran {MAX_STEP} {stop_seconds():.4e} 0 {MAX_STEP}",
-                  "wrdata detect.txt v(clk_tile) v(dcc_high)")}
+                  "wrdata detect.txt v(clk_tile) v(dcc_high) v(xdet.fr2)")}
 """
 
 
@@ -152,6 +157,19 @@ def flip_threshold(time, clock_wave, decision, vdd, compare_start=AZ_SECONDS):
             "up_pct": up, "down_pct": down, "rise_s": float(rises[0]), "fall_s": float(falls[0])}
 
 
+def check_reference(time, reference, vdd, moment=AZ_SECONDS):
+    """Fail unless the filtered reference has settled at vdd/2 by the end of auto-zero."""
+    time, reference = (np.asarray(values, dtype=float) for values in (time, reference))
+    if time.ndim != 1 or reference.shape != time.shape or time.size < 2:
+        raise DetectError("the reference waveform must be one-dimensional and as long as its time axis")
+    if not (time[0] <= moment <= time[-1]):
+        raise DetectError("the run does not reach the end of auto-zero")
+    error = float(np.interp(moment, time, reference)) - 0.5 * vdd
+    if not np.isfinite(error) or abs(error) > REFERENCE_VOLTS:
+        raise DetectError(f"the filtered reference lies {error * 1e3:.2f} mV from vdd/2 when az falls")
+    return error
+
+
 def threshold(frequency, seed=None, folder=None, name=None):
     """Run one auto-zero and compare at a clock frequency; seed adds threshold mismatch."""
     vdd = spicerun.corner()["vdd"]
@@ -160,7 +178,8 @@ def threshold(frequency, seed=None, folder=None, name=None):
     text = spicerun.deck(f"duty detector threshold {name}", body(frequency, vdd),
                          mismatch=seed is not None, seed=seed)
     spicerun.run(name, text, folder / name)
-    time, (clock_wave, decision) = spicerun.read_table(folder / name / "detect.txt", columns=2)
+    time, (clock_wave, decision, reference) = spicerun.read_table(folder / name / "detect.txt", columns=3)
+    check_reference(time, reference, vdd)
     return flip_threshold(time, clock_wave, decision, vdd)
 
 

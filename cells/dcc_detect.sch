@@ -73,19 +73,19 @@ T {filtered clock onto the input capacitor once az has fallen} -60 445 0 0 0.15 
 C {capa.sym} 260 400 0 0 {name=Cin m=1 value=\{20e-15*cscale\}}
 C {lab_pin.sym} 260 370 0 1 {name=l35 lab=cin}
 C {lab_pin.sym} 260 430 0 1 {name=l36 lab=x1}
-T {20 fF stores the offset of stage 1; a switch's charge moves x1 by well under 0.1 mV} 200 445 0 0 0.15 0.15 {}
+T {20 fF: stores the offset of stage 1; half of C2r, which it loads only during auto-zero} 200 445 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 520 400 0 0 {name=MA1p model=pmos_rvt l=40n nfin=2}
 C {lab_pin.sym} 540 370 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 540 430 0 1 {name=l38 lab=y1}
 C {lab_pin.sym} 500 400 0 0 {name=l39 lab=x1}
 C {lab_pin.sym} 540 400 0 1 {name=l40 lab=vdd}
-T {l=40n for a gain near 50 at ss; about 3 uA at its trip point} 460 445 0 0 0.15 0.15 {}
+T {2 fins, l=40n: a gain near 50 at ss and 77 at tt, a few uA at its trip point} 460 445 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 780 400 0 0 {name=MA1n model=nmos_rvt l=40n nfin=2}
 C {lab_pin.sym} 800 370 0 1 {name=l41 lab=y1}
 C {lab_pin.sym} 800 430 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 760 400 0 0 {name=l43 lab=x1}
 C {lab_pin.sym} 800 400 0 1 {name=l44 lab=vss}
-T {l=40n for a gain near 50 at ss; about 3 uA at its trip point} 720 445 0 0 0.15 0.15 {}
+T {2 fins, l=40n: a gain near 50 at ss and 77 at tt, a few uA at its trip point} 720 445 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1040 400 0 0 {name=MZ1n model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1060 370 0 1 {name=l45 lab=x1}
 C {lab_pin.sym} 1060 430 0 1 {name=l46 lab=y1}
@@ -187,13 +187,13 @@ C {lab_pin.sym} 800 970 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 800 1030 0 1 {name=l112 lab=sel_b}
 C {lab_pin.sym} 760 1000 0 0 {name=l113 lab=hold}
 C {lab_pin.sym} 800 1000 0 1 {name=l114 lab=vdd}
-T {two more stages, about 20 ps, before the input switches over} 720 1045 0 0 0.15 0.15 {}
+T {two more stages: the input switches over only after the stage switches have opened} 720 1045 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1040 1000 0 0 {name=MT3n model=nmos_rvt l=40n nfin=1}
 C {lab_pin.sym} 1060 970 0 1 {name=l115 lab=sel_b}
 C {lab_pin.sym} 1060 1030 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 1020 1000 0 0 {name=l117 lab=hold}
 C {lab_pin.sym} 1060 1000 0 1 {name=l118 lab=vss}
-T {two more stages, about 20 ps, before the input switches over} 980 1045 0 0 0.15 0.15 {}
+T {two more stages: the input switches over only after the stage switches have opened} 980 1045 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1300 1000 0 0 {name=MT4p model=pmos_rvt l=40n nfin=1}
 C {lab_pin.sym} 1320 970 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 1320 1030 0 1 {name=l120 lab=sel}

@@ -146,3 +146,15 @@ def test_filter_poles_at_most_90_mhz():
         highest = np.max(np.abs(poles)) / (2 * np.pi)
         print(f"  rscale {rscale}, cscale {cscale}: poles {np.sort(np.abs(poles)) / 2 / np.pi / 1e6} MHz")
         assert highest <= 90e6
+
+
+def test_reference_settled_or_not():
+    print("a reference 0.1 mV off passes, one 1 mV off or ending early fails")
+    time = np.linspace(0.0, 20e-9, 201)
+    assert dccdetect.check_reference(time, np.full(time.size, 0.3501), VDD) == pytest.approx(1e-4)
+    with pytest.raises(dccdetect.DetectError, match="from vdd/2"):
+        dccdetect.check_reference(time, np.full(time.size, 0.349), VDD)
+    with pytest.raises(dccdetect.DetectError, match="from vdd/2"):
+        dccdetect.check_reference(time, np.full(time.size, 0.351), VDD)
+    with pytest.raises(dccdetect.DetectError):
+        dccdetect.check_reference(time[:20], np.full(20, 0.35), VDD)
