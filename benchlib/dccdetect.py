@@ -119,7 +119,7 @@ def duty_at(centres, duties, moment, begin, end):
     return float(offset)
 
 
-def flip_threshold(time, clock_wave, decision, vdd, compare_start=AZ_SECONDS):
+def flip_threshold(time, clock_wave, decision, vdd, compare_start=None):
     """Detector threshold in % from one auto-zero and one up-and-down compare.
 
     dcc_high must rise once while the duty rises and fall once while it falls. Each flip lags the
@@ -132,6 +132,7 @@ def flip_threshold(time, clock_wave, decision, vdd, compare_start=AZ_SECONDS):
         raise DetectError("a waveform holds a value that is not finite")
     if not np.isfinite(vdd) or vdd <= 0:
         raise DetectError("the supply must be a positive voltage")
+    compare_start = AZ_SECONDS if compare_start is None else compare_start
     later = time >= compare_start + SETTLE_SECONDS
     if later.sum() < 2:
         raise DetectError("the run ends before the compare")
@@ -157,8 +158,9 @@ def flip_threshold(time, clock_wave, decision, vdd, compare_start=AZ_SECONDS):
             "up_pct": up, "down_pct": down, "rise_s": float(rises[0]), "fall_s": float(falls[0])}
 
 
-def check_reference(time, reference, vdd, moment=AZ_SECONDS):
+def check_reference(time, reference, vdd, moment=None):
     """Fail unless the filtered reference has settled at vdd/2 by the end of auto-zero."""
+    moment = AZ_SECONDS if moment is None else moment
     time, reference = (np.asarray(values, dtype=float) for values in (time, reference))
     if time.ndim != 1 or reference.shape != time.shape or time.size < 2:
         raise DetectError("the reference waveform must be one-dimensional and as long as its time axis")

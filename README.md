@@ -144,6 +144,7 @@ It prints a line for each case, then `failures`, `unreachable_flagged` and `rese
 | Divider | `cells/div23`, `cells/div_load`, `spice/div.sp` | TSPC 2/3 cells with modulus extension, ratio loaded at the output edge |
 | Divide-by-4 | `cells/tspc_div2`, `spice/div4.sp` | Two TSPC divide-by-2 stages for the modulator clock |
 | Spine | `cells/spine_rep`, `spice/spine.sp` | Four 250 um segments of top-metal wire and four repeaters |
+| Duty-cycle detector | `cells/dcc_detect` | vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed two-stage comparator (`doc/notes/dcc-detect.md`); the adjuster is not built yet |
 | Logic | `rtl/` | Synthesisable SystemVerilog: TDC decoder, PI loop filter with acquisition gear, whole-word crossing and MASH 1-1 modulator, registers |
 | Top | `spice/pll.sp` | All blocks, with the logic in Icarus through `d_cosim` and its outputs through kit buffers |
 
@@ -151,14 +152,14 @@ Kit standard cells are used in three places: `BUFx4_ASAP7_75t_R` buffers the ref
 
 ## Benches and their library
 
-Each bench is a command in `benches/` that sign-off runs as a module (`python3 -m benches.loop`) from the project's root. The code that the benches, the model and the tests share lives in `benchlib/`: running ngspice and building decks from the corner's header (`spicerun`), edge and power measurements (`measure`), the TDC's code and ring (`tdccode`, `tdcring`, `tdcbench`), the oscillator's code search (`dcotune`), kit cells (`kitcells`) and the loop's cycles (`loopcycles`). The model is the package `model/`.
+Each bench is a command in `benches/` that sign-off runs as a module (`python3 -m benches.loop`) from the project's root. The code that the benches, the model and the tests share lives in `benchlib/`: running ngspice and building decks from the corner's header (`spicerun`), edge and power measurements (`measure`), the TDC's code and ring (`tdccode`, `tdcring`, `tdcbench`), the oscillator's code search (`dcotune`), kit cells (`kitcells`), the loop's cycles (`loopcycles`) and the duty-cycle detector's threshold (`dccdetect`). The model is the package `model/`.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | `doc/design_review.rst` | Findings of the architecture reviews, their fixes and the runs that cover them |
-| `doc/notes/` | Design failures met on the way, each with its cause and fix |
+| `doc/notes/` | Design failures met on the way, each with its cause and fix, and the duty-cycle detector's design and threshold runs (`dcc-detect.md`) |
 | `doc/cpu_time.md` | Measured CPU time of the benches and the loop |
 | `doc/results.md` | All figures of the last sign-off run |
 | `rtl/README.md` | The control logic: ports, registers and formats |
