@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 
 MODEL_CORNERS ?= tt,ss,ff
 
-.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine div logic unit-test test clean
+.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine duty-spread div logic unit-test test clean
 
 all: netlists
 
@@ -59,6 +59,10 @@ droop: netlists
 # The rejection bench runs two 100-cycle TDC records, too long for CI
 tdc-psr: netlists
 	$(SIGNOFF) sim benches/long_sweeps.toml tdc_psr --corner $(CORNER)
+
+# Duty spread at clk_tile with mismatch on one block at a time, 20 seeds at 4.0 GHz, too long for CI
+duty-spread: netlists
+	$(SIGNOFF) sim benches/long_sweeps.toml duty_spread --corner $(CORNER)
 
 tdc-sweep: netlists
 	$(SIGNOFF) sim $(CONFIG) tdc_sweep --corner $(CORNER)

@@ -163,18 +163,18 @@ def segment_delays(rises, start):
     return delays
 
 
-def find_codes():
+def find_codes(targets=TARGETS):
     """Band and fine code for each target: a survey of bands at mid code, then two fine codes each."""
     survey = dcotune.sweep("code_survey", [(band, dcotune.MID_CODE) for band in SURVEY_BANDS])
     frequencies = [frequency for frequency, _ in survey]
     print("spine: survey " + ", ".join(f"band {band} {frequency / 1e9:.3f} GHz"
                                        for band, frequency in zip(SURVEY_BANDS, frequencies)), flush=True)
     bands = {target: int(np.clip(round(dcotune.band_estimate(SURVEY_BANDS, frequencies, target)), 0, dcotune.BANDS - 1))
-             for target in TARGETS}
-    codes = [(bands[target], code) for target in TARGETS for code in dcotune.SURVEY_CODES]
+             for target in targets}
+    codes = [(bands[target], code) for target in targets for code in dcotune.SURVEY_CODES]
     found = dict(zip(codes, (frequency for frequency, _ in dcotune.sweep("code_fine", codes))))
     chosen = {}
-    for target in TARGETS:
+    for target in targets:
         pair = [found[(bands[target], code)] for code in dcotune.SURVEY_CODES]
         fine = dcotune.code_for(dcotune.SURVEY_CODES, pair, target)
         chosen[target] = (bands[target], int(np.clip(round(fine), 0, dcotune.FINE_CODES - 1)))

@@ -87,8 +87,11 @@ def netlist():
     return path
 
 
-def deck(title, body, includes=(), mismatch=False, seed=None):
-    """A whole deck: corner header, leaf cells, the given spice/ levels, then the body."""
+def deck(title, body, includes=(), mismatch=False, seed=None, cells=None):
+    """A whole deck: corner header, leaf cells, the given spice/ levels, then the body.
+
+    cells names a netlist of the leaf cells to include in place of the sign-off's, for a study that rewrites them.
+    """
     header = environment_file("SIGNOFF_HEADER")
     if seed is not None:
         # ngspice keeps the first seed it reads, so the header's own seed line is replaced in a copy
@@ -97,7 +100,9 @@ def deck(title, body, includes=(), mismatch=False, seed=None):
         header = copy
     lines = [f"* {title}", f".include {header}"]
     lines.append(f".param mc_on={1 if mismatch else 0}")
-    lines.append(f".include {netlist()}")
+    if cells is not None and not Path(cells).is_file():
+        raise SimError(f"missing leaf netlist {cells}")
+    lines.append(f".include {cells if cells is not None else netlist()}")
     for name in includes:
         path = Path(name) if os.path.isabs(str(name)) else SPICE / name
         if not path.is_file():
