@@ -165,10 +165,12 @@ def dominant(sigmas):
 
 
 def superposition(nominal, singles, together):
-    """Largest and rms difference over the seeds between the shift with all blocks on and the sum of single shifts.
+    """Largest and rms difference over the seeds between the shift with all blocks on and the sum of single shifts,
+    and the sigma of that sum.
 
     A seed draws the same offsets in every deck, as each transistor evaluates its draw whether its switch is on
-    or off, so with small offsets the shifts add seed by seed.
+    or off, so with small offsets the shifts add seed by seed. The sigma of the summed shifts differs from the
+    root-sum-square of the single sigmas by the blocks' chance correlations over the few seeds.
     """
     if not np.isfinite(nominal) or not 0 < nominal < 100:
         raise SpreadError("the nominal duty is not a percentage")
@@ -179,7 +181,7 @@ def superposition(nominal, singles, together):
     for label, values in singles.items():
         summed += check_values(label, values, together.size) - nominal
     difference = (together - nominal) - summed
-    return float(np.max(np.abs(difference))), float(np.sqrt(np.mean(difference ** 2)))
+    return float(np.max(np.abs(difference))), float(np.sqrt(np.mean(difference ** 2))), float(np.std(summed, ddof=1))
 
 
 def jobs_for(source, stop, cells, levels, blocks=BLOCKS):
@@ -245,12 +247,13 @@ def main():
     singles = {block.name: sigmas[block.name] for block in BLOCKS}
     rss = root_sum_square(singles.values())
     largest, share = dominant(singles)
-    worst, rms = superposition(nominal["clk_tile"]["duty"], {name: tile[name] for name in singles}, tile[TOGETHER])
+    worst, rms, summed = superposition(nominal["clk_tile"]["duty"], {name: tile[name] for name in singles}, tile[TOGETHER])
     print(f"duty_spread: root-sum-square of the single blocks {rss:.3f} %, all blocks on {sigmas[TOGETHER]:.3f} %",
           flush=True)
     print(f"duty_spread: {largest} dominates with {share * 100:.1f} % of the summed variance", flush=True)
     print(f"duty_spread: seed by seed, the shift with all blocks on differs from the sum of single shifts by "
-          f"{rms:.3f} % rms, {worst:.3f} % at most", flush=True)
+          f"{rms:.3f} % rms, {worst:.3f} % at most; the summed single shifts have a sigma of {summed:.3f} %",
+          flush=True)
     print(f"duty_spread: simulated in {time.time() - began:.0f} s", flush=True)
 
     for label in labels:
@@ -258,6 +261,7 @@ def main():
     spicerun.figure("sigma_rss_pct", rss)
     spicerun.figure("nominal_duty_pct", nominal["clk_tile"]["duty"])
     spicerun.figure("superposition_rms_pct", rms)
+    spicerun.figure("sigma_summed_pct", summed)
     spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 

@@ -76,12 +76,13 @@ def test_dominant_in_either_order():
 def test_superposition_known_answer():
     print("shifts of single blocks add up to the shift with all on")
     singles = {"ring": [51.0, 49.0], "buffer": [50.5, 50.5]}
-    worst, rms = duty_spread.superposition(50.0, singles, [51.5, 49.6])
+    worst, rms, summed = duty_spread.superposition(50.0, singles, [51.5, 49.6])
     assert worst == pytest.approx(0.1)
     assert rms == pytest.approx(np.sqrt(0.005))
+    assert summed == pytest.approx(np.sqrt(2.0))
 
     # A sum taken against the wrong sign of the shifts would leave 3 % at the first seed
-    worst, _ = duty_spread.superposition(50.0, singles, [48.5, 50.4])
+    worst, _, _ = duty_spread.superposition(50.0, singles, [48.5, 50.4])
     assert worst == pytest.approx(3.0)
 
 
