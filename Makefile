@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 
 MODEL_CORNERS ?= tt,ss,ff
 
-.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine div logic unit-test test clean
+.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dcc-curve dco spine div logic unit-test test clean
 
 all: netlists
 
@@ -59,6 +59,10 @@ droop: netlists
 # The rejection bench runs two 100-cycle TDC records, too long for CI
 tdc-psr: netlists
 	$(SIGNOFF) sim benches/long_sweeps.toml tdc_psr --corner $(CORNER)
+
+# Duty against the adjuster's code at 4.0 and 2.0 GHz, every code unless DCC_CODES lists some
+dcc-curve: netlists
+	$(SIGNOFF) sim benches/long_sweeps.toml dcc_curve --corner $(CORNER)
 
 tdc-sweep: netlists
 	$(SIGNOFF) sim $(CONFIG) tdc_sweep --corner $(CORNER)

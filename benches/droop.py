@@ -78,11 +78,11 @@ def droop_body(band, fine, step_time, stop_time):
     for name, bit in zip(dcotune.line_names(), dcotune.code_bits(band, fine)):
         rail = "vdd_core" if bit else "0"
         lines.append(f"R{name} {name} {rail} {{{dcotune.CODE_OHMS}*rscale}}")
-    ports = " ".join(dcotune.line_names())
+    lines.append(dcotune.duty_ties("vdd_core"))
     return f"""
 Vsupply supply 0 pwl(0 {{vdd}} {step_time:.5e} {{vdd}} {step_time + EDGE:.5e} {{{1 - DROOP}*vdd}})
 Rsupply supply vdd_core {{{SUPPLY_OHMS}*rscale}}
-xdco {ports} clk_spine clk_div vdd_core 0 dco
+xdco {dcotune.dco_ports()} clk_spine clk_div vdd_core 0 dco
 xspine clk_spine clk_tile vdd_core 0 spine
 Ctile clk_tile 0 {{50f*cscale}}
 Cdivider clk_div 0 1f

@@ -221,7 +221,9 @@ def align_deck(title, band, fine, vdd):
     body = f"""
 Vsupply vdd 0 {{vdd}}
 {code_lines(band, int(fine), vdd)}
-xdco {bands} {fines} clk_spine clk_div vdd 0 dco
+xdco {bands} {fines} {" ".join(dcotune.duty_names())} clk_spine clk_div vdd 0 dco
+* Duty code held at 32 through resistors until the logic's duty pins replace them
+{dcotune.duty_ties("vdd")}
 xdiv clk_div {ratios} stop vdd 0 div
 xdiv4 clk_div clk_sd vdd 0 div4
 xspine clk_spine clk_tile vdd 0 spine

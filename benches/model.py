@@ -170,14 +170,14 @@ def band_step(frequencies, band):
 
 # Free-running oscillator and DC current
 def oscillator_deck(band, fine, sources, stop):
-    ports = " ".join(dcotune.line_names())
     nodes = " ".join(f"v(xdco.ring{index})" for index in range(1, STAGES + 1))
     return f"""
 Vdco vdd_dco 0 {{vdd}}
 Vload vdd_load 0 {{vdd}}
-xdco {ports} clk_spine clk_div vdd_dco 0 dco
+xdco {dcotune.dco_ports()} clk_spine clk_div vdd_dco 0 dco
 {KICK_LOADS.strip()}
 {code_sources(band, fine)}
+{dcotune.duty_ties("vdd_dco")}
 {sources}
 .ic v(xdco.ring1)=0 v(xdco.ring2)={{vdd}} v(xdco.ring3)=0 v(xdco.ring4)={{vdd}}
 .option method=trap

@@ -21,6 +21,7 @@ SURVEY_BANDS = (0, 16, 32, 48, 63)
 # The ring starts from its .ic and gives its first rising edge within this many periods
 FIRST_EDGE_PERIODS = 0.8
 MAX_STEP = "1p"
+DUTY_CODE = 32
 TILE_FARADS = "50f"
 DIVIDER_FARADS = "4f"
 NODES = ["clk_in", "rep1_in", "rep1_out", "rep2_in", "rep2_out", "rep3_in", "rep3_out", "rep4_in", "clk_tile"]
@@ -100,10 +101,12 @@ def dco_source(band, fine):
     lines = []
     for name, bit in zip(dcotune.line_names(), dcotune.code_bits(band, fine)):
         lines.append(f"R{name} {name} {'vdd_dco' if bit else '0'} {{{dcotune.CODE_OHMS}*rscale}}")
-    ports = " ".join(dcotune.line_names())
+    # Duty lines at mid-code until the corrector's search drives them
+    for name, bit in zip(dcotune.duty_names(), dcotune.duty_bits(DUTY_CODE)):
+        lines.append(f"R{name} {name} {'vdd_dco' if bit else '0'} {{{dcotune.CODE_OHMS}*rscale}}")
     return f"""
 Vdco vdd_dco 0 {{vdd}}
-xdco {ports} clk_in clk_div vdd_dco 0 dco
+xdco {dcotune.dco_ports()} clk_in clk_div vdd_dco 0 dco
 Cdivider clk_div 0 {{{DIVIDER_FARADS}*cscale}}
 {chr(10).join(lines)}
 .ic v(xdco.ring1)=0 v(xdco.ring2)={{vdd}} v(xdco.ring3)=0 v(xdco.ring4)={{vdd}}

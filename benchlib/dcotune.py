@@ -19,6 +19,8 @@ TICKS = 3
 SETTLE_TICKS = 8
 MAX_STEP = "1p"
 CODE_OHMS = 200
+DUTY_BITS = 6
+DUTY_CODE = 32
 
 # A run stops once its last code is measured. Its time limit assumes no code runs slower than this,
 # so a run whose oscillator has stopped still ends.
@@ -69,6 +71,28 @@ def code_bits(band, fine):
 
 def line_names():
     return [f"band{bit}" for bit in range(6)] + [f"fine{bit}" for bit in range(7)]
+
+
+def duty_names():
+    return [f"duty{bit}" for bit in range(DUTY_BITS)]
+
+
+def duty_bits(code):
+    """Line levels (0 or 1) of duty0..5."""
+    if not 0 <= code < 2 ** DUTY_BITS:
+        raise TuneError(f"duty code {code} lies outside 0 to {2 ** DUTY_BITS - 1}")
+    return [(code >> bit) & 1 for bit in range(DUTY_BITS)]
+
+
+def duty_ties(high, low="0", code=DUTY_CODE):
+    """Resistors that hold the duty lines at a code, as the code lines are held."""
+    return "\n".join(f"R{name} {name} {high if bit else low} {{{CODE_OHMS}*rscale}}"
+                     for name, bit in zip(duty_names(), duty_bits(code)))
+
+
+def dco_ports():
+    """The DCO's control ports in their order."""
+    return " ".join(line_names() + duty_names())
 
 
 def point_ticks(codes):
@@ -149,13 +173,13 @@ def sweep_body(codes, loads=SPINE_LOADS, slowest=SLOWEST):
     ticks = point_ticks(codes)
     stop = RELEASE + (sum(ticks) + 4) / (2 * slowest)
     finish = sum(ticks) - 0.5
-    ports = " ".join(line_names())
     return f"""
 Vdco vdd_dco 0 {{vdd}}
 Vload vdd_load 0 {{vdd}}
-xdco {ports} clk_spine clk_div vdd_dco 0 dco
+xdco {dco_ports()} clk_spine clk_div vdd_dco 0 dco
 {loads.strip()}
 {sequencer(codes, ticks)}
+{duty_ties("vdd_dco")}
 .ic v(xdco.ring1)=0 v(xdco.ring2)={{vdd}} v(xdco.ring3)=0 v(xdco.ring4)={{vdd}}
 .option method=trap
 {spicerun.control(f"stop when v(seq_index) > {finish}",

@@ -1,5 +1,6 @@
 * Digitally controlled oscillator
-.subckt dco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 clk_spine clk_div vdd vss
+.subckt dco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ duty0 duty1 duty2 duty3 duty4 duty5 clk_spine clk_div vdd vss
 
 * Five-stage ring
 xstage1 ring5 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 ring1 vdd vss dco_stage
@@ -8,7 +9,11 @@ xstage3 ring2 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 
 xstage4 ring3 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 ring4 vdd vss dco_stage
 xstage5 ring4 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 ring5 vdd vss dco_stage
 
-* Output buffers, both from ring5
-xspine_buffer ring5 clk_spine vdd vss dco_outbuf
+* Spine output: the duty adjuster takes ring4 and ring1, whose edges lie T/5 apart, so its steps scale
+* with the period; the tapered driver feeds the first spine segment
+xadjust ring4 ring1 duty0 duty1 duty2 duty3 duty4 duty5 clk_adjusted vdd vss dcc_adjust
+xdriver clk_adjusted clk_spine vdd vss spine_driver
+
+* Divider output from ring5
 xdivider_buffer ring5 clk_div vdd vss dco_outbuf
 .ends dco

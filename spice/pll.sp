@@ -8,7 +8,8 @@ xref_buffer vss vdd ref start BUFx4_ASAP7_75t_R
 xtdc start stop vss phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4 vdd vss tdc
 
 * Oscillator, dividers and spine
-xdco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 clk_spine clk_div vdd vss dco
+xdco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ duty0 duty1 duty2 duty3 duty4 duty5 clk_spine clk_div vdd vss dco
 xdiv clk_div ratio0 ratio1 ratio2 ratio3 ratio4 stop vdd vss div
 xdiv4 clk_div clk_sd vdd vss div4
 xspine clk_spine clk_tile vdd vss spine
@@ -45,4 +46,12 @@ xratio1_buffer vss vdd ratio1_l ratio1 BUFx2_ASAP7_75t_R
 xratio2_buffer vss vdd ratio2_l ratio2 BUFx2_ASAP7_75t_R
 xratio3_buffer vss vdd ratio3_l ratio3 BUFx2_ASAP7_75t_R
 xratio4_buffer vss vdd ratio4_l ratio4 BUFx2_ASAP7_75t_R
+
+* Duty code held at 32 through resistors until the logic's duty pins replace them
+Rduty0 duty0 vss {200*rscale}
+Rduty1 duty1 vss {200*rscale}
+Rduty2 duty2 vss {200*rscale}
+Rduty3 duty3 vss {200*rscale}
+Rduty4 duty4 vss {200*rscale}
+Rduty5 duty5 vdd {200*rscale}
 .ends pll

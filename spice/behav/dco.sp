@@ -3,8 +3,10 @@
 * code. Its constants are the deck's parameters behaviour_f_lock (Hz),
 * behaviour_band_lock, behaviour_fine_lock, behaviour_fine_gain and
 * behaviour_band_gain (shares of the frequency a code), fitted to the
-* oscillator at the corner. The phase is integrated in cycles.
-.subckt dco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 clk_spine clk_div vdd vss
+* oscillator at the corner. The phase is integrated in cycles. The duty
+* lines are ports only: both outputs keep a 50 % duty whatever their code.
+.subckt dco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ duty0 duty1 duty2 duty3 duty4 duty5 clk_spine clk_div vdd vss
 
 * Decode the control levels
 Bband band_code vss V = u(v(band0)-v(vdd)/2) + 2*u(v(band1)-v(vdd)/2) + 4*u(v(band2)-v(vdd)/2)
