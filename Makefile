@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 
 MODEL_CORNERS ?= tt,ss,ff
 
-.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dco spine duty-spread div logic unit-test test clean
+.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dcc-curve dco spine duty-spread div logic unit-test test clean
 
 all: netlists
 
@@ -63,6 +63,10 @@ tdc-psr: netlists
 # Duty spread at clk_tile with mismatch on one block at a time, 20 seeds at 4.0 GHz, too long for CI
 duty-spread: netlists
 	$(SIGNOFF) sim benches/long_sweeps.toml duty_spread --corner $(CORNER)
+
+# Duty against the adjuster's code at 4.0 and 2.0 GHz, every code unless DCC_CODES lists some
+dcc-curve: netlists
+	$(SIGNOFF) sim benches/long_sweeps.toml dcc_curve --corner $(CORNER)
 
 tdc-sweep: netlists
 	$(SIGNOFF) sim $(CONFIG) tdc_sweep --corner $(CORNER)
