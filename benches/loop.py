@@ -222,7 +222,7 @@ def align_deck(title, band, fine, vdd):
 Vsupply vdd 0 {{vdd}}
 {code_lines(band, int(fine), vdd)}
 xdco {bands} {fines} {" ".join(dcotune.duty_names())} clk_spine clk_div vdd 0 dco
-* Duty code held at 32 through resistors until the logic's duty pins replace them
+* Duty lines at the logic's preset code, as the other code lines
 {dcotune.duty_ties("vdd")}
 xdiv clk_div {ratios} stop vdd 0 div
 xdiv4 clk_div clk_sd vdd 0 div4

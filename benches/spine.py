@@ -8,9 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
+from benchlib import dccdetect
 from benchlib import dcotune
+from benchlib import dutycurve
 from benchlib import measure
 from benchlib import spicerun
+from model import duty as duty_search
 
 TARGETS = (4.0e9, 2.0e9)
 SEEDS = range(1, 21)
@@ -20,8 +23,12 @@ MEASURED_PERIODS = 8
 SURVEY_BANDS = (0, 16, 32, 48, 63)
 # The ring starts from its .ic and gives its first rising edge within this many periods
 FIRST_EDGE_PERIODS = 0.8
-MAX_STEP = "1p"
-DUTY_CODE = 32
+# A 2 ps step gave the same duty as 1 ps within 0.01 % at 2.0 GHz; at 4.0 GHz the ring needs 1 ps
+MAX_STEPS = {4.0e9: "1p", 2.0e9: "2p"}
+DUTY_CODE = duty_search.FIRST_TRIAL
+# Codes of the nominal curve; the first is read after the ring's settling periods
+CURVE_CODES = (32, 0, 8, 16, 24, 40, 48, 56, 63)
+WORKERS = 3
 TILE_FARADS = "50f"
 DIVIDER_FARADS = "4f"
 NODES = ["clk_in", "rep1_in", "rep1_out", "rep2_in", "rep2_out", "rep3_in", "rep3_out", "rep4_in", "clk_tile"]
@@ -91,18 +98,21 @@ def make_deck(title, body, seed, folder):
 
 
 def check_levels():
-    """Fail before any run when a SPICE level that the bench drives is missing."""
+    """Fail before any run when a SPICE level or a cell that the bench drives is missing."""
     for name in LEVELS:
         if not (spicerun.SPICE / name).is_file():
             raise spicerun.SimError(f"missing SPICE level {spicerun.SPICE / name}: the spine is driven by the DCO alone")
+    cells = spicerun.environment_file("SIGNOFF_NETLIST").read_text().lower()
+    for cell in ("dcc_adjust", "spine_driver", "spine_rep", "dcc_detect"):
+        if f".subckt {cell} " not in cells:
+            raise spicerun.SimError(f"the sign-off netlist holds no cell {cell}")
 
 
-def dco_source(band, fine):
+def dco_source(band, fine, duty=DUTY_CODE):
     lines = []
     for name, bit in zip(dcotune.line_names(), dcotune.code_bits(band, fine)):
         lines.append(f"R{name} {name} {'vdd_dco' if bit else '0'} {{{dcotune.CODE_OHMS}*rscale}}")
-    # Duty lines at mid-code until the corrector's search drives them
-    for name, bit in zip(dcotune.duty_names(), dcotune.duty_bits(DUTY_CODE)):
+    for name, bit in zip(dcotune.duty_names(), dcotune.duty_bits(duty)):
         lines.append(f"R{name} {name} {'vdd_dco' if bit else '0'} {{{dcotune.CODE_OHMS}*rscale}}")
     return f"""
 Vdco vdd_dco 0 {{vdd}}
@@ -113,7 +123,7 @@ Cdivider clk_div 0 {{{DIVIDER_FARADS}*cscale}}
 """
 
 
-def body(source, stop):
+def body(source, stop, max_step="1p"):
     probes = " ".join(f"v({node})" if node in ("clk_in", "clk_tile") else f"v(xspine.{node})" for node in NODES)
     return f"""
 {source}
@@ -121,7 +131,7 @@ Vspine vdd_spine 0 {{vdd}}
 xspine clk_in clk_tile vdd_spine 0 spine
 Ctile clk_tile 0 {{{TILE_FARADS}*cscale}}
 .option method=trap
-{spicerun.control(f"tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP} uic", f"wrdata spine.txt {probes} i(Vspine)")}
+{spicerun.control(f"tran {max_step} {stop:.4e} 0 {max_step} uic", f"wrdata spine.txt {probes} i(Vspine)")}
 """
 
 
@@ -184,71 +194,123 @@ def find_codes(targets=TARGETS):
     return chosen
 
 
+def seed_curve(codes, nominal, open_duty, open_code=DUTY_CODE):
+    """Duty of a mismatched chain at every code: the nominal curve, interpolated between its codes, moved by
+    the seed's own offset at the open-loop code."""
+    codes = np.asarray(codes, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if codes.size < 2 or codes.shape != nominal.shape:
+        raise DutyError("the nominal curve needs two or more codes, each with its duty")
+    order = np.argsort(codes)
+    codes, nominal = codes[order], nominal[order]
+    if not (np.all(np.isfinite(nominal)) and np.isfinite(open_duty)):
+        raise DutyError("a duty of the curve is not finite")
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(nominal) <= 0):
+        raise DutyError("the nominal duty does not rise with the code")
+    if codes[0] > 0 or codes[-1] < duty_search.CODE_MAX:
+        raise DutyError("the nominal curve must span every code")
+    shift = open_duty - float(np.interp(open_code, codes, nominal))
+    return np.interp(np.arange(duty_search.CODE_MAX + 1), codes, nominal) + shift
+
+
+def settled_code(curve, threshold):
+    """The code that the logic's search settles on, dcc_high being a duty above the detector's threshold."""
+    curve = np.asarray(curve, dtype=float)
+    if curve.shape != (duty_search.CODE_MAX + 1,) or not np.all(np.isfinite(curve)):
+        raise DutyError("the duty curve must give a finite duty at every code")
+    if not np.isfinite(threshold) or not 0 < threshold < 100:
+        raise DutyError("the detector's threshold is not a percentage")
+    return duty_search.search_result(lambda code: curve[code] > threshold)
+
+
+def tag(target):
+    return f"{target / 1e9:.0f}ghz"
+
+
+def chain_run(name, band, fine, duty, target, seed, folder):
+    """DCO, adjuster, driver, spine and tile load at one duty code; seed draws threshold mismatch."""
+    stop = (FIRST_EDGE_PERIODS + SETTLE_PERIODS + MEASURED_PERIODS + 1.5) / target
+    text = make_deck(f"spine {name}", body(dco_source(band, fine, duty), stop, MAX_STEPS[target]), seed, folder)
+    spicerun.run(name, text, folder / name)
+    return analyse(folder / name / "spine.txt", spicerun.corner()["vdd"])
+
+
 def main():
-    corner = spicerun.corner()
+    check_levels()
     folder = spicerun.workdir()
     began = time.time()
-    check_levels()
-    print("spine: driven by the DCO (spice/dco.sp), its transistors mismatched too", flush=True)
+    print("spine: DCO (spice/dco.sp) through the duty adjuster, its driver and the spine, every transistor "
+          "mismatched; at each seed the detector's threshold, the duty at code 32, the code the search settles "
+          "on and a run at that code", flush=True)
     codes = find_codes()
-    sources = {target: dco_source(*codes[target]) for target in TARGETS}
     for target in TARGETS:
         print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}", flush=True)
 
-    # Nominal runs, then every seed at both frequencies
-    jobs = []
-    for target in TARGETS:
-        stop = (FIRST_EDGE_PERIODS + SETTLE_PERIODS + MEASURED_PERIODS + 1.5) / target
-        tag = f"{target / 1e9:.0f}ghz"
-        jobs.append((f"nominal_{tag}", target, make_deck(f"spine nominal {tag}", body(sources[target], stop), None, folder)))
-        for seed in SEEDS:
-            jobs.append((f"seed{seed}_{tag}", target,
-                         make_deck(f"spine seed {seed} {tag}", body(sources[target], stop), seed, folder)))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(spicerun.run, name, text, folder / name) for name, _, text in jobs]
-        for future in futures:
-            future.result()
-    results = {name: analyse(folder / name / "spine.txt", corner["vdd"]) for name, _, _ in jobs}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # Nominal curves, open-loop runs at code 32 and detector thresholds
+        nominal = {target: pool.submit(dutycurve.run, f"nominal_{tag(target)}", *codes[target], list(CURVE_CODES),
+                                       target, None, folder) for target in TARGETS}
+        opened = {(target, seed): pool.submit(chain_run, f"seed{seed}_{tag(target)}_open", *codes[target],
+                                              DUTY_CODE, target, seed, folder)
+                  for target in TARGETS for seed in SEEDS}
+        detected = {(target, seed): pool.submit(dccdetect.threshold, target, seed, folder,
+                                                f"detect_{tag(target)}_seed{seed}")
+                    for target in TARGETS for seed in SEEDS}
+        nominal = {target: future.result() for target, future in nominal.items()}
+        opened = {key: future.result() for key, future in opened.items()}
+        detected = {key: future.result()["threshold_pct"] for key, future in detected.items()}
 
-    # Systematic figures from the nominal runs
-    for target in TARGETS:
-        tag = f"{target / 1e9:.0f}ghz"
-        found = results[f"nominal_{tag}"]
-        print(f"spine: nominal {tag}: {found['frequency'] / 1e9:.3f} GHz, duty at the input "
-              f"{found['clk_in']['duty']:.2f} %, at clk_tile {found['clk_tile']['duty']:.2f} %, "
-              f"spine power {found['power'] * 1e3:.3f} mW", flush=True)
-        print("spine: segment delays, driver to repeater input: " +
-              ", ".join(f"{delay * 1e12:.1f} ps" for delay in found["segment_delays"]), flush=True)
+        # The code each seed's search settles on, then a run at that code
+        settled = {}
+        for target in TARGETS:
+            curve = nominal[target]
+            print(f"spine: nominal {tag(target)} at clk_tile: " +
+                  ", ".join(f"code {code} {duty:.2f} %" for code, duty in sorted(zip(curve.codes, curve.tile))),
+                  flush=True)
+            for seed in SEEDS:
+                seed_duty = seed_curve(curve.codes, curve.tile, opened[(target, seed)]["clk_tile"]["duty"])
+                settled[(target, seed)] = settled_code(seed_duty, detected[(target, seed)])
+        final = {key: pool.submit(chain_run, f"seed{key[1]}_{tag(key[0])}_final", *codes[key[0]], code, key[0],
+                                  key[1], folder)
+                 for key, code in settled.items()}
+        final = {key: future.result() for key, future in final.items()}
 
-    # Mismatch statistics over the seeds
-    duties = {target: [] for target in TARGETS}
+    # Statistics over the seeds
+    corrected = {target: [final[(target, seed)]["clk_tile"]["duty"] for seed in SEEDS] for target in TARGETS}
+    uncorrected = {target: [opened[(target, seed)]["clk_tile"]["duty"] for seed in SEEDS] for target in TARGETS}
     swings = []
     slews = {node: [] for node in REPEATER_INPUTS + ["clk_tile"]}
-    for name, target, _ in jobs:
-        found = results[name]
-        if name.startswith("seed"):
-            duties[target].append(found["clk_tile"]["duty"])
+    for found in list(opened.values()) + list(final.values()):
         for node in slews:
             slews[node].append(found[node]["slew"])
             swings.append(found[node]["swing"])
     for target in TARGETS:
-        values = np.array(duties[target])
-        shifts = values - np.array([results[name]["clk_in"]["duty"] for name, frequency, _ in jobs
-                                    if frequency == target and name.startswith("seed")])
-        print(f"spine: {target / 1e9:.1f} GHz over {values.size} seeds: duty mean {values.mean():.3f} %, sigma "
-              f"{values.std(ddof=1):.3f} %, from {values.min():.3f} to {values.max():.3f} %; the spine's own share "
-              f"has sigma {shifts.std(ddof=1):.3f} %", flush=True)
+        for seed in SEEDS:
+            print(f"spine: {tag(target)} seed {seed}: duty {uncorrected[target][seed - SEEDS[0]]:.3f} % at code "
+                  f"{DUTY_CODE}, detector threshold {detected[(target, seed)]:.3f} %, code {settled[(target, seed)]}, "
+                  f"duty {corrected[target][seed - SEEDS[0]]:.3f} %", flush=True)
+        before, after = np.array(uncorrected[target]), np.array(corrected[target])
+        thresholds = np.array([detected[(target, seed)] for seed in SEEDS])
+        chosen = [settled[(target, seed)] for seed in SEEDS]
+        print(f"spine: {target / 1e9:.1f} GHz over {len(SEEDS)} seeds: at code {DUTY_CODE} duty mean {before.mean():.3f} %, "
+              f"sigma {before.std(ddof=1):.3f} %; detector threshold mean {thresholds.mean():.3f} %, sigma "
+              f"{thresholds.std(ddof=1):.3f} %; settled codes {min(chosen)} to {max(chosen)}; corrected duty mean "
+              f"{after.mean():.3f} %, sigma {after.std(ddof=1):.3f} %, from {after.min():.3f} to {after.max():.3f} %",
+              flush=True)
     for node, values in slews.items():
         print(f"spine: worst 20-80 % slew at {node}: {max(values) * 1e12:.2f} ps", flush=True)
-    low, high, mean = duty_bounds(duties)
+    low, high, mean = duty_bounds(corrected)
+    open_low, open_high, _ = duty_bounds(uncorrected)
     slew, _ = worst_slew(slews)
     print(f"spine: simulated in {time.time() - began:.0f} s", flush=True)
     spicerun.figure("duty_low_pct", low)
     spicerun.figure("duty_high_pct", high)
     spicerun.figure("duty_mean_pct", mean)
+    spicerun.figure("open_duty_low_pct", open_low)
+    spicerun.figure("open_duty_high_pct", open_high)
     spicerun.figure("swing_min_v", min(swings))
     spicerun.figure("slew_max_ps", slew * 1e12)
-    spicerun.figure("power_4ghz_mw", results["nominal_4ghz"]["power"] * 1e3)
+    spicerun.figure("power_4ghz_mw", final[(TARGETS[0], SEEDS[0])]["power"] * 1e3)
     spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 

@@ -281,7 +281,10 @@ still to come.
        period for 256 ns while tiles could run.
      - moderate
      - Search before ``lock`` rises, the code walked one step a cycle.
-     - ``duty_search`` (not built yet)
+     - ``rtl/duty_search.sv`` with its twin (``tests/test_duty_search.py``);
+       logic bench ``duty_search_low_tt``, ``duty_search_high_tt``,
+       ``duty_search_droop_tt``, ``duty_tracking_tt`` and every cold start
+       (``lock`` rises only after the search)
    * - P5
      - A 70 mV step moves a resistor divider's vdd/2 at once while the
        averaged clock lags, reading as 5.6 % of duty.
@@ -290,8 +293,8 @@ still to come.
        decision repeated when the droop detector fired.
      - threshold runs of ``benchlib/dccdetect.py`` at tt, ss and ff with
        supply steps and ripple (``doc/notes/dcc-detect.md``); ripple still
-       moves the threshold: ``dcc_detect_ripple``; not yet in the ``spine``
-       bench
+       moves the threshold: ``dcc_detect_ripple``; ``spine`` bench (the
+       threshold at every seed, 4.0 and 2.0 GHz, every corner)
    * - P6
      - A droop during gain calibration could scale the gains by 3 or flip
        their sign; hold tested the wrapped D; an adjuster of +-30 ps is only
@@ -304,7 +307,8 @@ still to come.
        both ends, four failed attempts); ``droop_hold_tb`` (the hold tests
        the per-cycle change of D and stays up through wraps of D); logic
        bench ``gain_cal_droop_up_tt``, ``gain_cal_droop_down_tt`` and the
-       droop cases; ``dcc_adjust`` (not built yet)
+       droop cases; the adjuster's range and steps: ``make dcc-curve``
+       (``doc/notes/dcc-adjust.md``)
 
 Review of the logic as built
 ----------------------------

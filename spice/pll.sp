@@ -7,24 +7,25 @@ xref_buffer vss vdd ref start BUFx4_ASAP7_75t_R
 * Phase detector; the trim's stop_mask is held low until the trim is built
 xtdc start stop vss phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4 vdd vss tdc
 
-* Oscillator, dividers and spine
+* Oscillator with its duty adjuster, dividers, spine and the duty detector at the tile
 xdco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + duty0 duty1 duty2 duty3 duty4 duty5 clk_spine clk_div vdd vss dco
 xdiv clk_div ratio0 ratio1 ratio2 ratio3 ratio4 stop vdd vss div
 xdiv4 clk_div clk_sd vdd vss div4
 xspine clk_spine clk_tile vdd vss spine
+xdetect clk_tile dcc_az dcc_high vdd vss dcc_detect
 
 * Control logic in Icarus; clk_ref is Start and div_clk is Stop
-Alogic_in [start stop clk_sd rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4]
-+ [start_d stop_d clk_sd_d rst_n_d phase0_d phase1_d phase2_d phase3_d phase4_d phase5_d phase6_d phase7_d phase8_d phase9_d phase10_d turns_a0_d turns_a1_d turns_a2_d turns_a3_d turns_a4_d turns_b0_d turns_b1_d turns_b2_d turns_b3_d turns_b4_d] logic_in
+Alogic_in [start stop clk_sd rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4 dcc_high]
++ [start_d stop_d clk_sd_d rst_n_d phase0_d phase1_d phase2_d phase3_d phase4_d phase5_d phase6_d phase7_d phase8_d phase9_d phase10_d turns_a0_d turns_a1_d turns_a2_d turns_a3_d turns_a4_d turns_b0_d turns_b1_d turns_b2_d turns_b3_d turns_b4_d dcc_high_d] logic_in
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=2e-12 fall_delay=2e-12)
 
 * d_cosim takes each vector with its most significant bit first
-Alogic [turns_b4_d turns_b3_d turns_b2_d turns_b1_d turns_b0_d turns_a4_d turns_a3_d turns_a2_d turns_a1_d turns_a0_d phase10_d phase9_d phase8_d phase7_d phase6_d phase5_d phase4_d phase3_d phase2_d phase1_d phase0_d rst_n_d clk_sd_d stop_d start_d]
-+ [ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d band5_d band4_d band3_d band2_d band1_d band0_d] pll_ctrl_logic
+Alogic [dcc_high_d turns_b4_d turns_b3_d turns_b2_d turns_b1_d turns_b0_d turns_a4_d turns_a3_d turns_a2_d turns_a1_d turns_a0_d phase10_d phase9_d phase8_d phase7_d phase6_d phase5_d phase4_d phase3_d phase2_d phase1_d phase0_d rst_n_d clk_sd_d stop_d start_d]
++ [dcc_az_d duty5_d duty4_d duty3_d duty2_d duty1_d duty0_d ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d band5_d band4_d band3_d band2_d band1_d band0_d] pll_ctrl_logic
 .model pll_ctrl_logic d_cosim(simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p)
-Alogic_out [band0_d band1_d band2_d band3_d band4_d band5_d fine0_d fine1_d fine2_d fine3_d fine4_d fine5_d fine6_d ratio0_d ratio1_d ratio2_d ratio3_d ratio4_d]
-+ [band0_l band1_l band2_l band3_l band4_l band5_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l ratio0_l ratio1_l ratio2_l ratio3_l ratio4_l] logic_out
+Alogic_out [band0_d band1_d band2_d band3_d band4_d band5_d fine0_d fine1_d fine2_d fine3_d fine4_d fine5_d fine6_d ratio0_d ratio1_d ratio2_d ratio3_d ratio4_d duty0_d duty1_d duty2_d duty3_d duty4_d duty5_d dcc_az_d]
++ [band0_l band1_l band2_l band3_l band4_l band5_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l ratio0_l ratio1_l ratio2_l ratio3_l ratio4_l duty0_l duty1_l duty2_l duty3_l duty4_l duty5_l dcc_az_l] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
 
 * Kit buffers between the logic and the circuits
@@ -46,12 +47,12 @@ xratio1_buffer vss vdd ratio1_l ratio1 BUFx2_ASAP7_75t_R
 xratio2_buffer vss vdd ratio2_l ratio2 BUFx2_ASAP7_75t_R
 xratio3_buffer vss vdd ratio3_l ratio3 BUFx2_ASAP7_75t_R
 xratio4_buffer vss vdd ratio4_l ratio4 BUFx2_ASAP7_75t_R
+xduty0_buffer vss vdd duty0_l duty0 BUFx2_ASAP7_75t_R
+xduty1_buffer vss vdd duty1_l duty1 BUFx2_ASAP7_75t_R
+xduty2_buffer vss vdd duty2_l duty2 BUFx2_ASAP7_75t_R
+xduty3_buffer vss vdd duty3_l duty3 BUFx2_ASAP7_75t_R
+xduty4_buffer vss vdd duty4_l duty4 BUFx2_ASAP7_75t_R
+xduty5_buffer vss vdd duty5_l duty5 BUFx2_ASAP7_75t_R
+xaz_buffer vss vdd dcc_az_l dcc_az BUFx2_ASAP7_75t_R
 
-* Duty code held at 32 through resistors until the logic's duty pins replace them
-Rduty0 duty0 vss {200*rscale}
-Rduty1 duty1 vss {200*rscale}
-Rduty2 duty2 vss {200*rscale}
-Rduty3 duty3 vss {200*rscale}
-Rduty4 duty4 vss {200*rscale}
-Rduty5 duty5 vdd {200*rscale}
 .ends pll

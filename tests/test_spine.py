@@ -154,3 +154,76 @@ def test_bench_fails_without_the_dco(tmp_path):
     assert "dco.sp" in done.stderr
     assert "duty_low_pct" not in done.stdout
     assert not (tmp_path / "run").exists() or not any((tmp_path / "run").glob("**/*.sp"))
+
+
+NOMINAL_CODES = [32, 0, 8, 16, 24, 40, 48, 56, 63]
+
+
+def linear(codes, at_zero=38.0, per_code=0.375):
+    return [at_zero + per_code * code for code in codes]
+
+
+def test_seed_curve_moves_the_nominal_curve_by_the_seed_offset():
+    print("a seed 1.5 % high at code 32 is 1.5 % high at every code")
+    curve = spine.seed_curve(NOMINAL_CODES, linear(NOMINAL_CODES), 38.0 + 0.375 * 32 + 1.5)
+    assert curve.size == 64
+    assert curve[0] == pytest.approx(39.5)
+    assert curve[63] == pytest.approx(38.0 + 0.375 * 63 + 1.5)
+    assert curve[33] - curve[32] == pytest.approx(0.375)
+    low = spine.seed_curve(NOMINAL_CODES, linear(NOMINAL_CODES), 38.0 + 0.375 * 32 - 2.0)
+    assert low[10] == pytest.approx(38.0 + 3.75 - 2.0)
+
+
+def test_seed_curve_garbled():
+    print("a falling, short, narrow or unfinished curve must fail")
+    with pytest.raises(spine.DutyError):
+        spine.seed_curve(NOMINAL_CODES, linear(NOMINAL_CODES, per_code=-0.375), 50.0)
+    with pytest.raises(spine.DutyError):
+        spine.seed_curve([32], [50.0], 50.0)
+    with pytest.raises(spine.DutyError):
+        spine.seed_curve([16, 32, 48], linear([16, 32, 48]), 50.0)
+    with pytest.raises(spine.DutyError):
+        values = linear(NOMINAL_CODES)
+        values[3] = np.nan
+        spine.seed_curve(NOMINAL_CODES, values, 50.0)
+
+
+def test_settled_code_known_answer():
+    print("a 0.375 % step from 38 % settles where the duty crosses the threshold, from either side")
+    curve = np.array(linear(range(64)))
+    # 50 % lies at code 32; a threshold of 50.1 % keeps code 32 (50.0 % is not above it)
+    assert spine.settled_code(curve, 50.1) == 32
+    # A threshold of 49.9 % clears the top bit: 32 reads high, 31 (49.625 %) does not
+    assert spine.settled_code(curve, 49.9) == 31
+    assert spine.settled_code(curve, 40.0) == 5
+    assert spine.settled_code(curve, 60.0) == 58
+    assert spine.settled_code(curve + 20.0, 50.0) == 0
+    assert spine.settled_code(curve - 20.0, 50.0) == 63
+
+
+def test_settled_code_garbled():
+    print("a curve without 64 finite codes or a threshold that is not a percentage must fail")
+    with pytest.raises(spine.DutyError):
+        spine.settled_code(np.arange(10.0), 50.0)
+    with pytest.raises(spine.DutyError):
+        spine.settled_code(np.full(64, np.nan), 50.0)
+    with pytest.raises(spine.DutyError):
+        spine.settled_code(np.linspace(30, 70, 64), 150.0)
+
+
+def test_bench_fails_without_the_detector(tmp_path):
+    print("a netlist without the detector cell must fail the bench before any run")
+    root = Path(spine.__file__).resolve().parent.parent
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 25\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt dcc_adjust a b\n.ends\n.subckt spine_driver a b\n.ends\n.subckt spine_rep a b\n.ends\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7",
+                       SIGNOFF_TEMP="25", SIGNOFF_RSCALE="1", SIGNOFF_CSCALE="1", SIGNOFF_CWIRE="1.5e-16",
+                       SIGNOFF_VTH_SIGMA="0.015")
+    done = subprocess.run([sys.executable, "-m", "benches.spine"], cwd=root, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "dcc_detect" in done.stderr
+    assert not (tmp_path / "run").exists() or not any((tmp_path / "run").glob("**/*.sp"))
