@@ -85,8 +85,9 @@ Nn out in vss vss nmos_rvt l=20n nfin=2
 * Start the operating point from the clock's low state and the comparator at its trip points: with some seeds
 * gmin stepping otherwise lands on a false state of xrep3 or of the comparator
 .nodeset v(rep3_out)={vdd:.4g} v(rep4_in)={vdd:.4g} v(clk_tile)=0 v(az)={vdd:.4g}
-.nodeset v(xdet.x1)={vdd / 2:.4g} v(xdet.y1)={vdd / 2:.4g} v(xdet.x2)={vdd / 2:.4g} v(xdet.y2)={vdd / 2:.4g}
-.nodeset v(xdet.cin)={vdd / 2:.4g} v(xdet.hold)={vdd:.4g} v(xdet.sel)={vdd:.4g} v(xdet.hold_b)=0 v(xdet.sel_b)=0
+.nodeset v(xdet.x1p)={vdd / 2:.4g} v(xdet.y1p)={vdd / 2:.4g} v(xdet.x1n)={vdd / 2:.4g} v(xdet.y1n)={vdd / 2:.4g}
+.nodeset v(xdet.x2a)={vdd / 2:.4g} v(xdet.x2b)={vdd / 2:.4g} v(xdet.cinp)={vdd / 2:.4g}
+.nodeset v(xdet.hold)={vdd:.4g} v(xdet.sel)={vdd:.4g} v(xdet.hold_b)=0 v(xdet.sel_b)=0
 .ic v(xdet.fc1)={low:.4g} v(xdet.fc2)={low:.4g} v(xdet.fr1)={vdd / 2:.4g} v(xdet.fr2)={vdd / 2:.4g}
 .option {TRAN_OPTIONS}
 {spicerun.control(f"tran {MAX_STEP} {stop_seconds():.4e} 0 {MAX_STEP}",
