@@ -206,126 +206,156 @@ C {lab_pin.sym} 20 1230 0 1 {name=l120 lab=x2b}
 C {lab_pin.sym} -20 1200 0 0 {name=l121 lab=hold_b}
 C {lab_pin.sym} 20 1200 0 1 {name=l122 lab=vdd}
 T {as Z1p: MCb carries the mirrored current during auto-zero} -60 1245 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 260 1200 0 0 {name=MR1p model=pmos_rvt l=20n nfin=4}
+C {devices/pfet.sym} 260 1200 0 0 {name=MR1p model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 280 1170 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 280 1230 0 1 {name=l124 lab=nors}
 C {lab_pin.sym} 240 1200 0 0 {name=l125 lab=cmp}
 C {lab_pin.sym} 280 1200 0 1 {name=l126 lab=vdd}
 T {NOR with az: dcc_high is low during auto-zero} 200 1245 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 520 1200 0 0 {name=MR2p model=pmos_rvt l=20n nfin=4}
+C {devices/pfet.sym} 520 1200 0 0 {name=MR2p model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 540 1170 0 1 {name=l127 lab=nors}
-C {lab_pin.sym} 540 1230 0 1 {name=l128 lab=dcc_high}
+C {lab_pin.sym} 540 1230 0 1 {name=l128 lab=nor_o}
 C {lab_pin.sym} 500 1200 0 0 {name=l129 lab=az}
 C {lab_pin.sym} 540 1200 0 1 {name=l130 lab=vdd}
-T {4 fins: the series pair drives the logic input like a 2-fin inverter} 460 1245 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 780 1200 0 0 {name=MR1n model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 800 1170 0 1 {name=l131 lab=dcc_high}
+T {2 fins: the series pair as strong as the 1-fin NMOS} 460 1245 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 1200 0 0 {name=MR1n model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 800 1170 0 1 {name=l131 lab=nor_o}
 C {lab_pin.sym} 800 1230 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 760 1200 0 0 {name=l133 lab=cmp}
 C {lab_pin.sym} 800 1200 0 1 {name=l134 lab=vss}
-C {devices/nfet.sym} 1040 1200 0 0 {name=MR2n model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1060 1170 0 1 {name=l135 lab=dcc_high}
+C {devices/nfet.sym} 1040 1200 0 0 {name=MR2n model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1060 1170 0 1 {name=l135 lab=nor_o}
 C {lab_pin.sym} 1060 1230 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l137 lab=az}
 C {lab_pin.sym} 1060 1200 0 1 {name=l138 lab=vss}
-C {devices/pfet.sym} 1300 1200 0 0 {name=MT1p model=pmos_rvt l=40n nfin=1}
+C {devices/pfet.sym} 1300 1200 0 0 {name=MO1p model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1320 1170 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 1320 1230 0 1 {name=l140 lab=hold_b}
-C {lab_pin.sym} 1280 1200 0 0 {name=l141 lab=az}
+C {lab_pin.sym} 1320 1230 0 1 {name=l140 lab=out_b}
+C {lab_pin.sym} 1280 1200 0 0 {name=l141 lab=nor_o}
 C {lab_pin.sym} 1320 1200 0 1 {name=l142 lab=vdd}
-T {the stage switches open first} 1240 1245 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 0 1400 0 0 {name=MT1n model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 20 1370 0 1 {name=l143 lab=hold_b}
+T {two more inverters: gain, so dcc_high reaches the rails close to the threshold} 1240 1245 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 0 1400 0 0 {name=MO1n model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 1370 0 1 {name=l143 lab=out_b}
 C {lab_pin.sym} 20 1430 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} -20 1400 0 0 {name=l145 lab=az}
+C {lab_pin.sym} -20 1400 0 0 {name=l145 lab=nor_o}
 C {lab_pin.sym} 20 1400 0 1 {name=l146 lab=vss}
-T {the stage switches open first} -60 1445 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 260 1400 0 0 {name=MT2p model=pmos_rvt l=40n nfin=1}
+T {two more inverters: gain, so dcc_high reaches the rails close to the threshold} -60 1445 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 260 1400 0 0 {name=MO2p model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 280 1370 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 280 1430 0 1 {name=l148 lab=hold}
-C {lab_pin.sym} 240 1400 0 0 {name=l149 lab=hold_b}
+C {lab_pin.sym} 280 1430 0 1 {name=l148 lab=dcc_high}
+C {lab_pin.sym} 240 1400 0 0 {name=l149 lab=out_b}
 C {lab_pin.sym} 280 1400 0 1 {name=l150 lab=vdd}
-C {devices/nfet.sym} 520 1400 0 0 {name=MT2n model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 540 1370 0 1 {name=l151 lab=hold}
+T {2 fins drive the logic input and its wire} 200 1445 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 520 1400 0 0 {name=MO2n model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 540 1370 0 1 {name=l151 lab=dcc_high}
 C {lab_pin.sym} 540 1430 0 1 {name=l152 lab=vss}
-C {lab_pin.sym} 500 1400 0 0 {name=l153 lab=hold_b}
+C {lab_pin.sym} 500 1400 0 0 {name=l153 lab=out_b}
 C {lab_pin.sym} 540 1400 0 1 {name=l154 lab=vss}
-C {devices/pfet.sym} 780 1400 0 0 {name=MT3p model=pmos_rvt l=40n nfin=1}
+T {2 fins drive the logic input and its wire} 460 1445 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 780 1400 0 0 {name=MT1p model=pmos_rvt l=40n nfin=1}
 C {lab_pin.sym} 800 1370 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 800 1430 0 1 {name=l156 lab=sel_b}
-C {lab_pin.sym} 760 1400 0 0 {name=l157 lab=hold}
+C {lab_pin.sym} 800 1430 0 1 {name=l156 lab=hold_b}
+C {lab_pin.sym} 760 1400 0 0 {name=l157 lab=az}
 C {lab_pin.sym} 800 1400 0 1 {name=l158 lab=vdd}
-T {two more stages: the input switches over only after the stage switches have opened} 720 1445 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 1400 0 0 {name=MT3n model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 1060 1370 0 1 {name=l159 lab=sel_b}
+T {the stage switches open first} 720 1445 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1040 1400 0 0 {name=MT1n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 1060 1370 0 1 {name=l159 lab=hold_b}
 C {lab_pin.sym} 1060 1430 0 1 {name=l160 lab=vss}
-C {lab_pin.sym} 1020 1400 0 0 {name=l161 lab=hold}
+C {lab_pin.sym} 1020 1400 0 0 {name=l161 lab=az}
 C {lab_pin.sym} 1060 1400 0 1 {name=l162 lab=vss}
-T {two more stages: the input switches over only after the stage switches have opened} 980 1445 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1300 1400 0 0 {name=MT4p model=pmos_rvt l=40n nfin=1}
+T {the stage switches open first} 980 1445 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1300 1400 0 0 {name=MT2p model=pmos_rvt l=40n nfin=1}
 C {lab_pin.sym} 1320 1370 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 1320 1430 0 1 {name=l164 lab=sel}
-C {lab_pin.sym} 1280 1400 0 0 {name=l165 lab=sel_b}
+C {lab_pin.sym} 1320 1430 0 1 {name=l164 lab=hold}
+C {lab_pin.sym} 1280 1400 0 0 {name=l165 lab=hold_b}
 C {lab_pin.sym} 1320 1400 0 1 {name=l166 lab=vdd}
-C {devices/nfet.sym} 0 1600 0 0 {name=MT4n model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 20 1570 0 1 {name=l167 lab=sel}
+C {devices/nfet.sym} 0 1600 0 0 {name=MT2n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 20 1570 0 1 {name=l167 lab=hold}
 C {lab_pin.sym} 20 1630 0 1 {name=l168 lab=vss}
-C {lab_pin.sym} -20 1600 0 0 {name=l169 lab=sel_b}
+C {lab_pin.sym} -20 1600 0 0 {name=l169 lab=hold_b}
 C {lab_pin.sym} 20 1600 0 1 {name=l170 lab=vss}
+C {devices/pfet.sym} 260 1600 0 0 {name=MT3p model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 280 1570 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 280 1630 0 1 {name=l172 lab=sel_b}
+C {lab_pin.sym} 240 1600 0 0 {name=l173 lab=hold}
+C {lab_pin.sym} 280 1600 0 1 {name=l174 lab=vdd}
+T {two more stages: the input switches over only after the stage switches have opened} 200 1645 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 520 1600 0 0 {name=MT3n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 540 1570 0 1 {name=l175 lab=sel_b}
+C {lab_pin.sym} 540 1630 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 500 1600 0 0 {name=l177 lab=hold}
+C {lab_pin.sym} 540 1600 0 1 {name=l178 lab=vss}
+T {two more stages: the input switches over only after the stage switches have opened} 460 1645 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 780 1600 0 0 {name=MT4p model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 800 1570 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 800 1630 0 1 {name=l180 lab=sel}
+C {lab_pin.sym} 760 1600 0 0 {name=l181 lab=sel_b}
+C {lab_pin.sym} 800 1600 0 1 {name=l182 lab=vdd}
+C {devices/nfet.sym} 1040 1600 0 0 {name=MT4n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 1060 1570 0 1 {name=l183 lab=sel}
+C {lab_pin.sym} 1060 1630 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 1020 1600 0 0 {name=l185 lab=sel_b}
+C {lab_pin.sym} 1060 1600 0 1 {name=l186 lab=vss}
 C {capa.sym} 0 1900 0 0 {name=Cw1 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 0 1870 0 1 {name=l171 lab=cinp}
-C {lab_pin.sym} 0 1930 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 0 1870 0 1 {name=l187 lab=cinp}
+C {lab_pin.sym} 0 1930 0 1 {name=l188 lab=vss}
 C {capa.sym} 260 1900 0 0 {name=Cw2 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 260 1870 0 1 {name=l173 lab=cmp}
-C {lab_pin.sym} 260 1930 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 260 1870 0 1 {name=l189 lab=cmp}
+C {lab_pin.sym} 260 1930 0 1 {name=l190 lab=vss}
 C {capa.sym} 520 1900 0 0 {name=Cw3 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 520 1870 0 1 {name=l175 lab=dcc_high}
-C {lab_pin.sym} 520 1930 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 520 1870 0 1 {name=l191 lab=dcc_high}
+C {lab_pin.sym} 520 1930 0 1 {name=l192 lab=vss}
 C {capa.sym} 780 1900 0 0 {name=Cw4 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 780 1870 0 1 {name=l177 lab=fc1}
-C {lab_pin.sym} 780 1930 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 780 1870 0 1 {name=l193 lab=fc1}
+C {lab_pin.sym} 780 1930 0 1 {name=l194 lab=vss}
 C {capa.sym} 1040 1900 0 0 {name=Cw5 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 1040 1870 0 1 {name=l179 lab=fc2}
-C {lab_pin.sym} 1040 1930 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 1040 1870 0 1 {name=l195 lab=fc2}
+C {lab_pin.sym} 1040 1930 0 1 {name=l196 lab=vss}
 C {capa.sym} 1300 1900 0 0 {name=Cw6 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 1300 1870 0 1 {name=l181 lab=fr1}
-C {lab_pin.sym} 1300 1930 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 1300 1870 0 1 {name=l197 lab=fr1}
+C {lab_pin.sym} 1300 1930 0 1 {name=l198 lab=vss}
 C {capa.sym} 0 2020 0 0 {name=Cw7 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 0 1990 0 1 {name=l183 lab=fr2}
-C {lab_pin.sym} 0 2050 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 0 1990 0 1 {name=l199 lab=fr2}
+C {lab_pin.sym} 0 2050 0 1 {name=l200 lab=vss}
 C {capa.sym} 260 2020 0 0 {name=Cw8 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 260 1990 0 1 {name=l185 lab=hold}
-C {lab_pin.sym} 260 2050 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 260 1990 0 1 {name=l201 lab=hold}
+C {lab_pin.sym} 260 2050 0 1 {name=l202 lab=vss}
 C {capa.sym} 520 2020 0 0 {name=Cw9 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 520 1990 0 1 {name=l187 lab=hold_b}
-C {lab_pin.sym} 520 2050 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 520 1990 0 1 {name=l203 lab=hold_b}
+C {lab_pin.sym} 520 2050 0 1 {name=l204 lab=vss}
 C {capa.sym} 780 2020 0 0 {name=Cw10 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 780 1990 0 1 {name=l189 lab=mir}
-C {lab_pin.sym} 780 2050 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 780 1990 0 1 {name=l205 lab=mir}
+C {lab_pin.sym} 780 2050 0 1 {name=l206 lab=vss}
 C {capa.sym} 1040 2020 0 0 {name=Cw11 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 1040 1990 0 1 {name=l191 lab=nors}
-C {lab_pin.sym} 1040 2050 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 1040 1990 0 1 {name=l207 lab=nor_o}
+C {lab_pin.sym} 1040 2050 0 1 {name=l208 lab=vss}
 C {capa.sym} 1300 2020 0 0 {name=Cw12 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 1300 1990 0 1 {name=l193 lab=sel}
-C {lab_pin.sym} 1300 2050 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 1300 1990 0 1 {name=l209 lab=nors}
+C {lab_pin.sym} 1300 2050 0 1 {name=l210 lab=vss}
 C {capa.sym} 0 2140 0 0 {name=Cw13 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 0 2110 0 1 {name=l195 lab=sel_b}
-C {lab_pin.sym} 0 2170 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 0 2110 0 1 {name=l211 lab=out_b}
+C {lab_pin.sym} 0 2170 0 1 {name=l212 lab=vss}
 C {capa.sym} 260 2140 0 0 {name=Cw14 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 260 2110 0 1 {name=l197 lab=x1n}
-C {lab_pin.sym} 260 2170 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 260 2110 0 1 {name=l213 lab=sel}
+C {lab_pin.sym} 260 2170 0 1 {name=l214 lab=vss}
 C {capa.sym} 520 2140 0 0 {name=Cw15 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 520 2110 0 1 {name=l199 lab=x1p}
-C {lab_pin.sym} 520 2170 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 520 2110 0 1 {name=l215 lab=sel_b}
+C {lab_pin.sym} 520 2170 0 1 {name=l216 lab=vss}
 C {capa.sym} 780 2140 0 0 {name=Cw16 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 780 2110 0 1 {name=l201 lab=x2a}
-C {lab_pin.sym} 780 2170 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 780 2110 0 1 {name=l217 lab=x1n}
+C {lab_pin.sym} 780 2170 0 1 {name=l218 lab=vss}
 C {capa.sym} 1040 2140 0 0 {name=Cw17 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 1040 2110 0 1 {name=l203 lab=x2b}
-C {lab_pin.sym} 1040 2170 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 1040 2110 0 1 {name=l219 lab=x1p}
+C {lab_pin.sym} 1040 2170 0 1 {name=l220 lab=vss}
 C {capa.sym} 1300 2140 0 0 {name=Cw18 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 1300 2110 0 1 {name=l205 lab=y1n}
-C {lab_pin.sym} 1300 2170 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 1300 2110 0 1 {name=l221 lab=x2a}
+C {lab_pin.sym} 1300 2170 0 1 {name=l222 lab=vss}
 C {capa.sym} 0 2260 0 0 {name=Cw19 m=1 value=\{cwire*cscale\}}
-C {lab_pin.sym} 0 2230 0 1 {name=l207 lab=y1p}
-C {lab_pin.sym} 0 2290 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 0 2230 0 1 {name=l223 lab=x2b}
+C {lab_pin.sym} 0 2290 0 1 {name=l224 lab=vss}
+C {capa.sym} 260 2260 0 0 {name=Cw20 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 260 2230 0 1 {name=l225 lab=y1n}
+C {lab_pin.sym} 260 2290 0 1 {name=l226 lab=vss}
+C {capa.sym} 520 2260 0 0 {name=Cw21 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 520 2230 0 1 {name=l227 lab=y1p}
+C {lab_pin.sym} 520 2290 0 1 {name=l228 lab=vss}
