@@ -288,10 +288,9 @@ still to come.
      - moderate
      - vdd/2 through an identical two-pole RC (poles at most 90 MHz), and a
        decision repeated when the droop detector fired.
-     - threshold runs of ``benchlib/dccdetect.py`` at tt, ss and ff with
-       supply steps and ripple (``doc/notes/dcc-detect.md``); ripple still
-       moves the threshold: ``dcc_detect_ripple``; not yet in the ``spine``
-       bench
+     - threshold runs of ``benchlib/dccdetect.py`` at tt, ss and ff, and
+       with supply steps and ripple at tt (``doc/notes/dcc-detect.md``); not
+       yet in the ``spine`` bench
    * - P6
      - A droop during gain calibration could scale the gains by 3 or flip
        their sign; hold tested the wrapped D; an adjuster of +-30 ps is only

@@ -144,7 +144,7 @@ It prints a line for each case, then `failures`, `unreachable_flagged` and `rese
 | Divider | `cells/div23`, `cells/div_load`, `spice/div.sp` | TSPC 2/3 cells with modulus extension, ratio loaded at the output edge |
 | Divide-by-4 | `cells/tspc_div2`, `spice/div4.sp` | Two TSPC divide-by-2 stages for the modulator clock |
 | Spine | `cells/spine_rep`, `spice/spine.sp` | Four 250 um segments of top-metal wire and four repeaters |
-| Duty-cycle detector | `cells/dcc_detect` | vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed two-stage comparator (`doc/notes/dcc-detect.md`); the adjuster is not built yet |
+| Duty-cycle detector | `cells/dcc_detect` | vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed comparator with two identical input sides (`doc/notes/dcc-detect.md`); the adjuster is not built yet |
 | Logic | `rtl/` | Synthesisable SystemVerilog: TDC decoder, PI loop filter with acquisition gear, whole-word crossing and MASH 1-1 modulator, registers |
 | Top | `spice/pll.sp` | All blocks, with the logic in Icarus through `d_cosim` and its outputs through kit buffers |
 
