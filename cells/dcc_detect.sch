@@ -83,13 +83,13 @@ C {lab_pin.sym} 800 370 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 800 430 0 1 {name=l40 lab=y1p}
 C {lab_pin.sym} 760 400 0 0 {name=l41 lab=x1p}
 C {lab_pin.sym} 800 400 0 1 {name=l42 lab=vdd}
-T {4 fins against the 1-fin load: gain 4.1 to 4.3 at every corner, so a common move of both sides stays small; 5 uA} 720 445 0 0 0.15 0.15 {}
+T {4 fins against the 1-fin load: gain 4.1 to 4.3 at every corner, so a common move of both sides stays small; 5 to 6 uA} 720 445 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1040 400 0 0 {name=MA1pn model=nmos_rvt l=40n nfin=4}
 C {lab_pin.sym} 1060 370 0 1 {name=l43 lab=y1p}
 C {lab_pin.sym} 1060 430 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1020 400 0 0 {name=l45 lab=x1p}
 C {lab_pin.sym} 1060 400 0 1 {name=l46 lab=vss}
-T {4 fins against the 1-fin load: gain 4.1 to 4.3 at every corner, so a common move of both sides stays small; 5 uA} 980 445 0 0 0.15 0.15 {}
+T {4 fins against the 1-fin load: gain 4.1 to 4.3 at every corner, so a common move of both sides stays small; 5 to 6 uA} 980 445 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1300 400 0 0 {name=ML1pp model=pmos_rvt l=40n nfin=1}
 C {lab_pin.sym} 1320 370 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1320 430 0 1 {name=l48 lab=y1p}

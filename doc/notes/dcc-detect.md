@@ -23,7 +23,7 @@ While `az` is high, the switch Sa puts the filtered reference `fr2` on Cinp, Z1p
 
 A supply move or ripple reaches both averages through equal filters and both first-stage inverters alike, so it moves the two sides together. The low gain of the first stage keeps that common move small at the output pair, which compares only the difference. The switches are transmission gates of one fin and 20 nm, so the charge they release when they open is small, and Z1p and Z1n release the same charge onto the two sides. `dcc_high` can pulse high for under 100 ps as `az` falls, before the comparator has read the clock, which the logic never sees because it reads the output only at the end of the compare.
 
-Two other forms were simulated first and dropped (scratch runs at tt and 4.0 GHz, transistors). A single-ended form compared the clock's average with the reference stored at the end of auto-zero, against the trip point of its first inverter, which follows the supply at once while the average follows it through the filters: 20 mV peak to peak of ripple at 10 MHz moved its threshold from 49.76 to 50.35 % with the ripple's phase. A form with two high-gain inverters on each side amplified the common move of a 70 mV supply drop as much as the difference, and its output pair then sat at the rails with no decision.
+Two other forms were simulated first and dropped (scratch runs at tt and 4.0 GHz, transistors). The single-ended form of commit 6d7599d compared the clock's average with the reference stored at the end of auto-zero. The trip point of its first inverter follows the supply at once while the average follows it through the filters, so 20 mV peak to peak of ripple at 10 MHz moved its threshold from 49.76 to 50.35 % with the ripple's phase. A form with two high-gain inverters on each side amplified the common move of a 70 mV supply drop as much as the difference, so its second stages sat at the rails and it read high for the rest of the compare.
 
 | Part | Size | Reason |
 |---|---|---|
@@ -62,7 +62,7 @@ Each figure below comes from transistors, schematic netlists, in the threshold r
 | ff | 4.0 GHz | 50.096 % | 0.096 % | 1.19 % (5.9 ns) |
 | ff | 2.0 GHz | 50.065 % | 0.065 % | 1.19 % |
 
-Without mismatch the residual stays under 0.3 % at every corner and both frequencies. It is larger at 4.0 GHz, which suggests that part of it comes from the shape of the edges at `clk_tile`, whose average differs slightly from what their vdd/2 crossings give. The lag is the filters' delay (8.4, 12.1 and 5.4 ns at tt, ss and ff from the drawn values) and about 0.6 ns of the comparator's response.
+Without mismatch the residual stays under 0.3 % at every corner and both frequencies. It is larger at 4.0 GHz, which suggests that part of it comes from the shape of the edges at `clk_tile`, whose average differs slightly from what their vdd/2 crossings give. The lag is the filters' delay (8.4, 12.1 and 5.4 ns at tt, ss and ff from the drawn values) and 0.3 to 0.6 ns of the comparator's response.
 
 With mismatch on every transistor, seeds 1 to 20 at 4.0 GHz gave:
 
