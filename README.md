@@ -32,7 +32,7 @@ The project needs these tools on the path: ngspice 45 with the XSPICE `d_cosim` 
 
 `make loop` and `make model` show the bench's progress lines as they come (a bench runs for 15 minutes to an hour), then the rows that `signoff sim` judged from its figures. They exit with 0 when every row that they judged holds.
 
-Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make tdc-psr`, `make tdc-sweep`, `make div` and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
+Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make tdc-psr`, `make tdc-sweep`, `make div`, `make dcc-curve` (duty against every adjuster code at 4.0 and 2.0 GHz), `make duty-spread` (sigma of duty at `clk_tile` with mismatch on one block at a time) and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
 
 ## Results
 
@@ -135,20 +135,33 @@ python3 -m benches.logic.run --case cold_start_ss
 
 It prints a line for each case, then `failures`, `unreachable_flagged` and `reset_unknowns`, the figures of the specification's logic rows. The cases run on parameter sets fitted at tt, ss and ff (`tests/cases/logic_tt.json` and its siblings, written by `python3 -m benches.logic.corners` from a sign-off's model and DCO runs) and on the made-up corner of `tests/cases/model_corner.json`. They cover cold starts at each corner, a target that no band reaches, a target one count below band b+1, 10 % droops held 5 us, a droop during the floor of an earlier one, a 70 mV ramp, lasting 70 mV steps both ways at tt and ff, loss of lock beyond the top band, gain calibration with residual gain errors and with a droop, the trim in lock, refused register writes, a reset during a band search and a fast start. `rtl/README.md` lists them, and `doc/results.md` gives the last run's verdicts.
 
+## Duty-cycle correction
+
+The tile clock's duty is set in the DCO, not after it. The adjuster `dcc_adjust` mixes NOR and NAND gates of ring4 and ring1, a 30 % and a 70 % clock whose edges lie T/5 apart, on one node under the 6-bit code `duty[5:0]`, so a step is a share of the period at 2.0 and 4.0 GHz alike (`doc/notes/dcc-adjust.md` gives the reason and the measured curves). The detector `dcc_detect` at the far end of the spine compares the averaged `clk_tile` with an averaged vdd/2 after an auto-zero, and `pll_ctrl` runs a six-step binary search on the code before `lock` rises and moves it one step every 4096 reference cycles in lock (`rtl/README.md`).
+
+The `spine` bench closes that loop once for each of 20 mismatch seeds at 4.0 and 2.0 GHz, every run on transistors:
+
+1. the detector's threshold, from its own run with the seed's mismatch (`benchlib/dccdetect.py`),
+2. the duty at `clk_tile` at code 32, and the nominal duty against code at nine codes (`benchlib/dutycurve.py`),
+3. the code that the logic's search (`model.duty.search_result`, the twin of `rtl/duty_search.sv`) settles on, with the seed's curve taken as the nominal curve moved by the seed's own duty at code 32,
+4. a run at that code, whose duty gives `duty_low_pct` and `duty_high_pct` (mean minus and plus three sigma, or the worst seed).
+
+Each duty is read over 8 periods after 10 settled ones. The bench also prints the duty at code 32 before correction (`open_duty_low_pct`, `open_duty_high_pct`) and the worst repeater-input slew.
+
 ## Blocks
 
 | Block | Where | Made of |
 |---|---|---|
-| DCO | `cells/dco_stage`, `cells/dco_outbuf`, `spice/dco.sp` | Five RVT inverting stages with switched band drivers and switched fine load capacitors, two output buffers |
+| DCO | `cells/dco_stage`, `cells/dco_outbuf`, `cells/dcc_adjust`, `cells/spine_driver`, `spice/dco.sp` | Five RVT inverting stages with switched band drivers and switched fine load capacitors, a divider buffer on ring5, and the spine output through the duty adjuster and a tapered driver |
 | TDC | `cells/iro_stage`, `cells/iro_mode`, `cells/tdc_latch`, `cells/tdc_sampler`, `cells/turn_count`, `spice/tdc.sp` | 11-stage multi-path inverted ring oscillator, mode latch, Start-clocked sampler, two Gray turn counters |
 | Divider | `cells/div23`, `cells/div_load`, `spice/div.sp` | TSPC 2/3 cells with modulus extension, ratio loaded at the output edge |
 | Divide-by-4 | `cells/tspc_div2`, `spice/div4.sp` | Two TSPC divide-by-2 stages for the modulator clock |
 | Spine | `cells/spine_rep`, `spice/spine.sp` | Four 250 um segments of top-metal wire and four repeaters |
-| Duty-cycle detector | `cells/dcc_detect` | vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed comparator with two identical input sides (`doc/notes/dcc-detect.md`); the adjuster is not built yet |
+| Duty-cycle corrector | `cells/dcc_adjust`, `cells/dcc_detect`, `rtl/duty_search.sv` | The adjuster mixes NOR and NAND slices of two ring nodes T/5 apart under a 6-bit code, so its steps are shares of the period (`doc/notes/dcc-adjust.md`); the detector takes vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed comparator (`doc/notes/dcc-detect.md`); the logic searches the code before `lock` rises and tracks it in lock |
 | Logic | `rtl/` | Synthesisable SystemVerilog: TDC decoder, PI loop filter with acquisition gear, whole-word crossing and MASH 1-1 modulator, registers |
 | Top | `spice/pll.sp` | All blocks, with the logic in Icarus through `d_cosim` and its outputs through kit buffers |
 
-Kit standard cells are used in three places: `BUFx4_ASAP7_75t_R` buffers the reference into the TDC and the logic, `BUFx2_ASAP7_75t_R` cells carry every logic output to the DCO and the divider, and the cells named in the TDC and divider schematics. Everything else is the project's own transistors.
+Kit standard cells are used in three places: `BUFx4_ASAP7_75t_R` buffers the reference into the TDC and the logic, `BUFx2_ASAP7_75t_R` cells carry every logic output to the DCO, the divider and the duty detector, and the cells named in the TDC and divider schematics. Everything else is the project's own transistors.
 
 ## Benches and their library
 
