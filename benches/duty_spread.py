@@ -34,7 +34,8 @@ class Block:
 # Blocks whose threshold mismatch is switched on one at a time
 BLOCKS = (
     Block("ring", "dco_stage", "dco.sp", ("xstage1", "xstage2", "xstage3", "xstage4", "xstage5")),
-    Block("spine_buffer", "dco_outbuf", "dco.sp", ("xspine_buffer",)),
+    Block("adjuster", "dcc_adjust", "dco.sp", ("xadjust",)),
+    Block("driver", "spine_driver", "dco.sp", ("xdriver",)),
     Block("repeater1", "spine_rep", "spine.sp", ("xrep1",)),
     Block("repeater2", "spine_rep", "spine.sp", ("xrep2",)),
     Block("repeater3", "spine_rep", "spine.sp", ("xrep3",)),

@@ -149,15 +149,19 @@ def test_project_blocks_rewrite(tmp_path, monkeypatch):
     print("the project's block table rewrites the project's levels, and a missing level fails")
     cells = tmp_path / "cells.spice"
     inverter = CELLS[CELLS.index(".subckt inv"):CELLS.index("** sch_path: cells/buf.sch")]
-    cells.write_text("".join(inverter.replace("inv", name, 1) for name in ("dco_stage", "dco_outbuf", "spine_rep")))
+    cells.write_text("".join(inverter.replace("inv", name, 1)
+                             for name in ("dco_stage", "dco_outbuf", "dcc_adjust", "spine_driver", "spine_rep")))
     monkeypatch.setattr(duty_spread.spicerun, "netlist", lambda: cells)
     written, levels = duty_spread.write_netlists(tmp_path)
     dco = levels[0].read_text()
-    assert "xspine_buffer ring5 clk_spine vdd vss dco_outbuf mc_block={mc_spine_buffer}" in dco
+    assert "dcc_adjust mc_block={mc_adjuster}" in dco
+    assert "xdriver clk_adjusted clk_spine vdd vss spine_driver mc_block={mc_driver}" in dco
     assert dco.count("mc_block={mc_ring}") == 5
     assert "xdivider_buffer ring5 clk_div vdd vss dco_outbuf\n" in dco
     assert levels[1].read_text().count("spine_rep mc_block={mc_repeater") == 4
-    assert "mc_on" not in written.read_text()
+    # The divider's buffer moves no edge of clk_tile, so it keeps the deck's own switch
+    for cell in written.read_text().split(".subckt ")[1:]:
+        assert ("mc_on" in cell) == cell.startswith("dco_outbuf ")
 
     monkeypatch.setattr(duty_spread.spicerun, "SPICE", tmp_path / "empty")
     with pytest.raises(duty_spread.spicerun.SimError, match="dco.sp"):
