@@ -133,6 +133,20 @@ def test_header_loses_its_seed(tmp_path, monkeypatch):
     assert ".temp 25" in text and ".include models.pm" in text and ".param vdd=0.7" in text
 
 
+def run_bench(tmp_path, project, cells_text):
+    """Run the spine bench from a project folder with a made-up corner and the given leaf netlist."""
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 25\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells_text)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7",
+                       SIGNOFF_TEMP="25", SIGNOFF_RSCALE="1", SIGNOFF_CSCALE="1", SIGNOFF_CWIRE="1.5e-16",
+                       SIGNOFF_VTH_SIGMA="0.015")
+    return subprocess.run([sys.executable, "-m", "benches.spine"], cwd=project, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
 def test_bench_fails_without_the_dco(tmp_path):
     print("a copy of the project without spice/dco.sp must fail the bench before any run")
     root = Path(spine.__file__).resolve().parent.parent
@@ -140,16 +154,7 @@ def test_bench_fails_without_the_dco(tmp_path):
     for folder in ("benches", "benchlib", "model", "spice"):
         shutil.copytree(root / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "spice" / "dco.sp").unlink()
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.option seed=1\n.temp 25\n.param vdd=0.7\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* no cells\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7",
-                       SIGNOFF_TEMP="25", SIGNOFF_RSCALE="1", SIGNOFF_CSCALE="1", SIGNOFF_CWIRE="1.5e-16",
-                       SIGNOFF_VTH_SIGMA="0.015")
-    done = subprocess.run([sys.executable, "-m", "benches.spine"], cwd=copy, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    done = run_bench(tmp_path, copy, "* no cells\n")
     assert done.returncode != 0
     assert "dco.sp" in done.stderr
     assert "duty_low_pct" not in done.stdout
@@ -214,16 +219,8 @@ def test_settled_code_garbled():
 def test_bench_fails_without_the_detector(tmp_path):
     print("a netlist without the detector cell must fail the bench before any run")
     root = Path(spine.__file__).resolve().parent.parent
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.option seed=1\n.temp 25\n.param vdd=0.7\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt dcc_adjust a b\n.ends\n.subckt spine_driver a b\n.ends\n.subckt spine_rep a b\n.ends\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7",
-                       SIGNOFF_TEMP="25", SIGNOFF_RSCALE="1", SIGNOFF_CSCALE="1", SIGNOFF_CWIRE="1.5e-16",
-                       SIGNOFF_VTH_SIGMA="0.015")
-    done = subprocess.run([sys.executable, "-m", "benches.spine"], cwd=root, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    done = run_bench(tmp_path, root, ".subckt dcc_adjust a b\n.ends\n.subckt spine_driver a b\n.ends\n"
+                                      ".subckt spine_rep a b\n.ends\n")
     assert done.returncode != 0
     assert "dcc_detect" in done.stderr
     assert not (tmp_path / "run").exists() or not any((tmp_path / "run").glob("**/*.sp"))
