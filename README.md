@@ -32,7 +32,7 @@ The project needs these tools on the path: ngspice 45 with the XSPICE `d_cosim` 
 
 `make loop` and `make model` show the bench's progress lines as they come (a bench runs for 15 minutes to an hour), then the rows that `signoff sim` judged from its figures. They exit with 0 when every row that they judged holds.
 
-Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make tdc-psr`, `make tdc-sweep`, `make div` and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
+Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make tdc-psr`, `make tdc-sweep`, `make dcc-curve` (duty against every adjuster code at 4.0 and 2.0 GHz), `make div` and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
 
 ## Results
 
@@ -139,7 +139,7 @@ It prints a line for each case, then `failures`, `unreachable_flagged` and `rese
 
 | Block | Where | Made of |
 |---|---|---|
-| DCO | `cells/dco_stage`, `cells/dco_outbuf`, `spice/dco.sp` | Five RVT inverting stages with switched band drivers and switched fine load capacitors, two output buffers |
+| DCO | `cells/dco_stage`, `cells/dcc_adjust`, `cells/spine_driver`, `cells/dco_outbuf`, `spice/dco.sp` | Five RVT inverting stages with switched band drivers and switched fine load capacitors; the duty adjuster on ring4 and ring1 with its tapered driver into the spine (6-bit `duty`, see `doc/notes/dcc-adjust.md`); an output buffer on ring5 for the divider |
 | TDC | `cells/iro_stage`, `cells/iro_mode`, `cells/tdc_latch`, `cells/tdc_sampler`, `cells/turn_count`, `spice/tdc.sp` | 11-stage multi-path inverted ring oscillator, mode latch, Start-clocked sampler, two Gray turn counters |
 | Divider | `cells/div23`, `cells/div_load`, `spice/div.sp` | TSPC 2/3 cells with modulus extension, ratio loaded at the output edge |
 | Divide-by-4 | `cells/tspc_div2`, `spice/div4.sp` | Two TSPC divide-by-2 stages for the modulator clock |
