@@ -193,7 +193,8 @@ def main():
     codes = find_codes()
     sources = {target: dco_source(*codes[target]) for target in TARGETS}
     for target in TARGETS:
-        print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}", flush=True)
+        print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}, duty code {DUTY_CODE}",
+              flush=True)
 
     # Nominal runs, then every seed at both frequencies
     jobs = []

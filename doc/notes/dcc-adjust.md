@@ -42,3 +42,27 @@ Every figure below comes from transistors (schematic netlists, no mismatch) in t
 | tt | 2.000 GHz | 11, 64 | 36.36 % | 50.52 % | 66.77 % | 1.04 % (43 to 44) | none of 63 |
 | ss | 3.996 GHz | 63, 18 | 38.97 % | 51.05 % | 66.31 % | 0.59 % (47 to 48) | none of 21 |
 | ss | 2.002 GHz | 29, 65 | 37.03 % | 50.25 % | 66.78 % | 0.86 % (47 to 48) | none of 21 |
+| ff | 3.999 GHz | 19, 65 | 37.51 % | 51.36 % | 66.75 % | 0.82 % (45 to 46) | none of 21 |
+| ff | 2.003 GHz | 0, 63 | 35.54 % | 50.88 % | 66.54 % | 1.23 % (42 to 43) | none of 21 |
+
+![Duty at clk_tile against the duty code at tt](../dcc_adjust_tt.png)
+
+The figure shows the tt run (`doc/plots/dcc_adjust.py` draws it from the bench's `curves.json`). The duty rises at every code at every corner and frequency, code 32 lies within 1.4 % of 50 %, and the top end reaches 66 % everywhere. The low end reaches 38 % at both frequencies only at ff: at 4.0 GHz code 0 gives 38.40 % at tt and 38.97 % at ss, so the range below 50 % is short by up to 1 % there.
+
+The steps miss their limit. The slope of the curve has two peaks, near codes 15 to 20 and 42 to 48 at both frequencies, one for each edge of the clock: at each edge the crossing of `mix` passes from the ramp of one ring node to that of the other as the weight moves through the middle, and between the two ramps the node's own time constant takes over. The peaks are higher at 2.0 GHz, where that fixed time constant is smaller against the period, and higher at ff than at ss. The largest step is 0.59 to 0.82 % at 4.0 GHz and 0.86 to 1.23 % at 2.0 GHz.
+
+## Spine driver and slews
+
+The driver's last stage is as large as a spine repeater, so the first segment is driven as the others are. The worst 20 to 80 % slew at each repeater input over the measured windows was:
+
+| Corner | rep1_in | rep2_in | rep3_in | rep4_in |
+|---|---|---|---|---|
+| tt | 14.8 ps | 15.6 ps | 15.6 ps | 16.3 ps |
+| ss | 19.7 ps | 21.2 ps | 21.3 ps | 22.2 ps |
+| ff | 11.5 ps | 12.0 ps | 12.0 ps | 12.5 ps |
+
+Each is the larger of the two frequencies in the `dcc_curve` run at that corner. Every input stays under 30 ps at ss, where the old 40/32-fin output buffer gave 89 ps at rep1_in.
+
+## CPU time
+
+A run of 4 codes (59 periods) took 160 CPU-seconds at 4.0 GHz and 145 CPU-seconds at 2.0 GHz at tt, one ngspice process each, in two runs of `benchlib/dutycurve.py` on codes 31 to 34 (band 39, fine 64 at 4.0 GHz and band 10, fine 60 at 2.0 GHz). The time step is limited to 1/200 of the period, so a period costs about the same at either frequency. The `dcc_curve` bench took 63.6 CPU-minutes at tt for every code (839 periods a frequency), and 29.4 and 28.7 CPU-minutes at ss and ff for 29 codes, each including its code search.
