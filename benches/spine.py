@@ -244,7 +244,8 @@ def main():
           "on and a run at that code", flush=True)
     codes = find_codes()
     for target in TARGETS:
-        print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}", flush=True)
+        print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}, duty code {DUTY_CODE}",
+              flush=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # Nominal curves, open-loop runs at code 32 and detector thresholds
