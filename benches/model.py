@@ -280,7 +280,9 @@ xstage stage_in {ports} stage_out vdd 0 dco_stage
 xload stage_out {ports} next vdd 0 dco_stage
 Vhold stage_out 0 dc 0
 Hsense sense 0 Vhold 1
-.option itl1={NOISE_ITERATIONS}
+* A 1 Tohm shunt on every node: with some band codes an enable node of the idle slices has no DC path, and the
+* operating point left a device's internal node at 4e16 V, so one bias point read 1e5 times its noise
+.option itl1={NOISE_ITERATIONS} rshunt=1e12
 {spicerun.control(*commands)}
 """
 
