@@ -32,7 +32,7 @@ The project needs these tools on the path: ngspice 45 with the XSPICE `d_cosim` 
 
 `make loop` and `make model` show the bench's progress lines as they come (a bench runs for 15 minutes to an hour), then the rows that `signoff sim` judged from its figures. They exit with 0 when every row that they judged holds.
 
-Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make tdc-psr`, `make tdc-sweep`, `make div` and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
+Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make duty-spread`, `make tdc-psr`, `make tdc-sweep`, `make div` and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
 
 ## Results
 
