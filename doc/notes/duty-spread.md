@@ -28,7 +28,7 @@ Every figure below comes from transistors (schematic netlists, no layout), 20 se
 | ss | the same at ss, commit 8d4649f | band 63, fine 26 (3.994 GHz without mismatch) | 84.8 min | 44.3 min |
 | ff | the same at ff, commit 8d4649f | band 18, fine 66 (3.998 GHz without mismatch) | 80.1 min | 41.2 min |
 
-Each ran with two ngspice processes side by side on a machine with a load average of 5 to 9 from other work. Commit 8d4649f only adds the printed sigma of the summed single shifts. For tt that figure was computed from the per-seed lines of the same run's log.
+Each ran with two ngspice processes side by side on a machine with a load average of 5 to 12 from other work. Commit 8d4649f only adds the printed sigma of the summed single shifts. For tt that figure was computed from the per-seed lines of the same run's log.
 
 Sigma of duty at `clk_tile`, with each block's share of the summed variance of the single blocks:
 
