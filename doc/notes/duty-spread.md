@@ -82,3 +82,7 @@ The tapered driver chain of the architecture (every repeater input under 30 ps a
 - 2.0 GHz. At 2.0 GHz the spine stages' time offsets give about half the duty error, but the range asked of the adjuster is also a share of the period.
 - Mismatch in the DCO's divider buffer, which loads `ring5` beside the spine buffer.
 - The adjuster and the detector, which are not built yet.
+
+## The chain with the corrector
+
+The runs above took the chain as it stood before the corrector, with the DCO's 40/32-fin spine buffer on ring5. The adjuster and its tapered driver have since replaced that buffer, and the block table now names them (`adjuster`, the `dcc_adjust` instance `xadjust`, and `driver`, the `spine_driver` instance `xdriver`) in its place. The study has not been run on the new chain yet, so the adjuster's and the driver's shares are not measured; `signoff/pending` lists it. The spine bench does measure the whole chain with every transistor mismatched, before and after correction (`open_duty_low_pct`, `open_duty_high_pct` and the duty rows).
