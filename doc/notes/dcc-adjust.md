@@ -31,9 +31,10 @@ Where `mix` crosses mid-supply is set by the ring nodes' own edges, whose slew i
 | Output inverter | 4 fins | fan-out of 4 into the driver |
 | `spine_driver` | 16, 64 and 256 fins, SLVT | taper of 4; the last stage matches a spine repeater, so the first segment sees the same driver as the others |
 
-Each unit puts two fins of gate on each of ring4 and ring1. The 193 units on each node, with the divider buffer alone left on ring5, slow the ring by about 3 % (band 63 at tt and mid fine code: 5.553 GHz against 5.736 GHz before).
+Each unit puts two fins of gate on each of ring4 and ring1. The 193 units on each node, with the divider buffer alone left on ring5, slow the ring by about 3 %: band 63 at mid fine code gave 5.553 GHz at tt in the code survey of the `dcc_curve` run, against 5.736 GHz in a scratch run of the same survey on the DCO with the old output buffer.
 
 ## Results
+
 Every figure below comes from transistors (schematic netlists, no mismatch) in the `dcc_curve` bench (`make dcc-curve`, that is `signoff sim benches/long_sweeps.toml dcc_curve --corner C`). It finds the band and fine code for each frequency as the spine bench does, then runs one transient a frequency of the DCO, adjuster, driver, spine and 50 fF tile load, stepping the duty lines through the codes from sources behind 200 ohm resistors. Each code is read at `clk_tile` over 8 periods, the first code after 10 settled periods from the ring's start and every later one 3 periods after its step. At tt the run took every code. At ss and ff it took 29 codes (`DCC_CODES=0,1,7,8,15,16,17,18,19,20,23,24,31,32,33,39,40,41,42,43,44,45,46,47,48,55,56,62,63`): the ends, the carries of bits 3 to 5 and the two stretches where the tt curve is steepest, so their largest step is the largest of 21 steps between adjacent codes.
 
 | Corner | Frequency | Band, fine | Duty at code 0 | Code 32 | Code 63 | Largest step | Steps that fall |
@@ -47,7 +48,7 @@ Every figure below comes from transistors (schematic netlists, no mismatch) in t
 
 ![Duty at clk_tile against the duty code at tt](../dcc_adjust_tt.png)
 
-The figure shows the tt run (`doc/plots/dcc_adjust.py` draws it from the bench's `curves.json`). The duty rises at every code at every corner and frequency, code 32 lies within 1.4 % of 50 %, and the top end reaches 66 % everywhere. The low end reaches 38 % at both frequencies only at ff: at 4.0 GHz code 0 gives 38.40 % at tt and 38.97 % at ss, so the range below 50 % is short by up to 1 % there.
+The figure shows the tt run (`doc/plots/dcc_adjust.py` draws it from the bench's `curves.json`). The duty rises at every step that was run, at every corner and frequency, code 32 lies within 1.4 % of 50 %, and the top end reaches 66 % everywhere. The low end reaches 38 % at both frequencies only at ff: at 4.0 GHz code 0 gives 38.40 % at tt and 38.97 % at ss, so the range below 50 % is short by up to 1 % there.
 
 The steps miss their limit. The slope of the curve has two peaks, near codes 15 to 20 and 42 to 48 at both frequencies, one for each edge of the clock: at each edge the crossing of `mix` passes from the ramp of one ring node to that of the other as the weight moves through the middle, and between the two ramps the node's own time constant takes over. The peaks are higher at 2.0 GHz, where that fixed time constant is smaller against the period, and higher at ff than at ss. The largest step is 0.59 to 0.82 % at 4.0 GHz and 0.86 to 1.23 % at 2.0 GHz.
 
@@ -61,8 +62,37 @@ The driver's last stage is as large as a spine repeater, so the first segment is
 | ss | 19.7 ps | 21.2 ps | 21.3 ps | 22.2 ps |
 | ff | 11.5 ps | 12.0 ps | 12.0 ps | 12.5 ps |
 
-Each is the larger of the two frequencies in the `dcc_curve` run at that corner. Every input stays under 30 ps at ss, where the old 40/32-fin output buffer gave 89 ps at rep1_in.
+Each is the larger of the two frequencies in the `dcc_curve` run at that corner. Every input stays under 30 ps at ss, where the old 40/32-fin output buffer gave 89 ps at rep1_in (the design review, Review of the first build, B1).
 
 ## CPU time
 
 A run of 4 codes (59 periods) took 160 CPU-seconds at 4.0 GHz and 145 CPU-seconds at 2.0 GHz at tt, one ngspice process each, in two runs of `benchlib/dutycurve.py` on codes 31 to 34 (band 39, fine 64 at 4.0 GHz and band 10, fine 60 at 2.0 GHz). The time step is limited to 1/200 of the period, so a period costs about the same at either frequency. The `dcc_curve` bench took 63.6 CPU-minutes at tt for every code (839 periods a frequency), and 29.4 and 28.7 CPU-minutes at ss and ff for 29 codes, each including its code search.
+
+## The DCO with the adjuster
+
+The adjuster loads ring4 and ring1 and the driver draws from the DCO's supply, so the oscillator's rows were run again with every duty line at code 32, through `signoff sim signoff/pll.toml dco --corner C` and `signoff sim signoff/pll.toml droop --corner tt` (transistors, schematic). The figures before come from the clean-clone sign-off of commit ed456a2, with the old output buffer on ring5:
+
+| Figure | Corner | Before | With the adjuster | Limit |
+|---|---|---|---|---|
+| `dco.fmax_ghz` | ss | 4.335 GHz | 4.226 GHz | at least 4.0 (budget 4.3) |
+| `dco.fmin_ghz` | ff | 1.825 GHz | 1.779 GHz | at most 2.0 (budget 1.9) |
+| `dco.overlap_pct` | ss, ff | 87.29, 81.77 % | 86.97, 81.17 % | at least 10 |
+| `dco.cpu_minutes` | ss, ff | 15.0, 6.2 min | 21.1, 11.8 min | |
+| `droop.stretch_pct` | tt | 13.34 % | 12.99 % | at least 6 |
+| `droop.sensitivity` | tt | | 1.94 | |
+
+The ring is about 2.5 % slower at ss, so fmax now lies below its 4.3 GHz budget, though above the 4.0 GHz row. The dco bench was not run at tt and the droop bench not at ss or ff.
+
+## Against the targets
+
+| Target | Met | Where it stands |
+|---|---|---|
+| larger code gives a higher duty, monotonic | yes | every step run rises, at every corner and frequency (every code at tt, 21 steps at ss and ff) |
+| code 32 near 50 % | yes | 50.25 to 51.36 % |
+| at least ±12 % (38 to 62 %) at 2.0 and 4.0 GHz | no | the top end reaches 66.3 % or more everywhere; code 0 gives 38.40 % (tt) and 38.97 % (ss) at 4.0 GHz |
+| steps of at most 0.5 % | no | largest step 0.59 to 0.82 % at 4.0 GHz and 0.86 to 1.23 % at 2.0 GHz |
+| repeater input slews under 30 ps at ss | yes | 22.2 ps at most |
+| fmax at ss at least 4.0 GHz, fmin at ff at most 2.0 GHz | yes | 4.226 and 1.779 GHz |
+| droop stretch at least 6 % | yes | 12.99 % at tt |
+
+Moving units of the fixed slices from the NAND side to the NOR side would lower both ends at 4.0 GHz by about 0.3 % a unit (the slope near code 0 at tt), but it would not lower the steps, whose peaks sit where each edge's crossing changes ramps. Lowering them needs a node whose time constant follows the period, for example a capacitor on `mix` switched by the upper band bits, which was not tried.
