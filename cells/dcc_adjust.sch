@@ -516,9 +516,9 @@ C {lab_pin.sym} 3920 270 0 1 {name=l381 lab=duty5_n}
 C {lab_pin.sym} 3920 330 0 1 {name=l382 lab=vss}
 C {lab_pin.sym} 3880 300 0 0 {name=l383 lab=duty5}
 C {lab_pin.sym} 3920 300 0 1 {name=l384 lab=vss}
-T {130 units always drive mix, each a fin wide: one code is 1/130 of the weight.} -1000 -640 0 0 0.2 0.2 {}
-T {Two fins of gate a unit on each of ring4 and ring1, about 3 % of the ring's frequency.} -1000 -610 0 0 0.2 0.2 {}
-T {RVT as the ring, so the slices follow the ring's corner.} -1000 -580 0 0 0.2 0.2 {}
+T {130 units always drive mix, each a fin wide: one code is 1/130 of the weight.} -1000 420 0 0 0.2 0.2 {}
+T {Two fins of gate a unit on each of ring4 and ring1, about 3 % of the ring's frequency.} -1000 450 0 0 0.2 0.2 {}
+T {RVT as the ring, so the slices follow the ring's corner.} -1000 480 0 0 0.2 0.2 {}
 C {devices/pfet.sym} -700 -300 0 0 {name=MPO model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} -680 -330 0 1 {name=l385 lab=vdd}
 C {lab_pin.sym} -680 -270 0 1 {name=l386 lab=clk_out}
