@@ -23,8 +23,9 @@ MEASURED_PERIODS = 8
 SURVEY_BANDS = (0, 16, 32, 48, 63)
 # The ring starts from its .ic and gives its first rising edge within this many periods
 FIRST_EDGE_PERIODS = 0.8
-# A 2 ps step gave the same duty as 1 ps within 0.01 % at 2.0 GHz; at 4.0 GHz the ring needs 1 ps
-MAX_STEPS = {4.0e9: "1p", 2.0e9: "2p"}
+# The detector's threshold moved by 0.03 to 0.04 % between 4.0 and 2.0 GHz without mismatch, so each seed's
+# threshold is taken once, at this frequency, and serves both
+THRESHOLD_FREQUENCY = 4.0e9
 DUTY_CODE = duty_search.FIRST_TRIAL
 # Codes of the nominal curve; the first is read after the ring's settling periods
 CURVE_CODES = (32, 0, 8, 16, 24, 40, 48, 56, 63)
@@ -230,7 +231,8 @@ def tag(target):
 def chain_run(name, band, fine, duty, target, seed, folder):
     """DCO, adjuster, driver, spine and tile load at one duty code; seed draws threshold mismatch."""
     stop = (FIRST_EDGE_PERIODS + SETTLE_PERIODS + MEASURED_PERIODS + 1.5) / target
-    text = make_deck(f"spine {name}", body(dco_source(band, fine, duty), stop, MAX_STEPS[target]), seed, folder)
+    step = f"{1e12 / (target * dutycurve.STEPS_PER_PERIOD):.4g}p"
+    text = make_deck(f"spine {name}", body(dco_source(band, fine, duty), stop, step), seed, folder)
     spicerun.run(name, text, folder / name)
     return analyse(folder / name / "spine.txt", spicerun.corner()["vdd"])
 
@@ -240,8 +242,8 @@ def main():
     folder = spicerun.workdir()
     began = time.time()
     print("spine: DCO (spice/dco.sp) through the duty adjuster, its driver and the spine, every transistor "
-          "mismatched; at each seed the detector's threshold, the duty at code 32, the code the search settles "
-          "on and a run at that code", flush=True)
+          f"mismatched; at each seed the detector's threshold at {THRESHOLD_FREQUENCY / 1e9:.1f} GHz, the duty at "
+          "code 32, the code the search settles on and a run at that code", flush=True)
     codes = find_codes()
     for target in TARGETS:
         print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}, duty code {DUTY_CODE}",
@@ -254,12 +256,11 @@ def main():
         opened = {(target, seed): pool.submit(chain_run, f"seed{seed}_{tag(target)}_open", *codes[target],
                                               DUTY_CODE, target, seed, folder)
                   for target in TARGETS for seed in SEEDS}
-        detected = {(target, seed): pool.submit(dccdetect.threshold, target, seed, folder,
-                                                f"detect_{tag(target)}_seed{seed}")
-                    for target in TARGETS for seed in SEEDS}
+        detected = {seed: pool.submit(dccdetect.threshold, THRESHOLD_FREQUENCY, seed, folder,
+                                      f"detect_{tag(THRESHOLD_FREQUENCY)}_seed{seed}") for seed in SEEDS}
         nominal = {target: future.result() for target, future in nominal.items()}
         opened = {key: future.result() for key, future in opened.items()}
-        detected = {key: future.result()["threshold_pct"] for key, future in detected.items()}
+        detected = {seed: future.result()["threshold_pct"] for seed, future in detected.items()}
 
         # The code each seed's search settles on, then a run at that code
         settled = {}
@@ -270,7 +271,7 @@ def main():
                   flush=True)
             for seed in SEEDS:
                 seed_duty = seed_curve(curve.codes, curve.tile, opened[(target, seed)]["clk_tile"]["duty"])
-                settled[(target, seed)] = settled_code(seed_duty, detected[(target, seed)])
+                settled[(target, seed)] = settled_code(seed_duty, detected[seed])
         final = {key: pool.submit(chain_run, f"seed{key[1]}_{tag(key[0])}_final", *codes[key[0]], code, key[0],
                                   key[1], folder)
                  for key, code in settled.items()}
@@ -288,10 +289,10 @@ def main():
     for target in TARGETS:
         for seed in SEEDS:
             print(f"spine: {tag(target)} seed {seed}: duty {uncorrected[target][seed - SEEDS[0]]:.3f} % at code "
-                  f"{DUTY_CODE}, detector threshold {detected[(target, seed)]:.3f} %, code {settled[(target, seed)]}, "
+                  f"{DUTY_CODE}, detector threshold {detected[seed]:.3f} %, code {settled[(target, seed)]}, "
                   f"duty {corrected[target][seed - SEEDS[0]]:.3f} %", flush=True)
         before, after = np.array(uncorrected[target]), np.array(corrected[target])
-        thresholds = np.array([detected[(target, seed)] for seed in SEEDS])
+        thresholds = np.array([detected[seed] for seed in SEEDS])
         chosen = [settled[(target, seed)] for seed in SEEDS]
         print(f"spine: {target / 1e9:.1f} GHz over {len(SEEDS)} seeds: at code {DUTY_CODE} duty mean {before.mean():.3f} %, "
               f"sigma {before.std(ddof=1):.3f} %; detector threshold mean {thresholds.mean():.3f} %, sigma "

@@ -191,9 +191,10 @@ still to come.
      - serious
      - Duty-cycle corrector closed around ``clk_tile``, and a tapered driver
        chain with every repeater input under 30 ps at ss.
-     - ``spine`` bench, 20 seeds at 4.0 and 2.0 GHz at every corner; the
-       corrector is not built yet: ``pll:spec:duty_low``,
-       ``pll:spec:duty_high``
+     - ``spine`` bench, 20 seeds at 4.0 and 2.0 GHz at every corner, each
+       corrected at the code that the logic's search settles on; rows
+       ``duty_low`` and ``duty_high``; repeater-input slews in ``make
+       dcc-curve`` (``doc/notes/dcc-adjust.md``)
    * - B2
      - Settling runs ended at Tin/Ts 0.453 at every corner, because
        ``Dtarget`` comes from a TDC driven through 1 kOhm while the loop
@@ -451,8 +452,8 @@ last column names its key in ``signoff/pending``.
        fails the bench, which prints the band and fine code it runs at, and
        reads each duty over 8 periods after 10 settled ones.
      - ``spine`` bench at every corner; ``tests/test_spine.py``
-       (``test_bench_fails_without_the_dco``); ``duty_low`` is back on the
-       pending list until the DCO-driven figure meets it
+       (``test_bench_fails_without_the_dco``,
+       ``test_bench_fails_without_the_detector``)
    * - M2
      - The model shapes the TDC's skew noise by the ring's first difference,
        where every mode change leaves its displacement in the ring, so the

@@ -141,7 +141,7 @@ The tile clock's duty is set in the DCO, not after it. The adjuster `dcc_adjust`
 
 The `spine` bench closes that loop once for each of 20 mismatch seeds at 4.0 and 2.0 GHz, every run on transistors:
 
-1. the detector's threshold, from its own run with the seed's mismatch (`benchlib/dccdetect.py`),
+1. the detector's threshold at 4.0 GHz, from its own run with the seed's mismatch (`benchlib/dccdetect.py`), which serves both frequencies because without mismatch it moved by only 0.03 to 0.04 % between them (`doc/notes/dcc-detect.md`),
 2. the duty at `clk_tile` at code 32, and the nominal duty against code at nine codes (`benchlib/dutycurve.py`),
 3. the code that the logic's search (`model.duty.search_result`, the twin of `rtl/duty_search.sv`) settles on, with the seed's curve taken as the nominal curve moved by the seed's own duty at code 32,
 4. a run at that code, whose duty gives `duty_low_pct` and `duty_high_pct` (mean minus and plus three sigma, or the worst seed).

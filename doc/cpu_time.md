@@ -52,6 +52,17 @@ Measured one bench at one corner at a time with `signoff sim`, while other simul
 | `logic` (no corners) | 11.15 min (4.64 min elapsed) | | | every case of `python3 -m benches.logic.run` as committed after 2e7aef8, 27 cases, 6 Verilator builds of about 33 s of CPU each from an empty build folder, then three cases side by side, on an otherwise idle machine (with two side by side: 9.91 min, 5.09 min elapsed); the loop itself took 1.6 to 4.4 s of CPU for each 20 us of closed loop |
 | `logic` with the duty search (no corners) | 12.61 min (7.53 min elapsed) | | | `make logic LOGIC_ARGS="--workers 2"` on the bench as committed in a4ff77f, 31 cases (the four duty cases among them), 7 Verilator builds from an empty build folder, then two cases side by side, while other jobs' simulations ran (load average 5 to 7); the 160 us tracking case took 19.6 s of CPU for its loop, the other cases 0.4 to 7.0 s each; model and RTL, no transistors |
 
+## The spine bench with the duty-cycle corrector
+
+The spine bench now runs, for each of 20 seeds, a detector threshold run at 4.0 GHz (about 20 CPU-seconds) and two runs of the DCO, adjuster, driver and spine at 4.0 and 2.0 GHz, one at code 32 and one at the settled code (20 periods each, 1/200 of a period a time step), beside a code search and two nominal curves of nine codes. The plan's budget for it is 15 CPU-minutes a corner, which it misses.
+
+| Run | Corner | CPU time | Note |
+|---|---|---|---|
+| the bench with 2 seeds instead of 20, thresholds at both frequencies, 1 and 2 ps steps | tt | 21.1 min (14.3 min elapsed) | a scratch copy with `SEEDS = range(1, 3)`, three ngspice runs at a time, load average 8 to 11; about 3 CPU-minutes a seed, the rest in the code search and the nominal curves |
+| the bench as in the scratch copy, 20 seeds, at tt, ss and ff side by side | tt, ss, ff | not finished | `signoff sim signoff/pll.toml spine --corner tt,ss,ff` at commit 4c0435f's bench, nine ngspice runs beside the model bench and two other studies (load average 11 to 16); every corner was stopped by its 60-minute time-out with 22 to 27 of its 40 final runs done. The bench now takes each seed's threshold once (at 4.0 GHz) and 1/200 of a period as its time step, and has a time-out of 60 minutes (120 in a whole sign-off) |
+
+The whole sign-off's figures for this bench are in `doc/results.md` and the table above once a whole run has been recorded with it.
+
 ## Benches outside the sign-off
 
 | Bench | CPU time at tt | Note |

@@ -43,7 +43,7 @@ Two other forms were simulated first and dropped (scratch runs at tt and 4.0 GHz
 
 ## Threshold measurement
 
-`benchlib/dccdetect.py` measures the threshold on transistors, and the spine bench is to call `dccdetect.threshold(frequency, seed)` once for each mismatch seed at 4.0 and 2.0 GHz. You can call it from any command that `signoff sim` runs, since it reads the corner from the sign-off's header and netlist. Its deck drives the detector the way the spine does: a clock source with 20 ps edges feeds a `spine_rep`, a 250 um segment of the spine's wire, and a second `spine_rep`, whose output is `clk_tile` with the 50 fF tile load and the detector. `az` comes from its own source through an inverter.
+`benchlib/dccdetect.py` measures the threshold on transistors, and the spine bench calls `dccdetect.threshold(4.0e9, seed)` once for each mismatch seed and uses that threshold at 4.0 and 2.0 GHz. You can call it from any command that `signoff sim` runs, since it reads the corner from the sign-off's header and netlist. Its deck drives the detector the way the spine does: a clock source with 20 ps edges feeds a `spine_rep`, a 250 um segment of the spine's wire, and a second `spine_rep`, whose output is `clk_tile` with the 50 fF tile load and the detector. `az` comes from its own source through an inverter.
 
 The run holds `az` high for 8 ns, with the filters started at their settled voltages, and then compares. Meanwhile the source's duty rises from 46 % at 0 ns to 54 % at 40 ns and falls back to 46 % at 80 ns, 0.2 % a nanosecond. The duty of every period at `clk_tile` is taken at its vdd/2 crossings, and the duty at each flip of `dcc_high` is read from a line through the periods within 4 ns of it. Both flips lag the duty by the same filter delay, so the threshold is the mean of the two duties, and half their difference is the lag. The run fails when `dcc_high` is high at the start of the compare, when it does not rise once and then fall once, or when the filtered reference lies more than 0.2 mV from vdd/2 as `az` falls.
 
