@@ -189,10 +189,10 @@ def test_jobs_add_one_run_a_seed_for_each_row(monkeypatch):
     print("a further row of the block table adds one run a seed")
     monkeypatch.setattr(duty_spread.spicerun, "deck", lambda title, body, **options: body)
     monkeypatch.setattr(duty_spread.spine, "body", lambda source, stop: "")
-    blocks = duty_spread.BLOCKS + (Block("adjuster", "dcc_adjust", "dco.sp", ("xadjust",)),)
+    blocks = duty_spread.BLOCKS + (Block("extra", "extra_cell", "dco.sp", ("xextra",)),)
     jobs = duty_spread.jobs_for("", 5e-9, "cells", [], blocks)
     assert len(jobs) == 1 + len(duty_spread.SEEDS) * (len(blocks) + 1)
     decks = {name: text for name, _, _, text in jobs}
     assert "mc_ring=0" in decks["nominal"] and "=1" not in decks["nominal"]
-    assert "mc_adjuster=1" in decks["adjuster_seed3"] and decks["adjuster_seed3"].count("=1") == 1
+    assert "mc_extra=1" in decks["extra_seed3"] and decks["extra_seed3"].count("=1") == 1
     assert decks["all_seed20"].count("=1") == len(blocks)
