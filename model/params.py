@@ -11,6 +11,9 @@ SKEW_STATES = 22
 STATE_TIME_MIN = 15e-12
 STATE_TIME_MAX = 80e-12
 ISF_TOLERANCE = 0.30
+# The kicks resolve the ISF's period mean only to a few per cent of its rms (7 % of fit residual a kick over 24 kicks
+# at ff), so a mean and a DC value that both lie below this share of the rms are compared against it instead
+ISF_RESOLUTION = 0.10
 RATIO_MIN = 8
 RATIO_MAX = 16
 KP_BITS = 12
@@ -226,7 +229,8 @@ def validate(corner):
     _phases(oscillator.isf_phase, "oscillator.isf_phase")
     _finite(oscillator.isf, "oscillator.isf")
     mean = period_mean(oscillator.isf_phase, oscillator.isf)
-    larger = max(abs(mean), abs(oscillator.isf_dc))
+    rms = math.sqrt(period_mean(oscillator.isf_phase, np.square(oscillator.isf)))
+    larger = max(abs(mean), abs(oscillator.isf_dc), ISF_RESOLUTION * rms)
     if abs(mean - oscillator.isf_dc) > ISF_TOLERANCE * larger:
         raise FitError(f"ISF mean {mean:.3g} rad/C differs from isf_dc {oscillator.isf_dc:.3g} "
                        f"by more than {ISF_TOLERANCE:.0%}: the ISF does not integrate to its DC value")

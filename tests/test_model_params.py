@@ -146,6 +146,24 @@ def test_isf_tolerance_both_ways():
         validate(corner)
 
 
+def test_isf_mean_below_its_resolution():
+    """A mean and DC value far below the ISF's rms are compared against a tenth of the rms, not against each other."""
+    corner = worked_corner()
+    phases = corner.oscillator.isf_phase
+    # ff in the model bench: rms 2.2e12, period mean 2.66e10, DC 5.57e9
+    corner.oscillator.isf = [2.2e12 * (1 if index % 2 else -1) + 2.66e10 for index in range(len(phases))]
+    corner.oscillator.isf_dc = 5.57e9
+    validate(corner)
+    print("params: a mean of 1.2 % of the rms passes against a DC value of 0.25 %", flush=True)
+    corner.oscillator.isf_dc = 1.2e11
+    with pytest.raises(FitError):
+        validate(corner)
+    corner.oscillator.isf = [2.2e12 * (1 if index % 2 else -1) + 1.2e11 for index in range(len(phases))]
+    corner.oscillator.isf_dc = 2.66e10
+    with pytest.raises(FitError):
+        validate(corner)
+
+
 def test_period_mean():
     """The mean over a period of samples at unequal phases, wrapping from the last phase to the first."""
     phase = [0.0, np.pi / 2, np.pi, 3 * np.pi / 2]
