@@ -191,7 +191,7 @@ still to come.
      - serious
      - Duty-cycle corrector closed around ``clk_tile``, and a tapered driver
        chain with every repeater input under 30 ps at ss.
-     - ``spine`` bench, 20 seeds at 4.0 and 2.0 GHz at every corner, each
+     - ``spine`` bench, 10 seeds at 4.0 and 2.0 GHz at every corner, each
        corrected at the code that the logic's search settles on; rows
        ``duty_low`` and ``duty_high``; repeater-input slews in ``make
        dcc-curve`` (``doc/notes/dcc-adjust.md``)

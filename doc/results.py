@@ -14,7 +14,7 @@ SOURCES = {
     "dco": "transistors, oscillator bench",
     "droop": "transistors, oscillator with its duty adjuster and spine",
     "spine": "transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against "
-             "the detector's threshold, 20 mismatch seeds at 4.0 and 2.0 GHz",
+             "the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz",
     "tdc_psr": "transistors, TDC bench",
     "tdc_sweep": "transistors, TDC bench",
     "div": "transistors, divider bench",

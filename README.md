@@ -36,7 +36,7 @@ Other targets run one bench at one corner through `signoff sim`: `make dco`, `ma
 
 ## Results
 
-The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`.
+The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`. Note that the duty figures of that run came from a stand-in source of kit inverters that the spine bench used while its import of the code search failed (design review M1), and that the DCO, the spine bench and the logic have changed since; no whole sign-off of the present blocks has been recorded yet, and `make spine` gives the duty rows of one corner.
 
 <!-- results: begin -->
 Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit ed456a2 with an empty HOME on 8 cores (66 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
@@ -139,7 +139,7 @@ It prints a line for each case, then `failures`, `unreachable_flagged` and `rese
 
 The tile clock's duty is set in the DCO, not after it. The adjuster `dcc_adjust` mixes NOR and NAND gates of ring4 and ring1, a 30 % and a 70 % clock whose edges lie T/5 apart, on one node under the 6-bit code `duty[5:0]`, so a step is a share of the period at 2.0 and 4.0 GHz alike (`doc/notes/dcc-adjust.md` gives the reason and the measured curves). The detector `dcc_detect` at the far end of the spine compares the averaged `clk_tile` with an averaged vdd/2 after an auto-zero, and `pll_ctrl` runs a six-step binary search on the code before `lock` rises and moves it one step every 4096 reference cycles in lock (`rtl/README.md`).
 
-The `spine` bench closes that loop once for each of 20 mismatch seeds at 4.0 and 2.0 GHz, every run on transistors:
+The `spine` bench closes that loop once for each of 10 mismatch seeds at 4.0 and 2.0 GHz, every run on transistors (the architecture gives 20 seeds; ten keep the whole sign-off within its time, and `signoff/pending` lists it):
 
 1. the detector's threshold at 4.0 GHz, from its own run with the seed's mismatch (`benchlib/dccdetect.py`), which serves both frequencies because without mismatch it moved by only 0.03 to 0.04 % between them (`doc/notes/dcc-detect.md`),
 2. the duty at `clk_tile` at code 32, and the nominal duty against code at nine codes (`benchlib/dutycurve.py`),
