@@ -54,14 +54,17 @@ Measured one bench at one corner at a time with `signoff sim`, while other simul
 
 ## The spine bench with the duty-cycle corrector
 
-The spine bench now runs, for each of 20 seeds, a detector threshold run at 4.0 GHz (about 20 CPU-seconds) and two runs of the DCO, adjuster, driver and spine at 4.0 and 2.0 GHz, one at code 32 and one at the settled code (20 periods each, 1/200 of a period a time step), beside a code search and two nominal curves of nine codes. The plan's budget for it is 15 CPU-minutes a corner, which it misses.
+The spine bench now runs, for each of its 10 seeds, a detector threshold run at 4.0 GHz (about 20 CPU-seconds) and two runs of the DCO, adjuster, driver and spine at 4.0 and 2.0 GHz, one at code 32 and one at the settled code (20 periods each, 1/200 of a period a time step), beside a code search and two nominal curves of nine codes. The plan's budget for it is 15 CPU-minutes a corner, which it misses.
 
 | Run | Corner | CPU time | Note |
 |---|---|---|---|
 | the bench with 2 seeds instead of 20, thresholds at both frequencies, 1 and 2 ps steps | tt | 21.1 min (14.3 min elapsed) | a scratch copy with `SEEDS = range(1, 3)`, three ngspice runs at a time, load average 8 to 11; about 3 CPU-minutes a seed, the rest in the code search and the nominal curves |
 | the bench as in the scratch copy, 20 seeds, at tt, ss and ff side by side | tt, ss, ff | not finished | `signoff sim signoff/pll.toml spine --corner tt,ss,ff` at commit 4c0435f's bench, nine ngspice runs beside the model bench and two other studies (load average 11 to 16); every corner was stopped by its 60-minute time-out with 22 to 27 of its 40 final runs done. The bench now takes each seed's threshold once (at 4.0 GHz) and 1/200 of a period as its time step, and has a time-out of 60 minutes (120 in a whole sign-off) |
 
-The whole sign-off's figures for this bench are in `doc/results.md` and the table above once a whole run has been recorded with it.
+| the whole `.ci/run` of commit 26329ae with the 20-seed bench, in a clean clone | tt, ss, ff | not finished | every spine bench ran three ngspice runs beside the loop benches, which run at a higher priority; after 50 minutes each had 12 of its 40 open-loop runs done, which put the sign-off on course past 120 minutes, so the run was stopped and the bench cut to 10 seeds |
+| the 10-seed bench at tt, ss and ff side by side, beside a whole `.ci/run` of commit fa8513f | tt, ss, ff | not finished | stopped after 20 minutes (load average near 30) with 5 or 6 of its 20 open-loop runs done at each corner |
+
+No run of the 10-seed bench has been measured to its end yet. From the 2-seed run, about 3 CPU-minutes a seed and 15 for the code search and the nominal curves, it should take about 45 CPU-minutes a corner; the whole sign-off's figures will replace this estimate.
 
 ## Benches outside the sign-off
 
