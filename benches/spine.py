@@ -115,8 +115,7 @@ def dco_source(band, fine, duty=DUTY_CODE):
     lines = []
     for name, bit in zip(dcotune.line_names(), dcotune.code_bits(band, fine)):
         lines.append(f"R{name} {name} {'vdd_dco' if bit else '0'} {{{dcotune.CODE_OHMS}*rscale}}")
-    for name, bit in zip(dcotune.duty_names(), dcotune.duty_bits(duty)):
-        lines.append(f"R{name} {name} {'vdd_dco' if bit else '0'} {{{dcotune.CODE_OHMS}*rscale}}")
+    lines.append(dcotune.duty_ties("vdd_dco", code=duty))
     return f"""
 Vdco vdd_dco 0 {{vdd}}
 xdco {dcotune.dco_ports()} clk_in clk_div vdd_dco 0 dco
