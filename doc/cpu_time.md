@@ -66,6 +66,18 @@ The spine bench now runs, for each of its 10 seeds, a detector threshold run at 
 
 No run of the 10-seed bench has been measured to its end yet. From the 2-seed run, about 3 CPU-minutes a seed and 15 for the code search and the nominal curves, it should take about 45 CPU-minutes a corner; the whole sign-off's figures will replace this estimate.
 
+## Benches with the duty adjuster in the DCO
+
+The adjuster and its driver add about 100 transistors to every DCO deck. Measured one bench at one corner with `signoff sim` on the blocks of commit 7f42d5f, beside other simulations (load average 5 to 12):
+
+| Bench | Corner | CPU time | Budget in the architecture | Note |
+|---|---|---|---|---|
+| `dco` | ss | 21.1 min | 12 min | 15.0 min in the sign-off of ed456a2 |
+| `dco` | ff | 11.8 min | 12 min | 6.2 min in the sign-off of ed456a2 |
+| `droop` | tt | 7.4 min | 5 min | 3.8 min in the sign-off of ed456a2 |
+| `model` | tt, ss, ff | 19.5, 18.7 and 20.5 min | 22 min | three corners side by side with the noise deck's shunt; ff stopped in its fit check before the ISF check was changed |
+| `dcc_curve` (outside the sign-off) | tt, ss, ff | 63.6, 29.4 and 28.7 min | none | every code at tt, 29 codes at ss and ff |
+
 ## Benches outside the sign-off
 
 | Bench | CPU time at tt | Note |
