@@ -10,8 +10,10 @@ xstage4 ring3 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 
 xstage5 ring4 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 ring5 vdd vss dco_stage
 
 * Spine output: the duty adjuster takes ring4 and ring1, whose edges lie T/5 apart, so its steps scale
-* with the period; the tapered driver feeds the first spine segment
-xadjust ring4 ring1 duty0 duty1 duty2 duty3 duty4 duty5 clk_adjusted vdd vss dcc_adjust
+* with the period; the band lines switch its integrating load as they switch the ring's drive; the
+* tapered driver feeds the first spine segment
+xadjust ring4 ring1 duty0 duty1 duty2 duty3 duty4 duty5 band0 band1 band2 band3 band4 band5 clk_adjusted vdd vss
++ dcc_adjust
 xdriver clk_adjusted clk_spine vdd vss spine_driver
 
 * Divider output from ring5

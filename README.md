@@ -137,7 +137,7 @@ It prints a line for each case, then `failures`, `unreachable_flagged` and `rese
 
 ## Duty-cycle correction
 
-The tile clock's duty is set in the DCO, not after it. The adjuster `dcc_adjust` mixes NOR and NAND gates of ring4 and ring1, a 30 % and a 70 % clock whose edges lie T/5 apart, on one node under the 6-bit code `duty[5:0]`, so a step is a share of the period at 2.0 and 4.0 GHz alike (`doc/notes/dcc-adjust.md` gives the reason and the measured curves). The detector `dcc_detect` at the far end of the spine compares the averaged `clk_tile` with an averaged vdd/2 after an auto-zero, and `pll_ctrl` runs a six-step binary search on the code before `lock` rises and moves it one step every 4096 reference cycles in lock (`rtl/README.md`).
+The tile clock's duty is set in the DCO, not after it. The adjuster `dcc_adjust` mixes NOR and NAND gates of ring4 and ring1, a 30 % and a 70 % clock whose edges lie T/5 apart, on one node under the 6-bit code `duty[5:0]`, so a step is a share of the period at 2.0 and 4.0 GHz alike. That node carries a gate load that the band lines switch as they switch the ring's drive, so it integrates the slices' currents at every band and the steps stay even (`doc/notes/dcc-adjust.md` gives the reason and the measured curves). The detector `dcc_detect` at the far end of the spine compares the averaged `clk_tile` with an averaged vdd/2 after an auto-zero, and `pll_ctrl` runs a six-step binary search on the code before `lock` rises and moves it one step every 4096 reference cycles in lock (`rtl/README.md`).
 
 The `spine` bench closes that loop once for each of 10 mismatch seeds at 4.0 and 2.0 GHz, every run on transistors (the architecture gives 20 seeds; ten keep the whole sign-off within its time, and `signoff/pending` lists it):
 
@@ -152,12 +152,12 @@ Each duty is read over 8 periods after 10 settled ones. The bench also prints th
 
 | Block | Where | Made of |
 |---|---|---|
-| DCO | `cells/dco_stage`, `cells/dcc_adjust`, `cells/spine_driver`, `cells/dco_outbuf`, `spice/dco.sp` | Five RVT inverting stages with switched band drivers and switched fine load capacitors; the duty adjuster on ring4 and ring1 with its tapered driver into the spine (6-bit `duty`, see `doc/notes/dcc-adjust.md`); an output buffer on ring5 for the divider |
+| DCO | `cells/dco_stage`, `cells/dcc_adjust`, `cells/spine_driver`, `cells/dco_outbuf`, `spice/dco.sp` | Five RVT inverting stages with switched band drivers and switched fine load capacitors; the duty adjuster on ring4 and ring1, with a band-switched load, and its tapered driver into the spine (6-bit `duty`, see `doc/notes/dcc-adjust.md`); an output buffer on ring5 for the divider |
 | TDC | `cells/iro_stage`, `cells/iro_mode`, `cells/tdc_latch`, `cells/tdc_sampler`, `cells/turn_count`, `spice/tdc.sp` | 11-stage multi-path inverted ring oscillator, mode latch, Start-clocked sampler, two Gray turn counters |
 | Divider | `cells/div23`, `cells/div_load`, `spice/div.sp` | TSPC 2/3 cells with modulus extension, ratio loaded at the output edge |
 | Divide-by-4 | `cells/tspc_div2`, `spice/div4.sp` | Two TSPC divide-by-2 stages for the modulator clock |
 | Spine | `cells/spine_rep`, `spice/spine.sp` | Four 250 um segments of top-metal wire and four repeaters |
-| Duty-cycle corrector | `cells/dcc_adjust`, `cells/dcc_detect`, `rtl/duty_search.sv` | The adjuster mixes NOR and NAND slices of two ring nodes T/5 apart under a 6-bit code, so its steps are shares of the period (`doc/notes/dcc-adjust.md`); the detector takes vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed comparator (`doc/notes/dcc-detect.md`); the logic searches the code before `lock` rises and tracks it in lock |
+| Duty-cycle corrector | `cells/dcc_adjust`, `cells/dcc_detect`, `rtl/duty_search.sv` | The adjuster mixes NOR and NAND slices of two ring nodes T/5 apart under a 6-bit code on a node whose band-switched load makes it integrate, so its steps are even shares of the period (`doc/notes/dcc-adjust.md`); the detector takes vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed comparator (`doc/notes/dcc-detect.md`); the logic searches the code before `lock` rises and tracks it in lock |
 | Logic | `rtl/` | Synthesisable SystemVerilog: TDC decoder, PI loop filter with acquisition gear, whole-word crossing and MASH 1-1 modulator, registers |
 | Top | `spice/pll.sp` | All blocks, with the logic in Icarus through `d_cosim` and its outputs through kit buffers |
 

@@ -60,11 +60,11 @@ The spine bench now runs, for each of its 10 seeds, a detector threshold run at 
 |---|---|---|---|
 | the bench with 2 seeds instead of 20, thresholds at both frequencies, 1 and 2 ps steps | tt | 21.1 min (14.3 min elapsed) | a scratch copy with `SEEDS = range(1, 3)`, three ngspice runs at a time, load average 8 to 11; about 3 CPU-minutes a seed, the rest in the code search and the nominal curves |
 | the bench as in the scratch copy, 20 seeds, at tt, ss and ff side by side | tt, ss, ff | not finished | `signoff sim signoff/pll.toml spine --corner tt,ss,ff` at commit 4c0435f's bench, nine ngspice runs beside the model bench and two other studies (load average 11 to 16); every corner was stopped by its 60-minute time-out with 22 to 27 of its 40 final runs done. The bench now takes each seed's threshold once (at 4.0 GHz) and 1/200 of a period as its time step, and has a time-out of 60 minutes (120 in a whole sign-off) |
-
 | the whole `.ci/run` of commit 26329ae with the 20-seed bench, in a clean clone | tt, ss, ff | not finished | every spine bench ran three ngspice runs beside the loop benches, which run at a higher priority; after 50 minutes each had 12 of its 40 open-loop runs done, which put the sign-off on course past 120 minutes, so the run was stopped and the bench cut to 10 seeds |
 | the 10-seed bench at tt, ss and ff side by side, beside a whole `.ci/run` of commit fa8513f | tt, ss, ff | not finished | stopped after 20 minutes (load average near 30) with 5 or 6 of its 20 open-loop runs done at each corner |
+| the 10-seed bench with the adjuster as built (band-switched load on `mix`) | ss | 45.0 min | `signoff sim signoff/pll.toml spine --corner ss` on the schematics of the commit that added that load, three ngspice runs beside three `dcc_curve` runs (load average 6 to 8) |
 
-No run of the 10-seed bench has been measured to its end yet. From the 2-seed run, about 3 CPU-minutes a seed and 15 for the code search and the nominal curves, it should take about 45 CPU-minutes a corner; the whole sign-off's figures will replace this estimate.
+The one run of the 10-seed bench measured to its end took 45.0 CPU-minutes at ss, as the 2-seed run foretold (about 3 CPU-minutes a seed and 15 for the code search and the nominal curves). tt and ff are measured by the whole sign-off.
 
 ## Benches with the duty adjuster in the DCO
 
@@ -77,6 +77,7 @@ The adjuster and its driver add about 100 transistors to every DCO deck. Measure
 | `droop` | tt | 7.4 min | 5 min | 3.8 min in the sign-off of ed456a2 |
 | `model` | tt, ss, ff | 19.5, 18.7 and 20.5 min | 22 min | three corners side by side with the noise deck's shunt; ff stopped in its fit check before the ISF check was changed |
 | `dcc_curve` (outside the sign-off) | tt, ss, ff | 63.6, 29.4 and 28.7 min | none | every code at tt, 29 codes at ss and ff |
+| `dcc_curve` with the adjuster as built (outside the sign-off) | tt, ss, ff | 65.7, 35.9 and 38.0 min | none | every code at tt, 33 codes at ss and ff, on copies of commit aea0d62 with the adjuster's netlist edited to that schematic (load average 5 to 8) |
 
 ## Benches outside the sign-off
 
