@@ -64,6 +64,11 @@ NOISE_PER_DECADE = 10
 
 # At ff the operating points with the input near a rail need more than the default 100 iterations
 NOISE_ITERATIONS = 1000
+# Shunt from every node to ground in the stage noise deck, tried in this order: with some band codes an enable node
+# of the idle slices has no DC path, and the operating point either fails or leaves a device node at 4e16 V, which
+# reads as 1e5 times the stage's noise. 1 Tohm served tt and ss, but one bias point's operating point failed at ff;
+# 10 Gohm served ff but left one point at tt at 3e4 times the median.
+NOISE_SHUNTS = (1e12, 1e10)
 
 # TDC with the loop's own pin drivers. Its runs take 3 ps steps: against 2 ps the fitted state times move by
 # 0.03 %, the path offset by 0.2 ps and the skew by 0.02 ps, for a quarter less CPU time.
@@ -261,7 +266,7 @@ def read_kicks(folder, frequency, vdd):
 
 
 # Stage noise
-def noise_body(band, fine, inputs, outputs):
+def noise_body(band, fine, inputs, outputs, shunt=NOISE_SHUNTS[0]):
     """One stage loaded by the next, its output held by a source whose current is the noise, and a .noise at
     each bias point."""
     ports = " ".join(dcotune.line_names())
@@ -280,11 +285,33 @@ xstage stage_in {ports} stage_out vdd 0 dco_stage
 xload stage_out {ports} next vdd 0 dco_stage
 Vhold stage_out 0 dc 0
 Hsense sense 0 Vhold 1
-* A 1 Tohm shunt on every node: with some band codes an enable node of the idle slices has no DC path, and the
-* operating point left a device's internal node at 4e16 V, so one bias point read 1e5 times its noise
-.option itl1={NOISE_ITERATIONS} rshunt=1e12
+* A shunt on every node: with some band codes an enable node of the idle slices has no DC path
+.option itl1={NOISE_ITERATIONS} rshunt={shunt:g}
 {spicerun.control(*commands)}
 """
+
+
+def stage_noise(band, fine, inputs, outputs):
+    """White and flicker noise at each bias point, from the first shunt whose deck runs through and whose points
+    hold no outlier; the bench fails when none does."""
+    for attempt, shunt in enumerate(NOISE_SHUNTS):
+        name = "noise" if attempt == 0 else f"noise_shunt{attempt}"
+        try:
+            folder = simulate(name, "DCO stage noise at the bias points",
+                              noise_body(band, fine, inputs, outputs, shunt), [])
+        except spicerun.SimError:
+            # ngspice's own words are kept in the deck's log, not printed, as the sign-off reads a bench's lines
+            say(f"stage noise deck with a {shunt:g} ohm shunt on every node stopped; its log is {name}/{name}.log")
+            continue
+        white, flicker = read_noise(folder, NOISE_POINTS)
+        bad = stagenoise.outliers(white)
+        if not bad:
+            if attempt:
+                say(f"stage noise taken with a {shunt:g} ohm shunt on every node")
+            return white, flicker
+        say(f"stage noise with a {shunt:g} ohm shunt: bias points {bad} read more than "
+            f"{stagenoise.OUTLIER_FACTOR:g} times the median white noise")
+    raise spicerun.SimError(f"the stage noise deck gave no usable bias points with any of the shunts {NOISE_SHUNTS}")
 
 
 def read_noise(folder, count):
@@ -489,12 +516,10 @@ def oscillator_runs(vdd):
     # Plan the kicks on the free-running frequency; run the stage noise beside them
     say(f"kick transient with {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC; stage noise at {NOISE_POINTS} bias points")
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        noise = pool.submit(simulate, "noise", "DCO stage noise at the bias points",
-                            noise_body(code.band, fine, inputs, outputs), [])
+        noise = pool.submit(stage_noise, code.band, fine, inputs, outputs)
         phases, values = read_kicks(simulate("kicks", "DCO charge kicks", kick_body(code.band, fine, free),
                                              KICK_LEVELS), free, vdd)
-        folder = noise.result()
-    white, flicker = read_noise(folder, NOISE_POINTS)
+        white, flicker = noise.result()
     return model.Oscillator(
         frequency=TARGET, band=code.band, fine=code.fine, fine_gain=code.fine_gain, band_gain=band_gain,
         supply_sensitivity=sensitivity, stages=STAGES, isf_phase=phases.tolist(), isf=values.tolist(), isf_dc=dc,

@@ -8,6 +8,9 @@ from . import measure
 FIT_LOW = 1e3
 FIT_HIGH = 1e9
 FIT_TOLERANCE = 0.25
+# A bias point whose white noise is this many times the median of all points is taken for a bad operating point:
+# the points of one cycle spread by a factor of about 3, and a device node left at 4e16 V read 3e4 times the median
+OUTLIER_FACTOR = 100.0
 
 
 def bias_points(time, stage_in, stage_out, reference, period, count):
@@ -47,3 +50,15 @@ def fit(frequency, density, low=FIT_LOW, high=FIT_HIGH, tolerance=FIT_TOLERANCE)
     if white < 0 or flicker < 0 or error > tolerance:
         raise measure.MeasureError(f"white plus 1/f noise does not fit the spectrum (worst misfit {error:.0%})")
     return float(white), float(flicker), error
+
+
+def outliers(white, factor=OUTLIER_FACTOR):
+    """Indices of the bias points whose white noise exceeds factor times the median of all points."""
+    values = np.asarray(white, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise measure.MeasureError("the outlier test needs the white noise of at least three bias points")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError("a bias point's white noise is not a positive number")
+    if factor <= 1:
+        raise measure.MeasureError("the outlier factor must exceed 1")
+    return [int(index) for index in np.flatnonzero(values > factor * np.median(values))]

@@ -58,3 +58,21 @@ def test_fit_rejects_no_noise_wrong_shape_and_garbage():
         stagenoise.fit(frequency, garbled)
     with pytest.raises(measure.MeasureError):
         stagenoise.fit(frequency[:3], np.ones(3))
+
+
+def test_outliers_find_a_bad_operating_point():
+    print("checking the outlier test of the stage noise's bias points")
+    spread = [2.1e-22, 4.0e-22, 6.0e-22, 3.3e-22, 2.4e-22]
+    assert stagenoise.outliers(spread) == []
+    # A point at 3e4 times the others is found wherever it lies, first or last
+    assert stagenoise.outliers([1.65e-17] + spread) == [0]
+    assert stagenoise.outliers(spread + [1.65e-17]) == [5]
+    # Two bad points are both found
+    assert stagenoise.outliers(spread + [1.0, 1.0], factor=100) == [5, 6]
+    # Only a point above the factor is flagged: 0.9 and 1.1 times the limit
+    near = [1.0e-22] * 5
+    assert stagenoise.outliers(near + [0.9e-20], factor=100) == []
+    assert stagenoise.outliers(near + [1.1e-20], factor=100) == [5]
+    for garbled in ([], [1e-22, 2e-22], [1e-22, float("nan"), 2e-22], [1e-22, -2e-22, 3e-22], [1e-22, 0.0, 2e-22]):
+        with pytest.raises(measure.MeasureError):
+            stagenoise.outliers(garbled)

@@ -36,10 +36,10 @@ Other targets run one bench at one corner through `signoff sim`: `make dco`, `ma
 
 ## Results
 
-The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`. Note that the duty figures of that run came from a stand-in source of kit inverters that the spine bench used while its import of the code search failed (design review M1), and that the DCO, the spine bench and the logic have changed since; no whole sign-off of the present blocks has been recorded yet, and `make spine` gives the duty rows of one corner.
+The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`. That run ended SIGNOFF FAIL because the model bench's stage-noise deck failed at ff, so its `settle` row gave no figure at any corner; the deck was mended after it (`doc/notes/model-noise-singular-node.md`), and the figures of the model bench at tt and ff on the mended deck are given below the table.
 
 <!-- results: begin -->
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit ed456a2 with an empty HOME on 8 cores (66 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 779d202 with an empty HOME on 8 cores (80.5 minutes, SIGNOFF FAIL: the model bench failed at ff, see below the table). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
@@ -47,39 +47,36 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | lock | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
 | lock | `loop.lock_cycles` | ss | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
 | lock | `loop.lock_cycles` | ff | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | tt | 0.471 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | ss | 0.4623 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | ff | 0.4703 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | tt | 0.4751 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | ss | 0.47 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | ff | 0.4735 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| power | `loop.power_mw` | tt | 4.148 | mW | at most 30 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| model_agreement | `loop.model_error_pct` | tt | 5.722 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| model_agreement | `loop.model_error_pct` | ss | 5.639 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| model_agreement | `loop.model_error_pct` | ff | 7.545 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| duty_low | `spine.duty_low_pct` | tt | 49.14 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_low | `spine.duty_low_pct` | ss | 50.05 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_low | `spine.duty_low_pct` | ff | 48.37 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | tt | 53.89 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | ss | 59.15 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | ff | 51.62 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| settle | `model.settle_ns` | tt | 140 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| settle | `model.settle_ns` | ss | 144 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| settle | `model.settle_ns` | ff | 140 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| jitter | `model.jitter_ps` | tt | 0.7672 | ps | at most 5 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| jitter_stretch | `model.jitter_ps` | tt | 0.7672 | ps | at most 4 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| fmin | `dco.fmin_ghz` | tt | 1.11 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
-| fmin | `dco.fmin_ghz` | ss | 0.6645 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
-| fmin | `dco.fmin_ghz` | ff | 1.825 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
-| fmax | `dco.fmax_ghz` | tt | 6.737 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
-| fmax | `dco.fmax_ghz` | ss | 4.335 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
-| fmax | `dco.fmax_ghz` | ff | 10.12 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
-| band_overlap | `dco.overlap_pct` | tt | 85.44 | % | at least 10 | transistors, oscillator bench, schematic |
-| band_overlap | `dco.overlap_pct` | ss | 87.29 | % | at least 10 | transistors, oscillator bench, schematic |
-| band_overlap | `dco.overlap_pct` | ff | 81.77 | % | at least 10 | transistors, oscillator bench, schematic |
-| droop_stretch | `droop.stretch_pct` | tt | 13.34 | % | at least 6 | transistors, oscillator and spine, schematic |
-| droop_stretch | `droop.stretch_pct` | ss | 13.62 | % | at least 6 | transistors, oscillator and spine, schematic |
-| droop_stretch | `droop.stretch_pct` | ff | 12.41 | % | at least 6 | transistors, oscillator and spine, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | tt | 0.4668 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | ss | 0.4682 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | ff | 0.4709 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | tt | 0.4737 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | ss | 0.4733 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | ff | 0.4753 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| power | `loop.power_mw` | tt | 4.492 | mW | at most 30 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| model_agreement | `loop.model_error_pct` | tt | 5.141 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
+| model_agreement | `loop.model_error_pct` | ss | 7.679 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
+| model_agreement | `loop.model_error_pct` | ff | 7.09 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
+| duty_low | `spine.duty_low_pct` | tt | 48.87 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_low | `spine.duty_low_pct` | ss | 48.95 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_low | `spine.duty_low_pct` | ff | 48.84 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_high | `spine.duty_high_pct` | tt | 50.63 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_high | `spine.duty_high_pct` | ss | 50.8 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_high | `spine.duty_high_pct` | ff | 50.58 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| jitter | `model.jitter_ps` | tt | 0.7667 | ps | at most 5 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| jitter_stretch | `model.jitter_ps` | tt | 0.7667 | ps | at most 4 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| fmin | `dco.fmin_ghz` | tt | 1.089 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
+| fmin | `dco.fmin_ghz` | ss | 0.6538 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
+| fmin | `dco.fmin_ghz` | ff | 1.786 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
+| fmax | `dco.fmax_ghz` | tt | 6.585 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
+| fmax | `dco.fmax_ghz` | ss | 4.243 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
+| fmax | `dco.fmax_ghz` | ff | 9.885 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
+| band_overlap | `dco.overlap_pct` | tt | 85.11 | % | at least 10 | transistors, oscillator bench, schematic |
+| band_overlap | `dco.overlap_pct` | ss | 87.02 | % | at least 10 | transistors, oscillator bench, schematic |
+| band_overlap | `dco.overlap_pct` | ff | 81.35 | % | at least 10 | transistors, oscillator bench, schematic |
+| droop_stretch | `droop.stretch_pct` | tt | 13.61 | % | at least 6 | transistors, oscillator with its duty adjuster and spine, schematic |
+| droop_stretch | `droop.stretch_pct` | ss | 11.92 | % | at least 6 | transistors, oscillator with its duty adjuster and spine, schematic |
+| droop_stretch | `droop.stretch_pct` | ff | 11.37 | % | at least 6 | transistors, oscillator with its duty adjuster and spine, schematic |
 | logic_bench | `logic.failures` | tt | 0 |  | at most 0 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
 | logic_unreachable | `logic.unreachable_flagged` | tt | 1 |  | at least 1 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
 | logic_reset | `logic.reset_unknowns` | tt | 0 |  | at most 0 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
@@ -93,6 +90,8 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | div4_count | `div.div4_errors` | ss | 0 |  | at most 0 | transistors, divider bench, schematic |
 | div4_count | `div.div4_errors` | ff | 0 |  | at most 0 | transistors, divider bench, schematic |
 <!-- results: end -->
+
+The model bench in that run gave `settle` 144 ns and `jitter` 0.767 ps at tt and 144 ns and 0.982 ps at ss (model), but its stage-noise deck stopped at ff, so the sign-off judged no `settle` figure. With the deck mended (`doc/notes/model-noise-singular-node.md`), `signoff sim signoff/pll.toml model --corner tt,ff` gave `settle` 144 / 140 ns and `jitter` 0.767 / 0.625 ps at tt / ff (model; 16.5 and 18.0 CPU-minutes); ss was not run again, and its noise deck takes the same first shunt as in the whole run.
 
 ## Closed-loop runs
 

@@ -1,6 +1,6 @@
 # Results
 
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit ed456a2 with an empty HOME on 8 cores (66 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 779d202 with an empty HOME on 8 cores (80.5 minutes, SIGNOFF FAIL: the model bench failed at ff, see below the table). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
@@ -8,39 +8,36 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | lock | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
 | lock | `loop.lock_cycles` | ss | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
 | lock | `loop.lock_cycles` | ff | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | tt | 0.471 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | ss | 0.4623 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | ff | 0.4703 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | tt | 0.4751 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | ss | 0.47 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | ff | 0.4735 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| power | `loop.power_mw` | tt | 4.148 | mW | at most 30 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| model_agreement | `loop.model_error_pct` | tt | 5.722 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| model_agreement | `loop.model_error_pct` | ss | 5.639 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| model_agreement | `loop.model_error_pct` | ff | 7.545 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| duty_low | `spine.duty_low_pct` | tt | 49.14 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_low | `spine.duty_low_pct` | ss | 50.05 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_low | `spine.duty_low_pct` | ff | 48.37 | % | at least 47 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | tt | 53.89 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | ss | 59.15 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| duty_high | `spine.duty_high_pct` | ff | 51.62 | % | at most 53 | transistors, oscillator and spine, 20 mismatch seeds, schematic |
-| settle | `model.settle_ns` | tt | 140 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| settle | `model.settle_ns` | ss | 144 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| settle | `model.settle_ns` | ff | 140 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| jitter | `model.jitter_ps` | tt | 0.7672 | ps | at most 5 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| jitter_stretch | `model.jitter_ps` | tt | 0.7672 | ps | at most 4 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
-| fmin | `dco.fmin_ghz` | tt | 1.11 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
-| fmin | `dco.fmin_ghz` | ss | 0.6645 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
-| fmin | `dco.fmin_ghz` | ff | 1.825 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
-| fmax | `dco.fmax_ghz` | tt | 6.737 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
-| fmax | `dco.fmax_ghz` | ss | 4.335 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
-| fmax | `dco.fmax_ghz` | ff | 10.12 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
-| band_overlap | `dco.overlap_pct` | tt | 85.44 | % | at least 10 | transistors, oscillator bench, schematic |
-| band_overlap | `dco.overlap_pct` | ss | 87.29 | % | at least 10 | transistors, oscillator bench, schematic |
-| band_overlap | `dco.overlap_pct` | ff | 81.77 | % | at least 10 | transistors, oscillator bench, schematic |
-| droop_stretch | `droop.stretch_pct` | tt | 13.34 | % | at least 6 | transistors, oscillator and spine, schematic |
-| droop_stretch | `droop.stretch_pct` | ss | 13.62 | % | at least 6 | transistors, oscillator and spine, schematic |
-| droop_stretch | `droop.stretch_pct` | ff | 12.41 | % | at least 6 | transistors, oscillator and spine, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | tt | 0.4668 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | ss | 0.4682 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | ff | 0.4709 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | tt | 0.4737 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | ss | 0.4733 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | ff | 0.4753 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| power | `loop.power_mw` | tt | 4.492 | mW | at most 30 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| model_agreement | `loop.model_error_pct` | tt | 5.141 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
+| model_agreement | `loop.model_error_pct` | ss | 7.679 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
+| model_agreement | `loop.model_error_pct` | ff | 7.09 | % | at most 20 | model replay of the loop bench's lock and step runs against those runs (settling form: transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
+| duty_low | `spine.duty_low_pct` | tt | 48.87 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_low | `spine.duty_low_pct` | ss | 48.95 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_low | `spine.duty_low_pct` | ff | 48.84 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_high | `spine.duty_high_pct` | tt | 50.63 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_high | `spine.duty_high_pct` | ss | 50.8 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| duty_high | `spine.duty_high_pct` | ff | 50.58 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| jitter | `model.jitter_ps` | tt | 0.7667 | ps | at most 5 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| jitter_stretch | `model.jitter_ps` | tt | 0.7667 | ps | at most 4 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| fmin | `dco.fmin_ghz` | tt | 1.089 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
+| fmin | `dco.fmin_ghz` | ss | 0.6538 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
+| fmin | `dco.fmin_ghz` | ff | 1.786 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
+| fmax | `dco.fmax_ghz` | tt | 6.585 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
+| fmax | `dco.fmax_ghz` | ss | 4.243 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
+| fmax | `dco.fmax_ghz` | ff | 9.885 | GHz | at least 4.0 | transistors, oscillator bench, schematic |
+| band_overlap | `dco.overlap_pct` | tt | 85.11 | % | at least 10 | transistors, oscillator bench, schematic |
+| band_overlap | `dco.overlap_pct` | ss | 87.02 | % | at least 10 | transistors, oscillator bench, schematic |
+| band_overlap | `dco.overlap_pct` | ff | 81.35 | % | at least 10 | transistors, oscillator bench, schematic |
+| droop_stretch | `droop.stretch_pct` | tt | 13.61 | % | at least 6 | transistors, oscillator with its duty adjuster and spine, schematic |
+| droop_stretch | `droop.stretch_pct` | ss | 11.92 | % | at least 6 | transistors, oscillator with its duty adjuster and spine, schematic |
+| droop_stretch | `droop.stretch_pct` | ff | 11.37 | % | at least 6 | transistors, oscillator with its duty adjuster and spine, schematic |
 | logic_bench | `logic.failures` | tt | 0 |  | at most 0 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
 | logic_unreachable | `logic.unreachable_flagged` | tt | 1 |  | at least 1 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
 | logic_reset | `logic.reset_unknowns` | tt | 0 |  | at most 0 | logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test, configured |
@@ -61,29 +58,33 @@ Each case ran `pll_ctrl` in Verilator closed around the phase-domain model (mode
 | Case | Verdict | lock rose, us | peak output / N fref | band at the end | band moves | Reason |
 |---|---|---|---|---|---|---|
 | `preset_lock_tt` | pass |  |  |  |  |  |
-| `cold_start_tt` | pass | 11.41 |  | 41 |  |  |
+| `cold_start_tt` | pass | 12.96 |  | 41 |  |  |
 | `unreachable_tt` | pass |  |  | 63 |  |  |
-| `one_count_below_band_tt` | pass | 12.47 |  | 41 |  |  |
-| `droop_10pct_tt` | pass | 12.54 | 1.0082 | 39 | 0 |  |
-| `droop_10pct_ss` | pass | 17.79 | 1.0059 | 63 | 0 |  |
-| `droop_10pct_ff` | pass | 17.96 | 1.0080 | 0 | 0 |  |
-| `droop_during_floor_tt` | pass | 12.54 | 1.0064 | 39 | 0 |  |
-| `ramp_70mv_tt` | pass | 11.48 | 1.0013 | 37 | 3 |  |
-| `lasting_step_down_tt` | pass | 11.48 | 1.0025 | 37 | 3 |  |
-| `lasting_step_up_tt` | pass | 11.41 | 1.2725 | 40 | 4 |  |
-| `lasting_step_down_ff` | pass | 12.54 | 1.0032 | 20 | 2 |  |
-| `lasting_step_up_ff` | pass | 11.42 | 1.3379 | 21 | 3 |  |
+| `one_count_below_band_tt` | pass | 14.02 |  | 41 |  |  |
+| `droop_10pct_tt` | pass | 14.09 | 1.0082 | 39 | 0 |  |
+| `droop_10pct_ss` | pass | 19.34 | 1.0059 | 63 | 0 |  |
+| `droop_10pct_ff` | pass | 19.52 | 1.0080 | 0 | 0 |  |
+| `droop_during_floor_tt` | pass | 14.09 | 1.0064 | 39 | 0 |  |
+| `ramp_70mv_tt` | pass | 13.03 | 1.0013 | 37 | 3 |  |
+| `lasting_step_down_tt` | pass | 13.03 | 1.0025 | 37 | 3 |  |
+| `lasting_step_up_tt` | pass | 12.96 | 1.3424 | 40 | 4 |  |
+| `lasting_step_down_ff` | pass | 14.09 | 1.0032 | 20 | 2 |  |
+| `lasting_step_up_ff` | pass | 12.97 | 1.3385 | 21 | 3 |  |
 | `lol_beyond_top_band_ss` | pass |  |  |  |  |  |
-| `cold_start_fit_tt` | pass | 12.54 |  | 39 |  |  |
-| `cold_start_ss` | pass | 17.79 |  | 63 |  |  |
-| `cold_start_ff` | pass | 17.96 |  | 0 |  |  |
-| `gain_cal_plus5pct_tt` | pass | 11.41 |  | 41 |  |  |
-| `gain_cal_minus5pct_tt` | pass | 11.41 |  | 41 |  |  |
-| `gain_cal_plus10pct_tt` | pass | 11.46 |  | 41 |  |  |
-| `gain_cal_minus10pct_tt` | pass | 11.42 |  | 41 |  |  |
-| `gain_cal_droop_up_tt` | pass | 11.50 |  | 41 |  |  |
-| `gain_cal_droop_down_tt` | pass | 11.50 |  | 41 |  |  |
-| `trim_in_lock_tt` | pass | 11.41 |  | 41 |  |  |
+| `cold_start_fit_tt` | pass | 14.09 |  | 39 |  |  |
+| `cold_start_ss` | pass | 19.34 |  | 63 |  |  |
+| `cold_start_ff` | pass | 19.52 |  | 0 |  |  |
+| `gain_cal_plus5pct_tt` | pass | 12.96 |  | 41 |  |  |
+| `gain_cal_minus5pct_tt` | pass | 12.96 |  | 41 |  |  |
+| `gain_cal_plus10pct_tt` | pass | 13.02 |  | 41 |  |  |
+| `gain_cal_minus10pct_tt` | pass | 12.97 |  | 41 |  |  |
+| `gain_cal_droop_up_tt` | pass | 13.05 |  | 41 |  |  |
+| `gain_cal_droop_down_tt` | pass | 13.05 |  | 41 |  |  |
+| `trim_in_lock_tt` | pass | 12.96 |  | 41 |  |  |
 | `register_writes_tt` | pass |  |  |  |  |  |
-| `reset_in_search_tt` | pass | 15.42 |  | 41 |  |  |
-| `cold_start_fast3pct_tt` | pass | 12.54 |  | 32 |  |  |
+| `reset_in_search_tt` | pass | 16.97 |  | 41 |  |  |
+| `cold_start_fast3pct_tt` | pass | 14.09 |  | 32 |  |  |
+| `duty_search_low_tt` | pass | 12.96 |  | 41 |  |  |
+| `duty_search_high_tt` | pass | 12.96 |  | 41 |  |  |
+| `duty_search_droop_tt` | pass | 13.48 |  | 41 |  |  |
+| `duty_tracking_tt` | pass | 0.40 |  | 32 |  |  |

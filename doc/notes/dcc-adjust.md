@@ -119,11 +119,13 @@ The adjuster loads ring4 and ring1 and the driver draws from the DCO's supply, s
 
 The ring is about 2.5 % slower at ss, so fmax now lies below its 4.3 GHz budget, though above the 4.0 GHz row. The dco bench was not run at tt and the droop bench not at ss or ff.
 
-The adjuster as built puts less load on the ring through `mix` than the second attempt did: the code survey at tt gave 5.575 GHz at band 63, mid fine code, against 5.553 GHz. Its dco and droop rows come from the whole sign-off; the spine bench ran once at ss (below).
+The adjuster as built puts less load on the ring through `mix` than the second attempt did: the code survey at tt gave 5.575 GHz at band 63, mid fine code, against 5.553 GHz. In the whole sign-off of commit 779d202 (transistors, schematic), the dco bench gave fmax 4.243 GHz at ss and fmin 1.786 GHz at ff, band overlaps of 85.1 / 87.0 / 81.4 % at tt / ss / ff, and the droop bench a stretch of 13.61 / 11.92 / 11.37 %.
 
 ## The spine bench with the adjuster as built
 
 `signoff sim signoff/pll.toml spine --corner ss` on the schematics of this commit, before it was committed (transistors, every transistor mismatched, 10 seeds) settled the search on codes 26 to 39 at 4.0 GHz and 30 to 37 at 2.0 GHz. The duty at `clk_tile` spread from 44.08 to 55.33 % at code 32 and from 49.32 to 50.26 % at the settled codes (sigma 0.31 % at 4.0 GHz, 0.24 % at 2.0 GHz); the bench's `duty_low_pct` of 48.95 % and `duty_high_pct` of 50.80 % met their rows. It took 45.0 CPU-minutes.
+
+In the whole sign-off of commit 779d202 the spine bench gave `duty_low` 48.87 / 48.95 / 48.84 % and `duty_high` 50.63 / 50.80 / 50.58 % at tt / ss / ff, against 47 and 53 %; before correction (code 32) the seeds spread from 44.08 to 55.33 %, and the settled codes from 26 to 39.
 
 ## Against the targets
 
@@ -136,7 +138,7 @@ For the adjuster as built:
 | at least ±12 % (38 to 62 %) at 2.0 and 4.0 GHz | yes | 36.74 to 37.47 % at code 0, 62.03 to 63.18 % at code 63 |
 | steps of at most 0.5 % | at tt; at ss and ff not shown | every code at tt: 0.482 % at most; at ss and ff only the even codes and 63 were run: means of two steps up to 0.490 % and the single step from 62 to 63 up to 0.499 % (ff, 4.0 GHz) |
 | repeater input slews under 30 ps at ss | yes | 22.1 ps at most |
-| fmax at ss at least 4.0 GHz, fmin at ff at most 2.0 GHz | from the whole sign-off | 4.226 and 1.779 GHz with the second attempt |
-| droop stretch at least 6 % | from the whole sign-off | 12.99 % at tt with the second attempt |
+| fmax at ss at least 4.0 GHz, fmin at ff at most 2.0 GHz | yes | 4.243 and 1.786 GHz in the whole sign-off of commit 779d202 |
+| droop stretch at least 6 % | yes | 13.61 / 11.92 / 11.37 % at tt / ss / ff in that sign-off |
 
 The adjuster stays on the pending list until every code has been run at ss and ff. The steepest steps lie at the top codes at every corner, and at ff, 4.0 GHz the last one is 0.499 %, so a single step there may pass 0.5 %.
