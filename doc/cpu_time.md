@@ -94,7 +94,7 @@ The adjuster and its driver add about 100 transistors to every DCO deck. Measure
 | `droop` | tt | 7.4 min | 5 min | 3.8 min in the sign-off of ed456a2 |
 | `model` | tt, ss, ff | 19.5, 18.7 and 20.5 min | 22 min | three corners side by side with the noise deck's shunt; ff stopped in its fit check before the ISF check was changed |
 | `dcc_curve` (outside the sign-off) | tt, ss, ff | 63.6, 29.4 and 28.7 min | none | every code at tt, 29 codes at ss and ff |
-| `dcc_curve` with the adjuster as built (outside the sign-off) | tt, ss, ff | 65.7, 35.9 and 38.0 min | none | every code at tt, 33 codes at ss and ff, on copies of commit aea0d62 with the adjuster's netlist edited to that schematic (load average 5 to 8) |
+| `dcc_curve` with the adjuster as built (outside the sign-off) | tt, ss, ff | 65.7, 63.3 and 67.0 min | none | every code; tt on a copy of commit aea0d62 with the adjuster's netlist edited to that schematic, ss and ff on commit 779d202 (load average 5 to 10) |
 
 ## Benches outside the sign-off
 

@@ -45,20 +45,20 @@ Every figure below comes from transistors (schematic netlists, no mismatch) in t
 
 ### The adjuster as built
 
-Run on copies of commit aea0d62 whose adjuster netlist was edited to the devices that this schematic netlists to (the same transistors, sizes and nets, compared line by line after netlisting), with `spice/dco.sp` passing the band lines. At tt the run took every code. At ss and ff it took the even codes and 63 (`DCC_CODES=0,2,...,62,63`), so there the largest step of a single code is only that from 62 to 63, and the other steps are the mean of two codes.
+Every code at every corner, run with `DCC_CODES=0,1,...,63` at tt on a copy of commit aea0d62 whose adjuster netlist was edited to the devices that this schematic netlists to (the same transistors, sizes and nets, compared line by line after netlisting), and at ss and ff on commit 779d202, which holds this schematic:
 
-| Corner | Frequency | Band, fine | Code 0 | Code 32 | Code 63 | Largest single step | Largest mean of two steps | Steps that fall |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3.999 GHz | 40, 64 | 37.47 % | 50.18 % | 63.14 % | 0.482 % (61 to 62) | | none of 63 |
-| tt | 1.998 GHz | 11, 66 | 37.22 % | 49.67 % | 62.42 % | 0.471 % (61 to 62) | | none of 63 |
-| ss | 4.001 GHz | 63, 19 | 37.28 % | 49.93 % | 63.04 % | 0.466 % (62 to 63) | 0.470 % (60 to 62) | none of 32 |
-| ss | 2.003 GHz | 29, 66 | 36.92 % | 49.49 % | 62.57 % | 0.472 % (62 to 63) | 0.474 % (60 to 62) | none of 32 |
-| ff | 3.998 GHz | 19, 68 | 37.22 % | 50.03 % | 63.18 % | 0.499 % (62 to 63) | 0.490 % (60 to 62) | none of 32 |
-| ff | 1.999 GHz | 0, 66 | 36.74 % | 49.39 % | 62.03 % | 0.473 % (62 to 63) | 0.473 % (60 to 62) | none of 32 |
+| Corner | Frequency | Band, fine | Code 0 | Code 32 | Code 63 | Largest step | Smallest step |
+|---|---|---|---|---|---|---|---|
+| tt | 3.999 GHz | 40, 64 | 37.47 % | 50.18 % | 63.14 % | 0.482 % (61 to 62) | 0.322 % |
+| tt | 1.998 GHz | 11, 66 | 37.22 % | 49.67 % | 62.42 % | 0.471 % (61 to 62) | 0.331 % |
+| ss | 4.000 GHz | 63, 19 | 37.28 % | 49.93 % | 63.04 % | 0.470 % (61 to 62) | 0.291 % |
+| ss | 2.002 GHz | 29, 66 | 36.92 % | 49.49 % | 62.57 % | 0.477 % (61 to 62) | 0.318 % |
+| ff | 3.997 GHz | 19, 68 | 37.22 % | 50.03 % | 63.18 % | 0.499 % (62 to 63) | 0.350 % |
+| ff | 1.998 GHz | 0, 66 | 36.74 % | 49.39 % | 62.03 % | 0.473 % (62 to 63) | 0.325 % |
 
 ![Duty at clk_tile against the duty code at tt](../dcc_adjust_tt.png)
 
-The figure shows the tt run (`doc/plots/dcc_adjust.py` draws it from the bench's `curves.json`). The range is met everywhere: code 0 gives 36.7 to 37.5 % and code 63 gives 62.0 to 63.2 %. The slope is lowest near code 31 and highest near code 63 (0.33 and 0.48 % a code at tt, 4.0 GHz), and the steps at tt are all between 0.32 and 0.48 %. At ff, 4.0 GHz, the step from 62 to 63 is 0.499 %, at the limit, and the single steps between 0 and 62 at ss and ff have not been run.
+The figure shows the tt run (`doc/plots/dcc_adjust.py` draws it from the bench's `curves.json`). The range is met everywhere: code 0 gives 36.7 to 37.5 % and code 63 gives 62.0 to 63.2 %. Every step rises, and the steps lie between 0.29 and 0.50 %: the slope is lowest near code 31 and highest at the top codes, and at ff, 4.0 GHz the step from 62 to 63 is 0.499 %, at the limit, with no margin left there.
 
 ### Three attempts
 
@@ -102,7 +102,7 @@ Each is the larger of the two frequencies in the `dcc_curve` run of the adjuster
 
 ## CPU time
 
-A run of 4 codes (59 periods) took 160 CPU-seconds at 4.0 GHz and 145 CPU-seconds at 2.0 GHz at tt, one ngspice process each, in two runs of `benchlib/dutycurve.py` on codes 31 to 34 with the second attempt (band 39, fine 64 at 4.0 GHz and band 10, fine 60 at 2.0 GHz). The time step is limited to 1/200 of the period, so a period costs about the same at either frequency. With the adjuster as built, the `dcc_curve` bench took 65.7 CPU-minutes at tt for every code, and 35.9 and 38.0 CPU-minutes at ss and ff for 33 codes, each including its code search, beside the other runs of this section (load average 5 to 8).
+A run of 4 codes (59 periods) took 160 CPU-seconds at 4.0 GHz and 145 CPU-seconds at 2.0 GHz at tt, one ngspice process each, in two runs of `benchlib/dutycurve.py` on codes 31 to 34 with the second attempt (band 39, fine 64 at 4.0 GHz and band 10, fine 60 at 2.0 GHz). The time step is limited to 1/200 of the period, so a period costs about the same at either frequency. With the adjuster as built, the `dcc_curve` bench took 65.7, 63.3 and 67.0 CPU-minutes at tt, ss and ff for every code, each including its code search (load average 5 to 10).
 
 ## The DCO with the adjuster
 
@@ -133,12 +133,12 @@ For the adjuster as built:
 
 | Target | Met | Where it stands |
 |---|---|---|
-| larger code gives a higher duty, monotonic | yes | every step run rises, at every corner and frequency (every code at tt, 32 steps at ss and ff) |
+| larger code gives a higher duty, monotonic | yes | every step rises, every code at every corner and frequency |
 | code 32 near 50 % | yes | 49.39 to 50.18 % |
 | at least ±12 % (38 to 62 %) at 2.0 and 4.0 GHz | yes | 36.74 to 37.47 % at code 0, 62.03 to 63.18 % at code 63 |
-| steps of at most 0.5 % | at tt; at ss and ff not shown | every code at tt: 0.482 % at most; at ss and ff only the even codes and 63 were run: means of two steps up to 0.490 % and the single step from 62 to 63 up to 0.499 % (ff, 4.0 GHz) |
+| steps of at most 0.5 % | yes | 0.470 to 0.499 %, the largest at ff, 4.0 GHz from code 62 to 63 |
 | repeater input slews under 30 ps at ss | yes | 22.1 ps at most |
 | fmax at ss at least 4.0 GHz, fmin at ff at most 2.0 GHz | yes | 4.243 and 1.786 GHz in the whole sign-off of commit 779d202 |
 | droop stretch at least 6 % | yes | 13.61 / 11.92 / 11.37 % at tt / ss / ff in that sign-off |
 
-The adjuster stays on the pending list until every code has been run at ss and ff. The steepest steps lie at the top codes at every corner, and at ff, 4.0 GHz the last one is 0.499 %, so a single step there may pass 0.5 %.
+The steepest steps lie at the top codes at every corner; at ff, 4.0 GHz the last one is 0.499 %, so the limit is met there without margin, and a mismatch draw or a wire load may take it past 0.5 %. No mismatch run of the curve has been made.
