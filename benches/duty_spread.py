@@ -14,7 +14,7 @@ from benches import spine
 
 TARGET = 4.0e9
 SEEDS = range(1, 21)
-PROCESSES = 2
+PROCESSES = 4
 # Each block's subcircuit takes this parameter in place of mc_on, and its instances pass the block's switch
 LOCAL = "mc_block"
 

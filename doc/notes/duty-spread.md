@@ -77,6 +77,27 @@ At tt and ff the range is about twice what the spread needs. At ss the low bound
 
 The tapered driver chain of the architecture (every repeater input under 30 ps at ss) acts on exactly the two stages that dominate. As arithmetic on the table, not a run: if the spine buffer and repeater 1 each spread as repeater 2 does at ss (0.58 %), the root-sum-square at ss would fall from 3.18 % to about 1.4 %, and the ss low bound would need about +6.5 % instead of +12 % (with the duty without mismatch as the mean). The study should be run again with the tapered chain and with the adjuster's own row.
 
+## On the chain with the corrector
+
+Run again on the chain as built, with the adjuster at code 32 and its tapered driver in place of the spine buffer: `signoff sim benches/long_sweeps.toml duty_spread --corner tt` and `--corner ss` at commit b217d85 with four ngspice runs at a time (transistors, schematic netlists, 20 seeds at 4.0 GHz, no correction: every seed at code 32). Sigma of duty at `clk_tile`, with each block's share of the summed variance of the single blocks:
+
+| Block | Subcircuit and instances | tt | ss | Share, tt / ss |
+|---|---|---|---|---|
+| Ring | `dco_stage`, `xstage1` to `xstage5` | 0.455 % | 0.370 % | 20 / 9 % |
+| Adjuster | `dcc_adjust`, `xadjust` | 0.622 % | 0.672 % | 37 / 29 % |
+| Spine driver | `spine_driver`, `xdriver` | 0.298 % | 0.428 % | 9 / 12 % |
+| Repeater 1 | `spine_rep`, `xrep1` | 0.284 % | 0.423 % | 8 / 11 % |
+| Repeater 2 | `spine_rep`, `xrep2` | 0.285 % | 0.429 % | 8 / 12 % |
+| Repeater 3 | `spine_rep`, `xrep3` | 0.304 % | 0.460 % | 9 / 14 % |
+| Repeater 4 | `spine_rep`, `xrep4` | 0.318 % | 0.468 % | 10 / 14 % |
+| Root-sum-square of the single blocks | | 1.019 % | 1.251 % | |
+| Sum of the single shifts, seed by seed | | 1.224 % | 1.540 % | |
+| All blocks on | | 1.228 % | 1.547 % | |
+
+Run details, as the bench printed them: tt nominal clk_in 50.16 clk_tile 50.18 all mean 50.38 sigma clk_in all 0.82 sup rms 0.013 max 0.027 code ('40', '64') cpu 161.376; ss nominal clk_in 49.91 clk_tile 49.92 all mean 50.04 sigma clk_in all 0.89 sup rms 0.015 max 0.041 code ('63', '19') cpu 161.776.
+
+These are the spreads before correction. The corrector reads `clk_tile` and corrects the error of every block in the table; corrected by the search, the spine bench's sigma over 10 seeds at ss was 0.31 % at 4.0 GHz and 0.24 % at 2.0 GHz.
+
 ## What was not run
 
 - 2.0 GHz. At 2.0 GHz the spine stages' time offsets give about half the duty error, but the range asked of the adjuster is also a share of the period.
