@@ -102,6 +102,7 @@ The adjuster and its driver add about 100 transistors to every DCO deck. Measure
 |---|---|---|
 | TDC calibration run | 3.5 min for 20 ns | TDC alone, 2 ps steps |
 | `tdc_psr` | more than 80 min a record | two 100-cycle records side by side, 1 ps steps; run outside CI as `make tdc-psr` |
+| `duty_spread` on the chain with the corrector | 161.4 min at tt, 161.8 min at ss (about 42 min elapsed each) | 141 runs after the code search, four side by side, at commit b217d85; load average near 8 |
 | `duty_spread` | 72.4 min (37.5 min elapsed), at ss 84.8 min (44.3 min), at ff 80.1 min (41.2 min) | 141 runs of 5 ns at 4.0 GHz after the code search, two side by side, 1 ps steps, load average 5 to 12; run outside CI as `make duty-spread` (doc/notes/duty-spread.md) |
 | logic tests (`tests/test_rtl.py`) | 22 s | Icarus testbenches, Yosys synthesis, Verilator lint |
 | logic bench (`python3 -m benches.logic.run --duration 20`, preset-lock case) | 20 us of closed loop (5,000 cycles): 2.0 to 4.9 s of CPU time for the loop; 5.4 to 8.3 s for the whole runner without a rebuild, and about 29 s of CPU to build `pll_ctrl` with Verilator | `pll_ctrl` in Verilator under cocotb around the model's oscillator, divider and TDC, on a machine with a load average near 5 |
