@@ -36,10 +36,10 @@ Other targets run one bench at one corner through `signoff sim`: `make dco`, `ma
 
 ## Results
 
-The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`. That run ended SIGNOFF FAIL because the model bench's stage-noise deck failed at ff, so its `settle` row gave no figure at any corner; the deck was mended after it (`doc/notes/model-noise-singular-node.md`), and the figures of the model bench at tt and ff on the mended deck are given below the table.
+The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 779d202 with an empty HOME on 8 cores (80.5 minutes, SIGNOFF FAIL: the model bench failed at ff, see below the table). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 4f1e095 with an empty HOME on 8 cores (85.6 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
@@ -63,6 +63,9 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | duty_high | `spine.duty_high_pct` | tt | 50.63 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
 | duty_high | `spine.duty_high_pct` | ss | 50.8 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
 | duty_high | `spine.duty_high_pct` | ff | 50.58 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| settle | `model.settle_ns` | tt | 144 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| settle | `model.settle_ns` | ss | 144 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| settle | `model.settle_ns` | ff | 140 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
 | jitter | `model.jitter_ps` | tt | 0.7667 | ps | at most 5 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
 | jitter_stretch | `model.jitter_ps` | tt | 0.7667 | ps | at most 4 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
 | fmin | `dco.fmin_ghz` | tt | 1.089 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
@@ -90,8 +93,6 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | div4_count | `div.div4_errors` | ss | 0 |  | at most 0 | transistors, divider bench, schematic |
 | div4_count | `div.div4_errors` | ff | 0 |  | at most 0 | transistors, divider bench, schematic |
 <!-- results: end -->
-
-The model bench in that run gave `settle` 144 ns and `jitter` 0.767 ps at tt and 144 ns and 0.982 ps at ss (model), but its stage-noise deck stopped at ff, so the sign-off judged no `settle` figure. With the deck mended (`doc/notes/model-noise-singular-node.md`), `signoff sim signoff/pll.toml model --corner tt,ff` gave `settle` 144 / 140 ns and `jitter` 0.767 / 0.625 ps at tt / ff (model; 16.5 and 18.0 CPU-minutes); ss was not run again, and its noise deck takes the same first shunt as in the whole run.
 
 ## Closed-loop runs
 

@@ -1,6 +1,6 @@
 # Results
 
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 779d202 with an empty HOME on 8 cores (80.5 minutes, SIGNOFF FAIL: the model bench failed at ff, see below the table). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 4f1e095 with an empty HOME on 8 cores (85.6 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
@@ -24,6 +24,9 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | duty_high | `spine.duty_high_pct` | tt | 50.63 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
 | duty_high | `spine.duty_high_pct` | ss | 50.8 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
 | duty_high | `spine.duty_high_pct` | ff | 50.58 | % | at most 53 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
+| settle | `model.settle_ns` | tt | 144 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| settle | `model.settle_ns` | ss | 144 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
+| settle | `model.settle_ns` | ff | 140 | ns | at most 300 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
 | jitter | `model.jitter_ps` | tt | 0.7667 | ps | at most 5 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
 | jitter_stretch | `model.jitter_ps` | tt | 0.7667 | ps | at most 4 | phase-domain model fitted to the model bench's transistor block runs at the corner, schematic |
 | fmin | `dco.fmin_ghz` | tt | 1.089 | GHz | at most 2.0 | transistors, oscillator bench, schematic |
