@@ -26,18 +26,18 @@ Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulati
 
 The last whole sign-off, the run of `.ci/run` in a clean clone of commit 4f1e095 with an empty HOME and a read-only copy of the shared documents beside it on 8 cores, took 85.6 minutes from install to verdict and ended SIGNOFF OPEN; nothing else ran on the machine. Its benches' own figures, 657 CPU-minutes in all, which leaves about 40 of the 700 CPU-minutes that CI allows for the install and the 85 s of pytest:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `loop` | 95.2 min | 88.8 min | 101.5 min |
-| `model` | 19.8 min | 18.9 min | 20.0 min |
-| `dco` | 16.0 min | 26.6 min | 11.7 min |
-| `droop` | 7.4 min | 8.3 min | 8.0 min |
-| `spine` | 51.6 min | 50.7 min | 53.7 min |
-| `tdc_sweep` | 13.0 min | 15.7 min | 12.5 min |
-| `div` | 9.5 min | 10.9 min | 8.0 min |
-| `logic` | 9.7 min (no corners) | | |
+| Bench | tt | ss | ff | Budget a corner (architecture, Benches and figures) |
+|---|---|---|---|---|
+| `loop` | 95.2 min | 88.8 min | 101.5 min | 90 min |
+| `model` | 19.8 min | 18.9 min | 20.0 min | 22 min |
+| `dco` | 16.0 min | 26.6 min | 11.7 min | 12 min |
+| `droop` | 7.4 min | 8.3 min | 8.0 min | 5 min |
+| `spine` | 51.6 min | 50.7 min | 53.7 min | 15 min |
+| `tdc_sweep` | 13.0 min | 15.7 min | 12.5 min | 12 min |
+| `div` | 9.5 min | 10.9 min | 8.0 min | 9 min |
+| `logic` | 9.7 min (no corners) | | | 15 min, no corners |
 
-The spine bench, with 10 seeds and the corrector, takes more than three times the 15 CPU-minutes a corner that the plan gives it, and the dco bench at ss twice its 12 (`bench_budgets` in `signoff/pending`). A bench that joins the sign-off from here has to save its own cost elsewhere first.
+Only the model and logic benches keep within their budgets at every corner. The spine bench, with 10 seeds and the corrector, takes more than three times its 15 CPU-minutes a corner, the dco bench at ss more than twice its 12, the droop bench half as much again as its 5, and the loop (tt, ff), tdc_sweep (every corner) and div (tt, ss) benches up to a third over theirs (`bench_budgets` in `signoff/pending`). A bench that joins the sign-off from here has to save its own cost elsewhere first.
 
 The whole sign-off before it, of commit 779d202, took 80.5 minutes and ended SIGNOFF FAIL, because the model bench's stage-noise deck failed at ff (`doc/notes/model-noise-singular-node.md`); beside it ran two `dcc_curve` benches at a scheduling priority of 19, which the sign-off's runs left almost no CPU time. Its benches took about 600 CPU-minutes with the model bench at ff stopped after its kick runs: loop 92.8 / 86.6 / 99.4, model 19.2 / 18.5 / none, dco 14.3 / 23.5 / 10.2, droop 6.6 / 7.5 / 7.2, spine 47.9 / 46.8 / 49.8, tdc_sweep 11.6 / 13.7 / 11.3, div 8.9 / 9.1 / 7.5 CPU-minutes at tt / ss / ff, logic 8.5.
 
