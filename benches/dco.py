@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # DCO tuning range bench
 import concurrent.futures
+import os
 import sys
 import time
 
@@ -38,6 +39,12 @@ Cdivider clk_div 0 1f
 SWEEP_LEVELS = ["dco.sp", "spine.sp"]
 END_CODES = [(dcotune.BANDS - 1, FINE_OFF), (0, FINE_ON)]
 
+# The end codes keep 1 ps steps, as fmax at ss lies close to its limit. The band sweep takes its step from
+# the measured fmax, with this many steps a cycle of a code up to SWEEP_HEADROOM faster, because the sweep's
+# lighter load lets its top code run a little faster than fmax.
+STEPS_PER_CYCLE = 50
+SWEEP_HEADROOM = 1.05
+
 
 def schedule(parity):
     """Codes for one process: its bands upward with the fine bank off, then downward with it on.
@@ -46,6 +53,21 @@ def schedule(parity):
     """
     bands = [band for band in range(dcotune.BANDS) if band % 2 == parity]
     return [(band, FINE_OFF) for band in bands] + [(band, FINE_ON) for band in reversed(bands)]
+
+
+def sweep_step(fmax, steps=STEPS_PER_CYCLE, headroom=SWEEP_HEADROOM):
+    """Largest time step of the band sweep, in seconds."""
+    if not (np.isfinite(fmax) and fmax > 0) or steps < 1:
+        raise measure.MeasureError("the sweep's time step needs a positive fmax and step count")
+    return 1.0 / (steps * headroom * fmax)
+
+
+def check_steps(fast, step, steps=STEPS_PER_CYCLE):
+    """Fail unless every code of the sweep ran at least steps time steps a cycle."""
+    fastest = float(np.max(fast))
+    if fastest * step * steps > 1.0:
+        raise measure.MeasureError(f"the sweep's fastest code ({fastest / 1e9:.4f} GHz) ran fewer than {steps} "
+                                   f"steps of {step * 1e12:.3f} ps a cycle")
 
 
 def checked_table(fast, slow):
@@ -101,17 +123,26 @@ def fine_range_pct(fast, slow, band):
 def main():
     corner = spicerun.corner()
     began = time.time()
+    steps = int(os.environ.get("DCO_STEPS_PER_CYCLE", STEPS_PER_CYCLE))
+    folder = spicerun.workdir()
 
-    # Run the end codes with the real loads beside the two halves of the sweep
-    jobs = [("dco_ends", spicerun.deck("DCO end codes, real loads", dcotune.sweep_body(END_CODES, LOADS),
-                                       includes=LEVELS))]
-    for parity in (0, 1):
-        name = f"dco_{'even' if parity == 0 else 'odd'}"
-        body = dcotune.sweep_body(schedule(parity), SWEEP_LOADS)
-        jobs.append((name, spicerun.deck(f"DCO bands {name}", body, includes=SWEEP_LEVELS)))
+    # Run the end codes with the real loads
     print(f"dco: {dcotune.BANDS} bands at fine {FINE_OFF} and {FINE_ON}, end codes with the divider load",
           flush=True)
-    folder = spicerun.workdir()
+    text = spicerun.deck("DCO end codes, real loads", dcotune.sweep_body(END_CODES, LOADS), includes=LEVELS)
+    spicerun.run("dco_ends", text, folder / "dco_ends")
+    ends = dcotune.read_sweep(folder / "dco_ends" / "sweep.txt", END_CODES, corner["vdd"])
+    fmax, fmin = ends[0][0], ends[1][0]
+
+    # Sweep the bands in two halves side by side
+    step = sweep_step(fmax, steps)
+    print(f"dco: band sweep with steps of at most {step * 1e12:.3f} ps, {steps} a cycle at "
+          f"{SWEEP_HEADROOM * fmax / 1e9:.3f} GHz", flush=True)
+    jobs = []
+    for parity in (0, 1):
+        name = f"dco_{'even' if parity == 0 else 'odd'}"
+        body = dcotune.sweep_body(schedule(parity), SWEEP_LOADS, max_step=f"{step:.4e}")
+        jobs.append((name, spicerun.deck(f"DCO bands {name}", body, includes=SWEEP_LEVELS)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(spicerun.run, name, text, folder / name) for name, text in jobs]
         for run in runs:
@@ -122,7 +153,7 @@ def main():
     slow = np.zeros(dcotune.BANDS)
     power_fast = np.zeros(dcotune.BANDS)
     power_slow = np.zeros(dcotune.BANDS)
-    for parity, (name, _) in enumerate(jobs[1:]):
+    for parity, (name, _) in enumerate(jobs):
         codes = schedule(parity)
         results = dcotune.read_sweep(folder / name / "sweep.txt", codes, corner["vdd"])
         for (band, fine), (frequency, power) in zip(codes, results):
@@ -130,8 +161,7 @@ def main():
                 fast[band], power_fast[band] = frequency, power
             else:
                 slow[band], power_slow[band] = frequency, power
-    ends = dcotune.read_sweep(folder / "dco_ends" / "sweep.txt", END_CODES, corner["vdd"])
-    fmax, fmin = ends[0][0], ends[1][0]
+    check_steps(fast, step, steps)
     shift = 100.0 * max(abs(fmax / fast[-1] - 1.0), abs(fmin / slow[0] - 1.0))
     print(f"dco: simulated in {time.time() - began:.0f} s", flush=True)
     print("dco: band, GHz with fine off, GHz with fine on, mW with fine off", flush=True)

@@ -168,8 +168,8 @@ def sequencer(codes, ticks):
     return "\n".join(lines)
 
 
-def sweep_body(codes, loads=SPINE_LOADS, slowest=SLOWEST):
-    """Deck body that runs the DCO through the codes and writes sweep.txt."""
+def sweep_body(codes, loads=SPINE_LOADS, slowest=SLOWEST, max_step=MAX_STEP):
+    """Deck body that runs the DCO through the codes and writes sweep.txt, max_step being ngspice's text."""
     ticks = point_ticks(codes)
     stop = RELEASE + (sum(ticks) + 4) / (2 * slowest)
     finish = sum(ticks) - 0.5
@@ -183,7 +183,7 @@ xdco {dco_ports()} clk_spine clk_div vdd_dco 0 dco
 .ic v(xdco.ring1)=0 v(xdco.ring2)={{vdd}} v(xdco.ring3)=0 v(xdco.ring4)={{vdd}}
 .option method=trap
 {spicerun.control(f"stop when v(seq_index) > {finish}",
-                  f"tran 1p {stop:.4e} 0 {MAX_STEP} uic",
+                  f"tran 1p {stop:.4e} 0 {max_step} uic",
                   "wrdata sweep.txt v(clk_spine) v(seq_index) v(band_seen) v(fine_seen) i(Vdco)")}
 """
 

@@ -195,3 +195,25 @@ def test_sequencer_lookup_edges():
         dcotune.sequencer([(0, 0)], [2])
     with pytest.raises(dcotune.TuneError):
         dcotune.sequencer([(0, 0), (1, 0)], [3])
+
+
+def test_sweep_step_known_answer():
+    print("sweep step from fmax")
+    # 50 steps a cycle at 1.05 times 4 GHz
+    assert dco.sweep_step(4.0e9) == pytest.approx(1 / (50 * 1.05 * 4.0e9))
+    assert dco.sweep_step(4.0e9, steps=100) == pytest.approx(0.5 * dco.sweep_step(4.0e9))
+    with pytest.raises(measure.MeasureError):
+        dco.sweep_step(float("nan"))
+    with pytest.raises(measure.MeasureError):
+        dco.sweep_step(0.0)
+
+
+def test_check_steps_fails_on_a_fast_code():
+    print("every code needs 50 steps a cycle")
+    step = dco.sweep_step(4.0e9)
+    dco.check_steps([1.0e9, 4.2e9, 2.0e9], step)
+    dco.check_steps([4.2e9, 1.0e9], step)
+    with pytest.raises(measure.MeasureError, match="fewer than 50"):
+        dco.check_steps([1.0e9, 4.3e9], step)
+    with pytest.raises(measure.MeasureError, match="fewer than 50"):
+        dco.check_steps([4.3e9, 1.0e9], step)
