@@ -23,6 +23,8 @@ SAMPLE_CLOSE = 75e-12
 CAPTURE_LEAD = 0.15e-9
 RING_LEAD = 0.1e-9
 HALF_TURN = tdccode.STAGES
+# The calibrations keep 1 ps steps; the sweeps take this many steps a state time of the faster direction
+STEPS_PER_STATE = 16
 
 
 def ring_only():
@@ -111,13 +113,21 @@ def choose_timing(measure_ring, samples=None, step_ps=None):
     return Timing(period, tin, step, samples, tst_forward, tst_backward)
 
 
-def deck(name, period, tin, first, samples, vdd):
+def sweep_step(tst_forward, tst_backward, steps=STEPS_PER_STATE):
+    """Largest time step of the sweeps, in seconds."""
+    fastest = min(tst_forward, tst_backward)
+    if not (np.isfinite(fastest) and fastest > 0) or steps < 1:
+        raise spicerun.SimError("the sweep's time step needs positive state times and a step count")
+    return fastest / steps
+
+
+def deck(name, period, tin, first, samples, vdd, max_step):
     total = samples + WARMUP + 1
     starts = first + period * np.arange(total)
     table = f"{name}.txt"
     body = tdcbench.body(vdd, tdcbench.edge_train(starts, period / 2, vdd),
                          tdcbench.edge_train(starts + tin, (period - tin) / 2, vdd),
-                         starts[-1] + period - CAPTURE_LEAD + 0.05e-9, table, vdd)
+                         starts[-1] + period - CAPTURE_LEAD + 0.05e-9, table, vdd, f"{max_step:.4e}")
     return name, spicerun.deck(f"TDC sample sweep {name}", body, includes=["tdc.sp"]), table
 
 
@@ -128,6 +138,7 @@ def main():
     samples = int(os.environ["TDC_SWEEP_SAMPLES"]) if "TDC_SWEEP_SAMPLES" in os.environ else None
     step_text = os.environ.get("TDC_SWEEP_STEP_PS")
     step_ps = float(step_text) if step_text else None
+    steps_per_state = int(os.environ.get("TDC_SWEEP_STEPS_PER_STATE", STEPS_PER_STATE))
 
     # Measure the ring and choose the sweep's timing
     names = iter(["calibration", "calibration_stretched"])
@@ -139,8 +150,11 @@ def main():
 
     # Sweep two quarter-turn-shifted halves side by side
     shift = 0.25 * tdccode.STATES * timing.tst_backward
-    jobs = [deck("sweep_a", period, tin, FIRST_START, samples, vdd),
-            deck("sweep_b", period, tin, FIRST_START + shift, samples, vdd)]
+    max_step = sweep_step(timing.tst_forward, timing.tst_backward, steps_per_state)
+    print(f"tdc_sweep: sweeps with steps of at most {max_step * 1e12:.3f} ps, {steps_per_state} a state time",
+          flush=True)
+    jobs = [deck("sweep_a", period, tin, FIRST_START, samples, vdd, max_step),
+            deck("sweep_b", period, tin, FIRST_START + shift, samples, vdd, max_step)]
     tdcbench.run_all([(name, text) for name, text, _ in jobs], 30 + 4 * samples)
     print(f"tdc_sweep: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
 
