@@ -56,9 +56,9 @@ BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
 TRANSISTOR_START_ERROR = 0.01
 STEP = 0.005
-TRANSISTOR_LEVELS = ["tdc.sp", "dco.sp", "div.sp", "div4.sp", "spine.sp", "pll.sp"]
-SETTLING_LEVELS = ["tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "pll.sp"]
-BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "pll.sp"]
+TRANSISTOR_LEVELS = ["tdc.sp", "dco.sp", "div.sp", "div4.sp", "spine.sp", "duty_sync.sp", "pll.sp"]
+SETTLING_LEVELS = ["tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "duty_sync.sp", "pll.sp"]
+BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "duty_sync.sp", "pll.sp"]
 
 # The settling run's pins: Start from the reference through the kit buffer, Stop from the behavioural divider's
 # bridge, an ideal source with 10 ps edges

@@ -11,5 +11,6 @@ rtl/lock_detect.sv
 rtl/droop_hold.sv
 rtl/recentre.sv
 rtl/duty_search.sv
+rtl/duty_lines.sv
 rtl/pll_regs.sv
 rtl/pll_ctrl.sv

@@ -35,6 +35,7 @@ module pll_ctrl #(
     output logic [4:0]  ratio,
     output logic        stop_mask,
     output logic [5:0]  duty,
+    output logic [5:0]  duty_line,
     output logic        dcc_az,
     output logic        lock,
     output logic        hold_out,
@@ -487,6 +488,16 @@ module pll_ctrl #(
         .dcc_az    (dcc_az),
         .busy      (duty_busy),
         .done      (duty_done)
+    );
+
+    // The oscillator's register bank takes the code as Gray lines
+    duty_lines #(
+        .RESET_CODE (PRESET_DUTY)
+    ) duty_output (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_ref_n),
+        .duty      (duty),
+        .duty_line (duty_line)
     );
 
     // During the search the oscillator takes the search's band and word

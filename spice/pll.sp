@@ -22,10 +22,10 @@ Alogic_in [start stop clk_sd rst_n phase0 phase1 phase2 phase3 phase4 phase5 pha
 
 * d_cosim takes each vector with its most significant bit first
 Alogic [dcc_high_d turns_b4_d turns_b3_d turns_b2_d turns_b1_d turns_b0_d turns_a4_d turns_a3_d turns_a2_d turns_a1_d turns_a0_d phase10_d phase9_d phase8_d phase7_d phase6_d phase5_d phase4_d phase3_d phase2_d phase1_d phase0_d rst_n_d clk_sd_d stop_d start_d]
-+ [dcc_az_d duty5_d duty4_d duty3_d duty2_d duty1_d duty0_d ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d band5_d band4_d band3_d band2_d band1_d band0_d] pll_ctrl_logic
++ [dcc_az_d gray5_d gray4_d gray3_d gray2_d gray1_d gray0_d ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d band5_d band4_d band3_d band2_d band1_d band0_d] pll_ctrl_logic
 .model pll_ctrl_logic d_cosim(simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p)
-Alogic_out [band0_d band1_d band2_d band3_d band4_d band5_d fine0_d fine1_d fine2_d fine3_d fine4_d fine5_d fine6_d ratio0_d ratio1_d ratio2_d ratio3_d ratio4_d duty0_d duty1_d duty2_d duty3_d duty4_d duty5_d dcc_az_d]
-+ [band0_l band1_l band2_l band3_l band4_l band5_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l ratio0_l ratio1_l ratio2_l ratio3_l ratio4_l duty0_l duty1_l duty2_l duty3_l duty4_l duty5_l dcc_az_l] logic_out
+Alogic_out [band0_d band1_d band2_d band3_d band4_d band5_d fine0_d fine1_d fine2_d fine3_d fine4_d fine5_d fine6_d ratio0_d ratio1_d ratio2_d ratio3_d ratio4_d gray0_d gray1_d gray2_d gray3_d gray4_d gray5_d dcc_az_d]
++ [band0_l band1_l band2_l band3_l band4_l band5_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l ratio0_l ratio1_l ratio2_l ratio3_l ratio4_l gray0_l gray1_l gray2_l gray3_l gray4_l gray5_l dcc_az_l] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
 
 * Kit buffers between the logic and the circuits
@@ -47,12 +47,15 @@ xratio1_buffer vss vdd ratio1_l ratio1 BUFx2_ASAP7_75t_R
 xratio2_buffer vss vdd ratio2_l ratio2 BUFx2_ASAP7_75t_R
 xratio3_buffer vss vdd ratio3_l ratio3 BUFx2_ASAP7_75t_R
 xratio4_buffer vss vdd ratio4_l ratio4 BUFx2_ASAP7_75t_R
-xduty0_buffer vss vdd duty0_l duty0 BUFx2_ASAP7_75t_R
-xduty1_buffer vss vdd duty1_l duty1 BUFx2_ASAP7_75t_R
-xduty2_buffer vss vdd duty2_l duty2 BUFx2_ASAP7_75t_R
-xduty3_buffer vss vdd duty3_l duty3 BUFx2_ASAP7_75t_R
-xduty4_buffer vss vdd duty4_l duty4 BUFx2_ASAP7_75t_R
-xduty5_buffer vss vdd duty5_l duty5 BUFx2_ASAP7_75t_R
+xgray0_buffer vss vdd gray0_l gray0 BUFx2_ASAP7_75t_R
+xgray1_buffer vss vdd gray1_l gray1 BUFx2_ASAP7_75t_R
+xgray2_buffer vss vdd gray2_l gray2 BUFx2_ASAP7_75t_R
+xgray3_buffer vss vdd gray3_l gray3 BUFx2_ASAP7_75t_R
+xgray4_buffer vss vdd gray4_l gray4 BUFx2_ASAP7_75t_R
+xgray5_buffer vss vdd gray5_l gray5 BUFx2_ASAP7_75t_R
 xaz_buffer vss vdd dcc_az_l dcc_az BUFx2_ASAP7_75t_R
+
+* The duty code reaches the adjuster through a register bank on the oscillator's clock
+xduty_sync gray0 gray1 gray2 gray3 gray4 gray5 clk_div duty0 duty1 duty2 duty3 duty4 duty5 vdd vss duty_sync
 
 .ends pll

@@ -267,3 +267,20 @@ def test_comparison_catches_a_wrong_twin(monkeypatch):
         monkeypatch.setattr(model.duty, name, value)
         assert found != model_log(lines)
         monkeypatch.undo()
+
+
+def test_code_moves_one_step_except_on_load():
+    """Every change of the code outside a preset load is one step, which the Gray lines rely on."""
+    lines, _ = stimulus(5)
+    twin = DutySearch.after_reset()
+    steps = loads = 0
+    for line in lines:
+        before = twin.duty
+        out = twin.falling(*(line[name] for name in FIELDS))
+        if line["load"]:
+            loads += abs(out.duty - before) > 1
+        else:
+            assert abs(out.duty - before) <= 1, f"code {before} to {out.duty} without a load"
+            steps += out.duty != before
+    print(f"duty replay: {steps} single steps, {loads} loads that jump")
+    assert steps > 100 and loads > 0

@@ -10,12 +10,12 @@ from benches.logic.run import unreachable_flagged
 
 ROOT = reset.ROOT
 BUG = ROOT / "tests" / "cases" / "reset_tb_write_error_unreset.patch"
-PORTS = ["bus_rdata", "band", "fine", "ratio", "stop_mask", "duty", "dcc_az", "lock", "hold_out", "lol",
-         "cal_error"]
+PORTS = ["bus_rdata", "band", "fine", "ratio", "stop_mask", "duty", "duty_line", "dcc_az", "lock", "hold_out",
+         "lol", "cal_error"]
 
 CLEAN = """power-up reset with clk_sd stopped
 reset asserted between clock edges
-reset_tb: 0 of 11 outputs unknown
+reset_tb: 0 of 12 outputs unknown
 reset_tb: 31004 passed, 0 failed
 """
 
@@ -24,7 +24,7 @@ FAIL unknown output band 101001 fine 0111001 ratio 01101 rdata 0000000000000000 
 reset asserted between clock edges
 unknown output stop_mask
 unknown output cal_error
-reset_tb: 2 of 11 outputs unknown
+reset_tb: 2 of 12 outputs unknown
 reset_tb: 29000 passed, 2004 failed
 """
 
@@ -47,19 +47,19 @@ def test_parse_known_counts():
 @pytest.mark.parametrize("text, returncode", [
     ("", 0),
     ("", 1),
-    (CLEAN.replace("reset_tb: 0 of 11 outputs unknown\n", ""), 0),
+    (CLEAN.replace("reset_tb: 0 of 12 outputs unknown\n", ""), 0),
     (CLEAN.replace("reset_tb: 31004 passed, 0 failed\n", ""), 0),
-    (CLEAN.replace("0 of 11", "O of 11"), 0),
-    (CLEAN.replace("0 of 11", "-1 of 11"), 0),
-    (CLEAN.replace("0 of 11", "0 of 10"), 0),
-    (CLEAN.replace("0 of 11", "12 of 11"), 0),
-    (CLEAN + "reset_tb: 0 of 11 outputs unknown\n", 0),
+    (CLEAN.replace("0 of 12", "O of 12"), 0),
+    (CLEAN.replace("0 of 12", "-1 of 12"), 0),
+    (CLEAN.replace("0 of 12", "0 of 11"), 0),
+    (CLEAN.replace("0 of 12", "13 of 12"), 0),
+    (CLEAN + "reset_tb: 0 of 12 outputs unknown\n", 0),
     (CLEAN.replace("31004 passed", "0 passed"), 0),
     (CLEAN.replace("0 failed", "3 failed"), 1),
     (CLEAN, 1),
     (TWO_UNKNOWN.replace("unknown output cal_error\n", ""), 1),
     (TWO_UNKNOWN.replace("cal_error", "clock"), 1),
-    (CLEAN.replace("0 of 11 outputs unknown", "0 of 11 outputs unknown, 3 more"), 0),
+    (CLEAN.replace("0 of 12 outputs unknown", "0 of 12 outputs unknown, 3 more"), 0),
 ], ids=["empty", "empty-crash", "no-count", "no-summary", "letter", "negative", "too-few-checked", "too-many",
         "twice", "no-checks", "failed-known", "crash-after-summary", "unnamed", "unknown-name", "trailing"])
 def test_parse_rejects(text, returncode):

@@ -22,6 +22,7 @@ TESTBENCHES = [
     "handshake_tb",
     "reset_tb",
     "pll_ctrl_tb",
+    "duty_lines_tb",
 ]
 
 SUMMARY = re.compile(r"(\d+) passed, (\d+) failed")
@@ -139,6 +140,7 @@ def test_cosim_smoke(dtarget, direction):
     require("ngspice")
     assert Path("/usr/local/lib/ngspice/ivlng.so").exists(), "ngspice has no ivlng.so"
     band, fine, ratio, duty = 37, 2064, 12, 45
+    duty_line = duty ^ duty >> 1
     folder = BUILD / f"cosim_{direction}"
     if folder.exists():
         shutil.rmtree(folder)
@@ -156,11 +158,11 @@ def test_cosim_smoke(dtarget, direction):
 
     # Presets during reset, which is released at 20 ns
     for _, band_code, fine_code, ratio_code, duty_code, auto_zero in window(samples, 1e-9, 19e-9):
-        assert (band_code, fine_code, ratio_code, duty_code, auto_zero) == (band, fine // 32, ratio, duty, 0)
+        assert (band_code, fine_code, ratio_code, duty_code, auto_zero) == (band, fine // 32, ratio, duty_line, 0)
 
-    # Band, ratio and duty code hold after reset; tracking decides first after 4096 cycles
+    # Band, ratio and duty lines hold after reset; tracking decides first after 4096 cycles
     for _, band_code, _, ratio_code, duty_code, auto_zero in window(samples, 19e-9, 420e-9):
-        assert (band_code, ratio_code, duty_code, auto_zero) == (band, ratio, duty, 0)
+        assert (band_code, ratio_code, duty_code, auto_zero) == (band, ratio, duty_line, 0)
 
     # Fine code moves against the error: D is 0, so e = -Dtarget
     late = window(samples, 380e-9, 420e-9)

@@ -19,9 +19,11 @@ module pll_ctrl_cosim #(
 );
 
     // The bus stays idle, so every setting comes from the parameters
-    // The status outputs and stop_mask have no pin in the deck yet
+    // The status outputs and stop_mask have no pin in the deck yet, and the binary duty code stays
+    // inside, as the deck's duty pins carry the Gray lines
     // verilator lint_off UNUSEDSIGNAL
     logic [15:0] bus_rdata;
+    logic [5:0]  duty;
     logic        stop_mask, lock, hold, lol, cal_error;
     // verilator lint_on UNUSEDSIGNAL
 
@@ -54,7 +56,8 @@ module pll_ctrl_cosim #(
         .fine      (d_out[12:6]),
         .ratio     (d_out[17:13]),
         .stop_mask (stop_mask),
-        .duty      (d_out[23:18]),
+        .duty      (duty),
+        .duty_line (d_out[23:18]),
         .dcc_az    (d_out[24]),
         .lock      (lock),
         .hold_out  (hold),

@@ -22,7 +22,7 @@ module reset_tb;
     logic [6:0]  fine;
     logic [4:0]  ratio;
     logic        stop_mask, lock, hold, lol, cal_error;
-    logic [5:0]  duty;
+    logic [5:0]  duty, duty_line;
     logic        dcc_az;
     logic        dcc_high = 1'b0;
 
@@ -54,6 +54,7 @@ module reset_tb;
         .ratio     (ratio),
         .stop_mask (stop_mask),
         .duty      (duty),
+        .duty_line (duty_line),
         .dcc_az    (dcc_az),
         .lock      (lock),
         .hold_out  (hold),
@@ -100,22 +101,23 @@ module reset_tb;
     bit in_reset = 1'b0;
 
     // Outputs with an x or z bit, in the order of output_name
-    localparam int OUTPUT_COUNT = 11;
+    localparam int OUTPUT_COUNT = 12;
     logic [OUTPUT_COUNT-1:0] unknown_now;
     logic [OUTPUT_COUNT-1:0] unknown_seen = '0;
 
     assign unknown_now = {$isunknown(bus_rdata), $isunknown(band), $isunknown(fine), $isunknown(ratio),
-                          $isunknown(stop_mask), $isunknown(duty), $isunknown(dcc_az), $isunknown(lock),
-                          $isunknown(hold), $isunknown(lol), $isunknown(cal_error)};
+                          $isunknown(stop_mask), $isunknown(duty), $isunknown(duty_line), $isunknown(dcc_az),
+                          $isunknown(lock), $isunknown(hold), $isunknown(lol), $isunknown(cal_error)};
 
     function automatic string output_name(int index);
         case (index)
-            10: return "bus_rdata";
-            9: return "band";
-            8: return "fine";
-            7: return "ratio";
-            6: return "stop_mask";
-            5: return "duty";
+            11: return "bus_rdata";
+            10: return "band";
+            9: return "fine";
+            8: return "ratio";
+            7: return "stop_mask";
+            6: return "duty";
+            5: return "duty_line";
             4: return "dcc_az";
             3: return "lock";
             2: return "hold_out";
@@ -127,11 +129,13 @@ module reset_tb;
     always #0.1 begin
         if (checking) begin
             unknown_seen = unknown_seen | unknown_now;
-            check((^{band, fine, ratio, bus_rdata, stop_mask, duty, dcc_az, lock, hold, lol, cal_error}) !== 1'bx,
+            check((^{band, fine, ratio, bus_rdata, stop_mask, duty, duty_line, dcc_az, lock, hold, lol, cal_error})
+                  !== 1'bx,
                   $sformatf("unknown output band %b fine %b ratio %b rdata %b duty %b status %b", band, fine,
                             ratio, bus_rdata, duty, {stop_mask, dcc_az, lock, hold, lol, cal_error}));
             if (in_reset)
-                check(band == PRESET_BAND && fine == PRESET_FINE[11:5] && ratio == RATIO && duty == 6'd32 && !dcc_az,
+                check(band == PRESET_BAND && fine == PRESET_FINE[11:5] && ratio == RATIO && duty == 6'd32
+                      && duty_line == 6'b110000 && !dcc_az,
                       "reset values during reset");
         end
     end

@@ -25,6 +25,7 @@
 | `droop_hold` | `droop_hold.sv` | `clk_ref` | Freezes the filter while D rises faster than a 6 % slow clock, for at most 2 µs, then floors the word 0.4 % above the held frequency; after a time-out pins the word at the floor and moves the floor on after each 256-sample window that lagged; moves the word slower after a window that led by over 1.56 % | `model.hold.DroopHold` |
 | `recentre` | `recentre.sv` | `clk_ref` | Moves the band one step toward the centre after 64 cycles in the outer eighth of the fine range | `model.hold.Recentre` |
 | `duty_search` | `duty_search.sv` | `clk_ref` | Six-step binary search of the duty code before lock, one decision every 64 cycles, and one step every 4096 cycles toward the detector's decision in lock | `model.duty.DutySearch` |
+| `duty_lines` | `duty_lines.sv` | `clk_ref` | Gray-coded register that follows the duty code one step a cycle, so exactly one output line changes at a time | none (`tests/rtl/duty_lines_tb.sv`) |
 
 `tests/test_band_search.py`, `tests/test_trim.py`, `tests/test_gain_cal.py`, `tests/test_droop_hold.py` and `tests/test_duty_search.py` run each module's own Icarus testbench, lint it with Verilator, synthesise it with Yosys, and compare every output of every cycle with its twin on the same stimulus.
 
@@ -46,6 +47,7 @@
 | `ratio` | out | 5 | Divide ratio N from the control register |
 | `stop_mask` | out | 1 | Blocks the TDC's next Stop for the trim, registered on the falling edge |
 | `duty` | out | 6 | Duty-cycle adjuster code, a larger code giving a higher duty at `clk_tile`, registered on the falling edge |
+| `duty_line` | out | 6 | Gray code of a register that follows `duty` one step a cycle, registered on the falling edge; these lines, not `duty`, reach the oscillator's register bank |
 | `dcc_az` | out | 1 | Auto-zero of the detector's comparator, high while it stores its offset, registered on the falling edge |
 | `lock` | out | 1 | Lock status |
 | `hold_out` | out | 1 | Droop hold active |
@@ -113,6 +115,8 @@ When hold falls, a word floor stands W1 below the held word, W1 being the fine-w
 ### Duty-cycle search
 
 The duty-cycle corrector has an adjuster in the clock path, set by `duty`, and a detector at `clk_tile` whose comparator gives `dcc_high`. A code step moves the duty by about 0.375 %, and code 32 lies near the middle. The detector's two-pole RC filters settle in 20 ns (5 reference cycles), and its comparator stores its offset while `dcc_az` is high and compares once it falls. `dcc_high` passes a two-flop synchroniser on the falling edge of `clk_ref`, so for the flow its path into `duty_control.high_sync` is asynchronous.
+
+The adjuster never sees `duty` itself. `duty_lines` keeps a register that follows `duty` one step a falling edge and drives its Gray code on `duty_line`, so exactly one line changes a step, a preset load that jumps the code included. On the oscillator side the register bank `duty_sync` (`spice/duty_sync.sp`) captures the lines on `clk_div`, decodes them and updates all six binary lines of the adjuster together at a fixed phase of the oscillator's own clock, outside the adjuster's edges (doc/notes/dcc-duty-step.md). The lines lag `duty` by one reference cycle and a few oscillator cycles.
 
 Each decision takes a window of 64 reference cycles, counted from the falling edge that starts it.
 
