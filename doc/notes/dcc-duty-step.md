@@ -61,6 +61,8 @@ Transistors, no mismatch, 4.0 GHz, `signoff sim signoff/pll.toml droop --corner 
 
 The droop runs now take 2 ps steps instead of 1 ps, which moved `stretch_pct` by 0.027, 0.021 and 0.010 % at tt, ss and ff. All six CPU figures were taken on a shared machine at a load average of 10 to 12 on 8 cores, which inflates them. The duty step run takes about 60 % of the bench's CPU time (234 of 388 seconds of its runs at ff).
 
+Steps of 3 ps were tried at tt on the same commit: the bench took 5.12 CPU minutes, but `stretch_pct` moved to 13.702 (0.090 % from the 1 ps figure, at the edge of the 0.1 % allowed) and `duty_step_min_period` to 0.99841, 0.0005 T more lenient than with 2 ps steps, a fifth of the margin to the goal. The bench keeps 2 ps steps.
+
 ## Cost
 
 Power: the bank draws 108.8 µA at tt and 4.0 GHz, the mean over the whole duty step run including its eight steps, which is 76 µW from 0.7 V, about 1 % of the plan's 14 mW total at tt. Most of it is the twelve flops' clocking at 4.0 GHz; the super-low-threshold cells also leak more than regular ones.
