@@ -1,6 +1,6 @@
 # Duty steps across the adjuster's carry
 
-The duty code reaches the adjuster through a register bank on the oscillator's own clock. The logic drives six Gray-coded lines, `duty_line`, from a register on `clk_ref`, and the bank `duty_sync` (`spice/duty_sync.sp`, instanced in `spice/pll.sp` between the logic's BUFx2 buffers and the DCO's duty ports) captures them on `clk_div`, decodes them to binary and updates all six adjuster lines on one edge, at a phase where the adjuster's mixing node is still. The dco, droop and spine benches hold a static code on the duty ports and do not include the bank, so their figures do not change.
+The duty code reaches the adjuster through a register bank on the oscillator's own clock. The logic drives six Gray-coded lines, `duty_line`, from a register on `clk_ref`, and the bank `duty_sync` (`spice/duty_sync.sp`, instanced in `spice/pll.sp` between the logic's BUFx2 buffers and the DCO's duty ports) captures them on `clk_div`, decodes them to binary and updates all six adjuster lines on one edge, at a phase where the adjuster's mixing node is still. The dco, spine and droop benches hold a static code on the duty ports and do not include the bank. Only the droop bench's own duty step run (below) includes it.
 
 ## Failing case
 
@@ -68,5 +68,7 @@ Steps of 3 ps were tried at tt on the same commit: the bench took 5.12 CPU minut
 Power: the bank draws 108.8 µA at tt and 4.0 GHz, the mean over the whole duty step run including its eight steps, which is 76 µW from 0.7 V, about 1 % of the plan's 14 mW total at tt. Most of it is the twelve flops' clocking at 4.0 GHz; the super-low-threshold cells also leak more than regular ones.
 
 Area, from the ORFS platform LEF `asap7sc7p5t_28_SL_1x_220121a.lef` (no LEF or Liberty is installed under `$PDK_ROOT/asap7`): 6 × 0.2916 µm² (DFFHQNx1) + 6 × 0.3208 µm² (DFFHQNx3) + 5 × 0.1312 µm² (XNOR2xp5) = 4.33 µm². The ten line loads (160 fins of each type in all) are not kit cells and are not in this sum.
+
+Not checked: the loop bench was not run with the bank, so its CPU time and figures with the 12 extra clock pins on `clk_div` are not measured, and no run has swept every code through the bank (a scratch attempt with the bank alone on ideal sources stopped on a time step too small at 2 ns and was not pursued). Mismatch was not applied.
 
 Simulation: the bank holds 372 transistors (24 in each DFFHQNx1, 28 in each DFFHQNx3, 10 in each XNOR2xp5, 10 loads), about a quarter more than the rest of the whole-transistor loop deck's 1600. In the droop bench a picosecond of the DCO with the bank cost about four times as much CPU as one without it.
