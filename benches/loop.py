@@ -20,6 +20,7 @@ from benchlib import measure
 from benchlib import spicerun
 from benchlib import tdcbench
 from benchlib import tdccode
+from benchlib import tdcring
 
 REFERENCE_PERIOD = 4e-9
 RATIO = 16
@@ -29,7 +30,6 @@ RUN_CYCLES = 24
 RESET_RELEASE = 1.0e-9
 ALIGN_TIME = 7e-9
 CALIBRATION_CYCLES = 5
-CALIBRATION_RATIOS = (0.46, 0.52)
 MAX_STEP = "2p"
 
 # Every loop run takes the analog default trtol of 7, which ngspice lowers to 1 whenever XSPICE devices are
@@ -90,7 +90,7 @@ class Presets:
         return 0.5 + self.dtarget * self.state_time / (2 * REFERENCE_PERIOD) - self.path_offset / REFERENCE_PERIOD
 
 
-def calibration_job(name, ratio, vdd, drivers=tdcbench.SOURCE_RESISTORS, stop_edge=tdcbench.EDGE):
+def calibration_job(name, ratio, vdd, drivers=SETTLING_DRIVERS, stop_edge=BRIDGE_EDGE):
     starts = 0.4e-9 + REFERENCE_PERIOD * np.arange(CALIBRATION_CYCLES)
     body = tdcbench.body(vdd, tdcbench.edge_train(starts, REFERENCE_PERIOD / 2, vdd),
                          tdcbench.edge_train(starts + ratio * REFERENCE_PERIOD, REFERENCE_PERIOD / 4, vdd, stop_edge),
@@ -123,22 +123,33 @@ def path_offset(starts, stops, differences, state_time):
     return float(np.mean(differences)) * state_time / 2 - float(np.mean(tins)) + REFERENCE_PERIOD / 2
 
 
+def effective_state_time(forward, backward):
+    """The state time of D = (2 Tin - Ts) / Tst: D gains 1/forward + 1/backward codes a second of Tin."""
+    if not (forward > 0 and backward > 0):
+        raise measure.MeasureError(f"state times {forward:.3e} and {backward:.3e} s must both be positive")
+    return 2 / (1 / forward + 1 / backward)
+
+
+def trimmed_target(state_time, ratio=TIN_TARGET):
+    """Dtarget as the trim sets it from Ts/Tst: (2 ratio - 1) Ts / Tst."""
+    if not state_time > 0:
+        raise measure.MeasureError("the state time must be positive")
+    return (2 * ratio - 1) * REFERENCE_PERIOD / state_time
+
+
 def tdc_calibration(vdd):
-    """The TDC's mean D at Tin/Ts of 0.46 and 0.52 through equal source resistances, which give Dtarget and the
-    state time from the slope; and a run at 0.46 with the settling run's own pin drivers, which gives the path
-    offset that sets the lock point of that run (and of the model that replays it)."""
-    jobs = [calibration_job(f"tdc_{round(ratio * 100)}", ratio, vdd) for ratio in CALIBRATION_RATIOS]
-    jobs.append(calibration_job("tdc_pins_46", TIN_TARGET, vdd, SETTLING_DRIVERS, BRIDGE_EDGE))
-    spicerun.run_parallel(jobs, len(jobs))
-    means = [float(np.mean(decoded_record(name, vdd)[1])) for name, _ in jobs[:2]]
-    slope = (means[1] - means[0]) / ((CALIBRATION_RATIOS[1] - CALIBRATION_RATIOS[0]) * REFERENCE_PERIOD)
-    if slope <= 0:
-        raise measure.MeasureError("D does not rise with Tin: the TDC runs the wrong way")
-    state_time = 2 / slope
-    record, differences = decoded_record(jobs[2][0], vdd)
+    """One TDC run at Tin/Ts 0.46 with the settling run's pin drivers: the ring's own forward and backward state
+    times, Dtarget as the trim sets it from them, and the path offset between the pins and the ring, which sets
+    the lock point of the loop runs (and of the model that replays them)."""
+    name, text = calibration_job("tdc_pins_46", TIN_TARGET, vdd)
+    spicerun.run(name, text)
+    record, differences = decoded_record(name, vdd)
+    forward, backward = record.state_times()
+    state_time = effective_state_time(forward, backward)
     offset = path_offset(record.starts, record.stops, differences, state_time)
-    print(f"loop: path offset with the settling run's pin drivers {offset * 1e12:.2f} ps", flush=True)
-    return means[0], state_time, offset
+    print(f"loop: ring state times {forward * 1e12:.2f} ps forward, {backward * 1e12:.2f} ps backward; "
+          f"path offset with the settling run's pin drivers {offset * 1e12:.2f} ps", flush=True)
+    return trimmed_target(state_time), state_time, offset
 
 
 def fitted_divider_delay(band, fine, vdd):
@@ -160,7 +171,7 @@ def presets_at_corner(vdd, fit_divider):
     The TDC runs side by side with the oscillator's, because the loop bench's block measurements lie on CI's
     longest path."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        print("loop: measuring the TDC at Tin/Ts 0.46 and 0.52, and at 0.46 with the settling run's pin drivers", flush=True)
+        print("loop: measuring the TDC at Tin/Ts 0.46 with the settling run's pin drivers", flush=True)
         tdc = pool.submit(tdc_calibration, vdd)
         print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
         code = dcotune.find_code(RATIO / REFERENCE_PERIOD, dcotune.LOOP_LOADS, dcotune.LOOP_LOAD_LEVELS)
@@ -495,6 +506,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, measure.MeasureError, tdccode.TdcCodeError, dcotune.TuneError) as error:
+    except (spicerun.SimError, measure.MeasureError, tdccode.TdcCodeError, tdcring.RingError, dcotune.TuneError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

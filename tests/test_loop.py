@@ -128,3 +128,29 @@ def test_first_cycle_follows_the_reset_release():
     assert loop.first_cycle(found, release=0.5e-9) == 0
     with pytest.raises(measure.MeasureError):
         loop.first_cycle(found, release=9e-9)
+
+
+def test_effective_state_time_is_the_harmonic_mean_either_way():
+    print("state times 30 and 40 ps give 34.29 ps in either order")
+    assert loop.effective_state_time(30e-12, 40e-12) == pytest.approx(240e-12 / 7)
+    assert loop.effective_state_time(40e-12, 30e-12) == pytest.approx(240e-12 / 7)
+    assert loop.effective_state_time(33e-12, 33e-12) == pytest.approx(33e-12)
+
+
+def test_effective_state_time_refuses_a_missing_direction():
+    with pytest.raises(measure.MeasureError):
+        loop.effective_state_time(33e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.effective_state_time(-33e-12, 33e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.effective_state_time(float("nan"), 33e-12)
+
+
+def test_trimmed_target_known_answer():
+    print("Dtarget at 0.46 with 33.1 ps states is -9.668 codes, and rises toward zero as Tin/Ts nears 0.5")
+    assert loop.trimmed_target(33.1e-12) == pytest.approx(-0.08 * 4e-9 / 33.1e-12)
+    assert loop.trimmed_target(33.1e-12) == pytest.approx(-9.6677, abs=1e-3)
+    assert loop.trimmed_target(16.55e-12) == pytest.approx(2 * loop.trimmed_target(33.1e-12))
+    assert loop.trimmed_target(33.1e-12, 0.52) == pytest.approx(4.834, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.trimmed_target(0.0)
