@@ -40,8 +40,13 @@ define simulate
 endef
 comma := ,
 
-# Closed transistor loop at one corner; SEED > 0 adds threshold mismatch
+# Closed transistor loop at one corner with the frequency step runs that CI leaves out; SEED > 0 adds threshold
+# mismatch, STEPS lists the steps in percent, and FORM=whole or FORM=two-run overrides the corner's form
+STEPS ?= 0.5 1
+FORM ?=
 loop: export LOOP_SEED = $(SEED)
+loop: export LOOP_STEPS = $(STEPS)
+loop: export LOOP_FORM = $(FORM)
 loop: netlists
 	$(call simulate,loop,$(CORNER))
 

@@ -46,6 +46,11 @@ LOOP_OPTIONS = "method=trap xtrtol=7"
 SETTLING_FALLBACKS = (("method=trap xtrtol=7", "3p"), ("method=trap", MAX_STEP))
 TRANSISTOR_FALLBACKS = (("method=trap", MAX_STEP),)
 
+# The whole transistor loop runs at the corners where its 24 cycles take at most 30 CPU-minutes, with the solver
+# settings that kept its Stop edges within 2 ps of a run with 2 ps steps (doc/notes/loop-primary-form.md)
+WHOLE_LOOP_CORNERS = ()
+WHOLE_SETTINGS = ((LOOP_OPTIONS, MAX_STEP),) + TRANSISTOR_FALLBACKS
+
 # A loop run shares its core with up to 18 others in a whole sign-off, so it gets more than spicerun's hour
 RUN_MINUTES = 140
 # The loop bench is the longest of a sign-off, and its runs take a fraction of a core each when every bench runs at
@@ -55,7 +60,7 @@ DIVIDER_DELAY = 25e-12
 BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
 TRANSISTOR_START_ERROR = 0.01
-STEP = 0.005
+RUN_WORKERS = 3
 TRANSISTOR_LEVELS = ["tdc.sp", "dco.sp", "div.sp", "div4.sp", "spine.sp", "pll.sp"]
 SETTLING_LEVELS = ["tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "pll.sp"]
 BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "pll.sp"]
@@ -252,13 +257,13 @@ def solver_settings(levels):
     return ((LOOP_OPTIONS, MAX_STEP),) + TRANSISTOR_FALLBACKS
 
 
-def loop_deck(title, levels, reference_delay, stop_time, vdd, presets, extra_vectors="", attempt=0):
+def loop_deck(title, levels, reference_delay, stop_time, vdd, presets, extra_vectors="", setting=None):
     seed = int(os.environ.get("LOOP_SEED", "0") or 0)
     settling_form = "behav/dco.sp" in levels
     extra = behaviour_parameters(presets) if settling_form else ""
     if "tdc.sp" in levels:
         extra += "\n" + start_conditions(vdd)
-    options, max_step = solver_settings(levels)[attempt]
+    options, max_step = setting or solver_settings(levels)[0]
     analysis = f"tran 1p {stop_time:.6e} 0 {max_step} uic"
     body = f"""
 Vsupply vdd 0 {{vdd}}
@@ -295,7 +300,7 @@ def divider_delay(folder, vdd):
     return usable[0] - before[-1]
 
 
-def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extra_vectors=""):
+def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extra_vectors="", settings=None):
     """A short run of the same deck gives the first Stop edges and the reference buffer's delay; the reference is
     then delayed so that the first Start lies tin_ratio Ts ahead of a Stop, and the loop is run.
 
@@ -305,8 +310,9 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extr
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, presets, fine)
     probe = 0.5e-9
-    spicerun.run(f"{name}_align", loop_deck(f"{name} alignment", levels, probe, ALIGN_TIME, vdd, presets),
-                 folder)
+    settings = settings or solver_settings(levels)
+    spicerun.run(f"{name}_align", loop_deck(f"{name} alignment", levels, probe, ALIGN_TIME, vdd, presets,
+                                            setting=settings[0]), folder)
     starts, stops, _, _, _, _ = edges(folder, vdd)
 
     # The buffer's output crosses half the supply once as the deck powers up, before any reference edge
@@ -321,11 +327,10 @@ def closed_run(name, folder, levels, presets, fine, tin_ratio, cycles, vdd, extr
     delay -= REFERENCE_PERIOD * math.floor((delay - 0.2e-9) / REFERENCE_PERIOD)
     stop_time = delay + (cycles + 0.7) * REFERENCE_PERIOD
     began = time.time()
-    settings = solver_settings(levels)
     for attempt, (options, max_step) in enumerate(settings):
         try:
-            spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors, attempt),
-                         folder, RUN_MINUTES)
+            spicerun.run(name, loop_deck(f"{name} run", levels, delay, stop_time, vdd, presets, extra_vectors,
+                                         (options, max_step)), folder, RUN_MINUTES)
             break
         except spicerun.SimError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(settings) - 1:
@@ -352,10 +357,11 @@ def correction_right(correction, tin_error):
     return int((correction < 0) == (tin_error > 0))
 
 
-def replay_corner(presets, vdd):
-    """The settling run's blocks as the model holds them: the behavioural oscillator (linear in the fine code and
-    noiseless, so its ISF and noise are placeholders of zero noise), the TDC with the state time and the path
-    offset of the settling run's pin drivers, the fitted divider delay and the logic's words."""
+def replay_corner(presets, vdd, name="settling form"):
+    """The blocks as the bench measured them, as the model holds them: the oscillator linear in the fine code
+    about the 4.0 GHz code with the measured gain (noiseless, so its ISF and noise are placeholders of zero noise),
+    the TDC with the state time and the path offset of the loop's Start buffer, the transistor divider's delay and
+    the logic's words. The behavioural oscillator of the settling form follows the same linear law."""
     kp, ki, dtarget = model.logic.register_words(presets.kp, presets.ki, presets.dtarget)
     oscillator = model.params.Oscillator(
         frequency=RATIO / REFERENCE_PERIOD, band=presets.band, fine=presets.fine, fine_gain=presets.fine_gain,
@@ -364,7 +370,7 @@ def replay_corner(presets, vdd):
     converter = model.params.Converter(
         forward_state_time=presets.state_time, backward_state_time=presets.state_time,
         path_offset=presets.path_offset, skew=[0.0] * 22, supply_coefficient=0.0)
-    return model.params.Corner(name="settling form", vdd=vdd, reference_period=REFERENCE_PERIOD,
+    return model.params.Corner(name=name, vdd=vdd, reference_period=REFERENCE_PERIOD,
                                oscillator=oscillator, converter=converter,
                                divider=model.params.Divider(delay=presets.divider_delay),
                                logic=model.params.Logic(ratio=RATIO, kp=kp, ki=ki, dtarget=dtarget))
@@ -411,40 +417,106 @@ def raise_priority(priority=PRIORITY):
     return True
 
 
+def run_form(corner_name, asked=""):
+    """The loop runs' form at a corner: "whole" where the 24 whole-transistor cycles fit 30 CPU-minutes, else
+    "two-run"; make loop may ask for either form to measure it."""
+    if asked not in ("", "whole", "two-run"):
+        raise measure.MeasureError(f"LOOP_FORM is {asked!r}, not whole or two-run")
+    return asked or ("whole" if corner_name in WHOLE_LOOP_CORNERS else "two-run")
+
+
+def frequency_steps(text):
+    """The step runs' frequency steps, from a list of percentages such as "0.5 1" (commas allowed)."""
+    steps = []
+    for item in text.replace(",", " ").split():
+        try:
+            value = float(item)
+        except ValueError as error:
+            raise measure.MeasureError(f"LOOP_STEPS holds {item!r}, not a percentage") from error
+        if not 0 < value <= 5:
+            raise measure.MeasureError(f"a step of {value} % lies outside 0 to 5 %")
+        steps.append(value / 100)
+    if len(set(steps)) != len(steps):
+        raise measure.MeasureError(f"LOOP_STEPS repeats a step: {text!r}")
+    return steps
+
+
+def step_name(step):
+    return "step_" + f"{step * 100:g}".replace(".", "p")
+
+
+def correction_window(found, first, count=TRANSISTOR_RUN_CYCLES):
+    """The cycles that judge the correction's sign: ten from the logic's cycle 0, as in the ten-cycle run."""
+    window = found[first:first + count]
+    if len(window) < 3:
+        raise measure.MeasureError(f"the run has {len(window)} cycles after the reset's release, fewer than 3")
+    return window
+
+
+def transistor_figures(folder, vdd, presets, tail, window, start_error):
+    """Tin/Ts, count and power over the tail, and the fine code's correction over the window, of a run on
+    transistors alone."""
+    _, _, _, time_axis, current, lines = edges(folder, vdd, columns=11)
+    ratios = [cycle.tin_ratio for cycle in tail]
+    codes = fine_codes(lines, vdd)
+    inside = time_axis >= window[2].start
+    if window[-1] is not tail[-1]:
+        inside &= time_axis < window[-1].stop
+    correction = float(np.mean(codes[inside])) - presets.fine
+    power = measure.average_power(time_axis, current, vdd, tail[0].start, tail[-1].start + REFERENCE_PERIOD)
+    spicerun.figure("tin_ratio_min", min(ratios))
+    spicerun.figure("tin_ratio_max", max(ratios))
+    spicerun.figure("power_mw", power * 1e3)
+    spicerun.figure("transistor_counted_cycles", sum(cycle.count == RATIO for cycle in tail))
+    spicerun.figure("transistor_correction_codes", correction)
+    spicerun.figure("transistor_correction_right", correction_right(correction, start_error))
+
+
 def main():
     raise_priority()
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = spicerun.workdir()
     behavioural = os.environ.get("LOOP_BLOCKS", "") == "behavioural"
-    print(f"loop: {'behavioural' if behavioural else 'transistor'} blocks at {corner['corner']}", flush=True)
+    whole = not behavioural and run_form(corner["corner"], os.environ.get("LOOP_FORM", "")) == "whole"
+    steps = [] if behavioural else frequency_steps(os.environ.get("LOOP_STEPS", ""))
+    form = "behavioural" if behavioural else "whole transistor loop" if whole else "two-run form"
+    print(f"loop: {'behavioural' if behavioural else 'transistor'} blocks at {corner['corner']}, {form}", flush=True)
     presets = presets_at_corner(vdd, fit_divider=not behavioural)
     print(f"loop: presets band {presets.band}, fine {presets.fine:.3f}, Dtarget {presets.dtarget:.4f}, "
           f"Tst {presets.state_time * 1e12:.2f} ps, Kp {presets.kp:.4f}, Ki {presets.ki:.5f}", flush=True)
     blocks_cpu = spicerun.cpu_minutes() * 60
+    spicerun.figure("block_cpu_s", blocks_cpu)
     fine_vectors = " " + " ".join(f"v(xpll.fine{bit})" for bit in range(7))
+    lock_start = TIN_TARGET + LOCK_START_ERROR
 
-    # The full transistor loop takes longer than 30 minutes for 24 cycles, so the lock row rests on two runs:
-    # a settling run with behavioural oscillator and dividers fitted at this corner and the transistor TDC, and
-    # ten cycles on transistors alone, started near lock, for the count, the sign of the correction, Tin/Ts and power.
-    # The step run, in the settling run's form, starts at the lock point with the oscillator 0.5 % slow.
+    # Choose the runs: the whole transistor loop where its 24 cycles fit 30 CPU-minutes, else the settling run
+    # and ten cycles on transistors alone. Frequency steps and another form are asked for by make loop, never by CI.
     if behavioural:
-        runs = {"settling": (BEHAVIOURAL_LEVELS, TIN_TARGET + LOCK_START_ERROR, RUN_CYCLES, presets.fine, "")}
+        runs = {"settling": (BEHAVIOURAL_LEVELS, lock_start, RUN_CYCLES, presets.fine, "", None)}
+    elif whole:
+        runs = {"whole": (TRANSISTOR_LEVELS, lock_start, RUN_CYCLES, presets.fine, fine_vectors, WHOLE_SETTINGS)}
     else:
-        runs = {"settling": (SETTLING_LEVELS, TIN_TARGET + LOCK_START_ERROR, RUN_CYCLES, presets.fine, ""),
-                "step": (SETTLING_LEVELS, presets.lock_ratio(), RUN_CYCLES, presets.fine + STEP / presets.fine_gain, ""),
+        runs = {"settling": (SETTLING_LEVELS, lock_start, RUN_CYCLES, presets.fine, "", None),
                 "transistor": (TRANSISTOR_LEVELS, TIN_TARGET + TRANSISTOR_START_ERROR, TRANSISTOR_RUN_CYCLES,
-                               presets.fine, fine_vectors)}
-    print(f"loop: runs {', '.join(runs)} side by side; the step run starts at Tin/Ts {presets.lock_ratio():.4f}",
-          flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {name: pool.submit(closed_run, name, folder / name, levels, presets, fine, ratio, cycles, vdd, vectors)
-                   for name, (levels, ratio, cycles, fine, vectors) in runs.items()}
+                               presets.fine, fine_vectors, None)}
+    phase_run = "whole" if whole else "settling"
+    for step in steps:
+        runs[step_name(step)] = (SETTLING_LEVELS, presets.lock_ratio(), RUN_CYCLES, presets.fine + step / presets.fine_gain,
+                                 "", None)
+    print(f"loop: runs {', '.join(runs)} ({min(len(runs), RUN_WORKERS)} at a time); "
+          + (f"the step runs start at Tin/Ts {presets.lock_ratio():.4f}" if steps else
+             "no frequency step runs (LOOP_STEPS is empty; make loop asks for them)"), flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(runs), RUN_WORKERS)) as pool:
+        futures = {name: pool.submit(closed_run, name, folder / name, levels, presets, fine, ratio, cycles, vdd,
+                                     vectors, settings)
+                   for name, (levels, ratio, cycles, fine, vectors, settings) in runs.items()}
         outcome = {name: future.result() for name, future in futures.items()}
+    runs_cpu = spicerun.cpu_minutes() * 60 - blocks_cpu
 
     report = {}
     found_by_run = {}
-    for name, (_, _, _, _, vectors) in runs.items():
+    for name, (_, _, _, _, vectors, _) in runs.items():
         starts, stops, dco, _, _, _ = edges(folder / name, vdd, columns=4 + len(vectors.split()))
         found = found_by_run[name] = loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD)
         report[name] = [dataclasses.asdict(cycle) for cycle in found]
@@ -452,54 +524,54 @@ def main():
         print(f"loop: {name} run took {seconds:.0f} s for {stop_time * 1e9:.1f} ns; reference buffer delay "
               f"{buffer_delay * 1e12:.1f} ps; Tin/Ts and count by cycle: "
               + " ".join(f"{cycle.tin_ratio:.4f}/{cycle.count}" for cycle in found), flush=True)
-    (folder / "cycles.json").write_text(json.dumps({"presets": dataclasses.asdict(presets), "runs": report}, indent=1))
+    (folder / "cycles.json").write_text(json.dumps({"presets": dataclasses.asdict(presets), "form": form,
+                                                    "runs": report}, indent=1))
 
-    # Lock and the lock point: the last ten cycles of the settling run
-    settling_tail, settled = loopcycles.locked(found_by_run["settling"], RATIO, TIN_TARGET)
+    # Lock and the lock point: the last ten cycles of the run that holds the phase step
+    tail, settled = loopcycles.locked(found_by_run[phase_run], RATIO, TIN_TARGET)
     spicerun.figure("lock_cycles", len(settled))
-    spicerun.figure("tin_ratio_mean", float(np.mean([cycle.tin_ratio for cycle in settling_tail])))
+    spicerun.figure("tin_ratio_mean", float(np.mean([cycle.tin_ratio for cycle in tail])))
     if behavioural:
-        ratios = [cycle.tin_ratio for cycle in settling_tail]
+        ratios = [cycle.tin_ratio for cycle in tail]
         spicerun.figure("tin_ratio_min", min(ratios))
         spicerun.figure("tin_ratio_max", max(ratios))
         spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
         return
 
-    # Model agreement: the lock and step runs replayed in the model from their start states
-    corner = replay_corner(presets, vdd)
-    errors = {}
-    for name in ("settling", "step"):
+    # Model agreement: the run that holds the phase step, replayed in the model from its start state and with
+    # the blocks as measured above; the step runs are replayed alike and print their own figures
+    replay = replay_corner(presets, vdd, "whole transistor loop" if whole else "settling form")
+    for name in [phase_run] + [step_name(step) for step in steps]:
         began = time.perf_counter()
-        run_tin, model_tin = replayed(corner, found_by_run[name], runs[name][3])
+        run_tin, model_tin = replayed(replay, found_by_run[name], runs[name][3])
         seconds = time.perf_counter() - began
-        errors[name] = model_error(run_tin, model_tin)
+        error = model_error(run_tin, model_tin)
         print(f"loop: {name} run against the model's replay ({seconds:.2f} s), Tin in ps by cycle: "
               + " ".join(f"{run * 1e12:.1f}/{modelled * 1e12:.1f}" for run, modelled in zip(run_tin, model_tin)),
               flush=True)
-        spicerun.figure(f"model_error_{'lock' if name == 'settling' else name}_pct", errors[name] * 100)
-        spicerun.figure(f"replay_{'lock' if name == 'settling' else name}_s", seconds)
-    spicerun.figure("model_error_pct", max(errors.values()) * 100)
+        label = "lock" if name == "settling" else name
+        spicerun.figure(f"model_error_{label}_pct", error * 100)
+        if name == phase_run:
+            spicerun.figure("model_error_pct", error * 100)
     spicerun.figure("lock_ratio_predicted", presets.lock_ratio())
 
-    # Count, correction, Tin/Ts and power: the ten cycles on transistors alone
-    starts, stops, dco, time_axis, current, lines = edges(folder / "transistor", vdd, columns=11)
-    tail, good = loopcycles.locked(loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD), RATIO, TIN_TARGET,
-                                   last=TRANSISTOR_RUN_CYCLES)
-    ratios = [cycle.tin_ratio for cycle in tail]
-    codes = fine_codes(lines, vdd)
-    window = time_axis >= tail[2].start
-    correction = float(np.mean(codes[window])) - presets.fine
-    power = measure.average_power(time_axis, current, vdd, tail[0].start, tail[-1].start + REFERENCE_PERIOD)
-    spicerun.figure("tin_ratio_min", min(ratios))
-    spicerun.figure("tin_ratio_max", max(ratios))
-    spicerun.figure("power_mw", power * 1e3)
-    spicerun.figure("transistor_counted_cycles", sum(cycle.count == RATIO for cycle in tail))
-    spicerun.figure("transistor_locked_cycles", len(good))
-    spicerun.figure("transistor_correction_codes", correction)
-    spicerun.figure("transistor_correction_right", correction_right(correction, TRANSISTOR_START_ERROR))
-    spicerun.figure("block_cpu_s", blocks_cpu)
+    # Count, correction, Tin/Ts and power on transistors alone
+    if whole:
+        found = found_by_run["whole"]
+        window = correction_window(found, first_cycle(found))
+        transistor_figures(folder / "whole", vdd, presets, tail, window, LOCK_START_ERROR)
+        spicerun.figure("transistor_locked_cycles", len(settled))
+    else:
+        starts, stops, dco, _, _, _ = edges(folder / "transistor", vdd, columns=11)
+        tail, good = loopcycles.locked(loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD), RATIO, TIN_TARGET,
+                                       last=TRANSISTOR_RUN_CYCLES)
+        transistor_figures(folder / "transistor", vdd, presets, tail, tail, TRANSISTOR_START_ERROR)
+        spicerun.figure("transistor_locked_cycles", len(good))
+    spicerun.figure("runs_cpu_s", runs_cpu)
     for name, (seconds, stop_time, _) in outcome.items():
         spicerun.figure(f"{name}_s_per_cycle", seconds * REFERENCE_PERIOD / stop_time)
+    if whole:
+        spicerun.figure("whole_cpu_s_per_cycle", runs_cpu * REFERENCE_PERIOD / outcome["whole"][1])
     spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 

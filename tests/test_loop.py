@@ -154,3 +154,37 @@ def test_trimmed_target_known_answer():
     assert loop.trimmed_target(33.1e-12, 0.52) == pytest.approx(4.834, abs=1e-3)
     with pytest.raises(measure.MeasureError):
         loop.trimmed_target(0.0)
+
+
+def test_frequency_steps_read_percentages():
+    print("LOOP_STEPS '0.5 1' asks for 0.5 % and 1 % steps; empty asks for none")
+    assert loop.frequency_steps("0.5 1") == [0.005, 0.01]
+    assert loop.frequency_steps("1,0.5") == [0.01, 0.005]
+    assert loop.frequency_steps("") == []
+    assert [loop.step_name(step) for step in loop.frequency_steps("0.5 1")] == ["step_0p5", "step_1"]
+
+
+@pytest.mark.parametrize("text", ["half", "0", "-0.5", "12", "0.5 0.5"])
+def test_frequency_steps_refuse_garbled_lists(text):
+    with pytest.raises(measure.MeasureError):
+        loop.frequency_steps(text)
+
+
+def test_correction_window_starts_at_the_logic_cycle_zero():
+    print("the correction window is ten cycles from cycle 0, and a run too short for it fails")
+    found = [loopcycles.Cycle(0.6e-9 + 4e-9 * index, 2.4e-9 + 4e-9 * index, 0.46, 16) for index in range(24)]
+    window = loop.correction_window(found, 1)
+    assert len(window) == 10 and window[0] is found[1] and window[-1] is found[10]
+    with pytest.raises(measure.MeasureError):
+        loop.correction_window(found[:3], 1)
+
+
+def test_run_form_follows_the_corner_list_unless_asked(monkeypatch):
+    print("a listed corner runs the whole loop, another the two-run form, and make loop may ask for either")
+    monkeypatch.setattr(loop, "WHOLE_LOOP_CORNERS", ("ff",))
+    assert loop.run_form("ff") == "whole"
+    assert loop.run_form("tt") == "two-run"
+    assert loop.run_form("tt", "whole") == "whole"
+    assert loop.run_form("ff", "two-run") == "two-run"
+    with pytest.raises(measure.MeasureError):
+        loop.run_form("tt", "primary")
