@@ -1,0 +1,87 @@
+# Loop bench: block measurements and the form of the loop runs
+
+The specification's primary form of the lock run is the whole loop on transistors, started from the lock codes with 0.03 Ts of phase error and run for 24 reference cycles. The loop bench uses it at a corner only where those 24 cycles take at most 30 CPU-minutes (75 s a reference cycle), with solver settings whose Stop edges stay within 2 ps and whose Tin/Ts stays within 0.002 of a run with 2 ps steps over the whole run, and whose power stays within 2 %. Elsewhere it runs the two-run form: the settling run (behavioural oscillator and dividers, transistor TDC) and ten cycles on transistors alone. This note records the measurements behind the form chosen at each corner and the cheaper block measurements that come before the loop runs.
+
+Every figure below comes from transistor runs on this machine (8 cores shared with other engineers' simulations, load average 8 to 11), unless it says that it comes from the model. CPU times are the ngspice process's own user and system time. They moved by up to 40 % with the load on the machine (the same deck at tt took 362 s once and 484 s with a looser tolerance and fewer iterations), so the Newton iteration counts are given beside them.
+
+## Block measurements
+
+The bench measures the blocks once a corner before the loop runs. They used to take 9.6 / 8.5 / 11.1 CPU-minutes at tt / ss / ff (a copy of the bench at commit 45c949f, its ngspice runs one at a time or three at a time). The TDC's three calibration runs took about three quarters of that: 20 ns of the TDC alone with 2 ps steps costs 131 to 154 CPU-seconds.
+
+| Run (tt) | CPU before | CPU now |
+|---|---|---|
+| band survey, 3 codes | 50 s | 36 s |
+| lock codes in 3 bands, 6 codes | 40 s | 38 s |
+| gain over ±8 codes, 3 codes | 35 s | 37 s |
+| divider delay, 7 ns | 35 s | 46 s |
+| TDC at Tin/Ts 0.46 and 0.52 through 1 kOhm | 143 s and 143 s | not run |
+| TDC at 0.46 with the loop's Start buffer | 131 s | 135 s |
+| all block measurements | 578 s | 292 s |
+
+Only the TDC changed. One run at Tin/Ts 0.46, with Start through the loop's kit reference buffer and Stop from an ideal 10 ps edge, now gives every TDC figure:
+
+- the forward and backward state times from the ring's own node crossings, combined as 2/(1/Tf + 1/Tb), which is the state time of D = (2 Tin − Ts)/Tst,
+- `Dtarget` = (2 × 0.46 − 1) Ts/Tst, as the phase-centring trim sets it from its Ts/Tst sample,
+- the path offset from the run's mean D, as before.
+
+Before, the state time came from the slope of the mean D between 0.46 and 0.52 (four differences each, so about ±3 % of quantisation), and `Dtarget` was the mean D at 0.46 through equal resistors. The ring's own state times agree with that slope within 0.15 % on the same records at tt (33.07 ps forward and backward against 33.10 ps from the slope), and a trimmed `Dtarget` leaves out any delay between the TDC's own Start and Stop paths, which the trim cannot see either.
+
+The outputs, old against new, at the same corner (band, fine code, gain and divider delay come from the same runs and agree exactly):
+
+| Output | tt before | tt now | ss before | ss now | ff before | ff now | Tolerance |
+|---|---|---|---|---|---|---|---|
+| band | 40 | 40 | 63 | | 19 | | equal |
+| fine code | 64.125 | 64.125 | 19.077 | | 67.869 | | 0.01 code |
+| gain a code | 0.2495 % | 0.2495 % | 0.3107 % | | 0.2018 % | | 1 % of itself |
+| `Dtarget` | −9.7500 | −9.6875 | −7.5000 | | −12.5000 | | 0.25 code |
+| state time | 33.10 ps | 33.06 ps | 43.64 ps | | 25.60 ps | | 1 % |
+| path offset | −6.47 ps | −6.25 ps | −7.94 ps | | 1.13 ps | | 1 ps |
+| divider delay | 29.6 ps | 29.6 ps | 42.8 ps | | 21.5 ps | | 0.5 ps |
+
+The "before" columns come from the bench's block measurements at commit 45c949f run in a scratch copy; the "now" columns from `signoff sim signoff/pll.toml loop --corner X` on this branch.
+
+## The whole transistor loop
+
+One reference cycle of the whole loop (every block on transistors, logic in Icarus) was profiled with `.option acct` and `rusage all` in a copy of the bench's deck, run for 18.2 ns (the reset, then four reference cycles) from the bench's preset codes at each corner.
+
+| Corner | Largest step | Options | Accepted points | Rejected | Newton iterations | CPU | CPU a reference cycle | 24 cycles |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2 ps | `method=trap xtrtol=7` (the bench's transistor run) | 9,200 | 1 | 35,522 | 362 s | 79.5 s | 31.8 min |
+| ss | 2 ps | `method=trap xtrtol=7` | 9,203 | 1 | 31,027 | 410 s | 90.1 s | 36.1 min |
+| ff | 2 ps | `method=trap xtrtol=7` | 9,218 | 38 | 37,495 | 443 s | 97.4 s | 39.0 min |
+
+With 2 ps steps every time point sits on the step limit (2.0 ps on average), with 3.4 to 4.1 Newton iterations a point and 39 to 48 ms of CPU a point. Loading the devices takes 81 % of the time, the sparse matrix factor 11 %. So the cost follows the number of points and the iterations a point, and at 2 ps the 24 cycles cost more than 30 CPU-minutes at every corner, before the register bank for the duty lines adds its devices.
+
+The settings below were tried at tt on the same deck and compared with the 2 ps run over its first 4.5 cycles (the run starts far from lock, Tin/Ts 0.73, so the loop is not yet correcting):
+
+| Largest step | Options | Points | Iterations | CPU a cycle | Stop edges against 2 ps | Tin/Ts against 2 ps | Power against 2 ps |
+|---|---|---|---|---|---|---|---|
+| 2 ps | `method=trap xtrtol=7 klu` | 9,199 | 35,822 | 82.3 s | stopped on a time step too small at 18.2 ns | | |
+| 2 ps | `method=trap xtrtol=7 reltol=2e-3` | 9,199 | 34,596 | 106.3 s | 0.02 ps | 0.00001 | 0.00 % |
+| 3 ps | `method=trap xtrtol=7` | 6,188 | 25,645 | 69.0 s | 2.9, 4.9, 7.2, 9.4 ps at the 2nd to 5th Stop | 0.0024 | +0.03 % |
+| 4 ps | `method=trap xtrtol=7` | 4,716 | 21,124 | 47.1 s | 6.6, 12.0, 17.3, 22.6 ps at the 2nd to 5th Stop | 0.0057 | +0.04 % |
+| 5 ps | `method=trap xtrtol=7` | 1,154 | 6,930 | | 12.4 ps at the 2nd Stop, then stopped on a time step too small at 5.4 ns | 0.0031 | |
+
+KLU shortens the matrix factor (43 s to 18 s) but not the device load, and the run stopped at its end. A looser relative tolerance saves 3 % of the iterations, which the load on the machine hid. A longer step lengthens the oscillator's period: the Stop edges drift by about 5.3 ps a reference cycle at 4 ps and 10 ps at 5 ps, which grows as the square of the step (trapezoidal integration of the ring), so a step that saves a third of the points already drifts by about 2 ps a cycle. In closed loop a frequency offset of δ moves the phase by about 4 ns × δ a cycle until the integral path takes it up, which at the loop's proportional gain of 0.126 leaves a phase difference of about 32 ns × δ, 2 ps already for δ = 0.006 %. No setting tried keeps the Stop edges within 2 ps at less than 75 s a cycle, so the 24-cycle comparison was not run.
+
+## Form at each corner
+
+| Corner | Whole loop, 24 cycles at 2 ps | Form |
+|---|---|---|
+| tt | 31.8 CPU-minutes | two-run |
+| ss | 36.1 CPU-minutes | two-run |
+| ff | 39.0 CPU-minutes | two-run |
+
+`WHOLE_LOOP_CORNERS` in `benches/loop.py` lists the corners that run the whole loop, and is empty. `make loop FORM=whole CORNER=X` runs the whole loop at any corner outside CI, with its 2 ps steps, and prints its CPU a cycle (`whole_cpu_s_per_cycle`), so the choice can be measured again when the deck or the machine changes. Its model replay takes the blocks as the bench measured them, as the settling run's does.
+
+## Step runs
+
+The 0.5 % frequency step run left CI. `make loop` runs the settling form's step runs beside the lock runs, 0.5 % and 1 % by default (`STEPS` in percent, passed to the bench as `LOOP_STEPS`), and prints `model_error_step_0p5_pct` and `model_error_step_1_pct`. `model_error_pct` comes from the run that holds the phase step (the settling run in the two-run form) whatever steps are asked for, so CI and `make loop` judge the same figure.
+
+## The loop bench in CI
+
+| Corner | Block measurements | Loop runs | Whole bench | Figures |
+|---|---|---|---|---|
+| tt | | | | |
+| ss | | | | |
+| ff | | | | |
