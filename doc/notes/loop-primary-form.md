@@ -94,8 +94,12 @@ The 0.5 % frequency step run left CI. `make loop` runs the settling form's step 
 
 ## The loop bench in CI
 
-| Corner | Block measurements | Loop runs | Whole bench | Figures |
-|---|---|---|---|---|
-| tt | | | | |
-| ss | | | | |
-| ff | | | | |
+Each row is one `signoff sim signoff/pll.toml loop --corner X` on this branch at commit 4db63fe's bench (transistor blocks, two-run form, no step runs), one corner at a time beside other engineers' runs. The lock rows come from the settling run, Tin/Ts and power from the ten-cycle transistor run, and the model error from the settling run's replay.
+
+| Corner | Block measurements | Loop runs | `cpu_minutes` | `lock_cycles` | `tin_ratio_min` / `max` | `power_mw` | `model_error_pct` |
+|---|---|---|---|---|---|---|---|
+| tt | 290 s | 1,943 s | 37.2 | 10 | 0.4688 / 0.4736 | 4.490 | 3.03 % |
+| ss | 287 s | 1,669 s | 32.6 | 10 | 0.4694 / 0.4733 | 3.796 | 5.72 % |
+| ff | 280 s | 2,484 s | 46.1 | 10 | 0.4709 / 0.4756 | 5.259 | 2.46 % |
+
+At ff the settling run stopped on a time step too small with 4 ps steps and ran through on its retry with 3 ps steps, as in earlier sign-offs, which costs about 9 CPU-minutes there.
