@@ -56,7 +56,7 @@ loop-behavioural: netlists
 droop: netlists
 	$(SIGNOFF) sim $(CONFIG) droop --corner $(CORNER)
 
-# The rejection bench runs two 100-cycle TDC records, too long for CI
+# The rejection bench's 100-cycle form at 1 ps steps, too long for CI
 tdc-psr: netlists
 	$(SIGNOFF) sim benches/long_sweeps.toml tdc_psr --corner $(CORNER)
 

@@ -17,10 +17,16 @@ RIPPLE_HZ = 10e6
 RAMP = 100e-12
 WARMUP = 3
 FIRST_START = 1e-9
-RING_LEAD = 0.1e-9
+
+# One ripple period a point in CI; make tdc-psr asks for 100 cycles at 1 ps
+CYCLES = 25
+STEP = 3e-12
+
+# Largest departure of a ring reading from its sampled code, in states
+READING_TOLERANCE = 1.0
 
 
-def deck(ratio, cycles, vdd):
+def deck(ratio, cycles, vdd, step):
     total = cycles + WARMUP + 1
     starts = FIRST_START + PERIOD * np.arange(total)
 
@@ -32,45 +38,75 @@ def deck(ratio, cycles, vdd):
     stop_wave = tdcbench.edge_train(stops, PERIOD / 2, vdd)
     name = f"psr_{int(round(ratio * 100)):03d}"
     table = f"{name}.txt"
-    text = spicerun.deck(f"TDC supply ripple at Tin/Ts {ratio}",
-                         tdcbench.body(supply, start_wave, stop_wave, stop_time, table, vdd),
-                         includes=["tdc.sp"])
+    body = tdcbench.body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step=f"{step * 1e12:.4g}p")
+    text = spicerun.deck(f"TDC supply ripple at Tin/Ts {ratio}", body, includes=["tdc.sp"])
     return name, text, table
 
 
-def analyse(record):
-    decoded = tdccode.decode(record.samples()[WARMUP:], strict=False)
-    codes = decoded.differences.astype(float)
-    ring = tdcring.fractional_position(record.moments, record.positions, record.starts[WARMUP:] - RING_LEAD)
-    return codes, np.diff(ring), decoded.offset_moves
+class Analysis:
+    """Per-cycle D of one record, from the sampled codes and from the ring's phase."""
+
+    def __init__(self, record, capture_delay=tdcbench.CAPTURE_DELAY, warmup=WARMUP):
+        decoded = tdccode.decode(record.samples(capture_delay)[warmup:], strict=False)
+        starts = record.starts[warmup:warmup + decoded.positions.size]
+        if starts.size != decoded.positions.size:
+            raise tdcring.RingError(f"{decoded.positions.size} sampled codes but {starts.size} Start edges")
+        readings = tdcring.turning_phase(record.moments, record.positions, starts)
+
+        # Check the ring reading against the sampled code at every Start
+        self.reading_errors = tdcring.reading_errors(decoded.positions, readings)
+        worst, index = tdcring.worst(self.reading_errors)
+        if worst > READING_TOLERANCE:
+            raise tdcring.RingError(f"the ring reading at Start {index} is {worst:.2f} states off its sampled code")
+        self.worst_reading_error = worst
+
+        self.codes = decoded.differences.astype(float)
+        self.ring = np.diff(readings)
+        self.counter_misses = decoded.offset_moves
+
+
+def rejection(tone_low, tone_high):
+    """Tone at the higher Tin/Ts over the tone at the lock point, in dB."""
+    if not (tone_low > 0 and tone_high > 0):
+        raise tdcring.RingError("both tones must be positive to form a rejection")
+    return 20 * np.log10(tone_high / tone_low)
+
+
+def count(name, default, least):
+    value = int(os.environ.get(name, default))
+    if value < least:
+        raise spicerun.SimError(f"{name} must be at least {least}")
+    return value
 
 
 def main():
-    cycles = int(os.environ.get("TDC_PSR_CYCLES", "100"))
-    if cycles < 8:
-        raise spicerun.SimError("TDC_PSR_CYCLES must be at least 8")
+    cycles = count("TDC_PSR_CYCLES", CYCLES, 8)
+    step = float(os.environ.get("TDC_PSR_STEP_PS", STEP * 1e12)) * 1e-12
+    if not 0.1e-12 <= step <= 10e-12:
+        raise spicerun.SimError("TDC_PSR_STEP_PS must lie between 0.1 and 10")
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = spicerun.workdir()
-    print(f"tdc_psr: corner {corner['corner']}, {cycles} cycles at Tin/Ts {RATIOS}, two runs side by side",
-          flush=True)
+    print(f"tdc_psr: corner {corner['corner']}, {cycles} cycles at Tin/Ts {RATIOS}, {step * 1e12:.4g} ps steps, "
+          f"two runs side by side", flush=True)
 
     # Simulate both points
-    jobs = [deck(ratio, cycles, vdd) for ratio in RATIOS]
-    minutes = 60 + 10 * cycles
-    tdcbench.run_all([(name, text) for name, text, _ in jobs], minutes)
+    jobs = [deck(ratio, cycles, vdd, step) for ratio in RATIOS]
+    tdcbench.run_all([(name, text) for name, text, _ in jobs], 60 + 10 * cycles)
     print(f"tdc_psr: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
 
     # Measure the tones
-    tones, ring_tones, misses = {}, {}, 0
+    tones, ring_tones, misses, reading = {}, {}, 0, 0.0
     for ratio, (name, _, table) in zip(RATIOS, jobs):
         record = tdcbench.Record(folder / table, vdd)
-        codes, ring, moved = analyse(record)
-        tones[ratio] = tdcring.tone(codes, PERIOD, RIPPLE_HZ)
-        ring_tones[ratio] = tdcring.tone(ring, PERIOD, RIPPLE_HZ)
-        misses += moved
-        print(f"tdc_psr: Tin/Ts {ratio}: mean D {codes.mean():.2f} codes, tone {tones[ratio]:.4f} codes, "
-              f"ring tone {ring_tones[ratio]:.4f} states", flush=True)
+        analysis = Analysis(record)
+        tones[ratio] = tdcring.tone(analysis.codes, PERIOD, RIPPLE_HZ)
+        ring_tones[ratio] = tdcring.tone(analysis.ring, PERIOD, RIPPLE_HZ)
+        misses += analysis.counter_misses
+        reading = max(reading, analysis.worst_reading_error)
+        print(f"tdc_psr: Tin/Ts {ratio}: mean D {analysis.ring.mean():.2f} states, ring tone {ring_tones[ratio]:.4f} "
+              f"states, code tone {tones[ratio]:.4f} codes, ring reading within {analysis.worst_reading_error:.2f} "
+              f"states of the code at all {analysis.reading_errors.size} Starts", flush=True)
         if ratio == RATIOS[0]:
             tst_forward, tst_backward = record.state_times()
             power = record.power(record.starts[WARMUP], record.starts[-1])
@@ -79,18 +115,22 @@ def main():
     tst = 0.5 * (tst_forward + tst_backward)
     tiro = tdccode.STATES * tst
     advance = ((2 * RATIOS[0] - 1) * PERIOD / tiro) % 1.0
-    spicerun.figure("rejection_db", 20 * np.log10(tones[RATIOS[1]] / tones[RATIOS[0]]))
+    spicerun.figure("rejection_db", rejection(ring_tones[RATIOS[0]], ring_tones[RATIOS[1]]))
+    spicerun.figure("rejection_code_db", rejection(tones[RATIOS[0]], tones[RATIOS[1]]))
+    spicerun.figure("tone_046_states", ring_tones[RATIOS[0]])
+    spicerun.figure("tone_095_states", ring_tones[RATIOS[1]])
+    spicerun.figure("tone_046_codes", tones[RATIOS[0]])
+    spicerun.figure("tone_095_codes", tones[RATIOS[1]])
+    spicerun.figure("reading_error_states", reading)
     spicerun.figure("tst_ps", tst * 1e12)
     spicerun.figure("power_mw", power * 1e3)
     spicerun.figure("tst_forward_ps", tst_forward * 1e12)
     spicerun.figure("tst_backward_ps", tst_backward * 1e12)
     spicerun.figure("tiro_ps", tiro * 1e12)
     spicerun.figure("deadzone_advance_turns", advance)
-    spicerun.figure("tone_046_codes", tones[RATIOS[0]])
-    spicerun.figure("tone_095_codes", tones[RATIOS[1]])
-    spicerun.figure("rejection_ring_db", 20 * np.log10(ring_tones[RATIOS[1]] / ring_tones[RATIOS[0]]))
     spicerun.figure("counter_misses", misses)
     spicerun.figure("cycles", cycles)
+    spicerun.figure("step_ps", step * 1e12)
     spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 

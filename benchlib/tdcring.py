@@ -77,6 +77,62 @@ def fractional_position(moments, positions, when):
     return positions[index] + step * fraction
 
 
+def turning_phase(moments, positions, after, points=4):
+    """Ring phase at the first backward-to-forward turn after each moment, in states.
+
+    A crossing's phase is the boundary between the two states it joins, the
+    higher of them. A line through the last few backward crossings and one
+    through the first few forward crossings meet at the turn, so the reading
+    needs no model of the mode switch itself. Rising and falling node edges
+    alternate at unequal speeds, so an even count of points averages them.
+    """
+    moments = np.asarray(moments, dtype=float)
+    positions = np.asarray(positions)
+    if moments.shape != positions.shape or moments.size < 2 * points + 2 or points < 2:
+        raise RingError("the track is too short to read a turn")
+    steps = np.diff(positions)
+    times = moments[1:]
+    phases = np.maximum(positions[1:], positions[:-1]).astype(float)
+    turns = np.nonzero((steps[:-1] < 0) & (steps[1:] > 0))[0]
+    readings = []
+    for moment in np.atleast_1d(np.asarray(after, dtype=float)):
+        later = turns[times[turns + 1] > moment]
+        if later.size == 0:
+            raise RingError(f"the ring never turns forward after {moment:.4g} s")
+        turn = later[0]
+        backward = np.arange(turn - points + 1, turn + 1)
+        forward = np.arange(turn + 1, turn + 1 + points)
+        if backward[0] < 0 or forward[-1] >= steps.size or np.any(steps[backward] > 0) or np.any(steps[forward] < 0):
+            raise RingError(f"the turn after {moment:.4g} s has fewer than {points} steady crossings on a side")
+
+        # Meet the two lines
+        slope_back, level_back = np.polyfit(times[backward], phases[backward], 1)
+        slope_fore, level_fore = np.polyfit(times[forward], phases[forward], 1)
+        if not slope_back < 0 < slope_fore:
+            raise RingError(f"the turn after {moment:.4g} s is not a backward run followed by a forward one")
+        meeting = (level_fore - level_back) / (slope_back - slope_fore)
+        readings.append(level_back + slope_back * meeting)
+    return np.array(readings)
+
+
+def reading_errors(codes, readings, span=tdccode.SPAN):
+    """Departure of each ring reading from the code sampled at the same Start, in states.
+
+    The codes are decoded positions modulo span. Their common offset from the
+    readings (counter start, the ring's motion between reading and sampling,
+    half a state of quantisation) is taken out as the median.
+    """
+    codes = np.asarray(codes, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    if codes.ndim != 1 or codes.shape != readings.shape or codes.size < 2:
+        raise RingError("codes and ring readings must be two records of one length, at least two each")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(readings))):
+        raise RingError("a code or ring reading is not finite")
+    residual = (codes - readings - codes[0] + readings[0] + span / 2) % span - span / 2
+    residual -= np.median(residual)
+    return (residual + span / 2) % span - span / 2
+
+
 def state_time(moments, positions, windows):
     """Mean state time over windows of steady motion, and the direction found.
 

@@ -188,3 +188,31 @@ def test_largest_gap_wraps_around_the_turn():
     assert tdcring.largest_gap([-5, 40], 100) == pytest.approx(55)
     with pytest.raises(RingError):
         tdcring.largest_gap([], 100)
+
+
+def test_reading_errors_known_answer():
+    print("checking ring readings against codes a quarter state and a turn offset away")
+    readings = 1000.3 + np.cumsum(np.full(12, -3.37))
+    codes = (np.floor(readings) + 88) % tdccode.SPAN
+    errors = tdcring.reading_errors(codes, readings)
+    assert tdcring.worst(errors)[0] < 1.0
+    assert np.allclose(errors, (np.floor(readings) - readings) - np.median(np.floor(readings) - readings))
+
+
+def test_reading_errors_catch_a_wrong_turn_and_a_swapped_sign():
+    print("checking that a turn slip or a reversed code is caught")
+    readings = 40.6 + np.cumsum(np.full(12, 2.9))
+    codes = np.floor(readings) % tdccode.SPAN
+    slipped = codes.copy()
+    slipped[7] = (slipped[7] + tdccode.STATES) % tdccode.SPAN
+    assert tdcring.worst(tdcring.reading_errors(slipped, readings)) == pytest.approx((22.0, 7), abs=1.0)
+    assert tdcring.worst(tdcring.reading_errors(-codes % tdccode.SPAN, readings))[0] > 10
+
+
+def test_reading_errors_reject_garbled_input():
+    with pytest.raises(RingError):
+        tdcring.reading_errors([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(RingError):
+        tdcring.reading_errors([1.0, np.nan, 3.0], [1.0, 2.0, 3.0])
+    with pytest.raises(RingError):
+        tdcring.reading_errors([1.0], [1.0])

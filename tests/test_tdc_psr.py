@@ -1,0 +1,49 @@
+# Tests of the rejection bench's measurement
+import numpy as np
+import pytest
+
+from benches import tdc_psr
+from benchlib import tdcbench
+from benchlib import tdcring
+from test_tdcbench import synthetic_record
+
+VDD = 0.7
+CAPTURE = 0.8e-9
+
+
+def test_analysis_reads_the_ring_and_the_codes(tmp_path):
+    print("reading D from the ring and the codes of a synthetic record")
+    path, _ = synthetic_record(tmp_path, cycles=9)
+    record = tdcbench.Record(path, VDD)
+    analysis = tdc_psr.Analysis(record, CAPTURE)
+    expected = 0.62e-9 / 30e-12 - 0.38e-9 / 36e-12
+    assert analysis.ring.size == analysis.codes.size == 5
+    assert abs(analysis.ring.mean() - expected) < 0.6
+    assert np.all(np.abs(analysis.ring - analysis.codes) <= 1.0)
+    assert np.all(np.abs(analysis.codes - expected) < 1.5)
+    assert analysis.worst_reading_error < 1.0
+    assert analysis.counter_misses == 0
+
+
+def test_analysis_fails_on_a_garbled_code(tmp_path):
+    print("checking that a turn counter read wrong at one Start fails the bench")
+    path, starts = synthetic_record(tmp_path, cycles=9)
+    table = np.loadtxt(path)
+    time = table[:, 0]
+    first_counter = 2 * (tdcbench.STAGES + 2 + tdcbench.STAGES) + 1
+    window = (time > starts[6] + 0.1e-9) & (time < starts[7])
+    for bit in range(5):
+        column = first_counter + 2 * bit
+        table[window, column] = VDD - table[window, column]
+        table[window, column + 10] = VDD - table[window, column + 10]
+    np.savetxt(path, table)
+    record = tdcbench.Record(path, VDD)
+    with pytest.raises(tdcring.RingError):
+        tdc_psr.Analysis(record, CAPTURE)
+
+
+def test_rejection_known_answer_and_order():
+    assert tdc_psr.rejection(0.1, 1.0) == pytest.approx(20.0)
+    assert tdc_psr.rejection(1.0, 0.1) == pytest.approx(-20.0)
+    with pytest.raises(tdcring.RingError):
+        tdc_psr.rejection(0.0, 1.0)
