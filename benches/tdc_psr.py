@@ -20,7 +20,11 @@ FIRST_START = 1e-9
 
 # One ripple period a point in CI; make tdc-psr asks for 100 cycles at 1 ps
 CYCLES = 25
-STEP = 3e-12
+
+# Largest time step at each point, an eleventh of the state time at tt at 0.46 and a sixteenth at 0.95. The
+# integration error of the state time varies with the supply, so it adds to the tone in proportion to
+# 2 Tin/Ts - 1, as the ripple does, and the 0.95 point needs the finer step.
+STEPS = {0.46: 3e-12, 0.95: 2e-12}
 
 # Largest departure of a ring reading from its sampled code, in states
 READING_TOLERANCE = 1.0
@@ -81,17 +85,20 @@ def count(name, default, least):
 
 def main():
     cycles = count("TDC_PSR_CYCLES", CYCLES, 8)
-    step = float(os.environ.get("TDC_PSR_STEP_PS", STEP * 1e12)) * 1e-12
-    if not 0.1e-12 <= step <= 10e-12:
-        raise spicerun.SimError("TDC_PSR_STEP_PS must lie between 0.1 and 10")
+    steps = dict(STEPS)
+    if "TDC_PSR_STEP_PS" in os.environ:
+        steps = dict.fromkeys(RATIOS, float(os.environ["TDC_PSR_STEP_PS"]) * 1e-12)
+    if not all(0.1e-12 <= step <= 10e-12 for step in steps.values()):
+        raise spicerun.SimError("a time step lies outside 0.1 to 10 ps")
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = spicerun.workdir()
-    print(f"tdc_psr: corner {corner['corner']}, {cycles} cycles at Tin/Ts {RATIOS}, {step * 1e12:.4g} ps steps, "
+    listed = ", ".join(f"{steps[ratio] * 1e12:.4g} ps at {ratio}" for ratio in RATIOS)
+    print(f"tdc_psr: corner {corner['corner']}, {cycles} cycles at Tin/Ts {RATIOS}, steps of {listed}, "
           f"two runs side by side", flush=True)
 
     # Simulate both points
-    jobs = [deck(ratio, cycles, vdd, step) for ratio in RATIOS]
+    jobs = [deck(ratio, cycles, vdd, steps[ratio]) for ratio in RATIOS]
     tdcbench.run_all([(name, text) for name, text, _ in jobs], 60 + 10 * cycles)
     print(f"tdc_psr: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
 
@@ -130,7 +137,8 @@ def main():
     spicerun.figure("deadzone_advance_turns", advance)
     spicerun.figure("counter_misses", misses)
     spicerun.figure("cycles", cycles)
-    spicerun.figure("step_ps", step * 1e12)
+    spicerun.figure("step_046_ps", steps[RATIOS[0]] * 1e12)
+    spicerun.figure("step_095_ps", steps[RATIOS[1]] * 1e12)
     spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 

@@ -216,3 +216,35 @@ def test_reading_errors_reject_garbled_input():
         tdcring.reading_errors([1.0, np.nan, 3.0], [1.0, 2.0, 3.0])
     with pytest.raises(RingError):
         tdcring.reading_errors([1.0], [1.0])
+
+
+def v_turn(turn_phase=10.4, turn_time=1e-9, tst_backward=40e-12, tst_forward=30e-12, down=10, up=10):
+    """Steps of a ring that runs backward from state 20, turns at a given phase and runs forward."""
+    backward = [(turn_time - (boundary - turn_phase) * tst_backward, -1) for boundary in range(20, 20 - down, -1)]
+    forward = [(turn_time + (boundary - turn_phase) * tst_forward, 1) for boundary in range(21 - down, 21 - down + up)]
+    return backward + forward
+
+
+def test_turning_phase_known_answer():
+    print("reading a turn at 10.4 states between 40 ps backward and 30 ps forward steps")
+    time, waves, _ = ring_waves(v_turn(), start=20, stop=1.5e-9)
+    moments, positions = tdcring.ring_track(time, waves, VDD / 2)
+    assert tdcring.turning_phase(moments, positions, [0.5e-9])[0] == pytest.approx(10.4, abs=0.01)
+    time, waves, _ = ring_waves(v_turn(turn_phase=10.8), start=20, stop=1.5e-9)
+    moments, positions = tdcring.ring_track(time, waves, VDD / 2)
+    assert tdcring.turning_phase(moments, positions, [0.5e-9], points=2)[0] == pytest.approx(10.8, abs=0.01)
+
+
+def test_turning_phase_needs_a_forward_turn_and_steady_sides():
+    print("checking that a forward-to-backward turn or a short run is refused")
+    steps = [(moment, -direction) for moment, direction in v_turn()]
+    time, waves, _ = ring_waves(steps, start=0, stop=1.5e-9)
+    moments, positions = tdcring.ring_track(time, waves, VDD / 2)
+    with pytest.raises(RingError):
+        tdcring.turning_phase(moments, positions, [0.5e-9])
+    time, waves, _ = ring_waves(v_turn(down=2), start=20, stop=1.5e-9)
+    moments, positions = tdcring.ring_track(time, waves, VDD / 2)
+    with pytest.raises(RingError):
+        tdcring.turning_phase(moments, positions, [0.1e-9])
+    with pytest.raises(RingError):
+        tdcring.turning_phase(moments[:-1], positions, [0.1e-9])
