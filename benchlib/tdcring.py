@@ -77,7 +77,7 @@ def fractional_position(moments, positions, when):
     return positions[index] + step * fraction
 
 
-def turning_phase(moments, positions, after, points=4):
+def turning_phase(moments, positions, after, points=2):
     """Ring phase at the first backward-to-forward turn after each moment, in states.
 
     A crossing's phase is the boundary between the two states it joins, the

@@ -232,7 +232,7 @@ def test_turning_phase_known_answer():
     assert tdcring.turning_phase(moments, positions, [0.5e-9])[0] == pytest.approx(10.4, abs=0.01)
     time, waves, _ = ring_waves(v_turn(turn_phase=10.8), start=20, stop=1.5e-9)
     moments, positions = tdcring.ring_track(time, waves, VDD / 2)
-    assert tdcring.turning_phase(moments, positions, [0.5e-9], points=2)[0] == pytest.approx(10.8, abs=0.01)
+    assert tdcring.turning_phase(moments, positions, [0.5e-9], points=4)[0] == pytest.approx(10.8, abs=0.01)
 
 
 def test_turning_phase_needs_a_forward_turn_and_steady_sides():
@@ -242,7 +242,7 @@ def test_turning_phase_needs_a_forward_turn_and_steady_sides():
     moments, positions = tdcring.ring_track(time, waves, VDD / 2)
     with pytest.raises(RingError):
         tdcring.turning_phase(moments, positions, [0.5e-9])
-    time, waves, _ = ring_waves(v_turn(down=2), start=20, stop=1.5e-9)
+    time, waves, _ = ring_waves(v_turn(down=1), start=20, stop=1.5e-9)
     moments, positions = tdcring.ring_track(time, waves, VDD / 2)
     with pytest.raises(RingError):
         tdcring.turning_phase(moments, positions, [0.1e-9])
