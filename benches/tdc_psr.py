@@ -21,9 +21,8 @@ FIRST_START = 1e-9
 # One ripple period a point in CI; make tdc-psr asks for 100 cycles at 1 ps
 CYCLES = 25
 
-# Largest time step at each point, an eleventh of the state time at tt at 0.46 and a sixteenth at 0.95. The
-# integration error of the state time varies with the supply, so it adds to the tone in proportion to
-# 2 Tin/Ts - 1, as the ripple does, and the 0.95 point needs the finer step.
+# Largest time step at each point, an eleventh and a sixteenth of the state time at tt. The 0.95 tone moves
+# with the step several times more than the 0.46 one, so that point takes the finer step.
 STEPS = {0.46: 3e-12, 0.95: 2e-12}
 
 # Largest departure of a ring reading from its sampled code, in states
