@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 
 MODEL_CORNERS ?= tt,ss,ff
 
-.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dcc-curve dco spine duty-spread div logic unit-test test clean
+.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dcc-curve dco spine spine-seeds duty-spread div logic unit-test test clean
 
 all: netlists
 
@@ -76,6 +76,11 @@ dco: netlists
 
 spine: netlists
 	$(SIGNOFF) sim $(CONFIG) spine --corner $(CORNER)
+
+# Spine bench on 20 mismatch seeds instead of the sign-off's 10, for the recorded run outside CI
+spine-seeds: export SPINE_SEEDS = 20
+spine-seeds: netlists
+	$(call simulate,spine,$(CORNER))
 
 div: netlists
 	$(SIGNOFF) sim $(CONFIG) div --corner $(CORNER)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Spine duty cycle bench
 import concurrent.futures
+import os
 import re
 import sys
 import time
@@ -16,9 +17,9 @@ from benchlib import spicerun
 from model import duty as duty_search
 
 TARGETS = (4.0e9, 2.0e9)
-# Ten seeds, where the architecture's Benches table gives 20: with the corrector a seed costs about 3 CPU-minutes,
-# and twenty of them at every corner would take the whole sign-off past its time
-SEEDS = range(1, 11)
+# Ten seeds in the sign-off; a recorded run outside it sets SPINE_SEEDS=20
+SEED_VARIABLE = "SPINE_SEEDS"
+DEFAULT_SEEDS = 10
 # The ring starts from its .ic, so the duty is read only after ten whole periods
 SETTLE_PERIODS = 10
 MEASURED_PERIODS = 8
@@ -30,8 +31,11 @@ FIRST_EDGE_PERIODS = 0.8
 THRESHOLD_FREQUENCY = 4.0e9
 DUTY_CODE = duty_search.FIRST_TRIAL
 # Codes of the nominal curve; the first is read after the ring's settling periods
-CURVE_CODES = (32, 0, 8, 16, 24, 40, 48, 56, 63)
-WORKERS = 3
+CURVE_CODES = (32, 0, 16, 24, 40, 48, 63)
+WORKERS = 2
+# Time steps a period at each target, 2.5 ps at both. The spine's edges take as long at either frequency, and at
+# 2.0 GHz a 5 ps step moved a seed's duty by 0.10 % and a 4 ps step by 0.05 %.
+STEPS_PER_PERIOD = {4.0e9: 100, 2.0e9: 200}
 TILE_FARADS = "50f"
 DIVIDER_FARADS = "4f"
 NODES = ["clk_in", "rep1_in", "rep1_out", "rep2_in", "rep2_out", "rep3_in", "rep3_out", "rep4_in", "clk_tile"]
@@ -42,6 +46,17 @@ LEVELS = ["dco.sp", "spine.sp"]
 
 class DutyError(measure.MeasureError):
     pass
+
+
+def seed_list(environment=None):
+    """Seeds 1 to N, N from SPINE_SEEDS (default 10); two or more, so that a sigma exists."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(SEED_VARIABLE, "").strip()
+    if not text:
+        return range(1, DEFAULT_SEEDS + 1)
+    if not text.isdigit() or int(text) < 2:
+        raise DutyError(f"{SEED_VARIABLE}={text!r} is not a whole count of two or more seeds")
+    return range(1, int(text) + 1)
 
 
 def duty_bounds(duties):
@@ -229,36 +244,49 @@ def tag(target):
     return f"{target / 1e9:.0f}ghz"
 
 
+def steps_per_period(target):
+    if target not in STEPS_PER_PERIOD:
+        raise DutyError(f"no time step is set for {target / 1e9:g} GHz")
+    return STEPS_PER_PERIOD[target]
+
+
+def max_step(target):
+    """Largest time step of a chain run at a target frequency, as a SPICE value."""
+    return f"{1e12 / (target * steps_per_period(target)):.4g}p"
+
+
 def chain_run(name, band, fine, duty, target, seed, folder):
     """DCO, adjuster, driver, spine and tile load at one duty code; seed draws threshold mismatch."""
     stop = (FIRST_EDGE_PERIODS + SETTLE_PERIODS + MEASURED_PERIODS + 1.5) / target
-    step = f"{1e12 / (target * dutycurve.STEPS_PER_PERIOD):.4g}p"
-    text = make_deck(f"spine {name}", body(dco_source(band, fine, duty), stop, step), seed, folder)
+    text = make_deck(f"spine {name}", body(dco_source(band, fine, duty), stop, max_step(target)), seed, folder)
     spicerun.run(name, text, folder / name)
     return analyse(folder / name / "spine.txt", spicerun.corner()["vdd"])
 
 
 def main():
     check_levels()
+    seeds = seed_list()
     folder = spicerun.workdir()
     began = time.time()
-    print("spine: DCO (spice/dco.sp) through the duty adjuster, its driver and the spine, every transistor "
-          f"mismatched; at each seed the detector's threshold at {THRESHOLD_FREQUENCY / 1e9:.1f} GHz, the duty at "
+    print(f"spine: DCO (spice/dco.sp) through the duty adjuster, its driver and the spine, every transistor "
+          f"mismatched, seeds {seeds[0]} to {seeds[-1]}; at each seed the "
+          f"detector's threshold at {THRESHOLD_FREQUENCY / 1e9:.1f} GHz, the duty at "
           "code 32, the code the search settles on and a run at that code", flush=True)
     codes = find_codes()
     for target in TARGETS:
-        print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}, duty code {DUTY_CODE}",
-              flush=True)
+        print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}, duty code {DUTY_CODE}, "
+              f"{steps_per_period(target)} time steps a period", flush=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # Nominal curves, open-loop runs at code 32 and detector thresholds
         nominal = {target: pool.submit(dutycurve.run, f"nominal_{tag(target)}", *codes[target], list(CURVE_CODES),
-                                       target, None, folder) for target in TARGETS}
+                                       target, None, folder, steps_per_period(target))
+                   for target in TARGETS}
         opened = {(target, seed): pool.submit(chain_run, f"seed{seed}_{tag(target)}_open", *codes[target],
                                               DUTY_CODE, target, seed, folder)
-                  for target in TARGETS for seed in SEEDS}
+                  for target in TARGETS for seed in seeds}
         detected = {seed: pool.submit(dccdetect.threshold, THRESHOLD_FREQUENCY, seed, folder,
-                                      f"detect_{tag(THRESHOLD_FREQUENCY)}_seed{seed}") for seed in SEEDS}
+                                      f"detect_{tag(THRESHOLD_FREQUENCY)}_seed{seed}") for seed in seeds}
         nominal = {target: future.result() for target, future in nominal.items()}
         opened = {key: future.result() for key, future in opened.items()}
         detected = {seed: future.result()["threshold_pct"] for seed, future in detected.items()}
@@ -270,17 +298,19 @@ def main():
             print(f"spine: nominal {tag(target)} at clk_tile: " +
                   ", ".join(f"code {code} {duty:.2f} %" for code, duty in sorted(zip(curve.codes, curve.tile))),
                   flush=True)
-            for seed in SEEDS:
+            for seed in seeds:
                 seed_duty = seed_curve(curve.codes, curve.tile, opened[(target, seed)]["clk_tile"]["duty"])
                 settled[(target, seed)] = settled_code(seed_duty, detected[seed])
+        # Keep the open run of a seed that settles at code 32, because its final run would be the same deck
         final = {key: pool.submit(chain_run, f"seed{key[1]}_{tag(key[0])}_final", *codes[key[0]], code, key[0],
                                   key[1], folder)
-                 for key, code in settled.items()}
+                 for key, code in settled.items() if code != DUTY_CODE}
         final = {key: future.result() for key, future in final.items()}
+        final.update({key: opened[key] for key, code in settled.items() if code == DUTY_CODE})
 
     # Statistics over the seeds
-    corrected = {target: [final[(target, seed)]["clk_tile"]["duty"] for seed in SEEDS] for target in TARGETS}
-    uncorrected = {target: [opened[(target, seed)]["clk_tile"]["duty"] for seed in SEEDS] for target in TARGETS}
+    corrected = {target: [final[(target, seed)]["clk_tile"]["duty"] for seed in seeds] for target in TARGETS}
+    uncorrected = {target: [opened[(target, seed)]["clk_tile"]["duty"] for seed in seeds] for target in TARGETS}
     swings = []
     slews = {node: [] for node in REPEATER_INPUTS + ["clk_tile"]}
     for found in list(opened.values()) + list(final.values()):
@@ -288,14 +318,14 @@ def main():
             slews[node].append(found[node]["slew"])
             swings.append(found[node]["swing"])
     for target in TARGETS:
-        for seed in SEEDS:
-            print(f"spine: {tag(target)} seed {seed}: duty {uncorrected[target][seed - SEEDS[0]]:.3f} % at code "
+        for seed in seeds:
+            print(f"spine: {tag(target)} seed {seed}: duty {uncorrected[target][seed - seeds[0]]:.3f} % at code "
                   f"{DUTY_CODE}, detector threshold {detected[seed]:.3f} %, code {settled[(target, seed)]}, "
-                  f"duty {corrected[target][seed - SEEDS[0]]:.3f} %", flush=True)
+                  f"duty {corrected[target][seed - seeds[0]]:.3f} %", flush=True)
         before, after = np.array(uncorrected[target]), np.array(corrected[target])
-        thresholds = np.array([detected[seed] for seed in SEEDS])
-        chosen = [settled[(target, seed)] for seed in SEEDS]
-        print(f"spine: {target / 1e9:.1f} GHz over {len(SEEDS)} seeds: at code {DUTY_CODE} duty mean {before.mean():.3f} %, "
+        thresholds = np.array([detected[seed] for seed in seeds])
+        chosen = [settled[(target, seed)] for seed in seeds]
+        print(f"spine: {target / 1e9:.1f} GHz over {len(seeds)} seeds: at code {DUTY_CODE} duty mean {before.mean():.3f} %, "
               f"sigma {before.std(ddof=1):.3f} %; detector threshold mean {thresholds.mean():.3f} %, sigma "
               f"{thresholds.std(ddof=1):.3f} %; settled codes {min(chosen)} to {max(chosen)}; corrected duty mean "
               f"{after.mean():.3f} %, sigma {after.std(ddof=1):.3f} %, from {after.min():.3f} to {after.max():.3f} %",
@@ -313,7 +343,7 @@ def main():
     spicerun.figure("open_duty_high_pct", open_high)
     spicerun.figure("swing_min_v", min(swings))
     spicerun.figure("slew_max_ps", slew * 1e12)
-    spicerun.figure("power_4ghz_mw", final[(TARGETS[0], SEEDS[0])]["power"] * 1e3)
+    spicerun.figure("power_4ghz_mw", final[(TARGETS[0], seeds[0])]["power"] * 1e3)
     spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 

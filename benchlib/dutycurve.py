@@ -16,6 +16,8 @@ SPARE_PERIODS = 2
 LINE_EDGE = 10e-12
 # Largest time step, as a share of the period: 200 steps a cycle, as for jitter
 STEPS_PER_PERIOD = 200
+# Coarsest step a caller may ask for, as for frequency
+FEWEST_STEPS = 50
 TILE_FARADS = "50f"
 DIVIDER_FARADS = "4f"
 LEVELS = ["dco.sp", "spine.sp"]
@@ -69,12 +71,14 @@ def line_sources(codes, target):
     return "\n".join(lines)
 
 
-def body(band, fine, codes, target):
+def body(band, fine, codes, target, steps_per_period=STEPS_PER_PERIOD):
     """DCO at a band and fine code, its spine and tile load, with the duty lines stepped through the codes."""
     code_lines = "\n".join(f"R{name} {name} {'vdd_dco' if bit else '0'} {{{dcotune.CODE_OHMS}*rscale}}"
                            for name, bit in zip(dcotune.line_names(), dcotune.code_bits(band, fine)))
+    if steps_per_period < FEWEST_STEPS:
+        raise CurveError(f"{steps_per_period} time steps a period is too coarse")
     stop = slots(codes, target)[-1][1]
-    step = 1.0 / (target * STEPS_PER_PERIOD)
+    step = 1.0 / (target * steps_per_period)
     return f"""
 Vdco vdd_dco 0 {{vdd}}
 Vspine vdd_spine 0 {{vdd}}
@@ -141,13 +145,13 @@ def analyse(path, codes, target, vdd):
     return Curve(codes=list(codes), tile=tile_duty, spine=spine_duty, frequency=frequency, slews=slews)
 
 
-def run(name, band, fine, codes, target, seed=None, folder=None):
+def run(name, band, fine, codes, target, seed=None, folder=None, steps_per_period=STEPS_PER_PERIOD):
     """One transient that steps the duty code through codes; seed draws threshold mismatch."""
     vdd = spicerun.corner()["vdd"]
     folder = (folder or spicerun.workdir()) / name
     title = f"Duty against code {name}"
-    text = spicerun.deck(title, body(band, fine, codes, target), includes=LEVELS, mismatch=seed is not None,
-                         seed=seed)
+    text = spicerun.deck(title, body(band, fine, codes, target, steps_per_period), includes=LEVELS,
+                         mismatch=seed is not None, seed=seed)
     spicerun.run(name, text, folder)
     return analyse(folder / "duty.txt", codes, target, vdd)
 

@@ -155,3 +155,11 @@ def test_summary_sees_a_falling_step_and_gaps():
     assert found["largest_step"] == pytest.approx(1.5)
     with pytest.raises(dutycurve.CurveError):
         dutycurve.summary([0, 2], [40.0, 41.0])
+
+
+def test_body_takes_a_coarser_step_and_refuses_too_coarse_a_one():
+    print("deck body at 100 steps a period; 49 steps must fail")
+    text = dutycurve.body(20, 64, [30, 31], TARGET, steps_per_period=100)
+    assert re.search(r"(?m)^tran 2\.5000e-12 \S+ 0 2\.5000e-12 uic$", text)
+    with pytest.raises(dutycurve.CurveError):
+        dutycurve.body(20, 64, [30, 31], TARGET, steps_per_period=49)

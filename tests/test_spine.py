@@ -11,6 +11,33 @@ import pytest
 from benches import spine
 
 
+def test_seed_list_from_the_environment():
+    print("seeds 1 to 10 by default, 1 to 20 with SPINE_SEEDS=20")
+    assert list(spine.seed_list({})) == list(range(1, 11))
+    assert list(spine.seed_list({"SPINE_SEEDS": ""})) == list(range(1, 11))
+    assert list(spine.seed_list({"SPINE_SEEDS": "20"})) == list(range(1, 21))
+    assert list(spine.seed_list({"SPINE_SEEDS": " 2 "})) == [1, 2]
+
+
+def test_seed_list_garbled():
+    print("a seed count that is not a whole number of two or more must fail")
+    for text in ("1", "0", "-3", "2.5", "twenty", "1e1"):
+        with pytest.raises(spine.DutyError):
+            spine.seed_list({"SPINE_SEEDS": text})
+
+
+def test_max_step_at_each_frequency():
+    print("2.5 ps at 4.0 GHz (100 steps a period) and at 2.0 GHz (200 steps)")
+    assert spine.max_step(4.0e9) == "2.5p"
+    assert spine.max_step(2.0e9) == "2.5p"
+    assert spine.steps_per_period(4.0e9) == 100 and spine.steps_per_period(2.0e9) == 200
+    assert "tran 2.5p 5.0000e-09 0 2.5p uic" in spine.body("", 5e-9, spine.max_step(4.0e9))
+    print("a frequency without a step of its own must fail")
+    for target in (3.0e9, 0.0):
+        with pytest.raises(spine.DutyError):
+            spine.max_step(target)
+
+
 def test_duty_bounds_known_answer():
     print("bounds of two seed sets at two frequencies")
     wide = [48.0, 50.0, 52.0]  # mean 50, sigma 2
