@@ -17,7 +17,7 @@ from benchlib import spicerun
 from model import duty as duty_search
 
 TARGETS = (4.0e9, 2.0e9)
-# Ten seeds in the sign-off; a recorded run outside it sets SPINE_SEEDS=20
+# Seeds in the sign-off, raised by SPINE_SEEDS for the recorded 20-seed run outside it
 SEED_VARIABLE = "SPINE_SEEDS"
 DEFAULT_SEEDS = 10
 # The ring starts from its .ic, so the duty is read only after ten whole periods
