@@ -19,7 +19,7 @@ To run the bench on 20 seeds, type `make spine-seeds CORNER=tt`, which is `SPINE
 
 ## Why 2.0 GHz keeps 2.5 ps
 
-A first try ran 100 steps a period at both frequencies (5 ps at 2.0 GHz). At 4.0 GHz every seed's corrected duty stayed within 0.032 % of the bench before, but at 2.0 GHz the duty at the same code moved by up to 0.103 %. Resampling the 2.5 ps output of that seed at 5 ps moved its duty by only 0.008 %, so the error is in the simulation, not in reading the crossings. The same decks at 4 ps (125 steps a period) still moved by up to 0.048 %.
+A first try ran 100 steps a period at both frequencies (5 ps at 2.0 GHz). At 4.0 GHz every seed's corrected duty stayed within 0.032 % of the bench before, but at 2.0 GHz the duty at the same code moved by up to 0.103 %. Resampling the 2.5 ps output of that seed (seed 5) at 5 ps moved its duty by only 0.008 %, so the error is in the simulation, not in reading the crossings. The same decks at 4 ps (125 steps a period) still moved by up to 0.048 %.
 
 Duty at `clk_tile` at 2.0 GHz, tt, by largest time step (transistors, schematic, same seed and code in each row):
 
@@ -36,7 +36,7 @@ Duty at `clk_tile` at 2.0 GHz, tt, by largest time step (transistors, schematic,
 | 9 | 50.583 % | 50.540 % | 50.563 % | 30 | 49.225 % | 49.182 % | 49.230 % |
 | 10 | 49.041 % | 49.005 % | 49.021 % | 34 | 49.785 % | 49.720 % | 49.756 % |
 
-The 2.5 ps column is the bench before the change (`signoff sim signoff/pll.toml spine --corner tt` at commit 45c949f, with two ngspice runs at a time). The 5 ps column is the first try through the same command. The 4 ps column reran the 5 ps decks with only the step changed, one at a time, outside the sign-off. The 5 ps run of seed 3 settled at code 37, so its code-36 deck was not run at 5 or 4 ps.
+The 2.5 ps column is the bench before the change (`signoff sim signoff/pll.toml spine --corner tt` at commit 45c949f, with two ngspice runs at a time). The 5 ps column is the first try through the same command, on an uncommitted copy of the bench with 100 steps a period at both frequencies and seven curve codes. The 4 ps column reran the 5 ps decks with only the step changed, one at a time, outside the sign-off. The 5 ps run of seed 3 settled at code 37, so its code-36 deck was not run at 5 or 4 ps.
 
 A seed can also change its code at any step. At 2.0 GHz seed 6 reads 50.126 % at code 32 against a threshold of 50.123 %, so 4 ps (50.109 %) would move it from code 31 to 32, and 5 ps moved seed 3 from code 36 to 37 (its duty at code 37 lies 0.03 % above its threshold). A step of 2.5 ps at 2.0 GHz runs the same decks as before, so those codes cannot move.
 
@@ -46,7 +46,7 @@ Dropping codes 8 and 56 leaves the curve rising at every read code. At those two
 
 ## Comparison with the bench before the change
 
-Both benches ran through `signoff sim signoff/pll.toml spine --corner C` on transistors (schematic netlists) with seeds 1 to 10: the bench before at commit 45c949f, the bench now at commit 8b1da97. The detector's threshold runs are unchanged, so every seed's threshold is the same in both. At 2.0 GHz the decks are the same as before, and every figure repeats to the last digit. At 4.0 GHz the coarser step lowers every seed's duty by 0.001 to 0.032 %, and no seed changes its code.
+Both benches ran through `signoff sim signoff/pll.toml spine --corner C` on transistors (schematic netlists) with seeds 1 to 10: the bench before at commit 45c949f, the bench now at commit 8b1da97. The detector's threshold runs are unchanged, so every seed's threshold is the same in both. At 2.0 GHz the chain runs' decks are the same as before, and every seed's duty and code repeat to the last digit. At 4.0 GHz the coarser step lowers every seed's duty by 0.001 to 0.032 %, and no seed changes its code.
 
 | Figure | tt before | tt now | ss before | ss now |
 |---|---|---|---|---|
@@ -118,7 +118,7 @@ The bench before was not run at ff on this machine. The whole sign-off of commit
 
 ## CPU time
 
-`cpu_minutes` as the bench printed it, on transistors (schematic), while other engineers' simulations kept the machine's load average between 7 and 11:
+`cpu_minutes` as the bench printed it, on transistors (schematic), while other simulations kept the machine's load average between 7 and 11:
 
 | Bench | Corner | CPU time | How it ran |
 |---|---|---|---|
@@ -129,10 +129,18 @@ The bench before was not run at ff on this machine. The whole sign-off of commit
 | now (8b1da97) | ss | 19.06 min | one ngspice run at a time |
 | now (8b1da97) | ff | 19.63 min | one ngspice run at a time |
 
-The bench now takes 22 to 28 % less CPU time than before at the same corner and load. The bench before took 26.5 CPU-minutes here where 51.6 / 2.3 = 22.4 was expected, so the load adds about a fifth, and on that scale the bench now takes 16 to 17 CPU-minutes a corner. The runs at 2.0 GHz (its curve and its 20 chain runs) now take about half of the bench's time, judged by the run folders' times at tt. They are the largest cost left, and a coarser step there moves seeds' duties and codes (see above).
-
-
+The bench now takes 22 to 28 % less CPU time than before at the same corner under similar load. The bench before took 26.5 CPU-minutes here where 51.6 / 2.3 = 22.4 was expected, so the load adds about a fifth, and on that scale the bench now takes 16 to 17 CPU-minutes a corner. The runs at 2.0 GHz (its curve and its 20 chain runs) now take about half of the bench's time, judged by the run folders' times at tt. They are the largest cost left, and a coarser step there moves seeds' duties and codes (see above).
 
 ## 20 seeds
 
-`make spine-seeds CORNER=tt` was started at commit 8b1da97 and had not finished when this note was written.
+`make spine-seeds CORNER=tt` at commit 5da0b92 (the bench of 8b1da97), transistors (schematic netlists), seeds 1 to 20, two ngspice runs at a time, took 35.06 CPU-minutes. Seeds 1 to 10 repeated the 10-seed run exactly.
+
+| Figure | 4.0 GHz | 2.0 GHz |
+|---|---|---|
+| duty at code 32, mean and sigma | 50.356 %, 1.224 % | 49.740 %, 0.878 % |
+| detector threshold, mean and sigma | 50.086 %, 0.034 % | 50.086 %, 0.034 % |
+| settled codes | 26 to 37 | 29 to 36 |
+| corrected duty, mean and sigma | 49.811 %, 0.379 % | 49.785 %, 0.322 % |
+| corrected duty, lowest and highest seed | 49.087 %, 50.668 % | 48.932 %, 50.481 % |
+
+The bench gave `duty_low_pct` = 48.675 % and `duty_high_pct` = 50.948 %, against 48.842 % and 50.619 % from seeds 1 to 10. Settled codes at 4.0 GHz for seeds 11 to 20 were 29, 29, 34, 31, 28, 30, 34, 27, 28, 31, and at 2.0 GHz 31, 33, 31, 32, 30, 33, 36, 29, 32, 32. Every settled code lies between 16 and 48, where the curve is read every 8 codes.
