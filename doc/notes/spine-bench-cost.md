@@ -133,7 +133,7 @@ The bench now takes 22 to 28 % less CPU time than before at the same corner unde
 
 ## 20 seeds
 
-`make spine-seeds CORNER=tt` at commit 5da0b92 (the bench of 8b1da97), transistors (schematic netlists), seeds 1 to 20, two ngspice runs at a time, took 35.06 CPU-minutes. Seeds 1 to 10 repeated the 10-seed run exactly.
+`make spine-seeds CORNER=tt` on the bench of commit 5da0b92 (that of 8b1da97 with one comment changed), transistors (schematic netlists), seeds 1 to 20, two ngspice runs at a time, took 35.06 CPU-minutes. Seeds 1 to 10 repeated the 10-seed run exactly.
 
 | Figure | 4.0 GHz | 2.0 GHz |
 |---|---|---|
