@@ -46,7 +46,7 @@ Dropping codes 8 and 56 leaves the curve rising at every read code. At those two
 
 ## Comparison with the bench before the change
 
-Both benches ran through `signoff sim signoff/pll.toml spine --corner C` on transistors (schematic netlists) with seeds 1 to 10: the bench before at commit 45c949f, the bench now at commit 8b1da97. The detector's threshold runs are unchanged, so every seed's threshold is the same in both. At 2.0 GHz the chain runs' decks are the same as before, and every seed's duty and code repeat to the last digit. At 4.0 GHz the coarser step lowers every seed's duty by 0.001 to 0.032 %, and no seed changes its code.
+Both benches ran through `signoff sim signoff/pll.toml spine --corner C` on transistors (schematic netlists) with seeds 1 to 10: the bench before at commit 45c949f, the bench now at commit 8b1da97. The detector's threshold runs are unchanged, so every seed's threshold is the same in both. At 2.0 GHz the chain runs' decks are the same as before, and every seed's duty and code repeat to the last digit. At 4.0 GHz the coarser step lowers every seed's duty by 0.001 to 0.032 %, and no seed changes its code at tt or ss.
 
 | Figure | tt before | tt now | ss before | ss now |
 |---|---|---|---|---|
@@ -114,7 +114,30 @@ At ss:
 | ss | 48.930 % | 50.790 % | 28, 29, 39, 39, 34, 34, 37, 28, 26, 32 | 30, 32, 37, 37, 35, 34, 37, 31, 30, 34 |
 | ff | 48.922 % | 50.562 % | 28, 31, 35, 36, 32, 31, 35, 30, 28, 32 | 29, 33, 37, 37, 33, 31, 36, 32, 30, 35 |
 
-The bench before was not run at ff on this machine. The whole sign-off of commit 4f1e095 gave 48.84 % and 50.58 % there on the slower machine, 0.08 % lower and 0.02 % higher than now. At ff five seeds at 2.0 GHz lie within 0.016 % of a code's boundary (seed 6 within 0.004 % at code 32). The curve's codes are now read in another order, so each is read after a step from another code, and the 2.0 GHz curve moved by up to 0.01 % at tt and ss. That is enough to move such a seed by one code, so the difference at ff may come from the curve as well as from the machine.
+At ff the bench before (commit 45c949f, two ngspice runs at a time, 25.17 CPU-minutes) gave 48.842 % and 50.580 %, as in the whole sign-off of 4f1e095. Every seed at 2.0 GHz repeated exactly, and nine seeds at 4.0 GHz agreed within 0.028 %. Seed 8 at 4.0 GHz moved from code 29 to 30 and its corrected duty from 49.317 to 49.707 %: its duty at code 30 lies only 0.02 % from its threshold, and the coarser step moved it across. That seed raised `duty_low_pct` by 0.081 %, beyond the 0.05 % that the comparison allows, so the check does not hold at ff. The bench is not wrong in either run, because a threshold that close to a code's duty makes either code a correct outcome of the search, but a step change at 4.0 GHz can move such a seed at any corner.
+
+| Frequency | Seed | Threshold | Duty at code 32, before and now | Code, before and now | Corrected duty, before and now | Difference |
+|---|---|---|---|---|---|---|
+| 4.0 GHz | 1 | 50.006 % | 51.328, 51.313 % | 28, 28 | 49.924, 49.890 % | -0.034 % |
+| 4.0 GHz | 2 | 50.126 % | 50.345, 50.327 % | 31, 31 | 49.544, 49.551 % | +0.007 % |
+| 4.0 GHz | 3 | 50.084 % | 48.705, 48.702 % | 35, 35 | 49.878, 49.892 % | +0.014 % |
+| 4.0 GHz | 4 | 50.096 % | 48.290, 48.280 % | 36, 36 | 49.864, 49.892 % | +0.028 % |
+| 4.0 GHz | 5 | 50.066 % | 49.925, 49.897 % | 32, 32 | 49.925, 49.897 % | -0.028 % |
+| 4.0 GHz | 6 | 50.102 % | 50.221, 50.256 % | 31, 31 | 49.907, 49.899 % | -0.008 % |
+| 4.0 GHz | 7 | 50.099 % | 48.640, 48.649 % | 35, 35 | 49.766, 49.763 % | -0.003 % |
+| 4.0 GHz | 8 | 50.145 % | 50.899, 50.872 % | 29, 30 | 49.317, 49.707 % | +0.390 % |
+| 4.0 GHz | 9 | 50.091 % | 51.291, 51.267 % | 28, 28 | 49.109, 49.076 % | -0.033 % |
+| 4.0 GHz | 10 | 50.121 % | 49.872, 49.849 % | 32, 32 | 49.872, 49.849 % | -0.023 % |
+| 2.0 GHz | 1 | 50.006 % | 50.852, 50.852 % | 29, 29 | 49.836, 49.836 % | +0.000 % |
+| 2.0 GHz | 2 | 50.126 % | 49.587, 49.587 % | 33, 33 | 49.963, 49.963 % | +0.000 % |
+| 2.0 GHz | 3 | 50.084 % | 47.905, 47.905 % | 37, 37 | 49.745, 49.745 % | +0.000 % |
+| 2.0 GHz | 4 | 50.096 % | 48.203, 48.203 % | 37, 37 | 50.097, 50.097 % | +0.000 % |
+| 2.0 GHz | 5 | 50.066 % | 49.349, 49.349 % | 33, 33 | 49.702, 49.702 % | +0.000 % |
+| 2.0 GHz | 6 | 50.102 % | 50.106, 50.106 % | 31, 31 | 49.763, 49.763 % | +0.000 % |
+| 2.0 GHz | 7 | 50.099 % | 48.244, 48.244 % | 36, 36 | 49.741, 49.741 % | +0.000 % |
+| 2.0 GHz | 8 | 50.145 % | 49.785, 49.785 % | 32, 32 | 49.785, 49.785 % | +0.000 % |
+| 2.0 GHz | 9 | 50.091 % | 50.464, 50.464 % | 30, 30 | 49.046, 49.046 % | +0.000 % |
+| 2.0 GHz | 10 | 50.121 % | 48.642, 48.642 % | 35, 35 | 49.743, 49.743 % | +0.000 % |
 
 ## CPU time
 
@@ -128,6 +151,7 @@ The bench before was not run at ff on this machine. The whole sign-off of commit
 | now (8b1da97) | tt | 20.54 min | one ngspice run at a time |
 | now (8b1da97) | ss | 19.06 min | one ngspice run at a time |
 | now (8b1da97) | ff | 19.63 min | one ngspice run at a time |
+| before (45c949f) | ff | 25.17 min | two ngspice runs at a time |
 
 The bench now takes 22 to 28 % less CPU time than before at the same corner under similar load. The bench before took 26.5 CPU-minutes here where 51.6 / 2.3 = 22.4 was expected, so the load adds about a fifth, and on that scale the bench now takes 16 to 17 CPU-minutes a corner. The runs at 2.0 GHz (its curve and its 20 chain runs) now take about half of the bench's time, judged by the run folders' times at tt. They are the largest cost left, and a coarser step there moves seeds' duties and codes (see above).
 
