@@ -114,7 +114,7 @@ At ss:
 | ss | 48.930 % | 50.790 % | 28, 29, 39, 39, 34, 34, 37, 28, 26, 32 | 30, 32, 37, 37, 35, 34, 37, 31, 30, 34 |
 | ff | 48.922 % | 50.562 % | 28, 31, 35, 36, 32, 31, 35, 30, 28, 32 | 29, 33, 37, 37, 33, 31, 36, 32, 30, 35 |
 
-At ff the bench before (commit 45c949f, two ngspice runs at a time, 25.17 CPU-minutes) gave 48.842 % and 50.580 %, as in the whole sign-off of 4f1e095. Every seed at 2.0 GHz repeated exactly, and nine seeds at 4.0 GHz agreed within 0.028 %. Seed 8 at 4.0 GHz moved from code 29 to 30 and its corrected duty from 49.317 to 49.707 %: its duty at code 30 lies only 0.02 % from its threshold, and the coarser step moved it across. That seed raised `duty_low_pct` by 0.081 %, beyond the 0.05 % that the comparison allows, so the check does not hold at ff. The bench is not wrong in either run, because a threshold that close to a code's duty makes either code a correct outcome of the search, but a step change at 4.0 GHz can move such a seed at any corner.
+At ff the bench before (commit 45c949f, two ngspice runs at a time, 25.17 CPU-minutes) gave 48.842 % and 50.580 %, as in the whole sign-off of 4f1e095. Every seed at 2.0 GHz repeated exactly, and the other nine seeds at 4.0 GHz agreed within 0.034 %. Seed 8 at 4.0 GHz moved from code 29 to 30 and its corrected duty from 49.317 to 49.707 %: its duty at code 30 lies only 0.02 % from its threshold, and the coarser step moved it across. That seed raised `duty_low_pct` by 0.081 %, beyond the 0.05 % that the comparison allows, so the check does not hold at ff. The bench is not wrong in either run, because a threshold that close to a code's duty makes either code a correct outcome of the search, but a step change at 4.0 GHz can move such a seed at any corner.
 
 | Frequency | Seed | Threshold | Duty at code 32, before and now | Code, before and now | Corrected duty, before and now | Difference |
 |---|---|---|---|---|---|---|
