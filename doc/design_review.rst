@@ -7,7 +7,11 @@ failing case and fixed in the architecture before the circuits were drawn. A
 second reading of the architecture and the specification found the cases S1
 to S4. The first closed loop was reviewed as built (cases B1 to B8), and the
 revised architecture was read again against the specification and the
-measured figures (cases P1 to P6). No requirement was eased for any of them.
+measured figures (cases P1 to P6). The build with the model, the logic bench
+and the droop hold was read and measured (cases M1 to M9), the plan revised
+after it was read again (cases Q1 to Q5), and the build with the duty-cycle
+corrector was read and measured (cases D1 to D3). No requirement was eased for
+any of them.
 
 The last column names the test or run that covers the finding. Where that run
 does not exist yet, it names the key in ``signoff/pending`` under which it is
@@ -554,3 +558,39 @@ last column names its key in ``signoff/pending``.
      - serious
      - ``cal_error`` only after the far-rail count misses in three windows.
      - ``band_search_three_windows``
+   * - D1
+     - Tracking in lock crosses the 31/32 carry of the duty code. Stepped
+       between 31 and 32 at eight phases of the 4.0 GHz clock, the shortest
+       period at ``clk_tile`` was 0.9959 T with every line switched together,
+       0.9864 T (tt) and 0.9876 T (ss) with the top line 10 ps late, and
+       0.9717 T (tt) with it 30 ps late.
+     - serious
+     - The logic drives the duty lines Gray-coded from flip-flops, one line
+       a step, and a register bank on ``clk_div`` (``spice/duty_sync.sp``)
+       captures them, decodes them and updates all six binary lines on one
+       edge, placed in the adjuster's quiet time before ring4 rises
+       (``doc/notes/dcc-duty-step.md``).
+     - ``droop`` bench: the code stepped 31 to 32 and back with the top Gray
+       line 30 ps late or early at eight phases, row
+       ``duty_step_min_period`` and its goal of at least 0.995 T at every
+       corner; ``tests/rtl/duty_lines_tb.sv`` (one line a step)
+   * - D2
+     - The same commit's whole run took 48 minutes (365 CPU-minutes of
+       benches) on one 8-core machine and 85.6 minutes (657) on another, so
+       budgets in CPU-minutes hold only on the machine that measured them,
+       and the rejection bench, the flow and the faults had no room left.
+     - serious
+     - Budgets as shares of one whole run, the whole run within 70 minutes
+       on the machine that runs it; the loop bench in the primary form
+       wherever 24 whole-transistor cycles fit 30 CPU-minutes.
+     - ``doc/cpu_time.md`` from each whole run, every bench beside its share
+       of the run's allowance (``doc/cpu_table.py``); the loop bench's form
+       at each corner in ``doc/notes/loop-primary-form.md``
+   * - D3
+     - A spine-bench seed costs about 3 CPU-minutes on the slower machine,
+       so 20 seeds cannot fit the bench's budget.
+     - minor
+     - Ten seeds in CI, twenty in a recorded run outside it; the bench's cost
+       cut by its time step and curve codes.
+     - ``spine`` bench with 10 seeds in CI; the 20-seed run and the cut's
+       per-seed comparison in ``doc/notes/spine-bench-cost.md``

@@ -13,16 +13,19 @@ BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 SOURCES = {
     "dco": "transistors, oscillator bench",
     "droop": "transistors, oscillator with its duty adjuster and spine",
+    "droop.duty_step_min_period": "transistors, oscillator with its duty adjuster, spine and the duty register bank, the "
+                                  "code stepped 31 to 32 and back with the top Gray line 30 ps late or early at eight "
+                                  "phases",
     "spine": "transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against "
              "the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz",
-    "tdc_psr": "transistors, TDC bench",
+    "tdc_psr": "transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95",
     "tdc_sweep": "transistors, TDC bench",
     "div": "transistors, divider bench",
-    "loop.lock_cycles": "settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator "
-                        "and dividers fitted at the corner, logic in Icarus",
+    "loop.lock_cycles": "settling run of the loop bench: transistor TDC, duty register bank, spine and kit buffers, "
+                        "behavioural oscillator and dividers fitted at the corner, logic in Icarus",
     "loop": "ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus",
-    "loop.model_error_pct": "model replay of the loop bench's lock and step runs against those runs (settling form: "
-                            "transistor TDC, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus)",
+    "loop.model_error_pct": "model replay of the loop bench's settling run against that run (transistor TDC, duty "
+                            "register bank, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus)",
     "model": "phase-domain model fitted to the model bench's transistor block runs at the corner",
     "logic": "logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test",
     "pnr": "logic flow",

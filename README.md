@@ -24,7 +24,7 @@ Two commands do everything on a fresh clone of this repository:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists the leaf cells and runs the closed transistor loop at the typical corner (`CORNER=ss` or `ff` for the others, `SEED=3` for a threshold-mismatch draw). |
+| `make loop` | Netlists the leaf cells and runs the closed transistor loop at the typical corner (`CORNER=ss` or `ff` for the others, `SEED=3` for a threshold-mismatch draw), with the 0.5 % and 1 % frequency step runs that CI leaves out. |
 | `make model` | Measures the blocks on transistors at tt, ss and ff, fits the phase-domain model at each corner, and prints its settling and jitter rows. |
 | `make test` | Builds everything from source, runs the project's tests (`pytest`, the logic testbenches in Icarus, Yosys and Verilator checks), runs the whole sign-off `signoff run signoff/pll.toml`, and prints `signoff/pending`. CI calls it through `.ci/run`. |
 
@@ -32,7 +32,7 @@ The project needs these tools on the path: ngspice 45 with the XSPICE `d_cosim` 
 
 `make loop` and `make model` show the bench's progress lines as they come (a bench runs for 15 minutes to an hour), then the rows that `signoff sim` judged from its figures. They exit with 0 when every row that they judged holds.
 
-Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make tdc-psr`, `make tdc-sweep`, `make div`, `make dcc-curve` (duty against every adjuster code at 4.0 and 2.0 GHz), `make duty-spread` (sigma of duty at `clk_tile` with mismatch on one block at a time) and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
+Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make spine-seeds` (the spine bench with 20 seeds, outside CI), `make tdc-psr` (the rejection bench's 100-cycle records at 1 ps steps, outside CI), `make tdc-sweep`, `make div`, `make dcc-curve` (duty against every adjuster code at 4.0 and 2.0 GHz), `make duty-spread` (sigma of duty at `clk_tile` with mismatch on one block at a time) and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
 
 ## Results
 
@@ -96,19 +96,21 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 
 ## Closed-loop runs
 
-The `loop` bench first measures the blocks at the corner: the band and fractional fine code that put the oscillator at 4.0 GHz with its real loads, its gain a fine code, and the TDC's mean D at Tin/Ts of 0.46 and 0.52, which give `Dtarget` and the state time. A third TDC run at 0.46, driven as the settling run drives it (Start through the kit reference buffer, Stop from the behavioural divider's bridge), gives the path offset between the pins and the ring, which sets where that run locks. The loop gains follow for a 5 MHz bandwidth with a damping of one (`model.logic.loop_gains`). The logic is then compiled with these presets as its register reset values.
+The `loop` bench first measures the blocks at the corner: the band and fractional fine code that put the oscillator at 4.0 GHz with its real loads, its gain a fine code, and the divider's delay. One TDC run at Tin/Ts 0.46, driven as the settling run drives it (Start through the kit reference buffer, Stop from the behavioural divider's bridge), gives the ring's state time from its own node crossings, `Dtarget` = (2 × 0.46 − 1) Ts/Tst as the phase-centring trim sets it, and the path offset between the pins and the ring, which sets where that run locks. The loop gains follow for a 5 MHz bandwidth with a damping of one (`model.logic.loop_gains`). The logic is then compiled with these presets as its register reset values. The block measurements take about 5 CPU-minutes a corner.
 
-The whole loop on transistors takes longer than 30 minutes of CPU time for 24 reference cycles (see `doc/cpu_time.md`), so the lock rows rest on the specification's two-run form. Each figure names its run:
+The specification's primary form, the whole loop on transistors for 24 cycles from 0.03 Ts of phase error, runs at a corner only where those cycles take at most 30 CPU-minutes with time steps that keep the Stop edges within 2 ps of a run with 2 ps steps. Measured on transistors before the duty register bank joined the top level, 24 cycles at 2 ps take 31.8 / 36.1 / 39.0 CPU-minutes at tt / ss / ff (four-cycle runs at each corner, 79.5 / 90.1 / 97.4 CPU-seconds a cycle, and one 24-cycle run at tt), and longer steps move the Stop edges by more than 2 ps within two cycles (`doc/notes/loop-primary-form.md`), so every corner runs the specification's two-run form. Each figure names its run:
 
 | Figure | Run | Blocks |
 |---|---|---|
-| `lock_cycles` | settling run: 24 cycles from 0.03 Ts of phase error, the last ten judged | behavioural oscillator and dividers fitted at the corner (lock frequency, gain a code, divider delay), transistor TDC, spine and kit buffers, logic in Icarus |
+| `lock_cycles` | settling run: 24 cycles from 0.03 Ts of phase error, the last ten judged | behavioural oscillator and dividers fitted at the corner (lock frequency, gain a code, divider delay), transistor TDC, duty register bank, spine and kit buffers, logic in Icarus |
 | `tin_ratio_min`, `tin_ratio_max`, `power_mw` | transistor run: ten cycles started 0.01 Ts from the lock point | every block on transistors, logic in Icarus |
 | `transistor_counted_cycles`, `transistor_locked_cycles`, `transistor_correction_codes`, `transistor_correction_right` | transistor run | every block on transistors; the count of each cycle and the sign of the fine-code correction against the phase error |
 | `tin_ratio_mean` | settling run, the mean Tin/Ts of the last ten cycles | as the settling run |
-| `model_error_pct` | the settling run and the step run (24 cycles from the predicted lock point with the oscillator 0.5 % slow, in the settling run's form), each replayed in the model from its start state | the model against the runs' blocks; the larger of `model_error_lock_pct` and `model_error_step_pct` |
+| `model_error_pct` | the settling run, replayed in the model from its start state | the model against the run's blocks |
 
-The model's error is the largest difference of Tin between a run and the model's replay from the same start state (the first Tin, the preset word, the logic's reset timing), as a share of the run's peak response, its largest departure from that first Tin. The replay takes the settling run's blocks as the bench measured them: the behavioural oscillator's linear law, the TDC's state time and path offset, and the logic's register words.
+The model's error is the largest difference of Tin between the run and the model's replay from the same start state (the first Tin, the preset word, the logic's reset timing), as a share of the run's peak response, its largest departure from that first Tin. The replay takes the settling run's blocks as the bench measured them: the behavioural oscillator's linear law, the TDC's state time and path offset, and the logic's register words.
+
+`make loop` adds the frequency step runs that CI leaves out: 24 cycles in the settling form from the predicted lock point with the oscillator 0.5 % and 1 % slow (`STEPS=0.5 1`), each replayed in the model (`model_error_step_0p5_pct`, `model_error_step_1_pct`). `make loop FORM=whole` runs the whole transistor loop in place of the two-run form at any corner.
 
 ## Phase-domain model
 
@@ -139,14 +141,22 @@ It prints a line for each case, then `failures`, `unreachable_flagged` and `rese
 
 The tile clock's duty is set in the DCO, not after it. The adjuster `dcc_adjust` mixes NOR and NAND gates of ring4 and ring1, a 30 % and a 70 % clock whose edges lie T/5 apart, on one node under the 6-bit code `duty[5:0]`, so a step is a share of the period at 2.0 and 4.0 GHz alike. That node carries a gate load that the band lines switch as they switch the ring's drive, so it integrates the slices' currents at every band and the steps stay even (`doc/notes/dcc-adjust.md` gives the reason and the measured curves). The detector `dcc_detect` at the far end of the spine compares the averaged `clk_tile` with an averaged vdd/2 after an auto-zero, and `pll_ctrl` runs a six-step binary search on the code before `lock` rises and moves it one step every 4096 reference cycles in lock (`rtl/README.md`).
 
-The `spine` bench closes that loop once for each of 10 mismatch seeds at 4.0 and 2.0 GHz, every run on transistors (the architecture gives 20 seeds; ten keep the whole sign-off within its time, and `signoff/pending` lists it):
+The `spine` bench closes that loop once for each of 10 mismatch seeds at 4.0 and 2.0 GHz, every run on transistors; `make spine-seeds` runs 20 seeds outside CI:
 
 1. the detector's threshold at 4.0 GHz, from its own run with the seed's mismatch (`benchlib/dccdetect.py`), which serves both frequencies because without mismatch it moved by only 0.03 to 0.04 % between them (`doc/notes/dcc-detect.md`),
 2. the duty at `clk_tile` at code 32, and the nominal duty against code at nine codes (`benchlib/dutycurve.py`),
 3. the code that the logic's search (`model.duty.search_result`, the twin of `rtl/duty_search.sv`) settles on, with the seed's curve taken as the nominal curve moved by the seed's own duty at code 32,
 4. a run at that code, whose duty gives `duty_low_pct` and `duty_high_pct` (mean minus and plus three sigma, or the worst seed).
 
-Each duty is read over 8 periods after 10 settled ones. The bench also prints the duty at code 32 before correction (`open_duty_low_pct`, `open_duty_high_pct`) and the worst repeater-input slew.
+Each duty is read over 8 periods after 10 settled ones, at 100 time steps a period at 4.0 GHz and 200 at 2.0 GHz, and the nominal curve takes seven codes (`doc/notes/spine-bench-cost.md`). The bench also prints the duty at code 32 before correction (`open_duty_low_pct`, `open_duty_high_pct`) and the worst repeater-input slew.
+
+## Coherent supply rejection
+
+The `tdc_psr` bench runs the TDC alone with 20 mV of supply ripple at 10 MHz, at Tin/Ts 0.46 and 0.95 side by side, each for one ripple period (25 reference cycles after three warm-up cycles), 3 ps steps at 0.46 and 2 ps at 0.95. It reads the ring's phase at the turn after every Start from the node crossings on either side of it, so the record is not limited by quantisation, and fails unless every reading lies within one state of the sampled code. `rejection_db` is the ratio of the 10 MHz tones of the ring's phase at 0.95 and 0.46; `rejection_code_db` is the same ratio from the quantised codes. `make tdc-psr` runs 100-cycle records at 1 ps steps. `doc/notes/tdc-psr-ci.md` compares the steps and the readings.
+
+## Duty steps
+
+The duty code reaches the adjuster Gray-coded, one line a step, from flip-flops in `pll_ctrl` (`duty_line`). The register bank `spice/duty_sync.sp` on `clk_div` captures the Gray lines, decodes them and updates all six binary lines on one edge, timed to fall in the adjuster's quiet time before ring4 rises, so a skew between the lines never reaches the tile clock as a short period. The `droop` bench steps the code between 31 and 32 eight times with the top Gray line 30 ps late or early at eight phases of the 4.0 GHz clock and prints `duty_step_min_period`, the shortest period at `clk_tile` across the steps, rising and falling edges, as a ratio to the period before the step; a goal holds it at 0.995 or more at every corner (`doc/notes/dcc-duty-step.md`).
 
 ## Blocks
 
@@ -159,9 +169,10 @@ Each duty is read over 8 periods after 10 settled ones. The bench also prints th
 | Spine | `cells/spine_rep`, `spice/spine.sp` | Four 250 um segments of top-metal wire and four repeaters |
 | Duty-cycle corrector | `cells/dcc_adjust`, `cells/dcc_detect`, `rtl/duty_search.sv` | The adjuster mixes NOR and NAND slices of two ring nodes T/5 apart under a 6-bit code on a node whose band-switched load makes it integrate, so its steps are even shares of the period (`doc/notes/dcc-adjust.md`); the detector takes vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed comparator (`doc/notes/dcc-detect.md`); the logic searches the code before `lock` rises and tracks it in lock |
 | Logic | `rtl/` | Synthesisable SystemVerilog: TDC decoder, PI loop filter with acquisition gear, whole-word crossing and MASH 1-1 modulator, registers |
+| Duty register bank | `spice/duty_sync.sp` | Kit flip-flops and XNOR gates on `clk_div` that turn the Gray duty lines into a binary code updated on one edge |
 | Top | `spice/pll.sp` | All blocks, with the logic in Icarus through `d_cosim` and its outputs through kit buffers |
 
-Kit standard cells are used in three places: `BUFx4_ASAP7_75t_R` buffers the reference into the TDC and the logic, `BUFx2_ASAP7_75t_R` cells carry every logic output to the DCO, the divider and the duty detector, and the cells named in the TDC and divider schematics. Everything else is the project's own transistors.
+Kit standard cells are used in four places: `BUFx4_ASAP7_75t_R` buffers the reference into the TDC and the logic, `BUFx2_ASAP7_75t_R` cells carry every logic output to the DCO, the divider, the duty register bank and the duty detector, the register bank's `DFFHQNx1_ASAP7_75t_SL`, `DFFHQNx3_ASAP7_75t_SL` and `XNOR2xp5_ASAP7_75t_SL`, and the cells named in the TDC and divider schematics. Everything else is the project's own transistors.
 
 ## Benches and their library
 

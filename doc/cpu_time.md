@@ -1,8 +1,17 @@
 # CPU time
 
+The whole CI run, with every bench at every corner, must finish within 70 minutes on the machine that runs it. A CPU-minute is not the same on every machine (the same commit's whole run took 365 CPU-minutes of benches on one 8-core machine and 657 on another), so each bench's budget is a share of that run rather than a number of minutes: the loop bench 25 %, the spine bench 12 %, the rejection bench 15 %, the model bench 10 %, the planted faults 14 %, and 4 % or less for every other bench. The shares are taken of the run's allowance, 70 minutes times the machine's cores, because they add up to the whole run with the faults and the flow, which are not built yet.
+
+## The last whole run
+
+<!-- cpu: begin -->
+<!-- cpu: end -->
+
+## Earlier measurements
+
 The architecture estimated the CPU time of each bench before any circuit existed. The figures below were measured instead. Those of the closed loop come from the typical corner on an 8-core machine that was running other simulations at the same time (load average 6 to 10), unless a row says otherwise. Each ngspice run uses one core. Times vary with load by up to a factor of two, so treat them as sizes, not limits.
 
-## Closed loop
+### Closed loop
 
 | Run | Blocks | Simulated | CPU time | Per reference cycle |
 |---|---|---|---|---|
@@ -20,7 +29,7 @@ The whole transistor loop therefore needs about an hour for its 24 cycles at tt,
 
 Most of the time goes into the TDC: its 11-stage ring, 11 sampling flops and two 5-bit turn counters hold about 700 of the loop's 1,300 transistors and switch every state time (33 ps). A BSIM-CMG device costs about 9 us of CPU an iteration here, and a kit cell with its extracted parasitics about twice that.
 
-## Benches in the sign-off
+### Benches in the sign-off
 
 Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for).
 
@@ -60,7 +69,7 @@ The sign-off of commit d80611b, without the loop bench's priority, took 66 minut
 
 The run before it (commit eb2f505, without the model, step run, TDC sweep and divider benches) took 65 minutes; its loop bench took 85.0 / 73.1 / 100.6 CPU-minutes at tt / ss / ff.
 
-## Benches that joined the sign-off
+### Benches that joined the sign-off
 
 Measured one bench at one corner at a time with `signoff sim`, while other simulations ran on the machine (load average 4 to 8).
 
@@ -71,7 +80,7 @@ Measured one bench at one corner at a time with `signoff sim`, while other simul
 | `logic` (no corners) | 11.15 min (4.64 min elapsed) | | | every case of `python3 -m benches.logic.run` as committed after 2e7aef8, 27 cases, 6 Verilator builds of about 33 s of CPU each from an empty build folder, then three cases side by side, on an otherwise idle machine (with two side by side: 9.91 min, 5.09 min elapsed); the loop itself took 1.6 to 4.4 s of CPU for each 20 us of closed loop |
 | `logic` with the duty search (no corners) | 12.61 min (7.53 min elapsed) | | | `make logic LOGIC_ARGS="--workers 2"` on the bench as committed in a4ff77f, 31 cases (the four duty cases among them), 7 Verilator builds from an empty build folder, then two cases side by side, while other jobs' simulations ran (load average 5 to 7); the 160 us tracking case took 19.6 s of CPU for its loop, the other cases 0.4 to 7.0 s each; model and RTL, no transistors |
 
-## The spine bench with the duty-cycle corrector
+### The spine bench with the duty-cycle corrector
 
 The spine bench now runs, for each of its 10 seeds, a detector threshold run at 4.0 GHz (about 20 CPU-seconds) and two runs of the DCO, adjuster, driver and spine at 4.0 and 2.0 GHz, one at code 32 and one at the settled code (20 periods each, 1/200 of a period a time step), beside a code search and two nominal curves of nine codes. The plan's budget for it is 15 CPU-minutes a corner, which it misses.
 
@@ -85,7 +94,7 @@ The spine bench now runs, for each of its 10 seeds, a detector threshold run at 
 
 The one run of the 10-seed bench measured to its end took 45.0 CPU-minutes at ss, as the 2-seed run foretold (about 3 CPU-minutes a seed and 15 for the code search and the nominal curves). tt and ff are measured by the whole sign-off.
 
-## Benches with the duty adjuster in the DCO
+### Benches with the duty adjuster in the DCO
 
 The adjuster and its driver add about 100 transistors to every DCO deck. Measured one bench at one corner with `signoff sim` on the blocks of commit 7f42d5f, beside other simulations (load average 5 to 12):
 
@@ -98,7 +107,7 @@ The adjuster and its driver add about 100 transistors to every DCO deck. Measure
 | `dcc_curve` (outside the sign-off) | tt, ss, ff | 63.6, 29.4 and 28.7 min | none | every code at tt, 29 codes at ss and ff |
 | `dcc_curve` with the adjuster as built (outside the sign-off) | tt, ss, ff | 65.7, 63.3 and 67.0 min | none | every code; tt on a copy of commit aea0d62 with the adjuster's netlist edited to that schematic, ss and ff on commit 779d202 (load average 5 to 10) |
 
-## Benches outside the sign-off
+### Benches outside the sign-off
 
 | Bench | CPU time at tt | Note |
 |---|---|---|
