@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from results import between_markers
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "pll"
 BEGIN, END = "<!-- cpu: begin -->", "<!-- cpu: end -->"
@@ -71,13 +73,7 @@ def main():
               f"(transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's "
               f"bench logs; do not edit it by hand. The benches took {total:.1f} CPU-minutes in all. A share is "
               f"taken of the whole run's allowance, {WHOLE_RUN_MINUTES} minutes on {cores} cores.")
-    path = ROOT / "doc" / "cpu_time.md"
-    content = path.read_text()
-    if BEGIN not in content or END not in content:
-        raise SystemExit("cpu_table: doc/cpu_time.md has no cpu markers")
-    head, rest = content.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    path.write_text(f"{head}{BEGIN}\n{header}\n\n{rows}\n{END}{tail}")
+    between_markers(ROOT / "doc" / "cpu_time.md", BEGIN, END, f"{header}\n\n{rows}")
     print(f"cpu_table: {len(SHARES)} benches written to doc/cpu_time.md")
 
 

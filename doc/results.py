@@ -95,6 +95,16 @@ def limits_of(*paths):
     return found
 
 
+def between_markers(path, begin, end, text):
+    """Replace what lies between the two marker lines of a document with text."""
+    content = path.read_text()
+    if begin not in content or end not in content:
+        raise SystemExit(f"{path.name} has no markers {begin} and {end}")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(f"{head}{begin}\n{text}\n{end}{tail}")
+
+
 def main():
     if len(sys.argv) != 2 or not sys.argv[1].strip():
         raise SystemExit("usage: python3 doc/results.py 'which whole sign-off run made the figures'")
@@ -112,13 +122,7 @@ def main():
                    "model (model and RTL, no transistors) in the sign-off's `logic` bench of the same run; "
                    "`python3 doc/results.py` generated this table from the cases' `build/logic/<case>/result.json`.")
     (ROOT / "doc" / "results.md").write_text(f"# Results\n\n{header}\n\n{text}\n\n{case_header}\n\n{cases}\n")
-    readme = ROOT / "README.md"
-    content = readme.read_text()
-    if BEGIN not in content or END not in content:
-        raise SystemExit("results: README.md has no results markers")
-    head, rest = content.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{BEGIN}\n{header}\n\n{text}\n{END}{tail}")
+    between_markers(ROOT / "README.md", BEGIN, END, f"{header}\n\n{text}")
     print(f"results: {len(found)} figures written to README.md and doc/results.md")
 
 

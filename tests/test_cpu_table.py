@@ -61,3 +61,13 @@ def test_a_garbled_or_missing_figure_fails(tmp_path):
     log(tmp_path, "div", "tt", "cpu_minutes = 0\n")
     with pytest.raises(SystemExit):
         cpu_table.minutes_by_bench(tmp_path, {"div": 4})
+
+
+def test_the_table_replaces_only_what_lies_between_the_markers(tmp_path):
+    document = tmp_path / "cpu_time.md"
+    document.write_text(f"# CPU time\n\n{cpu_table.BEGIN}\nold table\n{cpu_table.END}\n\nlater text\n")
+    cpu_table.between_markers(document, cpu_table.BEGIN, cpu_table.END, "new table")
+    assert document.read_text() == f"# CPU time\n\n{cpu_table.BEGIN}\nnew table\n{cpu_table.END}\n\nlater text\n"
+    document.write_text("# CPU time\n")
+    with pytest.raises(SystemExit):
+        cpu_table.between_markers(document, cpu_table.BEGIN, cpu_table.END, "new table")
