@@ -2,7 +2,7 @@
 
 Each of these benches may take 4 % of the whole CI run's 560 CPU-minutes, which is 7.5 CPU-minutes a corner on this machine. The dco bench at ss and tt and the tdc_sweep bench at ss were over that or within 10 % of it, so their transient runs now take longer time steps where the waveforms allow. The div bench kept within its share at every corner and was not changed.
 
-Every figure below comes from transistors (schematic netlists, no layout), with `signoff sim signoff/pll.toml BENCH --corner CORNER --out build/signoff/...`, one bench at one corner at a time. Each bench ran two ngspice processes side by side beside other engineers' simulations (load average 8 to 10 on 8 cores), so a CPU figure can move by 10 % from run to run. The old runs are of commit 45c949f.
+Every figure below comes from transistors (schematic netlists, no layout), with `signoff sim signoff/pll.toml BENCH --corner CORNER --out build/signoff/...`, one bench at one corner at a time. Each bench ran two ngspice processes side by side beside other simulations (load average 8 to 10 on 8 cores), so a CPU figure can move by 10 % from run to run. The old runs are of commit 45c949f.
 
 ## DCO bench
 

@@ -2,7 +2,7 @@
 
 The specification's primary form of the lock run is the whole loop on transistors, started from the lock codes with 0.03 Ts of phase error and run for 24 reference cycles. The loop bench uses it at a corner only where those 24 cycles take at most 30 CPU-minutes (75 s a reference cycle), with solver settings whose Stop edges stay within 2 ps and whose Tin/Ts stays within 0.002 of a run with 2 ps steps over the whole run, and whose power stays within 2 %. Elsewhere it runs the two-run form: the settling run (behavioural oscillator and dividers, transistor TDC) and ten cycles on transistors alone. This note records the measurements behind the form chosen at each corner and the cheaper block measurements that come before the loop runs.
 
-Every figure below comes from transistor runs on this machine (8 cores shared with other engineers' simulations, load average 8 to 11), unless it says that it comes from the model. CPU times are the ngspice process's own user and system time. They moved by up to 40 % with the load on the machine (the same deck at tt took 362 s once and 484 s with a looser tolerance and fewer iterations), so the Newton iteration counts are given beside them.
+Every figure below comes from transistor runs on this machine (8 cores shared with other simulations, load average 8 to 11), unless it says that it comes from the model. CPU times are the ngspice process's own user and system time. They moved by up to 40 % with the load on the machine (the same deck at tt took 362 s once and 484 s with a looser tolerance and fewer iterations), so the Newton iteration counts are given beside them.
 
 ## Block measurements
 
@@ -66,7 +66,7 @@ KLU shortens the matrix factor (43 s to 18 s) but not the device load, and the r
 
 ## The 24-cycle run at tt
 
-The bench's own whole-loop path was then run once at tt in a scratch copy (`LOOP_FORM=whole`, the block measurements of the tt bench run reused, 2 ps steps, `method=trap xtrtol=7`), at a scheduling priority of −5 beside other engineers' runs. Its alignment run took 143.7 CPU-seconds and the 24-cycle run 2,076.6 CPU-seconds for 102.0 ns (25.5 reference cycles), 81.4 s a cycle, so 24 cycles took 32.6 CPU-minutes and the whole form's loop runs 36.9. Its figures (transistors, model replay with the blocks as measured at tt):
+The bench's own whole-loop path was then run once at tt in a scratch copy (`LOOP_FORM=whole`, the block measurements of the tt bench run reused, 2 ps steps, `method=trap xtrtol=7`), at a scheduling priority of −5 beside other runs. Its alignment run took 143.7 CPU-seconds and the 24-cycle run 2,076.6 CPU-seconds for 102.0 ns (25.5 reference cycles), 81.4 s a cycle, so 24 cycles took 32.6 CPU-minutes and the whole form's loop runs 36.9. Its figures (transistors, model replay with the blocks as measured at tt):
 
 | Figure | Value |
 |---|---|
@@ -94,7 +94,7 @@ The 0.5 % frequency step run left CI. `make loop` runs the settling form's step 
 
 ## The loop bench in CI
 
-Each row is one `signoff sim signoff/pll.toml loop --corner X` on this branch at commit 4db63fe's bench (transistor blocks, two-run form, no step runs), one corner at a time beside other engineers' runs. The lock rows come from the settling run, Tin/Ts and power from the ten-cycle transistor run, and the model error from the settling run's replay.
+Each row is one `signoff sim signoff/pll.toml loop --corner X` on this branch at commit 4db63fe's bench (transistor blocks, two-run form, no step runs), one corner at a time beside other runs. The lock rows come from the settling run, Tin/Ts and power from the ten-cycle transistor run, and the model error from the settling run's replay.
 
 | Corner | Block measurements | Loop runs | `cpu_minutes` | `lock_cycles` | `tin_ratio_min` / `max` | `power_mw` | `model_error_pct` |
 |---|---|---|---|---|---|---|---|
