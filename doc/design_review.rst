@@ -134,7 +134,10 @@ still to come.
      - moderate
      - 100 cycles a point with Tin ramped by a few state times, removed by a
        fit.
-     - ``tdc_psr`` bench; three start phases at ss: ``pll:spec:tdc_rejection``
+     - ``tdc_psr`` bench, which reads the ring's phase at every Start, so
+       its one-ripple-period record is not limited by quantisation; the
+       100-cycle records of ``make tdc-psr`` are not run with the present
+       bench: ``tdc_psr_long_record``
    * - R12
      - The fourth cycle falls inside the 1 ns edge, so at a sensitivity of 0.7
        the stretch at ``clk_tile`` was 4.2 to 6.9 %.
@@ -213,10 +216,11 @@ still to come.
        rejection bench stays outside the configuration and its binding row is
        never judged.
      - serious
-     - Shorter records at 0.95, the 0.46 record in parallel pieces fitted
-       jointly, the time step from the state time; the 100-cycle sweep stays
-       as ``make tdc-psr``.
-     - ``pll:spec:tdc_rejection``
+     - One ripple period a point, the ring's phase read at every Start and
+       checked against the sampled code, 3 ps steps at 0.46 and 2 ps at 0.95;
+       the 100-cycle sweep stays as ``make tdc-psr``.
+     - ``tdc_psr`` bench in CI at tt, ss and ff, row ``tdc_rejection``; its
+       steps against 1 ps: ``tdc_psr_step``
    * - B4
      - Sign-off runs only benches that a row uses, so ``tdc_sweep`` (the R7
        run) and ``div`` never ran in CI.
@@ -501,9 +505,10 @@ last column names its key in ``signoff/pending``.
      - serious
      - CI within 700 CPU-minutes and 100 minutes on 8 cores, every bench
        within its budget.
-     - ``doc/cpu_time.md`` from each whole run; the benches still to come
-       stand under ``pll:spec:tdc_rejection``, ``flow`` and the four
-       ``fault-`` keys
+     - ``doc/cpu_time.md`` from each whole run; the rejection bench runs in
+       CI; the benches still to come stand under ``flow`` and the four
+       ``fault-`` keys, and the benches over their shares under
+       ``bench_budgets``
    * - M8
      - The model takes the ring's flicker as one summed current, so the
        pull-down's and pull-up's independent sources cancel through the ISF's

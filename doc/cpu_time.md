@@ -5,7 +5,38 @@ The whole CI run, with every bench at every corner, must finish within 70 minute
 ## The last whole run
 
 <!-- cpu: begin -->
+Each figure is the `cpu_minutes` that a bench printed in the whole sign-off of the run of `.ci/run` in a clean clone of commit aa00ba6 with an empty HOME on 8 cores, nothing else running (67.2 minutes from install to verdict), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 520.7 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
+
+| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 520.7 |
+|---|---|---|---|---|---|---|---|
+| `loop` | 72.6 | 65.3 | 98.1 | 235.9 | 42.1 % | 25 % (over) | 45.3 % |
+| `spine` | 27.4 | 26.0 | 25.6 | 79.0 | 14.1 % | 12 % (over) | 15.2 % |
+| `tdc_psr` | 29.5 | 28.1 | 31.9 | 89.5 | 16.0 % | 15 % (over) | 17.2 % |
+| `model` | 12.3 | 11.6 | 12.8 | 36.7 | 6.6 % | 10 % (within) | 7.1 % |
+| `dco` | 6.1 | 6.1 | 5.3 | 17.5 | 3.1 % | 4 % (within) | 3.4 % |
+| `droop` | 8.1 | 8.0 | 8.4 | 24.5 | 4.4 % | 4 % (over) | 4.7 % |
+| `tdc_sweep` | 5.2 | 4.9 | 5.2 | 15.2 | 2.7 % | 4 % (within) | 2.9 % |
+| `div` | 5.2 | 6.1 | 4.6 | 15.9 | 2.8 % | 4 % (within) | 3.1 % |
+| `logic` | 6.5 |  |  | 6.5 | 1.2 % | 4 % (within) | 1.2 % |
 <!-- cpu: end -->
+
+The run took 67.2 minutes from the start of `.ci/run` to its verdict, within the 70 minutes that CI is held to, with 59 s of pytest, and its sign-off 66.1 minutes. Every bench at every corner started at once on the machine's 8 cores, and the loop bench's runs at a scheduling priority of −5, so the loop benches ran at about a full core each while the rejection, spine and block benches shared what was left; the sum of the benches' CPU time over the 8 cores is 65 minutes. The loop bench's block measurements took 4.5 / 4.4 / 4.5 CPU-minutes at tt / ss / ff and its two runs 68.1 / 60.9 / 93.6; its transistor run took 200.7 / 175.9 / 212.2 s of elapsed time a reference cycle and its settling run 78.3 / 74.4 / 135.3 s (at ff the settling run stopped on a time step too small with 4 ps steps and ran again with 3 ps). One-bench runs of the same loop bench without the duty register bank, on the same machine while other simulations ran, took 37.2 / 32.6 / 46.1 CPU-minutes (`doc/notes/loop-primary-form.md`), so the bank's 372 transistors about doubled the loop's cost.
+
+Four benches are over their shares (`bench_budgets` in `signoff/pending`). The run was not compared with a whole run of commit 45c949f on the same machine (`ci_time_ratio`). Earlier whole runs were made on other machines: that of 4f1e095 took 85.6 minutes and 657 CPU-minutes of benches (below), and the same commit's run on another 8-core machine 48 minutes and 365 CPU-minutes.
+
+## One-bench runs of the benches as changed
+
+Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner C`, one bench at one corner, while other simulations ran on the machine (load average 6 to 12), before the whole run above. Figures and comparisons are in the design notes named.
+
+| Bench | tt | ss | ff | Before the change (tt / ss / ff) | Note |
+|---|---|---|---|---|---|
+| `loop`, two-run form without the step run, before the duty register bank | 37.2 | 32.6 | 46.1 | block measurements 9.6 / 8.5 / 11.1 alone | `doc/notes/loop-primary-form.md` |
+| `tdc_psr`, one ripple period a point | 20.7 | 20.1 | 25.9 | 47.0 at tt with 1 ps steps and 25 cycles | `doc/notes/tdc-psr-ci.md` |
+| `spine`, 2.5 ps steps and seven curve codes | 20.5 | 19.1 | 19.6 | 26.5 / 26.4 / 25.2 | `doc/notes/spine-bench-cost.md`; 20 seeds at tt took 35.1 |
+| `droop` with the duty step run | 6.5 | 6.4 | 6.4 | 4.1 / 4.8 / 3.6 | `doc/notes/dcc-duty-step.md` |
+| `dco`, sweep steps from the measured fmax | 6.2 | 5.2 | 6.2 | 7.7 / 14.0 / 6.4 | `doc/notes/block-bench-cost.md` |
+| `tdc_sweep`, sweep steps from the state time | 4.3 | 3.9 | 5.3 | 6.5 / 9.3 / 5.4 | `doc/notes/block-bench-cost.md` |
+| `div`, unchanged | 4.5 | 5.0 | 3.9 | | `doc/notes/block-bench-cost.md` |
 
 ## Earlier measurements
 
@@ -33,7 +64,7 @@ Most of the time goes into the TDC: its 11-stage ring, 11 sampling flops and two
 
 Every bench prints its own CPU time as `cpu_minutes` (the bench and the simulations it waited for).
 
-The last whole sign-off, the run of `.ci/run` in a clean clone of commit 4f1e095 with an empty HOME and a read-only copy of the shared documents beside it on 8 cores, took 85.6 minutes from install to verdict and ended SIGNOFF OPEN; nothing else ran on the machine. Its benches' own figures, 657 CPU-minutes in all, which leaves about 40 of the 700 CPU-minutes that CI allows for the install and the 85 s of pytest:
+The whole sign-off of commit 4f1e095, the run of `.ci/run` in a clean clone of commit 4f1e095 with an empty HOME and a read-only copy of the shared documents beside it on 8 cores, took 85.6 minutes from install to verdict and ended SIGNOFF OPEN; nothing else ran on the machine. Its benches' own figures, 657 CPU-minutes in all, which leaves about 40 of the 700 CPU-minutes that CI allows for the install and the 85 s of pytest:
 
 | Bench | tt | ss | ff | Budget a corner (architecture, Benches and figures) |
 |---|---|---|---|---|
@@ -46,7 +77,7 @@ The last whole sign-off, the run of `.ci/run` in a clean clone of commit 4f1e095
 | `div` | 9.5 min | 10.9 min | 8.0 min | 9 min |
 | `logic` | 9.7 min (no corners) | | | 15 min, no corners |
 
-Only the model and logic benches keep within their budgets at every corner. The spine bench, with 10 seeds and the corrector, takes more than three times its 15 CPU-minutes a corner, the dco bench at ss more than twice its 12, the droop bench half as much again as its 5, and the loop (tt, ff), tdc_sweep (every corner) and div (tt, ss) benches up to a third over theirs (`bench_budgets` in `signoff/pending`). A bench that joins the sign-off from here has to save its own cost elsewhere first.
+Only the model and logic benches keep within their budgets at every corner. The spine bench, with 10 seeds and the corrector, takes more than three times its 15 CPU-minutes a corner, the dco bench at ss more than twice its 12, the droop bench half as much again as its 5, and the loop (tt, ff), tdc_sweep (every corner) and div (tt, ss) benches up to a third over theirs in that run. A bench that joins the sign-off from here has to save its own cost elsewhere first.
 
 The whole sign-off before it, of commit 779d202, took 80.5 minutes and ended SIGNOFF FAIL, because the model bench's stage-noise deck failed at ff (`doc/notes/model-noise-singular-node.md`); beside it ran two `dcc_curve` benches at a scheduling priority of 19, which the sign-off's runs left almost no CPU time. Its benches took about 600 CPU-minutes with the model bench at ff stopped after its kick runs: loop 92.8 / 86.6 / 99.4, model 19.2 / 18.5 / none, dco 14.3 / 23.5 / 10.2, droop 6.6 / 7.5 / 7.2, spine 47.9 / 46.8 / 49.8, tdc_sweep 11.6 / 13.7 / 11.3, div 8.9 / 9.1 / 7.5 CPU-minutes at tt / ss / ff, logic 8.5.
 

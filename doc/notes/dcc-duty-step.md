@@ -69,6 +69,6 @@ Power: the bank draws 108.8 µA at tt and 4.0 GHz, the mean over the whole duty 
 
 Area, from the ORFS platform LEF `asap7sc7p5t_28_SL_1x_220121a.lef` (no LEF or Liberty is installed under `$PDK_ROOT/asap7`): 6 × 0.2916 µm² (DFFHQNx1) + 6 × 0.3208 µm² (DFFHQNx3) + 5 × 0.1312 µm² (XNOR2xp5) = 4.33 µm². The ten line loads (160 fins of each type in all) are not kit cells and are not in this sum.
 
-Not checked: the loop bench was not run with the bank, so its CPU time and figures with the 12 extra clock pins on `clk_div` are not measured, and no run has swept every code through the bank (a scratch attempt with the bank alone on ideal sources stopped on a time step too small at 2 ns and was not pursued). Mismatch was not applied.
+The loop bench first ran with the bank in the whole sign-off of commit aa00ba6 (transistors and the logic in Icarus): every loop row held at tt, ss and ff, and the ten-cycle transistor run's power at tt rose from 4.490 to 4.563 mW, about the bank's own draw. Its runs cost about twice what they did without the bank (`doc/cpu_time.md`), because every settling and transistor run carries the bank's transistors. Not checked: no run has swept every code through the bank (a scratch attempt with the bank alone on ideal sources stopped on a time step too small at 2 ns and was not pursued). Mismatch was not applied.
 
 Simulation: the bank holds 372 transistors (24 in each DFFHQNx1, 28 in each DFFHQNx3, 10 in each XNOR2xp5, 10 loads), about a quarter more than the rest of the whole-transistor loop deck's 1600. In the droop bench a picosecond of the DCO with the bank cost about four times as much CPU as one without it.
