@@ -47,7 +47,7 @@ The first row comes from the droop bench at tt, the second from a scratch copy o
 
 ## Measurement
 
-The droop bench (`benches/droop.py`) runs the DCO with its adjuster, driver, spine, tile load and the bank for 14 ns in one more transient, beside its four droop runs. Sources stand for the logic's buffered Gray lines (20 ps edges). The code steps 31, 32, 31 and so on eight times, with the top Gray line 30 ps late for two steps and early for the next two, so each sense of the skew meets both directions; the top line moves at the eight eighths of the period. Every period at `clk_tile` whose end falls in the four periods after a change, rising to rising and falling to falling, is divided by the mean of the two periods that end before the change, and the least ratio is `duty_step_min_period`. A row of its own (`duty_step_min_period`, printed only) carries the worst corner to the goal `spec.duty_step_min_period` ≥ 0.995 in `signoff/pll.toml`. The bench also prints `duty_bank_ua`, the bank's mean supply current over the run.
+The droop bench (`benches/droop.py`) runs the DCO with its adjuster, driver, spine, tile load and the bank for 14 ns in one more transient, beside its four droop runs. Sources stand for the logic's buffered Gray lines (20 ps edges). The code steps 31, 32, 31 and so on eight times, with the top Gray line 30 ps late for two steps and early for the next two, so each sense of the skew meets both directions; the top line moves at the eight eighths of the period. Between 31 and 32 only the top Gray line moves (Gray 010000 and 110000), so the 30 ps of skew between the lines moves only the moment of the step, and the run covers the eight phases of that moment; a skew cannot reach the adjuster as an intermediate code, because the lines cross into the oscillator's domain one at a time. Every period at `clk_tile` whose end falls in the four periods after a change, rising to rising and falling to falling, is divided by the mean of the two periods that end before the change, and the least ratio is `duty_step_min_period`. A row of its own (`duty_step_min_period`, printed only) carries the worst corner to the goal `spec.duty_step_min_period` ≥ 0.995 in `signoff/pll.toml`. The bench also prints `duty_bank_ua`, the bank's mean supply current over the run.
 
 ## Results
 
