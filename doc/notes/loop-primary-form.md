@@ -106,4 +106,4 @@ At ff the settling run stopped on a time step too small with 4 ps steps and ran 
 
 ## Frequency step runs
 
-`make loop CORNER=tt STEPS=1` on commit bcefb86, on an otherwise idle machine, ran the settling, ten-cycle transistor and 1 % step runs side by side with the duty register bank in the top level (transistor TDC, bank and spine, behavioural oscillator and dividers in the step run, logic in Icarus). The step run's replay in the model gave `model_error_step_1_pct` = 14.79 %, against 17.3 % for the same step in the review's earlier scratch run and 5.5 % for a 0.5 % step. The bench took 90.8 CPU-minutes (block measurements 4.0, settling and step runs 60.8 and 61.1 CPU-seconds a cycle, the transistor run 151.5). The 0.5 % step run was not made in this run.
+`make loop CORNER=tt STEPS=1` on commit bcefb86, on an otherwise idle machine, ran the settling, ten-cycle transistor and 1 % step runs side by side with the duty register bank in the top level (transistor TDC, bank and spine, behavioural oscillator and dividers in the step run, logic in Icarus). The step run's replay in the model gave `model_error_step_1_pct` = 14.79 %, against 17.3 % for the same step in the review's earlier scratch run and 5.5 % for a 0.5 % step. The bench took 90.8 CPU-minutes (block measurements 4.0, settling and step runs 60.8 and 61.1 s of elapsed time a cycle, the transistor run 151.5 s). The 0.5 % step run was not made in this run.
