@@ -49,7 +49,6 @@ TRANSISTOR_FALLBACKS = (("method=trap", MAX_STEP),)
 # The whole transistor loop runs at the corners where its 24 cycles take at most 30 CPU-minutes, with the solver
 # settings that kept its Stop edges within 2 ps of a run with 2 ps steps (doc/notes/loop-primary-form.md)
 WHOLE_LOOP_CORNERS = ()
-WHOLE_SETTINGS = ((LOOP_OPTIONS, MAX_STEP),) + TRANSISTOR_FALLBACKS
 
 # A loop run shares its core with up to 18 others in a whole sign-off, so it gets more than spicerun's hour
 RUN_MINUTES = 140
@@ -495,7 +494,7 @@ def main():
     if behavioural:
         runs = {"settling": (BEHAVIOURAL_LEVELS, lock_start, RUN_CYCLES, presets.fine, "", None)}
     elif whole:
-        runs = {"whole": (TRANSISTOR_LEVELS, lock_start, RUN_CYCLES, presets.fine, fine_vectors, WHOLE_SETTINGS)}
+        runs = {"whole": (TRANSISTOR_LEVELS, lock_start, RUN_CYCLES, presets.fine, fine_vectors, None)}
     else:
         runs = {"settling": (SETTLING_LEVELS, lock_start, RUN_CYCLES, presets.fine, "", None),
                 "transistor": (TRANSISTOR_LEVELS, TIN_TARGET + TRANSISTOR_START_ERROR, TRANSISTOR_RUN_CYCLES,
