@@ -44,6 +44,10 @@ LOOP_OPTIONS = "method=trap xtrtol=7"
 # through in 30 minutes, and with the first build's setting, 2 ps steps and the trtol of 1 that ngspice takes with
 # XSPICE devices, in 47 minutes, which stays the last resort.
 SETTLING_FALLBACKS = (("method=trap xtrtol=7", "3p"), ("method=trap", MAX_STEP))
+
+# At ff the settling run stops so with 4 ps steps in every sign-off (at 33 ns in a TDC tap with the behavioural
+# duty bank), a third of a run's CPU time lost, so there it starts with 3 ps steps
+SETTLING_FIRST_STEP = {"ff": "3p"}
 TRANSISTOR_FALLBACKS = (("method=trap", MAX_STEP),)
 
 # The whole transistor loop runs at the corners where its 24 cycles take at most 30 CPU-minutes, with the solver
@@ -61,8 +65,12 @@ TRANSISTOR_RUN_CYCLES = 10
 TRANSISTOR_START_ERROR = 0.01
 RUN_WORKERS = 3
 TRANSISTOR_LEVELS = ["tdc.sp", "dco.sp", "div.sp", "div4.sp", "spine.sp", "duty_sync.sp", "pll.sp"]
-SETTLING_LEVELS = ["tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "duty_sync.sp", "pll.sp"]
-BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "duty_sync.sp", "pll.sp"]
+# The behavioural oscillator ignores its duty lines, so the settling form takes the duty bank's behavioural level.
+# The bank's transistors would double the settling run's CPU time and change none of its edges (0.0003 ps at tt).
+SETTLING_LEVELS = ["tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp", "behav/duty_sync.sp",
+                   "pll.sp"]
+BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp",
+                      "behav/duty_sync.sp", "pll.sp"]
 
 # The settling run's pins: Start from the reference through the kit buffer, Stop from the behavioural divider's
 # bridge, an ideal source with 10 ps edges
@@ -249,10 +257,11 @@ Ctile clk_tile 0 {{50f*cscale}}
     return spicerun.deck(title, body, includes=dcotune.LOOP_LOAD_LEVELS)
 
 
-def solver_settings(levels):
-    """The solver settings to try in turn for a loop run: (options, largest time step)."""
+def solver_settings(levels, corner_name=""):
+    """The solver settings to try in turn for a loop run at a corner: (options, largest time step)."""
     if "behav/dco.sp" in levels:
-        return ((LOOP_OPTIONS, SETTLING_MAX_STEP),) + SETTLING_FALLBACKS
+        first = (LOOP_OPTIONS, SETTLING_FIRST_STEP.get(corner_name, SETTLING_MAX_STEP))
+        return (first,) + tuple(setting for setting in SETTLING_FALLBACKS if setting != first)
     return ((LOOP_OPTIONS, MAX_STEP),) + TRANSISTOR_FALLBACKS
 
 
@@ -508,7 +517,7 @@ def main():
              "no frequency step runs (LOOP_STEPS is empty; make loop asks for them)"), flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(runs), RUN_WORKERS)) as pool:
         futures = {name: pool.submit(closed_run, name, folder / name, levels, presets, fine, ratio, cycles, vdd,
-                                     vectors, settings)
+                                     vectors, settings or solver_settings(levels, corner["corner"]))
                    for name, (levels, ratio, cycles, fine, vectors, settings) in runs.items()}
         outcome = {name: future.result() for name, future in futures.items()}
     runs_cpu = spicerun.cpu_minutes() * 60 - blocks_cpu

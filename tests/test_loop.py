@@ -188,3 +188,13 @@ def test_run_form_follows_the_corner_list_unless_asked(monkeypatch):
     assert loop.run_form("ff", "two-run") == "two-run"
     with pytest.raises(measure.MeasureError):
         loop.run_form("tt", "primary")
+
+
+def test_settling_run_starts_with_3_ps_steps_at_ff_only():
+    ff = loop.solver_settings(loop.SETTLING_LEVELS, "ff")
+    tt = loop.solver_settings(loop.SETTLING_LEVELS, "tt")
+    print("ff:", ff, "tt:", tt)
+    assert ff[0] == ("method=trap xtrtol=7", "3p") and len(set(ff)) == len(ff) == 2
+    assert tt[0] == ("method=trap xtrtol=7", "4p") and len(tt) == 3
+    assert ff[-1] == tt[-1] == ("method=trap", "2p")
+    assert loop.solver_settings(loop.TRANSISTOR_LEVELS, "ff") == loop.solver_settings(loop.TRANSISTOR_LEVELS, "tt")
