@@ -21,11 +21,11 @@ SOURCES = {
     "tdc_psr": "transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95",
     "tdc_sweep": "transistors, TDC bench",
     "div": "transistors, divider bench",
-    "loop.lock_cycles": "settling run of the loop bench: transistor TDC, duty register bank, spine and kit buffers, "
-                        "behavioural oscillator and dividers fitted at the corner, logic in Icarus",
+    "loop.lock_cycles": "settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural "
+                        "oscillator and dividers fitted at the corner and behavioural duty bank, logic in Icarus",
     "loop": "ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus",
-    "loop.model_error_pct": "model replay of the loop bench's settling run against that run (transistor TDC, duty "
-                            "register bank, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus)",
+    "loop.model_error_pct": "model replay of the loop bench's settling run against that run (transistor TDC, spine "
+                            "and kit buffers, behavioural oscillator, dividers and duty bank, logic in Icarus)",
     "model": "phase-domain model fitted to the model bench's transistor block runs at the corner",
     "logic": "logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test",
     "pnr": "logic flow",

@@ -111,13 +111,15 @@ The specification's primary form, the whole loop on transistors for 24 cycles fr
 
 | Figure | Run | Blocks |
 |---|---|---|
-| `lock_cycles` | settling run: 24 cycles from 0.03 Ts of phase error, the last ten judged | behavioural oscillator and dividers fitted at the corner (lock frequency, gain a code, divider delay), transistor TDC, duty register bank, spine and kit buffers, logic in Icarus |
+| `lock_cycles` | settling run: 24 cycles from 0.03 Ts of phase error, the last ten judged | behavioural oscillator and dividers fitted at the corner (lock frequency, gain a code, divider delay), behavioural duty bank, transistor TDC, spine and kit buffers, logic in Icarus |
 | `tin_ratio_min`, `tin_ratio_max`, `power_mw` | transistor run: ten cycles started 0.01 Ts from the lock point | every block on transistors, logic in Icarus |
 | `transistor_counted_cycles`, `transistor_locked_cycles`, `transistor_correction_codes`, `transistor_correction_right` | transistor run | every block on transistors; the count of each cycle and the sign of the fine-code correction against the phase error |
 | `tin_ratio_mean` | settling run, the mean Tin/Ts of the last ten cycles | as the settling run |
 | `model_error_pct` | the settling run, replayed in the model from its start state | the model against the run's blocks |
 
 The model's error is the largest difference of Tin between the run and the model's replay from the same start state (the first Tin, the preset word, the logic's reset timing), as a share of the run's peak response, its largest departure from that first Tin. The replay takes the settling run's blocks as the bench measured them: the behavioural oscillator's linear law, the TDC's state time and path offset, and the logic's register words.
+
+The settling form's behavioural oscillator keeps a 50 % duty whatever its duty lines carry, so there the duty register bank is its behavioural level, `spice/behav/duty_sync.sp`, the same capture, decode and update on XSPICE flip-flops. On a 12 ns stretch of the settling run at tt it moved no Start or Stop edge by more than 0.001 ps against the transistor bank and took 96 CPU-seconds against 222. At ff the settling run starts with 3 ps steps, because with 4 ps it stops on a time step too small in a TDC node about a third of the way through (`doc/notes/loop-primary-form.md`).
 
 `make loop` adds the frequency step runs that CI leaves out: 24 cycles in the settling form from the predicted lock point with the oscillator 0.5 % and 1 % slow (`STEPS=0.5 1`), each replayed in the model (`model_error_step_0p5_pct`, `model_error_step_1_pct`). `make loop FORM=whole` runs the whole transistor loop in place of the two-run form at any corner.
 

@@ -104,6 +104,22 @@ Each row is one `signoff sim signoff/pll.toml loop --corner X` on this branch at
 
 At ff the settling run stopped on a time step too small with 4 ps steps and ran through on its retry with 3 ps steps, as in earlier sign-offs, which costs about 9 CPU-minutes there.
 
+## The duty register bank in the loop runs
+
+The duty register bank joined the top level after the runs above, and the loop bench's runs then took about twice their CPU time in the whole sign-off of commit aa00ba6. The cause was found on copies of that sign-off's tt decks, cut to 12 ns and run side by side on an otherwise idle machine (transistors, `rusage all`):
+
+| Deck, 12 ns at tt | Bank | Time points | Newton iterations | CPU |
+|---|---|---|---|---|
+| settling run | kit-cell bank, as in the sign-off | 3,200 | 12,848 | 221.6 s |
+| settling run | six resistors in its place | 3,200 | 12,770 | 110.2 s |
+| settling run | behavioural bank (`spice/behav/duty_sync.sp`) | 3,203 | 12,778 | 96.3 s (run alone) |
+| ten-cycle transistor run | kit-cell bank, as in the sign-off | 6,121 | 23,414 | 494.3 s |
+| ten-cycle transistor run | six resistors in its place | 6,121 | 23,384 | 293.7 s |
+
+The time points and iterations do not change, so the whole cost is the bank's devices, which ngspice evaluates at every iteration whether they switch or not. The 12 kit flip-flops and 5 XNOR gates bring their extracted parasitic networks, and the bank's 372 transistors cost as much as the rest of the settling deck. In the settling run the bank buys nothing: the behavioural oscillator ignores its duty lines. That run therefore takes the bank's behavioural level, which keeps its function (capture on `clk_div`, decode, update on the next edge) on XSPICE flip-flops; its Start and Stop edges over the 12 ns matched those with the transistor bank within 0.0003 ps. The ten-cycle transistor run keeps the transistor bank, whose power belongs to `power_mw`.
+
+At ff the settling run stopped on a time step too small with 4 ps steps in every whole sign-off and ran again with 3 ps. With the behavioural bank it stopped again, at 33.0 ns of 100.8 ns in the TDC's node `tap7`, after 312 CPU-seconds, so at ff the settling run now starts with 3 ps steps (`SETTLING_FIRST_STEP` in `benches/loop.py`).
+
 ## Frequency step runs
 
 `make loop CORNER=tt STEPS=1` on commit bcefb86, on an otherwise idle machine, ran the settling, ten-cycle transistor and 1 % step runs side by side with the duty register bank in the top level (transistor TDC, bank and spine, behavioural oscillator and dividers in the step run, logic in Icarus). The step run's replay in the model gave `model_error_step_1_pct` = 14.79 %, against 17.3 % for the same step in the review's earlier scratch run and 5.5 % for a 0.5 % step. The bench took 90.8 CPU-minutes (block measurements 4.0, settling and step runs 60.8 and 61.1 s of elapsed time a cycle, the transistor run 151.5 s). The 0.5 % step run was not made in this run.
