@@ -1,22 +1,30 @@
 * Duty code register bank
 .subckt duty_sync gray0 gray1 gray2 gray3 gray4 gray5 clk_div duty0 duty1 duty2 duty3 duty4 duty5 vdd vss
 
-* Every flop runs on the rising edge of a local copy of clk_div. clk_div follows ring5, which lies between the
+* Every flop runs on the rising edge of a buffered copy of clk_div. clk_div follows ring5, which lies between the
 * adjuster's inputs ring4 and ring1, so its rising edge comes as ring1 falls and the adjuster's mix node finishes
-* its rising edge. The four buffer stages and the flop put the six lines in the quiet time before ring4 rises
+* its rising edge. The six buffer stages and the flop put the six lines in the quiet time before ring4 rises
 * (about 75 ps at 4.0 GHz, 150 ps at 2.0 GHz).
 
 * Buffer the clock
-* The first stage keeps the load on clk_div small. The last stage drives 55 fins of clock gates and keeps the
-* clock edge short, as a slow edge lets the precharge and evaluate devices of a single-phase flop conduct together.
+* The chain sets the lines' delay, and its last stage keeps the edge on 59 fins of clock gates short, because a
+* slow edge lets the precharge and evaluate devices of a single-phase flop conduct together.
 Nclock1_p clk_b1 clk_div vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mc_on*agauss(0,vth_sigma,1)}
 Nclock1_n clk_b1 clk_div vss vss nmos_slvt l=20n nfin=2 delvtrand={mc_on*agauss(0,vth_sigma,1)}
 Nclock2_p clk_b2 clk_b1 vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mc_on*agauss(0,vth_sigma,1)}
 Nclock2_n clk_b2 clk_b1 vss vss nmos_slvt l=20n nfin=2 delvtrand={mc_on*agauss(0,vth_sigma,1)}
-Nclock3_p clk_b3 clk_b2 vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mc_on*agauss(0,vth_sigma,1)}
-Nclock3_n clk_b3 clk_b2 vss vss nmos_slvt l=20n nfin=3 delvtrand={mc_on*agauss(0,vth_sigma,1)}
-Nclock4_p clk_bank clk_b3 vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mc_on*agauss(0,vth_sigma,1)}
-Nclock4_n clk_bank clk_b3 vss vss nmos_slvt l=20n nfin=8 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock3_p clk_b3 clk_b2 vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock3_n clk_b3 clk_b2 vss vss nmos_slvt l=20n nfin=2 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock4_p clk_b4 clk_b3 vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock4_n clk_b4 clk_b3 vss vss nmos_slvt l=20n nfin=2 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock5_p clk_b5 clk_b4 vdd vdd pmos_slvt l=20n nfin=3 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock5_n clk_b5 clk_b4 vss vss nmos_slvt l=20n nfin=3 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock6_p clk_bank clk_b5 vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock6_n clk_bank clk_b5 vss vss nmos_slvt l=20n nfin=8 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+* Load clk_div as the kit flops' clock pins did (about 70 fins of gate with their wiring), so that the
+* divider side of the oscillator keeps its timing in the loop
+Nclock_load_p vdd clk_div vdd vdd pmos_slvt l=20n nfin=34 delvtrand={mc_on*agauss(0,vth_sigma,1)}
+Nclock_load_n vss clk_div vss vss nmos_slvt l=20n nfin=34 delvtrand={mc_on*agauss(0,vth_sigma,1)}
 
 * Capture the Gray lines
 * Single-phase flops with single-fin devices, as rank 1 has a whole period. Only one Gray line moves at a time, so
@@ -238,6 +246,8 @@ Nupdate5_no duty5 update5_q vss vss nmos_slvt l=20n nfin=8 delvtrand={mc_on*agau
 Cclk_b1 clk_b1 vss {cwire*cscale}
 Cclk_b2 clk_b2 vss {cwire*cscale}
 Cclk_b3 clk_b3 vss {cwire*cscale}
+Cclk_b4 clk_b4 vss {cwire*cscale}
+Cclk_b5 clk_b5 vss {cwire*cscale}
 Cclk_bank clk_bank vss {cwire*cscale}
 Ccapture0_x capture0_x vss {cwire*cscale}
 Ccapture0_y capture0_y vss {cwire*cscale}
