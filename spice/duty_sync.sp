@@ -249,29 +249,53 @@ Cclk_b3 clk_b3 vss {cwire*cscale}
 Cclk_b4 clk_b4 vss {cwire*cscale}
 Cclk_b5 clk_b5 vss {cwire*cscale}
 Cclk_bank clk_bank vss {cwire*cscale}
+Ccapture0_a capture0_a vss {cwire*cscale}
 Ccapture0_x capture0_x vss {cwire*cscale}
+Ccapture0_s capture0_s vss {cwire*cscale}
 Ccapture0_y capture0_y vss {cwire*cscale}
+Ccapture0_t capture0_t vss {cwire*cscale}
 Cgray0_n gray0_n vss {cwire*cscale}
+Ccapture0_k capture0_k vss {cwire*cscale}
 Cheld0 held0 vss {cwire*cscale}
+Ccapture1_a capture1_a vss {cwire*cscale}
 Ccapture1_x capture1_x vss {cwire*cscale}
+Ccapture1_s capture1_s vss {cwire*cscale}
 Ccapture1_y capture1_y vss {cwire*cscale}
+Ccapture1_t capture1_t vss {cwire*cscale}
 Cgray1_n gray1_n vss {cwire*cscale}
+Ccapture1_k capture1_k vss {cwire*cscale}
 Cheld1 held1 vss {cwire*cscale}
+Ccapture2_a capture2_a vss {cwire*cscale}
 Ccapture2_x capture2_x vss {cwire*cscale}
+Ccapture2_s capture2_s vss {cwire*cscale}
 Ccapture2_y capture2_y vss {cwire*cscale}
+Ccapture2_t capture2_t vss {cwire*cscale}
 Cgray2_n gray2_n vss {cwire*cscale}
+Ccapture2_k capture2_k vss {cwire*cscale}
 Cheld2 held2 vss {cwire*cscale}
+Ccapture3_a capture3_a vss {cwire*cscale}
 Ccapture3_x capture3_x vss {cwire*cscale}
+Ccapture3_s capture3_s vss {cwire*cscale}
 Ccapture3_y capture3_y vss {cwire*cscale}
+Ccapture3_t capture3_t vss {cwire*cscale}
 Cgray3_n gray3_n vss {cwire*cscale}
+Ccapture3_k capture3_k vss {cwire*cscale}
 Cheld3 held3 vss {cwire*cscale}
+Ccapture4_a capture4_a vss {cwire*cscale}
 Ccapture4_x capture4_x vss {cwire*cscale}
+Ccapture4_s capture4_s vss {cwire*cscale}
 Ccapture4_y capture4_y vss {cwire*cscale}
+Ccapture4_t capture4_t vss {cwire*cscale}
 Cgray4_n gray4_n vss {cwire*cscale}
+Ccapture4_k capture4_k vss {cwire*cscale}
 Cheld4 held4 vss {cwire*cscale}
+Ccapture5_a capture5_a vss {cwire*cscale}
 Ccapture5_x capture5_x vss {cwire*cscale}
+Ccapture5_s capture5_s vss {cwire*cscale}
 Ccapture5_y capture5_y vss {cwire*cscale}
+Ccapture5_t capture5_t vss {cwire*cscale}
 Cgray5_n gray5_n vss {cwire*cscale}
+Ccapture5_k capture5_k vss {cwire*cscale}
 Cheld5 held5 vss {cwire*cscale}
 Ccode5_n code5_n vss {cwire*cscale}
 Ccode4 code4 vss {cwire*cscale}
@@ -283,28 +307,46 @@ Ccode2_n code2_n vss {cwire*cscale}
 Ccode1 code1 vss {cwire*cscale}
 Ccode1_n code1_n vss {cwire*cscale}
 Ccode0 code0 vss {cwire*cscale}
+Cupdate0_a update0_a vss {cwire*cscale}
 Cupdate0_x update0_x vss {cwire*cscale}
+Cupdate0_s update0_s vss {cwire*cscale}
 Cupdate0_y update0_y vss {cwire*cscale}
+Cupdate0_t update0_t vss {cwire*cscale}
 Cupdate0_q update0_q vss {cwire*cscale}
 Cduty0 duty0 vss {cwire*cscale}
+Cupdate1_a update1_a vss {cwire*cscale}
 Cupdate1_x update1_x vss {cwire*cscale}
+Cupdate1_s update1_s vss {cwire*cscale}
 Cupdate1_y update1_y vss {cwire*cscale}
+Cupdate1_t update1_t vss {cwire*cscale}
 Cupdate1_q update1_q vss {cwire*cscale}
 Cduty1 duty1 vss {cwire*cscale}
+Cupdate2_a update2_a vss {cwire*cscale}
 Cupdate2_x update2_x vss {cwire*cscale}
+Cupdate2_s update2_s vss {cwire*cscale}
 Cupdate2_y update2_y vss {cwire*cscale}
+Cupdate2_t update2_t vss {cwire*cscale}
 Cupdate2_q update2_q vss {cwire*cscale}
 Cduty2 duty2 vss {cwire*cscale}
+Cupdate3_a update3_a vss {cwire*cscale}
 Cupdate3_x update3_x vss {cwire*cscale}
+Cupdate3_s update3_s vss {cwire*cscale}
 Cupdate3_y update3_y vss {cwire*cscale}
+Cupdate3_t update3_t vss {cwire*cscale}
 Cupdate3_q update3_q vss {cwire*cscale}
 Cduty3 duty3 vss {cwire*cscale}
+Cupdate4_a update4_a vss {cwire*cscale}
 Cupdate4_x update4_x vss {cwire*cscale}
+Cupdate4_s update4_s vss {cwire*cscale}
 Cupdate4_y update4_y vss {cwire*cscale}
+Cupdate4_t update4_t vss {cwire*cscale}
 Cupdate4_q update4_q vss {cwire*cscale}
 Cduty4 duty4 vss {cwire*cscale}
+Cupdate5_a update5_a vss {cwire*cscale}
 Cupdate5_x update5_x vss {cwire*cscale}
+Cupdate5_s update5_s vss {cwire*cscale}
 Cupdate5_y update5_y vss {cwire*cscale}
+Cupdate5_t update5_t vss {cwire*cscale}
 Cupdate5_q update5_q vss {cwire*cscale}
 Cduty5 duty5 vss {cwire*cscale}
 .ends duty_sync
