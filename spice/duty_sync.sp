@@ -2,9 +2,10 @@
 .subckt duty_sync gray0 gray1 gray2 gray3 gray4 gray5 clk_div duty0 duty1 duty2 duty3 duty4 duty5 vdd vss
 
 * Every flop runs on the rising edge of a buffered copy of clk_div. clk_div follows ring5, which lies between the
-* adjuster's inputs ring4 and ring1, so its rising edge comes as ring1 falls and the adjuster's mix node finishes
-* its rising edge. The six buffer stages and the flop put the six lines in the quiet time before ring4 rises
-* (about 75 ps at 4.0 GHz, 150 ps at 2.0 GHz).
+* adjuster's inputs ring4 and ring1, so its rising edge comes as ring1 falls. The six buffer stages and the flop
+* delay the lines by 26 to 63 ps from ff to ss (about 40 ps at tt), which at 4.0 GHz puts them after the
+* adjuster's mix node has risen through half the supply and before ring4 rises. At 2.0 GHz mix rises more
+* slowly, and at tt and ff the lines cross while it is still rising.
 
 * Buffer the clock
 * The chain sets the lines' delay, and its last stage keeps the edge on 59 fins of clock gates short, because a
