@@ -573,8 +573,12 @@ last column names its key in ``signoff/pending``.
      - The logic drives the duty lines Gray-coded from flip-flops, one line
        a step, and a register bank on ``clk_div`` (``spice/duty_sync.sp``)
        captures them, decodes them and updates all six binary lines on one
-       edge, placed in the adjuster's quiet time before ring4 rises
-       (``doc/notes/dcc-duty-step.md``).
+       edge, placed after the adjuster's mix node has risen and before
+       ring4 rises at 4.0 GHz (``doc/notes/dcc-duty-step.md``). The bank is
+       built of single-phase flip-flops rather than kit cells, whose
+       extracted networks doubled the loop runs' CPU time. At 2.0 GHz the
+       lines still cross while mix rises at tt and ff
+       (``duty_bank_quiet_time_2ghz`` in ``signoff/pending``).
      - ``droop`` bench: the code stepped 31 to 32 and back with the top Gray
        line 30 ps late or early at eight phases, row
        ``duty_step_min_period`` and its goal of at least 0.995 T at every

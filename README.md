@@ -180,10 +180,10 @@ The duty code reaches the adjuster Gray-coded, one line a step, from flip-flops 
 | Spine | `cells/spine_rep`, `spice/spine.sp` | Four 250 um segments of top-metal wire and four repeaters |
 | Duty-cycle corrector | `cells/dcc_adjust`, `cells/dcc_detect`, `rtl/duty_search.sv` | The adjuster mixes NOR and NAND slices of two ring nodes T/5 apart under a 6-bit code on a node whose band-switched load makes it integrate, so its steps are even shares of the period (`doc/notes/dcc-adjust.md`); the detector takes vdd/2 and `clk_tile` through identical two-pole RC filters into an auto-zeroed comparator (`doc/notes/dcc-detect.md`); the logic searches the code before `lock` rises and tracks it in lock |
 | Logic | `rtl/` | Synthesisable SystemVerilog: TDC decoder, PI loop filter with acquisition gear, whole-word crossing and MASH 1-1 modulator, registers |
-| Duty register bank | `spice/duty_sync.sp` | Kit flip-flops and XNOR gates on `clk_div` that turn the Gray duty lines into a binary code updated on one edge |
+| Duty register bank | `spice/duty_sync.sp`, `spice/behav/duty_sync.sp` | Single-phase flip-flops and a pass-gate decode on a buffered `clk_div` that turn the Gray duty lines into a binary code updated on one edge; its behavioural level serves the settling form |
 | Top | `spice/pll.sp` | All blocks, with the logic in Icarus through `d_cosim` and its outputs through kit buffers |
 
-Kit standard cells are used in four places: `BUFx4_ASAP7_75t_R` buffers the reference into the TDC and the logic, `BUFx2_ASAP7_75t_R` cells carry every logic output to the DCO, the divider, the duty register bank and the duty detector, the register bank's `DFFHQNx1_ASAP7_75t_SL`, `DFFHQNx3_ASAP7_75t_SL` and `XNOR2xp5_ASAP7_75t_SL`, and the cells named in the TDC and divider schematics. Everything else is the project's own transistors.
+Kit standard cells are used in three places: `BUFx4_ASAP7_75t_R` buffers the reference into the TDC and the logic, `BUFx2_ASAP7_75t_R` cells carry every logic output to the DCO, the divider, the duty register bank and the duty detector, and the cells named in the TDC and divider schematics. Everything else is the project's own transistors.
 
 ## Benches and their library
 
