@@ -25,11 +25,35 @@ CYCLES = 25
 # with the step several times more than the 0.46 one, so that point takes the finer step.
 STEPS = {0.46: 3e-12, 0.95: 2e-12}
 
+# Finer step that a guide holds near the turns at each point, where one is used
+TURN_STEPS = {0.46: None, 0.95: None}
+
+# Turn windows about each Start and each Stop edge, wide enough for the latch and the reading at ss
+TURN_LEAD = 20e-12
+TURN_SPAN = 450e-12
+
 # Largest departure of a ring reading from its sampled code, in states
 READING_TOLERANCE = 1.0
 
 
-def deck(ratio, cycles, vdd, step):
+def turn_windows(ratio, period=PERIOD, ramp=RAMP, lead=TURN_LEAD, span=TURN_SPAN):
+    """Windows about the turns relative to Start, inside the quarter period before it and three quarters after,
+    with overlapping windows merged."""
+    stop = ratio * period
+    windows = [(-lead, span), (stop - ramp / 2 - lead, stop + ramp / 2 + span)]
+    windows = [(begin - period, end - period) if begin >= 0.75 * period else (begin, end) for begin, end in windows]
+    merged = []
+    for begin, end in sorted(windows):
+        if merged and begin <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((begin, end))
+    if merged[0][0] < -period / 4 or merged[-1][1] >= 0.75 * period:
+        raise spicerun.SimError(f"the turn windows at Tin/Ts {ratio} do not fit one cycle")
+    return merged
+
+
+def deck(ratio, cycles, vdd, step, turn_step=None):
     total = cycles + WARMUP + 1
     starts = FIRST_START + PERIOD * np.arange(total)
 
@@ -41,7 +65,11 @@ def deck(ratio, cycles, vdd, step):
     stop_wave = tdcbench.edge_train(stops, PERIOD / 2, vdd)
     name = f"psr_{int(round(ratio * 100)):03d}"
     table = f"{name}.txt"
-    body = tdcbench.body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step=f"{step * 1e12:.4g}p")
+    guide = ""
+    if turn_step and turn_step < step:
+        guide = tdcbench.step_guide(FIRST_START, PERIOD, turn_windows(ratio), turn_step)
+    body = tdcbench.body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step=f"{step * 1e12:.4g}p",
+                         guide=guide, statistics=True)
     text = spicerun.deck(f"TDC supply ripple at Tin/Ts {ratio}", body, includes=["tdc.sp"])
     return name, text, table
 
@@ -84,22 +112,28 @@ def count(name, default, least):
 
 def main():
     cycles = count("TDC_PSR_CYCLES", CYCLES, 8)
-    steps = dict(STEPS)
+    steps, turn_steps = dict(STEPS), {ratio: TURN_STEPS.get(ratio) for ratio in RATIOS}
     if "TDC_PSR_STEP_PS" in os.environ:
         steps = dict.fromkeys(RATIOS, float(os.environ["TDC_PSR_STEP_PS"]) * 1e-12)
-    if not all(0.1e-12 <= step <= 10e-12 for step in steps.values()):
+        turn_steps = dict.fromkeys(RATIOS, None)
+    if not all(0.1e-12 <= step <= 10e-12 for step in list(steps.values()) + list(turn_steps.values()) if step):
         raise spicerun.SimError("a time step lies outside 0.1 to 10 ps")
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = spicerun.workdir()
-    listed = ", ".join(f"{steps[ratio] * 1e12:.4g} ps at {ratio}" for ratio in RATIOS)
+    listed = ", ".join(f"{steps[ratio] * 1e12:.4g} ps at {ratio}" +
+                       (f" ({turn_steps[ratio] * 1e12:.4g} ps at the turns)" if turn_steps[ratio] else "")
+                       for ratio in RATIOS)
     print(f"tdc_psr: corner {corner['corner']}, {cycles} cycles at Tin/Ts {RATIOS}, steps of {listed}, "
           f"two runs side by side", flush=True)
 
     # Simulate both points
-    jobs = [deck(ratio, cycles, vdd, steps[ratio]) for ratio in RATIOS]
-    tdcbench.run_all([(name, text) for name, text, _ in jobs], 60 + 10 * cycles)
-    print(f"tdc_psr: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
+    jobs = [deck(ratio, cycles, vdd, steps[ratio], turn_steps[ratio]) for ratio in RATIOS]
+    logs = tdcbench.run_all([(name, text) for name, text, _ in jobs], 60 + 10 * cycles)
+    counts = np.array([tdcbench.run_statistics(log) for log in logs])
+    print(f"tdc_psr: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes, time points "
+          f"{' and '.join(str(points) for points in counts[:, 0])}, Newton iterations "
+          f"{' and '.join(str(iterations) for iterations in counts[:, 1])}", flush=True)
 
     # Measure the tones
     tones, ring_tones, misses, reading = {}, {}, 0, 0.0
@@ -138,6 +172,11 @@ def main():
     spicerun.figure("cycles", cycles)
     spicerun.figure("step_046_ps", steps[RATIOS[0]] * 1e12)
     spicerun.figure("step_095_ps", steps[RATIOS[1]] * 1e12)
+    for ratio in RATIOS:
+        if turn_steps[ratio]:
+            spicerun.figure(f"turn_step_{int(round(ratio * 100)):03d}_ps", turn_steps[ratio] * 1e12)
+    spicerun.figure("time_points", counts[:, 0].sum())
+    spicerun.figure("newton_iterations", counts[:, 1].sum())
     spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 
 

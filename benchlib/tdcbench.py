@@ -1,5 +1,6 @@
 # Shared parts of the TDC benches
 import concurrent.futures
+import re
 
 import numpy as np
 
@@ -22,6 +23,11 @@ rstop stop_source stop {1k*rscale}
 """
 OUTPUT_STEP = 5e-12
 
+# Step guide: sine cycles per guided step, window edge and sine phases
+GUIDE_STEP_CYCLES = 0.136
+GUIDE_EDGE = 20e-12
+GUIDE_PHASES = 6
+
 
 def edge_train(rises, width, vdd, edge=EDGE):
     """A PWL wave with a rising edge at each given moment, high for width."""
@@ -34,9 +40,34 @@ def edge_train(rises, width, vdd, edge=EDGE):
     return "pwl(" + " ".join(f"{moment:.6e} {level:.4f}" for moment, level in points) + ")"
 
 
-def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p", drivers=SOURCE_RESISTORS):
+def step_guide(first, period, windows, step, phases=GUIDE_PHASES):
+    """Lines that hold the time step to about step inside windows repeating every period from first.
+
+    Each window is (begin, end) relative to first, within a quarter period before it and three quarters after.
+    The guide sits on nodes of its own: sines at several phases drive 1 pF capacitors whose truncation error
+    holds ngspice's step near GUIDE_STEP_CYCLES of a sine period, and a smooth window switches them on.
+    """
+    if step <= 0 or period <= 0 or not windows:
+        raise spicerun.SimError("a step guide needs a positive step and period and at least one window")
+    for begin, end in windows:
+        if not -period / 4 <= begin < end < 0.75 * period:
+            raise spicerun.SimError(f"guide window {begin:.4g} to {end:.4g} s lies outside the cycle")
+    frequency = GUIDE_STEP_CYCLES / step
+    phase = f"(time - {first:.6e} - {period:.6e}*floor((time - {first:.6e} + {period / 4:.6e})/{period:.6e}))"
+    edges = " + ".join(f"tanh((v(guide_phase) - ({begin:.6e}))/{GUIDE_EDGE:.3e}) - "
+                       f"tanh((v(guide_phase) - ({end:.6e}))/{GUIDE_EDGE:.3e})" for begin, end in windows)
+    lines = [f"bguide_phase guide_phase 0 v = {phase}", f"bguide_window guide_window 0 v = 0.5*({edges})"]
+    for index in range(phases):
+        lines.append(f"bguide{index} guide{index} 0 v = v(guide_window)*sin({2 * np.pi * frequency:.6e}*time + "
+                     f"{np.pi * index / phases:.6f})")
+        lines.append(f"cguide{index} guide{index} 0 1p")
+    return "\n".join(lines)
+
+
+def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p", drivers=SOURCE_RESISTORS, guide="",
+         statistics=False):
     """Deck body: the TDC alone, its pins driven from start_source and stop_source through the drivers, and its
-    outputs loaded like the logic."""
+    outputs loaded like the logic, with an optional step guide and the run's statistics in the log."""
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"cload_{name} {name} 0 {{1f*cscale}}" for name in OUTPUTS)
     ring_ic = " ".join(f"v({node})={0 if index % 2 == 0 else vdd}" for index, node in enumerate(RING))
@@ -54,10 +85,11 @@ vstop stop_source 0 {stop_wave}
 vmask stop_mask 0 0
 xtdc start stop stop_mask {outputs} vdd vss tdc
 {loads}
+{guide}
 .ic {ring_ic} v(xtdc.xctl.q)=0 v(xtdc.xctl.q_n)={vdd}
 .option method=trap interp
 .tran {OUTPUT_STEP:.3e} {stop_time:.6e} 0 {max_step} uic
-{spicerun.control("run", f"wrdata {table} {vectors}")}
+{spicerun.control("run", f"wrdata {table} {vectors}", *(["rusage all"] if statistics else []))}
 """
 
 
@@ -102,6 +134,18 @@ class Record:
             raise spicerun.SimError("the power window holds no samples")
         energy = np.trapezoid(self.supply[keep] * self.current[keep], self.time[keep])
         return energy / (self.time[keep][-1] - self.time[keep][0])
+
+
+def run_statistics(log):
+    """(time points, Newton iterations) of the transient in a log written with statistics."""
+    found = {}
+    for key, pattern in (("points", r"(?m)^Transient timepoints\s*=\s*(\d+)"),
+                         ("iterations", r"(?m)^Transient iterations\s*=\s*(\d+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise spicerun.SimError(f"the log holds no {key} count of the transient")
+        found[key] = int(match[1])
+    return found["points"], found["iterations"]
 
 
 def run_all(jobs, minutes):

@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from benches import tdc_psr
+from benchlib import spicerun
 from benchlib import tdcbench
 from benchlib import tdcring
 from test_tdcbench import synthetic_record
@@ -47,3 +48,17 @@ def test_rejection_known_answer_and_order():
     assert tdc_psr.rejection(1.0, 0.1) == pytest.approx(-20.0)
     with pytest.raises(tdcring.RingError):
         tdc_psr.rejection(0.0, 1.0)
+
+
+def test_turn_windows_cover_stop_and_start():
+    print("checking the turn windows at both points")
+    windows = tdc_psr.turn_windows(0.95)
+    assert len(windows) == 1
+    assert windows[0][0] == pytest.approx(-0.2e-9 - tdc_psr.RAMP / 2 - tdc_psr.TURN_LEAD)
+    assert windows[0][1] == pytest.approx(tdc_psr.TURN_SPAN)
+    begin, end = tdc_psr.turn_windows(0.46)[1]
+    assert begin == pytest.approx(1.84e-9 - tdc_psr.RAMP / 2 - tdc_psr.TURN_LEAD)
+    assert end == pytest.approx(1.84e-9 + tdc_psr.RAMP / 2 + tdc_psr.TURN_SPAN)
+    assert tdc_psr.turn_windows(0.46)[0] == pytest.approx((-tdc_psr.TURN_LEAD, tdc_psr.TURN_SPAN))
+    with pytest.raises(spicerun.SimError):
+        tdc_psr.turn_windows(0.46, span=3e-9)

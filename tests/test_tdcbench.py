@@ -103,3 +103,48 @@ def test_record_with_missing_columns_raises(tmp_path):
     np.savetxt(path, np.ones((10, 8)))
     with pytest.raises(spicerun.SimError):
         tdcbench.Record(path, VDD)
+
+
+def guided_steps(tmp_path, windows, step, max_step=4e-12, first=1e-9, period=4e-9, cycles=3):
+    """Accepted time steps of a deck that holds only a step guide."""
+    guide = tdcbench.step_guide(first, period, windows, step)
+    stop = first + cycles * period
+    text = f"""* step guide alone
+{guide}
+.option method=trap
+.tran 5p {stop:.4e} 0 {max_step:.4e} uic
+{spicerun.control("run", "wrdata guide.txt v(guide_window)")}
+.end
+"""
+    spicerun.run("guide", text, tmp_path)
+    time, _ = spicerun.read_table(tmp_path / "guide.txt", columns=1)
+    return time[1:], np.diff(time)
+
+
+def test_step_guide_holds_the_step_inside_its_windows(tmp_path):
+    print("running a step guide alone in ngspice")
+    moments, steps = guided_steps(tmp_path, [(-0.3e-9, 0.4e-9), (1.5e-9, 1.8e-9)], 1e-12)
+    phase = (moments - 1e-9 + 1e-9) % 4e-9 - 1e-9
+    inside = ((phase > -0.25e-9) & (phase < 0.35e-9)) | ((phase > 1.55e-9) & (phase < 1.75e-9))
+    outside = ((phase > 0.5e-9) & (phase < 1.4e-9)) | (phase > 1.9e-9) | (phase < -0.4e-9)
+    inside &= moments > 1e-9
+    print(f"mean step {steps[inside].mean() * 1e12:.3f} ps inside, {steps[outside].mean() * 1e12:.3f} ps outside")
+    assert 0.8e-12 < steps[inside].mean() < 1e-12
+    assert steps[inside].max() < 1.1e-12
+    assert np.median(steps[outside]) == pytest.approx(4e-12)
+
+
+def test_step_guide_rejects_bad_windows():
+    with pytest.raises(spicerun.SimError):
+        tdcbench.step_guide(1e-9, 4e-9, [(0.4e-9, -0.3e-9)], 1e-12)
+    with pytest.raises(spicerun.SimError):
+        tdcbench.step_guide(1e-9, 4e-9, [(2.9e-9, 3.2e-9)], 1e-12)
+    with pytest.raises(spicerun.SimError):
+        tdcbench.step_guide(1e-9, 4e-9, [], 1e-12)
+
+
+def test_run_statistics_reads_points_and_iterations():
+    log = "Transient iterations = 20265\nTransient timepoints = 6071\nTransient iterations for the last time point = 0\n"
+    assert tdcbench.run_statistics(log) == (6071, 20265)
+    with pytest.raises(spicerun.SimError):
+        tdcbench.run_statistics("Transient timepoints = 6071\n")
