@@ -21,12 +21,14 @@ FIRST_START = 1e-9
 # One ripple period a point in CI; make tdc-psr asks for 100 cycles at 1 ps
 CYCLES = 25
 
-# Largest time step at each point, an eleventh and a sixteenth of the state time at tt. The 0.95 tone moves
-# with the step several times more than the 0.46 one, so that point takes the finer step.
-STEPS = {0.46: 3e-12, 0.95: 2e-12}
+# Largest time step at each point, an eighth of the state time at tt. The 0.95 tone moves with the step several
+# times more than the 0.46 one, because its ring turns back just after the next Start, so a guide holds 1 ps about
+# each turn there. Against 1 ps steps everywhere this form read -0.30 dB at tt and -0.08 dB at ss, where 3 ps and
+# 2 ps steps read -0.15 and -0.42 dB, with 16 % fewer Newton iterations (doc/notes/tdc-psr-ci.md).
+STEPS = {0.46: 4e-12, 0.95: 4e-12}
 
 # Finer step that a guide holds near the turns at each point, where one is used
-TURN_STEPS = {0.46: None, 0.95: None}
+TURN_STEPS = {0.46: None, 0.95: 1e-12}
 
 # Turn windows about each Start and each Stop edge, wide enough for the latch and the reading at ss
 TURN_LEAD = 20e-12
