@@ -27,9 +27,11 @@ def test_seed_list_garbled():
 
 
 def test_max_step_at_each_frequency():
-    print("2.5 ps at 4.0 GHz (100 steps a period) and at 2.0 GHz (200 steps)")
+    print("2.5 ps at 4.0 GHz (100 steps a period) and at 2.0 GHz (200 steps), 3.125 ps in a final run at 2.0 GHz")
     assert spine.max_step(4.0e9) == "2.5p"
     assert spine.max_step(2.0e9) == "2.5p"
+    assert spine.max_step(4.0e9, final=True) == "2.5p"
+    assert spine.max_step(2.0e9, final=True) == "3.125p"
     assert spine.steps_per_period(4.0e9) == 100 and spine.steps_per_period(2.0e9) == 200
     assert "tran 2.5p 5.0000e-09 0 2.5p uic" in spine.body("", 5e-9, spine.max_step(4.0e9))
     print("a frequency without a step of its own must fail")
@@ -207,17 +209,29 @@ def test_seed_curve_moves_the_nominal_curve_by_the_seed_offset():
 
 
 def test_seed_curve_garbled():
-    print("a falling, short, narrow or unfinished curve must fail")
+    print("a falling, short or unfinished curve, or one without code 32 or beyond the codes, must fail")
     with pytest.raises(spine.DutyError):
         spine.seed_curve(NOMINAL_CODES, linear(NOMINAL_CODES, per_code=-0.375), 50.0)
     with pytest.raises(spine.DutyError):
         spine.seed_curve([32], [50.0], 50.0)
     with pytest.raises(spine.DutyError):
-        spine.seed_curve([16, 32, 48], linear([16, 32, 48]), 50.0)
+        spine.seed_curve([8, 24], linear([8, 24]), 50.0)
+    with pytest.raises(spine.DutyError):
+        spine.seed_curve([32, 64], linear([32, 64]), 50.0)
     with pytest.raises(spine.DutyError):
         values = linear(NOMINAL_CODES)
         values[3] = np.nan
         spine.seed_curve(NOMINAL_CODES, values, 50.0)
+
+
+def test_seed_curve_over_part_of_the_codes():
+    print("a curve read at 24, 32 and 40 gives duties from code 24 to 40 and none beyond")
+    curve = spine.seed_curve([32, 24, 40], [50.0, 47.0, 53.2], 51.0)
+    assert np.all(np.isnan(curve[:24])) and np.all(np.isnan(curve[41:]))
+    assert curve[24] == pytest.approx(48.0)
+    assert curve[28] == pytest.approx(49.5)
+    assert curve[36] == pytest.approx(52.6)
+    assert curve[40] == pytest.approx(54.2)
 
 
 def test_settled_code_known_answer():
@@ -233,14 +247,36 @@ def test_settled_code_known_answer():
     assert spine.settled_code(curve - 20.0, 50.0) == 63
 
 
+def test_settled_code_from_part_of_the_curve():
+    print("codes 24 to 40 give the whole curve's answer inside them and None where the search passes them")
+    whole = np.array(linear(range(64)))
+    part = whole.copy()
+    part[:24] = np.nan
+    part[41:] = np.nan
+    for threshold in (47.1, 47.2, 48.0, 49.9, 50.1, 52.0, 52.9):
+        assert spine.settled_code(part, threshold) == spine.settled_code(whole, threshold)
+    # 47.0 % at code 24 reads high above a 46.9 % threshold, so trial 16 is not settled by the part
+    assert spine.settled_code(part, 46.9) is None
+    assert spine.settled_code(whole, 46.9) == 23
+    # 53.0 % at code 40 is not above a 53.1 % threshold, so trial 48 is not settled either
+    assert spine.settled_code(part, 53.1) is None
+    assert spine.settled_code(whole, 53.1) == 40
+
+
 def test_settled_code_garbled():
-    print("a curve without 64 finite codes or a threshold that is not a percentage must fail")
+    print("a curve without one finite span of codes or a threshold that is not a percentage must fail")
     with pytest.raises(spine.DutyError):
         spine.settled_code(np.arange(10.0), 50.0)
     with pytest.raises(spine.DutyError):
         spine.settled_code(np.full(64, np.nan), 50.0)
     with pytest.raises(spine.DutyError):
         spine.settled_code(np.linspace(30, 70, 64), 150.0)
+    gapped = np.linspace(30, 70, 64)
+    gapped[30] = np.nan
+    with pytest.raises(spine.DutyError):
+        spine.settled_code(gapped, 50.0)
+    with pytest.raises(spine.DutyError):
+        spine.settled_code(np.where(np.arange(64) == 5, np.inf, np.linspace(30, 70, 64)), 50.0)
 
 
 def test_bench_fails_without_the_detector(tmp_path):
@@ -251,3 +287,55 @@ def test_bench_fails_without_the_detector(tmp_path):
     assert done.returncode != 0
     assert "dcc_detect" in done.stderr
     assert not (tmp_path / "run").exists() or not any((tmp_path / "run").glob("**/*.sp"))
+
+
+def raw_file(path, names, rows, kinds=None):
+    kinds = kinds or ["time"] + ["voltage"] * (len(names) - 1)
+    header = ["Title: * test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+    return path
+
+
+def test_read_state_takes_the_last_point(tmp_path):
+    print("the last point's node voltages, without currents or device-internal nodes")
+    names = ["time", "v(clk_in)", "v(xdco.ring1)", "i(vdco)", "v(n.xdco.xstage1.nmpb#di)"]
+    kinds = ["time", "voltage", "voltage", "current", "voltage"]
+    path = raw_file(tmp_path / "state.raw", names, [[0.0, 0.1, 0.2, 1e-3, 0.3], [1e-9, 0.65, 0.05, 2e-3, 0.6]], kinds)
+    assert spine.read_state(path) == {"clk_in": 0.65, "xdco.ring1": 0.05}
+
+
+def test_read_state_garbled(tmp_path):
+    print("a missing, truncated or headless raw file must fail")
+    with pytest.raises(spine.spicerun.SimError):
+        spine.read_state(tmp_path / "absent.raw")
+    path = raw_file(tmp_path / "state.raw", ["time", "v(a)"], [[0.0, 0.1], [1e-9, 0.2]])
+    path.write_bytes(path.read_bytes()[:-4])
+    with pytest.raises(spine.DutyError):
+        spine.read_state(path)
+    (tmp_path / "text.raw").write_text("Title: * test\nNo. Variables: 2\n")
+    with pytest.raises(spine.DutyError):
+        spine.read_state(tmp_path / "text.raw")
+
+
+def test_initial_conditions_step_the_duty_code():
+    print("saved voltages start the run, the duty lines at the new code and the supplies left to their sources")
+    state = {"xdco.ring1": 0.123, "duty0": 0.0, "duty5": 0.7, "vdd_dco": 0.7, "clk_in": 0.6}
+    text = spine.initial_conditions(state, 29)
+    assert "v(xdco.ring1)=0.123" in text and "v(clk_in)=0.6" in text
+    # Code 29 sets duty0 and clears duty5
+    assert "v(duty0)={1*vdd}" in text and "v(duty5)={0*vdd}" in text
+    assert "vdd_dco" not in text
+    with pytest.raises(spine.DutyError):
+        spine.initial_conditions({}, 32)
+
+
+def test_final_stop_from_the_open_run():
+    print("first edge 0.1 ns at 4 GHz: 3 waited, 8 measured and 0.5 spare periods end the run at 2.975 ns")
+    assert spine.final_stop(0.1e-9, 4.0e9) == pytest.approx(2.975e-9)
+    assert spine.final_stop(0.2e-9, 2.0e9) == pytest.approx(0.2e-9 + 11.5 * 0.5e-9)
+    print("a first edge beyond one period or a period that is not positive must fail")
+    for first_edge, frequency in ((0.3e-9, 4.0e9), (-0.01e-9, 4.0e9), (0.1e-9, 0.0), (0.1e-9, np.nan)):
+        with pytest.raises(spine.DutyError):
+            spine.final_stop(first_edge, frequency)
