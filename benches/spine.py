@@ -50,8 +50,6 @@ WORKERS = 2
 # Time steps a period at each target, 2.5 ps at both. The spine's edges take as long at either frequency, and at
 # 2.0 GHz a 5 ps step moved a seed's duty by 0.10 % and a 4 ps step by 0.05 %.
 STEPS_PER_PERIOD = {4.0e9: 100, 2.0e9: 200}
-# A final run decides no code, so at 2.0 GHz it takes 3.125 ps steps, which moved a seed's duty by 0.008 %
-FINAL_STEPS_PER_PERIOD = {4.0e9: 100, 2.0e9: 160}
 TILE_FARADS = "50f"
 DIVIDER_FARADS = "4f"
 NODES = ["clk_in", "rep1_in", "rep1_out", "rep2_in", "rep2_out", "rep3_in", "rep3_out", "rep4_in", "clk_tile"]
@@ -363,16 +361,15 @@ def tag(target):
     return f"{target / 1e9:.0f}ghz"
 
 
-def steps_per_period(target, final=False):
-    steps = FINAL_STEPS_PER_PERIOD if final else STEPS_PER_PERIOD
-    if target not in steps:
+def steps_per_period(target):
+    if target not in STEPS_PER_PERIOD:
         raise DutyError(f"no time step is set for {target / 1e9:g} GHz")
-    return steps[target]
+    return STEPS_PER_PERIOD[target]
 
 
-def max_step(target, final=False):
+def max_step(target):
     """Largest time step of a chain run at a target frequency, as a SPICE value."""
-    return f"{1e12 / (target * steps_per_period(target, final)):.4g}p"
+    return f"{1e12 / (target * steps_per_period(target)):.4g}p"
 
 
 def final_stop(first_edge, frequency):
@@ -397,7 +394,7 @@ def chain_run(name, band, fine, duty, target, seed, folder, opened=None):
         settle = SETTLE_PERIODS
         stop = (FIRST_EDGE_PERIODS + SETTLE_PERIODS + MEASURED_PERIODS + SPARE_PERIODS) / target
         source = dco_source(band, fine, duty)
-    text = make_deck(f"spine {name}", body(source, stop, max_step(target, final), keep_state=not final), seed, folder)
+    text = make_deck(f"spine {name}", body(source, stop, max_step(target), keep_state=not final), seed, folder)
     spicerun.run(name, text, folder / name)
     found = analyse(folder / name / "spine.txt", spicerun.corner()["vdd"], settle)
     if not final:
@@ -420,8 +417,7 @@ def main():
     codes = find_codes()
     for target in TARGETS:
         print(f"spine: {target / 1e9:.1f} GHz at band {codes[target][0]} fine {codes[target][1]}, duty code {DUTY_CODE}, "
-              f"{steps_per_period(target)} time steps a period ({steps_per_period(target, final=True)} in a final run)",
-              flush=True)
+              f"{steps_per_period(target)} time steps a period", flush=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # Nominal curves, open-loop runs at code 32 and detector thresholds

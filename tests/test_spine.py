@@ -27,11 +27,9 @@ def test_seed_list_garbled():
 
 
 def test_max_step_at_each_frequency():
-    print("2.5 ps at 4.0 GHz (100 steps a period) and at 2.0 GHz (200 steps), 3.125 ps in a final run at 2.0 GHz")
+    print("2.5 ps at 4.0 GHz (100 steps a period) and at 2.0 GHz (200 steps)")
     assert spine.max_step(4.0e9) == "2.5p"
     assert spine.max_step(2.0e9) == "2.5p"
-    assert spine.max_step(4.0e9, final=True) == "2.5p"
-    assert spine.max_step(2.0e9, final=True) == "3.125p"
     assert spine.steps_per_period(4.0e9) == 100 and spine.steps_per_period(2.0e9) == 200
     assert "tran 2.5p 5.0000e-09 0 2.5p uic" in spine.body("", 5e-9, spine.max_step(4.0e9))
     print("a frequency without a step of its own must fail")
