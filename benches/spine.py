@@ -401,7 +401,9 @@ def chain_run(name, band, fine, duty, target, seed, folder, opened=None):
         # Keep only the last point's voltages, because the raw file holds every node at every point
         found["state"] = read_state(folder / name / STATE_FILE)
         (folder / name / STATE_FILE).unlink()
-        found["first_edge"] = found["last_rise"] + 1.0 / found["frequency"] - stop
+        # The next rising edge falls within a period of the end; clip the mean period's small error
+        period = 1.0 / found["frequency"]
+        found["first_edge"] = float(np.clip(found["last_rise"] + period - stop, 0.0, period))
     return found
 
 
