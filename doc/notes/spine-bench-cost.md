@@ -1,21 +1,175 @@
 # Spine bench cost
 
-The spine bench judges `duty_low` and `duty_high` on transistors. At each of its mismatch seeds it runs the detector's threshold at 4.0 GHz, then the DCO, adjuster, driver, spine and tile load at 4.0 and 2.0 GHz, once at duty code 32 and once at the code that the logic's search settles on. Every chain run is read over the whole periods after 10 settled ones (at least 8). A code survey and two nominal curves (duty against code, one transient each) come first, and each seed's curve is the nominal curve moved by that seed's own offset at code 32.
+The spine bench judges `duty_low` and `duty_high` on transistors. A code survey finds the DCO's band and fine code for 4.0 and 2.0 GHz. At each mismatch seed the bench runs the detector's threshold at 4.0 GHz and, at both frequencies, an open run of the DCO, adjuster, driver, spine and tile load at duty code 32, read over the whole periods after 10 settled ones (at least 8). A nominal curve (duty against code, one transient at each frequency) is moved by each seed's offset at code 32, and the logic's search on that curve gives the seed's code. A final run at that code gives the seed's corrected duty.
 
-In the whole sign-off of commit 4f1e095 the bench took 51.6 / 50.7 / 53.7 CPU-minutes at tt / ss / ff on a machine about 2.3 times slower than the present one. Its share of CI is 12 %, about 22 CPU-minutes a corner here.
+Its share of CI is 12 %. In the last whole sign-off it took 27.4 / 26.0 / 25.6 CPU-minutes at tt / ss / ff with every bench running at once, 14.1 % of the run, so it had to lose at least a fifth of its CPU time at every corner.
+
+## Where the time goes
+
+One run of the bench before this change (`signoff sim signoff/pll.toml spine --corner tt` at commit 0e860ec, transistors, two ngspice runs at a time, `rusage all` added to each deck for the counts) took 21.88 CPU-minutes:
+
+| Runs | Count | Time points | Newton iterations | CPU |
+|---|---|---|---|---|
+| code survey and fine codes | 2 | 12 600 | 38 176 | 62 s |
+| nominal curves at 4.0 and 2.0 GHz, seven codes each | 2 | 29 514 | 102 389 | 185 s |
+| detector thresholds | 10 | 214 629 | 594 237 | 152 s |
+| open runs at 4.0 GHz | 10 | 20 498 | 76 175 | 162 s |
+| open runs at 2.0 GHz | 10 | 40 785 | 134 513 | 354 s |
+| final runs at 4.0 GHz | 9 | 18 449 | 68 639 | 140 s |
+| final runs at 2.0 GHz | 10 | 40 786 | 134 700 | 257 s |
+
+Every chain run takes exactly one point per largest time step (100 a period at 4.0 GHz, 200 at 2.0 GHz), so its cost is its length in periods. A detector iteration costs about a tenth of a chain iteration, because a detector run holds 46 devices against about 420.
+
+Every seed's code hangs on runs whose answer sits very close to a decision. At 2.0 GHz at tt, seed 6 reads 50.126 % at code 32 against a threshold of 50.123 %, and at ff seed 6 reads 50.106 % against 50.102 %. The duty of single periods in a chain run also wanders by up to 0.05 % with the phase of the time steps against the edges, so any change to an open run, a detector run or the survey moves such a seed. Those runs are therefore left exactly as they were, and the savings come from the nominal curves and the final runs, which decide no code themselves or only through small interpolations.
 
 ## What was changed
 
 | Setting | Before | Now | Reason |
 |---|---|---|---|
-| Largest time step of the chain runs and nominal curves | 1/200 of the period (1.25 ps at 4.0 GHz, 2.5 ps at 2.0 GHz) | 2.5 ps at both (`STEPS_PER_PERIOD` in the bench: 100 a period at 4.0 GHz, 200 at 2.0 GHz) | the spine's edges take as long at either frequency, so the step is set against the edges, not the period |
-| Codes of the nominal curves | 32, 0, 8, 16, 24, 40, 48, 56, 63 | 32, 0, 16, 24, 40, 48, 63 | every seed settles between codes 16 and 48, where every code the search visits is still read or interpolated between read codes 8 apart |
-| Final run of a seed that settles at code 32 | run again | the seed's open run at code 32 is kept | it is the same deck |
-| Seeds | 1 to 10 | 1 to `SPINE_SEEDS` (default 10) | a recorded run outside CI takes 20 |
+| Codes of the nominal curve | 32, 0, 16, 24, 40, 48, 63 (98 periods) | 32, 24, 40 (46 periods), and the whole curve in a second run at a frequency where some seed's search passes codes 24 to 40 | every seed so far has settled between 26 and 39. Within 24 to 40 the search reads only those three codes, and the answer at trials 16 and 48 follows from the duty rising with the code. |
+| Start of a final run | from the ring's `.ic`, 0.8 + 10 settled periods before the 8 measured ones, 20.3 periods in all | from the node voltages at the end of the seed's open run (after its 10 settled and 9 measured periods at code 32), with the duty lines at the new code, then 3 periods of wait and 8 measured, about 12 periods in all | the chain is already settled at code 32. The adjuster settles within one period of a code step, and the nominal curve waits 3 periods after each of its steps. |
 
-The settling and measured periods are unchanged. `benchlib/dutycurve.py` keeps 200 steps a period for the `dcc_curve` and `duty_spread` studies and takes a step count from its caller.
+The open runs, the detector runs and the survey are the same decks as before. An open run now also writes its node voltages at its last point, and the bench keeps those of the last point only. The device-internal nodes of BSIM-CMG (drain and self-heating nodes) take no initial condition, so they start from zero, as in every run before. The end of a final run is set from its open run's measured period and phase: it stops half a period after the last measured rising edge at the spine input is due, which at ss and 4.0 GHz left at least 0.24 of a period after the tile's last measured edge.
 
-To run the bench on 20 seeds, type `make spine-seeds CORNER=tt`, which is `SPINE_SEEDS=20 signoff sim signoff/pll.toml spine --corner tt`. A count that is not a whole number of two or more fails the bench before any run.
+## What was not changed, and why
+
+- Every chain run keeps 2.5 ps at 2.0 GHz. A 4 ps step moved seed 6's duty across its threshold in an open run (see Why 2.0 GHz keeps 2.5 ps). Final runs at 3.125 ps were tried with the other changes: at ff they moved seed 5's corrected duty at 2.0 GHz by 0.048 % and seed 6's by 0.031 %, against 0.014 % or less at 4.0 GHz, where the step was unchanged, so the faster edges at ff need the finer step.
+- No chain run was shortened at its end. One seed ran 3.6 % slow at 2.0 GHz, which uses most of the spare 1.5 periods of an open run.
+- The detector runs keep their length. The last flip of `dcc_high` came at 72.5 ns of 88 ns at tt, and the threshold's line fit needs 4 ns after it, which leaves too little to cut safely at the slow corner.
+- Reordering the curve's first codes (for example 32, 16, 24, 40) keeps no code's value exact either, because the phase of the time steps in each slot moves with the slot's start.
+
+## Checking the change
+
+The bench before is commit 0e860ec, whose spine bench is that of commit 8b1da97 below. The checks ran through `signoff sim signoff/pll.toml spine --corner C` on transistors (schematic netlists), seeds 1 to 10, with `rusage all` added to each deck's control block for the time points and iterations and no other change. A bench that ran one ngspice run at a time had `WORKERS` set to 1 in a copy. Three forms of the new bench were run:
+
+| Form | Final runs | Nominal curve | Runs |
+|---|---|---|---|
+| A, an uncommitted copy | restored start, 13.5 periods, 3.125 ps at 2.0 GHz | 32, 24, 40 | tt (two ngspice runs at a time), ss (one at a time, beside the bench before) |
+| B, commit 9b0091b | restored start, end set from the open run, 3.125 ps at 2.0 GHz | 32, 24, 40 | ff (one at a time, beside the bench before) |
+| C, commit 509c395, the bench now (a later commit only clips the first-edge estimate to one period, which changes none of these runs) | restored start, end set from the open run, 2.5 ps at both frequencies | 32, 24, 40 | ss and ff through `make spine-seeds` (seeds 1 to 20) |
+
+The open runs, detector runs and survey are the same decks in every form, and every one of them repeated its threshold and its duty at code 32 to the last printed digit at every corner. The curve's reads at codes 24 and 40 moved by 0.0032 % or less at tt and ss and by up to 0.014 % at ff (code 24 at 4.0 GHz), because the slot before code 24 is now code 32 and its time steps fall differently. A searched code between two read ones takes at most that share of the move, and the smallest margin of a searched code at tt was 0.019 % (seed 8 at 4.0 GHz, code 28). No seed's settled code moved at any corner in any form.
+
+At ff, seed 8 at 4.0 GHz, whose code moved from 29 to 30 with the round before, stays at code 30. Its open run and threshold are the same decks, and the search reads code 30 as three quarters of the curve's duty at code 32 and a quarter of that at code 24, so the curve's move of 0.014 % at code 24 moves that read by 0.004 %, well inside the 0.02 % between its duty at code 30 and its threshold.
+
+The corrected duties of form A at tt and ss and form B at ff moved by 0.017 %, 0.013 % and 0.048 % at most. At ff the two largest moves were at 2.0 GHz (seed 5 by -0.048 %, seed 6 by +0.031 %), where only form B's coarser step differs from the 4.0 GHz runs, whose largest move was 0.014 %. Form C therefore keeps 2.5 ps, and its corrected duties are in the tables below.
+
+At tt, form A against the bench before (largest difference 0.017 %):
+
+| Frequency | Seed | Threshold | Duty at code 32 | Code, before and now | Corrected duty, before and now | Difference |
+|---|---|---|---|---|---|---|
+| 4.0 GHz | 1 | 50.021 % | 51.277 % | 28, 28 | 49.989, 49.984 % | -0.005 % |
+| 4.0 GHz | 2 | 50.101 % | 51.373 % | 28, 28 | 49.494, 49.499 % | +0.005 % |
+| 4.0 GHz | 3 | 50.084 % | 48.236 % | 36, 36 | 49.730, 49.733 % | +0.003 % |
+| 4.0 GHz | 4 | 50.087 % | 47.907 % | 37, 37 | 49.902, 49.902 % | +0.000 % |
+| 4.0 GHz | 5 | 50.069 % | 49.577 % | 33, 33 | 49.969, 49.973 % | +0.004 % |
+| 4.0 GHz | 6 | 50.123 % | 50.136 % | 31, 31 | 49.880, 49.883 % | +0.003 % |
+| 4.0 GHz | 7 | 50.071 % | 48.687 % | 35, 35 | 49.864, 49.863 % | -0.001 % |
+| 4.0 GHz | 8 | 50.156 % | 51.675 % | 27, 27 | 49.446, 49.450 % | +0.004 % |
+| 4.0 GHz | 9 | 50.068 % | 52.052 % | 26, 26 | 49.087, 49.088 % | +0.001 % |
+| 4.0 GHz | 10 | 50.102 % | 49.944 % | 32, 32 | 49.944, 49.944 % | +0.000 % |
+| 2.0 GHz | 1 | 50.021 % | 50.949 % | 29, 29 | 50.022, 50.022 % | +0.000 % |
+| 2.0 GHz | 2 | 50.101 % | 50.158 % | 31, 31 | 49.384, 49.370 % | -0.014 % |
+| 2.0 GHz | 3 | 50.084 % | 48.258 % | 36, 36 | 49.692, 49.694 % | +0.002 % |
+| 2.0 GHz | 4 | 50.087 % | 48.424 % | 36, 36 | 49.965, 49.962 % | -0.003 % |
+| 2.0 GHz | 5 | 50.069 % | 49.300 % | 34, 34 | 49.993, 49.986 % | -0.007 % |
+| 2.0 GHz | 6 | 50.123 % | 50.126 % | 31, 31 | 49.872, 49.855 % | -0.017 % |
+| 2.0 GHz | 7 | 50.071 % | 48.284 % | 36, 36 | 49.748, 49.739 % | -0.009 % |
+| 2.0 GHz | 8 | 50.156 % | 50.702 % | 30, 30 | 49.633, 49.640 % | +0.007 % |
+| 2.0 GHz | 9 | 50.068 % | 50.583 % | 30, 30 | 49.225, 49.217 % | -0.008 % |
+| 2.0 GHz | 10 | 50.102 % | 49.041 % | 34, 34 | 49.785, 49.780 % | -0.005 % |
+
+At ss, form C (seeds 1 to 10 of its 20-seed run) against the bench before (largest difference 0.004 %):
+
+| Frequency | Seed | Threshold | Duty at code 32 | Code, before and now | Corrected duty, before and now | Difference |
+|---|---|---|---|---|---|---|
+| 4.0 GHz | 1 | 50.072 % | 51.461 % | 28, 28 | 50.244, 50.247 % | +0.003 % |
+| 4.0 GHz | 2 | 50.099 % | 50.903 % | 29, 29 | 49.405, 49.407 % | +0.002 % |
+| 4.0 GHz | 3 | 50.126 % | 47.128 % | 39, 39 | 49.901, 49.905 % | +0.004 % |
+| 4.0 GHz | 4 | 50.132 % | 47.168 % | 39, 39 | 50.056, 50.057 % | +0.001 % |
+| 4.0 GHz | 5 | 50.103 % | 49.143 % | 34, 34 | 49.909, 49.913 % | +0.004 % |
+| 4.0 GHz | 6 | 50.162 % | 49.358 % | 34, 34 | 50.145, 50.149 % | +0.004 % |
+| 4.0 GHz | 7 | 50.072 % | 47.864 % | 37, 37 | 49.876, 49.879 % | +0.003 % |
+| 4.0 GHz | 8 | 50.209 % | 51.593 % | 28, 28 | 49.691, 49.694 % | +0.003 % |
+| 4.0 GHz | 9 | 50.072 % | 52.224 % | 26, 26 | 49.301, 49.304 % | +0.003 % |
+| 4.0 GHz | 10 | 50.116 % | 50.074 % | 32, 32 | 50.074, 50.074 % | +0.000 % |
+| 2.0 GHz | 1 | 50.072 % | 50.670 % | 30, 30 | 50.172, 50.174 % | +0.002 % |
+| 2.0 GHz | 2 | 50.099 % | 49.930 % | 32, 32 | 49.930, 49.930 % | +0.000 % |
+| 2.0 GHz | 3 | 50.126 % | 47.950 % | 37, 37 | 49.839, 49.839 % | +0.000 % |
+| 2.0 GHz | 4 | 50.132 % | 47.971 % | 37, 37 | 49.926, 49.928 % | +0.002 % |
+| 2.0 GHz | 5 | 50.103 % | 48.953 % | 35, 35 | 50.056, 50.057 % | +0.001 % |
+| 2.0 GHz | 6 | 50.162 % | 49.324 % | 34, 34 | 50.085, 50.087 % | +0.002 % |
+| 2.0 GHz | 7 | 50.072 % | 48.110 % | 37, 37 | 49.983, 49.984 % | +0.001 % |
+| 2.0 GHz | 8 | 50.209 % | 50.455 % | 31, 31 | 49.812, 49.814 % | +0.002 % |
+| 2.0 GHz | 9 | 50.072 % | 50.622 % | 30, 30 | 49.335, 49.337 % | +0.002 % |
+| 2.0 GHz | 10 | 50.116 % | 49.340 % | 34, 34 | 50.100, 50.101 % | +0.001 % |
+
+At ff, form C (seeds 1 to 10 of its 20-seed run) against the bench before (largest difference 0.018 %):
+
+| Frequency | Seed | Threshold | Duty at code 32 | Code, before and now | Corrected duty, before and now | Difference |
+|---|---|---|---|---|---|---|
+| 4.0 GHz | 1 | 50.006 % | 51.313 % | 28, 28 | 49.890, 49.889 % | -0.001 % |
+| 4.0 GHz | 2 | 50.126 % | 50.327 % | 31, 31 | 49.551, 49.549 % | -0.002 % |
+| 4.0 GHz | 3 | 50.084 % | 48.702 % | 35, 35 | 49.892, 49.904 % | +0.012 % |
+| 4.0 GHz | 4 | 50.096 % | 48.280 % | 36, 36 | 49.892, 49.878 % | -0.014 % |
+| 4.0 GHz | 5 | 50.066 % | 49.897 % | 32, 32 | 49.897, 49.897 % | +0.000 % |
+| 4.0 GHz | 6 | 50.102 % | 50.256 % | 31, 31 | 49.899, 49.904 % | +0.005 % |
+| 4.0 GHz | 7 | 50.099 % | 48.649 % | 35, 35 | 49.763, 49.763 % | +0.000 % |
+| 4.0 GHz | 8 | 50.145 % | 50.872 % | 30, 30 | 49.707, 49.696 % | -0.011 % |
+| 4.0 GHz | 9 | 50.091 % | 51.267 % | 28, 28 | 49.076, 49.082 % | +0.006 % |
+| 4.0 GHz | 10 | 50.121 % | 49.849 % | 32, 32 | 49.849, 49.849 % | +0.000 % |
+| 2.0 GHz | 1 | 50.006 % | 50.852 % | 29, 29 | 49.836, 49.837 % | +0.001 % |
+| 2.0 GHz | 2 | 50.126 % | 49.587 % | 33, 33 | 49.963, 49.966 % | +0.003 % |
+| 2.0 GHz | 3 | 50.084 % | 47.905 % | 37, 37 | 49.745, 49.728 % | -0.017 % |
+| 2.0 GHz | 4 | 50.096 % | 48.203 % | 37, 37 | 50.097, 50.100 % | +0.003 % |
+| 2.0 GHz | 5 | 50.066 % | 49.349 % | 33, 33 | 49.702, 49.699 % | -0.003 % |
+| 2.0 GHz | 6 | 50.102 % | 50.106 % | 31, 31 | 49.763, 49.745 % | -0.018 % |
+| 2.0 GHz | 7 | 50.099 % | 48.244 % | 36, 36 | 49.741, 49.738 % | -0.003 % |
+| 2.0 GHz | 8 | 50.145 % | 49.785 % | 32, 32 | 49.785, 49.785 % | +0.000 % |
+| 2.0 GHz | 9 | 50.091 % | 50.464 % | 30, 30 | 49.046, 49.047 % | +0.001 % |
+| 2.0 GHz | 10 | 50.121 % | 48.642 % | 35, 35 | 49.743, 49.737 % | -0.006 % |
+
+## CPU time
+
+`cpu_minutes` as the bench printed it, on transistors (schematic), seeds 1 to 10. The machine was shared with other simulations throughout, and the same deck took from 0.75 to 1.2 times as long from one run to another, so the table also gives a measure that the load cannot move: the Newton iterations of every chain deck (all of which carry the same devices) plus those of the detector runs, each weighted by its cost against a chain iteration in the same run (0.08 to 0.10).
+
+| Corner | Bench before | Bench now | Cut in CPU time | Cut in weighted iterations |
+|---|---|---|---|---|
+| tt | 21.88 min (two ngspice runs at a time) | 14.57 min, form A (two at a time, later and under less load) | 33 % | 22.1 % (form A) |
+| ss | 18.88 min (one at a time) | 15.25 min, form A (one at a time, beside the bench before) | 19.2 % | 21.2 % (form A), 21.5 % (form C) |
+| ff | 20.42 min (one at a time) | 15.09 min, form B (one at a time, beside the bench before) | 26.1 % | 24.1 % (form B), 22.2 % (form C) |
+
+Form C was not run on 10 seeds beside the bench before. Its weighted iterations come from seeds 1 to 10 of its 20-seed runs, with the survey and the curves, which are the same decks as in a 10-seed run. Its final runs are shorter than form A's (about 12 periods against 13.5) and, at 2.0 GHz, finer (2.5 ps against 3.125 ps), which leaves its cost within a percent of form A's. At ss, where form A's printed cut fell just short of a fifth beside the bench before, form C cuts 21.5 % by iterations.
+
+In seeds 1 to 10 of form C's run at ss, the survey and fine codes took 10 % of the analysis time, the nominal curves 10 %, the detector runs 14 %, the open runs 43 % and the final runs 23 %. The first three kinds, 67 % of the bench, decide the seeds' codes and are unchanged, so a further cut of a fifth would have to come from them.
+
+## 20 seeds at ss and ff
+
+`make spine-seeds CORNER=ss` at commit 509c395 (transistors, schematic netlists, seeds 1 to 20, two ngspice runs at a time, `rusage all` added to each deck) took 22.35 CPU-minutes and gave `duty_low_pct` = 48.864 % and `duty_high_pct` = 50.959 %. Every seed's search stayed within codes 24 to 40, so the whole curve was not read. Settled codes of seeds 11 to 20 were 29, 29, 35, 33, 30, 31, 35, 26, 28, 31 at 4.0 GHz and 32, 34, 32, 33, 31, 32, 37, 28, 32, 33 at 2.0 GHz.
+
+| Figure | ss 4.0 GHz | ss 2.0 GHz |
+|---|---|---|
+| duty at code 32, mean and sigma | 50.031 %, 1.543 % | 49.549 %, 0.965 % |
+| detector threshold, mean and sigma | 50.115 %, 0.039 % | 50.115 %, 0.039 % |
+| settled codes | 26 to 39 | 28 to 37 |
+| corrected duty, mean and sigma | 49.911 %, 0.349 % | 49.933 %, 0.174 % |
+| corrected duty, lowest and highest seed | 49.304 %, 50.591 % | 49.337 %, 50.174 % |
+
+`make spine-seeds CORNER=ff` at commit 509c395 (transistors, schematic netlists, seeds 1 to 20, two ngspice runs at a time, `rusage all` added to each deck) took 25.66 CPU-minutes and gave `duty_low_pct` = 48.796 % and `duty_high_pct` = 50.727 %. Every seed's search stayed within codes 24 to 40, so the whole curve was not read. Settled codes of seeds 11 to 20 were 31, 32, 32, 31, 30, 30, 35, 26, 31, 32 at 4.0 GHz and 31, 35, 32, 32, 30, 33, 35, 30, 33, 34 at 2.0 GHz.
+
+| Figure | ff 4.0 GHz | ff 2.0 GHz |
+|---|---|---|
+| duty at code 32, mean and sigma | 50.085 %, 0.945 % | 49.487 %, 0.884 % |
+| detector threshold, mean and sigma | 50.087 %, 0.037 % | 50.087 %, 0.037 % |
+| settled codes | 26 to 36 | 29 to 37 |
+| corrected duty, mean and sigma | 49.761 %, 0.322 % | 49.827 %, 0.246 % |
+| corrected duty, lowest and highest seed | 49.082 %, 50.649 % | 49.047 %, 50.363 % |
+
+## The round before
+
+Commit 8b1da97 cut the bench from 26.5 to about 20 CPU-minutes a corner. It set the largest step of every chain run and nominal curve at 4.0 GHz to 2.5 ps (100 steps a period, 1.25 ps before), dropped curve codes 8 and 56, kept the open run of a seed that settles at code 32 as its final run, and added `SPINE_SEEDS` and `make spine-seeds`. Every seed's corrected duty moved by 0.034 % or less, except seed 8 at 4.0 GHz at ff, whose code moved from 29 to 30 and its corrected duty from 49.317 to 49.707 %, because its duty at code 30 lies only 0.02 % from its threshold. Either code is a correct outcome of the search for such a seed.
+
+`make spine-seeds CORNER=tt` on that bench (commit 5da0b92) took 35.06 CPU-minutes and gave `duty_low_pct` = 48.675 % and `duty_high_pct` = 50.948 %. Settled codes ran from 26 to 37 at 4.0 GHz and from 29 to 36 at 2.0 GHz, and seeds 1 to 10 repeated the 10-seed run exactly.
 
 ## Why 2.0 GHz keeps 2.5 ps
 
@@ -39,132 +193,3 @@ Duty at `clk_tile` at 2.0 GHz, tt, by largest time step (transistors, schematic,
 The 2.5 ps column is the bench before the change (`signoff sim signoff/pll.toml spine --corner tt` at commit 45c949f, with two ngspice runs at a time). The 5 ps column is the first try through the same command, on an uncommitted copy of the bench with 100 steps a period at both frequencies and seven curve codes. The 4 ps column reran the 5 ps decks with only the step changed, one at a time, outside the sign-off. The 5 ps run of seed 3 settled at code 37, so its code-36 deck was not run at 5 or 4 ps.
 
 A seed can also change its code at any step. At 2.0 GHz seed 6 reads 50.126 % at code 32 against a threshold of 50.123 %, so 4 ps (50.109 %) would move it from code 31 to 32, and 5 ps moved seed 3 from code 36 to 37 (its duty at code 37 lies 0.03 % above its threshold). A step of 2.5 ps at 2.0 GHz runs the same decks as before, so those codes cannot move.
-
-## Codes of the nominal curve
-
-Dropping codes 8 and 56 leaves the curve rising at every read code. At those two codes, interpolation between their neighbours misses the read duty by 0.10 to 0.15 % at tt and 0.04 to 0.11 % at ss, which matters only to a seed settling below code 16 or above code 48. Settled codes ran from 26 to 37 at tt and 26 to 39 at ss. Dropping codes 24 and 40 as well was tried on the runs before the change (same seeds, thresholds and offsets, the curve interpolated from five codes): at tt no code moved, but at ss three seeds moved by one code, so the curve keeps seven codes.
-
-## Comparison with the bench before the change
-
-Both benches ran through `signoff sim signoff/pll.toml spine --corner C` on transistors (schematic netlists) with seeds 1 to 10: the bench before at commit 45c949f, the bench now at commit 8b1da97. The detector's threshold runs are unchanged, so every seed's threshold is the same in both. At 2.0 GHz the chain runs' decks are the same as before, and every seed's duty and code repeat to the last digit. At 4.0 GHz the coarser step lowers every seed's duty by 0.001 to 0.032 %, and no seed changes its code at tt or ss.
-
-| Figure | tt before | tt now | ss before | ss now |
-|---|---|---|---|---|
-| `duty_low_pct` | 48.867 % | 48.842 % | 48.948 % | 48.930 % |
-| `duty_high_pct` | 50.632 % | 50.619 % | 50.796 % | 50.790 % |
-| largest difference of a seed's corrected duty | | 0.032 % | | 0.020 % |
-
-At tt:
-
-| Frequency | Seed | Threshold | Duty at code 32, before and now | Code, before and now | Corrected duty, before and now | Difference |
-|---|---|---|---|---|---|---|
-| 4.0 GHz | 1 | 50.021 % | 51.311, 51.277 % | 28, 28 | 50.018, 49.989 % | -0.029 % |
-| 4.0 GHz | 2 | 50.101 % | 51.386, 51.373 % | 28, 28 | 49.500, 49.494 % | -0.006 % |
-| 4.0 GHz | 3 | 50.084 % | 48.246, 48.236 % | 36, 36 | 49.744, 49.730 % | -0.014 % |
-| 4.0 GHz | 4 | 50.087 % | 47.920, 47.907 % | 37, 37 | 49.914, 49.902 % | -0.012 % |
-| 4.0 GHz | 5 | 50.069 % | 49.604, 49.577 % | 33, 33 | 49.991, 49.969 % | -0.022 % |
-| 4.0 GHz | 6 | 50.123 % | 50.150, 50.136 % | 31, 31 | 49.896, 49.880 % | -0.016 % |
-| 4.0 GHz | 7 | 50.071 % | 48.713, 48.687 % | 35, 35 | 49.875, 49.864 % | -0.011 % |
-| 4.0 GHz | 8 | 50.156 % | 51.703, 51.675 % | 27, 27 | 49.472, 49.446 % | -0.026 % |
-| 4.0 GHz | 9 | 50.068 % | 52.081, 52.052 % | 26, 26 | 49.119, 49.087 % | -0.032 % |
-| 4.0 GHz | 10 | 50.102 % | 49.969, 49.944 % | 32, 32 | 49.969, 49.944 % | -0.025 % |
-| 2.0 GHz | 1 | 50.021 % | 50.949, 50.949 % | 29, 29 | 50.022, 50.022 % | +0.000 % |
-| 2.0 GHz | 2 | 50.101 % | 50.158, 50.158 % | 31, 31 | 49.384, 49.384 % | +0.000 % |
-| 2.0 GHz | 3 | 50.084 % | 48.258, 48.258 % | 36, 36 | 49.692, 49.692 % | +0.000 % |
-| 2.0 GHz | 4 | 50.087 % | 48.424, 48.424 % | 36, 36 | 49.965, 49.965 % | +0.000 % |
-| 2.0 GHz | 5 | 50.069 % | 49.300, 49.300 % | 34, 34 | 49.993, 49.993 % | +0.000 % |
-| 2.0 GHz | 6 | 50.123 % | 50.126, 50.126 % | 31, 31 | 49.872, 49.872 % | +0.000 % |
-| 2.0 GHz | 7 | 50.071 % | 48.284, 48.284 % | 36, 36 | 49.748, 49.748 % | +0.000 % |
-| 2.0 GHz | 8 | 50.156 % | 50.702, 50.702 % | 30, 30 | 49.633, 49.633 % | +0.000 % |
-| 2.0 GHz | 9 | 50.068 % | 50.583, 50.583 % | 30, 30 | 49.225, 49.225 % | +0.000 % |
-| 2.0 GHz | 10 | 50.102 % | 49.041, 49.041 % | 34, 34 | 49.785, 49.785 % | +0.000 % |
-
-At ss:
-
-| Frequency | Seed | Threshold | Duty at code 32, before and now | Code, before and now | Corrected duty, before and now | Difference |
-|---|---|---|---|---|---|---|
-| 4.0 GHz | 1 | 50.072 % | 51.479, 51.461 % | 28, 28 | 50.262, 50.244 % | -0.018 % |
-| 4.0 GHz | 2 | 50.099 % | 50.917, 50.903 % | 29, 29 | 49.419, 49.405 % | -0.014 % |
-| 4.0 GHz | 3 | 50.126 % | 47.129, 47.128 % | 39, 39 | 49.902, 49.901 % | -0.001 % |
-| 4.0 GHz | 4 | 50.132 % | 47.174, 47.168 % | 39, 39 | 50.061, 50.056 % | -0.005 % |
-| 4.0 GHz | 5 | 50.103 % | 49.157, 49.143 % | 34, 34 | 49.922, 49.909 % | -0.013 % |
-| 4.0 GHz | 6 | 50.162 % | 49.368, 49.358 % | 34, 34 | 50.154, 50.145 % | -0.009 % |
-| 4.0 GHz | 7 | 50.072 % | 47.869, 47.864 % | 37, 37 | 49.881, 49.876 % | -0.005 % |
-| 4.0 GHz | 8 | 50.209 % | 51.607, 51.593 % | 28, 28 | 49.706, 49.691 % | -0.015 % |
-| 4.0 GHz | 9 | 50.072 % | 52.242, 52.224 % | 26, 26 | 49.321, 49.301 % | -0.020 % |
-| 4.0 GHz | 10 | 50.116 % | 50.088, 50.074 % | 32, 32 | 50.088, 50.074 % | -0.014 % |
-| 2.0 GHz | 1 | 50.072 % | 50.670, 50.670 % | 30, 30 | 50.172, 50.172 % | +0.000 % |
-| 2.0 GHz | 2 | 50.099 % | 49.930, 49.930 % | 32, 32 | 49.930, 49.930 % | +0.000 % |
-| 2.0 GHz | 3 | 50.126 % | 47.950, 47.950 % | 37, 37 | 49.839, 49.839 % | +0.000 % |
-| 2.0 GHz | 4 | 50.132 % | 47.971, 47.971 % | 37, 37 | 49.926, 49.926 % | +0.000 % |
-| 2.0 GHz | 5 | 50.103 % | 48.953, 48.953 % | 35, 35 | 50.056, 50.056 % | +0.000 % |
-| 2.0 GHz | 6 | 50.162 % | 49.324, 49.324 % | 34, 34 | 50.085, 50.085 % | +0.000 % |
-| 2.0 GHz | 7 | 50.072 % | 48.110, 48.110 % | 37, 37 | 49.983, 49.983 % | +0.000 % |
-| 2.0 GHz | 8 | 50.209 % | 50.455, 50.455 % | 31, 31 | 49.812, 49.812 % | +0.000 % |
-| 2.0 GHz | 9 | 50.072 % | 50.622, 50.622 % | 30, 30 | 49.335, 49.335 % | +0.000 % |
-| 2.0 GHz | 10 | 50.116 % | 49.340, 49.340 % | 34, 34 | 50.100, 50.100 % | +0.000 % |
-
-## Figures at every corner
-
-`signoff sim signoff/pll.toml spine --corner C` at commit 8b1da97, transistors (schematic netlists), seeds 1 to 10:
-
-| Corner | `duty_low_pct` | `duty_high_pct` | Settled codes at 4.0 GHz, seeds 1 to 10 | Settled codes at 2.0 GHz, seeds 1 to 10 |
-|---|---|---|---|---|
-| tt | 48.842 % | 50.619 % | 28, 28, 36, 37, 33, 31, 35, 27, 26, 32 | 29, 31, 36, 36, 34, 31, 36, 30, 30, 34 |
-| ss | 48.930 % | 50.790 % | 28, 29, 39, 39, 34, 34, 37, 28, 26, 32 | 30, 32, 37, 37, 35, 34, 37, 31, 30, 34 |
-| ff | 48.922 % | 50.562 % | 28, 31, 35, 36, 32, 31, 35, 30, 28, 32 | 29, 33, 37, 37, 33, 31, 36, 32, 30, 35 |
-
-At ff the bench before (commit 45c949f, two ngspice runs at a time, 25.17 CPU-minutes) gave 48.842 % and 50.580 %, as in the whole sign-off of 4f1e095. Every seed at 2.0 GHz repeated exactly, and the other nine seeds at 4.0 GHz agreed within 0.034 %. Seed 8 at 4.0 GHz moved from code 29 to 30 and its corrected duty from 49.317 to 49.707 %: its duty at code 30 lies only 0.02 % from its threshold, and the coarser step moved it across. That seed raised `duty_low_pct` by 0.081 %, beyond the 0.05 % that the comparison allows, so the check does not hold at ff. The bench is not wrong in either run, because a threshold that close to a code's duty makes either code a correct outcome of the search, but a step change at 4.0 GHz can move such a seed at any corner.
-
-| Frequency | Seed | Threshold | Duty at code 32, before and now | Code, before and now | Corrected duty, before and now | Difference |
-|---|---|---|---|---|---|---|
-| 4.0 GHz | 1 | 50.006 % | 51.328, 51.313 % | 28, 28 | 49.924, 49.890 % | -0.034 % |
-| 4.0 GHz | 2 | 50.126 % | 50.345, 50.327 % | 31, 31 | 49.544, 49.551 % | +0.007 % |
-| 4.0 GHz | 3 | 50.084 % | 48.705, 48.702 % | 35, 35 | 49.878, 49.892 % | +0.014 % |
-| 4.0 GHz | 4 | 50.096 % | 48.290, 48.280 % | 36, 36 | 49.864, 49.892 % | +0.028 % |
-| 4.0 GHz | 5 | 50.066 % | 49.925, 49.897 % | 32, 32 | 49.925, 49.897 % | -0.028 % |
-| 4.0 GHz | 6 | 50.102 % | 50.221, 50.256 % | 31, 31 | 49.907, 49.899 % | -0.008 % |
-| 4.0 GHz | 7 | 50.099 % | 48.640, 48.649 % | 35, 35 | 49.766, 49.763 % | -0.003 % |
-| 4.0 GHz | 8 | 50.145 % | 50.899, 50.872 % | 29, 30 | 49.317, 49.707 % | +0.390 % |
-| 4.0 GHz | 9 | 50.091 % | 51.291, 51.267 % | 28, 28 | 49.109, 49.076 % | -0.033 % |
-| 4.0 GHz | 10 | 50.121 % | 49.872, 49.849 % | 32, 32 | 49.872, 49.849 % | -0.023 % |
-| 2.0 GHz | 1 | 50.006 % | 50.852, 50.852 % | 29, 29 | 49.836, 49.836 % | +0.000 % |
-| 2.0 GHz | 2 | 50.126 % | 49.587, 49.587 % | 33, 33 | 49.963, 49.963 % | +0.000 % |
-| 2.0 GHz | 3 | 50.084 % | 47.905, 47.905 % | 37, 37 | 49.745, 49.745 % | +0.000 % |
-| 2.0 GHz | 4 | 50.096 % | 48.203, 48.203 % | 37, 37 | 50.097, 50.097 % | +0.000 % |
-| 2.0 GHz | 5 | 50.066 % | 49.349, 49.349 % | 33, 33 | 49.702, 49.702 % | +0.000 % |
-| 2.0 GHz | 6 | 50.102 % | 50.106, 50.106 % | 31, 31 | 49.763, 49.763 % | +0.000 % |
-| 2.0 GHz | 7 | 50.099 % | 48.244, 48.244 % | 36, 36 | 49.741, 49.741 % | +0.000 % |
-| 2.0 GHz | 8 | 50.145 % | 49.785, 49.785 % | 32, 32 | 49.785, 49.785 % | +0.000 % |
-| 2.0 GHz | 9 | 50.091 % | 50.464, 50.464 % | 30, 30 | 49.046, 49.046 % | +0.000 % |
-| 2.0 GHz | 10 | 50.121 % | 48.642, 48.642 % | 35, 35 | 49.743, 49.743 % | +0.000 % |
-
-## CPU time
-
-`cpu_minutes` as the bench printed it, on transistors (schematic), while other simulations kept the machine's load average between 7 and 11:
-
-| Bench | Corner | CPU time | How it ran |
-|---|---|---|---|
-| before (45c949f) | tt | 26.48 min | two ngspice runs at a time |
-| before (45c949f) | ss | 26.40 min | one ngspice run at a time |
-| first try, 100 steps a period at both frequencies (not kept) | tt | 17.42 min | two ngspice runs at a time |
-| now (8b1da97) | tt | 20.54 min | one ngspice run at a time |
-| now (8b1da97) | ss | 19.06 min | one ngspice run at a time |
-| now (8b1da97) | ff | 19.63 min | one ngspice run at a time |
-| before (45c949f) | ff | 25.17 min | two ngspice runs at a time |
-
-The bench now takes 22 to 28 % less CPU time than before at the same corner under similar load. The bench before took 26.5 CPU-minutes here where 51.6 / 2.3 = 22.4 was expected, so the load adds about a fifth, and on that scale the bench now takes 16 to 17 CPU-minutes a corner. The runs at 2.0 GHz (its curve and its 20 chain runs) now take about half of the bench's time, judged by the run folders' times at tt. They are the largest cost left, and a coarser step there moves seeds' duties and codes (see above).
-
-## 20 seeds
-
-`make spine-seeds CORNER=tt` on the bench of commit 5da0b92 (that of 8b1da97 with one comment changed), transistors (schematic netlists), seeds 1 to 20, two ngspice runs at a time, took 35.06 CPU-minutes. Seeds 1 to 10 repeated the 10-seed run exactly.
-
-| Figure | 4.0 GHz | 2.0 GHz |
-|---|---|---|
-| duty at code 32, mean and sigma | 50.356 %, 1.224 % | 49.740 %, 0.878 % |
-| detector threshold, mean and sigma | 50.086 %, 0.034 % | 50.086 %, 0.034 % |
-| settled codes | 26 to 37 | 29 to 36 |
-| corrected duty, mean and sigma | 49.811 %, 0.379 % | 49.785 %, 0.322 % |
-| corrected duty, lowest and highest seed | 49.087 %, 50.668 % | 48.932 %, 50.481 % |
-
-The bench gave `duty_low_pct` = 48.675 % and `duty_high_pct` = 50.948 %, against 48.842 % and 50.619 % from seeds 1 to 10. Settled codes at 4.0 GHz for seeds 11 to 20 were 29, 29, 34, 31, 28, 30, 34, 27, 28, 31, and at 2.0 GHz 31, 33, 31, 32, 30, 33, 36, 29, 32, 32. Every settled code lies between 16 and 48, where the curve is read every 8 codes.
