@@ -46,7 +46,7 @@ The bench before is commit 0e860ec, whose spine bench is that of commit 8b1da97 
 |---|---|---|---|
 | A, an uncommitted copy | restored start, 13.5 periods, 3.125 ps at 2.0 GHz | 32, 24, 40 | tt (two ngspice runs at a time), ss (one at a time, beside the bench before) |
 | B, commit 9b0091b | restored start, end set from the open run, 3.125 ps at 2.0 GHz | 32, 24, 40 | ff (one at a time, beside the bench before) |
-| C, commit 509c395, the bench now (a later commit only clips the first-edge estimate to one period, which changes none of these runs) | restored start, end set from the open run, 2.5 ps at both frequencies | 32, 24, 40 | ss and ff through `make spine-seeds` (seeds 1 to 20) |
+| C, commit 509c395, the bench now (a later commit only clips the first-edge estimate to one period, which changes none of these runs) | restored start, end set from the open run, 2.5 ps at both frequencies | 32, 24, 40 | ss and ff through `make spine-seeds` (seeds 1 to 20), tt at commit 264b6a8 (10 seeds, two at a time) |
 
 The open runs, detector runs and survey are the same decks in every form, and every one of them repeated its threshold and its duty at code 32 to the last printed digit at every corner. The curve's reads at codes 24 and 40 moved by 0.0032 % or less at tt and ss and by up to 0.014 % at ff (code 24 at 4.0 GHz), because the slot before code 24 is now code 32 and its time steps fall differently. A searched code between two read ones takes at most that share of the move, and the smallest margin of a searched code at tt was 0.019 % (seed 8 at 4.0 GHz, code 28). No seed's settled code moved at any corner in any form.
 
@@ -54,30 +54,30 @@ At ff, seed 8 at 4.0 GHz, whose code moved from 29 to 30 with the round before, 
 
 The corrected duties of form A at tt and ss and form B at ff moved by 0.017 %, 0.013 % and 0.048 % at most. At ff the two largest moves were at 2.0 GHz (seed 5 by -0.048 %, seed 6 by +0.031 %), where only form B's coarser step differs from the 4.0 GHz runs, whose largest move was 0.014 %. Form C therefore keeps 2.5 ps, and its corrected duties are in the tables below.
 
-At tt, form A against the bench before (largest difference 0.017 %):
+At tt, form C against the bench before (largest difference 0.008 %):
 
 | Frequency | Seed | Threshold | Duty at code 32 | Code, before and now | Corrected duty, before and now | Difference |
 |---|---|---|---|---|---|---|
-| 4.0 GHz | 1 | 50.021 % | 51.277 % | 28, 28 | 49.989, 49.984 % | -0.005 % |
-| 4.0 GHz | 2 | 50.101 % | 51.373 % | 28, 28 | 49.494, 49.499 % | +0.005 % |
-| 4.0 GHz | 3 | 50.084 % | 48.236 % | 36, 36 | 49.730, 49.733 % | +0.003 % |
+| 4.0 GHz | 1 | 50.021 % | 51.277 % | 28, 28 | 49.989, 49.986 % | -0.003 % |
+| 4.0 GHz | 2 | 50.101 % | 51.373 % | 28, 28 | 49.494, 49.498 % | +0.004 % |
+| 4.0 GHz | 3 | 50.084 % | 48.236 % | 36, 36 | 49.730, 49.737 % | +0.007 % |
 | 4.0 GHz | 4 | 50.087 % | 47.907 % | 37, 37 | 49.902, 49.902 % | +0.000 % |
-| 4.0 GHz | 5 | 50.069 % | 49.577 % | 33, 33 | 49.969, 49.973 % | +0.004 % |
-| 4.0 GHz | 6 | 50.123 % | 50.136 % | 31, 31 | 49.880, 49.883 % | +0.003 % |
-| 4.0 GHz | 7 | 50.071 % | 48.687 % | 35, 35 | 49.864, 49.863 % | -0.001 % |
-| 4.0 GHz | 8 | 50.156 % | 51.675 % | 27, 27 | 49.446, 49.450 % | +0.004 % |
-| 4.0 GHz | 9 | 50.068 % | 52.052 % | 26, 26 | 49.087, 49.088 % | +0.001 % |
+| 4.0 GHz | 5 | 50.069 % | 49.577 % | 33, 33 | 49.969, 49.972 % | +0.003 % |
+| 4.0 GHz | 6 | 50.123 % | 50.136 % | 31, 31 | 49.880, 49.880 % | +0.000 % |
+| 4.0 GHz | 7 | 50.071 % | 48.687 % | 35, 35 | 49.864, 49.861 % | -0.003 % |
+| 4.0 GHz | 8 | 50.156 % | 51.675 % | 27, 27 | 49.446, 49.449 % | +0.003 % |
+| 4.0 GHz | 9 | 50.068 % | 52.052 % | 26, 26 | 49.087, 49.087 % | +0.000 % |
 | 4.0 GHz | 10 | 50.102 % | 49.944 % | 32, 32 | 49.944, 49.944 % | +0.000 % |
-| 2.0 GHz | 1 | 50.021 % | 50.949 % | 29, 29 | 50.022, 50.022 % | +0.000 % |
-| 2.0 GHz | 2 | 50.101 % | 50.158 % | 31, 31 | 49.384, 49.370 % | -0.014 % |
-| 2.0 GHz | 3 | 50.084 % | 48.258 % | 36, 36 | 49.692, 49.694 % | +0.002 % |
-| 2.0 GHz | 4 | 50.087 % | 48.424 % | 36, 36 | 49.965, 49.962 % | -0.003 % |
-| 2.0 GHz | 5 | 50.069 % | 49.300 % | 34, 34 | 49.993, 49.986 % | -0.007 % |
-| 2.0 GHz | 6 | 50.123 % | 50.126 % | 31, 31 | 49.872, 49.855 % | -0.017 % |
-| 2.0 GHz | 7 | 50.071 % | 48.284 % | 36, 36 | 49.748, 49.739 % | -0.009 % |
-| 2.0 GHz | 8 | 50.156 % | 50.702 % | 30, 30 | 49.633, 49.640 % | +0.007 % |
-| 2.0 GHz | 9 | 50.068 % | 50.583 % | 30, 30 | 49.225, 49.217 % | -0.008 % |
-| 2.0 GHz | 10 | 50.102 % | 49.041 % | 34, 34 | 49.785, 49.780 % | -0.005 % |
+| 2.0 GHz | 1 | 50.021 % | 50.949 % | 29, 29 | 50.022, 50.023 % | +0.001 % |
+| 2.0 GHz | 2 | 50.101 % | 50.158 % | 31, 31 | 49.384, 49.385 % | +0.001 % |
+| 2.0 GHz | 3 | 50.084 % | 48.258 % | 36, 36 | 49.692, 49.692 % | +0.000 % |
+| 2.0 GHz | 4 | 50.087 % | 48.424 % | 36, 36 | 49.965, 49.966 % | +0.001 % |
+| 2.0 GHz | 5 | 50.069 % | 49.300 % | 34, 34 | 49.993, 49.994 % | +0.001 % |
+| 2.0 GHz | 6 | 50.123 % | 50.126 % | 31, 31 | 49.872, 49.864 % | -0.008 % |
+| 2.0 GHz | 7 | 50.071 % | 48.284 % | 36, 36 | 49.748, 49.747 % | -0.001 % |
+| 2.0 GHz | 8 | 50.156 % | 50.702 % | 30, 30 | 49.633, 49.632 % | -0.001 % |
+| 2.0 GHz | 9 | 50.068 % | 50.583 % | 30, 30 | 49.225, 49.226 % | +0.001 % |
+| 2.0 GHz | 10 | 50.102 % | 49.041 % | 34, 34 | 49.785, 49.786 % | +0.001 % |
 
 At ss, form C (seeds 1 to 10 of its 20-seed run) against the bench before (largest difference 0.004 %):
 
@@ -135,11 +135,11 @@ At ff, form C (seeds 1 to 10 of its 20-seed run) against the bench before (large
 
 | Corner | Bench before | Bench now | Cut in CPU time | Cut in weighted iterations |
 |---|---|---|---|---|
-| tt | 21.88 min (two ngspice runs at a time) | 14.57 min, form A (two at a time, later and under less load) | 33 % | 22.1 % (form A) |
+| tt | 21.88 min (two ngspice runs at a time) | 14.57 min, form A, and 13.66 min, form C (both two at a time, later and under less load) | 33 %, 38 % | 22.1 % (form A), 22.3 % (form C) |
 | ss | 18.88 min (one at a time) | 15.25 min, form A (one at a time, beside the bench before) | 19.2 % | 21.2 % (form A), 21.5 % (form C) |
 | ff | 20.42 min (one at a time) | 15.09 min, form B (one at a time, beside the bench before) | 26.1 % | 24.1 % (form B), 22.2 % (form C) |
 
-Form C was not run on 10 seeds beside the bench before. Its weighted iterations come from seeds 1 to 10 of its 20-seed runs, with the survey and the curves, which are the same decks as in a 10-seed run. Its final runs are shorter than form A's (about 12 periods against 13.5) and, at 2.0 GHz, finer (2.5 ps against 3.125 ps), which leaves its cost within a percent of form A's. At ss, where form A's printed cut fell just short of a fifth beside the bench before, form C cuts 21.5 % by iterations.
+Form C was not run beside the bench before. At ss and ff its weighted iterations come from seeds 1 to 10 of its 20-seed runs, with the survey and the curves, which are the same decks as in a 10-seed run. Its final runs are shorter than form A's (about 12 periods against 13.5) and, at 2.0 GHz, finer (2.5 ps against 3.125 ps), which leaves its cost within a percent of form A's. At ss, where form A's printed cut fell just short of a fifth beside the bench before, form C cuts 21.5 % by iterations.
 
 In seeds 1 to 10 of form C's run at ss, the survey and fine codes took 10 % of the analysis time, the nominal curves 10 %, the detector runs 14 %, the open runs 43 % and the final runs 23 %. The first three kinds, 67 % of the bench, decide the seeds' codes and are unchanged, so a further cut of a fifth would have to come from them.
 
