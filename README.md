@@ -159,7 +159,7 @@ The `spine` bench closes that loop once for each of 10 mismatch seeds at 4.0 and
 3. the code that the logic's search (`model.duty.search_result`, the twin of `rtl/duty_search.sv`) settles on, with the seed's curve taken as the nominal curve moved by the seed's own duty at code 32,
 4. a run at that code, whose duty gives `duty_low_pct` and `duty_high_pct` (mean minus and plus three sigma, or the worst seed).
 
-Each duty is read over 8 periods after 10 settled ones, at 100 time steps a period at 4.0 GHz and 200 at 2.0 GHz, and the nominal curve takes seven codes (`doc/notes/spine-bench-cost.md`). The bench also prints the duty at code 32 before correction (`open_duty_low_pct`, `open_duty_high_pct`) and the worst repeater-input slew.
+An open or threshold run reads its duty over 8 periods after 10 settled ones, at 100 time steps a period at 4.0 GHz and 200 at 2.0 GHz. A final run starts from the node voltages at the end of its seed's open run, with the lines at the settled code, and reads 8 periods after 3 (the devices' internal nodes, which take no initial condition, start again from zero); against final runs with 10 settled periods of their own it moved no seed by more than 0.018 % at tt, ss and ff. The nominal curve takes codes 32, 24 and 40, and all seven codes at a frequency where a seed's search leaves 24 to 40 (`doc/notes/spine-bench-cost.md`). The bench also prints the duty at code 32 before correction (`open_duty_low_pct`, `open_duty_high_pct`) and the worst repeater-input slew.
 
 ## Coherent supply rejection
 
