@@ -143,6 +143,8 @@ Form C was not run beside the bench before. At ss and ff its weighted iterations
 
 In seeds 1 to 10 of form C's run at ss, the survey and fine codes took 10 % of the analysis time, the nominal curves 10 %, the detector runs 14 %, the open runs 43 % and the final runs 23 %. The first three kinds, 67 % of the bench, decide the seeds' codes and are unchanged, so a further cut of a fifth would have to come from them.
 
+The bench as merged (form C) then ran once at ss and ff with `signoff sim signoff/pll.toml spine --corner C` on commit 836e7b7 (transistors, 10 seeds, beside the rejection bench and each other, load average about 6): 13.0 CPU-minutes at ss with `duty_low_pct` 48.933 % and `duty_high_pct` 50.793 %, and 14.0 at ff with 48.917 % and 50.559 %, within 0.005 % of the bench before at both corners.
+
 ## 20 seeds at ss and ff
 
 `make spine-seeds CORNER=ss` at commit 509c395 (transistors, schematic netlists, seeds 1 to 20, two ngspice runs at a time, `rusage all` added to each deck) took 22.35 CPU-minutes and gave `duty_low_pct` = 48.864 % and `duty_high_pct` = 50.959 %. Every seed's search stayed within codes 24 to 40, so the whole curve was not read. Settled codes of seeds 11 to 20 were 29, 29, 35, 33, 30, 31, 35, 26, 28, 31 at 4.0 GHz and 32, 34, 32, 33, 31, 32, 37, 28, 32, 33 at 2.0 GHz.

@@ -81,7 +81,7 @@ CI takes the best form of the attempts above: 4 ps at both points, with the guid
 | Corner | `rejection_db` | `cpu_minutes` | Newton iterations | Earlier form's `rejection_db`, one-bench `cpu_minutes` |
 |---|---|---|---|---|
 | tt | 18.908 | 16.3 | 282,541 | 19.059, 20.7 |
-| ss | SS_DB | SS_CPU | SS_IT | 18.84, 20.1 |
+| ss | 19.181 | 15.1 | 263,861 | 18.84, 20.1 |
 | ff | 18.043 | 17.6 | 303,492 | 17.757, 25.9 |
 
 At tt the figure now misses the 19 dB stretch, which the earlier form met by 0.06 dB. The long record below (18.70 dB) lies between the two.
