@@ -5,28 +5,39 @@ The whole CI run, with every bench at every corner, must finish within 70 minute
 ## The last whole run
 
 <!-- cpu: begin -->
-Each figure is the `cpu_minutes` that a bench printed in the whole sign-off of the run of `.ci/run` in a clean clone of commit aa00ba6 with an empty HOME on 8 cores, nothing else running (67.2 minutes from install to verdict), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 520.7 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
+Each figure is the `cpu_minutes` that a bench printed in the run of `.ci/run` in a clean clone of commit 56ef04b with an empty HOME on 8 cores, nothing else running (37.5 minutes from install to verdict), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 288.6 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
 
-| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 520.7 |
+| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 288.6 |
 |---|---|---|---|---|---|---|---|
-| `loop` | 72.6 | 65.3 | 98.1 | 235.9 | 42.1 % | 25 % (over) | 45.3 % |
-| `spine` | 27.4 | 26.0 | 25.6 | 79.0 | 14.1 % | 12 % (over) | 15.2 % |
-| `tdc_psr` | 29.5 | 28.1 | 31.9 | 89.5 | 16.0 % | 15 % (over) | 17.2 % |
-| `model` | 12.3 | 11.6 | 12.8 | 36.7 | 6.6 % | 10 % (within) | 7.1 % |
-| `dco` | 6.1 | 6.1 | 5.3 | 17.5 | 3.1 % | 4 % (within) | 3.4 % |
-| `droop` | 8.1 | 8.0 | 8.4 | 24.5 | 4.4 % | 4 % (over) | 4.7 % |
-| `tdc_sweep` | 5.2 | 4.9 | 5.2 | 15.2 | 2.7 % | 4 % (within) | 2.9 % |
-| `div` | 5.2 | 6.1 | 4.6 | 15.9 | 2.8 % | 4 % (within) | 3.1 % |
-| `logic` | 6.5 |  |  | 6.5 | 1.2 % | 4 % (within) | 1.2 % |
+| `loop` | 33.3 | 30.8 | 39.5 | 103.6 | 18.5 % | 25 % (within) | 35.9 % |
+| `spine` | 16.4 | 15.5 | 14.7 | 46.5 | 8.3 % | 12 % (within) | 16.1 % |
+| `tdc_psr` | 19.2 | 18.0 | 20.2 | 57.5 | 10.3 % | 15 % (within) | 19.9 % |
+| `model` | 9.2 | 8.8 | 9.7 | 27.6 | 4.9 % | 10 % (within) | 9.6 % |
+| `dco` | 4.4 | 4.7 | 4.3 | 13.3 | 2.4 % | 4 % (within) | 4.6 % |
+| `droop` | 3.7 | 3.6 | 3.8 | 11.2 | 2.0 % | 4 % (within) | 3.9 % |
+| `tdc_sweep` | 3.8 | 3.5 | 3.9 | 11.3 | 2.0 % | 4 % (within) | 3.9 % |
+| `div` | 4.1 | 4.8 | 3.4 | 12.4 | 2.2 % | 4 % (within) | 4.3 % |
+| `logic` | 5.3 |  |  | 5.3 | 0.9 % | 4 % (within) | 1.8 % |
 <!-- cpu: end -->
 
-The run took 67.2 minutes from the start of `.ci/run` to its verdict, within the 70 minutes that CI is held to, with 59 s of pytest, and its sign-off 66.1 minutes. Every bench at every corner started at once on the machine's 8 cores, and the loop bench's runs at a scheduling priority of −5, so the loop benches ran at about a full core each while the rejection, spine and block benches shared what was left; the sum of the benches' CPU time over the 8 cores is 65 minutes. The loop bench's block measurements took 4.5 / 4.4 / 4.5 CPU-minutes at tt / ss / ff and its two runs 68.1 / 60.9 / 93.6; its transistor run took 200.7 / 175.9 / 212.2 s of elapsed time a reference cycle and its settling run 78.3 / 74.4 / 135.3 s (at ff the settling run stopped on a time step too small with 4 ps steps and ran again with 3 ps). One-bench runs of the same loop bench without the duty register bank, on the same machine while other simulations ran, took 37.2 / 32.6 / 46.1 CPU-minutes (`doc/notes/loop-primary-form.md`), so the bank's 372 transistors about doubled the loop's cost.
+The run took 37.5 minutes from the start of `.ci/run` to its verdict, with 41 s of pytest, and its sign-off 36.7 minutes. Every bench at every corner started at once on the machine's 8 cores, the loop bench's runs at a scheduling priority of −5. The loop benches ended 23 to 26 minutes in, and the benches that the sign-off starts after them, the divider bench last, ended the run. Its block measurements took 4.0 / 4.2 / 4.2 CPU-minutes at tt / ss / ff, its settling run 25.9 / 23.7 / 37.6 s of elapsed time a reference cycle (3 ps steps at ff), and its ten-cycle transistor run 100.8 / 92.5 / 107.7 s.
 
-Four benches are over their shares (`bench_budgets` in `signoff/pending`). The run was not compared with a whole run of commit 45c949f on the same machine (`ci_time_ratio`). Earlier whole runs were made on other machines: that of 4f1e095 took 85.6 minutes and 657 CPU-minutes of benches (below), and the same commit's run on another 8-core machine 48 minutes and 365 CPU-minutes.
+Every bench is within its share. The same machine ran the whole `.ci/run` of commit aa00ba6 earlier the same day, in the same way (a clean clone, an empty HOME, nothing else running); its code differs from the last landed commit's, 0e860ec, only in documents and in the whole-transistor-loop path, which CI does not run. Against that run:
+
+| Whole run on this machine | aa00ba6 | 56ef04b | Ratio |
+|---|---|---|---|
+| `.ci/run`, start to verdict | 67.2 min | 37.5 min | 0.56 |
+| Benches' CPU time | 520.7 min | 288.6 min | 0.55 |
+| `loop` | 72.6 / 65.3 / 98.1 | 33.3 / 30.8 / 39.5 | 0.44 |
+| `tdc_psr` | 29.5 / 28.1 / 31.9 | 19.2 / 18.0 / 20.2 | 0.64 |
+| `spine` | 27.4 / 26.0 / 25.6 | 16.4 / 15.5 / 14.7 | 0.59 |
+| `droop` | 8.1 / 8.0 / 8.4 | 3.7 / 3.6 / 3.8 | 0.46 |
+
+The loop and droop benches gained most from the duty register bank, now built of single-phase flip-flops instead of kit cells with their extracted networks, and from the settling form's behavioural bank (`doc/notes/loop-primary-form.md`, `doc/notes/dcc-duty-step.md`). Part of every bench's saving is the lighter load: with fewer and shorter runs beside it, a CPU-minute buys more simulation. Earlier whole runs were made on other machines: that of 4f1e095 took 85.6 minutes and 657 CPU-minutes of benches (below), and the same commit's run on another 8-core machine 48 minutes and 365 CPU-minutes.
 
 ## One-bench runs of the benches as changed
 
-Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner C`, one bench at one corner, while other simulations ran on the machine (load average 6 to 12), before the whole run above. Figures and comparisons are in the design notes named.
+Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner C`, one bench at one corner, while other simulations ran on the machine (load average 5 to 12), before the whole run above; the first seven rows before the whole run of aa00ba6. Figures and comparisons are in the design notes named.
 
 | Bench | tt | ss | ff | Before the change (tt / ss / ff) | Note |
 |---|---|---|---|---|---|
@@ -37,6 +48,10 @@ Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner 
 | `dco`, sweep steps from the measured fmax | 6.2 | 5.2 | 6.2 | 7.7 / 14.0 / 6.4 | `doc/notes/block-bench-cost.md` |
 | `tdc_sweep`, sweep steps from the state time | 4.3 | 3.9 | 5.3 | 6.5 / 9.3 / 5.4 | `doc/notes/block-bench-cost.md` |
 | `div`, unchanged | 4.5 | 5.0 | 3.9 | | `doc/notes/block-bench-cost.md` |
+| `loop` at ff, behavioural duty bank in the settling run and 3 ps settling steps, kit-cell bank in the transistor run | | | 51.3 | 98.1 in the whole run of aa00ba6 | `doc/notes/loop-primary-form.md` |
+| `droop` with the single-phase duty bank | 4.0 | 4.1 | 3.9 | 6.5 / 6.4 / 6.4 | `doc/notes/dcc-duty-step.md` |
+| `tdc_psr`, 4 ps steps with 1 ps about the turns at 0.95 | 16.3 | 15.1 | 17.6 | 20.7 / 20.1 / 25.9 | `doc/notes/tdc-psr-ci.md` |
+| `spine`, three curve codes and final runs from the open run's state | 13.7 | 13.0 | 14.0 | 21.9 / 18.9 / 20.4 | `doc/notes/spine-bench-cost.md`; 20 seeds took 22.4 at ss and 25.7 at ff |
 
 ## Earlier measurements
 

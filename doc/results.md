@@ -1,29 +1,29 @@
 # Results
 
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of `.ci/run` in a clean clone of commit aa00ba6 with an empty HOME on 8 cores (67.2 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 56ef04b with an empty HOME on 8 cores, nothing else running (37.5 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, duty register bank, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| lock | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, duty register bank, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| lock | `loop.lock_cycles` | ss | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, duty register bank, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| lock | `loop.lock_cycles` | ff | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, duty register bank, spine and kit buffers, behavioural oscillator and dividers fitted at the corner, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | tt | 0.4684 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_low | `loop.tin_ratio_min` | ss | 0.4694 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| lock_typical | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner and behavioural duty bank, logic in Icarus, schematic |
+| lock | `loop.lock_cycles` | tt | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner and behavioural duty bank, logic in Icarus, schematic |
+| lock | `loop.lock_cycles` | ss | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner and behavioural duty bank, logic in Icarus, schematic |
+| lock | `loop.lock_cycles` | ff | 10 |  | at least 10 | settling run of the loop bench: transistor TDC, spine and kit buffers, behavioural oscillator and dividers fitted at the corner and behavioural duty bank, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | tt | 0.4685 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_low | `loop.tin_ratio_min` | ss | 0.4692 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
 | tin_ratio_low | `loop.tin_ratio_min` | ff | 0.4709 |  | at least 0.43 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | tt | 0.4733 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | tt | 0.4734 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
 | tin_ratio_high | `loop.tin_ratio_max` | ss | 0.4734 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| tin_ratio_high | `loop.tin_ratio_max` | ff | 0.4756 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| power | `loop.power_mw` | tt | 4.563 | mW | at most 30 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
-| model_agreement | `loop.model_error_pct` | tt | 3.034 | % | at most 20 | model replay of the loop bench's settling run against that run (transistor TDC, duty register bank, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| model_agreement | `loop.model_error_pct` | ss | 5.725 | % | at most 20 | model replay of the loop bench's settling run against that run (transistor TDC, duty register bank, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| model_agreement | `loop.model_error_pct` | ff | 2.461 | % | at most 20 | model replay of the loop bench's settling run against that run (transistor TDC, duty register bank, spine and kit buffers, behavioural oscillator and dividers, logic in Icarus), schematic |
-| tdc_rejection | `tdc_psr.rejection_db` | tt | 19.06 | dB | at least 16 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
-| tdc_rejection | `tdc_psr.rejection_db` | ss | 18.84 | dB | at least 16 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
-| tdc_rejection | `tdc_psr.rejection_db` | ff | 17.76 | dB | at least 16 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
-| tdc_rejection_stretch | `tdc_psr.rejection_db` | tt | 19.06 | dB | at least 19 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
-| tdc_rejection_stretch | `tdc_psr.rejection_db` | ss | 18.84 | dB | at least 19 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
-| tdc_rejection_stretch | `tdc_psr.rejection_db` | ff | 17.76 | dB | at least 19 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
+| tin_ratio_high | `loop.tin_ratio_max` | ff | 0.4757 |  | at most 0.49 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| power | `loop.power_mw` | tt | 4.53 | mW | at most 30 | ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus, schematic |
+| model_agreement | `loop.model_error_pct` | tt | 3.034 | % | at most 20 | model replay of the loop bench's settling run against that run (transistor TDC, spine and kit buffers, behavioural oscillator, dividers and duty bank, logic in Icarus), schematic |
+| model_agreement | `loop.model_error_pct` | ss | 5.724 | % | at most 20 | model replay of the loop bench's settling run against that run (transistor TDC, spine and kit buffers, behavioural oscillator, dividers and duty bank, logic in Icarus), schematic |
+| model_agreement | `loop.model_error_pct` | ff | 4.52 | % | at most 20 | model replay of the loop bench's settling run against that run (transistor TDC, spine and kit buffers, behavioural oscillator, dividers and duty bank, logic in Icarus), schematic |
+| tdc_rejection | `tdc_psr.rejection_db` | tt | 18.91 | dB | at least 16 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
+| tdc_rejection | `tdc_psr.rejection_db` | ss | 19.18 | dB | at least 16 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
+| tdc_rejection | `tdc_psr.rejection_db` | ff | 18.04 | dB | at least 16 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
+| tdc_rejection_stretch | `tdc_psr.rejection_db` | tt | 18.91 | dB | at least 19 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
+| tdc_rejection_stretch | `tdc_psr.rejection_db` | ss | 19.18 | dB | at least 19 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
+| tdc_rejection_stretch | `tdc_psr.rejection_db` | ff | 18.04 | dB | at least 19 | transistors, TDC bench, the ring's phase at each Start over one ripple period at Tin/Ts 0.46 and 0.95, schematic |
 | duty_low | `spine.duty_low_pct` | tt | 48.84 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
 | duty_low | `spine.duty_low_pct` | ss | 48.93 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
 | duty_low | `spine.duty_low_pct` | ff | 48.92 | % | at least 47 | transistors, oscillator, duty adjuster and spine at the code that the logic's search settles on against the detector's threshold, 10 mismatch seeds at 4.0 and 2.0 GHz, schematic |
@@ -59,9 +59,9 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 | div4_count | `div.div4_errors` | tt | 0 |  | at most 0 | transistors, divider bench, schematic |
 | div4_count | `div.div4_errors` | ss | 0 |  | at most 0 | transistors, divider bench, schematic |
 | div4_count | `div.div4_errors` | ff | 0 |  | at most 0 | transistors, divider bench, schematic |
-| duty_step_min_period | `droop.duty_step_min_period` | tt | 0.9979 | T | at least 0.995 | transistors, oscillator with its duty adjuster, spine and the duty register bank, the code stepped 31 to 32 and back with the top Gray line 30 ps late or early at eight phases, schematic |
+| duty_step_min_period | `droop.duty_step_min_period` | tt | 0.9981 | T | at least 0.995 | transistors, oscillator with its duty adjuster, spine and the duty register bank, the code stepped 31 to 32 and back with the top Gray line 30 ps late or early at eight phases, schematic |
 | duty_step_min_period | `droop.duty_step_min_period` | ss | 0.9982 | T | at least 0.995 | transistors, oscillator with its duty adjuster, spine and the duty register bank, the code stepped 31 to 32 and back with the top Gray line 30 ps late or early at eight phases, schematic |
-| duty_step_min_period | `droop.duty_step_min_period` | ff | 0.9973 | T | at least 0.995 | transistors, oscillator with its duty adjuster, spine and the duty register bank, the code stepped 31 to 32 and back with the top Gray line 30 ps late or early at eight phases, schematic |
+| duty_step_min_period | `droop.duty_step_min_period` | ff | 0.9967 | T | at least 0.995 | transistors, oscillator with its duty adjuster, spine and the duty register bank, the code stepped 31 to 32 and back with the top Gray line 30 ps late or early at eight phases, schematic |
 
 ## Logic bench cases
 

@@ -110,4 +110,4 @@ Simulation: in the loop bench's ten-cycle transistor deck at tt (12 ns, 6,121 ti
 
 The same deck with the new bank keeps the loop's timing and power. Against the kit bank's deck its two Stop edges (5.157 and 9.160 ns) move by 0.30 ps, the edges of `clk_div` after the first nanosecond by at most 0.64 ps, and the supply current over the 12 ns by -0.78 % (6.511 against 6.562 mA). The Stop node's rise from its initial value in the first 20 ps differs by 10.6 ps, as it does by 6.6 ps with no bank at all, and is not an edge of the divider. The kit flops' clock pins delayed `clk_div` by about 2.2 ps, so without the gate pair the Stop edges moved by 3 ps (the resistor copy shows this).
 
-Not checked: mismatch was not applied to the bank, and the loop bench has not run with it.
+In the whole sign-off of commit 56ef04b (a clean clone, 8 cores) the loop bench's ten-cycle transistor run carried this bank at every corner, and every loop row held: `power_mw` at tt was 4.530 mW, against 4.563 mW with the kit-cell bank and 4.490 mW before any bank, and the droop bench gave `duty_step_min_period` 0.9981 / 0.9982 / 0.9967 T and `duty_bank_ua` 47.1 / 50.2 / 50.2 µA at tt / ss / ff. Not checked: mismatch was not applied to the bank.

@@ -120,6 +120,10 @@ The time points and iterations do not change, so the whole cost is the bank's de
 
 At ff the settling run stopped on a time step too small with 4 ps steps in every whole sign-off and ran again with 3 ps. With the behavioural bank it stopped again, at 33.0 ns of 100.8 ns in the TDC's node `tap7`, after 312 CPU-seconds, so at ff the settling run now starts with 3 ps steps (`SETTLING_FIRST_STEP` in `benches/loop.py`).
 
+## The loop bench in CI with the new banks
+
+In the whole sign-off of commit 56ef04b (a clean clone with an empty HOME, 8 cores, every bench at once), with the behavioural bank in the settling run, 3 ps settling steps at ff and the single-phase transistor bank in the ten-cycle run, the loop bench took 33.3 / 30.8 / 39.5 CPU-minutes at tt / ss / ff, against 72.6 / 65.3 / 98.1 in the same machine's whole run of commit aa00ba6. Block measurements took 240 / 253 / 253 CPU-seconds, the settling run 25.9 / 23.7 / 37.6 s of elapsed time a cycle, and the transistor run 100.8 / 92.5 / 107.7 s. Every loop row held. `model_error_pct` was 3.03 / 5.72 / 4.52 %; at ff it was 2.46 % before, when the alignment run took 4 ps steps and the settling run, on its retry, 3 ps, so the two runs started the loop at slightly different phases (0.4896 against 0.4900 Ts). The ten-cycle run at tt still corrects with the wrong sign (+0.33 codes).
+
 ## Frequency step runs
 
 `make loop CORNER=tt STEPS=1` on commit bcefb86, on an otherwise idle machine, ran the settling, ten-cycle transistor and 1 % step runs side by side with the duty register bank in the top level (transistor TDC, bank and spine, behavioural oscillator and dividers in the step run, logic in Icarus). The step run's replay in the model gave `model_error_step_1_pct` = 14.79 %, against 17.3 % for the same step in the review's earlier scratch run and 5.5 % for a 0.5 % step. The bench took 90.8 CPU-minutes (block measurements 4.0, settling and step runs 60.8 and 61.1 s of elapsed time a cycle, the transistor run 151.5 s). The 0.5 % step run was not made in this run.
