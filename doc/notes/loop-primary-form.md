@@ -128,4 +128,4 @@ In the whole sign-off of commit 56ef04b (a clean clone with an empty HOME, 8 cor
 
 `make loop CORNER=tt STEPS=1` on commit bcefb86, on an otherwise idle machine, ran the settling, ten-cycle transistor and 1 % step runs side by side with the duty register bank in the top level (transistor TDC, bank and spine, behavioural oscillator and dividers in the step run, logic in Icarus). The step run's replay in the model gave `model_error_step_1_pct` = 14.79 %, against 17.3 % for the same step in the review's earlier scratch run and 5.5 % for a 0.5 % step. The bench took 90.8 CPU-minutes (block measurements 4.0, settling and step runs 60.8 and 61.1 s of elapsed time a cycle, the transistor run 151.5 s). The 0.5 % step run was not made in this run.
 
-`make loop CORNER=tt STEPS=0.5` on commit 15ac5b6 (the settling and step runs with the behavioural duty bank, the ten-cycle transistor run with the kit-cell bank, logic in Icarus), beside four other engineers' simulations (load average about 8), gave `model_error_step_0p5_pct` = 4.17 % and, as in CI, `model_error_pct` = 3.03 % from the settling run. The bench took 63.7 CPU-minutes: block measurements 5.3, the settling and step runs 39.0 and 38.9 s of elapsed time a cycle, the transistor run 148.5 s. So the model follows a 0.5 % step within 4.2 % and a 1 % step only within 14.8 %, and the cause of the difference is still open.
+`make loop CORNER=tt STEPS=0.5` on commit 15ac5b6 (the settling and step runs with the behavioural duty bank, the ten-cycle transistor run with the kit-cell bank, logic in Icarus), beside other simulations on the machine (load average about 8), gave `model_error_step_0p5_pct` = 4.17 % and, as in CI, `model_error_pct` = 3.03 % from the settling run. The bench took 63.7 CPU-minutes: block measurements 5.3, the settling and step runs 39.0 and 38.9 s of elapsed time a cycle, the transistor run 148.5 s. So the model follows a 0.5 % step within 4.2 % and a 1 % step only within 14.8 %, and the cause of the difference is still open.

@@ -76,7 +76,7 @@ The comparison itself is limited by the record. Two records of the same deck tha
 
 ## The form in CI
 
-CI takes the best form of the attempts above: 4 ps at both points, with the guide holding 1 ps about the turns at Tin/Ts 0.95. It reads within 0.30 dB of the 1 ps record at tt and 0.08 dB at ss, against 0.15 and 0.42 dB with the earlier 3 ps and 2 ps steps, so neither form keeps to the plan's 0.2 dB at every corner, and ff has no 1 ps figure. One-bench runs of the bench on commit 705c361 (`signoff sim signoff/pll.toml tdc_psr --corner C`, transistors, beside other engineers' simulations):
+CI takes the best form of the attempts above: 4 ps at both points, with the guide holding 1 ps about the turns at Tin/Ts 0.95. It reads within 0.30 dB of the 1 ps record at tt and 0.08 dB at ss, against 0.15 and 0.42 dB with the earlier 3 ps and 2 ps steps, so neither form keeps to the plan's 0.2 dB at every corner, and ff has no 1 ps figure. One-bench runs of the bench on commit 705c361 (`signoff sim signoff/pll.toml tdc_psr --corner C`, transistors, beside other simulations on the machine):
 
 | Corner | `rejection_db` | `cpu_minutes` | Newton iterations | Earlier form's `rejection_db`, one-bench `cpu_minutes` |
 |---|---|---|---|---|
