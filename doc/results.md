@@ -1,6 +1,6 @@
 # Results
 
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 56ef04b with an empty HOME on 8 cores, nothing else running (37.5 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 350ba55 with an empty HOME on 8 cores, nothing else running (37.7 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|

@@ -122,7 +122,7 @@ At ff the settling run stopped on a time step too small with 4 ps steps in every
 
 ## The loop bench in CI with the new banks
 
-In the whole sign-off of commit 56ef04b (a clean clone with an empty HOME, 8 cores, every bench at once), with the behavioural bank in the settling run, 3 ps settling steps at ff and the single-phase transistor bank in the ten-cycle run, the loop bench took 33.3 / 30.8 / 39.5 CPU-minutes at tt / ss / ff, against 72.6 / 65.3 / 98.1 in the same machine's whole run of commit aa00ba6. Block measurements took 240 / 253 / 253 CPU-seconds, the settling run 25.9 / 23.7 / 37.6 s of elapsed time a cycle, and the transistor run 100.8 / 92.5 / 107.7 s. Every loop row held. `model_error_pct` was 3.03 / 5.72 / 4.52 %; at ff it was 2.46 % before, when the alignment run took 4 ps steps and the settling run, on its retry, 3 ps, so the two runs started the loop at slightly different phases (0.4896 against 0.4900 Ts). The ten-cycle run at tt still corrects with the wrong sign (+0.33 codes).
+In the whole sign-off of commit 56ef04b (a clean clone with an empty HOME, 8 cores, every bench at once), with the behavioural bank in the settling run, 3 ps settling steps at ff and the single-phase transistor bank in the ten-cycle run, the loop bench took 33.3 / 30.8 / 39.5 CPU-minutes at tt / ss / ff, against 72.6 / 65.3 / 98.1 in the same machine's whole run of commit aa00ba6. Block measurements took 240 / 253 / 253 CPU-seconds, the settling run 25.9 / 23.7 / 37.6 s of elapsed time a cycle, and the transistor run 100.8 / 92.5 / 107.7 s. Every loop row held. `model_error_pct` was 3.03 / 5.72 / 4.52 %; at ff it was 2.46 % before, when the alignment run took 4 ps steps and the settling run, on its retry, 3 ps, so the two runs started the loop at slightly different phases (0.4896 against 0.4900 Ts). The ten-cycle run at tt still corrects with the wrong sign (+0.33 codes). The whole sign-off of commit 350ba55, whose bank is the same netlist written with two flip-flop subcircuits, gave the same loop figures and took 34.9 / 32.5 / 40.3 CPU-minutes.
 
 ## Frequency step runs
 
