@@ -21,6 +21,7 @@ from benchlib import spicerun
 from benchlib import tdcbench
 from benchlib import tdccode
 from benchlib import tdcring
+from benchlib import trimcycles
 
 REFERENCE_PERIOD = 4e-9
 RATIO = 16
@@ -80,6 +81,11 @@ xreference_buffer vss vdd start_in start BUFx4_ASAP7_75t_R
 vstop_bridge stop_source stop 0
 """
 BRIDGE_EDGE = 10e-12
+# The trim's pin, the ring's mode and the TDC's word, recorded in every run with the transistor TDC
+TRIM_VECTORS = " v(xpll.stop_mask) v(xpll.xtdc.fwd) " + " ".join(f"v(xpll.{name})" for name in tdcbench.OUTPUTS)
+TRIM_COLUMNS = len(TRIM_VECTORS.split())
+FINE_BITS = 7
+
 # The control logic's files, in the order of rtl/pll_ctrl.f, and the d_cosim wrapper
 RTL = (spicerun.ROOT / "rtl" / "pll_ctrl.f").read_text().split() + ["rtl/cosim/pll_ctrl_cosim.sv"]
 
@@ -201,7 +207,7 @@ def compile_logic(folder, presets, fine):
         raise spicerun.SimError(f"the fine word {fine:.3f} lies outside the fine range")
     kp, ki, dtarget = model.logic.register_words(presets.kp, presets.ki, presets.dtarget)
     values = {"PRESET_BAND": presets.band, "PRESET_FINE": word, "PRESET_DTARGET": dtarget, "RATIO": RATIO, "KP": kp,
-              "KI": ki}
+              "KI": ki, "TRIM_ENABLE": 1}
     command = ["iverilog", "-g2012", "-s", "pll_ctrl_cosim", "-o", str(folder / "pll_ctrl_cosim.vvp")]
     command += [f"-Ppll_ctrl_cosim.{name}={value}" for name, value in values.items()]
     command += [str(spicerun.ROOT / path) for path in RTL]
@@ -407,11 +413,34 @@ def model_error(run_tin, model_tin):
 
 def replayed(corner, cycles_found, fine):
     """The run's Tin from the logic's cycle 0 and the model's replay from the same start state, the oscillator's
-    frequency at the start word following from the corner's linear law as the behavioural oscillator's does."""
+    frequency at the start word following from the corner's linear law as the behavioural oscillator's does. The
+    replay runs the trim as the logic does, so it masks the same Stops; its masked cycles come third."""
     first = first_cycle(cycles_found)
     run_tin = np.array([cycle.stop - cycle.start for cycle in cycles_found[first:]])
     start = model.loop.Start(tin=float(run_tin[0]), fine_word=int(round(fine * 32)))
-    return run_tin, model.loop.replay(corner, start, run_tin.size).tin
+    result = model.loop.replay(corner, start, run_tin.size, trim=model.loop.TrimSetting())
+    return run_tin, result.tin, [int(cycle) for cycle in np.flatnonzero(result.masked)]
+
+
+def trim_figures(name, folder, vdd, presets, found, columns):
+    """Print the cycles whose Stop met stop_mask in a run, whether the ring kept its mode through them, and their D
+    against Ts/Tst; return the masked cycles, numbered from the logic's cycle 0, and the count of cycles judged."""
+    time_axis, values = spicerun.read_table(folder / "edges.txt", columns=columns)
+    lines = values[-TRIM_COLUMNS:]
+    rows = trimcycles.trim_cycles(time_axis, found, lines[0], lines[1], lines[2:], vdd, first_cycle(found))
+    masked = [row for row in rows if row.masked]
+    ts_over_tst = REFERENCE_PERIOD / presets.state_time
+    print(f"loop: {name} run, trim by cycle from the logic's cycle 0 (masked/ring kept forward/D): "
+          + " ".join(f"{row.index}:{int(row.masked)}/{int(row.mode_kept)}/{row.d}" for row in rows)
+          + f"; Ts/Tst {ts_over_tst:.1f} codes", flush=True)
+    spicerun.figure(f"{name}_masked_cycles", len(masked))
+    spicerun.figure(f"{name}_masked_first_cycle", masked[0].index if masked else -1)
+    spicerun.figure(f"{name}_masked_mode_kept", sum(row.mode_kept for row in masked))
+    spicerun.figure(f"{name}_unmasked_mode_kept", sum(row.mode_kept for row in rows if not row.masked))
+    if masked:
+        spicerun.figure(f"{name}_masked_d_codes", masked[0].d)
+        spicerun.figure(f"{name}_masked_d_less_ts_tst", masked[0].d - ts_over_tst)
+    return [row.index for row in masked], len(rows)
 
 
 def raise_priority(priority=PRIORITY):
@@ -461,12 +490,12 @@ def correction_window(found, first, count=TRANSISTOR_RUN_CYCLES):
     return window
 
 
-def transistor_figures(folder, vdd, presets, tail, window, start_error):
+def transistor_figures(folder, vdd, presets, tail, window, start_error, columns):
     """Tin/Ts, count and power over the tail, and the fine code's correction over the window, of a run on
     transistors alone."""
-    _, _, _, time_axis, current, lines = edges(folder, vdd, columns=11)
+    _, _, _, time_axis, current, lines = edges(folder, vdd, columns=columns)
     ratios = [cycle.tin_ratio for cycle in tail]
-    codes = fine_codes(lines, vdd)
+    codes = fine_codes(lines[:FINE_BITS], vdd)
     inside = time_axis >= window[2].start
     if window[-1] is not tail[-1]:
         inside &= time_axis < window[-1].stop
@@ -509,9 +538,11 @@ def main():
                 "transistor": (TRANSISTOR_LEVELS, TIN_TARGET + TRANSISTOR_START_ERROR, TRANSISTOR_RUN_CYCLES,
                                presets.fine, fine_vectors, None)}
     phase_run = "whole" if whole else "settling"
+    if not behavioural:
+        runs = {name: run[:4] + (run[4] + TRIM_VECTORS,) + run[5:] for name, run in runs.items()}
     for step in steps:
         runs[step_name(step)] = (SETTLING_LEVELS, presets.lock_ratio(), RUN_CYCLES, presets.fine + step / presets.fine_gain,
-                                 "", None)
+                                 TRIM_VECTORS, None)
     print(f"loop: runs {', '.join(runs)} ({min(len(runs), RUN_WORKERS)} at a time); "
           + (f"the step runs start at Tin/Ts {presets.lock_ratio():.4f}" if steps else
              "no frequency step runs (LOOP_STEPS is empty; make loop asks for them)"), flush=True)
@@ -524,6 +555,7 @@ def main():
 
     report = {}
     found_by_run = {}
+    masked_by_run = {}
     for name, (_, _, _, _, vectors, _) in runs.items():
         starts, stops, dco, _, _, _ = edges(folder / name, vdd, columns=4 + len(vectors.split()))
         found = found_by_run[name] = loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD)
@@ -532,6 +564,8 @@ def main():
         print(f"loop: {name} run took {seconds:.0f} s for {stop_time * 1e9:.1f} ns; reference buffer delay "
               f"{buffer_delay * 1e12:.1f} ps; Tin/Ts and count by cycle: "
               + " ".join(f"{cycle.tin_ratio:.4f}/{cycle.count}" for cycle in found), flush=True)
+        if TRIM_VECTORS in vectors:
+            masked_by_run[name] = trim_figures(name, folder / name, vdd, presets, found, 4 + len(vectors.split()))
     (folder / "cycles.json").write_text(json.dumps({"presets": dataclasses.asdict(presets), "form": form,
                                                     "runs": report}, indent=1))
 
@@ -551,13 +585,17 @@ def main():
     replay = replay_corner(presets, vdd, "whole transistor loop" if whole else "settling form")
     for name in [phase_run] + [step_name(step) for step in steps]:
         began = time.perf_counter()
-        run_tin, model_tin = replayed(replay, found_by_run[name], runs[name][3])
+        run_tin, model_tin, model_masked = replayed(replay, found_by_run[name], runs[name][3])
         seconds = time.perf_counter() - began
         error = model_error(run_tin, model_tin)
         print(f"loop: {name} run against the model's replay ({seconds:.2f} s), Tin in ps by cycle: "
               + " ".join(f"{run * 1e12:.1f}/{modelled * 1e12:.1f}" for run, modelled in zip(run_tin, model_tin)),
               flush=True)
         label = "lock" if name == "settling" else name
+        run_masked, judged = masked_by_run[name]
+        model_masked = [cycle for cycle in model_masked if cycle < judged]
+        print(f"loop: {name} run masked cycles {run_masked}, the model's replay {model_masked}", flush=True)
+        spicerun.figure(f"model_masked_match_{label}", int(run_masked == model_masked))
         spicerun.figure(f"model_error_{label}_pct", error * 100)
         if name == phase_run:
             spicerun.figure("model_error_pct", error * 100)
@@ -567,13 +605,15 @@ def main():
     if whole:
         found = found_by_run["whole"]
         window = correction_window(found, first_cycle(found))
-        transistor_figures(folder / "whole", vdd, presets, tail, window, LOCK_START_ERROR)
+        transistor_figures(folder / "whole", vdd, presets, tail, window, LOCK_START_ERROR,
+                           4 + len(runs["whole"][4].split()))
         spicerun.figure("transistor_locked_cycles", len(settled))
     else:
-        starts, stops, dco, _, _, _ = edges(folder / "transistor", vdd, columns=11)
+        columns = 4 + len(runs["transistor"][4].split())
+        starts, stops, dco, _, _, _ = edges(folder / "transistor", vdd, columns=columns)
         tail, good = loopcycles.locked(loopcycles.cycles(starts, stops, dco, REFERENCE_PERIOD), RATIO, TIN_TARGET,
                                        last=TRANSISTOR_RUN_CYCLES)
-        transistor_figures(folder / "transistor", vdd, presets, tail, tail, TRANSISTOR_START_ERROR)
+        transistor_figures(folder / "transistor", vdd, presets, tail, tail, TRANSISTOR_START_ERROR, columns)
         spicerun.figure("transistor_locked_cycles", len(good))
     spicerun.figure("runs_cpu_s", runs_cpu)
     for name, (seconds, stop_time, _) in outcome.items():

@@ -54,7 +54,8 @@ class Noise:
 
 @dataclasses.dataclass(frozen=True)
 class TrimSetting:
-    """The phase-centring trim in a run. A preset start enters TRACK, which masks a Stop every 256 cycles.
+    """The phase-centring trim in a run. A preset start enters TRACK, which masks the Stop of cycle 4, as the
+    load makes the first slot due, and then one every 256 cycles.
     `measure_first` starts in the TRIM state instead, which masks every 16 cycles until the first Dtarget is
     measured, as after a cold start's gain calibration."""
     measure_first: bool = False
@@ -175,8 +176,9 @@ def run(corner, start, cycles, noise=None, seed=0, trim=None, hold=None):
     falling = 0
 
     def stop_masked(index):
-        """stop_mask as the last falling edge before the Stop left it; a Stop that meets an edge comes first."""
-        edge = math.ceil(stops[index] / period - 0.5) - 1
+        """stop_mask as the Start of the Stop's cycle registered it, from the mask issued on the falling edge
+        before; the cycle is the one the ring sees the Stop in."""
+        edge = math.floor((stops[index] + converter.path_offset) / period) - 1
         if edge >= len(masks):
             raise FitError("a Stop came after a falling edge that has not run yet")
         return edge >= 0 and masks[edge]
@@ -219,7 +221,7 @@ def run(corner, start, cycles, noise=None, seed=0, trim=None, hold=None):
             modulator.falling_ref(oscillator.band, word)
             fine_words.append(loop_filter.fine_word)
             gears.append(loop_filter.gear)
-            masks.append(control.stop_mask)
+            masks.append(control.mask_issued)
             targets.append(control.dtarget)
             holds.append(control.holding)
             falling += 1
@@ -269,8 +271,8 @@ class _Control:
         return self.logic.dtarget if self.trim is None else self.trim.dtarget
 
     @property
-    def stop_mask(self):
-        return self.trim is not None and self.trim.stop_mask
+    def mask_issued(self):
+        return self.trim is not None and self.trim.mask_issued
 
     @property
     def holding(self):
@@ -303,6 +305,7 @@ class _Control:
                                    load=restore, load_fine=restore_word, skip=withhold, floor_active=floor_active,
                                    word_floor=word_floor)
         if trim is not None:
+            trim.rising()
             trim.falling(enable=tracking, fast=self.fast, load=falling == UPDATES_AFTER - 1,
                          dtarget_load=logic.dtarget, hold=droop, d=d, d_valid=valid)
         if hold is not None:
@@ -332,9 +335,10 @@ def _ring(converter, supply, stops, period, cycle, position, masked=None):
     return position + forward / converter.forward_state_time - backward / converter.backward_state_time
 
 
-def replay(corner, start, cycles):
-    """The run without noise, to set beside a transistor run from the same start state."""
-    return run(corner, start, cycles, noise=None)
+def replay(corner, start, cycles, trim=None):
+    """The run without noise, to set beside a transistor run from the same start state. A `TrimSetting` masks the
+    same Stops as the logic's trim does in that run."""
+    return run(corner, start, cycles, noise=None, trim=trim)
 
 
 def settled_after(frequency, target, band, period, tail=SETTLED_TAIL):

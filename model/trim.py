@@ -43,11 +43,12 @@ class TrimOutputs(typing.NamedTuple):
 
 @dataclasses.dataclass
 class Trim:
-    """`rtl/trim.sv`, one call of `falling` a falling clk_ref edge."""
+    """`rtl/trim.sv`, one call of `rising` a Start and one of `falling` a falling clk_ref edge."""
     fast_interval: int = FAST_INTERVAL
     slow_interval: int = SLOW_INTERVAL
     interval_count: int = 0
     mask_pipe: int = 0
+    stop_mask: bool = False
     hold_seen: bool = False
     sample_count: int = 0
     sample_sum: int = 0
@@ -60,7 +61,8 @@ class Trim:
         return cls(fast_interval=fast_interval, slow_interval=slow_interval, dtarget=reset_dtarget)
 
     @property
-    def stop_mask(self):
+    def mask_issued(self):
+        """The mask that the next rising edge takes into stop_mask."""
         return bool(self.mask_pipe & 1)
 
     @property
@@ -69,6 +71,11 @@ class Trim:
 
     def outputs(self):
         return TrimOutputs(self.stop_mask, self.withhold, self.dtarget, self.dfull, self.measured)
+
+    def rising(self):
+        """Register one rising edge, the Start that opens the masked cycle, and return stop_mask after it."""
+        self.stop_mask = self.mask_issued
+        return self.stop_mask
 
     def falling(self, enable, fast, load, dtarget_load, hold, d, d_valid):
         """Register one falling edge and return the outputs after it."""
@@ -83,7 +90,12 @@ class Trim:
         full_sum = self.sample_sum + (d & 0xff)
 
         # Cadence, mask pipeline and hold
-        self.interval_count = 0 if not enable or due else self.interval_count + 1
+        if load:
+            self.interval_count = last
+        elif not enable or due:
+            self.interval_count = 0
+        else:
+            self.interval_count += 1
         self.mask_pipe = ((self.mask_pipe << 1) | int(issue)) & ((1 << MASK_TO_SAMPLE) - 1)
         self.hold_seen = not issue and (self.hold_seen or bool(hold))
 

@@ -22,10 +22,17 @@ module trim #(
     output logic               measured
 );
 
-    // A mask registered at falling edge k blocks the Stop of cycle k + 1,
-    // which lands before falling edge k + 1 while Tin/Ts is below 0.5. That
-    // cycle's D comes from the Start samples k + 1 and k + 2 and is consumed
-    // at falling edge k + 3.
+    // A mask issued at falling edge k is held by a rising-edge flop from the
+    // Start of cycle k + 1 to the Start of cycle k + 2, so it blocks the Stop
+    // of cycle k + 1 wherever that Stop falls in the period. A mask held from
+    // falling edge to falling edge blocked the Stop of cycle k instead once
+    // Tin/Ts reached 0.5. The loop holds Tin/Ts within 0.43 to 0.49 while the
+    // trim may issue (TRIM, DUTY and TRACK with hold low), but a droop before
+    // hold is armed can carry Tin through the whole period. Only a Stop that
+    // reaches the latch within the mask's own delay of a Start can race it,
+    // which is where the latch cannot order Stop and Start either.
+    // The masked cycle's D comes from the Start samples k + 1 and k + 2 and
+    // is consumed at falling edge k + 3.
     localparam int MASK_TO_SAMPLE = 3;
 
     localparam int COUNT_BITS = $clog2(SLOW_INTERVAL);
@@ -56,7 +63,6 @@ module trim #(
     assign pending = |mask_pipe;
     assign issue = enable && due && !hold && !pending;
 
-    assign stop_mask = mask_pipe[0];
     assign withhold = mask_pipe[MASK_TO_SAMPLE-1];
 
     // Judge the masked sample
@@ -75,14 +81,23 @@ module trim #(
             mask_pipe      <= '0;
             hold_seen      <= 1'b0;
         end else begin
-            if (!enable || due) interval_count <= '0;
-            else                interval_count <= interval_count + 1'b1;
+            // A load makes the next slot due, so a preset start takes its
+            // first Ts/Tst sample on its first tracking edge
+            if (load)                interval_count <= interval_last;
+            else if (!enable || due) interval_count <= '0;
+            else                     interval_count <= interval_count + 1'b1;
 
             mask_pipe <= {mask_pipe[MASK_TO_SAMPLE-2:0], issue};
 
             // A hold at any edge between the mask and its sample spoils it
             hold_seen <= !issue && (hold_seen || hold);
         end
+    end
+
+    // Hold the mask over the next reference cycle, Start to Start
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) stop_mask <= 1'b0;
+        else        stop_mask <= mask_pipe[0];
     end
 
     // Average the accepted samples

@@ -4,8 +4,8 @@
 * Reference into the TDC's Start and the logic's clk_ref
 xref_buffer vss vdd ref start BUFx4_ASAP7_75t_R
 
-* Phase detector; the trim's stop_mask is held low until the trim is built
-xtdc start stop vss phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4 vdd vss tdc
+* Phase detector
+xtdc start stop stop_mask phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4 vdd vss tdc
 
 * Oscillator with its duty adjuster, dividers, spine and the duty detector at the tile
 xdco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
@@ -22,10 +22,10 @@ Alogic_in [start stop clk_sd rst_n phase0 phase1 phase2 phase3 phase4 phase5 pha
 
 * d_cosim takes each vector with its most significant bit first
 Alogic [dcc_high_d turns_b4_d turns_b3_d turns_b2_d turns_b1_d turns_b0_d turns_a4_d turns_a3_d turns_a2_d turns_a1_d turns_a0_d phase10_d phase9_d phase8_d phase7_d phase6_d phase5_d phase4_d phase3_d phase2_d phase1_d phase0_d rst_n_d clk_sd_d stop_d start_d]
-+ [dcc_az_d gray5_d gray4_d gray3_d gray2_d gray1_d gray0_d ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d band5_d band4_d band3_d band2_d band1_d band0_d] pll_ctrl_logic
++ [stop_mask_d dcc_az_d gray5_d gray4_d gray3_d gray2_d gray1_d gray0_d ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d band5_d band4_d band3_d band2_d band1_d band0_d] pll_ctrl_logic
 .model pll_ctrl_logic d_cosim(simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p)
-Alogic_out [band0_d band1_d band2_d band3_d band4_d band5_d fine0_d fine1_d fine2_d fine3_d fine4_d fine5_d fine6_d ratio0_d ratio1_d ratio2_d ratio3_d ratio4_d gray0_d gray1_d gray2_d gray3_d gray4_d gray5_d dcc_az_d]
-+ [band0_l band1_l band2_l band3_l band4_l band5_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l ratio0_l ratio1_l ratio2_l ratio3_l ratio4_l gray0_l gray1_l gray2_l gray3_l gray4_l gray5_l dcc_az_l] logic_out
+Alogic_out [band0_d band1_d band2_d band3_d band4_d band5_d fine0_d fine1_d fine2_d fine3_d fine4_d fine5_d fine6_d ratio0_d ratio1_d ratio2_d ratio3_d ratio4_d gray0_d gray1_d gray2_d gray3_d gray4_d gray5_d dcc_az_d stop_mask_d]
++ [band0_l band1_l band2_l band3_l band4_l band5_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l ratio0_l ratio1_l ratio2_l ratio3_l ratio4_l gray0_l gray1_l gray2_l gray3_l gray4_l gray5_l dcc_az_l stop_mask_l] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
 
 * Kit buffers between the logic and the circuits
@@ -54,6 +54,7 @@ xgray3_buffer vss vdd gray3_l gray3 BUFx2_ASAP7_75t_R
 xgray4_buffer vss vdd gray4_l gray4 BUFx2_ASAP7_75t_R
 xgray5_buffer vss vdd gray5_l gray5 BUFx2_ASAP7_75t_R
 xaz_buffer vss vdd dcc_az_l dcc_az BUFx2_ASAP7_75t_R
+xmask_buffer vss vdd stop_mask_l stop_mask BUFx2_ASAP7_75t_R
 
 * The duty code reaches the adjuster through a register bank on the oscillator's clock
 xduty_sync gray0 gray1 gray2 gray3 gray4 gray5 clk_div duty0 duty1 duty2 duty3 duty4 duty5 vdd vss duty_sync

@@ -1,5 +1,6 @@
 """Control logic tests."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -117,7 +118,7 @@ def read_outputs(path):
     assert columns, f"{path} is empty"
     times = [row[0] for row in columns]
     levels = [[value > VDD / 2 for value in row[1::2]] for row in columns]
-    assert all(len(row) == 25 for row in levels), "expected 25 output bits"
+    assert all(len(row) == 26 for row in levels), "expected 26 output bits"
 
     def word(row, first, width):
         value = 0
@@ -125,7 +126,7 @@ def read_outputs(path):
             value = 2 * value + int(bit)
         return value
 
-    return [(time, word(row, 0, 6), word(row, 6, 7), word(row, 13, 5), word(row, 18, 6), word(row, 24, 1))
+    return [(time, word(row, 0, 6), word(row, 6, 7), word(row, 13, 5), word(row, 18, 6), word(row, 24, 1), word(row, 25, 1))
             for time, row in zip(times, levels)]
 
 
@@ -135,8 +136,8 @@ def window(samples, start, stop):
     return chosen
 
 
-@pytest.mark.parametrize("dtarget, direction", [(-128, "falls"), (128, "rises")])
-def test_cosim_smoke(dtarget, direction):
+@pytest.mark.parametrize("dtarget, direction, trim", [(-128, "falls", 1), (128, "rises", 0)])
+def test_cosim_smoke(dtarget, direction, trim):
     require("ngspice")
     assert Path("/usr/local/lib/ngspice/ivlng.so").exists(), "ngspice has no ivlng.so"
     band, fine, ratio, duty = 37, 2064, 12, 45
@@ -144,7 +145,8 @@ def test_cosim_smoke(dtarget, direction):
     folder = BUILD / f"cosim_{direction}"
     if folder.exists():
         shutil.rmtree(folder)
-    compile_cosim(folder, PRESET_BAND=band, PRESET_FINE=fine, PRESET_DTARGET=dtarget, RATIO=ratio, PRESET_DUTY=duty)
+    compile_cosim(folder, PRESET_BAND=band, PRESET_FINE=fine, PRESET_DTARGET=dtarget, RATIO=ratio, PRESET_DUTY=duty,
+                  TRIM_ENABLE=trim)
     shutil.copy(BENCHES / "cosim_smoke.sp", folder / "cosim_smoke.sp")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
 
@@ -157,12 +159,25 @@ def test_cosim_smoke(dtarget, direction):
     print(f"{len(samples)} samples from ngspice")
 
     # Presets during reset, which is released at 20 ns
-    for _, band_code, fine_code, ratio_code, duty_code, auto_zero in window(samples, 1e-9, 19e-9):
+    for _, band_code, fine_code, ratio_code, duty_code, auto_zero, _ in window(samples, 1e-9, 19e-9):
         assert (band_code, fine_code, ratio_code, duty_code, auto_zero) == (band, fine // 32, ratio, duty_line, 0)
 
     # Band, ratio and duty lines hold after reset; tracking decides first after 4096 cycles
-    for _, band_code, _, ratio_code, duty_code, auto_zero in window(samples, 19e-9, 420e-9):
+    for _, band_code, _, ratio_code, duty_code, auto_zero, _ in window(samples, 19e-9, 420e-9):
         assert (band_code, ratio_code, duty_code, auto_zero) == (band, ratio, duty_line, 0)
+
+    # With the trim on, the preset start masks one whole reference cycle, from the rising edge after the first
+    # tracking edge to the next rising edge, within 50 ns of the reset's release
+    masked = [sample[0] for sample in samples if sample[6]]
+    print(f"stop_mask high from {masked[0] * 1e9:.1f} to {masked[-1] * 1e9:.1f} ns" if masked else "no mask")
+    if trim:
+        assert masked and masked[0] < 50e-9
+        first = masked[0] / 4e-9
+        assert 0 < first - math.floor(first) < 0.05
+        assert 3.8e-9 < masked[-1] - masked[0] < 4.0e-9
+        assert len(masked) == round((masked[-1] - masked[0]) / 0.1e-9) + 1
+    else:
+        assert not masked
 
     # Fine code moves against the error: D is 0, so e = -Dtarget
     late = window(samples, 380e-9, 420e-9)

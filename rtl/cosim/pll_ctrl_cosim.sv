@@ -15,16 +15,16 @@ module pll_ctrl_cosim #(
     parameter logic [5:0]         PRESET_DUTY    = 6'd32
 ) (
     input  logic [25:0] d_in,
-    output logic [24:0] d_out
+    output logic [25:0] d_out
 );
 
     // The bus stays idle, so every setting comes from the parameters
-    // The status outputs and stop_mask have no pin in the deck yet, and the binary duty code stays
-    // inside, as the deck's duty pins carry the Gray lines
+    // The status outputs have no pin in the deck yet, and the binary duty code stays inside, as the
+    // deck's duty pins carry the Gray lines
     // verilator lint_off UNUSEDSIGNAL
     logic [15:0] bus_rdata;
     logic [5:0]  duty;
-    logic        stop_mask, lock, hold, lol, cal_error;
+    logic        lock, hold, lol, cal_error;
     // verilator lint_on UNUSEDSIGNAL
 
     pll_ctrl #(
@@ -55,7 +55,7 @@ module pll_ctrl_cosim #(
         .band      (d_out[5:0]),
         .fine      (d_out[12:6]),
         .ratio     (d_out[17:13]),
-        .stop_mask (stop_mask),
+        .stop_mask (d_out[25]),
         .duty      (duty),
         .duty_line (d_out[23:18]),
         .dcc_az    (d_out[24]),

@@ -5,7 +5,7 @@
 * is named by a lowercase path relative to the run folder, because ngspice
 * lowers the case of sim_args. Each bracketed node list of a d_cosim
 * instance starts at the most significant bit, so the input list runs from
-* d_in[25] down to d_in[0] and the output list from d_out[24] down to
+* d_in[25] down to d_in[0] and the output list from d_out[25] down to
 * d_out[0]. The model delay defaults to 1 ns and is set to 10 ps here.
 
 * Clocks and reset
@@ -34,7 +34,7 @@ alogic
 + [dcc_high tb4 tb3 tb2 tb1 tb0 ta4 ta3 ta2 ta1 ta0
 +  ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 +  rst_n clk_sd div_clk clk_ref]
-+ [dcc_az duty5 duty4 duty3 duty2 duty1 duty0
++ [stop_mask dcc_az duty5 duty4 duty3 duty2 duty1 duty0
 +  ratio4 ratio3 ratio2 ratio1 ratio0
 +  fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +  band5 band4 band3 band2 band1 band0]
@@ -42,11 +42,11 @@ alogic
 .model pll_ctrl_logic d_cosim(simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p)
 
 aoutputs
-+ [dcc_az duty5 duty4 duty3 duty2 duty1 duty0
++ [stop_mask dcc_az duty5 duty4 duty3 duty2 duty1 duty0
 +  ratio4 ratio3 ratio2 ratio1 ratio0
 +  fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +  band5 band4 band3 band2 band1 band0]
-+ [v_dcc_az v_duty5 v_duty4 v_duty3 v_duty2 v_duty1 v_duty0
++ [v_stop_mask v_dcc_az v_duty5 v_duty4 v_duty3 v_duty2 v_duty1 v_duty0
 +  v_ratio4 v_ratio3 v_ratio2 v_ratio1 v_ratio0
 +  v_fine6 v_fine5 v_fine4 v_fine3 v_fine2 v_fine1 v_fine0
 +  v_band5 v_band4 v_band3 v_band2 v_band1 v_band0] to_analog
@@ -57,7 +57,7 @@ linearize
 wrdata cosim_smoke.txt v(v_band5) v(v_band4) v(v_band3) v(v_band2) v(v_band1) v(v_band0)
 + v(v_fine6) v(v_fine5) v(v_fine4) v(v_fine3) v(v_fine2) v(v_fine1) v(v_fine0)
 + v(v_ratio4) v(v_ratio3) v(v_ratio2) v(v_ratio1) v(v_ratio0)
-+ v(v_duty5) v(v_duty4) v(v_duty3) v(v_duty2) v(v_duty1) v(v_duty0) v(v_dcc_az)
++ v(v_duty5) v(v_duty4) v(v_duty3) v(v_duty2) v(v_duty1) v(v_duty0) v(v_dcc_az) v(v_stop_mask)
 echo "cosim smoke run complete"
 .endc
 
