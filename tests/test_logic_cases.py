@@ -7,6 +7,7 @@ import pytest
 
 from benches.logic import cases, cases_control as control
 from benches.logic.cases_control import BusWrite
+from benches.logic.plant import Record
 from model import converter as tdc
 from model.logic import loop_gains, register_words
 from model.params import Corner, FitError
@@ -184,3 +185,70 @@ def test_gain_error_moves_the_plant_only():
     fast = cases.set_up(cases.CASES["gain_cal_plus10pct_tt"])
     assert fast.parameters == nominal.parameters
     assert fast.corner.oscillator.fine_gain == pytest.approx(1.1 * nominal.corner.oscillator.fine_gain)
+
+
+def test_late_stop_presets_the_dtarget_of_its_lock_point():
+    """At the made-up corner Ts/Tst is 120.85 codes, so Tin/Ts 0.52 is D = 4.83 codes (77 in Q.4) and 0.75 is
+    60.42 codes (967)."""
+    print("checking the presets of the late-Stop trim cases")
+    for name, word in (("trim_late_stop_tt", 77), ("trim_late_stop_75_tt", 967)):
+        setup = cases.set_up(cases.CASES[name])
+        assert setup.parameters["PRESET_DTARGET"] == word
+        assert setup.parameters["TRIM_ENABLE"] == 1 and "PRESET_START" not in setup.parameters
+        assert setup.start.tin / PERIOD == pytest.approx(setup.case.lock_ratio, abs=0.001)
+    assert "TRIM_ENABLE" not in cases.set_up(cases.CASES["preset_lock_tt"]).parameters
+
+
+def late_stop_run(masked_d=121, jump=0.0, dfull_error=0, measured=True, tin_ratio=0.52, cycles=4000):
+    """A record and pins of a preset start at `tin_ratio` with Stops masked at cycles 4 + 256 k and the trim's
+    measurement on the cycle after the 16th, as `trim_late_stop` reads them."""
+    setup = cases.set_up(cases.CASES["trim_late_stop_tt"])
+    masked_cycles = list(range(4, cycles, 256))
+    tin = np.full(cycles, tin_ratio * PERIOD)
+    tin[masked_cycles[3] + 2:] += jump * PERIOD
+    d = np.full(cycles, 5)
+    d[masked_cycles] = masked_d
+    masked = np.zeros(cycles, dtype=bool)
+    masked[masked_cycles] = True
+    taken = masked_cycles[15] + 3
+    status = [(1 << control.MEASURED_BIT if measured and cycle >= taken else 0) for cycle in range(cycles)]
+    total = int(np.sum(d[masked_cycles[:16]])) + dfull_error
+    dfull = [total if measured and cycle >= taken else 0 for cycle in range(cycles)]
+    empty = np.zeros(cycles)
+    record = Record(tin=tin, d=d, frequency=empty, band=empty, fine=empty, supply=empty, code=empty, masked=masked)
+    pins = {"status_by_cycle": status, "bus": {"watch": {control.ADDRESS_DFULL: dfull}}}
+    return setup, record, pins
+
+
+def test_late_stop_passes_a_clean_run():
+    verdict = control.trim_late_stop(*late_stop_run())
+    print(verdict)
+    assert verdict.passed
+    assert verdict.figures["masked_stops"] == 16 and verdict.figures["dfull"] == 16 * 121
+
+
+@pytest.mark.parametrize("change, words", [
+    (dict(masked_d=60), "masked D"),
+    (dict(jump=0.05), "near a masked Stop"),
+    (dict(jump=-0.05), "near a masked Stop"),
+    (dict(dfull_error=1), "the trim measured"),
+    (dict(dfull_error=-1), "the trim measured"),
+    (dict(measured=False), "never measured"),
+    (dict(tin_ratio=0.505), "masked at Tin/Ts"),
+])
+def test_late_stop_catches_faults(change, words):
+    verdict = control.trim_late_stop(*late_stop_run(**change))
+    print(verdict)
+    assert not verdict.passed and words in verdict.reason
+
+
+def test_late_stop_refuses_missing_reads():
+    setup, record, pins = late_stop_run()
+    del pins["bus"]
+    assert not control.trim_late_stop(setup, record, pins).passed
+    setup, record, pins = late_stop_run()
+    pins["status_by_cycle"][10] = None
+    assert not control.trim_late_stop(setup, record, pins).passed
+    setup, record, pins = late_stop_run()
+    record.masked[:] = False
+    assert not control.trim_late_stop(setup, record, pins).passed

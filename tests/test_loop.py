@@ -198,3 +198,23 @@ def test_settling_run_starts_with_3_ps_steps_at_ff_only():
     assert tt[0] == ("method=trap xtrtol=7", "4p") and len(tt) == 3
     assert ff[-1] == tt[-1] == ("method=trap", "2p")
     assert loop.solver_settings(loop.TRANSISTOR_LEVELS, "ff") == loop.solver_settings(loop.TRANSISTOR_LEVELS, "tt")
+
+
+def test_replay_masks_the_stop_of_cycle_4_as_the_logic_does():
+    """The replay runs the trim from the preset start, so cycle 4, counted from the logic's cycle 0, is masked and
+    reads Ts/Tst (4 ns / 33.06 ps = 121 codes), and the first Tin is the run's within a picosecond."""
+    print("the model's replay carries the trim's masked cycle")
+    presets = loop.Presets(band=40, fine=64.125, dtarget=-9.6875, kp=0.2082, ki=0.00654, fine_gain=0.0025,
+                           state_time=33.06e-12, path_offset=-6.25e-12)
+    corner = loop.replay_corner(presets, VDD)
+    start = 1.1e-9
+    found = [loopcycles.Cycle(start + k * 4e-9, start + k * 4e-9 + 1.86e-9, 0.465, 16) for k in range(-1, 25)]
+    run_tin, model_tin, masked = loop.replayed(corner, found, presets.fine)
+    assert masked == [4]
+    assert run_tin.size == model_tin.size == 25
+    assert model_tin[0] == pytest.approx(run_tin[0], abs=1e-12)
+    result = loop.model.loop.replay(corner, loop.model.loop.Start(tin=float(run_tin[0]), fine_word=2052), 25,
+                                    trim=loop.model.loop.TrimSetting())
+    assert result.d[4] == 121 and abs(result.d[3]) < 16 and abs(result.d[5]) < 16
+    plain = loop.model.loop.replay(corner, loop.model.loop.Start(tin=float(run_tin[0]), fine_word=2052), 25)
+    assert not np.any(plain.masked) and not np.array_equal(plain.tin, result.tin)

@@ -60,14 +60,14 @@ def test_runs_without_trim_or_hold_keep_every_bit(name):
 
 
 def test_slow_trim_masks_every_256_cycles_and_keeps_lock():
-    """From a preset start the first mask goes out 255 cycles after TRACK begins on the falling edge of cycle 3,
-    so it blocks the Stop of cycle 259. The masked D reads Ts/Tst (120.8 codes), the filter keeps its word on the
-    edge that takes it, and Tin never leaves 0.46 +-0.03."""
+    """The preset load on the falling edge of cycle 2 makes the first slot due, so TRACK issues a mask on its first
+    edge, that of cycle 3, which blocks the Stop of cycle 4, and then one every 256 cycles. The masked D reads Ts/Tst
+    (120.8 codes), the filter keeps its word on the edge that takes it, and Tin never leaves 0.46 +-0.03."""
     print("loop control: 4500 cycles in lock with the trim masking every 256", flush=True)
     corner = made_up()
     result = loop.run(corner, in_lock(corner), 4500, trim=loop.TrimSetting())
     masked = np.flatnonzero(result.masked)
-    assert list(masked) == list(range(259, 4500, 256))
+    assert list(masked) == list(range(4, 4500, 256))
     assert np.all(np.abs(result.tin / TS - 0.46) < 0.03)
     assert np.all(np.abs(result.tin[masked] / TS - 0.46) < 0.03)
     assert set(result.d[masked]) <= {120, 121}
@@ -85,7 +85,7 @@ def test_trim_sets_dtarget_from_the_runs_own_samples():
     result = loop.run(corner, in_lock(corner), 4600, trim=loop.TrimSetting(measure_first=True))
     masked = np.flatnonzero(result.masked)
     fast, slow = masked[:16], masked[16:32]
-    assert list(fast) == list(range(19, 19 + 16 * 16, 16))
+    assert list(fast) == list(range(4, 4 + 16 * 16, 16))
     assert list(np.diff(slow)) == [256] * 15
 
     # Check the first measurement
@@ -127,9 +127,7 @@ def test_hold_freezes_the_filter_after_lock_and_trim():
              and result.fine_word[cycle] != result.fine_word[cycle - 1]]
     assert moved and set(moved) <= {cycle + 1 for cycle in rises}
 
-    # No mask goes out while hold is set; one issued on the edge where hold rises still blocks the next Stop.
-    # Where Tin/Ts is 0.5 or more a mask blocks the Stop of its own cycle (trim_mask_timing in signoff/pending),
-    # which the next test keeps as a listed miss.
+    # No mask goes out while hold is set; one issued on the edge where hold rises still blocks the next Stop
     later = np.array([cycle for cycle in held if result.hold[cycle - 1] and short_tin(corner, result, cycle)
                       and short_tin(corner, result, cycle + 1)])
     assert later.size and not np.any(result.masked[later + 1])
@@ -145,9 +143,8 @@ def short_tin(corner, result, cycle):
     return (result.tin[cycle] / corner.reference_period) % 1.0 < 0.5
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss trim_mask_timing in signoff/pending: at Tin/Ts of 0.5 or more a "
-                                       "mask blocks the Stop of the cycle it is registered in")
 def test_no_mask_during_hold_at_long_tin():
+    """Where hold stays set the cycle after the next is never masked, whatever Tin/Ts the droop has reached."""
     corner = made_up()
     result = loop.run(corner, in_lock(corner), 5100, noise=droop_ripple(0.1), trim=loop.TrimSetting(),
                       hold=loop.HoldSetting(slope=SLOPE))

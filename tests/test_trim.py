@@ -108,24 +108,26 @@ def test_lock_threshold_hand_values():
 
 
 def step_trim(trim, count, d_loop=-10, d_masked=120, valid=True, **inputs):
-    """Run the trim twin with D of the loop, and the masked D while withhold is high; return the outputs."""
+    """Run the trim twin a cycle at a time, a Start and then a falling edge, with D of the loop, and the masked D
+    while withhold is high; return the outputs after each falling edge."""
     settings = dict(enable=True, fast=True, load=False, dtarget_load=0, hold=False)
     settings.update(inputs)
     outputs = []
     for _ in range(count):
         d = d_masked if trim.withhold else d_loop
+        trim.rising()
         outputs.append(trim.falling(d=d, d_valid=valid, **settings))
     return outputs
 
 
 def test_trim_cadence_and_first_measurement():
-    print("trim: fast cadence, withhold two edges after the mask, first Dtarget", flush=True)
+    print("trim: fast cadence, mask over the next cycle, withhold a cycle later, first Dtarget", flush=True)
     trim = Trim.after_reset()
     outputs = step_trim(trim, 16 * 16 + 3)
     masks = [edge for edge, out in enumerate(outputs, 1) if out.stop_mask]
     withheld = [edge for edge, out in enumerate(outputs, 1) if out.withhold]
-    assert masks == [16 * k for k in range(1, 17)]
-    assert withheld == [edge + 2 for edge in masks]
+    assert masks == [16 * k + 1 for k in range(1, 17)]
+    assert withheld == [edge + 1 for edge in masks]
     assert outputs[-2] == (False, True, -128, 0, False)
     assert outputs[-1] == (False, False, target_from_sum(1920), 1920, True)
     assert outputs[-1].dtarget == -154
@@ -134,7 +136,7 @@ def test_trim_cadence_and_first_measurement():
 def test_trim_slow_cadence_and_disable():
     trim = Trim.after_reset()
     outputs = step_trim(trim, 600, fast=False)
-    assert [edge for edge, out in enumerate(outputs, 1) if out.stop_mask] == [256, 512]
+    assert [edge for edge, out in enumerate(outputs, 1) if out.stop_mask] == [257, 513]
     outputs = step_trim(trim, 600, enable=False)
     assert not any(out.stop_mask or out.withhold for out in outputs)
 
@@ -156,7 +158,7 @@ def test_trim_rejects_samples():
 def test_trim_hold_skips_a_slot():
     trim = Trim.after_reset()
     outputs = step_trim(trim, 14) + step_trim(trim, 4, hold=True) + step_trim(trim, 20)
-    assert [edge for edge, out in enumerate(outputs, 1) if out.stop_mask] == [32]
+    assert [edge for edge, out in enumerate(outputs, 1) if out.stop_mask] == [33]
 
 
 def test_trim_load():
@@ -174,7 +176,41 @@ def test_trim_pending_mask_spacing():
     trim = Trim.after_reset(fast_interval=2, slow_interval=4)
     outputs = step_trim(trim, 40)
     masks = [edge for edge, out in enumerate(outputs, 1) if out.stop_mask]
-    assert masks[0] == 2 and all(b - a == 4 for a, b in zip(masks, masks[1:]))
+    assert masks[0] == 3 and all(b - a == 4 for a, b in zip(masks, masks[1:]))
+
+
+def test_load_makes_the_first_slot_due():
+    """A preset start loads on the edge before its first tracking edge, which issues at once; a load followed by a
+    disabled edge, as after a band search, leaves the cadence as it was."""
+    print("trim: first slot after a load", flush=True)
+    for fast in (False, True):
+        trim = Trim.after_reset()
+        trim.falling(enable=False, fast=fast, load=True, dtarget_load=-120, hold=False, d=0, d_valid=False)
+        assert not trim.mask_issued
+        outputs = step_trim(trim, 300, fast=fast)
+        masks = [edge for edge, out in enumerate(outputs, 1) if out.stop_mask]
+        interval = 16 if fast else 256
+        assert masks[:2] == [2, 2 + interval]
+
+    trim = Trim.after_reset()
+    trim.falling(enable=False, fast=True, load=True, dtarget_load=-120, hold=False, d=0, d_valid=False)
+    step_trim(trim, 5, enable=False)
+    outputs = step_trim(trim, 20)
+    assert [edge for edge, out in enumerate(outputs, 1) if out.stop_mask] == [17]
+
+
+def test_mask_spans_the_cycle_after_its_falling_edge():
+    """stop_mask rises at the Start after the issuing edge and falls at the next Start, so it is high exactly in
+    the cycle whose Stop is to be blocked, wherever in that cycle the Stop falls."""
+    trim = Trim.after_reset(fast_interval=16)
+    levels = []
+    for _ in range(40):
+        levels.append(("rise", trim.rising()))
+        trim.falling(enable=True, fast=True, load=False, dtarget_load=0, hold=False, d=-10, d_valid=True)
+        levels.append(("fall", trim.stop_mask))
+    high = [index for index, (_, level) in enumerate(levels) if level]
+    assert high == [32, 33, 64, 65]
+    assert levels[32][0] == levels[64][0] == "rise"
 
 
 def step_lock(detect, values, dtarget, enable=True, valid=True, withhold=False):
@@ -312,7 +348,10 @@ def model_log(lines, fast_interval, slow_interval):
     trim = Trim.after_reset(fast_interval=fast_interval, slow_interval=slow_interval)
     detect = LockDetect.after_reset()
     log = []
-    for line in lines:
+    for index, line in enumerate(lines):
+        # The replay bench's clock falls first, so every edge but the first follows a Start
+        if index:
+            trim.rising()
         withhold, dtarget = trim.withhold, trim.dtarget
         out = trim.falling(bool(line["enable"]), bool(line["fast"]), bool(line["load"]), line["dtarget_load"],
                            bool(line["hold"]), line["d"], bool(line["d_valid"]))
@@ -343,7 +382,7 @@ def rtl_log(lines, fast_interval, slow_interval):
 
 @pytest.mark.parametrize("fast_interval, slow_interval", [(16, 256), (2, 8)])
 def test_rtl_matches_twin(fast_interval, slow_interval):
-    lines, cases = stimulus(11, fast_interval, slow_interval)
+    lines, cases = stimulus(12, fast_interval, slow_interval)
     print(f"trim replay: {len(lines)} cycles, intervals {fast_interval} and {slow_interval}", flush=True)
     expected = model_log(lines, fast_interval, slow_interval)
     found = rtl_log(lines, fast_interval, slow_interval)
@@ -373,7 +412,7 @@ def test_rtl_matches_twin(fast_interval, slow_interval):
 
 def test_comparison_catches_a_wrong_twin(monkeypatch):
     """A twin that accepts 225, withholds one edge late or locks on 63 samples must fail the same comparison."""
-    lines, _ = stimulus(11, 16, 256)
+    lines, _ = stimulus(12, 16, 256)
     found = rtl_log(lines, 16, 256)
     assert found == model_log(lines, 16, 256)
     for name, value in [("SAMPLE_MAX", 225), ("MASK_TO_SAMPLE", 4), ("LOCK_SAMPLES", 63)]:

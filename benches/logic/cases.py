@@ -58,6 +58,8 @@ class Case:
     duty_base: float = DutyDetector.base
     duty_drift: float = 0.0
     preset_duty: int | None = None
+    lock_ratio: float | None = None  # Tin/Ts of a preset Dtarget other than the corner's
+    trim: bool = False  # the trim enabled in a preset start
 
 
 @dataclasses.dataclass(frozen=True)
@@ -181,6 +183,10 @@ def set_up(case):
     if case.frequency is not None:
         corner = dataclasses.replace(corner, oscillator=dataclasses.replace(corner.oscillator,
                                                                             frequency=case.frequency))
+    if case.lock_ratio is not None:
+        codes = (2 * case.lock_ratio - 1) * corner.reference_period / tdc.state_time(corner.converter)
+        corner = dataclasses.replace(corner, logic=dataclasses.replace(corner.logic,
+                                                                       dtarget=round(codes * TARGET_SCALE)))
     oscillator = corner.oscillator
     kp, ki = loop_gains(oscillator.fine_gain, tdc.state_time(corner.converter))
     kp_word, ki_word, dtarget_word = register_words(kp, ki, corner.logic.dtarget / TARGET_SCALE)
@@ -193,6 +199,8 @@ def set_up(case):
     start = loop.Start(tin=tdc.lock_tin(corner), fine_word=start_word)
     parameters = {"RATIO": case.ratio, "PRESET_BAND": oscillator.band, "PRESET_FINE": start_word,
                   "PRESET_DTARGET": dtarget_word, "KP": kp_word, "KI": ki_word}
+    if case.trim:
+        parameters["TRIM_ENABLE"] = 1
     if case.cold:
         # A cold start begins at the reset band and mid-code, far from the lock point
         start = loop.Start(tin=case.start_tin * corner.reference_period, fine_word=2048)

@@ -60,6 +60,12 @@ DTARGET_STEP_LIMIT = TARGET_SCALE
 # A fast start must still be this fast when acquisition begins
 FAST_START_MIN = 0.025
 
+# Trim at a late Stop: the lower preset lock point, the least Tin/Ts at a masked Stop, and a masked D within a
+# code of Ts/Tst
+LATE_STOP_RATIO = 0.52
+LATE_STOP_MIN = 0.51
+MASKED_D_TOLERANCE = 1.0
+
 
 @dataclasses.dataclass(frozen=True)
 class BusWrite:
@@ -111,6 +117,10 @@ CONTROL_CASES = {case.name: case for case in [
     _cold("gain_cal_droop_up_tt", "gain_calibration", 20e-6, droop=UP_DROOP, final_reads=GAIN_READS),
     _cold("gain_cal_droop_down_tt", "gain_calibration", 20e-6, droop=DOWN_DROOP, final_reads=GAIN_READS),
     _cold("trim_in_lock_tt", "trim_in_lock", 48e-6, watch=(ADDRESS_STATUS_DTARGET, ADDRESS_DFULL)),
+    Case(name="trim_late_stop_tt", corner=CORNER, ratio=16, duration=16e-6, start_error=0.0,
+         check="trim_late_stop", lock_ratio=LATE_STOP_RATIO, trim=True, watch=(ADDRESS_DFULL,)),
+    Case(name="trim_late_stop_75_tt", corner=CORNER, ratio=16, duration=16e-6, start_error=0.0,
+         check="trim_late_stop", lock_ratio=0.75, trim=True, watch=(ADDRESS_DFULL,)),
     Case(name="register_writes_tt", corner=CORNER, ratio=16, duration=3.2e-6, start_error=0.01,
          check="register_writes", writes=tuple((write.cycle, write.address, write.data)
                                                for write in REGISTER_WRITES)),
@@ -383,6 +393,53 @@ def trim_in_lock(setup, record, pins):
     return Verdict(not failures, "; ".join(failures), figures)
 
 
+def trim_late_stop(setup, record, pins):
+    """A preset start locked at Tin/Ts 0.52 or more with the trim on: every masked Stop at Tin/Ts 0.51 or more, each
+    masked cycle's D within a code of Ts/Tst, the trim's first measurement the sum of exactly those 16 D, and Tin/Ts
+    within 0.03 of the lock point around every mask before it, so that no Ts/Tst sample reached the filter."""
+    figures = {}
+    failures = []
+    try:
+        status = _status(pins)
+        dfull = pins.get("bus", {}).get("watch", {})[ADDRESS_DFULL]
+        cycles = min(len(record.tin), status.size, len(dfull))
+        measured = np.flatnonzero(_bit(status[:cycles], MEASURED_BIT))
+        taken = int(measured[0]) if measured.size else cycles
+        if not measured.size:
+            failures.append("the trim never measured Ts/Tst")
+        elif dfull[taken] is None:
+            raise FitError(f"Ts/Tst was not read in cycle {taken}")
+        masked = [int(cycle) for cycle in np.flatnonzero(record.masked[:taken])]
+        if not masked:
+            raise FitError("no Stop was masked before the measurement")
+        tin_ratio = record.tin[:cycles] / setup.corner.reference_period
+        before = [cycle for cycle in masked if cycle + TRIM_AFTER < taken]
+        worst, worst_cycle = worst_near(tin_ratio, before, TRIM_BEFORE, TRIM_AFTER, centre=setup.case.lock_ratio)
+    except (FitError, KeyError) as error:
+        return Verdict(False, "; ".join(failures + [f"cannot judge the trim: {error}"]), figures)
+
+    ts_over_tst = setup.corner.reference_period / setup.corner.converter.forward_state_time
+    masked_d = record.d[masked]
+    expected = int(np.sum(masked_d[:16]))
+    figures.update(masked_stops=len(masked), first_masked_cycle=masked[0], measured_cycle=taken if measured.size else -1,
+                   tin_ratio_min_at_mask=float(np.min(tin_ratio[masked])),
+                   masked_d_min=int(np.min(masked_d)), masked_d_max=int(np.max(masked_d)), ts_over_tst=ts_over_tst,
+                   dfull=int(dfull[taken]) if measured.size else -1, dfull_expected=expected,
+                   tin_ratio_worst_near_mask=worst, worst_cycle=worst_cycle)
+    if measured.size and len(masked) != 16:
+        failures.append(f"{len(masked)} masked Stops before the measurement, 16 expected")
+    if figures["tin_ratio_min_at_mask"] < LATE_STOP_MIN:
+        failures.append(f"a Stop was masked at Tin/Ts {figures['tin_ratio_min_at_mask']:.4f}")
+    if np.any(np.abs(masked_d - ts_over_tst) > MASKED_D_TOLERANCE):
+        failures.append(f"masked D of {figures['masked_d_min']} to {figures['masked_d_max']} against Ts/Tst "
+                        f"{ts_over_tst:.2f}")
+    if measured.size and figures["dfull"] != expected:
+        failures.append(f"the trim measured {figures['dfull']} (Q.4), the masked cycles sum to {expected}")
+    if abs(worst - setup.case.lock_ratio) > cases.LOCK_WINDOW:
+        failures.append(f"Tin/Ts {worst:.4f} at cycle {worst_cycle} near a masked Stop")
+    return Verdict(not failures, "; ".join(failures), figures)
+
+
 def register_writes(setup, record, pins):
     """Refused writes of N = 7, N = 17 and band 64 keep their register and set the sticky write error, which
     only a one in bit 15 clears; in-range writes are taken, and the loop stays locked throughout."""
@@ -491,5 +548,5 @@ def fast_start(setup, record, pins):
     return Verdict(not failures, "; ".join(failures), figures)
 
 
-CONTROL_CHECKS = {"gain_calibration": gain_calibration, "trim_in_lock": trim_in_lock,
+CONTROL_CHECKS = {"gain_calibration": gain_calibration, "trim_in_lock": trim_in_lock, "trim_late_stop": trim_late_stop,
                   "register_writes": register_writes, "reset_in_search": reset_in_search, "fast_start": fast_start}

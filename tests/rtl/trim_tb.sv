@@ -330,10 +330,10 @@ module trim_tb;
         check(mask_edges.size() == 16, "16 masks");
         spacing_ok = 1;
         foreach (mask_edges[i]) begin
-            if (mask_edges[i] != count_before + 16 * (i + 1)) spacing_ok = 0;
-            if (withhold_edges[i] != mask_edges[i] + 2) spacing_ok = 0;
+            if (mask_edges[i] != count_before + 16 * (i + 1) + 1) spacing_ok = 0;
+            if (withhold_edges[i] != mask_edges[i] + 1) spacing_ok = 0;
         end
-        check(spacing_ok == 1, "one mask every 16 edges, withhold two edges later");
+        check(spacing_ok == 1, "one mask every 16 edges, over the next cycle, withheld one edge later");
         check(withhold_edges.size() == 16, "one withhold edge a mask");
         check(measured && measured_edge == withhold_edges[15] + 1, "measured on the 16th sample");
         check(dfull == 14'd1933 && dtarget == -16'sd155, "sum 1933 gives -155");
@@ -389,13 +389,13 @@ module trim_tb;
         enable = 1'b0;
         count_before = dut.sample_count;
         run_cycles(100);
-        check(withhold_edges.size() == 1 && withhold_edges[0] == edge_count - 98, "pending sample still withheld");
+        check(withhold_edges.size() == 1 && withhold_edges[0] == edge_count - 99, "pending sample still withheld");
         check(dut.sample_count == count_before + 1, "pending sample still counted");
         check(mask_edges.size() == 0, "no mask while disabled");
         enable = 1'b1;
         count_before = edge_count;
         run_cycles(20);
-        check(mask_edges.size() == 1 && mask_edges[0] == count_before + 16, "first mask 16 edges after enable");
+        check(mask_edges.size() == 1 && mask_edges[0] == count_before + 17, "first mask 16 edges after enable");
 
         $display("load while a mask is pending");
         while (!stop_mask) run_cycles(1);
@@ -424,6 +424,13 @@ module trim_tb;
         ring_run(0.46, 33.1, 300, 1'b1);
         ring_run(0.43, 20.0, 300, 1'b0);
         ring_run(0.49, 58.0, 300, 1'b0);
+
+        // Stops late in the cycle, where a falling-edge mask blocked the
+        // Stop of the cycle before, and early in it
+        ring_run(0.51, 33.1, 300, 1'b0);
+        ring_run(0.75, 33.1, 300, 1'b0);
+        ring_run(0.95, 20.0, 300, 1'b0);
+        ring_run(0.05, 58.0, 300, 1'b0);
 
         $display("trim_tb: %0d passed, %0d failed", passes, failures);
         if (failures != 0) $fatal(1, "trim_tb failed");

@@ -19,7 +19,7 @@
 | `freq_count` | `freq_count.sv` | `div_clk`, `clk_ref` | Counts `div_clk` edges over 256 reference cycles after an 8-cycle guard; 256 is on target for any N | none (clock crossing) |
 | `band_search` | `band_search.sv` | `clk_ref` | Binary search over the band at mid-code, then the nearest of the band and its neighbours; at band 0 or 63 a far-rail measurement, then `cal_error` or a six-step search for the fine word between mid-code and that rail | `model.search.BandSearch` |
 | `lol_detect` | `lol_detect.sv` | `clk_ref` | Loss of lock after four windows in a row off by more than one band spacing, without hold and with no band left | `model.search.LossOfLock` |
-| `trim` | `trim.sv` | `clk_ref` | Masks one Stop every 16 or 256 cycles, withholds that D, and sets `Dtarget` from the mean of 16 samples | `model.trim.Trim` |
+| `trim` | `trim.sv` | `clk_ref` | Masks one Stop every 16 or 256 cycles, the first right after a load, withholds that D, and sets `Dtarget` from the mean of 16 samples | `model.trim.Trim` |
 | `lock_detect` | `lock_detect.sv` | `clk_ref` | `lock` after 64 samples within 4 codes, cleared beyond three quarters of \|Dtarget\| | `model.trim.LockDetect` |
 | `gain_cal` | `gain_cal.sv` | `clk_ref` | Steps the held word by 16 codes up and down, measures the slope of D, scales Kp and Ki by the ratio to nominal | `model.gaincal.GainCalibration` |
 | `droop_hold` | `droop_hold.sv` | `clk_ref` | Freezes the filter while D rises faster than a 6 % slow clock, for at most 2 µs, then floors the word 0.4 % above the held frequency; after a time-out pins the word at the floor and moves the floor on after each 256-sample window that lagged; moves the word slower after a window that led by over 1.56 % | `model.hold.DroopHold` |
@@ -45,7 +45,7 @@
 | `band` | out | 6 | DCO band, registered on `clk_sd` |
 | `fine` | out | 7 | DCO fine code, registered on `clk_sd` |
 | `ratio` | out | 5 | Divide ratio N from the control register |
-| `stop_mask` | out | 1 | Blocks the TDC's next Stop for the trim, registered on the falling edge |
+| `stop_mask` | out | 1 | Blocks the Stop of one cycle for the trim, registered on the rising edge and high from that cycle's Start to the next |
 | `duty` | out | 6 | Duty-cycle adjuster code, a larger code giving a higher duty at `clk_tile`, registered on the falling edge |
 | `duty_line` | out | 6 | Gray code of a register that follows `duty` one step a cycle, registered on the falling edge; these lines, not `duty`, reach the oscillator's register bank |
 | `dcc_az` | out | 1 | Auto-zero of the detector's comparator, high while it stores its offset, registered on the falling edge |
@@ -58,7 +58,7 @@
 
 ### Phase decoding
 
-The TDC samples are captured on the falling edge of `clk_ref`, 2 ns after the Start edge, so the TDC's own clock-to-output delay never races the capture. Every loop register runs on the falling edge from there on, and only the bus registers and the reset synchroniser use the rising edge. The ring state s (0 to 21) is decoded by popcount from the normalised node levels, and each turn counter is unwrapped into a phase of 704 codes (32 turns). A counter is trusted only when the sample lies at least 4.5 states from that counter's boundary, because a counter settles up to 80 ps after its boundary is crossed, which is four states at the fastest ring. At least one counter is trusted in every state, and both are trusted in states 5 to 8, 17 and 18.
+The TDC samples are captured on the falling edge of `clk_ref`, 2 ns after the Start edge, so the TDC's own clock-to-output delay never races the capture. Every loop register runs on the falling edge from there on, and only the bus registers, the reset synchroniser and the trim's `stop_mask` use the rising edge. The ring state s (0 to 21) is decoded by popcount from the normalised node levels, and each turn counter is unwrapped into a phase of 704 codes (32 turns). A counter is trusted only when the sample lies at least 4.5 states from that counter's boundary, because a counter settles up to 80 ps after its boundary is crossed, which is four states at the fastest ring. At least one counter is trusted in every state, and both are trusted in states 5 to 8, 17 and 18.
 
 D is the difference of two successive samples on a counter trusted in both, wrapped into −352 to 351. When the trusted counter changes between the two samples, the decoder converts through the offset `P_B − P_A`, which it learns whenever both counters are trusted. D is flagged invalid, and ignored by the filter, for the first sample after reset and until the offset is known.
 
@@ -105,6 +105,10 @@ For the flow, the paths from `modulator.slot_even`, `modulator.slot_odd` and `mo
 The state code is four bits wide, and DUTY takes code 8 so that the codes of the other states are unchanged. Clearing `enable` returns the sequencer to IDLE from any state, and setting it again starts over. During reset the DCO outputs already carry the preset band and the integer part of the preset fine word. The gain calibration uses 10-cycle phases and skips the first 4 samples of each, because a new word reaches the oscillator 1.5 reference periods and three to four modulator clocks after the filter registers it. The band step that re-centring adds to the word is the register at 0x7, not yet measured by the logic itself.
 
 The filter's `skip`, `offset_active` and `floor_active` inputs take the trim's withheld sample, the calibration's word offset and the droop hold's floor. With all three inactive it computes exactly what it did before they were added.
+
+### Phase-centring trim
+
+The trim issues a mask on a falling edge whenever its slot is due (every 16 cycles in TRIM, every 256 in DUTY and TRACK), no mask is pending and hold is low. A rising-edge flop holds `stop_mask` from the next Start to the one after, so the mask blocks the Stop of exactly that cycle wherever the Stop falls in the period. The ring then runs forward for the whole cycle, and that cycle's D, which reads Ts/Tst, is withheld from the filter, the lock detector and the droop hold on the third falling edge after the issue. A load (LOAD, or the end of a band search) makes the next slot due, so a preset start masks the Stop of cycle 4, counted from the first Start after reset. Withheld samples between 64 and 224 codes that no hold has touched are summed, and every 16 of them set `Dtarget` to −round(0.08 × sum) in Q11.4.
 
 ### Droop hold
 
@@ -208,13 +212,14 @@ iverilog -g2012 -s pll_ctrl_cosim \
 | `d_out[17:13]` | `ratio[4:0]` |
 | `d_out[23:18]` | `duty[5:0]` |
 | `d_out[24]` | `dcc_az` |
+| `d_out[25]` | `stop_mask` |
 
 Each bracketed node list of a `d_cosim` instance starts at the most significant bit of its vector. The instance and model are written as follows.
 
 ```
 alogic [dcc_high tb4 tb3 tb2 tb1 tb0 ta4 ta3 ta2 ta1 ta0
 +  ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 rst_n clk_sd div_clk clk_ref]
-+ [dcc_az duty5 duty4 duty3 duty2 duty1 duty0
++ [stop_mask dcc_az duty5 duty4 duty3 duty2 duty1 duty0
 +  ratio4 ratio3 ratio2 ratio1 ratio0 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +  band5 band4 band3 band2 band1 band0] pll_ctrl_logic
 .model pll_ctrl_logic d_cosim(simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p)
@@ -264,6 +269,7 @@ which calls `python3 -m benches.logic.run`. To run some cases alone, give `--cas
 | `gain_cal_plus5pct_tt`, `gain_cal_minus5pct_tt`, `gain_cal_plus10pct_tt`, `gain_cal_minus10pct_tt` | made-up | the DCO's gain off its nominal by ±5 % and ±10 %: the calibrated Kp and Ki bring the bandwidth within 5 MHz ±10 %, and the loop locks |
 | `gain_cal_droop_up_tt`, `gain_cal_droop_down_tt` | made-up | a droop during the calibration's up or down phase forces a repeat, and the result stays within the budget |
 | `trim_in_lock_tt` | made-up | 32 or more trim events in lock with Tin/Ts inside the window across each, and `Dtarget` steps under one code |
+| `trim_late_stop_tt`, `trim_late_stop_75_tt` | made-up | a preset start with the trim on and `Dtarget` preset for Tin/Ts 0.52 and 0.75: every masked Stop at 0.51 or more, each masked D within a code of Ts/Tst, the first measurement equal to the sum of those 16 D, and Tin/Ts within 0.03 of the preset lock point around every mask before it |
 | `register_writes_tt` | made-up | N = 7, N = 17 and band 64 refused with the sticky error set and cleared by writing one, in-range writes accepted, lock kept |
 | `reset_in_search_tt` | made-up | `rst_n` low during the band search: the sequencer starts again and locks |
 | `cold_start_fast3pct_tt` | made-up | acquisition starting 3 % fast: no hold and no loss of lock, one search, lock |
