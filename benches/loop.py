@@ -411,15 +411,26 @@ def model_error(run_tin, model_tin):
     return float(np.max(np.abs(run_tin - model_tin))) / peak
 
 
-def replayed(corner, cycles_found, fine):
-    """The run's Tin from the logic's cycle 0 and the model's replay from the same start state, the oscillator's
-    frequency at the start word following from the corner's linear law as the behavioural oscillator's does. The
-    replay runs the trim as the logic does, so it masks the same Stops; its masked cycles come third."""
+def replay_run(corner, cycles_found, fine):
+    """The run's Tin from the logic's cycle 0 and the model's whole replay from the same start state. The replay
+    runs the trim as the logic does, so it masks the same Stops."""
     first = first_cycle(cycles_found)
     run_tin = np.array([cycle.stop - cycle.start for cycle in cycles_found[first:]])
     start = model.loop.Start(tin=float(run_tin[0]), fine_word=int(round(fine * 32)))
-    result = model.loop.replay(corner, start, run_tin.size, trim=model.loop.TrimSetting())
-    return run_tin, result.tin, [int(cycle) for cycle in np.flatnonzero(result.masked)]
+    return run_tin, model.loop.replay(corner, start, run_tin.size, trim=model.loop.TrimSetting())
+
+
+def replayed(corner, cycles_found, fine):
+    """The run's Tin from the logic's cycle 0 and the model's replay from the same start state, the oscillator's
+    frequency at the start word following from the corner's linear law as the behavioural oscillator's does."""
+    run_tin, result = replay_run(corner, cycles_found, fine)
+    return run_tin, result.tin
+
+
+def replayed_masks(corner, cycles_found, fine):
+    """The cycles, from the logic's cycle 0, whose Stop the model's replay masks."""
+    _, result = replay_run(corner, cycles_found, fine)
+    return [int(cycle) for cycle in np.flatnonzero(result.masked)]
 
 
 def trim_figures(name, folder, vdd, presets, found, columns):
@@ -585,7 +596,7 @@ def main():
     replay = replay_corner(presets, vdd, "whole transistor loop" if whole else "settling form")
     for name in [phase_run] + [step_name(step) for step in steps]:
         began = time.perf_counter()
-        run_tin, model_tin, model_masked = replayed(replay, found_by_run[name], runs[name][3])
+        run_tin, model_tin = replayed(replay, found_by_run[name], runs[name][3])
         seconds = time.perf_counter() - began
         error = model_error(run_tin, model_tin)
         print(f"loop: {name} run against the model's replay ({seconds:.2f} s), Tin in ps by cycle: "
@@ -593,7 +604,7 @@ def main():
               flush=True)
         label = "lock" if name == "settling" else name
         run_masked, judged = masked_by_run[name]
-        model_masked = [cycle for cycle in model_masked if cycle < judged]
+        model_masked = [cycle for cycle in replayed_masks(replay, found_by_run[name], runs[name][3]) if cycle < judged]
         print(f"loop: {name} run masked cycles {run_masked}, the model's replay {model_masked}", flush=True)
         spicerun.figure(f"model_masked_match_{label}", int(run_masked == model_masked))
         spicerun.figure(f"model_error_{label}_pct", error * 100)

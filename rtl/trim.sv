@@ -28,9 +28,11 @@ module trim #(
     // falling edge to falling edge blocked the Stop of cycle k instead once
     // Tin/Ts reached 0.5. The loop holds Tin/Ts within 0.43 to 0.49 while the
     // trim may issue (TRIM, DUTY and TRACK with hold low), but a droop before
-    // hold is armed can carry Tin through the whole period. Only a Stop that
-    // reaches the latch within the mask's own delay of a Start can race it,
-    // which is where the latch cannot order Stop and Start either.
+    // hold is armed can carry Tin through the whole period. In the loop deck
+    // at tt the mask reaches the TDC's pin 40 ps after Start, and a Stop turns
+    // the ring 139 ps after it reaches its own pin, so only a Stop within
+    // about 0.1 ns of the next Start (Tin/Ts above about 0.97) can race the
+    // mask. There the latch cannot order that Stop and the Start either.
     // The masked cycle's D comes from the Start samples k + 1 and k + 2 and
     // is consumed at falling edge k + 3.
     localparam int MASK_TO_SAMPLE = 3;

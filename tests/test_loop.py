@@ -209,8 +209,8 @@ def test_replay_masks_the_stop_of_cycle_4_as_the_logic_does():
     corner = loop.replay_corner(presets, VDD)
     start = 1.1e-9
     found = [loopcycles.Cycle(start + k * 4e-9, start + k * 4e-9 + 1.86e-9, 0.465, 16) for k in range(-1, 25)]
-    run_tin, model_tin, masked = loop.replayed(corner, found, presets.fine)
-    assert masked == [4]
+    run_tin, model_tin = loop.replayed(corner, found, presets.fine)
+    assert loop.replayed_masks(corner, found, presets.fine) == [4]
     assert run_tin.size == model_tin.size == 25
     assert model_tin[0] == pytest.approx(run_tin[0], abs=1e-12)
     result = loop.model.loop.replay(corner, loop.model.loop.Start(tin=float(run_tin[0]), fine_word=2052), 25,
