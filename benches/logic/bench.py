@@ -206,7 +206,7 @@ async def logic_case(dut):
     # Keep the cycles beside the result for plots and diagnosis
     trace = os.path.splitext(os.environ["LOGIC_RESULT"])[0] + ".npz"
     watched = script.results()["watch"] if script is not None else {}
-    numpy.savez(trace, tin=record.tin, d=record.d, frequency=record.frequency, band=record.band, fine=record.fine,
+    numpy.savez(trace, tin=record.tin, d=record.d, masked=record.masked, frequency=record.frequency, band=record.band, fine=record.fine,
                 supply=record.supply, duty=record.duty, dcc_high=record.dcc_high, status=words(status),
                 **{f"watch_{address:x}": words(values) for address, values in watched.items()})
     assert verdict.passed, verdict.reason

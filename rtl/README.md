@@ -295,6 +295,6 @@ Every cold start also checks that `lock` first rises after its first duty search
 
 The plant models the duty at `clk_tile` as a base duty (51.2 % at code 32 unless a case sets it), 0.375 % a code, a drift a second and 0.2 of duty a volt of supply change, and the detector at cycle resolution: two identical two-pole filters with poles at 90 MHz on the clock's average and on vdd/2, and a comparator with a residual of 0.05 % of duty that reads a seeded random bit while `dcc_az` is high and in the cycle after it falls. The detector's output is driven at each rising edge of `clk_ref` from the `duty` and `dcc_az` that the logic shows then.
 
-Each case leaves `build/logic/<case>/result.json` (verdict, reason and figures), `result.npz` (Tin, D, frequency, band, fine word, supply, duty code, `dcc_high` and status word of every cycle) and `sim.log`. The Verilator models are built once per parameter set in `build/logic/pll_ctrl_<hash>/`, and the reset test compiles and runs in `build/logic/reset/` (`compile.log`, `sim.log`).
+Each case leaves `build/logic/<case>/result.json` (verdict, reason and figures), `result.npz` (Tin, D, frequency, band, fine word, supply, duty code, `dcc_high` and status word of every cycle, and the masked Stops) and `sim.log`. The Verilator models are built once per parameter set in `build/logic/pll_ctrl_<hash>/`, and the reset test compiles and runs in `build/logic/reset/` (`compile.log`, `sim.log`).
 
 `tests/test_logic_reset.py` checks the reader of the reset count on good, missing and garbled logs, runs the real reset test for a count of 0, and applies the deliberate test bug `tests/cases/reset_tb_write_error_unreset.patch`, which leaves the write error flop without reset, to a copy of `rtl/`, where the count must rise above 0.
