@@ -377,7 +377,8 @@ def replay_corner(presets, vdd, name="settling form"):
         noise_phase=[0.0], noise_white=[0.0], noise_flicker=[0.0])
     converter = model.params.Converter(
         forward_state_time=presets.state_time, backward_state_time=presets.state_time,
-        path_offset=presets.path_offset, skew=[0.0] * 22, supply_coefficient=0.0)
+        path_offset=presets.path_offset, skew=[0.0] * 22, supply_coefficient=0.0, ring_thermal=0.0,
+        ring_flicker=0.0)
     return model.params.Corner(name=name, vdd=vdd, reference_period=REFERENCE_PERIOD,
                                oscillator=oscillator, converter=converter,
                                divider=model.params.Divider(delay=presets.divider_delay),

@@ -14,6 +14,7 @@ import model.logic
 import model.loop
 import model.noise
 from benchlib import dcotune
+from benchlib import ironoise
 from benchlib import isf
 from benchlib import measure
 from benchlib import spicerun
@@ -96,6 +97,18 @@ TDC_SUPPLY_STEP = 0.02
 SUPPLY_RUN_START = 0.2e-9
 SUPPLY_RUN_FORWARD = 0.6e-9
 SUPPLY_RUN_BACKWARD = 0.6e-9
+
+# IRO ring noise, the ring free-running and held forward
+IRO_LEAD = 1.2e-9
+IRO_FREE_END = 3.6e-9
+IRO_FIRST_KICK = 2.4e-9
+IRO_KICKED = 3
+IRO_KICKS = 32
+# The ring's nodes are light: 0.1 and 0.3 fC kicks give the same ISF rms within 0.3 % at tt, 1 fC gives 7 % less
+IRO_KICK_CHARGE = 0.3e-15
+IRO_KICK_SPACING = 2
+IRO_STEP = "1p"
+IRO_NOISE_POINTS = 16
 
 SLOTS = threading.BoundedSemaphore(PROCESSES)
 
@@ -497,6 +510,102 @@ def converter_runs(vdd):
     return runs, coefficient
 
 
+# IRO ring noise
+def tdc_netlist():
+    path = spicerun.SPICE / "tdc.sp"
+    if not path.is_file():
+        raise spicerun.SimError(f"missing SPICE level {path}")
+    return path.read_text()
+
+
+def ring_free(vdd):
+    """The free-running ring: its state time from every node crossing after the lead, and the kicked stage's
+    inputs and output at the noise bias points over its last whole cycle."""
+    folder = simulate("ring_free", "IRO ring free-running",
+                      ironoise.ring_deck(tdc_netlist(), "", IRO_FREE_END, IRO_STEP, vdd), [])
+    time_axis, nodes, current = ironoise.read_ring(folder / "ring.txt", vdd)
+    moments, positions = tdcring.ring_track(time_axis, nodes, vdd / 2)
+    steady = moments > IRO_LEAD
+    if np.count_nonzero(steady) < ironoise.STATES or np.any(np.diff(positions[steady]) != 1):
+        raise measure.MeasureError("the ring held forward did not run forward steadily after its lead")
+    state_time = np.polyfit(positions[steady], moments[steady], 1)[0]
+    period = ironoise.STATES * state_time
+    supply = ironoise.supply_current(time_axis, current, IRO_LEAD, time_axis[-1])
+
+    # Take the bias points from the kicked node's last whole cycle
+    output = nodes[IRO_KICKED]
+    rises = measure.crossings(time_axis, output, vdd / 2, "rise")
+    rises = rises[rises + period < time_axis[-1]]
+    if rises.size == 0 or rises[-1] < IRO_LEAD:
+        raise measure.MeasureError("no whole cycle of the ring's kicked node after the lead")
+    near = nodes[(IRO_KICKED - ironoise.NEAR_INPUT) % ironoise.STAGES]
+    far = nodes[(IRO_KICKED - ironoise.FAR_INPUT) % ironoise.STAGES]
+    phases, near_levels, outputs = stagenoise.bias_points(time_axis, near, output, rises[-1], period,
+                                                          IRO_NOISE_POINTS)
+    _, far_levels, _ = stagenoise.bias_points(time_axis, far, output, rises[-1], period, IRO_NOISE_POINTS)
+    say(f"IRO ring free-running at {1 / period / 1e9:.5f} GHz (state time {state_time * 1e12:.3f} ps), "
+        f"{supply * 1e6:.1f} uA from the supply")
+    return period, supply, (phases, near_levels, far_levels, outputs)
+
+
+def ring_kick_plan(period):
+    centres = isf.kick_times(IRO_FIRST_KICK, period, IRO_KICKS, IRO_KICK_SPACING)
+    charges = isf.alternating_charges(isf.planned_phases(IRO_KICKS), IRO_KICK_CHARGE)
+    return centres, charges, centres[-1] + (IRO_KICK_SPACING + 0.5) * period
+
+
+def ring_kicks(period, vdd):
+    """The ring's ISF at its kicked node, from the steps of every node's edges."""
+    centres, charges, end = ring_kick_plan(period)
+    kick = f"Ikick 0 {ironoise.RING[IRO_KICKED]} {isf.kick_wave(centres, charges)}"
+    folder = simulate("ring_kicks", "IRO ring charge kicks", ironoise.ring_deck(tdc_netlist(), kick, end, IRO_STEP,
+                                                                                 vdd), [])
+    time_axis, nodes, _ = ironoise.read_ring(folder / "ring.txt", vdd)
+    series = ironoise.node_edges(time_axis, nodes, vdd / 2)
+    steps, residuals = isf.phase_steps(series, centres, period, KICK_SETTLE * period, begin=IRO_LEAD, end=end)
+    worst = float(np.max(residuals))
+    limit = RESIDUAL_SHARE * float(np.max(np.abs(steps)))
+    if worst > limit:
+        raise measure.MeasureError(f"the ring's kick fits leave {worst * 1e15:.1f} fs of residual, more than "
+                                   f"{limit * 1e15:.1f} fs")
+    phases = isf.kick_phases(series[2 * IRO_KICKED], centres, period)
+    gap = tdcring.largest_gap(phases, 2 * math.pi)
+    if gap > GAP_SHARE * 2 * math.pi / IRO_KICKS:
+        raise measure.MeasureError(f"the ring's kicks leave a gap of {gap:.3f} rad in the period")
+    values = isf.isf(steps, charges, period)
+    say(f"ring ISF from {IRO_KICKS} kicks of {IRO_KICK_CHARGE * 1e15:.1f} fC: rms {isf.rms(phases, values):.4g} "
+        f"rad/C, mean {isf.period_mean(phases, values):.4g} rad/C, largest gap {gap:.3f} rad, worst fit residual "
+        f"{worst * 1e15:.2f} fs")
+    return isf.sorted_by_phase(phases, values)
+
+
+def ring_noise(bias):
+    phases, near, far, outputs = bias
+    body = ironoise.noise_deck(tdc_netlist(), near, far, outputs, NOISE_LOW, NOISE_HIGH, NOISE_PER_DECADE,
+                               NOISE_ITERATIONS)
+    folder = simulate("ring_noise", "IRO ring stage noise at the bias points", body, [])
+    white, flicker = ironoise.read_noise(folder, phases.size, NOISE_LOW, NOISE_HIGH)
+    bad = stagenoise.outliers(white)
+    if bad:
+        raise measure.MeasureError(f"ring stage noise: bias points {bad} read more than "
+                                   f"{stagenoise.OUTLIER_FACTOR:g} times the median white noise")
+    return white, flicker
+
+
+def ring_runs(vdd):
+    """The ring's free run, then its kicks and its stage noise side by side; the fitted noise coefficients."""
+    period, supply, bias = ring_free(vdd)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        noise = pool.submit(ring_noise, bias)
+        phases, values = ring_kicks(period, vdd)
+        white, flicker = noise.result()
+    thermal, flicker_coefficient = ironoise.coefficients(phases, values, bias[0], white, flicker)
+    say(f"ring noise: white {thermal:.4g} rad^2 Hz, flicker {flicker_coefficient:.4g} rad^2 Hz^2, "
+        f"{ironoise.period_jitter(thermal, 1 / period, REFERENCE_PERIOD) * 1e12:.4f} ps over a reference period")
+    return ironoise.RingNoise(period=period, supply=supply, isf_rms=isf.rms(phases, values), thermal=thermal,
+                     flicker=flicker_coefficient)
+
+
 def oscillator_runs(vdd):
     """The 4.0 GHz code with the loop's loads, then the gains, the free-running and kicked transients and the
     stage noise."""
@@ -526,8 +635,8 @@ def oscillator_runs(vdd):
         noise_phase=noise_phases.tolist(), noise_white=list(white), noise_flicker=list(flicker))
 
 
-def converter_fit(runs, coefficient):
-    """State times, path offset, skew, divider delay and the TDC's D at Tin/Ts 0.46."""
+def converter_fit(runs, coefficient, ring):
+    """State times, path offset, skew, ring noise, divider delay and the TDC's D at Tin/Ts 0.46."""
     points = [point for _, point, _ in runs]
     times = np.array([record.state_times() for record, _, _ in runs])
     forward, backward, offset, scale = tdcfit.fit(points, *times.mean(axis=0), REFERENCE_PERIOD)
@@ -541,7 +650,8 @@ def converter_fit(runs, coefficient):
     say(f"D at Tin/Ts {TIN_RATIOS[0]}: {code:.4f} from the fit, {points[0].code:.4f} decoded at Tin/Ts "
         f"{points[0].tin / REFERENCE_PERIOD:.4f}")
     converter = model.Converter(forward_state_time=forward, backward_state_time=backward, path_offset=offset,
-                                skew=skew.tolist(), supply_coefficient=coefficient)
+                                skew=skew.tolist(), supply_coefficient=coefficient, ring_thermal=ring.thermal,
+                                ring_flicker=ring.flicker)
     return converter, model.Divider(delay=delay), code, scale
 
 
@@ -551,9 +661,11 @@ def main():
     say(f"block runs at {settings['corner']}, {vdd:.3f} V, {settings['temp']:g} C")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         tdc = pool.submit(converter_runs, vdd)
+        ring_run = pool.submit(ring_runs, vdd)
         oscillator = oscillator_runs(vdd)
         runs, coefficient = tdc.result()
-    converter, divider, code, scale = converter_fit(runs, coefficient)
+        ring = ring_run.result()
+    converter, divider, code, scale = converter_fit(runs, coefficient, ring)
     say(f"simulations done after {spicerun.cpu_minutes():.1f} CPU minutes")
 
     # Build the corner
@@ -610,6 +722,16 @@ def main():
     spicerun.figure("path_offset_ps", converter.path_offset * 1e12)
     spicerun.figure("skew_rms_ps", float(np.std(converter.skew)) * 1e12)
     spicerun.figure("tst_supply_per_v", converter.supply_coefficient)
+    ring_level = ironoise.phase_noise_dbc(ring.thermal, ring.flicker, 1e6)
+    spicerun.figure("ring_frequency_ghz", 1 / ring.period / 1e9)
+    spicerun.figure("ring_isf_rms", ring.isf_rms)
+    spicerun.figure("ring_thermal", ring.thermal)
+    spicerun.figure("ring_flicker", ring.flicker)
+    spicerun.figure("ring_period_jitter_ps", ironoise.period_jitter(ring.thermal, 1 / ring.period,
+                                                                    REFERENCE_PERIOD) * 1e12)
+    spicerun.figure("ring_pn_1mhz_dbc", ring_level)
+    spicerun.figure("ring_current_ua", ring.supply * 1e6)
+    spicerun.figure("ring_fom_dbc", ironoise.figure_of_merit(ring_level, 1 / ring.period, 1e6, ring.supply * vdd))
     spicerun.figure("divider_delay_ps", divider.delay * 1e12)
     spicerun.figure("dtarget", logic.dtarget / 16)
     spicerun.figure("kp", kp)
@@ -621,6 +743,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spicerun.SimError, measure.MeasureError, dcotune.TuneError, tdccode.TdcCodeError, tdcring.RingError,
-            model.FitError) as error:
+            ironoise.RingNoiseError, model.FitError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

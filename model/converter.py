@@ -66,6 +66,20 @@ def codes(converter, tin, period, position=0.5):
     return wrap(np.diff(samples)), float(positions[-1])
 
 
+def ring_frequency(converter):
+    """The free-running frequency of the ring, one turn of 22 states at the effective state time."""
+    return 1.0 / (SKEW_STATES * state_time(converter))
+
+
+def ring_variance(converter, period):
+    """Variance in s^2 of the ring's own time error over one reference period, from its white noise.
+
+    The phase walks ring_thermal/2 rad^2 a second in either mode, so over Ts it gathers ring_thermal Ts/2
+    whatever Tin is, and a radian is 1/(2 pi f_ring) of ring time."""
+    omega = 2 * np.pi * ring_frequency(converter)
+    return converter.ring_thermal * period / 2 / omega ** 2
+
+
 def skew_variance(skew):
     """Variance of phi_skew over one ring turn, in s^2."""
     skew = np.asarray(skew, dtype=float)

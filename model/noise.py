@@ -23,6 +23,7 @@ GRID_POINTS = 4000
 JITTER_LOW = 1e6
 JITTER_HIGH = 125e6
 LOW_EDGE_PERIODS = 16
+RING_IMAGES = 200
 
 
 @dataclasses.dataclass
@@ -108,9 +109,29 @@ def quantisation_psd(tin_per_code, period, offset):
 
 
 def skew_psd(skew, period, offset):
-    """Tin-referred skew noise: phi_skew moves a sample by phi_skew/Tst states, which is phi_skew/2 of Tin, so a
-    sample carries a quarter of the variance of phi_skew over a turn, shaped like the quantisation."""
-    return sampled_white(tdc.skew_variance(skew) / 4, period, offset) * first_difference(offset, period)
+    """Tin-referred skew noise: every mode change leaves its displacement in the ring, so each D carries
+    phi_skew once, which is phi_skew/2 of Tin, and the noise is white at the sample rate with a quarter of the
+    variance of phi_skew over a turn."""
+    return sampled_white(tdc.skew_variance(skew) / 4, period, offset)
+
+
+def ring_psd(converter, period, offset):
+    """Tin-referred noise of the ring's own phase noise, one-sided in s^2/Hz at offsets up to fref/2.
+
+    Each D is the ring's phase gained over one period, so the phase noise S_phi enters first-order shaped,
+    |1 - z^-1|^2 S_phi/(2 omega_ring)^2 with its images folded in. The walk of the white part gathers
+    ring_variance over a period, whatever Tin is, and half of it is Tin, so that part is white. The flicker
+    part, ring_flicker/f/(2 pi f)^2 of phase, leaves a 1/f density."""
+    offset = np.asarray(offset, dtype=float)
+    if np.any(offset <= 0) or np.any(offset > 0.5 / period * (1 + 1e-9)):
+        raise FitError("the ring's noise is folded into offsets above zero and up to half the reference rate")
+    omega = 2 * np.pi * tdc.ring_frequency(converter)
+    white = sampled_white(tdc.ring_variance(converter, period) / 4, period, offset)
+    images = np.arange(-RING_IMAGES, RING_IMAGES + 1) / period
+    folded = np.sum(np.abs(offset[..., None] + images) ** -3.0, axis=-1)
+    flicker = (converter.ring_flicker / (2 * np.pi) ** 2 * folded * first_difference(offset, period)
+               / (2 * omega) ** 2)
+    return white + flicker
 
 
 def modulator_psd(fine_gain, frequency, offset):
@@ -207,6 +228,9 @@ def output_psd(corner, offset, gear=False):
 
     per_code = tdc.tin_per_code(corner.converter)
     oscillator = corner.oscillator
+
+    # Whole multiples of fref fold onto zero, where the ring's 1/f part has no value, but their images vanish
+    ring_offset = np.where(folded > 0, folded, 0.5 / period)
     free = dco.time_noise(oscillator, offset)
     return {
         "dco_thermal": free["thermal"] * dco_side,
@@ -216,10 +240,11 @@ def output_psd(corner, offset, gear=False):
         "modulator": modulator_psd(oscillator.fine_gain, oscillator.frequency, offset) * dco_side,
         "trim": trim_psd(per_code, period, folded, tdc.lock_tin(corner) / period) * tdc_side,
         "code_without_modulator": code_psd(oscillator.fine_gain, period, offset) * dco_side,
+        "tdc_ring": ring_psd(corner.converter, period, ring_offset) * tdc_side,
     }
 
 
-RANDOM_SOURCES = ("dco_thermal", "dco_flicker", "tdc", "skew", "modulator", "trim")
+RANDOM_SOURCES = ("dco_thermal", "dco_flicker", "tdc", "skew", "modulator", "trim", "tdc_ring")
 
 
 def phase_noise(corner, offset):

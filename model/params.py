@@ -51,6 +51,8 @@ class Converter:
     path_offset: float
     skew: list[float]
     supply_coefficient: float
+    ring_thermal: float
+    ring_flicker: float
 
 
 @dataclasses.dataclass
@@ -261,6 +263,17 @@ def validate(corner):
     _finite(converter.skew, "converter.skew")
     if not math.isfinite(converter.supply_coefficient):
         raise FitError("converter.supply_coefficient is not finite")
+    for name in ("ring_thermal", "ring_flicker"):
+        value = getattr(converter, name)
+        if not (math.isfinite(value) and value >= 0):
+            raise FitError(f"converter.{name} {value!r} is not a finite, non-negative noise coefficient")
+
+    # A ring that wanders a whole state in one reference period resolves no code: the fit lost its units
+    turn = SKEW_STATES * 2 / (1 / converter.forward_state_time + 1 / converter.backward_state_time)
+    wander = math.sqrt(converter.ring_thermal * period / 2) * turn / (2 * math.pi)
+    if wander >= min(converter.forward_state_time, converter.backward_state_time):
+        raise FitError(f"converter.ring_thermal {converter.ring_thermal:.3g} rad^2 Hz lets the ring wander "
+                       f"{wander * 1e12:.1f} ps in one reference period, more than a state")
 
     # check divider
     if not 0 <= corner.divider.delay < period / 2:

@@ -15,7 +15,8 @@ TS = 4e-9
 
 def ring(forward=33.1e-12, backward=33.1e-12, offset=0.0, skew=None):
     return Converter(forward_state_time=forward, backward_state_time=backward, path_offset=offset,
-                     skew=[0.0] * 22 if skew is None else skew, supply_coefficient=-2.6)
+                     skew=[0.0] * 22 if skew is None else skew, supply_coefficient=-2.6, ring_thermal=1.5e3,
+                     ring_flicker=1.5e9)
 
 
 def test_advance_equal_state_times():

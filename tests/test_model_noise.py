@@ -9,7 +9,7 @@ import pytest
 from model import converter as tdc
 from model import noise
 from model import oscillator as dco
-from model.params import FitError
+from model.params import Converter, FitError
 from test_model_params import worked_corner
 
 TS = 4e-9
@@ -30,14 +30,77 @@ def test_quantisation_with_unity_loop():
 
 
 def test_skew_with_unity_loop():
-    """A sinusoidal skew of amplitude A (variance A^2/2) moves Tin by half of it, so its shaped noise integrates
-    to 2 * (A^2/2)/4 = A^2/4."""
+    """A skew table of +0.8 ps at eleven boundaries and -0.8 ps at the other eleven has a variance of (0.8 ps)^2.
+    Each D carries phi_skew/2 of Tin once, so the Tin-referred density is white, 2 (0.4 ps)^2 Ts = 1.28e-33 s^2/Hz
+    at every offset, and it integrates over 0 to fref/2 to (0.4 ps)^2."""
+    print("noise: TDC skew with a unity loop", flush=True)
+    skew = [0.8e-12] * 11 + [-0.8e-12] * 11
+    density = noise.skew_psd(skew, TS, [1e6, 100e6])
+    assert density == pytest.approx([1.28e-33, 1.28e-33], rel=0.02, abs=0)
+    total = math.sqrt(noise.integrate(NYQUIST, noise.skew_psd(skew, TS, NYQUIST)))
+    assert total == pytest.approx(0.4e-12, rel=1e-4, abs=0)
+
+    # A sinusoid of amplitude A has a variance of A^2/2, so it gives A/(2 sqrt(2)) in Tin
     amplitude = 2e-12
-    skew = amplitude * np.sin(2 * np.pi * np.arange(22) / 22)
-    density = noise.skew_psd(skew, TS, NYQUIST)
-    assert math.sqrt(noise.integrate(NYQUIST, density)) == pytest.approx(amplitude / 2, rel=1e-4)
+    sine = amplitude * np.sin(2 * np.pi * np.arange(22) / 22)
+    total = math.sqrt(noise.integrate(NYQUIST, noise.skew_psd(sine, TS, NYQUIST)))
+    assert total == pytest.approx(amplitude / (2 * math.sqrt(2)), rel=1e-4, abs=0)
     with pytest.raises(FitError):
-        noise.skew_psd(skew[:20], TS, NYQUIST)
+        noise.skew_psd(sine[:20], TS, NYQUIST)
+
+
+def ring_converter(wander=1e-12, flicker=0.0, state_time=33.1e-12):
+    """A converter whose ring gathers `wander` rms of white time error over one reference period of 4 ns."""
+    omega = 2 * math.pi / (22 * state_time)
+    thermal = 2 * omega ** 2 * wander ** 2 / TS
+    return Converter(forward_state_time=state_time, backward_state_time=state_time, path_offset=0.0,
+                     skew=[0.0] * 22, supply_coefficient=-2.6, ring_thermal=thermal, ring_flicker=flicker)
+
+
+def test_ring_white_noise_by_hand():
+    """A ring of 33.1 ps states turns at 1.3733 GHz. A white coefficient of 2 omega^2 (1 ps)^2/Ts = 3.723e4 rad^2 Hz
+    lets it wander 1 ps in 4 ns, whatever Tin is. D takes that walk once, half of it as Tin, so the Tin-referred
+    density is flat at 2 (0.5 ps)^2 Ts = 2e-33 s^2/Hz and integrates over 0 to fref/2 to (0.5 ps)^2."""
+    print("noise: TDC ring's white phase noise", flush=True)
+    converter = ring_converter()
+    assert converter.ring_thermal == pytest.approx(3.723e4, rel=1e-3)
+    assert tdc.ring_frequency(converter) == pytest.approx(1.3733e9, rel=1e-4)
+    assert math.sqrt(tdc.ring_variance(converter, TS)) == pytest.approx(1e-12, rel=1e-9, abs=0)
+    density = noise.ring_psd(converter, TS, np.array([1e6, 60e6, 125e6]))
+    assert density == pytest.approx([2e-33] * 3, rel=0.01, abs=0)
+    assert math.sqrt(noise.integrate(NYQUIST, noise.ring_psd(converter, TS, NYQUIST))) == \
+        pytest.approx(0.5e-12, rel=1e-3, abs=0)
+
+    # Four times the coefficient doubles the wander
+    louder = ring_converter(wander=2e-12)
+    assert noise.ring_psd(louder, TS, [1e6])[0] == pytest.approx(4 * density[0], rel=1e-6, abs=0)
+    with pytest.raises(FitError):
+        noise.ring_psd(converter, TS, [0.0])
+    with pytest.raises(FitError):
+        noise.ring_psd(converter, TS, [200e6])
+
+
+def test_ring_flicker_noise_by_hand():
+    """Flicker phase noise K/f/(2 pi f)^2, first-order shaped by (2 pi f Ts)^2 well below fref and referred to Tin
+    by 1/(2 omega), gives K Ts^2/(4 omega^2 f): with K = 1e9 rad^2 Hz^2 and omega = 8.629e9 rad/s, 5.37e-34 s^2/Hz
+    at 100 kHz and ten times less at 1 MHz."""
+    converter = ring_converter(wander=0.0, flicker=1e9)
+    omega = 2 * math.pi * tdc.ring_frequency(converter)
+    assert omega == pytest.approx(8.629e9, rel=1e-3)
+    density = noise.ring_psd(converter, TS, np.array([1e5, 1e6]))
+    assert density[0] == pytest.approx(5.37e-34, rel=0.01, abs=0)
+    assert density[1] == pytest.approx(density[0] / 10, rel=0.01, abs=0)
+
+
+def test_ring_noise_in_the_loop():
+    """The ring's term follows the converter's other terms through the loop's tracking response."""
+    corner = worked_corner()
+    corner.converter = ring_converter()
+    offset = np.array([1e6, 10e6, 100e6])
+    shaped = noise.output_psd(corner, offset)["tdc_ring"]
+    tracking = np.abs(noise.transfer(corner).tracking(offset)) ** 2
+    assert shaped == pytest.approx(2e-33 * tracking, rel=0.01, abs=0)
+    assert noise.jitter(corner)["tdc_ring"] > 0
 
 
 def first_order(gain):
@@ -139,6 +202,7 @@ def test_jitter_by_source():
         assert result[name] >= 0
         print(f"noise: {name} {result[name] * 1e12:.3f} ps", flush=True)
     assert result["skew"] == 0.0
+    assert result["tdc_ring"] > 0
     assert result["total"] == pytest.approx(math.sqrt(sum(result[name] ** 2 for name in noise.RANDOM_SOURCES)))
     assert result["total_without_modulator"] ** 2 == pytest.approx(result["total"] ** 2 - result["modulator"] ** 2)
     assert result["code_without_modulator"] > 10 * result["modulator"]

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # Phase noise by source
 #
-# Generates a PNG of the output phase noise L(f) by source (DCO thermal and flicker, TDC quantisation, skew, trim,
-# modulator, total) from 10 kHz to 1 GHz, from a corner's fitted parameters in JSON as model/params.py writes
-# them. Usage: doc/plots/phase_noise.py CORNER_JSON OUT_PNG
+# Generates a PNG of the output phase noise L(f) by source (DCO thermal and flicker, TDC quantisation, skew, the
+# TDC ring's own noise, trim, modulator, total) from 10 kHz to 1 GHz, from a corner's fitted parameters in JSON as
+# model/params.py writes them. Usage: doc/plots/phase_noise.py CORNER_JSON OUT_PNG
 import sys
 from pathlib import Path
 
@@ -19,7 +19,8 @@ from model import noise
 from model.params import Corner, FitError
 
 SOURCES = [("dco_thermal", "DCO thermal"), ("dco_flicker", "DCO flicker"), ("tdc", "TDC quantisation"),
-           ("skew", "TDC skew"), ("modulator", "modulator"), ("trim", "trim"), ("total", "total")]
+           ("skew", "TDC skew"), ("tdc_ring", "TDC ring"), ("modulator", "modulator"), ("trim", "trim"),
+           ("total", "total")]
 
 
 def main(arguments):
