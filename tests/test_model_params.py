@@ -106,6 +106,11 @@ def broken(path, value):
     ("converter.path_offset", -1.01e-9),
     ("converter.skew", [0.0] * 21),
     ("converter.skew", [0.0] * 23),
+    ("converter.ring_thermal", -1.0),
+    ("converter.ring_thermal", float("nan")),
+    ("converter.ring_flicker", -1.0),
+    # 4.08e7 rad^2 Hz makes a ring of 33.1 ps states wander one state in 4 ns
+    ("converter.ring_thermal", 4.1e7),
     ("oscillator.noise_white", [1e-23, -1e-25]),
     ("oscillator.noise_flicker", [-1e-15, 1e-15]),
     ("oscillator.noise_white", [1e-23]),
@@ -125,6 +130,8 @@ def test_out_of_range_fails(path, value):
     ("converter.forward_state_time", 15.1e-12),
     ("converter.backward_state_time", 79.9e-12),
     ("converter.path_offset", -0.99e-9),
+    ("converter.ring_thermal", 0.0),
+    ("converter.ring_thermal", 4.0e7),
     ("oscillator.isf_dc", 4.2e13),
     ("oscillator.isf_dc", 2.15e13),
 ])
