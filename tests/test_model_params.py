@@ -20,7 +20,7 @@ def worked_corner():
                             supply_sensitivity=1.8, stages=5, isf_phase=phases, isf=[3e13] * 16, isf_dc=3e13,
                             noise_phase=[0.0, math.pi], noise_white=[1e-23, 1e-23], noise_flicker=[1e-15, 1e-15])
     converter = Converter(forward_state_time=33.1e-12, backward_state_time=33.1e-12, path_offset=0.0,
-                          skew=[0.0] * 22, supply_coefficient=-2.6)
+                          skew=[0.0] * 22, supply_coefficient=-2.6, ring_thermal=1.5e3, ring_flicker=1.5e9)
     return Corner(name="worked", vdd=0.7, reference_period=4e-9, oscillator=oscillator, converter=converter,
                   divider=Divider(delay=30e-12), logic=Logic(ratio=16, kp=53, ki=428, dtarget=-155))
 
@@ -106,6 +106,11 @@ def broken(path, value):
     ("converter.path_offset", -1.01e-9),
     ("converter.skew", [0.0] * 21),
     ("converter.skew", [0.0] * 23),
+    ("converter.ring_thermal", -1.0),
+    ("converter.ring_thermal", float("nan")),
+    ("converter.ring_flicker", -1.0),
+    # 4.08e7 rad^2 Hz makes a ring of 33.1 ps states wander one state in 4 ns
+    ("converter.ring_thermal", 4.1e7),
     ("oscillator.noise_white", [1e-23, -1e-25]),
     ("oscillator.noise_flicker", [-1e-15, 1e-15]),
     ("oscillator.noise_white", [1e-23]),
@@ -125,6 +130,8 @@ def test_out_of_range_fails(path, value):
     ("converter.forward_state_time", 15.1e-12),
     ("converter.backward_state_time", 79.9e-12),
     ("converter.path_offset", -0.99e-9),
+    ("converter.ring_thermal", 0.0),
+    ("converter.ring_thermal", 4.0e7),
     ("oscillator.isf_dc", 4.2e13),
     ("oscillator.isf_dc", 2.15e13),
 ])
