@@ -142,7 +142,9 @@ def state_time(moments, positions, windows):
     """
     span_time, span_states, direction = 0.0, 0, None
     for begin, end in windows:
+        # The track's first entry is its start state, not a crossing
         inside = (moments >= begin) & (moments <= end)
+        inside[0] = False
         steps = np.diff(positions[inside])
         if steps.size < 2:
             continue

@@ -56,8 +56,8 @@ def test_state_times_forward_and_backward_differ():
     turn = steps[29][0]
     forward, way_forward = tdcring.state_time(moments, positions, [(0, turn + 1e-12)])
     backward, way_backward = tdcring.state_time(moments, positions, [(turn + 20e-12, time[-1])])
-    assert forward == pytest.approx(30e-12, rel=1e-3) and way_forward == 1
-    assert backward == pytest.approx(40e-12, rel=1e-3) and way_backward == -1
+    assert forward == pytest.approx(30e-12, rel=1e-3, abs=0) and way_forward == 1
+    assert backward == pytest.approx(40e-12, rel=1e-3, abs=0) and way_backward == -1
 
 
 def test_state_times_swapped_order():
@@ -67,7 +67,7 @@ def test_state_times_swapped_order():
     time, waves, _ = ring_waves(steps, start=40)
     moments, positions = tdcring.ring_track(time, waves, VDD / 2)
     backward, way = tdcring.state_time(moments, positions, [(0, steps[19][0] + 1e-12)])
-    assert backward == pytest.approx(40e-12, rel=1e-3) and way == -1
+    assert backward == pytest.approx(40e-12, rel=1e-3, abs=0) and way == -1
 
 
 def test_run_state_times_skip_the_reversals():
@@ -78,8 +78,8 @@ def test_run_state_times_skip_the_reversals():
     time, waves, _ = ring_waves(steps)
     moments, positions = tdcring.ring_track(time, waves, VDD / 2)
     forward, backward = tdcring.run_state_times(moments, positions)
-    assert forward == pytest.approx(30e-12, rel=1e-3)
-    assert backward == pytest.approx(40e-12, rel=1e-3)
+    assert forward == pytest.approx(30e-12, rel=1e-3, abs=0)
+    assert backward == pytest.approx(40e-12, rel=1e-3, abs=0)
 
 
 def test_run_state_times_need_both_directions():
