@@ -63,6 +63,8 @@ DIVIDER_DELAY = 25e-12
 BEHAVIOURAL_BAND_GAIN = 0.02
 TRANSISTOR_RUN_CYCLES = 10
 TRANSISTOR_START_ERROR = 0.01
+# The logic's cycles over which the lock point's static offset is averaged, after the phase step's tail has decayed
+OFFSET_CYCLES = (16, 24)
 RUN_WORKERS = 3
 TRANSISTOR_LEVELS = ["tdc.sp", "dco.sp", "div.sp", "div4.sp", "spine.sp", "duty_sync.sp", "pll.sp"]
 # The behavioural oscillator ignores its duty lines, so the settling form takes the duty bank's behavioural level.
@@ -72,14 +74,6 @@ SETTLING_LEVELS = ["tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "s
 BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div4.sp", "spine.sp",
                       "behav/duty_sync.sp", "pll.sp"]
 
-# The settling run's pins: Start from the reference through the kit buffer, Stop from the behavioural divider's
-# bridge, an ideal source with 10 ps edges
-SETTLING_DRIVERS = """
-rreference start_source start_in {50*rscale}
-xreference_buffer vss vdd start_in start BUFx4_ASAP7_75t_R
-vstop_bridge stop_source stop 0
-"""
-BRIDGE_EDGE = 10e-12
 # The control logic's files, in the order of rtl/pll_ctrl.f, and the d_cosim wrapper
 RTL = (spicerun.ROOT / "rtl" / "pll_ctrl.f").read_text().split() + ["rtl/cosim/pll_ctrl_cosim.sv"]
 
@@ -96,17 +90,18 @@ class Presets:
     state_time: float
     path_offset: float
     divider_delay: float = DIVIDER_DELAY
+    stop_delay: float = DIVIDER_DELAY
 
     def lock_ratio(self):
-        """Tin/Ts where D with the settling run's pin drivers meets Dtarget."""
+        """Tin/Ts where D with the loop's pin drivers meets Dtarget."""
         return 0.5 + self.dtarget * self.state_time / (2 * REFERENCE_PERIOD) - self.path_offset / REFERENCE_PERIOD
 
 
-def calibration_job(name, ratio, vdd, drivers=SETTLING_DRIVERS, stop_edge=BRIDGE_EDGE):
+def calibration_job(name, ratio, vdd):
     starts = 0.4e-9 + REFERENCE_PERIOD * np.arange(CALIBRATION_CYCLES)
     body = tdcbench.body(vdd, tdcbench.edge_train(starts, REFERENCE_PERIOD / 2, vdd),
-                         tdcbench.edge_train(starts + ratio * REFERENCE_PERIOD, REFERENCE_PERIOD / 4, vdd, stop_edge),
-                         starts[-1] + REFERENCE_PERIOD / 2 + 0.2e-9, f"{name}.txt", vdd, MAX_STEP, drivers)
+                         tdcbench.edge_train(starts + ratio * REFERENCE_PERIOD, REFERENCE_PERIOD / 4, vdd),
+                         starts[-1] + REFERENCE_PERIOD / 2 + 0.2e-9, f"{name}.txt", vdd, MAX_STEP)
     return name, spicerun.deck(f"TDC at Tin/Ts {ratio}", body, includes=["tdc.sp"])
 
 
@@ -150,7 +145,7 @@ def trimmed_target(state_time, ratio=TIN_TARGET):
 
 
 def tdc_calibration(vdd):
-    """One TDC run at Tin/Ts 0.46 with the settling run's pin drivers: the ring's own forward and backward state
+    """One TDC run at Tin/Ts 0.46 with the loop's pin drivers: the ring's own forward and backward state
     times, Dtarget as the trim sets it from them, and the path offset between the pins and the ring, which sets
     the lock point of the loop runs (and of the model that replays them)."""
     name, text = calibration_job("tdc_pins_46", TIN_TARGET, vdd)
@@ -160,20 +155,23 @@ def tdc_calibration(vdd):
     state_time = effective_state_time(forward, backward)
     offset = path_offset(record.starts, record.stops, differences, state_time)
     print(f"loop: ring state times {forward * 1e12:.2f} ps forward, {backward * 1e12:.2f} ps backward; "
-          f"path offset with the settling run's pin drivers {offset * 1e12:.2f} ps", flush=True)
+          f"path offset with the loop's pin drivers {offset * 1e12:.2f} ps", flush=True)
     return trimmed_target(state_time), state_time, offset
 
 
 def fitted_divider_delay(band, fine, vdd):
-    """The transistor divider's delay at this corner, for the behavioural divider of the settling run."""
+    """The transistor divider's delay at this corner, to its output for the behavioural divider of the settling
+    run and to the Stop pin for the model's replay."""
     fit = spicerun.workdir() / "divider_fit"
     fit.mkdir(parents=True, exist_ok=True)
     spicerun.run("divider_fit", align_deck("divider delay", band, fine, vdd), fit)
-    delay = divider_delay(fit, vdd)
-    if not 0 < delay < REFERENCE_PERIOD / RATIO:
-        raise measure.MeasureError(f"the divider's delay of {delay * 1e12:.1f} ps is not within one DCO period")
-    print(f"loop: transistor divider delay {delay * 1e12:.1f} ps", flush=True)
-    return delay
+    delays = divider_delay(fit, vdd), divider_delay(fit, vdd, pin=True)
+    for delay in delays:
+        if not 0 < delay < REFERENCE_PERIOD / RATIO:
+            raise measure.MeasureError(f"the divider's delay of {delay * 1e12:.1f} ps is not within one DCO period")
+    print(f"loop: transistor divider delay {delays[0] * 1e12:.1f} ps to its output, {delays[1] * 1e12:.1f} ps to "
+          "the Stop pin", flush=True)
+    return delays
 
 
 def presets_at_corner(vdd, fit_divider):
@@ -183,14 +181,15 @@ def presets_at_corner(vdd, fit_divider):
     The TDC runs side by side with the oscillator's, because the loop bench's block measurements lie on CI's
     longest path."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        print("loop: measuring the TDC at Tin/Ts 0.46 with the settling run's pin drivers", flush=True)
+        print("loop: measuring the TDC at Tin/Ts 0.46 with the loop's pin drivers", flush=True)
         tdc = pool.submit(tdc_calibration, vdd)
         print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
         code = dcotune.find_code(RATIO / REFERENCE_PERIOD, dcotune.LOOP_LOADS, dcotune.LOOP_LOAD_LEVELS)
-        delay = fitted_divider_delay(code.band, code.fine, vdd) if fit_divider else DIVIDER_DELAY
+        delays = fitted_divider_delay(code.band, code.fine, vdd) if fit_divider else (DIVIDER_DELAY, DIVIDER_DELAY)
         dtarget, state_time, offset = tdc.result()
     kp, ki = model.logic.loop_gains(code.fine_gain, state_time)
-    return Presets(code.band, code.fine, model.logic.quantised_target(dtarget), kp, ki, code.fine_gain, state_time, offset, delay)
+    return Presets(code.band, code.fine, model.logic.quantised_target(dtarget), kp, ki, code.fine_gain, state_time,
+                   offset, *delays)
 
 
 def compile_logic(folder, presets, fine):
@@ -247,12 +246,13 @@ Vsupply vdd 0 {{vdd}}
 xdco {bands} {fines} {" ".join(dcotune.duty_names())} clk_spine clk_div vdd 0 dco
 * Duty lines at the logic's preset code, as the other code lines
 {dcotune.duty_ties("vdd")}
-xdiv clk_div {ratios} stop vdd 0 div
+xdiv clk_div {ratios} div_out vdd 0 div
+{tdcbench.pin_buffer("div_out", "stop", ground="0")}
 xdiv4 clk_div clk_sd vdd 0 div4
 xspine clk_spine clk_tile vdd 0 spine
 Ctile clk_tile 0 {{50f*cscale}}
 .option method=trap
-{spicerun.control(analysis, "wrdata align.txt v(clk_div) v(stop)")}
+{spicerun.control(analysis, "wrdata align.txt v(clk_div) v(div_out) v(stop)")}
 """
     return spicerun.deck(title, body, includes=dcotune.LOOP_LOAD_LEVELS)
 
@@ -294,10 +294,11 @@ def edges(folder, vdd, name="edges.txt", columns=4):
             measure.crossings(time_axis, values[2], level, "rise"), time_axis, -values[3], values[4:])
 
 
-def divider_delay(folder, vdd):
-    """The delay from the counted oscillator edge to the divider's output edge, in a run of the blocks alone."""
-    time_axis, (dco, stop) = spicerun.read_table(folder / "align.txt", columns=2)
-    stops = measure.crossings(time_axis, stop, vdd / 2, "rise")
+def divider_delay(folder, vdd, pin=False):
+    """The delay from the counted oscillator edge to the divider's output edge, or with pin set to the Stop pin
+    after its buffer, in a run of the blocks alone."""
+    time_axis, (dco, output, stop) = spicerun.read_table(folder / "align.txt", columns=3)
+    stops = measure.crossings(time_axis, stop if pin else output, vdd / 2, "rise")
     dco_edges = measure.crossings(time_axis, dco, vdd / 2, "rise")
     usable = stops[stops > RESET_RELEASE + 1.5e-9]
     if usable.size == 0:
@@ -368,8 +369,8 @@ def correction_right(correction, tin_error):
 def replay_corner(presets, vdd, name="settling form"):
     """The blocks as the bench measured them, as the model holds them: the oscillator linear in the fine code
     about the 4.0 GHz code with the measured gain (noiseless, so its ISF and noise are placeholders of zero noise),
-    the TDC with the state time and the path offset of the loop's Start buffer, the transistor divider's delay and
-    the logic's words. The behavioural oscillator of the settling form follows the same linear law."""
+    the TDC with the state time and the path offset of the loop's pin drivers, the transistor divider's delay to
+    the Stop pin and the logic's words. The behavioural oscillator of the settling form follows the same linear law."""
     kp, ki, dtarget = model.logic.register_words(presets.kp, presets.ki, presets.dtarget)
     oscillator = model.params.Oscillator(
         frequency=RATIO / REFERENCE_PERIOD, band=presets.band, fine=presets.fine, fine_gain=presets.fine_gain,
@@ -380,7 +381,7 @@ def replay_corner(presets, vdd, name="settling form"):
         path_offset=presets.path_offset, skew=[0.0] * 22, supply_coefficient=0.0)
     return model.params.Corner(name=name, vdd=vdd, reference_period=REFERENCE_PERIOD,
                                oscillator=oscillator, converter=converter,
-                               divider=model.params.Divider(delay=presets.divider_delay),
+                               divider=model.params.Divider(delay=presets.stop_delay),
                                logic=model.params.Logic(ratio=RATIO, kp=kp, ki=ki, dtarget=dtarget))
 
 
@@ -403,6 +404,22 @@ def model_error(run_tin, model_tin):
     if peak <= 0:
         raise measure.MeasureError("the run's Tin never moves, so it holds no response to compare")
     return float(np.max(np.abs(run_tin - model_tin))) / peak
+
+
+def tin_offset(run_tin, model_tin, first=OFFSET_CYCLES[0], last=OFFSET_CYCLES[1], period=REFERENCE_PERIOD):
+    """The static offset of the lock point: the run's Tin less the model's replay with an exact lock point,
+    averaged over the logic's cycles first to last (both included), in units of Ts."""
+    run_tin = np.asarray(run_tin, dtype=float)
+    model_tin = np.asarray(model_tin, dtype=float)
+    if run_tin.shape != model_tin.shape or run_tin.ndim != 1:
+        raise measure.MeasureError("the run and the model must give Tin for the same cycles")
+    if run_tin.size <= last:
+        raise measure.MeasureError(f"the run has {run_tin.size} cycles from the logic's cycle 0, too few to average "
+                                   f"cycles {first} to {last}")
+    gaps = run_tin[first:last + 1] - model_tin[first:last + 1]
+    if not np.all(np.isfinite(gaps)):
+        raise measure.MeasureError("the run or the model gives a Tin that is not a number")
+    return float(np.mean(gaps)) / period
 
 
 def replayed(corner, cycles_found, fine):
@@ -562,6 +579,17 @@ def main():
         if name == phase_run:
             spicerun.figure("model_error_pct", error * 100)
     spicerun.figure("lock_ratio_predicted", presets.lock_ratio())
+
+    # Lock point: the run that holds the phase step against the model's replay with an exact lock point, no
+    # path offset and Dtarget as the trim sets it
+    exact = replay_corner(dataclasses.replace(presets, path_offset=0.0), vdd, "exact lock point")
+    run_tin, model_tin = replayed(exact, found_by_run[phase_run], runs[phase_run][3])
+    offset = tin_offset(run_tin, model_tin)
+    first, last = OFFSET_CYCLES
+    print(f"loop: {phase_run} run against the model with an exact lock point, cycles {first} to {last}, Tin/Ts: "
+          + " ".join(f"{run / REFERENCE_PERIOD:.4f}/{modelled / REFERENCE_PERIOD:.4f}"
+                     for run, modelled in zip(run_tin[first:last + 1], model_tin[first:last + 1])), flush=True)
+    spicerun.figure("tin_offset", offset)
 
     # Count, correction, Tin/Ts and power on transistors alone
     if whole:

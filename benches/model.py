@@ -326,16 +326,18 @@ def read_noise(folder, count):
 
 # TDC with the loop's pin drivers
 def drivers(reference_wave):
-    """The reference into Start through a kit buffer and the divider at 16 into Stop, as in the loop."""
+    """The reference into Start through the pin buffer and the divider at 16 into Stop through the same cell, as
+    in the loop."""
     period = 1.0 / TARGET
     return f"""
 Vreference reference_source 0 {reference_wave}
 Rreference reference_source reference {{50*rscale}}
-xreference_buffer vss vdd reference start BUFx4_ASAP7_75t_R
+{tdcbench.pin_buffer("reference", "start")}
 Vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_START:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {period / 2 - CLOCK_EDGE:.6e} {period:.6e})
 Rclock clock_source clock {{50*rscale}}
 xclock_buffer clock clk_div vdd vss dco_outbuf
-xdivider clk_div vss vss vss vss vdd stop vdd vss div
+xdivider clk_div vss vss vss vss vdd divider_out vdd vss div
+{tdcbench.pin_buffer("divider_out", "stop")}
 xquarter clk_div clk_sd vdd vss div4
 """
 

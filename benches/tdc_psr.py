@@ -70,8 +70,12 @@ def deck(ratio, cycles, vdd, step, turn_step=None):
     guide = ""
     if turn_step and turn_step < step:
         guide = tdcbench.step_guide(FIRST_START, PERIOD, turn_windows(ratio), turn_step)
+
+    # Keep the pin buffers on a quiet source of the same voltage, so that the rejection stays the TDC's own. On the
+    # rippled supply the two buffers' delays would differ by the ripple's change over Tin, an error in Tin made
+    # before the TDC, which no TDC can reject.
     body = tdcbench.body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step=f"{step * 1e12:.4g}p",
-                         guide=guide, statistics=True)
+                         guide=guide, statistics=True, pin_supply=vdd)
     text = spicerun.deck(f"TDC supply ripple at Tin/Ts {ratio}", body, includes=["tdc.sp"])
     return name, text, table
 

@@ -52,9 +52,8 @@ def calibrate(vdd, folder, period, trial, name="calibration"):
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vstart start_source 0 {tdcbench.edge_train(starts, period / 2, vdd)}
-rstart start_source start {{1k*rscale}}
 vstop stop_source 0 {tdcbench.edge_train(stops, period / 4, vdd)}
-rstop stop_source stop {{1k*rscale}}
+{tdcbench.pin_drivers(vdd)}
 vmask stop_mask 0 0
 xring start stop stop_mask vdd vss tdc_ring
 .ic {ring_ic} v(xring.xctl.q)=0 v(xring.xctl.q_n)={vdd}

@@ -15,13 +15,33 @@ OUTPUTS = [f"phase{index}" for index in range(STAGES)] + [f"turns_a{index}" for 
     [f"turns_b{index}" for index in range(5)]
 RING = [f"xtdc.n{index}" for index in range(STAGES)]
 CAPTURE_DELAY = 2e-9
-
-# Both pins through equal source resistances
-SOURCE_RESISTORS = """
-rstart start_source start {1k*rscale}
-rstop stop_source stop {1k*rscale}
-"""
 OUTPUT_STEP = 5e-12
+
+# Both pins are driven as in the loop: the kit buffer of the reference on Start and the same cell after the
+# divider's output on Stop, each fed through 50 ohm
+PIN_CELL = "BUFx4_ASAP7_75t_R"
+PIN_SOURCE_OHMS = 50
+PIN_SUPPLY = "pin_vdd"
+
+# Ramp the buffers' supply up, because from uic a buffer's output rises while its first stage is still low: 0.33 V
+# at tt with the supply on at once, 0.17 V with this ramp
+PIN_RAMP = 100e-12
+
+
+def pin_buffer(source, pin, supply="vdd", ground="vss"):
+    """The kit buffer that drives one TDC pin from the given node."""
+    return f"x{pin}_buffer {ground} {supply} {source} {pin} {PIN_CELL}"
+
+
+def pin_drivers(volts):
+    """Both pins from the sources start_source and stop_source, each through 50 ohm and the pin buffer, the
+    buffers on a quiet supply of their own at the given volts."""
+    lines = [f"vpins {PIN_SUPPLY} 0 pwl(0 0 {PIN_RAMP:.3e} {float(volts):.6f})"]
+    for pin in ("start", "stop"):
+        lines.append(f"r{pin}_source {pin}_source {pin}_in {{{PIN_SOURCE_OHMS}*rscale}}")
+        lines.append(pin_buffer(f"{pin}_in", pin, PIN_SUPPLY))
+    return "\n".join(lines)
+
 
 # Step guide: sine cycles per guided step, window edge and sine phases
 GUIDE_STEP_CYCLES = 0.136
@@ -64,10 +84,14 @@ def step_guide(first, period, windows, step, phases=GUIDE_PHASES):
     return "\n".join(lines)
 
 
-def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p", drivers=SOURCE_RESISTORS, guide="",
-         statistics=False):
-    """Deck body: the TDC alone, its pins driven from start_source and stop_source through the drivers, and its
-    outputs loaded like the logic, with an optional step guide and the run's statistics in the log."""
+def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p", guide="", statistics=False,
+         pin_supply=None):
+    """Deck body: the TDC alone, its pins driven from start_source and stop_source through the pin drivers, and its
+    outputs loaded like the logic, with an optional step guide and the run's statistics in the log.
+
+    The pin buffers sit on a quiet source of their own at pin_supply volts (default vdd), so that the TDC's supply
+    current stays its own."""
+    drivers = pin_drivers(vdd if pin_supply is None else pin_supply)
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"cload_{name} {name} 0 {{1f*cscale}}" for name in OUTPUTS)
     ring_ic = " ".join(f"v({node})={0 if index % 2 == 0 else vdd}" for index, node in enumerate(RING))

@@ -482,18 +482,30 @@ C {lab_pin.sym} 1320 1830 0 1 {name=l310 lab=spl_s1}
 C {lab_pin.sym} 1280 1800 0 0 {name=l311 lab=start}
 C {lab_pin.sym} 1320 1800 0 1 {name=l312 lab=vss}
 T {the sample pulse ends before the set pulse begins} 1240 1845 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1560 1800 0 0 {name=Mdummyp model=pmos_rvt l=20n nfin=1}
+C {devices/pfet.sym} 1560 1800 0 0 {name=Mdummyp0 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1580 1830 0 1 {name=l313 lab=stop_load}
 C {lab_pin.sym} 1580 1770 0 1 {name=l314 lab=vdd}
-C {lab_pin.sym} 1540 1800 0 0 {name=l315 lab=stop_d5}
+C {lab_pin.sym} 1540 1800 0 0 {name=l315 lab=stop}
 C {lab_pin.sym} 1580 1800 0 1 {name=l316 lab=vdd}
-T {dummy: gives stop_d5 the load that the sample gate puts on start_d5} 1500 1845 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1820 1800 0 0 {name=Mdummyn model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1840 1770 0 1 {name=l317 lab=stop_load}
-C {lab_pin.sym} 1840 1830 0 1 {name=l318 lab=vss}
+T {dummy: Stop and stop_d5 see the sample gate that loads start and start_d5} 1500 1845 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1820 1800 0 0 {name=Mdummyp1 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1840 1830 0 1 {name=l317 lab=stop_load}
+C {lab_pin.sym} 1840 1770 0 1 {name=l318 lab=vdd}
 C {lab_pin.sym} 1800 1800 0 0 {name=l319 lab=stop_d5}
-C {lab_pin.sym} 1840 1800 0 1 {name=l320 lab=vss}
-T {dummy: gives stop_d5 the load that the sample gate puts on start_d5} 1760 1845 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1840 1800 0 1 {name=l320 lab=vdd}
+T {dummy: Stop and stop_d5 see the sample gate that loads start and start_d5} 1760 1845 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1560 2000 0 0 {name=Mdummyn1 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1580 2030 0 1 {name=l431 lab=vss}
+C {lab_pin.sym} 1580 1970 0 1 {name=l432 lab=stop_load_s1}
+C {lab_pin.sym} 1540 2000 0 0 {name=l433 lab=stop_d5}
+C {lab_pin.sym} 1580 2000 0 1 {name=l434 lab=vss}
+T {dummy: Stop and stop_d5 see the sample gate that loads start and start_d5} 1500 2045 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1820 2000 0 0 {name=Mdummyn0 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1840 2030 0 1 {name=l435 lab=stop_load_s1}
+C {lab_pin.sym} 1840 1970 0 1 {name=l436 lab=stop_load}
+C {lab_pin.sym} 1800 2000 0 0 {name=l437 lab=stop}
+C {lab_pin.sym} 1840 2000 0 1 {name=l438 lab=vss}
+T {dummy: Stop and stop_d5 see the sample gate that loads start and start_d5} 1760 2045 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 0 2000 0 0 {name=Msb0p model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 2030 0 1 {name=l321 lab=smp_i}
 C {lab_pin.sym} 20 1970 0 1 {name=l322 lab=vdd}
@@ -659,3 +671,6 @@ C {lab_pin.sym} 260 2930 0 1 {name=l428 lab=vss}
 C {capa.sym} 520 2900 0 0 {name=C43 m=1 value=\{cwire*cscale\}}
 C {lab_pin.sym} 520 2870 0 1 {name=l429 lab=stop_load}
 C {lab_pin.sym} 520 2930 0 1 {name=l430 lab=vss}
+C {capa.sym} 780 2900 0 0 {name=C44 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 780 2870 0 1 {name=l439 lab=stop_load_s1}
+C {lab_pin.sym} 780 2930 0 1 {name=l440 lab=vss}

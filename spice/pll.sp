@@ -10,10 +10,14 @@ xtdc start stop vss phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phas
 * Oscillator with its duty adjuster, dividers, spine and the duty detector at the tile
 xdco band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + duty0 duty1 duty2 duty3 duty4 duty5 clk_spine clk_div vdd vss dco
-xdiv clk_div ratio0 ratio1 ratio2 ratio3 ratio4 stop vdd vss div
+xdiv clk_div ratio0 ratio1 ratio2 ratio3 ratio4 div_out vdd vss div
 xdiv4 clk_div clk_sd vdd vss div4
 xspine clk_spine clk_tile vdd vss spine
 xdetect clk_tile dcc_az dcc_high vdd vss dcc_detect
+
+* Divider into the TDC's Stop through the same cell as the reference into Start, so that both pins see the same
+* driver; the divider's own output node keeps only its ratio registers
+xstop_buffer vss vdd div_out stop BUFx4_ASAP7_75t_R
 
 * Control logic in Icarus; clk_ref is Start and div_clk is Stop
 Alogic_in [start stop clk_sd rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4 dcc_high]

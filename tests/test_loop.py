@@ -17,14 +17,11 @@ def square(time_axis, period, delay=0.0):
     return np.where(phase < 0.5, VDD, 0.0)
 
 
-def write_align(folder, dco, stop, time_axis):
+def write_align(folder, dco, output, time_axis, stop=None):
     """An alignment table in wrdata's layout: a time column before each vector."""
-    table = np.column_stack([time_axis, dco, time_axis, stop])
+    stop = output if stop is None else stop
+    table = np.column_stack([time_axis, dco, time_axis, output, time_axis, stop])
     np.savetxt(folder / "align.txt", table)
-
-
-
-
 
 
 def test_fine_code_reads_the_least_significant_line_first():
@@ -57,6 +54,19 @@ def test_divider_delay_known_answer(tmp_path, delay):
     stop = square(time_axis, 4e-9, delay=10e-12 + 3 * 250e-12 + delay + 1e-9)
     write_align(tmp_path, dco, stop, time_axis)
     assert loop.divider_delay(tmp_path, VDD) == pytest.approx(delay, abs=1.5e-12)
+
+
+def test_divider_delay_reads_the_output_or_the_stop_pin(tmp_path):
+    print("divider output 30 ps and Stop pin 48 ps after the counted edge, each from its own column")
+    time_axis = np.arange(0, 6e-9, 1e-12)
+    dco = square(time_axis, 250e-12, delay=10e-12)
+    output = square(time_axis, 4e-9, delay=10e-12 + 3 * 250e-12 + 30e-12 + 1e-9)
+    stop = square(time_axis, 4e-9, delay=10e-12 + 3 * 250e-12 + 48e-12 + 1e-9)
+    write_align(tmp_path, dco, output, time_axis, stop)
+    assert loop.divider_delay(tmp_path, VDD) == pytest.approx(30e-12, abs=1.5e-12)
+    assert loop.divider_delay(tmp_path, VDD, pin=True) == pytest.approx(48e-12, abs=1.5e-12)
+    write_align(tmp_path, dco, stop, time_axis, output)
+    assert loop.divider_delay(tmp_path, VDD, pin=True) == pytest.approx(30e-12, abs=1.5e-12)
 
 
 def test_divider_delay_fails_without_edges(tmp_path):
@@ -119,6 +129,30 @@ def test_model_error_refuses_unmatched_or_still_runs():
         loop.model_error(run_tin, run_tin[:2])
     with pytest.raises(measure.MeasureError):
         loop.model_error(np.full(3, 1840e-12), run_tin)
+
+
+def test_tin_offset_known_answer_over_cycles_16_to_24():
+    print("a run 8 ps behind the model over cycles 16 to 24 is +0.002 Ts; earlier cycles do not count")
+    model_tin = 1840e-12 + 30e-12 * np.exp(-np.arange(25) / 6.0)
+    run_tin = model_tin + 8e-12
+    run_tin[:16] += 50e-12
+    assert loop.tin_offset(run_tin, model_tin) == pytest.approx(0.002, abs=1e-12)
+    assert loop.tin_offset(model_tin, run_tin) == pytest.approx(-0.002, abs=1e-12)
+    uneven = model_tin + np.where(np.arange(25) % 2 == 0, 4e-12, 12e-12)
+    assert loop.tin_offset(uneven, model_tin) == pytest.approx((5 * 4e-12 + 4 * 12e-12) / 9 / loop.REFERENCE_PERIOD)
+
+
+def test_tin_offset_refuses_short_unmatched_or_garbled_records():
+    print("tin offset: 24 cycles, cycles that do not match, or a missing Tin, fail")
+    model_tin = np.full(25, 1840e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.tin_offset(model_tin[:24], model_tin[:24])
+    with pytest.raises(measure.MeasureError):
+        loop.tin_offset(model_tin, model_tin[:24])
+    garbled = model_tin.copy()
+    garbled[20] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.tin_offset(garbled, model_tin)
 
 
 def test_first_cycle_follows_the_reset_release():

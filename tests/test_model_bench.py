@@ -78,9 +78,10 @@ def test_noise_body_reads_each_spectrum_from_its_own_plot():
 def test_tdc_deck_drives_the_pins_as_the_loop_does():
     print("checking the TDC deck's drivers, ring start and early stop")
     text = bench.tdc_body(bench.reference_pulses(2.3e-9), 5, 12e-9, 0.7)
-    assert re.search(r"(?m)^xreference_buffer vss vdd reference start BUFx4_ASAP7_75t_R$", text)
+    assert re.search(r"(?m)^xstart_buffer vss vdd reference start BUFx4_ASAP7_75t_R$", text)
     assert re.search(r"(?m)^Rreference reference_source reference \{50\*rscale\}$", text)
-    assert re.search(r"(?m)^xdivider clk_div vss vss vss vss vdd stop vdd vss div$", text)
+    assert re.search(r"(?m)^xdivider clk_div vss vss vss vss vdd divider_out vdd vss div$", text)
+    assert re.search(r"(?m)^xstop_buffer vss vdd divider_out stop BUFx4_ASAP7_75t_R$", text)
     assert re.search(r"(?m)^xclock_buffer clock clk_div vdd vss dco_outbuf$", text)
     assert "stop when" not in text
     levels = [float(value) for value in re.findall(r"v\(xtdc\.n\d+\)=(\S+)", text)]

@@ -1,4 +1,6 @@
 # Tests of the rejection bench's measurement
+import re
+
 import numpy as np
 import pytest
 
@@ -62,3 +64,13 @@ def test_turn_windows_cover_stop_and_start():
     assert tdc_psr.turn_windows(0.46)[0] == pytest.approx((-tdc_psr.TURN_LEAD, tdc_psr.TURN_SPAN))
     with pytest.raises(spicerun.SimError):
         tdc_psr.turn_windows(0.46, span=3e-9)
+
+
+def test_pin_buffers_stay_off_the_rippled_supply(monkeypatch):
+    print("the TDC takes the ripple, its pin buffers a quiet source at the same level")
+    monkeypatch.setattr(tdc_psr.spicerun, "deck", lambda title, body, **options: body)
+    _, text, _ = tdc_psr.deck(0.46, 8, 0.7, 4e-12)
+    assert re.search(r"(?m)^vsupply vdd 0 sin\(0\.7 0\.02 1\.000000e\+07 0 0 0\)$", text)
+    assert re.search(r"(?m)^vpins pin_vdd 0 pwl\(0 0 1\.000e-10 0\.700000\)$", text)
+    assert re.search(r"(?m)^xstart_buffer vss pin_vdd start_in start BUFx4_ASAP7_75t_R$", text)
+    assert re.search(r"(?m)^xstop_buffer vss pin_vdd stop_in stop BUFx4_ASAP7_75t_R$", text)

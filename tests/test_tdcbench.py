@@ -1,4 +1,6 @@
 # Tests of the shared TDC bench parts
+import re
+
 import numpy as np
 import pytest
 
@@ -148,3 +150,27 @@ def test_run_statistics_reads_points_and_iterations():
     assert tdcbench.run_statistics(log) == (6071, 20265)
     with pytest.raises(spicerun.SimError):
         tdcbench.run_statistics("Transient timepoints = 6071\n")
+
+
+def test_both_pins_take_the_same_driver():
+    print("checking that Start and Stop see the same buffer, resistance and quiet supply")
+    text = tdcbench.body("sin(0.7 0.02 1e7 0 0 0)", "0", "0", 5e-9, "run.txt", VDD, pin_supply=VDD)
+    drivers = {}
+    for pin in ("start", "stop"):
+        resistor = re.search(rf"(?m)^r{pin}_source {pin}_source (\S+) (\S+)$", text)
+        buffer = re.search(rf"(?m)^x{pin}_buffer vss (\S+) (\S+) {pin} (\S+)$", text)
+        assert resistor and buffer, pin
+        assert buffer[2] == resistor[1]
+        drivers[pin] = (resistor[2], buffer[1], buffer[3])
+    assert drivers["start"] == drivers["stop"] == ("{50*rscale}", tdcbench.PIN_SUPPLY, "BUFx4_ASAP7_75t_R")
+    assert re.search(rf"(?m)^vpins {tdcbench.PIN_SUPPLY} 0 pwl\(0 0 1\.000e-10 0\.700000\)$", text)
+    assert re.search(r"(?m)^vsupply vdd 0 sin\(", text)
+    assert "1k" not in text
+
+
+def test_pin_supply_follows_the_tdc_unless_given():
+    print("the pin buffers' supply defaults to the TDC's level and refuses a non-number")
+    assert "pwl(0 0 1.000e-10 0.714000)" in tdcbench.body("0.714", "0", "0", 5e-9, "run.txt", 0.714)
+    assert "pwl(0 0 1.000e-10 0.700000)" in tdcbench.body("0.714", "0", "0", 5e-9, "run.txt", 0.714, pin_supply=0.7)
+    with pytest.raises(ValueError):
+        tdcbench.pin_drivers("sin(0.7 0.02 1e7)")
