@@ -1,9 +1,36 @@
 # Loop settles below the lock point
 
-In the settling run at tt, ss and ff the loop ended its 24 cycles at Tin/Ts of about 0.453 rather than 0.46, inside the 0.01 window but near its edge.
+In the settling run at tt, ss and ff the loop ended its 24 cycles at Tin/Ts of about 0.453 to 0.455 rather than 0.46, inside the 0.01 window but near its edge.
 
-The first guess was a path offset: `Dtarget` is taken from the TDC alone, driven through 1 kOhm, while in the loop Start comes through a kit buffer and Stop from the divider. The loop bench now measures that offset with the settling run's own pin drivers (Start through the kit reference buffer, Stop from the behavioural divider's bridge). At tt it is -6.5 ps, so D reaches `Dtarget` at Tin/Ts 0.4613, slightly above 0.46, not below it (`make loop` at tt, transistor TDC).
+## Cause
 
-The model's replay of the same settling run, started from its first Tin with that path offset, follows the run within 6 ps over all 24 cycles and ends at 0.455 as the run does (model against the settling run, `model_error_lock_pct` 5.7 %). The low end value is therefore the loop's own response to the 0.03 Ts start: with a damping of one the phase passes through the lock point after about ten cycles and returns to it slowly through the integral path, which takes longer than the 24 cycles of the run.
+Most of the low end value is the loop's own response to the 0.03 Ts phase step, not a path offset. A type-II loop answers a phase step with a tail of the opposite sign that decays at the integral path's slow pole, and the 24 cycles end inside that tail. The model's replay with an exact lock point (no path offset, `Dtarget` as the trim sets it from the ring's state time) gives a mean Tin/Ts of 0.4535 to 0.4538 over the logic's cycles 16 to 24 at every corner, which is where the runs end.
 
-Fix: none needed in the loop for this. A figure of the settled lock point (`tin_ratio_mean`) must be taken from cycles that have settled, which a 24-cycle run from 0.03 Ts does not reach. The matched TDC pin drivers of the architecture are still to be built.
+A smaller part was a path offset between the TDC pins and the ring. The calibration of the loop bench drove Start through the kit buffer and Stop from an ideal 10 ps edge, and measured −6.25 ps at tt and −7.67 ps at ss. Inside `tdc_latch` Start drove the latch's first inverter and the sample pulse gate (a 2-fin NAND input) while Stop drove only its inverter, and in the loop Stop came straight from the divider's output stage.
+
+Taken against the exact-lock replay, the settling runs of the whole sign-off of commit 350ba55 sat +0.00143 Ts (tt), +0.00119 Ts (ss) and +0.00043 Ts (ff) above it over cycles 16 to 24. These three figures were computed afterwards by `tin_offset` from the recorded cycles of those runs (transistor TDC, behavioural DCO and dividers), not from new runs.
+
+## Fix
+
+Both TDC pins now take the same driver and the same load:
+
+- In the loop (`spice/pll.sp`) the divider drives Stop through `BUFx4_ASAP7_75t_R`, the cell of the reference buffer on Start. The divider's own output node keeps only its ratio registers. The settling form shares `spice/pll.sp`, so its behavioural divider drives the same buffer.
+- In `tdc_latch` the one-fin dummy inverter on `stop_d5` is replaced by a copy of the sample pulse gate on `stop` and `stop_d5`, so that both pins and both fifth taps carry the same gates.
+- Every TDC bench drives both pins through `tdcbench.pin_drivers` (the same buffer behind 50 Ohm on a quiet source of its own), and the model bench puts the same buffer after its divider.
+
+The loop bench prints `tin_offset`, the static offset of the lock point: the Tin of the run that holds the phase step (the settling run in the two-run form) less the model's replay from the same start with an exact lock point, averaged over the logic's cycles 16 to 24, in units of Ts. A goal holds it within ±0.004 Ts at every corner.
+
+## Result
+
+`signoff sim signoff/pll.toml loop --corner tt` at commit 4866983 (transistor TDC, settling form for the phase step):
+
+| Figure | Before (sign-off of 350ba55) | After |
+|---|---|---|
+| Path offset of the calibration | −6.25 ps | −1.18 ps |
+| `lock_ratio_predicted` | 0.4615 | 0.4603 |
+| Run mean over cycles 16 to 24 | 0.4551 | 0.4533 |
+| Exact-lock replay over cycles 16 to 24 | 0.4537 | 0.4535 |
+| `tin_offset` | +0.00143 Ts (from the recorded cycles) | −0.00025 Ts |
+| `model_error_pct` | 3.03 % | 4.31 % |
+
+The static offset at tt is now −1.0 ps. The model error rose because the run and its replay part by up to 6.6 ps at cycles 13 and 16, against 4.4 ps before. The loop bench has not been run at ss or ff with the matched drivers unless the results table says so.

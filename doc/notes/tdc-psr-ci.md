@@ -1,6 +1,6 @@
 # Rejection bench in CI
 
-The `tdc_psr` bench simulates the TDC alone on a supply with 20 mV of ripple at 10 MHz, once at Tin/Ts 0.46 and once at 0.95, and gives `rejection_db`, the tone of D at 10 MHz at 0.95 over the tone at 0.46. Both pins are driven through equal source resistors, Tin is ramped by 100 ps across the record and the fit removes that ramp. The two points run side by side.
+The `tdc_psr` bench simulates the TDC alone on a supply with 20 mV of ripple at 10 MHz, once at Tin/Ts 0.46 and once at 0.95, and gives `rejection_db`, the tone of D at 10 MHz at 0.95 over the tone at 0.46. Both pins are driven through the loop's pin buffer on a quiet source of the same voltage (TDC pin drivers), Tin is ramped by 100 ps across the record and the fit removes that ramp. The two points run side by side.
 
 | Form | Cycles a point | Largest step | Where |
 |---|---|---|---|
@@ -111,4 +111,8 @@ Each row is one run of `signoff sim signoff/pll.toml tdc_psr --corner X` at comm
 | ff | 17.76 | 17.16 | 0.86 | 25.7 | 25.9 |
 
 Every corner meets the 16 dB row. Only tt meets the 19 dB stretch, by 0.06 dB, less than the step moves the figure. The ff figure is the lowest because its 0.46 tone is the largest (0.457 states against 0.387 at tt), while its 0.95 tone is about the same (3.53 against 3.46 states). The ring reading stays within 0.86 states of the code at every Start, against a limit of one state, and ff leaves the least margin. No counter missed a turn at any corner. The CPU figures were measured with other simulations on the machine, and ff, at 25.9 CPU-minutes, comes close to the 28 that the bench may take a corner in CI.
+
+## Pin buffers
+
+Every figure above was measured with both pins driven through 1 kOhm. With the loop's pin buffer on both pins, the bench at tt gave `rejection_db` 18.47 dB and `rejection_code_db` 18.93 dB, with tones of 0.4179 and 3.5035 states at 0.46 and 0.95, in 16.7 CPU-minutes and 282,895 Newton iterations (`signoff sim signoff/pll.toml tdc_psr --corner tt` at commit 4866983, transistors). The ring figure is 0.44 dB below the 1 kOhm run of the whole sign-off of commit 350ba55 (18.91 dB). Its 0.46 tone moved by 0.031 states, less than the 0.05 states that a change of step alone gives. The bench has not been run at ss or ff with the buffers.
 
