@@ -22,15 +22,16 @@ The loop bench prints `tin_offset`, the static offset of the lock point: the Tin
 
 ## Result
 
-`signoff sim signoff/pll.toml loop --corner tt` at commit 4866983 (transistor TDC, settling form for the phase step):
+`signoff sim signoff/pll.toml loop --corner C` at commit 4866983, transistor TDC, settling form for the phase step. The figures before are those of the whole sign-off of commit 350ba55, the `tin_offset` among them computed from its recorded cycles.
 
-| Figure | Before (sign-off of 350ba55) | After |
-|---|---|---|
-| Path offset of the calibration | −6.25 ps | −1.18 ps |
-| `lock_ratio_predicted` | 0.4615 | 0.4603 |
-| Run mean over cycles 16 to 24 | 0.4551 | 0.4533 |
-| Exact-lock replay over cycles 16 to 24 | 0.4537 | 0.4535 |
-| `tin_offset` | +0.00143 Ts (from the recorded cycles) | −0.00025 Ts |
-| `model_error_pct` | 3.03 % | 4.31 % |
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| Path offset of the calibration | −6.25 ps | −1.18 ps | −7.67 ps | +2.02 ps |
+| `lock_ratio_predicted` | 0.4615 | 0.4603 | 0.4621 | 0.4597 |
+| Run mean over cycles 16 to 24 | 0.4551 | 0.4533 | 0.4550 | 0.4528 |
+| Exact-lock replay over cycles 16 to 24 | 0.4537 | 0.4535 | 0.4538 | 0.4535 |
+| `tin_offset` | +0.00143 Ts | −0.00025 Ts | +0.00119 Ts | −0.00061 Ts |
+| `model_error_pct` | 3.03 % | 4.31 % | 5.72 % | 5.95 % |
+| `cpu_minutes` | 34.9 | 33.5 | 32.5 | 32.4 |
 
-The static offset at tt is now −1.0 ps. The model error rose because the run and its replay part by up to 6.6 ps at cycles 13 and 16, against 4.4 ps before. The loop bench has not been run at ss or ff with the matched drivers unless the results table says so.
+The static offset is now −1.0 ps at tt and −2.4 ps at ss, well inside the goal's ±16 ps. At tt the model error rose because the run and its replay part by up to 6.6 ps at cycles 13 and 16, against 4.4 ps before. The loop bench has not been run at ff with the matched drivers.

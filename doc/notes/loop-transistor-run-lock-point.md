@@ -12,4 +12,6 @@ The same driver on both pins did not change the sign at tt. With the divider dri
 
 The Tin trace shows the loop's direction better than the code does. Tin rises by 3 to 7 ps a cycle over cycles 1 to 4, before the filter's first word can reach the oscillator, and then falls by about 8 ps a cycle from cycle 6, toward the lock point. The code figure is the mean of the seven fine lines over cycles 2 to 10. Read cycle by cycle from the same run, that mean swings between 63.0 and 65.2 codes, because four `clk_sd` ticks a reference cycle hold only a few outputs of the modulator, and the lines pass through codes such as 32 and 127 while the modulator steps across a carry. Over cycles 1 and 2, before any update, it already reads 64.8 and 64.9 against the preset 64.125. A mean over nine cycles of this trace cannot resolve a correction of a few tenths of a code, so its sign at tt says little about the loop.
 
+At ss the same run gave the right sign (−0.40 codes, against −0.43 before), with Tin/Ts 0.4700 to 0.4734.
+
 Fix: none yet. A measure that can show the sign over ten cycles (for example the slope of Tin over the last cycles, or the filter's own word from the logic) is still to be chosen, and `transistor_correction_sign` stays pending.

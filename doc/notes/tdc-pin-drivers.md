@@ -19,7 +19,7 @@ The benches start from `uic`. A buffer whose supply comes on at once drives its 
 
 ## Figures
 
-One-bench runs at tt at commit 4866983, transistors, against the whole sign-off of commit 350ba55. CPU figures were measured with other simulations on the machine.
+One-bench runs at tt (and the loop at ss) at commit 4866983, transistors, against the whole sign-off of commit 350ba55. CPU figures were measured with other simulations on the machine.
 
 | Bench and figure | Before | After |
 |---|---|---|
@@ -36,5 +36,7 @@ One-bench runs at tt at commit 4866983, transistors, against the whole sign-off 
 | `loop` calibration path offset | −6.25 ps | −1.18 ps |
 | `loop` `tin_offset` | +0.00143 Ts (from the recorded cycles) | −0.00025 Ts |
 | `loop` `cpu_minutes` | 34.9 | 33.5 |
+| `loop` at ss: path offset, `tin_offset` | −7.67 ps, +0.00119 Ts | +2.02 ps, −0.00061 Ts |
+| `loop` at ss: `cpu_minutes` | 32.5 | 32.4 |
 
 The sweep's mean error of +0.1 codes is a path offset of about +1.6 ps, and its worst error stays within the 1-code row. The rejection at 0.46 rose from 0.387 to 0.418 states of tone, a change of 0.031 states, which lies within the 0.05 states of tone that two records differing only in their time step already show (Rejection bench in CI, section Step attempts). The figure still meets the 16 dB row and, as before, misses the 19 dB stretch at tt.
