@@ -94,6 +94,8 @@ class DroopHold:
     window_count: int = 0
     window_sum: int = 0
     lag_windows: int = 0
+    leading: bool = False
+    lead_freeing: bool = False
 
     @classmethod
     def after_reset(cls):
@@ -105,8 +107,8 @@ class DroopHold:
 
     @property
     def pinned(self):
-        """The filter rests at the floor while the clock lags behind it."""
-        return self.floor_active and self.lagging
+        """The filter rests at the floor while the clock lags behind it, or at its word after a lead."""
+        return (self.floor_active and self.lagging) or self.leading
 
     def floor_move(self, window_sum, dfull):
         """The floor's move after a window that lagged: W1/8 for the first four, so that a droop of 5 us ends
@@ -120,14 +122,13 @@ class DroopHold:
         return step >> 2
 
     def lead_move(self, window_sum, dfull):
-        """The word's move toward a slower clock after a window that led by over 1.56 %: W1, 2 W1 or 4 W1
-        where the lead is at least three times the move."""
+        """The word's move toward a slower clock after a window that led: up to 4 W1 where the lead is at least
+        four times the move, and W1/4 below a lead of 0.78 %."""
         step = self.floor_step
-        if -window_sum >= dfull << 5:
-            return step << 2
-        if -window_sum >= dfull << 4:
-            return step << 1
-        return step
+        for shift, move in ((5, step << 2), (4, step << 1), (3, step), (2, step >> 1)):
+            if -window_sum >= dfull << shift:
+                return move
+        return step >> 2
 
     def droop_step(self, delta, slope):
         """Delta_droop in Q.4 codes for the phase step `delta` of a sample, less the rise of the last word change."""
@@ -169,11 +170,14 @@ class DroopHold:
                        and self.window_count == WINDOW_SAMPLES - 1)
         window_sum = self.window_sum + delta
         lags = window_ends and self.floor_active and window_sum > dfull >> 1
-        leads = window_ends and window_sum < -(dfull << 3)
+        # A lead pins the word, and once pinned so every window that leads by over a quarter of Ts moves it on
+        leads = window_ends and window_sum < (-(dfull >> 1) if self.leading else -(dfull << 3))
         pin_starts = armed and releasing and self.release_count == 1 and self.after_time_out
         offset = min(OFFSET_MAX, self.floor_offset + self.floor_move(window_sum, dfull)) if lags else self.floor_offset
-        nudges = (window_ends and self.floor_active and not lags and not leads and self.lagging
-                  and not self.freeing and not e_small)
+        floor_nudges = (window_ends and self.floor_active and not lags and not leads and self.lagging
+                        and not self.freeing and not e_small and not self.leading)
+        lead_nudges = window_ends and self.leading and not leads and not self.lead_freeing and not e_small
+        nudges = floor_nudges or lead_nudges
         late = (d << 4) > dtarget
         held_word = self.held_word
         if shift > 0:
@@ -200,7 +204,8 @@ class DroopHold:
         elif nudges:
             # Move the phase toward the lock point at 0.2 %, so the word is freed at a small error
             half = self.floor_step >> 1
-            self.restore_word = max(0, floor_word - half) if late else min(FINE_WORD_MAX, floor_word + half)
+            base = fine_word if self.leading else floor_word
+            self.restore_word = max(0, base - half) if late else min(FINE_WORD_MAX, base + half)
         self.word_third = self.word_before
         self.word_before = self.word_last
         self.word_last = fine_word
@@ -212,6 +217,7 @@ class DroopHold:
             self.hold_cycles = self.release_count = self.calm_count = 0
             self.after_time_out = self.lagging = self.freeing = self.kept_floor = False
             self.floor_offset = self.window_count = self.window_sum = self.lag_windows = 0
+            self.leading = self.lead_freeing = False
         else:
             self.slow_last = decision and slow
             self.normal_last = decision and not slow
@@ -245,6 +251,17 @@ class DroopHold:
                 elif decision:
                     self.window_count += 1
                     self.window_sum = window_sum
+
+                # A window that no longer leads frees the word at the next small error, or at the end of the next
+                if window_ends:
+                    if leads:
+                        self.leading, self.lead_freeing = True, False
+                    elif self.leading and not self.lead_freeing and not e_small:
+                        self.lead_freeing = True
+                    else:
+                        self.leading = self.lead_freeing = False
+                elif self.leading and self.lead_freeing and accepted and e_small:
+                    self.leading = self.lead_freeing = False
 
                 # The floor stays while the clock lags, and moves on after each window that lagged
                 if self.floor_active:

@@ -68,6 +68,7 @@ module droop_hold (
     logic [11:0]        floor_step;
 
     logic               after_time_out, lagging, freeing, kept_floor;
+    logic               leading, lead_freeing;
     logic               stopless, stopless_last, slow_step;
     logic [11:0]        floor_offset;
     logic [7:0]         window_count;
@@ -85,8 +86,9 @@ module droop_hold (
     logic               slow;
     logic               hold_rises, timed_out, hold_ends, releasing, normal_pair;
     logic               window_ends, lags, leads, pin_starts, nudges, late;
+    logic               floor_nudges, lead_nudges;
     logic [13:0]        floor_now;
-    logic [11:0]        floor_word, nudge_word;
+    logic [11:0]        floor_word, nudge_base, nudge_word;
     logic [12:0]        nudge_up;
     logic [13:0]        lead_move;
     logic [14:0]        lead_sum;
@@ -135,18 +137,22 @@ module droop_hold (
 
     // Sum the phase steps over windows of 256 samples: one that lags by over
     // a quarter of Ts while the floor stands moves the floor on, one that
-    // leads by over 8 Ts moves the word slower
+    // leads by over 1.56 % pins the word and moves it slower, and once pinned
+    // so, every window that leads by over a quarter of Ts moves it on
     assign window_ends = armed && !hold && !releasing && decision && window_count == WINDOW_LAST_SAMPLE;
     assign window_sum_next = window_sum + 24'(delta);
     assign lags = window_ends && floor_active && window_sum_next > $signed({10'd0, dfull >> 1});
-    assign leads = window_ends && window_sum_next < -$signed({7'd0, dfull, 3'd0});
+    assign leads = window_ends && (leading ? window_sum_next < -$signed({10'd0, dfull >> 1})
+                                           : window_sum_next < -$signed({7'd0, dfull, 3'd0}));
 
-    // A window that led by over 1.56 % moves the word slower by W1, 2 W1 or
-    // 4 W1, at most a third of the lead
+    // A window that led moves the word slower by up to 4 W1, a quarter of
+    // the lead or less, and by W1/4 below a lead of 0.78 %
     always_comb begin
         if (window_sum_next <= -$signed({5'd0, dfull, 5'd0}))      lead_move = {floor_step, 2'd0};
         else if (window_sum_next <= -$signed({6'd0, dfull, 4'd0})) lead_move = {1'b0, floor_step, 1'b0};
-        else                                                       lead_move = {2'd0, floor_step};
+        else if (window_sum_next <= -$signed({7'd0, dfull, 3'd0})) lead_move = {2'd0, floor_step};
+        else if (window_sum_next <= -$signed({8'd0, dfull, 2'd0})) lead_move = {3'd0, floor_step[11:1]};
+        else                                                       lead_move = {4'd0, floor_step[11:2]};
     end
     assign lead_sum = {3'd0, fine_word} + {1'b0, lead_move};
 
@@ -154,12 +160,17 @@ module droop_hold (
     assign floor_now = {2'd0, floor_step} + {2'd0, offset_next};
     assign floor_word = ({2'd0, held_shifted} >= floor_now) ? 12'({2'd0, held_shifted} - floor_now) : 12'd0;
 
-    // After a window that did not lag, move the phase toward the lock point
-    // at 0.2 %, so the word is freed at a small error
-    assign nudges = window_ends && floor_active && !lags && !leads && lagging && !freeing && !e_small;
+    // After a window that did not lag, or did not lead while the word was
+    // pinned for a lead, move the phase toward the lock point at 0.2 %, so
+    // the word is freed at a small error
+    assign floor_nudges = window_ends && floor_active && !lags && !leads && lagging && !freeing && !e_small
+                        && !leading;
+    assign lead_nudges = window_ends && leading && !leads && !lead_freeing && !e_small;
+    assign nudges = floor_nudges || lead_nudges;
     assign late = 16'($signed({d, 4'd0})) > dtarget;
-    assign nudge_up = {1'b0, floor_word} + {2'd0, floor_step[11:1]};
-    assign nudge_word = late ? ((floor_word >= {1'b0, floor_step[11:1]}) ? floor_word - {1'b0, floor_step[11:1]}
+    assign nudge_base = leading ? fine_word : floor_word;
+    assign nudge_up = {1'b0, nudge_base} + {2'd0, floor_step[11:1]};
+    assign nudge_word = late ? ((nudge_base >= {1'b0, floor_step[11:1]}) ? nudge_base - {1'b0, floor_step[11:1]}
                                                                           : 12'd0)
                              : (nudge_up[12] ? 12'hfff : nudge_up[11:0]);
     assign pin_starts = armed && releasing && release_count == 3'd1 && after_time_out;
@@ -250,6 +261,8 @@ module droop_hold (
             window_count  <= '0;
             window_sum    <= '0;
             lag_windows   <= '0;
+            leading       <= 1'b0;
+            lead_freeing  <= 1'b0;
         end else if (!armed) begin
             hold          <= 1'b0;
             slow_last     <= 1'b0;
@@ -267,6 +280,8 @@ module droop_hold (
             window_count  <= '0;
             window_sum    <= '0;
             lag_windows   <= '0;
+            leading       <= 1'b0;
+            lead_freeing  <= 1'b0;
         end else begin
             slow_last   <= decision && slow;
             normal_last <= decision && !slow;
@@ -307,6 +322,23 @@ module droop_hold (
                 end else if (decision) begin
                     window_count <= window_count + 8'd1;
                     window_sum   <= window_sum_next;
+                end
+
+                // A lead pins the word, and a window that no longer leads frees
+                // it at the next small error, or at the end of the window after
+                if (window_ends) begin
+                    if (leads) begin
+                        leading      <= 1'b1;
+                        lead_freeing <= 1'b0;
+                    end else if (leading && !lead_freeing && !e_small) begin
+                        lead_freeing <= 1'b1;
+                    end else begin
+                        leading      <= 1'b0;
+                        lead_freeing <= 1'b0;
+                    end
+                end else if (leading && lead_freeing && accepted && e_small) begin
+                    leading      <= 1'b0;
+                    lead_freeing <= 1'b0;
                 end
 
                 // The floor stays while the clock lags, and moves on after each window that lagged
@@ -352,7 +384,7 @@ module droop_hold (
 
     assign floor_total = {2'd0, floor_step} + {2'd0, floor_offset};
     assign word_floor = ({2'd0, held_word} >= floor_total) ? 12'({2'd0, held_word} - floor_total) : 12'd0;
-    assign pinned = floor_active && lagging;
+    assign pinned = (floor_active && lagging) || leading;
 
     // W1 is a 0.4 % frequency step, 0.4 x 10.24 dfull / slope in Q7.5, with
     // 4.096 taken as 524/128 and the quotient truncated. The floor starts

@@ -182,9 +182,18 @@ def hold_stimulus(seed=11):
     add(20, 0)
     add(30, 0, dfull=1104, slope=96)
 
-    # A fast clock, whose windows move the word slower
+    # A fast clock, whose windows pin the word and move it slower
     add(600, -30, walk=2)
     add(300, -8, walk=2)
+
+    # Smaller leads move the pinned word on, a window without one nudges it, and the window after frees it
+    add(256, -2, walk=2)
+    add(800, 0, walk=2, small=0.0)
+
+    # A lead pinned again, freed by a small error after the nudge
+    add(600, -12, walk=2)
+    add(520, 0, walk=2, small=0.0)
+    add(300, 0, small=0.9)
 
     # A long droop: the time-out pins the word, lagging windows move the floor, band moves shift it
     add(20, 0)
@@ -340,6 +349,13 @@ def test_droop_hold_matches_twin(images):
                 if after["restore"] and after["restore_word"] > before["word_last"] and not after["floor_active"])
     print(f"droop_hold: {leads} windows that led")
     assert leads >= 2
+    lead_pins = sum(1 for before, after in zip(states, states[1:]) if after["leading"] and not before["leading"])
+    lead_frees = [(before["lead_freeing"], line["e_small"])
+                  for before, after, line in zip(states, states[1:], lines[1:])
+                  if before["leading"] and not after["leading"] and line["armed"]]
+    print(f"droop_hold: {lead_pins} pinned leads, freed {lead_frees}")
+    assert lead_pins >= 2
+    assert (True, 1) in lead_frees and (True, 0) in lead_frees
     assert any(after["held_word"] != before["held_word"] and not before["hold"] and line["shift_up"]
                for before, after, line in zip(states, states[1:], lines[1:]))
     assert len({line["fine_word"] for line in lines}) > 400
@@ -545,21 +561,45 @@ def test_twin_floor_after_a_time_out():
 
 
 def test_twin_fast_clock_moves_the_word_slower():
-    """A window of 256 samples that leads by over 1.56 % loads the word slower by W1, 2 W1 or 4 W1."""
+    """A window of 256 samples that leads by over 1.56 % pins the word and loads it slower by W1, 2 W1 or 4 W1.
+    Once pinned, a lead of over a quarter of Ts moves it on by W1/2 or W1/4, and a window at zero nudges it."""
     model = armed_hold()
     assert model.window_count == 19
     outputs, phase = ramp(model, -30, 236)
-    assert not model.restore and not any(hold for hold, _, _ in outputs)
+    assert not model.restore and not model.pinned and not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, -30, 1, phase)
-    assert model.restore and model.restore_word == 2500 + 4 * 49
+    assert model.restore and model.restore_word == 2500 + 4 * 49 and model.pinned
     outputs, phase = ramp(model, -10, 256, phase)
     assert model.restore and model.restore_word == 2500 + 2 * 49
     outputs, phase = ramp(model, -4, 256, phase)
     assert model.restore and model.restore_word == 2500 + 49
     outputs, phase = ramp(model, -3, 256, phase)
-    assert not model.restore
+    assert model.restore and model.restore_word == 2500 + 24
     outputs, phase = ramp(model, -1, 256, phase)
-    assert not model.restore
+    assert model.restore and model.restore_word == 2500 + 12 and model.pinned
+
+    # A window without a lead nudges the word toward the lock point, and the next small error frees it
+    outputs, phase = ramp(model, 0, 256, phase)
+    assert model.restore and model.pinned and model.lead_freeing
+    assert model.restore_word == (2500 - 24 if (phase << 4) > -160 else 2500 + 24)
+    outputs, phase = ramp(model, 0, 1, phase, small=True)
+    assert not model.pinned and not model.restore
+
+
+def test_twin_small_lead_leaves_the_word_free():
+    """Unpinned, a window that leads by 1.25 % leaves the word to the filter. A pinned lead whose next window does
+    not lead is nudged and, without a small error, freed at the end of the window after."""
+    model = armed_hold()
+    outputs, phase = ramp(model, -3, 237)
+    assert not model.restore and not model.pinned
+    outputs, phase = ramp(model, -10, 256, phase)
+    assert model.restore and model.restore_word == 2500 + 2 * 49 and model.pinned
+    outputs, phase = ramp(model, 0, 256, phase)
+    assert model.restore and model.lead_freeing and model.pinned
+    outputs, phase = ramp(model, 0, 255, phase)
+    assert model.pinned and not model.restore
+    outputs, phase = ramp(model, 0, 1, phase)
+    assert not model.pinned and not model.leading and not model.restore
 
 
 def test_twin_cycle_without_stop_counts_as_slow():

@@ -187,6 +187,22 @@ def test_gain_error_moves_the_plant_only():
     assert fast.corner.oscillator.fine_gain == pytest.approx(1.1 * nominal.corner.oscillator.fine_gain)
 
 
+def test_later_steps_up_move_only_the_step():
+    """The later steps up share the presets of lasting_step_up_ff and step 3 and 8 reference periods later."""
+    print("checking the later steps up against lasting_step_up_ff")
+    base = cases.CASES["lasting_step_up_ff"]
+    for cycles in (3, 8):
+        later = cases.CASES[f"lasting_step_up_ff_late{cycles}"]
+        assert cases.set_up(later).parameters == cases.set_up(base).parameters
+        assert (later.corner, later.duration, later.check, later.cold) == (base.corner, base.duration, "droop", True)
+        for (time, volts), (base_time, base_volts) in zip(later.supply, base.supply, strict=True):
+            assert time - base_time == pytest.approx(cycles * PERIOD, abs=1e-15)
+            assert volts == base_volts
+        profile = cases.Profile(later.supply, vdd=0.735)
+        assert profile(18e-6 + (cycles - 0.5) * PERIOD) == pytest.approx(-0.07)
+        assert profile(18.001e-6 + (cycles + 0.5) * PERIOD) == pytest.approx(0.0)
+
+
 def test_late_stop_presets_the_dtarget_of_its_lock_point():
     """At the made-up corner Ts/Tst is 120.85 codes, so Tin/Ts 0.52 is D = 4.83 codes (77 in Q.4) and 0.75 is
     60.42 codes (967)."""
