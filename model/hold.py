@@ -169,7 +169,10 @@ class DroopHold:
         window_ends = (armed and not self.hold and not releasing and decision
                        and self.window_count == WINDOW_SAMPLES - 1)
         window_sum = self.window_sum + delta
-        lags = window_ends and self.floor_active and window_sum > dfull >> 1
+        # A freed word that rests on its floor while the phase falls over a quarter of Ts behind the lock point lags
+        # as well, or a clock just under the quarter-Ts step a window would stay clamped there until Tin wraps
+        stalled = not self.lagging and fine_word <= self.word_floor and (d << 4) - dtarget > dfull >> 1
+        lags = window_ends and self.floor_active and (window_sum > dfull >> 1 or stalled)
         # A lead pins the word, and once pinned so every window that leads by over a quarter of Ts moves it on
         leads = window_ends and window_sum < (-(dfull >> 1) if self.leading else -(dfull << 3))
         pin_starts = armed and releasing and self.release_count == 1 and self.after_time_out
@@ -238,7 +241,10 @@ class DroopHold:
                     self.floor_active = True
                     self.lagging = self.after_time_out
                     self.freeing = False
-                    self.window_count = self.window_sum = 0
+                    # A short hold on a kept floor leaves its window running, or a slow clock that wraps Tin every
+                    # few tens of cycles would restart it at every wrap and the floor could never move
+                    if not self.kept_floor or self.after_time_out:
+                        self.window_count = self.window_sum = 0
                     if not self.kept_floor:
                         self.floor_offset = self.lag_windows = 0
                     self.kept_floor = False
@@ -269,6 +275,10 @@ class DroopHold:
                     # without a kick, or at the end of the window after
                     lagging = self.lagging
                     if window_ends:
+                        # A nudge toward a faster clock takes the floor with it, so the freed filter is not clamped
+                        # back to the slower word it left
+                        if floor_nudges and late:
+                            offset = min(OFFSET_MAX, self.floor_offset + (self.floor_step >> 1))
                         self.floor_offset = offset
                         if lags:
                             self.lagging, self.freeing = True, False

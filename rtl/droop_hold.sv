@@ -87,6 +87,8 @@ module droop_hold (
     logic               hold_rises, timed_out, hold_ends, releasing, normal_pair;
     logic               window_ends, lags, leads, pin_starts, nudges, late;
     logic               floor_nudges, lead_nudges;
+    logic signed [17:0] phase_error;
+    logic               stalled;
     logic [13:0]        floor_now;
     logic [11:0]        floor_word, nudge_base, nudge_word;
     logic [12:0]        nudge_up;
@@ -95,6 +97,8 @@ module droop_hold (
     logic signed [23:0] window_sum_next;
     logic [13:0]        floor_move;
     logic [14:0]        offset_sum;
+    logic [12:0]        offset_nudged;
+    logic [11:0]        offset_kept;
     logic [11:0]        offset_next, held_shifted;
     logic [12:0]        held_up;
     logic [13:0]        pin_subtrahend, floor_total;
@@ -141,7 +145,13 @@ module droop_hold (
     // so, every window that leads by over a quarter of Ts moves it on
     assign window_ends = armed && !hold && !releasing && decision && window_count == WINDOW_LAST_SAMPLE;
     assign window_sum_next = window_sum + 24'(delta);
-    assign lags = window_ends && floor_active && window_sum_next > $signed({10'd0, dfull >> 1});
+    // A freed word that rests on its floor while the phase falls over a
+    // quarter of Ts behind the lock point lags as well. A clock just under
+    // the quarter-Ts step a window would otherwise stay clamped there until
+    // Tin wraps.
+    assign phase_error = 18'($signed({d, 4'd0})) - 18'(dtarget);
+    assign stalled = !lagging && fine_word <= word_floor && phase_error > $signed({4'd0, dfull >> 1});
+    assign lags = window_ends && floor_active && (window_sum_next > $signed({10'd0, dfull >> 1}) || stalled);
     assign leads = window_ends && (leading ? window_sum_next < -$signed({10'd0, dfull >> 1})
                                            : window_sum_next < -$signed({7'd0, dfull, 3'd0}));
 
@@ -188,6 +198,11 @@ module droop_hold (
     end
     assign offset_sum = {3'd0, floor_offset} + {1'b0, floor_move};
     assign offset_next = !lags ? floor_offset : (offset_sum > 15'd4095) ? 12'hfff : offset_sum[11:0];
+
+    // A nudge toward a faster clock takes the floor with it, so the freed
+    // filter is not clamped back to the slower word it left
+    assign offset_nudged = {1'b0, floor_offset} + {2'd0, floor_step[11:1]};
+    assign offset_kept = (floor_nudges && late) ? (offset_nudged[12] ? 12'hfff : offset_nudged[11:0]) : offset_next;
 
     // Follow a band move of re-centring, so the floor stays at the same frequency
     assign held_up = {1'b0, held_word} + {1'b0, band_step};
@@ -304,9 +319,16 @@ module droop_hold (
                     floor_active <= 1'b1;
                     lagging      <= after_time_out;
                     freeing      <= 1'b0;
-                    window_count <= '0;
-                    window_sum   <= '0;
                     kept_floor   <= 1'b0;
+
+                    // A short hold on a kept floor leaves its window running.
+                    // A slow clock that wraps Tin every few tens of cycles
+                    // would otherwise restart the window at every wrap, and
+                    // the floor could never move.
+                    if (!kept_floor || after_time_out) begin
+                        window_count <= '0;
+                        window_sum   <= '0;
+                    end
                     if (!kept_floor) begin
                         floor_offset <= '0;
                         lag_windows  <= '0;
@@ -347,7 +369,7 @@ module droop_hold (
                     // error, so the filter starts without a kick, or at the end
                     // of the window after
                     if (window_ends) begin
-                        floor_offset <= offset_next;
+                        floor_offset <= offset_kept;
                         if (lags) begin
                             lagging <= 1'b1;
                             freeing <= 1'b0;

@@ -560,6 +560,40 @@ def test_twin_floor_after_a_time_out():
         model.falling(True, 0, True, False, 2439, 1920, 160, False, shift=2)
 
 
+def test_twin_late_nudge_takes_the_floor():
+    """A window that does not lag nudges the pinned word by W1/2 toward the lock point. A late phase nudges it
+    faster, and the floor moves with it, so the freed word is not clamped back; an early phase leaves the floor."""
+    for target, nudged, floor in ((-4000, 2451 - 24, 2451 - 24), (4000, 2451 + 24, 2451)):
+        model = armed_hold()
+        outputs, phase = ramp(model, 20, 506)
+        assert model.pinned and model.restore_word == 2451
+        for _ in range(256):
+            outputs.append(model.falling(True, phase, True, False, 2451, 1920, 160, False, dtarget=target))
+            if model.restore:
+                break
+        print(f"droop_hold: Dtarget {target}: nudged to {model.restore_word}, floor {outputs[-1][2]}")
+        assert model.restore and model.freeing and model.restore_word == nudged and outputs[-1][2] == floor
+
+
+def test_twin_stalled_floor_lags():
+    """A freed word on its floor with the phase held 70 codes late (over a quarter of Ts, 60 codes) lags at the
+    window's end although the window's own steps sum to zero, so the floor moves by W1/8 and pins the word. The same
+    phase with the word 9 codes above the floor, or 50 codes late, leaves the floor."""
+    for word, late, moved in ((2451, 70, True), (2460, 70, False), (2451, 50, False)):
+        model = armed_hold()
+        outputs, phase = ramp(model, 30, 3)
+        outputs, phase = ramp(model, 0, 6, phase)
+        assert outputs[-1][1] and outputs[-1][2] == 2451 and not model.pinned
+        for _ in range(300):
+            outputs.append(model.falling(True, late, True, False, word, 1920, 160, False))
+            if model.restore or model.window_count == 0:
+                break
+        print(f"droop_hold: word {word}, D {late}: restore {model.restore}, floor {outputs[-1][2]}")
+        assert model.window_count == 0
+        assert model.restore == moved and model.pinned == moved
+        assert outputs[-1][2] == (2451 - 6 if moved else 2451)
+
+
 def test_twin_fast_clock_moves_the_word_slower():
     """A window of 256 samples that leads by over 1.56 % pins the word and loads it slower by W1, 2 W1 or 4 W1.
     Once pinned, a lead of over a quarter of Ts moves it on by W1/2 or W1/4, and a window at zero nudges it."""
@@ -630,6 +664,28 @@ def test_twin_floors_never_stack():
     assert model.hold and model.kept_floor
     outputs, phase = ramp(model, 0, 6, phase, word=2451)
     assert outputs[-1][1] and outputs[-1][2] == 2500 - 49 and not model.kept_floor
+
+
+def test_twin_slow_clock_that_wraps_moves_its_floor():
+    """A clock 1.6 % slow wraps Tin every 60 samples, and each wrap holds for a few cycles on the kept floor. The
+    window runs on across those holds, so it ends lagging, pins the word at the floor and moves the floor by W1/8."""
+    model = armed_hold()
+    outputs, phase = ramp(model, 30, 3)
+    outputs, phase = ramp(model, 0, 6, phase)
+    assert outputs[-1][1] and not model.pinned and model.window_count == 0
+    holds, released_counts = 0, []
+    for _ in range(600):
+        was_holding = model.hold
+        outputs, phase = ramp(model, 4, 1, phase, word=2451)
+        holds += model.hold and not was_holding
+        if was_holding and not model.hold:
+            released_counts.append(model.window_count)
+        if model.pinned:
+            break
+    print(f"droop_hold: {holds} short holds, windows at release {released_counts}")
+    assert holds >= 3 and max(released_counts) > 100
+    assert model.pinned and model.floor_active and model.floor_offset == 49 >> 3
+    assert model.restore and model.restore_word == 2500 - 49 - 6
 
 
 def test_twin_slow_sample_while_not_armed():

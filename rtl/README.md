@@ -22,7 +22,7 @@
 | `trim` | `trim.sv` | `clk_ref` | Masks one Stop every 16 or 256 cycles, the first right after a load, withholds that D, and sets `Dtarget` from the mean of 16 samples | `model.trim.Trim` |
 | `lock_detect` | `lock_detect.sv` | `clk_ref` | `lock` after 64 samples within 4 codes, cleared beyond three quarters of \|Dtarget\| | `model.trim.LockDetect` |
 | `gain_cal` | `gain_cal.sv` | `clk_ref` | Steps the held word by 16 codes up and down, measures the slope of D, scales Kp and Ki by the ratio to nominal | `model.gaincal.GainCalibration` |
-| `droop_hold` | `droop_hold.sv` | `clk_ref` | Freezes the filter while D rises faster than a 6 % slow clock, for at most 2 µs, then floors the word 0.4 % above the held frequency; after a time-out pins the word at the floor and moves the floor on after each 256-sample window that lagged; moves the word slower after a window that led by over 1.56 % | `model.hold.DroopHold` |
+| `droop_hold` | `droop_hold.sv` | `clk_ref` | Freezes the filter while D rises faster than a 6 % slow clock, for at most 2 µs, then floors the word 0.4 % above the held frequency; after a time-out pins the word at the floor and moves the floor on after each 256-sample window that lagged; after a window that led by over 1.56 % pins the word and moves it slower until the lead ends | `model.hold.DroopHold` |
 | `recentre` | `recentre.sv` | `clk_ref` | Moves the band one step toward the centre after 64 cycles in the outer eighth of the fine range | `model.hold.Recentre` |
 | `duty_search` | `duty_search.sv` | `clk_ref` | Six-step binary search of the duty code before lock, one decision every 64 cycles, and one step every 4096 cycles toward the detector's decision in lock | `model.duty.DutySearch` |
 | `duty_lines` | `duty_lines.sv` | `clk_ref` | Gray-coded register that follows the duty code one step a cycle, so exactly one output line changes at a time | none (`tests/rtl/duty_lines_tb.sv`) |
@@ -114,7 +114,9 @@ The trim issues a mask on a falling edge whenever its slot is due (every 16 cycl
 
 Hold is armed from the first lock after a start, once the trim has measured Ts/Tst, until the sequencer leaves TRACK. It rises on two slow samples in a row, each a per-cycle step of D with a wrap of Tin taken out (a move of 2 Ts/Tst), less the rise that the loop's last word change explains, above the step of a 6 % slow clock. A cycle with no Stop, whose D reads Ts/Tst while D was rising, and the sample after it also count as slow. Hold freezes the filter and loads it with the word of three cycles before. It falls four cycles after two normal samples in a row, or after 500 cycles.
 
-When hold falls, a word floor stands W1 below the held word, W1 being the fine-word change of 0.4 % of frequency (0.4 · 10.24 · Ts/Tst / S in Q7.5, truncated). After a time-out the word is also pinned at the floor with the filter stopped. The unwrapped steps of D are summed over windows of 256 samples. A window that lags by more than a quarter of Ts moves the floor on by W1/8 for each of the first four such windows, then by W1/2, W1, 2 W1 or 4 W1 for a lag of at least 2, 4, 8 or 16 Ts (0.78 to 6.25 %), and W1/4 below that. A window that does not lag nudges the pinned word by W1/2 toward the lock point and frees it at the next sample within the lock threshold, or at the end of the next window. The floor ends after 16 small errors in a row once the word is free. A band move of re-centring shifts the floor with the word, and a hold that rises while a floor stands keeps that floor. Whenever hold is armed and not active, a window that leads by more than 8 Ts (1.56 %) loads the word slower by W1, 2 W1 or 4 W1 for a lead of at least 8, 16 or 32 Ts.
+When hold falls, a word floor stands W1 below the held word, W1 being the fine-word change of 0.4 % of frequency (0.4 · 10.24 · Ts/Tst / S in Q7.5, truncated). After a time-out the word is also pinned at the floor with the filter stopped. The unwrapped steps of D are summed over windows of 256 samples. A window that lags by more than a quarter of Ts moves the floor on by W1/8 for each of the first four such windows, then by W1/2, W1, 2 W1 or 4 W1 for a lag of at least 2, 4, 8 or 16 Ts (0.78 to 6.25 %), and W1/4 below that. A freed word that rests on its floor counts as lagging at a window's end when the phase then lies more than a quarter of Ts behind the lock point, because a clock just under the window's threshold would otherwise stay clamped there until Tin wraps. A window that does not lag nudges the pinned word by W1/2 toward the lock point and frees it at the next sample within the lock threshold, or at the end of the next window. A nudge toward a faster clock moves the floor with the word. The floor ends after 16 small errors in a row once the word is free. A band move of re-centring shifts the floor with the word. A hold that rises while a floor stands keeps that floor and, unless it times out, the window that was running, so a slow clock that wraps Tin every few tens of cycles still completes its windows.
+
+Whenever hold is armed and not active, a window that leads by more than 4 Ts (1.56 %) pins the word and loads it slower by W1, 2 W1 or 4 W1 for a lead of at least 4, 8 or 16 Ts. While the word is pinned so, every window that leads by more than a quarter of Ts moves it on by the same ladder, with W1/2 from 2 Ts and W1/4 below. Band re-centring acts on the pinned word. The first window that no longer leads nudges the word by W1/2 toward the lock point and frees it as a lagging window does. A lasting supply step up therefore never leaves the filter slipping phase with a word that swings about mid-code.
 
 ### Duty-cycle search
 
@@ -265,6 +267,7 @@ which calls `python3 -m benches.logic.run`. To run some cases alone, give `--cas
 | `ramp_70mv_tt` | tt | the supply ramps from 0.735 to 0.665 V over 10 µs in lock, with the same checks |
 | `lasting_step_down_tt`, `lasting_step_down_ff` | tt, ff | a lasting step from 0.735 to 0.665 V, tracked by the floor's moves and band re-centring, with the same checks |
 | `lasting_step_up_tt`, `lasting_step_up_ff` | tt, ff | a lasting step from 0.665 to 0.735 V, tracked by the leading windows and re-centring; the output's peak is reported, not checked, because the clock runs fast before any sample can act |
+| `lasting_step_up_ff_late3`, `lasting_step_up_ff_late8` | ff | the same step 3 and 8 reference cycles later, with the same checks |
 | `lol_beyond_top_band_ss` | ss | locked in band 63, the supply falls 70 mV below the corner's 0.665 V: the word runs to its rail, re-centring runs out of bands, loss of lock restarts the search, which raises `cal_error` |
 | `gain_cal_plus5pct_tt`, `gain_cal_minus5pct_tt`, `gain_cal_plus10pct_tt`, `gain_cal_minus10pct_tt` | made-up | the DCO's gain off its nominal by ±5 % and ±10 %: the calibrated Kp and Ki bring the bandwidth within 5 MHz ±10 %, and the loop locks |
 | `gain_cal_droop_up_tt`, `gain_cal_droop_down_tt` | made-up | a droop during the calibration's up or down phase forces a repeat, and the result stays within the budget |
