@@ -188,7 +188,8 @@ def test_gain_error_moves_the_plant_only():
 
 
 def test_later_steps_up_move_only_the_step():
-    """The later steps up share the presets of lasting_step_up_ff and step 3 and 8 reference periods later."""
+    """The later steps up share the presets of lasting_step_up_ff and step 3 and 8 reference periods later, and the
+    half step shares them too."""
     print("checking the later steps up against lasting_step_up_ff")
     base = cases.CASES["lasting_step_up_ff"]
     for cycles in (3, 8):
@@ -201,6 +202,11 @@ def test_later_steps_up_move_only_the_step():
         profile = cases.Profile(later.supply, vdd=0.735)
         assert profile(18e-6 + (cycles - 0.5) * PERIOD) == pytest.approx(-0.07)
         assert profile(18.001e-6 + (cycles + 0.5) * PERIOD) == pytest.approx(0.0)
+
+    # The half step ends at 0.70 V, 35 mV below the corner's supply
+    half = cases.CASES["half_step_up_ff"]
+    assert cases.set_up(half).parameters == cases.set_up(base).parameters
+    assert cases.Profile(half.supply, vdd=0.735)(30e-6) == pytest.approx(-0.035)
 
 
 def test_late_stop_presets_the_dtarget_of_its_lock_point():

@@ -163,6 +163,9 @@ CASES = {case.name: case for case in [
            start_error=0.0, check="droop", cold=True,
            supply=((18e-6 + cycles * 4e-9, 0.665), (18.001e-6 + cycles * 4e-9, 0.735)), overshoot_checked=False)
       for cycles in (3, 8)],
+    Case(name="half_step_up_ff", corner="tests/cases/logic_ff.json", ratio=16, duration=70e-6,
+         start_error=0.0, check="droop", cold=True, supply=((18e-6, 0.665), (18.001e-6, 0.70)),
+         overshoot_checked=False),
     Case(name="lol_beyond_top_band_ss", corner="tests/cases/logic_ss.json", ratio=16, duration=56e-6,
          start_error=0.0, check="loss_of_lock", cold=True, supply=((24e-6, 0.665), (24.001e-6, 0.595))),
     Case(name="cold_start_fit_tt", corner="tests/cases/logic_tt.json", ratio=16, duration=30e-6,

@@ -268,6 +268,7 @@ which calls `python3 -m benches.logic.run`. To run some cases alone, give `--cas
 | `lasting_step_down_tt`, `lasting_step_down_ff` | tt, ff | a lasting step from 0.735 to 0.665 V, tracked by the floor's moves and band re-centring, with the same checks |
 | `lasting_step_up_tt`, `lasting_step_up_ff` | tt, ff | a lasting step from 0.665 to 0.735 V, tracked by the leading windows and re-centring; the output's peak is reported, not checked, because the clock runs fast before any sample can act |
 | `lasting_step_up_ff_late3`, `lasting_step_up_ff_late8` | ff | the same step 3 and 8 reference cycles later, with the same checks |
+| `half_step_up_ff` | ff | a lasting step from 0.665 to 0.70 V, with the same checks; the loop slips, the word runs to the slow rail, and the floor of the holds at each wrap of Tin must move on |
 | `lol_beyond_top_band_ss` | ss | locked in band 63, the supply falls 70 mV below the corner's 0.665 V: the word runs to its rail, re-centring runs out of bands, loss of lock restarts the search, which raises `cal_error` |
 | `gain_cal_plus5pct_tt`, `gain_cal_minus5pct_tt`, `gain_cal_plus10pct_tt`, `gain_cal_minus10pct_tt` | made-up | the DCO's gain off its nominal by ±5 % and ±10 %: the calibrated Kp and Ki bring the bandwidth within 5 MHz ±10 %, and the loop locks |
 | `gain_cal_droop_up_tt`, `gain_cal_droop_down_tt` | made-up | a droop during the calibration's up or down phase forces a repeat, and the result stays within the budget |
