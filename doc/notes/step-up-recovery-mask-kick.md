@@ -12,4 +12,6 @@ The case was marginal on the old RTL as well. With the step moved 1, 2, 3, 5 and
 
 ## Fix
 
-This is not fixed yet. Larger moves alone do not help: with the leading window's ladder extended to 8, 16 and 32 W1 in a scratch copy, the case and its five shifted steps still ended 7.3 to 20.0 % fast. Restoring the kicks would mean feeding the filter a sample that is not a phase error, so it is not an option. The step-up path needs its own means, for example a leading window that also holds the filter and pins the word, as a lagging window does after a droop's time-out, or re-centring judged on the integrator rather than on the word that carries the proportional swing. Either change belongs to the droop hold and re-centring logic and their twins.
+Larger moves alone do not help: with the leading window's ladder extended to 8, 16 and 32 W1 in a scratch copy, the case and its five shifted steps still ended 7.3 to 20.0 % fast. Restoring the kicks would mean feeding the filter a sample that is not a phase error, so it is not an option.
+
+The leading window now pins the word and keeps moving it slower until the lead ends, and re-centring then carries the band. The case passes and relocks 25.3 µs after the step. The steps 3 and 8 cycles later are now bench cases and pass on commit 6395c45, and the steps 1, 2 and 5 cycles later pass as scratch cases on commit 4115a7d, which has the same logic (model plant). The design note on the leading window's pin gives the rule and the figures.
