@@ -145,6 +145,7 @@ module droop_hold (
     // so, every window that leads by over a quarter of Ts moves it on
     assign window_ends = armed && !hold && !releasing && decision && window_count == WINDOW_LAST_SAMPLE;
     assign window_sum_next = window_sum + 24'(delta);
+
     // A freed word that rests on its floor while the phase falls over a
     // quarter of Ts behind the lock point lags as well. A clock just under
     // the quarter-Ts step a window would otherwise stay clamped there until
