@@ -79,6 +79,8 @@ BEHAVIOURAL_LEVELS = ["behav/tdc.sp", "behav/dco.sp", "behav/div.sp", "behav/div
 TRIM_VECTORS = " v(xpll.stop_mask) v(xpll.xtdc.fwd) " + " ".join(f"v(xpll.{name})" for name in tdcbench.OUTPUTS)
 TRIM_COLUMNS = len(TRIM_VECTORS.split())
 FINE_BITS = 7
+# Time left out either side of a fine line's crossing when the code is averaged
+LINE_GUARD = 50e-12
 
 # The control logic's files, in the order of rtl/pll_ctrl.f, and the d_cosim wrapper
 RTL = (spicerun.ROOT / "rtl" / "pll_ctrl.f").read_text().split() + ["rtl/cosim/pll_ctrl_cosim.sv"]
@@ -364,6 +366,28 @@ def fine_codes(lines, vdd):
     return sum((np.asarray(line) > vdd / 2).astype(int) << bit for bit, line in enumerate(lines))
 
 
+def settled_code_mean(time_axis, lines, vdd, begin, end, guard=LINE_GUARD):
+    """Time-weighted mean of the fine code over begin to end, leaving out guard either side of every line's
+    crossing. The lines change together at each modulator tick but cross half the supply a few picoseconds apart,
+    and the solver crowds its time points about those moments, so a plain mean over the points would count the
+    passing codes (127 or 0 at a carry) many times over."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    if not lines or time_axis.size < 2 or not begin < end:
+        raise measure.MeasureError("the fine code needs its lines, a time axis and a window that ends after it begins")
+    codes = fine_codes(lines, vdd)
+    moments = np.concatenate([measure.crossings(time_axis, line, vdd / 2, "both") for line in lines])
+    left, right = time_axis[:-1], time_axis[1:]
+    middle = (left + right) / 2
+    settled = (middle >= begin) & (middle < end)
+    if moments.size:
+        nearest = np.min(np.abs(middle[:, None] - moments[None, :]), axis=1)
+        settled &= nearest > guard
+    weights = (np.minimum(right, end) - np.maximum(left, begin)) * settled
+    if not np.sum(weights) > 0:
+        raise measure.MeasureError(f"the fine code never settles between {begin:.4e} and {end:.4e} s")
+    return float(np.sum(codes[:-1] * weights) / np.sum(weights))
+
+
 def correction_right(correction, tin_error):
     """1 when the fine code moved against the phase error: a late Stop (Tin long) means a slow oscillator, which
     fewer load capacitors speed up, so the code must fall."""
@@ -524,11 +548,8 @@ def transistor_figures(folder, vdd, presets, tail, window, start_error, columns)
     transistors alone."""
     _, _, _, time_axis, current, lines = edges(folder, vdd, columns=columns)
     ratios = [cycle.tin_ratio for cycle in tail]
-    codes = fine_codes(lines[:FINE_BITS], vdd)
-    inside = time_axis >= window[2].start
-    if window[-1] is not tail[-1]:
-        inside &= time_axis < window[-1].stop
-    correction = float(np.mean(codes[inside])) - presets.fine
+    end = window[-1].stop if window[-1] is not tail[-1] else time_axis[-1]
+    correction = settled_code_mean(time_axis, lines[:FINE_BITS], vdd, window[2].start, end) - presets.fine
     power = measure.average_power(time_axis, current, vdd, tail[0].start, tail[-1].start + REFERENCE_PERIOD)
     spicerun.figure("tin_ratio_min", min(ratios))
     spicerun.figure("tin_ratio_max", max(ratios))

@@ -252,3 +252,42 @@ def test_replay_masks_the_stop_of_cycle_4_as_the_logic_does():
     assert result.d[4] == 121 and abs(result.d[3]) < 16 and abs(result.d[5]) < 16
     plain = loop.model.loop.replay(corner, loop.model.loop.Start(tin=float(run_tin[0]), fine_word=2052), 25)
     assert not np.any(plain.masked) and not np.array_equal(plain.tin, result.tin)
+
+
+def code_lines(time_axis, codes, changes, edge=20e-12):
+    """Seven fine lines holding codes[i] from changes[i], each bit ramping over edge, the last line late by 5 ps."""
+    lines = []
+    for bit in range(7):
+        wave = np.zeros_like(time_axis)
+        level = 0.0
+        for index, (moment, code) in enumerate(zip(changes, codes)):
+            target = VDD * ((code >> bit) & 1)
+            shift = 5e-12 if bit == 6 else 0.0
+            ramp = np.clip((time_axis - moment - shift) / edge, 0.0, 1.0)
+            wave = np.where(time_axis >= moment + shift, level + (target - level) * ramp, wave) if index else \
+                np.full_like(time_axis, target)
+            level = target
+        lines.append(wave)
+    return lines
+
+
+def test_settled_code_mean_weighs_time_not_points():
+    print("loop: fine code 64 for 3 ns and 63 for 1 ns, points crowded about the change")
+    time_axis = np.unique(np.concatenate([np.linspace(0, 4e-9, 401), np.linspace(2.9e-9, 3.1e-9, 4001)]))
+    lines = code_lines(time_axis, [64, 63], [0.0, 3e-9])
+    mean = loop.settled_code_mean(lines=lines, time_axis=time_axis, vdd=VDD, begin=0.0, end=4e-9)
+    assert mean == pytest.approx(63.75, abs=0.01)
+    swapped = code_lines(time_axis, [63, 64], [0.0, 3e-9])
+    assert loop.settled_code_mean(time_axis, swapped, VDD, 0.0, 4e-9) == pytest.approx(63.25, abs=0.01)
+    passing = loop.fine_codes(lines, VDD)
+    assert passing.max() == 127 or passing.min() == 0
+    assert np.mean(passing) > 64.5
+
+
+def test_settled_code_mean_needs_lines_and_a_window():
+    time_axis = np.linspace(0, 1e-9, 11)
+    lines = code_lines(time_axis, [5], [0.0])
+    with pytest.raises(measure.MeasureError):
+        loop.settled_code_mean(time_axis, [], VDD, 0.0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_code_mean(time_axis, lines, VDD, 1e-9, 0.0)

@@ -1,4 +1,4 @@
-# The ten-cycle transistor run shows the wrong correction at tt
+# The ten-cycle transistor run read the wrong correction at tt
 
 The ten-cycle run of the whole transistor loop starts 0.01 Ts late (Tin/Ts 0.47) so that the fine code's correction shows the loop's sign. At tt it stayed between Tin/Ts 0.4688 and 0.4736 for all ten cycles, and the mean fine code over cycles 2 to 10 lay 0.32 codes above the preset code, the slow direction, so `transistor_correction_right` was 0 and `transistor_locked_cycles` 2 (`signoff sim signoff/pll.toml loop --corner tt` on branch wt-loop after commit 4db63fe, transistors). The lock rows themselves were met (Tin/Ts within 0.43 to 0.49, lock from the settling run).
 
@@ -14,4 +14,8 @@ The Tin trace shows the loop's direction better than the code does. Tin rises by
 
 At ss the same run gave the right sign (−0.40 codes, against −0.43 before), with Tin/Ts 0.4700 to 0.4734.
 
-Fix: none yet. A measure that can show the sign over ten cycles (for example the slope of Tin over the last cycles, or the filter's own word from the logic) is still to be chosen, and `transistor_correction_sign` stays pending.
+## The reading, not the loop
+
+The code figure was a plain mean of the decoded lines over the solver's time points. The solver crowds its points about every line crossing, and at tt the preset code (64.125) sits on the carry from 63 to 64, where the seven lines cross a few picoseconds apart and the decoded code passes through 127 or 0. The plain mean counted those passing codes many times over, which put it about 0.7 codes high before any update reached the oscillator. At ss (code 19) and ff (code 68) no such carry is crossed, and the plain mean agreed with a time-weighted one within 0.02 codes.
+
+Fix: the bench now takes the time-weighted mean of the code with 50 ps left out either side of every line crossing (`settled_code_mean`, with tests). Read this way from the recorded runs, the correction is −0.53 codes at tt, −0.42 at ss and −0.41 at ff in the whole sign-off of commit 350ba55, and −0.59 (tt) and −0.40 (ss) in the runs with matched pins at commit 4866983, all of the right sign. These figures were computed afterwards from the runs' recorded lines, not from new runs. Cycle by cycle the settled code at tt stays within 0.1 codes of the preset for cycles 1 to 3 and falls by 0.4 to 0.9 codes from cycle 4, as the filter's first words reach the oscillator.
