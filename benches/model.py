@@ -88,8 +88,10 @@ TRACK_BEGIN = 0.3e-9
 RING_LEAD = 0.1e-9
 CAPTURE = 0.5e-9
 
-# The samplers catch the ring about 30 ps after the Start pin, and the first sample must let both turn counters be
-# read so that their offset is learned: start the ring so that this sample lands in the middle of states 4 to 9.
+# The samplers catch the ring about 90 ps after it turns forward at Start, which puts the sample where the ring,
+# had it kept running backward, would be about 30 ps after the Start pin (123 and 214 ps after the pin at tt). The
+# first sample must let both turn counters be read so that their offset is learned: start the ring so that this
+# sample lands in the middle of states 4 to 9.
 SAMPLE_DELAY = 30e-12
 READABLE_STATE = 7.0
 TDC_SUPPLY_STEP = 0.02

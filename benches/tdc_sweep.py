@@ -19,7 +19,8 @@ DEFAULT_SAMPLES = 12
 FIRST_START = 0.8e-9
 CALIBRATION_CYCLES = 6
 TST_GUESS = 33e-12
-SAMPLE_CLOSE = 75e-12
+# The samplers close about 214 ps after the Start pin at tt, after the ring has turned forward
+SAMPLE_CLOSE = 215e-12
 CAPTURE_LEAD = 0.15e-9
 RING_LEAD = 0.1e-9
 HALF_TURN = tdccode.STAGES

@@ -70,10 +70,10 @@ def model_code(tin, forward, backward, offset, period):
     return inside / forward - (period - inside) / backward
 
 
-def boundary_skew(tracks, state_time, trim=2, direction=-1):
+def boundary_skew(tracks, state_time, trim=2, direction=1):
     """phi_skew: the time error of each of the 22 state boundaries against uniform motion, mean removed.
 
-    Every steady run of every ring track (moments, positions) in the given direction (backward by default, the
+    Every steady run of every ring track (moments, positions) in the given direction (forward by default, the
     motion in which the samplers catch the ring), less trim crossings at each end, is a straight line of time
     against position plus one error a boundary that all runs share, all fitted at once. A boundary crossed early
     in backward motion lies above its place, so its shift is the negative of its time error; forward it is the

@@ -461,39 +461,39 @@ T {drives two 64-fin switch gates} 200 1845 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 520 1800 0 0 {name=Msplp0 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 540 1830 0 1 {name=l297 lab=smp_n}
 C {lab_pin.sym} 540 1770 0 1 {name=l298 lab=vdd}
-C {lab_pin.sym} 500 1800 0 0 {name=l299 lab=start}
+C {lab_pin.sym} 500 1800 0 0 {name=l299 lab=start_d12}
 C {lab_pin.sym} 540 1800 0 1 {name=l300 lab=vdd}
-T {the sample pulse ends before the set pulse begins} 460 1845 0 0 0.15 0.15 {}
+T {pulse from start_d12 to start_d17, closes after the mode switches settle} 460 1845 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 780 1800 0 0 {name=Msplp1 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 800 1830 0 1 {name=l301 lab=smp_n}
 C {lab_pin.sym} 800 1770 0 1 {name=l302 lab=vdd}
-C {lab_pin.sym} 760 1800 0 0 {name=l303 lab=start_d5}
+C {lab_pin.sym} 760 1800 0 0 {name=l303 lab=start_d17}
 C {lab_pin.sym} 800 1800 0 1 {name=l304 lab=vdd}
-T {the sample pulse ends before the set pulse begins} 720 1845 0 0 0.15 0.15 {}
+T {pulse from start_d12 to start_d17, closes after the mode switches settle} 720 1845 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1040 1800 0 0 {name=Mspln1 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1060 1770 0 1 {name=l305 lab=spl_s1}
 C {lab_pin.sym} 1060 1830 0 1 {name=l306 lab=vss}
-C {lab_pin.sym} 1020 1800 0 0 {name=l307 lab=start_d5}
+C {lab_pin.sym} 1020 1800 0 0 {name=l307 lab=start_d17}
 C {lab_pin.sym} 1060 1800 0 1 {name=l308 lab=vss}
-T {the sample pulse ends before the set pulse begins} 980 1845 0 0 0.15 0.15 {}
+T {pulse from start_d12 to start_d17, closes after the mode switches settle} 980 1845 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1300 1800 0 0 {name=Mspln0 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1320 1770 0 1 {name=l309 lab=smp_n}
 C {lab_pin.sym} 1320 1830 0 1 {name=l310 lab=spl_s1}
-C {lab_pin.sym} 1280 1800 0 0 {name=l311 lab=start}
+C {lab_pin.sym} 1280 1800 0 0 {name=l311 lab=start_d12}
 C {lab_pin.sym} 1320 1800 0 1 {name=l312 lab=vss}
-T {the sample pulse ends before the set pulse begins} 1240 1845 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1560 1800 0 0 {name=Mdummyp model=pmos_rvt l=20n nfin=1}
+T {pulse from start_d12 to start_d17, closes after the mode switches settle} 1240 1845 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1560 1800 0 0 {name=Mdummyp model=pmos_rvt l=40n nfin=1}
 C {lab_pin.sym} 1580 1830 0 1 {name=l313 lab=stop_load}
 C {lab_pin.sym} 1580 1770 0 1 {name=l314 lab=vdd}
-C {lab_pin.sym} 1540 1800 0 0 {name=l315 lab=stop_d5}
+C {lab_pin.sym} 1540 1800 0 0 {name=l315 lab=stop_d11}
 C {lab_pin.sym} 1580 1800 0 1 {name=l316 lab=vdd}
-T {dummy: gives stop_d5 the load that the sample gate puts on start_d5} 1500 1845 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1820 1800 0 0 {name=Mdummyn model=nmos_rvt l=20n nfin=1}
+T {dummy: stop_d11 carries the load that start_d12 puts on start_d11} 1500 1845 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1820 1800 0 0 {name=Mdummyn model=nmos_rvt l=40n nfin=1}
 C {lab_pin.sym} 1840 1770 0 1 {name=l317 lab=stop_load}
 C {lab_pin.sym} 1840 1830 0 1 {name=l318 lab=vss}
-C {lab_pin.sym} 1800 1800 0 0 {name=l319 lab=stop_d5}
+C {lab_pin.sym} 1800 1800 0 0 {name=l319 lab=stop_d11}
 C {lab_pin.sym} 1840 1800 0 1 {name=l320 lab=vss}
-T {dummy: gives stop_d5 the load that the sample gate puts on start_d5} 1760 1845 0 0 0.15 0.15 {}
+T {dummy: stop_d11 carries the load that start_d12 puts on start_d11} 1760 1845 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 0 2000 0 0 {name=Msb0p model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 2030 0 1 {name=l321 lab=smp_i}
 C {lab_pin.sym} 20 1970 0 1 {name=l322 lab=vdd}
@@ -659,3 +659,93 @@ C {lab_pin.sym} 260 2930 0 1 {name=l428 lab=vss}
 C {capa.sym} 520 2900 0 0 {name=C43 m=1 value=\{cwire*cscale\}}
 C {lab_pin.sym} 520 2870 0 1 {name=l429 lab=stop_load}
 C {lab_pin.sym} 520 2930 0 1 {name=l430 lab=vss}
+C {devices/pfet.sym} 0 3100 0 0 {name=Msd12p model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 20 3130 0 1 {name=l431 lab=start_d12}
+C {lab_pin.sym} 20 3070 0 1 {name=l432 lab=vdd}
+C {lab_pin.sym} -20 3100 0 0 {name=l433 lab=start_d11}
+C {lab_pin.sym} 20 3100 0 1 {name=l434 lab=vdd}
+T {sample delay, same stage as the chain} -60 3145 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 260 3100 0 0 {name=Msd12n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 280 3070 0 1 {name=l435 lab=start_d12}
+C {lab_pin.sym} 280 3130 0 1 {name=l436 lab=vss}
+C {lab_pin.sym} 240 3100 0 0 {name=l437 lab=start_d11}
+C {lab_pin.sym} 280 3100 0 1 {name=l438 lab=vss}
+T {sample delay, same stage as the chain} 200 3145 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 520 3100 0 0 {name=Msd13p model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 540 3130 0 1 {name=l439 lab=start_d13}
+C {lab_pin.sym} 540 3070 0 1 {name=l440 lab=vdd}
+C {lab_pin.sym} 500 3100 0 0 {name=l441 lab=start_d12}
+C {lab_pin.sym} 540 3100 0 1 {name=l442 lab=vdd}
+T {sample delay, same stage as the chain} 460 3145 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 3100 0 0 {name=Msd13n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 800 3070 0 1 {name=l443 lab=start_d13}
+C {lab_pin.sym} 800 3130 0 1 {name=l444 lab=vss}
+C {lab_pin.sym} 760 3100 0 0 {name=l445 lab=start_d12}
+C {lab_pin.sym} 800 3100 0 1 {name=l446 lab=vss}
+T {sample delay, same stage as the chain} 720 3145 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 3100 0 0 {name=Msd14p model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 1060 3130 0 1 {name=l447 lab=start_d14}
+C {lab_pin.sym} 1060 3070 0 1 {name=l448 lab=vdd}
+C {lab_pin.sym} 1020 3100 0 0 {name=l449 lab=start_d13}
+C {lab_pin.sym} 1060 3100 0 1 {name=l450 lab=vdd}
+T {sample delay, same stage as the chain} 980 3145 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1300 3100 0 0 {name=Msd14n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 1320 3070 0 1 {name=l451 lab=start_d14}
+C {lab_pin.sym} 1320 3130 0 1 {name=l452 lab=vss}
+C {lab_pin.sym} 1280 3100 0 0 {name=l453 lab=start_d13}
+C {lab_pin.sym} 1320 3100 0 1 {name=l454 lab=vss}
+T {sample delay, same stage as the chain} 1240 3145 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1560 3100 0 0 {name=Msd15p model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 1580 3130 0 1 {name=l455 lab=start_d15}
+C {lab_pin.sym} 1580 3070 0 1 {name=l456 lab=vdd}
+C {lab_pin.sym} 1540 3100 0 0 {name=l457 lab=start_d14}
+C {lab_pin.sym} 1580 3100 0 1 {name=l458 lab=vdd}
+T {sample delay, same stage as the chain} 1500 3145 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1820 3100 0 0 {name=Msd15n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 1840 3070 0 1 {name=l459 lab=start_d15}
+C {lab_pin.sym} 1840 3130 0 1 {name=l460 lab=vss}
+C {lab_pin.sym} 1800 3100 0 0 {name=l461 lab=start_d14}
+C {lab_pin.sym} 1840 3100 0 1 {name=l462 lab=vss}
+T {sample delay, same stage as the chain} 1760 3145 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 0 3300 0 0 {name=Msd16p model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 20 3330 0 1 {name=l463 lab=start_d16}
+C {lab_pin.sym} 20 3270 0 1 {name=l464 lab=vdd}
+C {lab_pin.sym} -20 3300 0 0 {name=l465 lab=start_d15}
+C {lab_pin.sym} 20 3300 0 1 {name=l466 lab=vdd}
+T {sample delay, same stage as the chain} -60 3345 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 260 3300 0 0 {name=Msd16n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 280 3270 0 1 {name=l467 lab=start_d16}
+C {lab_pin.sym} 280 3330 0 1 {name=l468 lab=vss}
+C {lab_pin.sym} 240 3300 0 0 {name=l469 lab=start_d15}
+C {lab_pin.sym} 280 3300 0 1 {name=l470 lab=vss}
+T {sample delay, same stage as the chain} 200 3345 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 520 3300 0 0 {name=Msd17p model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 540 3330 0 1 {name=l471 lab=start_d17}
+C {lab_pin.sym} 540 3270 0 1 {name=l472 lab=vdd}
+C {lab_pin.sym} 500 3300 0 0 {name=l473 lab=start_d16}
+C {lab_pin.sym} 540 3300 0 1 {name=l474 lab=vdd}
+T {sample delay, same stage as the chain} 460 3345 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 3300 0 0 {name=Msd17n model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 800 3270 0 1 {name=l475 lab=start_d17}
+C {lab_pin.sym} 800 3330 0 1 {name=l476 lab=vss}
+C {lab_pin.sym} 760 3300 0 0 {name=l477 lab=start_d16}
+C {lab_pin.sym} 800 3300 0 1 {name=l478 lab=vss}
+T {sample delay, same stage as the chain} 720 3345 0 0 0.15 0.15 {}
+C {capa.sym} 0 3700 0 0 {name=C44 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 0 3670 0 1 {name=l479 lab=start_d12}
+C {lab_pin.sym} 0 3730 0 1 {name=l480 lab=vss}
+C {capa.sym} 260 3700 0 0 {name=C45 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 260 3670 0 1 {name=l481 lab=start_d13}
+C {lab_pin.sym} 260 3730 0 1 {name=l482 lab=vss}
+C {capa.sym} 520 3700 0 0 {name=C46 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 520 3670 0 1 {name=l483 lab=start_d14}
+C {lab_pin.sym} 520 3730 0 1 {name=l484 lab=vss}
+C {capa.sym} 780 3700 0 0 {name=C47 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 780 3670 0 1 {name=l485 lab=start_d15}
+C {lab_pin.sym} 780 3730 0 1 {name=l486 lab=vss}
+C {capa.sym} 1040 3700 0 0 {name=C48 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 1040 3670 0 1 {name=l487 lab=start_d16}
+C {lab_pin.sym} 1040 3730 0 1 {name=l488 lab=vss}
+C {capa.sym} 1300 3700 0 0 {name=C49 m=1 value=\{cwire*cscale\}}
+C {lab_pin.sym} 1300 3670 0 1 {name=l489 lab=start_d17}
+C {lab_pin.sym} 1300 3730 0 1 {name=l490 lab=vss}

@@ -102,8 +102,20 @@ def test_boundary_skew_recovers_shifts_in_either_direction():
         assert int(np.argmax(skew)) == 4
 
 
+def test_boundary_skew_reads_forward_runs_by_default():
+    print("checking that phi_skew comes from the forward runs, where the samplers catch the ring")
+    shifts = np.zeros(STATES)
+    shifts[7] = 0.2
+    moments, positions = track([(1, 1.8e-9), (-1, 0.1e-9)] * 3, 30e-12, 36e-12, shifts)
+    skew, _ = tdcfit.boundary_skew([(moments, positions)], 30e-12)
+    assert int(np.argmax(skew)) == 7
+    assert skew[7] == pytest.approx(0.2 * (1 - 1 / STATES) * 30e-12, rel=0.05)
+    with pytest.raises(measure.MeasureError):
+        tdcfit.boundary_skew([(moments, positions)], 30e-12, direction=-1)
+
+
 def test_boundary_skew_needs_every_boundary():
-    moments, positions = track([(-1, 0.3e-9)], 30e-12, 36e-12, np.zeros(STATES))
+    moments, positions = track([(1, 0.3e-9)], 30e-12, 36e-12, np.zeros(STATES))
     with pytest.raises(measure.MeasureError):
         tdcfit.boundary_skew([(moments, positions)], 33e-12)
     with pytest.raises(measure.MeasureError):

@@ -1,7 +1,8 @@
 * Behavioural inverted-ring-oscillator TDC
 * The ring phase is integrated in states, forward from Start to Stop and
 * backward for the rest of the cycle, and coded exactly as the transistor
-* TDC codes it: node levels and two Gray turn counters, sampled on Start.
+* TDC codes it: node levels and two Gray turn counters, sampled just after
+* the ring turns forward at Start, so a masked cycle reads exactly Ts/Tst.
 * The state time is the deck's parameter behaviour_tst, equal both ways.
 .subckt tdc start stop stop_mask phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4 vdd vss
 
@@ -63,30 +64,32 @@ Bgray_b2 gray_b2 vss V = v(bit_b2) + v(bit_b3) - 2*v(bit_b2)*v(bit_b3)
 Bgray_b3 gray_b3 vss V = v(bit_b3) + v(bit_b4) - 2*v(bit_b3)*v(bit_b4)
 Bgray_b4 gray_b4 vss V = v(bit_b4)
 
-* Sample everything on Start
+* Sample everything 10 ps after Start, once the mode has turned forward
+Asample start_d sample_d tdc_sample_delay
+.model tdc_sample_delay d_buffer(rise_delay=10e-12 fall_delay=10e-12)
 Alevels [node0 node1 node2 node3 node4 node5 node6 node7 node8 node9 node10 gray_a0 gray_a1 gray_a2 gray_a3 gray_a4 gray_b0 gray_b1 gray_b2 gray_b3 gray_b4] [node0_d node1_d node2_d node3_d node4_d node5_d node6_d node7_d node8_d node9_d node10_d gray_a0_d gray_a1_d gray_a2_d gray_a3_d gray_a4_d gray_b0_d gray_b1_d gray_b2_d gray_b3_d gray_b4_d] tdc_bit
 .model tdc_bit adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
-Aflop_phase0 node0_d start_d NULL NULL phase0_d phase0_n tdc_flop
-Aflop_phase1 node1_d start_d NULL NULL phase1_d phase1_n tdc_flop
-Aflop_phase2 node2_d start_d NULL NULL phase2_d phase2_n tdc_flop
-Aflop_phase3 node3_d start_d NULL NULL phase3_d phase3_n tdc_flop
-Aflop_phase4 node4_d start_d NULL NULL phase4_d phase4_n tdc_flop
-Aflop_phase5 node5_d start_d NULL NULL phase5_d phase5_n tdc_flop
-Aflop_phase6 node6_d start_d NULL NULL phase6_d phase6_n tdc_flop
-Aflop_phase7 node7_d start_d NULL NULL phase7_d phase7_n tdc_flop
-Aflop_phase8 node8_d start_d NULL NULL phase8_d phase8_n tdc_flop
-Aflop_phase9 node9_d start_d NULL NULL phase9_d phase9_n tdc_flop
-Aflop_phase10 node10_d start_d NULL NULL phase10_d phase10_n tdc_flop
-Aflop_turns_a0 gray_a0_d start_d NULL NULL turns_a0_d turns_a0_n tdc_flop
-Aflop_turns_a1 gray_a1_d start_d NULL NULL turns_a1_d turns_a1_n tdc_flop
-Aflop_turns_a2 gray_a2_d start_d NULL NULL turns_a2_d turns_a2_n tdc_flop
-Aflop_turns_a3 gray_a3_d start_d NULL NULL turns_a3_d turns_a3_n tdc_flop
-Aflop_turns_a4 gray_a4_d start_d NULL NULL turns_a4_d turns_a4_n tdc_flop
-Aflop_turns_b0 gray_b0_d start_d NULL NULL turns_b0_d turns_b0_n tdc_flop
-Aflop_turns_b1 gray_b1_d start_d NULL NULL turns_b1_d turns_b1_n tdc_flop
-Aflop_turns_b2 gray_b2_d start_d NULL NULL turns_b2_d turns_b2_n tdc_flop
-Aflop_turns_b3 gray_b3_d start_d NULL NULL turns_b3_d turns_b3_n tdc_flop
-Aflop_turns_b4 gray_b4_d start_d NULL NULL turns_b4_d turns_b4_n tdc_flop
+Aflop_phase0 node0_d sample_d NULL NULL phase0_d phase0_n tdc_flop
+Aflop_phase1 node1_d sample_d NULL NULL phase1_d phase1_n tdc_flop
+Aflop_phase2 node2_d sample_d NULL NULL phase2_d phase2_n tdc_flop
+Aflop_phase3 node3_d sample_d NULL NULL phase3_d phase3_n tdc_flop
+Aflop_phase4 node4_d sample_d NULL NULL phase4_d phase4_n tdc_flop
+Aflop_phase5 node5_d sample_d NULL NULL phase5_d phase5_n tdc_flop
+Aflop_phase6 node6_d sample_d NULL NULL phase6_d phase6_n tdc_flop
+Aflop_phase7 node7_d sample_d NULL NULL phase7_d phase7_n tdc_flop
+Aflop_phase8 node8_d sample_d NULL NULL phase8_d phase8_n tdc_flop
+Aflop_phase9 node9_d sample_d NULL NULL phase9_d phase9_n tdc_flop
+Aflop_phase10 node10_d sample_d NULL NULL phase10_d phase10_n tdc_flop
+Aflop_turns_a0 gray_a0_d sample_d NULL NULL turns_a0_d turns_a0_n tdc_flop
+Aflop_turns_a1 gray_a1_d sample_d NULL NULL turns_a1_d turns_a1_n tdc_flop
+Aflop_turns_a2 gray_a2_d sample_d NULL NULL turns_a2_d turns_a2_n tdc_flop
+Aflop_turns_a3 gray_a3_d sample_d NULL NULL turns_a3_d turns_a3_n tdc_flop
+Aflop_turns_a4 gray_a4_d sample_d NULL NULL turns_a4_d turns_a4_n tdc_flop
+Aflop_turns_b0 gray_b0_d sample_d NULL NULL turns_b0_d turns_b0_n tdc_flop
+Aflop_turns_b1 gray_b1_d sample_d NULL NULL turns_b1_d turns_b1_n tdc_flop
+Aflop_turns_b2 gray_b2_d sample_d NULL NULL turns_b2_d turns_b2_n tdc_flop
+Aflop_turns_b3 gray_b3_d sample_d NULL NULL turns_b3_d turns_b3_n tdc_flop
+Aflop_turns_b4 gray_b4_d sample_d NULL NULL turns_b4_d turns_b4_n tdc_flop
 .model tdc_flop d_dff(clk_delay=5e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)
 Aout [phase0_d phase1_d phase2_d phase3_d phase4_d phase5_d phase6_d phase7_d phase8_d phase9_d phase10_d turns_a0_d turns_a1_d turns_a2_d turns_a3_d turns_a4_d turns_b0_d turns_b1_d turns_b2_d turns_b3_d turns_b4_d] [phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4] tdc_out
 .model tdc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)

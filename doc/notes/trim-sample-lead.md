@@ -16,9 +16,9 @@ This was checked in the model. Taking 5.5 codes off the model's reading at the S
 
 ## Fix
 
-This is not fixed yet. There are two ways to remove it:
+The TDC latch now takes its samples after the ring has turned forward at Start, which is the first way below with a margin after the turn (the note on TDC samples taken after the ring turns forward). The two ways that were weighed:
 
 - In the TDC latch, the samplers can be clocked at the instant the mode changes (from the same delayed Start that sets the latch), so λ is zero. This changes the TDC cell and every TDC bench.
 - In the trim, both the masked cycle's D and the next one can be withheld, and their sum less the loop's D taken as the sample. The sum is Ts/Tst plus an ordinary D at any λ and corner, because the ring's phase is absolute. This withholds two samples from the filter, the lock detector and the droop hold.
 
-The model would need λ, measured per corner, to replay either the present logic or a latch that still has a lead.
+With the sample after the turn the model needs no λ, because the transistor TDC reads a masked cycle as the model does.
