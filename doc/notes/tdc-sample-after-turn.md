@@ -10,7 +10,7 @@ The sample gate no longer hangs on the Start pin or on `start_d5`. Both pins now
 
 The samplers now catch the ring in forward motion, so the model bench fits the boundary skew φskew on forward runs. The behavioural TDC samples 10 ps after Start, after its mode has turned, for the same reason.
 
-A Stop must now reach the pin at least 91 ps after Start at tt (144 ps at ss) to be read correctly, against a Stop up to 44 ps before Start with the old timing. The loop locks at Tin/Ts 0.46 and the benches keep Tin at 0.15 Ts or more, so neither limit is reached outside acquisition.
+A Stop is now read correctly if its own mode change comes after the sample closes, so it must reach the pin at least 78 ps after Start at tt (124 ps at ss, Tin/Ts 0.02 and 0.03). With the old timing a Stop had to reach the pin at least 56 ps before Start at tt (85 ps at ss). The loop locks at Tin/Ts 0.46 and the benches run Tin/Ts from 0.46 to 0.95, so only acquisition can reach the new limit.
 
 ## Checks
 
@@ -73,3 +73,5 @@ The model bench at tt, `signoff sim signoff/pll.toml model --corner tt`, fits th
 | `cpu_minutes` | 8.28 | 8.89 |
 
 The first sample of both TDC runs landed in state 5, inside the readable states 4 to 9, so the bench's start state needs no change.
+
+`tdc_sweep` at ss (`signoff sim signoff/pll.toml tdc_sweep --corner ss`, 3.1 CPU-minutes) gave `max_error_codes` 0.853 (0.669 on 350ba55), `max_position_error_codes` 1 (1) and `counter_misses` 0 (0). Every D was 11 or 12 against an ideal of 11.15, so the worst error is quantisation alone. Its `max_gap_ps` rose from 99.6 to 167.1 ps. The sweep's ring advanced 11.25 to 11.27 states a cycle against the 11.46 that its timing aimed at from the counter-less calibration ring, so the Start phases cover the turn less evenly at ss. The chooser's calibration is not changed here.
