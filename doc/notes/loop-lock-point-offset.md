@@ -15,7 +15,7 @@ Taken against the exact-lock replay, the settling runs of the whole sign-off of 
 Both TDC pins now take the same driver and the same load:
 
 - In the loop (`spice/pll.sp`) the divider drives Stop through `BUFx4_ASAP7_75t_R`, the cell of the reference buffer on Start. The divider's own output node keeps only its ratio registers. The settling form shares `spice/pll.sp`, so its behavioural divider drives the same buffer.
-- In `tdc_latch` the one-fin dummy inverter on `stop_d5` is replaced by a copy of the sample pulse gate on `stop` and `stop_d5`, so that both pins and both fifth taps carry the same gates.
+- In `tdc_latch` each pin now drives only the first stage of its own delay line, and the two lines carry the same loads up to their set and reset taps (the sample gate hangs past the set tap, note on TDC samples taken after the ring turns forward). The runs of the table below had an earlier form, a dummy copy of the sample gate on `stop` and `stop_d5`.
 - Every TDC bench drives both pins through `tdcbench.pin_drivers` (the same buffer behind 50 Ohm on a quiet source of its own), and the model bench puts the same buffer after its divider.
 
 The loop bench prints `tin_offset`, the static offset of the lock point: the Tin of the run that holds the phase step (the settling run in the two-run form) less the model's replay from the same start with an exact lock point, averaged over the logic's cycles 16 to 24, in units of Ts. A goal holds it within ±0.004 Ts at every corner.

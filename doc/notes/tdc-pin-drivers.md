@@ -9,7 +9,7 @@ Start and Stop reach the mode latch through identical paths, and both pins are d
 | Model bench TDC runs | buffer behind 50 Ohm from the reference source | buffer after the transistor divider |
 | Loop bench divider fit | | buffer after the transistor divider, unloaded |
 
-Inside `tdc_latch` Start drives the first inverter of its delay line and one input of the sample pulse gate, a 2-fin NAND whose other input is `start_d5`. Stop drives the first inverter of its own line and a dummy copy of that NAND on `stop` and `stop_d5`, whose output `stop_load` goes nowhere. Both pins and both fifth taps therefore carry the same gates. The dummy replaces a 1-fin inverter that loaded `stop_d5` only.
+Inside `tdc_latch` each pin drives only the first inverter of its own delay line. The sample pulse gate hangs on `start_d12` and `start_d17`, past the set tap, and a dummy inverter on `stop_d11` carries the load that the first sample-delay stage puts on `start_d11`, so the two lines carry the same loads up to their set and reset taps (the note on TDC samples taken after the ring turns forward). The figures below were taken with an earlier form, in which the sample gate hung on Start and `start_d5` and a dummy copy of it on Stop and `stop_d5`.
 
 In a TDC bench the two buffers sit on their own source (`vpins`), so that the TDC's supply current stays its own. In the rejection bench that source stays quiet at the nominal voltage while the TDC takes the ripple. On the rippled supply the two buffers' delays would differ by the ripple's change over Tin, an error in Tin made before the TDC that no TDC can reject.
 
