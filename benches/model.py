@@ -13,9 +13,11 @@ import model.converter
 import model.logic
 import model.loop
 import model.noise
+import model.oscillator
 from benchlib import dcotune
 from benchlib import isf
 from benchlib import measure
+from benchlib import ringsupply
 from benchlib import spicerun
 from benchlib import stagenoise
 from benchlib import tdcbench
@@ -61,6 +63,9 @@ NOISE_POINTS = 10
 NOISE_LOW = 1e3
 NOISE_HIGH = 1e9
 NOISE_PER_DECADE = 10
+NOISE_INSTANCES = ("xstage", "xload")
+FLICKER_SOURCE = "1overf"
+FOM_OFFSET = 1e6
 
 # At ff the operating points with the input near a rail need more than the default 100 iterations
 NOISE_ITERATIONS = 1000
@@ -175,18 +180,22 @@ def band_step(frequencies, band):
 
 # Free-running oscillator and DC current
 def oscillator_deck(band, fine, sources, stop):
+    """The DCO with its spine loads; its ring stages draw from Vring and its buffers from Vdco."""
     nodes = " ".join(f"v(xdco.ring{index})" for index in range(1, STAGES + 1))
+    ring = ringsupply.split((spicerun.SPICE / "dco.sp").read_text(), STAGES)
     return f"""
+{ring}
 Vdco vdd_dco 0 {{vdd}}
+Vring vdd_ring 0 {{vdd}}
 Vload vdd_load 0 {{vdd}}
-xdco {dcotune.dco_ports()} clk_spine clk_div vdd_dco 0 dco
+xdco {dcotune.dco_ports()} clk_spine clk_div vdd_dco 0 vdd_ring {ringsupply.SUBCIRCUIT}
 {KICK_LOADS.strip()}
 {code_sources(band, fine)}
 {dcotune.duty_ties("vdd_dco")}
 {sources}
 .ic v(xdco.ring1)=0 v(xdco.ring2)={{vdd}} v(xdco.ring3)=0 v(xdco.ring4)={{vdd}}
 .option method=trap
-{spicerun.control(f"tran 1p {stop:.6e} 0 {KICK_STEP} uic", f"wrdata oscillator.txt v(clk_spine) {nodes}")}
+{spicerun.control(f"tran 1p {stop:.6e} 0 {KICK_STEP} uic", f"wrdata oscillator.txt v(clk_spine) {nodes} i(Vring)")}
 """
 
 
@@ -196,19 +205,19 @@ def free_body(band, fine):
 
 
 def read_oscillator(folder, vdd):
-    time_axis, waves = spicerun.read_table(folder / "oscillator.txt", columns=1 + STAGES)
+    time_axis, waves = spicerun.read_table(folder / "oscillator.txt", columns=2 + STAGES)
     level = vdd / 2
-    clock, ring = waves[0], waves[1:]
+    clock, ring, current = waves[0], waves[1:-1], waves[-1]
     kicked = ring[int(KICKED_NODE[-1]) - 1]
     return (time_axis, measure.crossings(time_axis, clock, level, "rise"),
             measure.crossings(time_axis, clock, level, "fall"), measure.crossings(time_axis, kicked, level, "rise"),
-            ring)
+            ring, current)
 
 
 def read_free(folder, vdd):
-    """Free-running frequency and noise bias points from the stretch before the current steps, and the DC sensitivity
-    from the current steps."""
-    time_axis, rises, _, kicked_rises, ring = read_oscillator(folder, vdd)
+    """Free-running frequency, ring current and noise bias points from the stretch before the current steps, and the
+    DC sensitivity from the current steps."""
+    time_axis, rises, _, kicked_rises, ring, current = read_oscillator(folder, vdd)
     free = isf.window_frequency(rises, FREE_LEAD / 2, FREE_LEAD)
     period = 1.0 / free
     dc, residual = isf.dc_sensitivity(rises, FREE_LEAD, DC_HOLD_PERIODS / TARGET, DC_LEVELS, DC_CURRENT,
@@ -223,7 +232,11 @@ def read_free(folder, vdd):
     bias = stagenoise.bias_points(time_axis, driving, kicked, before[-1], period, NOISE_POINTS)
     say(f"free-running at {free / 1e9:.5f} GHz; d(omega)/dI {dc:.4g} rad/C from {DC_LEVELS} levels of "
         f"+-{DC_CURRENT * 1e6:.0f} uA, worst period residual {residual * 1e15:.2f} fs")
-    return free, dc, bias
+
+    # Average the ring's own supply current over the whole periods of the same stretch
+    ring_current = ringsupply.mean_current(time_axis, -current, rises, FREE_LEAD / 2, FREE_LEAD - DC_RAMP)
+    say(f"ring stages draw {ring_current * 1e3:.4f} mA, buffers and adjuster left out")
+    return free, dc, bias, ring_current
 
 
 # Impulse sensitivity
@@ -243,7 +256,7 @@ def kick_body(band, fine, frequency):
 def read_kicks(folder, frequency, vdd):
     """Phase and ISF of each kick, read from the output's edges, which the kick reaches only through the buffer."""
     _, centres, charges, end = kick_plan(frequency)
-    _, rises, falls, kicked_rises, _ = read_oscillator(folder, vdd)
+    _, rises, falls, kicked_rises, _, _ = read_oscillator(folder, vdd)
     period = 1.0 / isf.window_frequency(rises, FIRST_KICK / 2, centres[0])
     steps, residuals = isf.phase_steps([rises, falls], centres, period, KICK_SETTLE * period, begin=FIRST_KICK / 2,
                                        end=end)
@@ -266,17 +279,23 @@ def read_kicks(folder, frequency, vdd):
 
 
 # Stage noise
-def noise_body(band, fine, inputs, outputs, shunt=NOISE_SHUNTS[0]):
+def device_names(devices):
+    return [f"{instance}.{device}" for instance in NOISE_INSTANCES for device in devices]
+
+
+def noise_body(band, fine, inputs, outputs, devices, shunt=NOISE_SHUNTS[0]):
     """One stage loaded by the next, its output held by a source whose current is the noise, and a .noise at
-    each bias point."""
+    each bias point, which also gives every device's own flicker contribution."""
     ports = " ".join(dcotune.line_names())
+    flicker = " ".join(f"onoise_n.{name}_{FLICKER_SOURCE}" for name in device_names(devices))
     commands = []
     for index, (level_in, level_out) in enumerate(zip(inputs, outputs)):
         commands += [f"alter Vin dc = {level_in:.6f}",
                      f"alter Vhold dc = {level_out:.6f}",
-                     f"noise v(sense) Vin dec {NOISE_PER_DECADE} {NOISE_LOW:g} {NOISE_HIGH:g}",
+                     f"noise v(sense) Vin dec {NOISE_PER_DECADE} {NOISE_LOW:g} {NOISE_HIGH:g} 1",
                      f"setplot noise{2 * index + 1}",
-                     f"wrdata point{index}.txt onoise_spectrum"]
+                     f"wrdata point{index}.txt onoise_spectrum",
+                     f"wrdata flicker{index}.txt {flicker}"]
     return f"""
 Vsupply vdd 0 {{vdd}}
 {code_sources(band, fine)}
@@ -292,36 +311,46 @@ Hsense sense 0 Vhold 1
 
 
 def stage_noise(band, fine, inputs, outputs):
-    """White and flicker noise at each bias point, from the first shunt whose deck runs through and whose points
-    hold no outlier; the bench fails when none does."""
+    """White and flicker noise at each bias point and the flicker of each device, from the first shunt whose deck
+    runs through and whose points hold no outlier; the bench fails when none does."""
+    devices = stagenoise.stage_devices(spicerun.netlist().read_text(), "dco_stage")
     for attempt, shunt in enumerate(NOISE_SHUNTS):
         name = "noise" if attempt == 0 else f"noise_shunt{attempt}"
         try:
             folder = simulate(name, "DCO stage noise at the bias points",
-                              noise_body(band, fine, inputs, outputs, shunt), [])
+                              noise_body(band, fine, inputs, outputs, devices, shunt), [])
         except spicerun.SimError:
             # ngspice's own words are kept in the deck's log, not printed, as the sign-off reads a bench's lines
             say(f"stage noise deck with a {shunt:g} ohm shunt on every node stopped; its log is {name}/{name}.log")
             continue
-        white, flicker = read_noise(folder, NOISE_POINTS)
+        white, flicker, by_device = read_noise(folder, NOISE_POINTS, device_names(devices))
         bad = stagenoise.outliers(white)
         if not bad:
             if attempt:
                 say(f"stage noise taken with a {shunt:g} ohm shunt on every node")
-            return white, flicker
+            return white, flicker, by_device
         say(f"stage noise with a {shunt:g} ohm shunt: bias points {bad} read more than "
             f"{stagenoise.OUTLIER_FACTOR:g} times the median white noise")
     raise spicerun.SimError(f"the stage noise deck gave no usable bias points with any of the shunts {NOISE_SHUNTS}")
 
 
-def read_noise(folder, count):
-    white, flicker = [], []
+def read_noise(folder, count, names):
+    """The stage's white and flicker at each bias point, and the devices whose own flicker counts."""
+    white, flicker, devices, spreads = [], [], [], []
     for index in range(count):
         frequency, (density,) = spicerun.read_table(folder / f"point{index}.txt", columns=1)
         fitted = stagenoise.fit(frequency, density ** 2, NOISE_LOW, NOISE_HIGH)
         white.append(fitted[0])
         flicker.append(fitted[1])
-    return white, flicker
+        device_frequency, densities = spicerun.read_table(folder / f"flicker{index}.txt", columns=len(names))
+        if not np.array_equal(device_frequency, frequency):
+            raise measure.MeasureError(f"bias point {index}: the devices' flicker and the stage's noise were taken "
+                                       "at different frequencies")
+        found, spread = stagenoise.device_flicker(frequency, np.square(densities), NOISE_LOW)
+        devices.append(found)
+        spreads.append(spread)
+    kept = stagenoise.significant_devices(names, devices, spreads)
+    return white, flicker, [model.params.FlickerDevice(name=name, flicker=values) for name, values in kept]
 
 
 # TDC with the loop's pin drivers
@@ -511,7 +540,7 @@ def oscillator_runs(vdd):
         free_run = pool.submit(simulate, "free", "DCO free-running and DC current steps", free_body(code.band, fine),
                                KICK_LEVELS)
         band_gain, sensitivity = gains(code, vdd)
-        free, dc, (noise_phases, inputs, outputs) = read_free(free_run.result(), vdd)
+        free, dc, (noise_phases, inputs, outputs), ring_current = read_free(free_run.result(), vdd)
 
     # Plan the kicks on the free-running frequency; run the stage noise beside them
     say(f"kick transient with {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC; stage noise at {NOISE_POINTS} bias points")
@@ -519,11 +548,14 @@ def oscillator_runs(vdd):
         noise = pool.submit(stage_noise, code.band, fine, inputs, outputs)
         phases, values = read_kicks(simulate("kicks", "DCO charge kicks", kick_body(code.band, fine, free),
                                              KICK_LEVELS), free, vdd)
-        white, flicker = noise.result()
-    return model.Oscillator(
+        white, flicker, devices = noise.result()
+    say(f"flicker from {len(devices)} devices: {', '.join(device.name for device in devices)}")
+    oscillator = model.Oscillator(
         frequency=TARGET, band=code.band, fine=code.fine, fine_gain=code.fine_gain, band_gain=band_gain,
         supply_sensitivity=sensitivity, stages=STAGES, isf_phase=phases.tolist(), isf=values.tolist(), isf_dc=dc,
-        noise_phase=noise_phases.tolist(), noise_white=list(white), noise_flicker=list(flicker))
+        noise_phase=noise_phases.tolist(), noise_white=list(white), noise_flicker=list(flicker),
+        flicker_devices=devices)
+    return oscillator, ring_current
 
 
 def converter_fit(runs, coefficient):
@@ -551,7 +583,7 @@ def main():
     say(f"block runs at {settings['corner']}, {vdd:.3f} V, {settings['temp']:g} C")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         tdc = pool.submit(converter_runs, vdd)
-        oscillator = oscillator_runs(vdd)
+        oscillator, ring_current = oscillator_runs(vdd)
         runs, coefficient = tdc.result()
     converter, divider, code, scale = converter_fit(runs, coefficient)
     say(f"simulations done after {spicerun.cpu_minutes():.1f} CPU minutes")
@@ -571,6 +603,14 @@ def main():
     # Run the model
     settle = model.loop.settle_time(corner, 0.04)
     jitter = model.noise.jitter(corner)
+
+    # Free-running DCO: the devices' flicker terms and the figure of merit of the ring alone
+    terms = model.oscillator.flicker_terms(oscillator)
+    total = sum(terms.values())
+    say("flicker terms: " + ", ".join(f"{name} {value / total:.1%}" for name, value in
+                                      sorted(terms.items(), key=lambda item: -item[1])))
+    single_sideband = float(model.oscillator.single_sideband(oscillator, FOM_OFFSET))
+    merit = model.oscillator.figure_of_merit(single_sideband, ring_current * vdd, oscillator.frequency, FOM_OFFSET)
 
     # Deterministic jitter of noiseless runs in lock, with and without the trim's masked cycles and Dtarget steps
     say(f"noiseless runs of {model.loop.JITTER_CYCLES} cycles in lock with the trim on and off")
@@ -603,6 +643,10 @@ def main():
     spicerun.figure("isf_dc", oscillator.isf_dc)
     spicerun.figure("noise_white_max", max(oscillator.noise_white))
     spicerun.figure("noise_flicker_max", max(oscillator.noise_flicker))
+    spicerun.figure("dco_flicker_corner_khz", model.oscillator.flicker_corner(oscillator) / 1e3)
+    spicerun.figure("dco_l1mhz_dbc", single_sideband)
+    spicerun.figure("dco_ring_current_ma", ring_current * 1e3)
+    spicerun.figure("dco_fom_dbc", merit)
     spicerun.figure("tst_forward_ps", converter.forward_state_time * 1e12)
     spicerun.figure("tst_backward_ps", converter.backward_state_time * 1e12)
     spicerun.figure("tst_ps", state_time * 1e12)

@@ -1,5 +1,6 @@
 # Oscillator stage noise at the cycle's bias points
 import math
+import re
 
 import numpy as np
 
@@ -11,6 +12,11 @@ FIT_TOLERANCE = 0.25
 # A bias point whose white noise is this many times the median of all points is taken for a bad operating point:
 # the points of one cycle spread by a factor of about 3, and a device node left at 4e16 V read 3e4 times the median
 OUTLIER_FACTOR = 100.0
+# Each device's flicker is read from its own 1/f contribution below this frequency, where every transfer is flat
+FLICKER_HIGH = 1e6
+# Devices whose flicker stays below this share of the stage's largest are left out: together they stay far below
+# the model's tolerance on the devices' sum
+DEVICE_SHARE = 1e-6
 
 
 def bias_points(time, stage_in, stage_out, reference, period, count):
@@ -62,3 +68,54 @@ def outliers(white, factor=OUTLIER_FACTOR):
     if factor <= 1:
         raise measure.MeasureError("the outlier factor must exceed 1")
     return [int(index) for index in np.flatnonzero(values > factor * np.median(values))]
+
+
+def stage_devices(netlist, cell):
+    """Names (lower case) of the FinFET instances in one subcircuit of a netlist, in netlist order."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", netlist)
+    if not found:
+        raise measure.MeasureError(f"the netlist holds no subcircuit {cell}")
+    names = [line.split()[0].lower() for line in found.group(0).splitlines()[1:] if line[:1] in "Nn"]
+    if not names:
+        raise measure.MeasureError(f"subcircuit {cell} holds no FinFET")
+    return names
+
+
+def device_flicker(frequency, densities, low=FIT_LOW, high=FLICKER_HIGH):
+    """Flicker coefficient K = f S(f) of each device's 1/f density (one row a device), averaged from low to high,
+    and its largest departure from that mean as a share of it."""
+    frequency = np.asarray(frequency, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if frequency.ndim != 1 or densities.ndim != 2 or densities.shape[1] != frequency.size:
+        raise measure.MeasureError("each device needs one flicker density at every frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(densities))) or np.any(densities < 0):
+        raise measure.MeasureError("a device's flicker density is not a finite, non-negative number")
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 4:
+        raise measure.MeasureError(f"fewer than four noise points between {low:g} and {high:g} Hz")
+    scaled = densities[:, inside] * frequency[inside]
+    flicker = scaled.mean(axis=1)
+    spread = np.max(np.abs(scaled - flicker[:, None]), axis=1) / np.where(flicker > 0, flicker, 1.0)
+    return flicker, np.where(flicker > 0, spread, 0.0)
+
+
+def significant_devices(names, flicker, spread, share=DEVICE_SHARE, tolerance=FIT_TOLERANCE):
+    """(name, flicker at each bias point) of the devices whose flicker reaches `share` of the stage's largest at
+    some bias point; flicker and spread hold one row a bias point and one column a device. A kept device whose
+    density is not 1/f fails."""
+    flicker = np.asarray(flicker, dtype=float)
+    spread = np.asarray(spread, dtype=float)
+    if flicker.ndim != 2 or flicker.shape[1] != len(names) or spread.shape != flicker.shape:
+        raise measure.MeasureError("the flicker table needs one column a device and one row a bias point")
+    largest = float(flicker.sum(axis=1).max())
+    if not largest > 0:
+        raise measure.MeasureError("no device gave any flicker noise")
+    kept = []
+    for column, name in enumerate(names):
+        if flicker[:, column].max() < share * largest:
+            continue
+        if spread[:, column].max() > tolerance:
+            raise measure.MeasureError(f"the flicker of {name} departs from 1/f by "
+                                       f"{spread[:, column].max():.0%} below {FLICKER_HIGH:g} Hz")
+        kept.append((name, [float(value) for value in flicker[:, column]]))
+    return kept

@@ -1,4 +1,6 @@
 # Ring DCO
+import math
+
 import numpy as np
 
 from .params import FitError, period_mean
@@ -38,25 +40,62 @@ def thermal_coefficient(oscillator):
     return oscillator.stages * period_mean(oscillator.isf_phase, isf ** 2 * white)
 
 
-def flicker_coefficient(oscillator):
-    """stages * (mean_x(g sqrt(K)))^2, in rad^2 Hz^2: S_phi(f) = this / f / (2 pi f)^2."""
+def flicker_terms(oscillator):
+    """Each device's share of the flicker coefficient, stages * (mean_x(g sqrt(K_device)))^2 in rad^2 Hz^2.
+
+    A device's flicker is slow, so over a cycle it acts as one current scaled by sqrt(K_device(x)), and the
+    phase takes its mean through the ISF. The devices are independent, so their terms add as powers. Summing
+    their K first would let the pull-down's lobe of the ISF cancel the pull-up's."""
+    if oscillator.flicker_devices is None:
+        raise FitError("the corner gives the stage's flicker only as one total, not by device")
     isf = np.asarray(oscillator.isf, dtype=float)
-    flicker = on_isf_phases(oscillator, oscillator.noise_flicker)
-    return oscillator.stages * period_mean(oscillator.isf_phase, isf * np.sqrt(flicker)) ** 2
+    terms = {}
+    for device in oscillator.flicker_devices:
+        flicker = on_isf_phases(oscillator, device.flicker)
+        terms[device.name] = oscillator.stages * period_mean(oscillator.isf_phase, isf * np.sqrt(flicker)) ** 2
+    return terms
+
+
+def flicker_coefficient(oscillator):
+    """Sum of the devices' flicker terms, in rad^2 Hz^2: S_phi(f) = this / f / (2 pi f)^2."""
+    return float(sum(flicker_terms(oscillator).values()))
+
+
+def flicker_corner(oscillator):
+    """Offset in Hz where the flicker term meets the thermal one, the 1/f^3 corner."""
+    thermal = thermal_coefficient(oscillator)
+    if not thermal > 0:
+        raise FitError("the oscillator has no thermal noise, so its 1/f^3 corner is undefined")
+    return flicker_coefficient(oscillator) / thermal
 
 
 def phase_noise(oscillator, offset):
     """Free-running phase noise by source at offset frequencies, S_phi one-sided in rad^2/Hz (L(f) = S_phi/2).
 
     A current i at phase x moves the phase at g(x) i, so white noise gives a phase random walk set by the mean
-    of g^2 S_white over the period, and slow flicker noise only sees the mean of g sqrt(K). The five stage
-    outputs are independent and add."""
+    of g^2 S_white over the period, whichever device makes it. Slow flicker noise of each device sees only the
+    mean of g sqrt(K_device). The five stage outputs are independent and add."""
     offset = np.asarray(offset, dtype=float)
     if np.any(offset <= 0):
         raise FitError("offset frequencies must be positive")
     radians = (2 * np.pi * offset) ** 2
     return {"thermal": thermal_coefficient(oscillator) / radians,
             "flicker": flicker_coefficient(oscillator) / offset / radians}
+
+
+def single_sideband(oscillator, offset):
+    """Free-running L(f) in dBc/Hz, thermal and flicker together."""
+    noise = phase_noise(oscillator, offset)
+    return 10 * np.log10((noise["thermal"] + noise["flicker"]) / 2)
+
+
+def figure_of_merit(single_sideband_dbc, power, frequency, offset):
+    """FoM = L(offset) + 10 log10(P / 1 mW) - 20 log10(f0 / offset), in dBc/Hz."""
+    if not power > 0 or not frequency > 0 or not offset > 0:
+        raise FitError("the power, the frequency and the offset must be positive")
+    if not math.isfinite(single_sideband_dbc):
+        raise FitError("the phase noise is not finite")
+    return single_sideband_dbc + 10 * math.log10(power / 1e-3) - 20 * math.log10(frequency / offset)
 
 
 def time_noise(oscillator, offset):

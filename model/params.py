@@ -14,6 +14,8 @@ ISF_TOLERANCE = 0.30
 # The kicks resolve the ISF's period mean only to a few per cent of its rms (7 % of fit residual a kick over 24 kicks
 # at ff), so a mean and a DC value that both lie below this share of the rms are compared against it instead
 ISF_RESOLUTION = 0.10
+FLICKER_SUM_TOLERANCE = 0.05
+FLICKER_SUM_FLOOR = 1e-3
 RATIO_MIN = 8
 RATIO_MAX = 16
 KP_BITS = 12
@@ -25,6 +27,13 @@ FINE_TOP = 127
 
 class FitError(ValueError):
     pass
+
+
+@dataclasses.dataclass
+class FlickerDevice:
+    """One device's flicker at the noise bias points: K in A^2 of its output noise current S(f) = K/f."""
+    name: str
+    flicker: list[float]
 
 
 @dataclasses.dataclass
@@ -42,6 +51,7 @@ class Oscillator:
     noise_phase: list[float]
     noise_white: list[float]
     noise_flicker: list[float]
+    flicker_devices: list[FlickerDevice] | None = None
 
 
 @dataclasses.dataclass
@@ -136,6 +146,10 @@ def _convert(kind, value, where):
         kind = next(member for member in kind.__args__ if member is not type(None))
     if dataclasses.is_dataclass(kind):
         return _build(kind, value, where)
+    if getattr(kind, "__origin__", None) is list and dataclasses.is_dataclass(kind.__args__[0]):
+        if not isinstance(value, list):
+            raise FitError(f"{where}: expected a list")
+        return [_build(kind.__args__[0], item, f"{where}[{index}]") for index, item in enumerate(value)]
     if kind is str:
         if not isinstance(value, str):
             raise FitError(f"{where}: expected a string")
@@ -246,6 +260,8 @@ def validate(corner):
         _finite(values, f"oscillator.{name}")
         if np.any(values < 0):
             raise FitError(f"oscillator.{name} holds a negative noise density")
+    if oscillator.flicker_devices is not None:
+        validate_flicker_devices(oscillator)
 
     # check converter
     for name in ("forward_state_time", "backward_state_time"):
@@ -281,6 +297,33 @@ def validate(corner):
     if corner.bands is not None:
         validate_bands(corner.bands)
     return corner
+
+
+def validate_flicker_devices(oscillator):
+    """Raise FitError unless the devices are named once each and their flicker adds up to the stage's own."""
+    devices = oscillator.flicker_devices
+    count = len(oscillator.noise_phase)
+    names = [device.name for device in devices]
+    if any(not name for name in names) or len(set(names)) != len(names):
+        raise FitError("oscillator.flicker_devices: every device needs a name of its own")
+    table = np.zeros((len(devices), count))
+    for row, device in enumerate(devices):
+        where = f"oscillator.flicker_devices[{device.name}]"
+        if len(device.flicker) != count:
+            raise FitError(f"{where} has {len(device.flicker)} bias points, noise_phase has {count}")
+        _finite(device.flicker, where)
+        if np.any(np.asarray(device.flicker) < 0):
+            raise FitError(f"{where} holds a negative flicker coefficient")
+        table[row] = device.flicker
+
+    # Compare with the stage's flicker at each point, with a floor for the points where it nearly vanishes
+    total = np.asarray(oscillator.noise_flicker, dtype=float)
+    allowed = FLICKER_SUM_TOLERANCE * total + FLICKER_SUM_FLOOR * float(np.max(total, initial=0.0))
+    summed = table.sum(axis=0)
+    if np.any(np.abs(summed - total) > allowed):
+        point = int(np.argmax(np.abs(summed - total) - allowed))
+        raise FitError(f"the devices' flicker adds up to {summed[point]:.3g} A^2 at bias point {point}, "
+                       f"not to the stage's {total[point]:.3g} A^2")
 
 
 def validate_bands(bands):

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.params import Converter, Corner, Divider, FitError, Logic, Oscillator, period_mean, validate
+from model.params import (Converter, Corner, Divider, FitError, FlickerDevice, Logic, Oscillator, period_mean,
+                          validate)
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_corner.json"
 
@@ -18,7 +19,8 @@ def worked_corner():
     phases = list(np.linspace(0, 2 * np.pi, 16, endpoint=False))
     oscillator = Oscillator(frequency=4.0e9, band=32, fine=64.0, fine_gain=0.0025, band_gain=0.02,
                             supply_sensitivity=1.8, stages=5, isf_phase=phases, isf=[3e13] * 16, isf_dc=3e13,
-                            noise_phase=[0.0, math.pi], noise_white=[1e-23, 1e-23], noise_flicker=[1e-15, 1e-15])
+                            noise_phase=[0.0, math.pi], noise_white=[1e-23, 1e-23], noise_flicker=[1e-15, 1e-15],
+                            flicker_devices=[FlickerDevice(name="xstage.nmnb", flicker=[1e-15, 1e-15])])
     converter = Converter(forward_state_time=33.1e-12, backward_state_time=33.1e-12, path_offset=0.0,
                           skew=[0.0] * 22, supply_coefficient=-2.6)
     return Corner(name="worked", vdd=0.7, reference_period=4e-9, oscillator=oscillator, converter=converter,
@@ -33,6 +35,7 @@ def test_round_trip(tmp_path):
     again = Corner.from_json(path)
     assert again == corner
     assert isinstance(again.oscillator, Oscillator) and isinstance(again.logic.kp, int)
+    assert isinstance(again.oscillator.flicker_devices[0], FlickerDevice)
     validate(again)
 
 
@@ -48,6 +51,9 @@ def test_case_file_is_valid():
     lambda data: data["oscillator"].update(isf="flat"),
     lambda data: data.update(vdd=True),
     lambda data: data.update(oscillator=[1, 2]),
+    lambda data: data["oscillator"].update(flicker_devices={"name": "xstage.nmnb"}),
+    lambda data: data["oscillator"]["flicker_devices"][0].pop("name"),
+    lambda data: data["oscillator"]["flicker_devices"][0].update(flicker="1e-15"),
 ])
 def test_garbled_json_fails(tmp_path, change):
     data = json.loads(json.dumps(worked_corner().to_dict()))
@@ -172,3 +178,48 @@ def test_period_mean():
     assert period_mean([0.0, np.pi / 2], [2.0, 0.0]) == pytest.approx(1.0)
     assert period_mean([0.0, np.pi / 2, np.pi], [3.0, 0.0, 0.0]) == pytest.approx(1.125)
     assert period_mean([np.pi / 2, 0.0], [0.0, 2.0]) == pytest.approx(1.0)
+
+
+def test_flicker_devices_are_optional_in_json(tmp_path):
+    """A corner without devices loads and validates as None; the model refuses its flicker later."""
+    data = worked_corner().to_dict()
+    del data["oscillator"]["flicker_devices"]
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(data))
+    assert validate(Corner.from_json(path)).oscillator.flicker_devices is None
+
+
+def devices_corner(*devices):
+    corner = worked_corner()
+    corner.oscillator.flicker_devices = [FlickerDevice(name=name, flicker=values) for name, values in devices]
+    return corner
+
+
+def test_flicker_devices_must_add_up_to_the_stage():
+    """The devices must give the stage's 1e-15 at each point within 5 %, plus 1e-3 of the largest point."""
+    print("params: the devices' flicker against the stage's total", flush=True)
+    validate(devices_corner(("xstage.nmpb", [6e-16, 0.0]), ("xstage.nmnb", [4e-16, 1e-15])))
+    validate(devices_corner(("xstage.nmpb", [1.0e-15, 1.0e-15 * 1.05])))
+    validate(devices_corner(("xstage.nmpb", [1.0e-15, 1.0e-15 * 0.95])))
+    for values in ([1.0e-15, 1.0e-15 * 1.052], [1.0e-15 * 0.948, 1.0e-15], [5e-16, 5e-16], [2e-15, 2e-15]):
+        with pytest.raises(FitError, match="adds up"):
+            validate(devices_corner(("xstage.nmpb", values)))
+
+    # A device left out is found whichever it is
+    with pytest.raises(FitError, match="adds up"):
+        validate(devices_corner(("xstage.nmpb", [6e-16, 0.0])))
+    with pytest.raises(FitError, match="adds up"):
+        validate(devices_corner(("xstage.nmnb", [4e-16, 1e-15])))
+
+
+@pytest.mark.parametrize("devices", [
+    [("xstage.nmpb", [1e-15])],
+    [("xstage.nmpb", [1e-15, 1e-15, 0.0])],
+    [("xstage.nmpb", [1.1e-15, -1e-16])],
+    [("xstage.nmpb", [1e-15, float("nan")])],
+    [("xstage.nmpb", [5e-16, 5e-16]), ("xstage.nmpb", [5e-16, 5e-16])],
+    [("", [1e-15, 1e-15])],
+])
+def test_garbled_flicker_devices_fail(devices):
+    with pytest.raises(FitError):
+        validate(devices_corner(*devices))
