@@ -67,9 +67,14 @@ def test_kick_plan_spreads_alternating_kicks_over_the_period():
 
 def test_noise_body_reads_each_spectrum_from_its_own_plot():
     print("checking the noise deck's plot numbering")
-    text = bench.noise_body(39, 65, [0.1, 0.2, 0.3], [0.6, 0.5, 0.4])
+    text = bench.noise_body(39, 65, [0.1, 0.2, 0.3], [0.6, 0.5, 0.4], ["nmpb", "nmnb"])
     plots = re.findall(r"setplot noise(\d+)", text)
     assert plots == ["1", "3", "5"]
+    assert re.findall(r"noise v\(sense\) Vin dec \S+ \S+ \S+ (\d+)", text) == ["1", "1", "1"]
+    flicker = re.findall(r"wrdata flicker(\d)\.txt (.*)", text)
+    assert [index for index, _ in flicker] == ["0", "1", "2"]
+    assert flicker[0][1].split() == ["onoise_n.xstage.nmpb_1overf", "onoise_n.xstage.nmnb_1overf",
+                                     "onoise_n.xload.nmpb_1overf", "onoise_n.xload.nmnb_1overf"]
     assert re.findall(r"alter Vin dc = (\S+)", text) == ["0.100000", "0.200000", "0.300000"]
     assert re.findall(r"alter Vhold dc = (\S+)", text) == ["0.600000", "0.500000", "0.400000"]
     assert "klu" not in text.lower()
@@ -112,10 +117,12 @@ def write_waves(path, time, waves):
 
 
 def ring_waves(time, phase):
-    """clk_spine and the five ring nodes of an ideal oscillator; ring3 rises where the phase is a whole turn."""
+    """clk_spine and the five ring nodes of an ideal oscillator, ring3 rising where the phase is a whole turn, and
+    the ring's supply current, 3.8 mA drawn with a ripple at twice the frequency."""
     clock = 0.35 * (1 + np.sin(phase - 0.4))
     ring = [0.35 * (1 + np.sin(phase + 2 * np.pi * (3 - index) * 2 / 5)) for index in range(1, 6)]
-    return [clock] + ring
+    current = -3.8e-3 - 1.5e-3 * np.sin(2 * phase + 0.3)
+    return [clock] + ring + [current]
 
 
 def test_read_free_gives_the_dc_sensitivity_and_bias_points(tmp_path):
@@ -132,7 +139,8 @@ def test_read_free_gives_the_dc_sensitivity_and_bias_points(tmp_path):
     folder = tmp_path / "free"
     folder.mkdir()
     write_waves(folder / "oscillator.txt", time, ring_waves(time, phase))
-    free, dc, (phases, inputs, outputs) = bench.read_free(folder, 0.7)
+    free, dc, (phases, inputs, outputs), ring_current = bench.read_free(folder, 0.7)
+    assert ring_current == pytest.approx(3.8e-3, rel=2e-3)
     assert free == pytest.approx(frequency - 3e5 * (1 - np.exp(-1.9e-9 / 3e-9)), rel=2e-5)
     assert dc == pytest.approx(sensitivity, rel=0.03)
     assert phases.size == bench.NOISE_POINTS
@@ -140,7 +148,7 @@ def test_read_free_gives_the_dc_sensitivity_and_bias_points(tmp_path):
     assert outputs[bench.NOISE_POINTS // 4] == pytest.approx(0.7, abs=0.02)
 
     # A missing vector fails
-    write_waves(folder / "oscillator.txt", time, ring_waves(time, phase)[:5])
+    write_waves(folder / "oscillator.txt", time, ring_waves(time, phase)[:6])
     with pytest.raises(spicerun.SimError):
         bench.read_free(folder, 0.7)
 
@@ -173,11 +181,13 @@ def test_read_noise_fits_each_point_and_fails_on_a_missing_one(tmp_path):
     for index, (white, flicker) in enumerate([(2e-22, 1e-17), (5e-22, 3e-16)]):
         density = np.sqrt(white + flicker / frequency)
         np.savetxt(tmp_path / f"point{index}.txt", np.column_stack((frequency, density)))
-    white, flicker = bench.read_noise(tmp_path, 2)
+        np.savetxt(tmp_path / f"flicker{index}.txt", np.column_stack((frequency, np.sqrt(flicker / frequency))))
+    white, flicker, devices = bench.read_noise(tmp_path, 2, ["xstage.nmpb"])
     assert white == pytest.approx([2e-22, 5e-22], rel=1e-4)
     assert flicker == pytest.approx([1e-17, 3e-16], rel=1e-4)
+    assert devices[0].flicker == pytest.approx([1e-17, 3e-16], rel=1e-9)
     with pytest.raises(spicerun.SimError):
-        bench.read_noise(tmp_path, 3)
+        bench.read_noise(tmp_path, 3, ["xstage.nmpb"])
     (tmp_path / "point1.txt").write_text("1e3 nan\n")
     with pytest.raises((spicerun.SimError, measure.MeasureError)):
-        bench.read_noise(tmp_path, 2)
+        bench.read_noise(tmp_path, 2, ["xstage.nmpb"])
