@@ -7,16 +7,16 @@ The model bench now prints the DCO's free-running L(1 MHz) from the model (`dco_
 
 (`dco_fom_dbc`), with P the ring current times vdd and f0 = 4.0 GHz. The current is taken in the free-running deck. The bench builds a copy of the `dco` subcircuit whose five `dco_stage` instances draw from a pin of their own, so the duty adjuster, the spine driver and the divider buffer are left out. The charge that the ring stages put on those buffers' inputs is part of the ring's current. The current is averaged over the whole periods between 1.25 ns and 2.45 ns, before the DC current steps. Splitting the supply changed nothing else: the free run kept 3.99847 GHz and 1.04e11 rad/C, and the ISF's rms stayed at 2.34982e12 rad/C.
 
-`signoff sim signoff/pll.toml model --corner tt` on commit 10ccda3 and `--corner ss` on commit e0dd758 (the same bench) gave these figures (model, from transistor runs). ff was not run.
+`signoff sim signoff/pll.toml model --corner tt` on commit 10ccda3, `--corner ss` on commit e0dd758 and `--corner ff` on commit 7cf9b81 (the same bench) gave these figures (model, from transistor runs).
 
-| Figure | tt (0.7 V, 25 °C) | ss (0.665 V, 125 °C) |
-|---|---|---|
-| `dco_ring_current_ma` | 3.857 mA (2.70 mW) | 3.284 mA (2.18 mW) |
-| `dco_l1mhz_dbc` | −98.55 dBc/Hz | −96.83 dBc/Hz |
-| `dco_flicker_corner_khz` | 178 kHz | 100 kHz |
-| `dco_fom_dbc` | −166.3 dBc/Hz | −165.5 dBc/Hz |
+| Figure | tt (0.7 V, 25 °C) | ss (0.665 V, 125 °C) | ff (0.735 V, −40 °C) |
+|---|---|---|---|
+| `dco_ring_current_ma` | 3.857 mA (2.70 mW) | 3.284 mA (2.18 mW) | 4.194 mA (3.08 mW) |
+| `dco_l1mhz_dbc` | −98.55 dBc/Hz | −96.83 dBc/Hz | −99.31 dBc/Hz |
+| `dco_flicker_corner_khz` | 178 kHz | 100 kHz | 342 kHz |
+| `dco_fom_dbc` | −166.3 dBc/Hz | −165.5 dBc/Hz | −166.5 dBc/Hz |
 
-The thermal limit of an inverter ring, 7.33 kT/P·(f0/Δf)², gives a figure of merit of −165.2 dBc/Hz at 25 °C and −163.9 dBc/Hz at 125 °C, so the fit still lies 1.1 dB and 1.5 dB beyond it. The check below finds the model's scaling of the ISF and the noise right, so the difference lies in the white densities that `.noise` gives for the kit's devices, compared with the limit's long-channel noise factor. Those densities were not examined further.
+The thermal limit of an inverter ring, 7.33 kT/P·(f0/Δf)², gives a figure of merit of −165.2 dBc/Hz at 25 °C, −163.9 dBc/Hz at 125 °C and −166.3 dBc/Hz at −40 °C, so the fit lies 1.1 dB and 1.5 dB beyond it at tt and ss and 0.2 dB beyond it at ff. The check below finds the model's scaling of the ISF and the noise right, so the difference lies in the white densities that `.noise` gives for the kit's devices, compared with the limit's long-channel noise factor. Those densities were not examined further.
 
 ## Noisy transient
 The free-running deck of the model bench (DCO at band 40, fine 64, spine loads, same time step of 1 ps, trap) was run with a seeded white current source on ring nodes, `trrandom(2 1p 0 σ 0)`, which holds a Gaussian value for 1 ps, so its one-sided density is 2σ²·1 ps. Every source carried 100 times the stage's white noise averaged over its ten bias points in the tt fit (4.33e-22 A²/Hz), to lift the period jitter well above the simulator's own. The model's prediction for the same stationary sources is a period jitter of

@@ -26,7 +26,7 @@ Same command at tt on commit 10ccda3, against the run of 0951ec7 above (both mod
 
 Ten devices of the stage under test are kept, the base drivers, and both enabled slices (band 40 sets bits 3 and 5) with their enable devices. Their K add up to the stage's fitted flicker within 2e-4 at every point. The base pull-up and pull-down give 28 % and 25 % of the flicker term, slice 5's four devices 38 %, and slice 3's 9 %. The load stage's devices and the idle slices lie below 1e-9 of the largest. The loop suppresses the DCO's noise below its bandwidth, so the jitter moves by 0.005 ps only, but the free-running noise during a droop hold follows the new term.
 
-At ss (`signoff sim signoff/pll.toml model --corner ss` on commit e0dd758, band 63, so all six slices are on) 26 devices are kept. The corner moves from 0.2 Hz (the sign-off of 350ba55, old model) to 100 kHz, the flicker L(1 MHz) from −164.2 to −107.2 dBc/Hz, `jitter_dco_flicker_ps` from 0.0001 to 0.080 and `jitter_ps` from 0.982 to 0.985. ff was not run.
+At ss (`signoff sim signoff/pll.toml model --corner ss` on commit e0dd758, band 63, so all six slices are on) 26 devices are kept. The corner moves from 0.2 Hz (the sign-off of 350ba55, old model) to 100 kHz, the flicker L(1 MHz) from −164.2 to −107.2 dBc/Hz, `jitter_dco_flicker_ps` from 0.0001 to 0.080 and `jitter_ps` from 0.982 to 0.985. At ff (`--corner ff` on commit 7cf9b81, band 19, bits 0, 1 and 4) 14 devices are kept, after the stage deck's usual retry with the 10 Gohm shunt. The corner moves from 2.2 kHz to 342 kHz, the flicker L(1 MHz) from −127.2 to −105.3 dBc/Hz, `jitter_dco_flicker_ps` from 0.008 to 0.101 and `jitter_ps` from 0.625 to 0.633. The ss and ff runs took 8.2 and 8.9 CPU-minutes, against 8.6 and 9.7 in the sign-off of 350ba55.
 
 Ten bias points resolve the term. The same stage deck rerun by hand at 20 and 40 bias points (taken from the same cycle of the tt free run of the sign-off of 350ba55, with that run's ISF) gave corners of 173 kHz and 173 kHz and a flicker L(1 MHz) of −106.8 dBc/Hz at both, against 178 kHz and −106.7 dBc/Hz at ten.
 
