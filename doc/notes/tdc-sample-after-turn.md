@@ -74,4 +74,13 @@ The model bench at tt, `signoff sim signoff/pll.toml model --corner tt`, fits th
 
 The first sample of both TDC runs landed in state 5, inside the readable states 4 to 9, so the bench's start state needs no change.
 
-`tdc_sweep` at ss (`signoff sim signoff/pll.toml tdc_sweep --corner ss`, 3.1 CPU-minutes) gave `max_error_codes` 0.853 (0.669 on 350ba55), `max_position_error_codes` 1 (1) and `counter_misses` 0 (0). Every D was 11 or 12 against an ideal of 11.15, so the worst error is quantisation alone. Its `max_gap_ps` rose from 99.6 to 167.1 ps. The sweep's ring advanced 11.25 to 11.27 states a cycle against the 11.46 that its timing aimed at from the counter-less calibration ring, so the Start phases cover the turn less evenly at ss. The chooser's calibration is not changed here.
+`tdc_sweep` at ss and ff (`signoff sim signoff/pll.toml tdc_sweep --corner ss`, and the same with `ff`), against 350ba55:
+
+| Figure | ss | ss, 350ba55 | ff | ff, 350ba55 |
+|---|---|---|---|---|
+| `max_error_codes` | 0.853 | 0.669 | 0.553 | 0.536 |
+| `max_position_error_codes`, `counter_misses` | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| `max_gap_ps` | 167.1 | 99.6 | 29.7 | 43.7 |
+| `cpu_minutes` | 3.14 | 3.48 | 3.61 | 3.96 |
+
+At ss every D was 11 or 12 against an ideal of 11.15, so the worst error is quantisation alone. The sweep's ring advanced 11.25 to 11.27 states a cycle there, against the 11.46 that its timing aimed at from the counter-less calibration ring, so the Start phases cover the turn less evenly at ss. The chooser's calibration is not changed here.
