@@ -74,9 +74,12 @@ still to come.
        behavioural ring whose Stop the mask blocks, at Tin/Ts 0.43, 0.46 and
        0.49, and checks that every withheld D reads Ts/Tst and that ``lock``
        stays high through every mask; logic bench ``trim_in_lock_tt`` (35
-       trim events in lock, Tin/Ts inside the window across each); the
-       transistor loop runs without the trim until ``stop_mask`` has a pin
-       (``trim``)
+       trim events in lock, Tin/Ts inside the window across each) and
+       ``trim_late_stop_tt`` and ``trim_late_stop_75_tt`` (Tin/Ts 0.52 and
+       0.75); in the ``loop`` bench both transistor runs mask the Stop of
+       cycle 4 through ``stop_mask`` (rows ``trim_masked_stop`` and
+       ``trim_unmasked_stops``) and print the masked cycle's D against
+       Ts/Tst
    * - R6
      - A slow supply drift or a long droop railed a fine range of +-5 %, so the
        band search ran on a live tile clock.
@@ -209,8 +212,10 @@ still to come.
      - moderate
      - The same driver cell and load on both TDC pins, in the loop and in
        every TDC bench; settled mean Tin/Ts within +-0.004 of 0.46.
-     - ``loop`` bench prints the settled mean as ``tin_ratio_mean``; the
-       matched pin drivers are not built yet: ``matched_tdc_pins``
+     - ``loop`` bench ``tin_offset``, the settling run less the model's replay
+       with an exact lock point over cycles 16 to 24, with a goal of
+       +-0.004 Ts at every corner; the same kit buffer drives both TDC pins in
+       ``spice/pll.sp`` and in every TDC bench (``doc/notes/tdc-pin-drivers.md``)
    * - B3
      - Two 100-cycle rejection records take over 80 CPU-minutes each, so the
        rejection bench stays outside the configuration and its binding row is
@@ -275,9 +280,10 @@ still to come.
      - serious
      - Matched TDC pin drivers, the model's TDC fitted with the loop's own
        drivers, agreement judged only on the runs that hold a step.
-     - ``loop`` bench ``model_error_pct`` on the lock and step runs, with the
-       path offset measured with the settling run's pin drivers; row
-       ``model_agreement``
+     - ``loop`` bench ``model_error_pct`` on the settling run, the TDC
+       calibrated with the loop's own pin drivers; the ``model`` bench fits
+       the path offset with the same drivers and the divider's buffered Stop;
+       row ``model_agreement``
    * - P3
      - At the measured rates the planned benches came to over 1,000
        CPU-minutes, over 120 minutes on 8 cores.
@@ -468,7 +474,10 @@ last column names its key in ``signoff/pending``.
        skew term sits about 9 dB low over the jitter band.
      - minor
      - Unshaped skew term with a test against a hand-worked answer.
-     - ``model_tdc_skew``
+     - ``tests/test_model_noise.py`` (``test_skew_with_unity_loop``, a
+       two-valued skew worked by hand); ``model`` bench ``jitter_skew_ps``.
+       The cycle-by-cycle model still reads the skew as an error of each
+       reading: ``model_tdc_skew_time_domain``
    * - M3
      - The TDC ring's own phase noise, first-order shaped and independent of
        Tin in an IRO, is missing from the model (about 0.3 ps at the output
@@ -476,14 +485,20 @@ last column names its key in ``signoff/pending``.
      - serious
      - The model bench measures the ring's impulse sensitivity function and
        ``.noise`` as it does the DCO's, and the model adds the shaped term.
-     - ``model_tdc_ring_noise``
+     - ``model`` bench ``jitter_tdc_ring_ps``, ``ring_isf_rms`` and the ring's
+       phase noise from its own ISF and ``.noise`` at every corner;
+       ``tests/test_model_noise.py`` (``test_ring_white_noise_by_hand``,
+       ``test_ring_flicker_noise_by_hand``, ``test_ring_noise_in_the_loop``)
    * - M4
      - The fitted DCO noise gives a figure of merit of -167 dBc/Hz, 2 dB
        beyond the thermal limit of an inverter ring.
      - minor
      - The model bench prints the ring's supply current and figure of merit,
        and a noisy transient of the ring checks the scaling once.
-     - ``dco_noise_check``
+     - ``model`` bench ``dco_ring_current_ma``, ``dco_l1mhz_dbc`` and
+       ``dco_fom_dbc`` at every corner (``test_figure_of_merit``); a noisy
+       transient of the ring at tt agreed with the model's period spread within
+       its 4 % statistical error (``doc/notes/dco-noise-check.md``)
    * - M5
      - The bandwidth was stated only as the proportional crossover, while the
        closed loop's -3 dB point lies near 11 MHz with 2 dB of peaking.
@@ -515,7 +530,11 @@ last column names its key in ``signoff/pending``.
        opposite lobes (1/f^3 corner at 270 Hz at tt).
      - minor
      - Each device's noise is its own source with its own effective ISF.
-     - ``model_flicker_by_device``
+     - ``model`` bench flicker by device from ``.noise`` contributions, each
+       with its own effective ISF, and ``dco_flicker_corner_khz``;
+       ``tests/test_model_oscillator.py``
+       (``test_flicker_of_two_devices_on_opposite_lobes``); the phase-noise
+       plot by source
    * - M9
      - A 1 % frequency step in the settling form agreed with the model only
        within 17.3 %, against 5.5 % for the bench's 0.5 % step; the run turns
@@ -547,7 +566,8 @@ last column names its key in ``signoff/pending``.
      - serious
      - The static offset, run less the model's replay over cycles 16 to 24,
        within +-0.004 Ts; matched pin drivers for the residual path offset.
-     - ``tin_offset`` and ``matched_tdc_pins``
+     - ``loop`` bench ``tin_offset`` and its goal of +-0.004 Ts at every
+       corner
    * - Q4
      - At 197 s a reference cycle the whole-transistor run needs 79
        CPU-minutes in one serial run, and the rejection bench's records
