@@ -105,7 +105,7 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 
 ## Closed-loop runs
 
-The `loop` bench first measures the blocks at the corner: the band and fractional fine code that put the oscillator at 4.0 GHz with its real loads, its gain a fine code, and the divider's delay. One TDC run at Tin/Ts 0.46, driven as the settling run drives it (Start through the kit reference buffer, Stop from the behavioural divider's bridge), gives the ring's state time from its own node crossings, `Dtarget` = (2 × 0.46 − 1) Ts/Tst as the phase-centring trim sets it, and the path offset between the pins and the ring, which sets where that run locks. The loop gains follow for a 5 MHz bandwidth with a damping of one (`model.logic.loop_gains`). The logic is then compiled with these presets as its register reset values. The block measurements take about 5 CPU-minutes a corner.
+The `loop` bench first measures the blocks at the corner: the band and fractional fine code that put the oscillator at 4.0 GHz with its real loads, its gain a fine code, and the divider's delay. One TDC run at Tin/Ts 0.46, its pins driven as in the loop (both through the kit buffer `BUFx4_ASAP7_75t_R` with the same load, as every TDC bench drives them), gives the ring's state time from its own node crossings, `Dtarget` = (2 × 0.46 − 1) Ts/Tst as the phase-centring trim sets it, and the path offset between the pins and the ring, which sets where that run locks. The loop gains follow for a 5 MHz bandwidth with a damping of one (`model.logic.loop_gains`). The logic is then compiled with these presets as its register reset values. The block measurements take about 5 CPU-minutes a corner.
 
 The specification's primary form, the whole loop on transistors for 24 cycles from 0.03 Ts of phase error, runs at a corner only where those cycles take at most 30 CPU-minutes with time steps that keep the Stop edges within 2 ps of a run with 2 ps steps. Measured on transistors before the duty register bank joined the top level, 24 cycles at 2 ps take 31.8 / 36.1 / 39.0 CPU-minutes at tt / ss / ff (four-cycle runs at each corner, 79.5 / 90.1 / 97.4 CPU-seconds a cycle, and one 24-cycle run at tt), and longer steps move the Stop edges by more than 2 ps within two cycles (`doc/notes/loop-primary-form.md`), so every corner runs the specification's two-run form. Each figure names its run:
 
@@ -113,11 +113,13 @@ The specification's primary form, the whole loop on transistors for 24 cycles fr
 |---|---|---|
 | `lock_cycles` | settling run: 24 cycles from 0.03 Ts of phase error, the last ten judged | behavioural oscillator and dividers fitted at the corner (lock frequency, gain a code, divider delay), behavioural duty bank, transistor TDC, spine and kit buffers, logic in Icarus |
 | `tin_ratio_min`, `tin_ratio_max`, `power_mw` | transistor run: ten cycles started 0.01 Ts from the lock point | every block on transistors, logic in Icarus |
-| `transistor_counted_cycles`, `transistor_locked_cycles`, `transistor_correction_codes`, `transistor_correction_right` | transistor run | every block on transistors; the count of each cycle and the sign of the fine-code correction against the phase error |
+| `transistor_counted_cycles`, `transistor_locked_cycles`, `transistor_correction_codes`, `transistor_correction_right` | transistor run | every block on transistors; the count of each cycle and the sign of the fine-code correction against the phase error, the code being the time-weighted mean of the settled fine lines over cycles 2 to 10 |
 | `tin_ratio_mean` | settling run, the mean Tin/Ts of the last ten cycles | as the settling run |
+| `tin_offset` | settling run less the model's replay with an exact lock point (no path offset, `Dtarget` as the trim sets it), averaged over the logic's cycles 16 to 24, in Ts; a goal holds it within ±0.004 at every corner | as the settling run |
+| `transistor_masked_mode_kept`, `transistor_unmasked_mode_kept`, `transistor_masked_d_codes` | transistor run: the Stop that the trim's `stop_mask` blocked (cycle 4 after the preset start), whether the ring kept running forward through it and through no other cycle, and the masked cycle's D against Ts/Tst | every block on transistors, logic in Icarus with the trim enabled |
 | `model_error_pct` | the settling run, replayed in the model from its start state | the model against the run's blocks |
 
-The model's error is the largest difference of Tin between the run and the model's replay from the same start state (the first Tin, the preset word, the logic's reset timing), as a share of the run's peak response, its largest departure from that first Tin. The replay takes the settling run's blocks as the bench measured them: the behavioural oscillator's linear law, the TDC's state time and path offset, and the logic's register words.
+The model's error is the largest difference of Tin between the run and the model's replay from the same start state (the first Tin, the preset word, the logic's reset timing), as a share of the run's peak response, its largest departure from that first Tin. The replay takes the settling run's blocks as the bench measured them: the behavioural oscillator's linear law, the TDC's state time and path offset, and the logic's register words. It runs the trim as the logic does, so it masks the same Stop as the run. The logic in every loop run is compiled with the trim enabled, as the product's registers enable it, and a preset start makes the trim's first slot due at once.
 
 The settling form's behavioural oscillator keeps a 50 % duty whatever its duty lines carry, so there the duty register bank is its behavioural level, `spice/behav/duty_sync.sp`, the same capture, decode and update on XSPICE flip-flops. On a 12 ns stretch of the settling run at tt it moved no Start or Stop edge by more than 0.001 ps against the transistor bank and took 96 CPU-seconds against 222. At ff the settling run starts with 3 ps steps, because with 4 ps it stops on a time step too small in a TDC node about a third of the way through (`doc/notes/loop-primary-form.md`).
 
@@ -129,13 +131,13 @@ The settling form's behavioural oscillator keeps a 50 % duty whatever its duty l
 
 | Part | Module | Inputs |
 |---|---|---|
-| Oscillator: frequency against band, fine code and supply; phase noise from the impulse sensitivity function and `.noise` at the cycle's bias points, thermal and flicker | `model/oscillator.py` | the `model` bench's DCO runs |
-| TDC: state times, path offset, quantisation with the ring's memory, phi_skew(phi), the coherent (2Tin/Ts - 1)^2 term | `model/converter.py` | the `model` bench's TDC runs with the loop's own pin drivers |
+| Oscillator: frequency against band, fine code and supply; phase noise from the impulse sensitivity function and `.noise` at the cycle's bias points, thermal summed over the period and flicker summed device by device in power, each device with its own effective ISF (`oscillator.flicker_devices`) | `model/oscillator.py` | the `model` bench's DCO runs |
+| TDC: state times, path offset, quantisation with the ring's memory, phi_skew(phi) entering each D once and white, the ring's own phase noise (first-order shaped, the same at any Tin), the coherent (2Tin/Ts - 1)^2 term | `model/converter.py` | the `model` bench's TDC runs with the loop's own pin drivers, and its free-running IRO runs (ISF from charge kicks, `.noise` of a stage) |
 | Logic: loop filter, gear, modulator, register words and gains | `model/logic.py` | the RTL's formats |
 | Noise sources, transfer functions, jitter | `model/noise.py` | all of the above |
 | Loop, settling time, replay | `model/loop.py` | all of the above |
 
-The `model` bench (`make model`) measures the blocks on transistors at the corner, checks that every fitted parameter lies in its physical range, writes the fit to `corner.json` in its run folder, and prints `settle_ns` (the worse of a 4 % fast and a 4 % slow start, to within 0.3 %) and `jitter_ps` (1 to 125 MHz at 4.0 GHz) with the jitter of each source alone. It also prints `trim_jitter_on_ps` and `trim_jitter_off_ps`, the deterministic jitter over the same band of a noiseless model run in lock with the phase-centring trim on and off, which shows what the trim's masked cycles and `Dtarget` steps add. All are model figures. `python3 doc/plots/phase_noise.py corner.json doc/phase_noise_tt.png` draws the phase noise by source from a fit.
+The `model` bench (`make model`) measures the blocks on transistors at the corner, checks that every fitted parameter lies in its physical range, writes the fit to `corner.json` in its run folder, and prints `settle_ns` (the worse of a 4 % fast and a 4 % slow start, to within 0.3 %) and `jitter_ps` (1 to 125 MHz at 4.0 GHz) with the jitter of each source alone. It also prints `trim_jitter_on_ps` and `trim_jitter_off_ps`, the deterministic jitter over the same band of a noiseless model run in lock with the phase-centring trim on and off, which shows what the trim's masked cycles and `Dtarget` steps add. It prints the DCO ring's supply current without its buffers and adjuster (`dco_ring_current_ma`), its free-running L(1 MHz) and figure of merit (`dco_l1mhz_dbc`, `dco_fom_dbc`), the flicker corner (`dco_flicker_corner_khz`), and the TDC ring's own jitter over a reference period and its share of the output jitter (`ring_period_jitter_ps`, `jitter_tdc_ring_ps`). Jitter and phase noise are model figures; currents, ISFs and noise densities come from transistors. In the cycle-by-cycle model the skew is still an error of each reading, so there it reaches D through a first difference (listed in `signoff/pending`). `python3 doc/plots/phase_noise.py corner.json doc/phase_noise_tt.png` draws the phase noise by source from a fit.
 
 ## Control logic and its bench
 
@@ -146,7 +148,7 @@ make logic                               # every case, as the sign-off's logic b
 python3 -m benches.logic.run --case cold_start_ss
 ```
 
-It prints a line for each case, then `failures`, `unreachable_flagged` and `reset_unknowns`, the figures of the specification's logic rows. The cases run on parameter sets fitted at tt, ss and ff (`tests/cases/logic_tt.json` and its siblings, written by `python3 -m benches.logic.corners` from a sign-off's model and DCO runs) and on the made-up corner of `tests/cases/model_corner.json`. They cover cold starts at each corner, a target that no band reaches, a target one count below band b+1, 10 % droops held 5 us, a droop during the floor of an earlier one, a 70 mV ramp, lasting 70 mV steps both ways at tt and ff, loss of lock beyond the top band, gain calibration with residual gain errors and with a droop, the trim in lock, refused register writes, a reset during a band search and a fast start. `rtl/README.md` lists them, and `doc/results.md` gives the last run's verdicts.
+It prints a line for each case, then `failures`, `unreachable_flagged` and `reset_unknowns`, the figures of the specification's logic rows. The cases run on parameter sets fitted at tt, ss and ff (`tests/cases/logic_tt.json` and its siblings, written by `python3 -m benches.logic.corners` from a sign-off's model and DCO runs) and on the made-up corner of `tests/cases/model_corner.json`. They cover cold starts at each corner, a target that no band reaches, a target one count below band b+1, 10 % droops held 5 us, a droop during the floor of an earlier one, a 70 mV ramp, lasting 70 mV steps both ways at tt and ff (the step up at ff also 3 and 8 reference cycles later) and a 35 mV step up at ff, loss of lock beyond the top band, gain calibration with residual gain errors and with a droop, the trim in lock and with the Stop late in the period (Tin/Ts 0.52 and 0.75), refused register writes, a reset during a band search and a fast start. `rtl/README.md` lists them, and `doc/results.md` gives the last run's verdicts.
 
 ## Duty-cycle correction
 
