@@ -40,6 +40,8 @@ The loop bench at tt on transistors, `signoff sim signoff/pll.toml loop --corner
 | `power_mw` | 4.534 | 4.531 | 4.531 |
 | `cpu_minutes` | 35.6 | 33.8 | 34.9 |
 
+At ss the same bench (`--corner ss`, 31.1 CPU-minutes, 32.5 on 350ba55) read the masked cycle as 91 and 92 against Ts/Tst = 91.7, with the next cycle equal to the one before the mask in both runs (−2 and −5). `model_error_pct` was 4.94 % (5.72 % on 350ba55), `tin_ratio_mean` 0.4547 (0.4552), `tin_ratio_min` / `tin_ratio_max` 0.4691 / 0.4734 (0.4692 / 0.4734) and the path offset −2.88 ps (−7.67 ps). No run of a092c21 at ss was made.
+
 In the loop the old latch lost 5 to 6 codes in the masked cycle, more than the 2.1 states of the raw deck at tt. Both deficits are gone with the new timing. The path offset moved by 3.7 ps because the Start pin no longer carries the sample gate. The settling run's model replay now masks the same cycle and follows it without a kick.
 
 The TDC benches at tt on transistors, `signoff sim signoff/pll.toml tdc_sweep --corner tt` and the same for `tdc_psr`, against the last whole sign-off (commit 350ba55):
