@@ -19,7 +19,7 @@ Alate stop_gated_d stop_late_d tdc_delay
 .model tdc_delay d_buffer(rise_delay=5e-12 fall_delay=5e-12)
 Apulse [stop_gated_d ~stop_late_d] stop_pulse_d tdc_and
 Amode high_d start_d NULL stop_pulse_d forward_d forward_n tdc_mode
-.model tdc_mode d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)
+.model tdc_mode d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 Amode_level [forward_d] [forward] tdc_level
 .model tdc_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)
 
@@ -90,7 +90,7 @@ Aflop_turns_b1 gray_b1_d sample_d NULL NULL turns_b1_d turns_b1_n tdc_flop
 Aflop_turns_b2 gray_b2_d sample_d NULL NULL turns_b2_d turns_b2_n tdc_flop
 Aflop_turns_b3 gray_b3_d sample_d NULL NULL turns_b3_d turns_b3_n tdc_flop
 Aflop_turns_b4 gray_b4_d sample_d NULL NULL turns_b4_d turns_b4_n tdc_flop
-.model tdc_flop d_dff(clk_delay=5e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)
+.model tdc_flop d_dff(clk_delay=5e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 Aout [phase0_d phase1_d phase2_d phase3_d phase4_d phase5_d phase6_d phase7_d phase8_d phase9_d phase10_d turns_a0_d turns_a1_d turns_a2_d turns_a3_d turns_a4_d turns_b0_d turns_b1_d turns_b2_d turns_b3_d turns_b4_d] [phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4] tdc_out
 .model tdc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
 .ends tdc
