@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from model import noise
+from model import oscillator as dco
 from model.params import Corner, FitError
 
 SOURCES = [("dco_thermal", "DCO thermal"), ("dco_flicker", "DCO flicker"), ("tdc", "TDC quantisation"),
@@ -57,6 +58,13 @@ def main(arguments):
     axes.set_title(f"Output phase noise by source, corner {corner.name}, "
                    f"{corner.oscillator.frequency / 1e9:.2f} GHz, model estimate")
     axes.text(0.02, 0.03, f"1 to 125 MHz: {jitter['total'] * 1e12:.2f} ps rms", transform=axes.transAxes)
+
+    # Mark the free-running DCO's 1/f^3 corner, where its flicker meets its thermal noise
+    flicker_corner = dco.flicker_corner(corner.oscillator)
+    if offset[0] <= flicker_corner <= offset[-1]:
+        axes.axvline(flicker_corner, color="gray", linestyle=":", linewidth=1.0)
+        axes.text(flicker_corner * 1.1, axes.get_ylim()[0] + 30,
+                  f"DCO 1/f$^3$ corner {flicker_corner / 1e3:.0f} kHz", fontsize=8, color="gray")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
