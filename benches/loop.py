@@ -105,17 +105,24 @@ class Presets:
         return 0.5 + self.dtarget * self.state_time / (2 * REFERENCE_PERIOD) - self.path_offset / REFERENCE_PERIOD
 
 
-def calibration_job(name, ratio, vdd):
+def calibration_job(name, ratio, vdd, ring_state=0):
     starts = 0.4e-9 + REFERENCE_PERIOD * np.arange(CALIBRATION_CYCLES)
     body = tdcbench.body(vdd, tdcbench.edge_train(starts, REFERENCE_PERIOD / 2, vdd),
                          tdcbench.edge_train(starts + ratio * REFERENCE_PERIOD, REFERENCE_PERIOD / 4, vdd),
-                         starts[-1] + REFERENCE_PERIOD / 2 + 0.2e-9, f"{name}.txt", vdd, MAX_STEP)
+                         starts[-1] + REFERENCE_PERIOD / 2 + 0.2e-9, f"{name}.txt", vdd, MAX_STEP,
+                         ring_state=ring_state)
     return name, spicerun.deck(f"TDC at Tin/Ts {ratio}", body, includes=["tdc.sp"])
 
 
-def decoded_record(name, vdd):
-    record = tdcbench.Record(spicerun.workdir() / f"{name}.txt", vdd)
-    differences = tdccode.decode(record.samples(), strict=True).differences
+def decoded_record(name, ratio, vdd):
+    """Run the TDC at Tin/Ts ratio and decode its record, from another ring state where the first leaves the turn
+    counters' offset unknown."""
+    def run(ring_state):
+        spicerun.run(*calibration_job(name, ratio, vdd, ring_state))
+        return tdcbench.Record(spicerun.workdir() / f"{name}.txt", vdd)
+
+    record, decoded, _ = tdcbench.readable_rerun(run, lambda record: tdccode.decode(record.samples(), strict=True))
+    differences = decoded.differences
     print(f"loop: {name}: D = {' '.join(str(int(value)) for value in differences)}", flush=True)
     return record, differences
 
@@ -156,9 +163,7 @@ def tdc_calibration(vdd):
     """One TDC run at Tin/Ts 0.46 with the loop's pin drivers: the ring's own forward and backward state
     times, Dtarget as the trim sets it from them, and the path offset between the pins and the ring, which sets
     the lock point of the loop runs (and of the model that replays them)."""
-    name, text = calibration_job("tdc_pins_46", TIN_TARGET, vdd)
-    spicerun.run(name, text)
-    record, differences = decoded_record(name, vdd)
+    record, differences = decoded_record("tdc_pins_46", TIN_TARGET, vdd)
     forward, backward = record.state_times()
     state_time = effective_state_time(forward, backward)
     offset = path_offset(record.starts, record.stops, differences, state_time)

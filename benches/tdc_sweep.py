@@ -121,13 +121,14 @@ def sweep_step(tst_forward, tst_backward, steps=STEPS_PER_STATE):
     return fastest / steps
 
 
-def deck(name, period, tin, first, samples, vdd, max_step):
+def deck(name, period, tin, first, samples, vdd, max_step, ring_state=0):
     total = samples + WARMUP + 1
     starts = first + period * np.arange(total)
     table = f"{name}.txt"
     body = tdcbench.body(vdd, tdcbench.edge_train(starts, period / 2, vdd),
                          tdcbench.edge_train(starts + tin, (period - tin) / 2, vdd),
-                         starts[-1] + period - CAPTURE_LEAD + 0.05e-9, table, vdd, f"{max_step:.4e}")
+                         starts[-1] + period - CAPTURE_LEAD + 0.05e-9, table, vdd, f"{max_step:.4e}",
+                         ring_state=ring_state)
     return name, spicerun.deck(f"TDC sample sweep {name}", body, includes=["tdc.sp"]), table
 
 
@@ -160,11 +161,19 @@ def main():
 
     # Compare every decoded difference with the ideal one and the ring's own
     errors, position_errors, phases, moves, tsts = [], [], [], 0, []
-    for name, _, table in jobs:
-        record = tdcbench.Record(folder / table, vdd)
+    for (name, _, table), first in zip(jobs, (FIRST_START, FIRST_START + shift)):
+        def run(ring_state):
+            if ring_state:
+                _, text, _ = deck(name, period, tin, first, samples, vdd, max_step, ring_state)
+                tdcbench.run_all([(name, text)], 30 + 4 * samples)
+            return tdcbench.Record(folder / table, vdd)
+
+        def decode(record):
+            return tdccode.decode(record.samples(period - CAPTURE_LEAD)[WARMUP:], strict=False)
+
+        record, decoded, _ = tdcbench.readable_rerun(run, decode)
         tst_f, tst_b = record.state_times()
         tsts.append((tst_f, tst_b))
-        decoded = tdccode.decode(record.samples(period - CAPTURE_LEAD)[WARMUP:], strict=False)
         moves += decoded.offset_moves
         starts = record.starts[WARMUP:WARMUP + decoded.positions.size]
         stops = np.array([record.stops[record.stops > moment][0] for moment in starts])

@@ -85,7 +85,7 @@ def step_guide(first, period, windows, step, phases=GUIDE_PHASES):
 
 
 def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p", guide="", statistics=False,
-         pin_supply=None):
+         pin_supply=None, ring_state=0):
     """Deck body: the TDC alone, its pins driven from start_source and stop_source through the pin drivers, and its
     outputs loaded like the logic, with an optional step guide and the run's statistics in the log.
 
@@ -94,7 +94,7 @@ def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p", gu
     drivers = pin_drivers(vdd if pin_supply is None else pin_supply)
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"cload_{name} {name} 0 {{1f*cscale}}" for name in OUTPUTS)
-    ring_ic = " ".join(f"v({node})={0 if index % 2 == 0 else vdd}" for index, node in enumerate(RING))
+    ring_ic = " ".join(f"v({node})={vdd * level}" for node, level in zip(RING, tdccode.phase_word(ring_state)))
     vectors = " ".join([f"v({node})" for node in RING] + ["v(start)", "v(stop)"] +
                        [f"v({name})" for name in OUTPUTS] + ["v(vdd)", "i(vsupply)"])
 
@@ -177,3 +177,21 @@ def run_all(jobs, minutes):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = [pool.submit(spicerun.run, name, text, None, minutes) for name, text in jobs]
         return [future.result() for future in futures]
+
+
+def readable_rerun(run, decode):
+    """Run a record from ring state 0 and decode it; where no sample lets both turn counters be read, run it once
+    more from the ring state that moves its samples to where they can, and decode that. Short records at one Tin
+    can hold no such sample (five samples at ff in the loop bench's calibration did). run(ring_state) returns the
+    record, decode(record) its decoded form."""
+    record = run(0)
+    try:
+        return record, decode(record), 0
+    except tdccode.OffsetUnknown as error:
+        states = error.states
+    shift = tdccode.readable_shift(states)
+    print(f"tdcbench: no sample of states {states} lets both counters be read; running again from ring state "
+          f"{shift}", flush=True)
+    record = run(shift)
+    return record, decode(record), shift
+

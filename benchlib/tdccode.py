@@ -14,6 +14,14 @@ class TdcCodeError(ValueError):
     pass
 
 
+class OffsetUnknown(TdcCodeError):
+    """No sample of a record lets both turn counters be read; states holds the sampled states."""
+
+    def __init__(self, message, states):
+        super().__init__(message)
+        self.states = list(states)
+
+
 def _bits(values, count, what):
     try:
         bits = [int(value) for value in values]
@@ -131,7 +139,7 @@ def decode(samples, strict=True):
         if all(readable_a(state) for state in states):
             offset = None
         else:
-            raise TdcCodeError("no sample lets both counters be read, so their offset is unknown")
+            raise OffsetUnknown("no sample lets both counters be read, so their offset is unknown", states)
     else:
         offset = (b_values[first] - a_values[first]) % SPAN
 
@@ -151,3 +159,19 @@ def decode(samples, strict=True):
             positions.append((b_values[index] - offset) % SPAN)
             source.append("b")
     return Decoded(states, positions, source, offset, moves)
+
+
+def readable_shift(states):
+    """The ring start state, 0 to 21, that moves most of a record's sampled states to where both counters can be
+    read, the first sample first among equals. A ring started that many states on gives the same record moved."""
+    states = [int(state) for state in states]
+    if not states:
+        raise TdcCodeError("no sampled states to shift")
+
+    def score(shift):
+        moved = [(state + shift) % STATES for state in states]
+        both = [readable_a(state) and readable_b(state) for state in moved]
+        return sum(both), both[0]
+
+    return max(range(STATES), key=lambda shift: (score(shift), -shift))
+

@@ -174,3 +174,37 @@ def test_pin_supply_follows_the_tdc_unless_given():
     assert "pwl(0 0 1.000e-10 0.700000)" in tdcbench.body("0.714", "0", "0", 5e-9, "run.txt", 0.714, pin_supply=0.7)
     with pytest.raises(ValueError):
         tdcbench.pin_drivers("sin(0.7 0.02 1e7)")
+
+
+def test_body_starts_the_ring_in_the_asked_state():
+    print("tdcbench: ring initial levels for state 0 and state 6")
+    for state in (0, 6):
+        text = tdcbench.body("0.7", "0", "0", 1e-9, "t.txt", 0.7, ring_state=state)
+        line = next(line for line in text.splitlines() if line.startswith(".ic"))
+        levels = [float(item.split("=")[1]) > 0.35 for item in line.split()[1:12]]
+        assert tdccode.fine_state([int(level) for level in levels]) == state
+
+
+def test_readable_rerun_runs_again_only_when_the_offset_is_unknown():
+    print("tdcbench: a record rerun from a shifted ring state")
+    runs = []
+
+    def run(ring_state):
+        runs.append(ring_state)
+        return ring_state
+
+    def decode(record):
+        if record == 0:
+            raise tdccode.OffsetUnknown("unknown", [3, 13, 1, 10, 20])
+        return "decoded"
+
+    record, decoded, shift = tdcbench.readable_rerun(run, decode)
+    assert runs == [0, 6] and record == 6 and decoded == "decoded" and shift == 6
+    runs.clear()
+    assert tdcbench.readable_rerun(run, lambda record: "first")[1:] == ("first", 0) and runs == [0]
+
+    def garbled(record):
+        raise tdccode.TdcCodeError("garbled")
+
+    with pytest.raises(tdccode.TdcCodeError):
+        tdcbench.readable_rerun(run, garbled)

@@ -139,3 +139,25 @@ def test_garbled_samples_raise(sample):
 def test_too_few_samples_raise():
     with pytest.raises(TdcCodeError):
         tdccode.decode(ideal_samples([10]))
+
+
+def test_readable_shift_moves_samples_where_both_counters_read():
+    print("tdccode: shifting a record whose states let no sample read both counters")
+    states = [3, 13, 1, 10, 20]
+    assert not any(tdccode.readable_a(state) and tdccode.readable_b(state) for state in states)
+    shift = tdccode.readable_shift(states)
+    moved = [(state + shift) % tdccode.STATES for state in states]
+    assert sum(tdccode.readable_a(state) and tdccode.readable_b(state) for state in moved) >= 3
+    assert tdccode.readable_shift([6, 17]) == 0
+    assert tdccode.readable_shift([17, 6]) == 0
+    with pytest.raises(tdccode.TdcCodeError):
+        tdccode.readable_shift([])
+
+
+def test_unknown_offset_names_its_states():
+    print("tdccode: a record with no sample that reads both counters")
+    samples = [(tdccode.phase_word(state), tdccode.binary_to_gray(0), tdccode.binary_to_gray(0))
+               for state in (1, 12, 2, 13)]
+    with pytest.raises(tdccode.OffsetUnknown) as caught:
+        tdccode.decode(samples)
+    assert caught.value.states == [1, 12, 2, 13]

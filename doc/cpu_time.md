@@ -52,6 +52,16 @@ Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner 
 | `droop` with the single-phase duty bank | 4.0 | 4.1 | 3.9 | 6.5 / 6.4 / 6.4 | `doc/notes/dcc-duty-step.md` |
 | `tdc_psr`, 4 ps steps with 1 ps about the turns at 0.95 | 16.3 | 15.1 | 17.6 | 20.7 / 20.1 / 25.9 | `doc/notes/tdc-psr-ci.md` |
 | `spine`, three curve codes and final runs from the open run's state | 13.7 | 13.0 | 14.0 | 21.9 / 18.9 / 20.4 | `doc/notes/spine-bench-cost.md`; 20 seeds took 22.4 at ss and 25.7 at ff |
+| `loop` with the same buffer on both TDC pins and `tin_offset` | 33.5 | 32.4 | | 34.9 / 32.5 | `doc/notes/tdc-pin-drivers.md` |
+| `loop` with the trim in both runs (the mask's new timing, the old sampler) | 33.8 | | | 34.9 | `doc/notes/trim-sample-lead.md` |
+| `loop` with the trim and the samples taken after the turn | 35.6 | 31.1 | | 33.8 at tt | `doc/notes/tdc-sample-after-turn.md` |
+| `loop`, all of the above merged | 35.1 | | | 34.9 | block measurements 3.9, runs 31.2 |
+| `model` with the IRO ring's ISF and `.noise` runs | 10.4 | 10.8 | 12.0 | 8.9 / 8.6 / 9.7 | `doc/notes/model-tdc-noise.md`; the ring's runs alone 2.7 / 2.9 / 2.2 |
+| `model` with the DCO's flicker by device | 9.2 | 8.2 | 8.9 | 8.4 / 8.6 / 9.7 | `doc/notes/model-flicker-by-device.md` |
+| `model`, both merged | 10.8 | | | 8.9 | |
+| `tdc_sweep` with the samples taken after the turn | 3.5 | 3.1 | 3.6 | 3.5 / 3.5 / 4.0 | `doc/notes/tdc-sample-after-turn.md` |
+| `tdc_psr` with the pins' buffers and the samples after the turn | 16.5 | | | 18.9 | `doc/notes/tdc-sample-after-turn.md` |
+| `logic` with the step-up cases and the trim's late-Stop cases (36 cases, merged) | 6.2 | | | 5.1 | `doc/notes/step-up-lead-pin.md` |
 
 ## Earlier measurements
 
