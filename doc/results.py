@@ -26,6 +26,9 @@ SOURCES = {
     "loop": "ten-cycle transistor run of the loop bench: every block on transistors, logic in Icarus",
     "loop.model_error_pct": "model replay of the loop bench's settling run against that run (transistor TDC, spine "
                             "and kit buffers, behavioural oscillator, dividers and duty bank, logic in Icarus)",
+    "loop.tin_offset": "loop bench's settling run less the model's replay of it with an exact lock point, cycles 16 "
+                       "to 24 (transistor TDC, spine and kit buffers, behavioural oscillator, dividers and duty bank, "
+                       "logic in Icarus)",
     "model": "phase-domain model fitted to the model bench's transistor block runs at the corner",
     "logic": "logic bench: pll_ctrl in Verilator around the phase-domain model (model and RTL), and the Icarus reset test",
     "pnr": "logic flow",

@@ -5,35 +5,24 @@ The whole CI run, with every bench at every corner, must finish within 70 minute
 ## The last whole run
 
 <!-- cpu: begin -->
-Each figure is the `cpu_minutes` that a bench printed in the run of `.ci/run` in a clean clone of commit 350ba55 with an empty HOME on 8 cores, nothing else running (37.7 minutes from install to verdict), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 288.4 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
+Each figure is the `cpu_minutes` that a bench printed in the run of .ci/run in a clean clone of commit d20d073 with an empty HOME on 8 cores, nothing else running (48.3 minutes from install to verdict), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 365.5 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
 
-| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 288.4 |
+| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 365.5 |
 |---|---|---|---|---|---|---|---|
-| `loop` | 34.9 | 32.5 | 40.3 | 107.7 | 19.2 % | 25 % (within) | 37.3 % |
-| `spine` | 15.9 | 15.0 | 14.4 | 45.4 | 8.1 % | 12 % (within) | 15.7 % |
-| `tdc_psr` | 18.9 | 17.8 | 20.0 | 56.7 | 10.1 % | 15 % (within) | 19.7 % |
-| `model` | 8.9 | 8.6 | 9.7 | 27.2 | 4.9 % | 10 % (within) | 9.4 % |
-| `dco` | 4.4 | 4.6 | 3.9 | 12.9 | 2.3 % | 4 % (within) | 4.5 % |
-| `droop` | 3.4 | 3.4 | 3.5 | 10.3 | 1.8 % | 4 % (within) | 3.6 % |
-| `tdc_sweep` | 3.5 | 3.5 | 4.0 | 10.9 | 1.9 % | 4 % (within) | 3.8 % |
-| `div` | 4.0 | 4.7 | 3.5 | 12.2 | 2.2 % | 4 % (within) | 4.2 % |
-| `logic` | 5.1 |  |  | 5.1 | 0.9 % | 4 % (within) | 1.8 % |
+| `loop` | 39.9 | 36.3 | 49.1 | 125.3 | 22.4 % | 25 % (within) | 34.3 % |
+| `spine` | 18.0 | 16.9 | 17.8 | 52.7 | 9.4 % | 12 % (within) | 14.4 % |
+| `tdc_psr` | 23.5 | 22.1 | 25.1 | 70.8 | 12.6 % | 15 % (within) | 19.4 % |
+| `model` | 14.4 | 14.9 | 15.3 | 44.7 | 8.0 % | 10 % (within) | 12.2 % |
+| `dco` | 5.8 | 5.9 | 5.1 | 16.8 | 3.0 % | 4 % (within) | 4.6 % |
+| `droop` | 4.3 | 4.1 | 4.3 | 12.7 | 2.3 % | 4 % (within) | 3.5 % |
+| `tdc_sweep` | 6.8 | 5.1 | 7.3 | 19.2 | 3.4 % | 4 % (within) | 5.3 % |
+| `div` | 5.2 | 5.7 | 4.5 | 15.3 | 2.7 % | 4 % (within) | 4.2 % |
+| `logic` | 7.9 |  |  | 7.9 | 1.4 % | 4 % (within) | 2.2 % |
 <!-- cpu: end -->
 
-The run took 37.7 minutes from the start of `.ci/run` to its verdict, with 43 s of pytest, and its sign-off 36.9 minutes. Every bench at every corner started at once on the machine's 8 cores, the loop bench's runs at a scheduling priority of −5. The loop benches ended 23 to 26 minutes in, and the benches that the sign-off starts after them, the divider bench last, ended the run. Its block measurements took 4.1 / 4.1 / 4.3 CPU-minutes at tt / ss / ff, its settling run 29.7 / 28.3 / 39.4 s of elapsed time a reference cycle (3 ps steps at ff), and its ten-cycle transistor run 103.0 / 92.6 / 108.0 s.
+The run took 48.3 minutes from the start of `.ci/run` to its verdict, with 58 s of pytest, and its sign-off 47.3 minutes. Every bench at every corner started at once on the machine's 8 cores, the loop bench's runs at a scheduling priority of −5, and the model, droop, sweep and divider benches ended the run after the loop benches. The loop bench's block measurements took 4.9 / 5.0 / 7.5 CPU-minutes at tt / ss / ff (the calibration at ff ran twice, the note on short TDC records), its settling run 32.7 / 29.2 / 44.2 s of elapsed time a reference cycle, and its ten-cycle transistor run 113.4 / 101.7 / 120.3 s. The run ended SIGNOFF FAIL on `tdc_sweep_error` at ff (1.38 codes against 1), which `signoff/pending` now lists.
 
-Every bench is within its share. The same machine ran the whole `.ci/run` of commit aa00ba6 earlier the same day, in the same way (a clean clone, an empty HOME, nothing else running); its code differs from the last landed commit's, 0e860ec, only in documents and in the whole-transistor-loop path, which CI does not run. Against that run:
-
-| Whole run on this machine | aa00ba6 | 350ba55 | Ratio |
-|---|---|---|---|
-| `.ci/run`, start to verdict | 67.2 min | 37.7 min | 0.56 |
-| Benches' CPU time | 520.7 min | 288.4 min | 0.55 |
-| `loop` | 72.6 / 65.3 / 98.1 | 34.9 / 32.5 / 40.3 | 0.46 |
-| `tdc_psr` | 29.5 / 28.1 / 31.9 | 18.9 / 17.8 / 20.0 | 0.63 |
-| `spine` | 27.4 / 26.0 / 25.6 | 15.9 / 15.0 / 14.4 | 0.57 |
-| `droop` | 8.1 / 8.0 / 8.4 | 3.4 / 3.4 / 3.5 | 0.42 |
-
-The loop and droop benches gained most from the duty register bank, now built of single-phase flip-flops instead of kit cells with their extracted networks, and from the settling form's behavioural bank (`doc/notes/loop-primary-form.md`, `doc/notes/dcc-duty-step.md`). Part of every bench's saving is the lighter load: with fewer and shorter runs beside it, a CPU-minute buys more simulation. The whole run of commit 56ef04b, the same code with the bank's flip-flops written out one by one instead of as two subcircuits, took 37.5 minutes and 288.6 CPU-minutes on the same machine and gave every figure of the results table the same. Earlier whole runs were made on other machines: that of 4f1e095 took 85.6 minutes and 657 CPU-minutes of benches (below), and the same commit's run on another 8-core machine 48 minutes and 365 CPU-minutes.
+Every bench is within its share. Against the whole run of commit 350ba55 on the same machine (37.7 minutes, 288.4 CPU-minutes), the benches took 365.5 CPU-minutes: the model bench gained its TDC ring runs and the DCO's flicker by device (14.4 / 14.9 / 15.3 against 8.9 / 8.6 / 9.7), the loop bench's runs now record the trim's lines and the TDC word, the sweep at ff ran one half twice, and with more runs beside each other every CPU-minute bought less simulation (the rejection bench, whose decks did not change in size, took 23.5 / 22.1 / 25.1 against 18.9 / 17.8 / 20.0).
 
 ## One-bench runs of the benches as changed
 
