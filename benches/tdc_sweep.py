@@ -154,14 +154,14 @@ def main():
     max_step = sweep_step(timing.tst_forward, timing.tst_backward, steps_per_state)
     print(f"tdc_sweep: sweeps with steps of at most {max_step * 1e12:.3f} ps, {steps_per_state} a state time",
           flush=True)
-    jobs = [deck("sweep_a", period, tin, FIRST_START, samples, vdd, max_step),
-            deck("sweep_b", period, tin, FIRST_START + shift, samples, vdd, max_step)]
+    firsts = (FIRST_START, FIRST_START + shift)
+    jobs = [deck(name, period, tin, first, samples, vdd, max_step) for name, first in zip(("sweep_a", "sweep_b"), firsts)]
     tdcbench.run_all([(name, text) for name, text, _ in jobs], 30 + 4 * samples)
     print(f"tdc_sweep: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
 
     # Compare every decoded difference with the ideal one and the ring's own
     errors, position_errors, phases, moves, tsts = [], [], [], 0, []
-    for (name, _, table), first in zip(jobs, (FIRST_START, FIRST_START + shift)):
+    for (name, _, table), first in zip(jobs, firsts):
         def run(ring_state):
             if ring_state:
                 _, text, _ = deck(name, period, tin, first, samples, vdd, max_step, ring_state)
