@@ -94,11 +94,11 @@ TRACK_BEGIN = 0.3e-9
 RING_LEAD = 0.1e-9
 CAPTURE = 0.5e-9
 
-# The samplers catch the ring about 90 ps after it turns forward at Start, which puts the sample where the ring,
-# had it kept running backward, would be about 30 ps after the Start pin (123 and 214 ps after the pin at tt). The
-# first sample must let both turn counters be read so that their offset is learned: start the ring so that this
-# sample lands in the middle of states 4 to 9.
-SAMPLE_DELAY = 30e-12
+# The samplers close about four forward state times after the ring turns at Start, which puts the sample where the
+# ring, had it kept running backward, would be near the Start pin's edge (the turn comes 130 ps and the close 273 ps
+# after the pin at tt). The first sample must let both turn counters be read so that their offset is learned: start
+# the ring so that this sample lands in the middle of states 4 to 9.
+SAMPLE_DELAY = 0.0
 READABLE_STATE = 7.0
 TDC_SUPPLY_STEP = 0.02
 SUPPLY_RUN_START = 0.2e-9
@@ -403,9 +403,8 @@ def tdc_body(reference_wave, ring_state, stop_time, vdd, first_stop_after=None):
     loads = "\n".join(f"Cload_{name} {name} 0 {{1f*cscale}}" for name in tdcbench.OUTPUTS)
     levels = tdccode.phase_word(ring_state)
     ring_ic = " ".join(f"v({node})={vdd if level else 0}" for node, level in zip(tdcbench.RING, levels))
-    vectors = " ".join([f"v({node})" for node in tdcbench.RING] + ["v(start)", "v(stop)"] +
-                       [f"v({name})" for name in tdcbench.OUTPUTS] + ["v(vdd)", "i(vsupply)"])
-    commands = [f"tran 1p {stop_time:.6e} 0 {TDC_STEP} uic", f"wrdata tdc.txt {vectors}", "wrdata clock.txt v(clk_div)"]
+    commands = [f"tran 1p {stop_time:.6e} 0 {TDC_STEP} uic", f"wrdata tdc.txt {tdcbench.vectors()}",
+                "wrdata clock.txt v(clk_div)"]
     gate = ""
     if first_stop_after is not None:
         gate = f"Bstop_gate stop_gate 0 V = v(stop)*u(time-{first_stop_after:.4e})"
@@ -685,9 +684,17 @@ def converter_fit(runs, coefficient, ring):
         f"skew rms {np.std(skew) * 1e12:.3f} ps over {counts.min()} to {counts.max()} crossings a boundary")
     say(f"D at Tin/Ts {TIN_RATIOS[0]}: {code:.4f} from the fit, {points[0].code:.4f} decoded at Tin/Ts "
         f"{points[0].tin / REFERENCE_PERIOD:.4f}")
+
+    # Take the Stop window from the Start-to-sample and Stop-to-turn delays of both runs
+    closes = np.concatenate([record.closes_after(record.starts) - record.starts for record, _, _ in runs])
+    turns = np.concatenate([record.stop_to_turn(record.stops[record.stops < record.starts[-1]])
+                            for record, _, _ in runs])
+    window = float(np.mean(closes) - np.mean(turns))
+    say(f"Start pin to sample close {np.mean(closes) * 1e12:.2f} ps, Stop pin to backward turn "
+        f"{np.mean(turns) * 1e12:.2f} ps, Stop window {window * 1e12:.2f} ps")
     converter = model.Converter(forward_state_time=forward, backward_state_time=backward, path_offset=offset,
-                                skew=skew.tolist(), supply_coefficient=coefficient, ring_thermal=ring.thermal,
-                                ring_flicker=ring.flicker)
+                                stop_window=window, skew=skew.tolist(), supply_coefficient=coefficient,
+                                ring_thermal=ring.thermal, ring_flicker=ring.flicker)
     return converter, model.Divider(delay=delay), code, scale
 
 
@@ -768,6 +775,7 @@ def main():
     spicerun.figure("tst_ps", state_time * 1e12)
     spicerun.figure("tst_scale", scale)
     spicerun.figure("path_offset_ps", converter.path_offset * 1e12)
+    spicerun.figure("stop_window_ps", converter.stop_window * 1e12)
     spicerun.figure("skew_rms_ps", float(np.std(converter.skew)) * 1e12)
     spicerun.figure("tst_supply_per_v", converter.supply_coefficient)
     ring_level = ironoise.phase_noise_dbc(ring.thermal, ring.flicker, 1e6)

@@ -49,6 +49,13 @@ GUIDE_EDGE = 20e-12
 GUIDE_PHASES = 6
 
 
+def vectors():
+    """The vectors of a TDC run's table, in the order that Record reads them: ring, pins, outputs, supply and
+    current, and the sample pulse."""
+    return " ".join([f"v({node})" for node in RING] + ["v(start)", "v(stop)"] + [f"v({name})" for name in OUTPUTS] +
+                    ["v(vdd)", "i(vsupply)", "v(xtdc.smp)"])
+
+
 def edge_train(rises, width, vdd, edge=EDGE):
     """A PWL wave with a rising edge at each given moment, high for width."""
     rises = np.asarray(rises, dtype=float)
@@ -95,8 +102,6 @@ def body(supply, start_wave, stop_wave, stop_time, table, vdd, max_step="1p", gu
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"cload_{name} {name} 0 {{1f*cscale}}" for name in OUTPUTS)
     ring_ic = " ".join(f"v({node})={vdd * level}" for node, level in zip(RING, tdccode.phase_word(ring_state)))
-    vectors = " ".join([f"v({node})" for node in RING] + ["v(start)", "v(stop)"] +
-                       [f"v({name})" for name in OUTPUTS] + ["v(vdd)", "i(vsupply)"])
 
     # Skip the operating point: its solution can leave the set-reset latch half-way, with both
     # mode switches off, so start from a set ring state and a backward latch instead.
@@ -113,25 +118,27 @@ xtdc start stop stop_mask {outputs} vdd vss tdc
 .ic {ring_ic} v(xtdc.xctl.q)=0 v(xtdc.xctl.q_n)={vdd}
 .option method=trap interp
 .tran {OUTPUT_STEP:.3e} {stop_time:.6e} 0 {max_step} uic
-{spicerun.control("run", f"wrdata {table} {vectors}", *(["rusage all"] if statistics else []))}
+{spicerun.control("run", f"wrdata {table} {vectors()}", *(["rusage all"] if statistics else []))}
 """
 
 
 class Record:
-    """One simulated TDC record: ring nodes, inputs, outputs and supply."""
+    """One simulated TDC record: ring nodes, inputs, outputs, supply and the sample pulse."""
 
     def __init__(self, path, vdd):
-        time, values = spicerun.read_table(path, columns=STAGES + 2 + len(OUTPUTS) + 2)
+        time, values = spicerun.read_table(path, columns=STAGES + 2 + len(OUTPUTS) + 3)
         self.time = time
         self.vdd = vdd
         self.ring = values[:STAGES]
         self.start = values[STAGES]
         self.stop = values[STAGES + 1]
         self.outputs = values[STAGES + 2:STAGES + 2 + len(OUTPUTS)]
-        self.supply = values[-2]
-        self.current = -values[-1]
+        self.supply = values[-3]
+        self.current = -values[-2]
+        self.sample = values[-1]
         self.starts = measure.crossings(time, self.start, vdd / 2, "rise")
         self.stops = measure.crossings(time, self.stop, vdd / 2, "rise")
+        self.closes = measure.crossings(time, self.sample, vdd / 2, "fall")
         self.moments, self.positions = tdcring.ring_track(time, self.ring, vdd / 2)
 
     def samples(self, delay=CAPTURE_DELAY):
@@ -151,6 +158,39 @@ class Record:
                 if after.size and steps[after[0]] != way:
                     raise tdcring.RingError("the ring runs the wrong way: Start must set forward and Stop backward")
         return tdcring.run_state_times(self.moments, self.positions)
+
+    def closes_after(self, moments):
+        """The sample close (the falling edge of the sample pulse) that follows each moment."""
+        found = []
+        for moment in np.atleast_1d(np.asarray(moments, dtype=float)):
+            later = self.closes[self.closes > moment]
+            if later.size == 0:
+                raise tdcring.RingError(f"no sample closes after {moment:.4g} s")
+            found.append(later[0])
+        return np.array(found)
+
+    def turn_to_close(self, starts):
+        """Time from the ring's forward turn after each Start to the sample close after that Start."""
+        turns = tdcring.turn_moments(self.moments, self.positions, starts, forward=True)
+        return self.closes_after(starts) - turns
+
+    def stop_to_turn(self, stops):
+        """Time from each Stop to the ring's backward turn, which must come before the next Start."""
+        stops = np.atleast_1d(np.asarray(stops, dtype=float))
+        turns = tdcring.turn_moments(self.moments, self.positions, stops, forward=False)
+        for stop, turn in zip(stops, turns):
+            later = self.starts[self.starts > stop]
+            if later.size and turn > later[0]:
+                raise tdcring.RingError(f"the Stop at {stop:.4g} s did not turn the ring before the next Start")
+        return turns - stops
+
+    def stop_window(self, starts, stops):
+        """c, the time after a Start within which a Stop is read in the earlier window: the mean delay from the
+        Start pin to the sample close less the mean delay from the Stop pin to the ring's backward turn."""
+        starts = np.atleast_1d(np.asarray(starts, dtype=float))
+        if starts.size == 0 or np.atleast_1d(stops).size == 0:
+            raise tdcring.RingError("the Stop window needs at least one Start and one Stop")
+        return float(np.mean(self.closes_after(starts) - starts) - np.mean(self.stop_to_turn(stops)))
 
     def power(self, begin, end):
         keep = (self.time >= begin) & (self.time <= end)

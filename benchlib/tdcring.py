@@ -115,6 +115,40 @@ def turning_phase(moments, positions, after, points=2):
     return np.array(readings)
 
 
+def turn_moments(moments, positions, after, forward=True, points=2):
+    """Moment of the first turn after each given moment, forward (backward run to forward) or backward.
+
+    As in turning_phase, a line through the last few crossings before the turn and one through the first few after
+    it meet at the turn, so that the reading needs no model of the mode switch."""
+    moments = np.asarray(moments, dtype=float)
+    positions = np.asarray(positions)
+    if moments.shape != positions.shape or moments.size < 2 * points + 2 or points < 2:
+        raise RingError("the track is too short to read a turn")
+    steps = np.diff(positions)
+    times = moments[1:]
+    phases = np.maximum(positions[1:], positions[:-1]).astype(float)
+    way = 1 if forward else -1
+    turns = np.nonzero((steps[:-1] == -way) & (steps[1:] == way))[0]
+    found = []
+    for moment in np.atleast_1d(np.asarray(after, dtype=float)):
+        later = turns[times[turns + 1] > moment]
+        if later.size == 0:
+            raise RingError(f"the ring never turns {'forward' if forward else 'backward'} after {moment:.4g} s")
+        turn = later[0]
+        before = np.arange(turn - points + 1, turn + 1)
+        beyond = np.arange(turn + 1, turn + 1 + points)
+        if before[0] < 0 or beyond[-1] >= steps.size or np.any(steps[before] != -way) or np.any(steps[beyond] != way):
+            raise RingError(f"the turn after {moment:.4g} s has fewer than {points} steady crossings on a side")
+
+        # Meet the two lines
+        slope_before, level_before = np.polyfit(times[before], phases[before], 1)
+        slope_beyond, level_beyond = np.polyfit(times[beyond], phases[beyond], 1)
+        if not slope_before * way < 0 < slope_beyond * way:
+            raise RingError(f"the turn after {moment:.4g} s does not reverse the ring")
+        found.append((level_beyond - level_before) / (slope_before - slope_beyond))
+    return np.array(found)
+
+
 def reading_errors(codes, readings, span=tdccode.SPAN):
     """Departure of each ring reading from the code sampled at the same Start, in states.
 

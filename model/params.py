@@ -59,6 +59,7 @@ class Converter:
     forward_state_time: float
     backward_state_time: float
     path_offset: float
+    stop_window: float
     skew: list[float]
     supply_coefficient: float
     ring_thermal: float
@@ -274,6 +275,9 @@ def validate(corner):
     if abs(converter.path_offset) > period / 4:
         raise FitError(f"converter.path_offset {converter.path_offset * 1e12:.1f} ps "
                        f"exceeds a quarter of the reference period")
+    if not 0 <= converter.stop_window < period / 4:
+        raise FitError(f"converter.stop_window {converter.stop_window * 1e12:.1f} ps lies outside 0 to a quarter of "
+                       "the reference period")
     if len(converter.skew) != SKEW_STATES:
         raise FitError(f"converter.skew has {len(converter.skew)} entries, expected {SKEW_STATES}")
     _finite(converter.skew, "converter.skew")

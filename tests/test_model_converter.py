@@ -13,8 +13,8 @@ from test_model_params import worked_corner
 TS = 4e-9
 
 
-def ring(forward=33.1e-12, backward=33.1e-12, offset=0.0, skew=None):
-    return Converter(forward_state_time=forward, backward_state_time=backward, path_offset=offset,
+def ring(forward=33.1e-12, backward=33.1e-12, offset=0.0, skew=None, window=0.0):
+    return Converter(forward_state_time=forward, backward_state_time=backward, path_offset=offset, stop_window=window,
                      skew=[0.0] * 22 if skew is None else skew, supply_coefficient=-2.6, ring_thermal=1.5e3,
                      ring_flicker=1.5e9)
 

@@ -53,7 +53,7 @@ def ring_converter(wander=1e-12, flicker=0.0, state_time=33.1e-12):
     """A converter whose ring gathers `wander` rms of white time error over one reference period of 4 ns."""
     omega = 2 * math.pi / (22 * state_time)
     thermal = 2 * omega ** 2 * wander ** 2 / TS
-    return Converter(forward_state_time=state_time, backward_state_time=state_time, path_offset=0.0,
+    return Converter(forward_state_time=state_time, backward_state_time=state_time, path_offset=0.0, stop_window=0.0,
                      skew=[0.0] * 22, supply_coefficient=-2.6, ring_thermal=thermal, ring_flicker=flicker)
 
 

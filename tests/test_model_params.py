@@ -21,7 +21,7 @@ def worked_corner():
                             supply_sensitivity=1.8, stages=5, isf_phase=phases, isf=[3e13] * 16, isf_dc=3e13,
                             noise_phase=[0.0, math.pi], noise_white=[1e-23, 1e-23], noise_flicker=[1e-15, 1e-15],
                             flicker_devices=[FlickerDevice(name="xstage.nmnb", flicker=[1e-15, 1e-15])])
-    converter = Converter(forward_state_time=33.1e-12, backward_state_time=33.1e-12, path_offset=0.0,
+    converter = Converter(forward_state_time=33.1e-12, backward_state_time=33.1e-12, path_offset=0.0, stop_window=140e-12,
                           skew=[0.0] * 22, supply_coefficient=-2.6, ring_thermal=1.5e3, ring_flicker=1.5e9)
     return Corner(name="worked", vdd=0.7, reference_period=4e-9, oscillator=oscillator, converter=converter,
                   divider=Divider(delay=30e-12), logic=Logic(ratio=16, kp=53, ki=428, dtarget=-155))

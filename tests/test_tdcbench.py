@@ -8,10 +8,12 @@ from benchlib import spicerun
 from benchlib import tdcbench
 from benchlib import tdccode
 from benchlib import tdcring
-from test_tdcring import ring_waves
+from test_tdcring import continuous_steps, ring_waves
 
 VDD = 0.7
 PERIOD = 1e-9
+# The synthetic samplers close this long after each Start, and the ring turns 40 ps after each pin edge
+SAMPLE_CLOSE = 0.075e-9
 
 
 def pwl_points(text):
@@ -60,14 +62,14 @@ def synthetic_record(tmp_path, tst_forward=30e-12, tst_backward=36e-12, tin=0.62
     # Hold each Start sample until the next Start
     outputs = np.zeros((len(tdcbench.OUTPUTS), time.size))
     for index, start in enumerate(starts):
-        position = tdcring.position_at(moments, positions, start + 0.075e-9)[0]
+        position = tdcring.position_at(moments, positions, start + SAMPLE_CLOSE)[0]
         state = position % tdccode.STATES
         bits = tdccode.phase_word(state) + tdccode.binary_to_gray((position - 1) // 22 + 3) + \
             tdccode.binary_to_gray((position - 13) // 22 + 9)
         window = time >= start + 0.1e-9
         outputs[:, window] = VDD * np.array(bits)[:, None]
     columns = ring + [clock(starts, 0.5e-9), clock(starts + tin, 0.2e-9)] + list(outputs) + \
-        [np.full(time.size, VDD), np.full(time.size, -2e-4)]
+        [np.full(time.size, VDD), np.full(time.size, -2e-4), clock(starts, SAMPLE_CLOSE)]
     table = np.empty((time.size, 2 * len(columns)))
     for index, column in enumerate(columns):
         table[:, 2 * index] = time
@@ -208,3 +210,58 @@ def test_readable_rerun_runs_again_only_when_the_offset_is_unknown():
 
     with pytest.raises(tdccode.TdcCodeError):
         tdcbench.readable_rerun(run, garbled)
+
+
+def turning_record(tmp_path, start_turn=40e-12, stop_turn=55e-12, close=150e-12, tin=0.46e-9, cycles=4):
+    """A table whose ring reverses start_turn after each Start and stop_turn after each Stop, with the sample pulse
+    closing `close` after each Start; the outputs stay low."""
+    starts = 0.3e-9 + PERIOD * np.arange(cycles)
+    turns = []
+    for start in starts:
+        turns += [(start + start_turn, 1), (start + tin + stop_turn, -1)]
+    end = starts[-1] + PERIOD
+    time, ring, _ = ring_waves(continuous_steps(turns, end, 30e-12, 36e-12), stop=end)
+
+    def clock(rises, width):
+        return np.where(np.any([(time >= rise) & (time < rise + width) for rise in rises], axis=0), VDD, 0.0)
+
+    columns = ring + [clock(starts, 0.5e-9), clock(starts + tin, 0.2e-9)] + \
+        [np.zeros(time.size)] * len(tdcbench.OUTPUTS) + \
+        [np.full(time.size, VDD), np.full(time.size, -2e-4), clock(starts + 0.02e-9, close - 0.02e-9)]
+    table = np.empty((time.size, 2 * len(columns)))
+    table[:, 0::2] = time[:, None]
+    table[:, 1::2] = np.array(columns).T
+    path = tmp_path / "turning.txt"
+    np.savetxt(path, table)
+    return path, starts
+
+
+def test_stop_window_known_answer(tmp_path):
+    print("reading the Stop window of a record with unequal Start and Stop turn delays")
+    path, starts = turning_record(tmp_path)
+    record = tdcbench.Record(path, VDD)
+    assert record.closes_after(starts) - starts == pytest.approx([150e-12] * 4, abs=0.3e-12)
+    assert record.turn_to_close(starts) == pytest.approx([110e-12] * 4, abs=0.6e-12)
+    assert record.stop_to_turn(record.stops) == pytest.approx([55e-12] * 4, abs=0.6e-12)
+    assert record.stop_window(starts, record.stops) == pytest.approx(95e-12, abs=0.6e-12)
+
+
+def test_stop_window_follows_the_stop_delay(tmp_path):
+    print("checking that a slower Stop turn shortens the window and a slower Start turn does not")
+    path, starts = turning_record(tmp_path, start_turn=60e-12, stop_turn=35e-12)
+    record = tdcbench.Record(path, VDD)
+    assert record.stop_window(starts, record.stops) == pytest.approx(115e-12, abs=0.6e-12)
+    assert record.turn_to_close(starts) == pytest.approx([90e-12] * 4, abs=0.6e-12)
+
+
+def test_stop_window_without_closes_raises(tmp_path):
+    print("checking that a record whose sample pulse never closes fails")
+    path, starts = turning_record(tmp_path)
+    table = np.loadtxt(path)
+    table[:, -1] = 0.0
+    np.savetxt(path, table)
+    record = tdcbench.Record(path, VDD)
+    with pytest.raises(tdcring.RingError):
+        record.stop_window(starts, record.stops)
+    with pytest.raises(tdcring.RingError):
+        record.stop_window([], record.stops)

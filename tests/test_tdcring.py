@@ -1,4 +1,6 @@
 # Tests of the ring waveform and TDC record measurements
+import math
+
 import numpy as np
 import pytest
 
@@ -248,3 +250,39 @@ def test_turning_phase_needs_a_forward_turn_and_steady_sides():
         tdcring.turning_phase(moments, positions, [0.1e-9])
     with pytest.raises(RingError):
         tdcring.turning_phase(moments[:-1], positions, [0.1e-9])
+
+
+def continuous_steps(turns, stop, tst_forward, tst_backward, position=0.5):
+    """(moment, direction) steps of a ring moving steadily, backward at first, reversing at each (moment, way)."""
+    steps, moment, way = [], 0.0, -1
+    for end, new_way in list(turns) + [(stop, -1)]:
+        state_time = tst_forward if way > 0 else tst_backward
+        target = position + way * (end - moment) / state_time
+        boundaries = np.arange(math.floor(position) + 1, math.floor(target) + 1) if way > 0 else \
+            np.arange(math.ceil(position) - 1, math.ceil(target) - 1, -1)
+        steps += [(moment + abs(boundary - position) * state_time, way) for boundary in boundaries]
+        moment, position, way = end, target, new_way
+    return steps
+
+
+def test_turn_moments_known_answer():
+    print("reading the turn moments of a ring that reverses at known moments")
+    turns = [(0.6e-9, 1), (1.1e-9, -1), (1.5e-9, 1)]
+    steps = continuous_steps(turns, 2.0e-9, 30e-12, 40e-12)
+    time, ring, _ = ring_waves(steps, stop=2.0e-9)
+    moments, positions = tdcring.ring_track(time, ring, VDD / 2)
+    forward = tdcring.turn_moments(moments, positions, [0.5e-9, 1.2e-9], forward=True)
+    backward = tdcring.turn_moments(moments, positions, [0.5e-9], forward=False)
+    assert forward == pytest.approx([0.6e-9, 1.5e-9], abs=0.5e-12)
+    assert backward == pytest.approx([1.1e-9], abs=0.5e-12)
+
+
+def test_turn_moments_without_a_turn_raise():
+    print("checking that a ring with no later turn raises")
+    steps = continuous_steps([(0.6e-9, 1)], 1.2e-9, 30e-12, 40e-12)
+    time, ring, _ = ring_waves(steps, stop=1.2e-9)
+    moments, positions = tdcring.ring_track(time, ring, VDD / 2)
+    with pytest.raises(tdcring.RingError):
+        tdcring.turn_moments(moments, positions, [0.7e-9], forward=True)
+    with pytest.raises(tdcring.RingError):
+        tdcring.turn_moments(moments[:3], positions[:3], [0.1e-9])
