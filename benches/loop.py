@@ -97,6 +97,7 @@ class Presets:
     fine_gain: float
     state_time: float
     path_offset: float
+    stop_window: float
     divider_delay: float = DIVIDER_DELAY
     stop_delay: float = DIVIDER_DELAY
 
@@ -167,9 +168,13 @@ def tdc_calibration(vdd):
     forward, backward = record.state_times()
     state_time = effective_state_time(forward, backward)
     offset = path_offset(record.starts, record.stops, differences, state_time)
+
+    # Take the Stop window from every whole cycle after the first
+    window = record.stop_window(record.starts[1:], record.stops[record.stops < record.starts[-1]])
     print(f"loop: ring state times {forward * 1e12:.2f} ps forward, {backward * 1e12:.2f} ps backward; "
-          f"path offset with the loop's pin drivers {offset * 1e12:.2f} ps", flush=True)
-    return trimmed_target(state_time), state_time, offset
+          f"path offset with the loop's pin drivers {offset * 1e12:.2f} ps; Stop window {window * 1e12:.1f} ps",
+          flush=True)
+    return trimmed_target(state_time), state_time, offset, window
 
 
 def fitted_divider_delay(band, fine, vdd):
@@ -199,10 +204,10 @@ def presets_at_corner(vdd, fit_divider):
         print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
         code = dcotune.find_code(RATIO / REFERENCE_PERIOD, dcotune.LOOP_LOADS, dcotune.LOOP_LOAD_LEVELS)
         delays = fitted_divider_delay(code.band, code.fine, vdd) if fit_divider else (DIVIDER_DELAY, DIVIDER_DELAY)
-        dtarget, state_time, offset = tdc.result()
+        dtarget, state_time, offset, window = tdc.result()
     kp, ki = model.logic.loop_gains(code.fine_gain, state_time)
     return Presets(code.band, code.fine, model.logic.quantised_target(dtarget), kp, ki, code.fine_gain, state_time,
-                   offset, *delays)
+                   offset, window, *delays)
 
 
 def compile_logic(folder, presets, fine):
@@ -229,7 +234,7 @@ def behaviour_parameters(presets):
             f"behaviour_fine_lock={presets.fine:.4f} behaviour_fine_gain={presets.fine_gain:.6e} "
             f"behaviour_band_gain={BEHAVIOURAL_BAND_GAIN}\n"
             f".param behaviour_ratio={RATIO} behaviour_divider_delay={presets.divider_delay:.3e} "
-            f"behaviour_tst={presets.state_time:.6e}")
+            f"behaviour_tst={presets.state_time:.6e} behaviour_stop_window={presets.stop_window:.4e}")
 
 
 def start_conditions(vdd):
@@ -413,7 +418,7 @@ def replay_corner(presets, vdd, name="settling form"):
         noise_phase=[0.0], noise_white=[0.0], noise_flicker=[0.0])
     converter = model.params.Converter(
         forward_state_time=presets.state_time, backward_state_time=presets.state_time,
-        path_offset=presets.path_offset, skew=[0.0] * 22, supply_coefficient=0.0, ring_thermal=0.0,
+        path_offset=presets.path_offset, stop_window=presets.stop_window, skew=[0.0] * 22, supply_coefficient=0.0, ring_thermal=0.0,
         ring_flicker=0.0)
     return model.params.Corner(name=name, vdd=vdd, reference_period=REFERENCE_PERIOD,
                                oscillator=oscillator, converter=converter,
@@ -655,6 +660,7 @@ def main():
         if name == phase_run:
             spicerun.figure("model_error_pct", error * 100)
     spicerun.figure("lock_ratio_predicted", presets.lock_ratio())
+    spicerun.figure("stop_window_ps", presets.stop_window * 1e12)
 
     # Lock point: the run that holds the phase step against the model's replay with an exact lock point, no
     # path offset and Dtarget as the trim sets it

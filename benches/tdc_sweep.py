@@ -18,9 +18,8 @@ WARMUP = 2
 DEFAULT_SAMPLES = 12
 FIRST_START = 0.8e-9
 CALIBRATION_CYCLES = 6
+TRIAL_SAMPLES = 4
 TST_GUESS = 33e-12
-# The samplers close about 214 ps after the Start pin at tt, after the ring has turned forward
-SAMPLE_CLOSE = 215e-12
 CAPTURE_LEAD = 0.15e-9
 RING_LEAD = 0.1e-9
 HALF_TURN = tdccode.STAGES
@@ -113,6 +112,18 @@ def choose_timing(measure_ring, samples=None, step_ps=None):
     return Timing(period, tin, step, samples, tst_forward, tst_backward)
 
 
+def refined_tin(timing, advance):
+    """Tin corrected for the advance that the TDC itself made at timing.tin, so that each cycle moves the ring half a
+    turn plus half a step between sample closes."""
+    if not np.isfinite(advance):
+        raise spicerun.SimError("the trial run gave no ring advance")
+    target = HALF_TURN + 0.5 * timing.step / timing.tst_backward
+    tin = timing.tin + (target - advance) / (1 / timing.tst_forward + 1 / timing.tst_backward)
+    if abs(tin - timing.tin) > 2 * timing.step:
+        raise spicerun.SimError(f"the trial run moved Tin by {(tin - timing.tin) * 1e12:.1f} ps, more than two steps")
+    return timing._replace(tin=tin)
+
+
 def sweep_step(tst_forward, tst_backward, steps=STEPS_PER_STATE):
     """Largest time step of the sweeps, in seconds."""
     fastest = min(tst_forward, tst_backward)
@@ -149,9 +160,21 @@ def main():
           f"{timing.tst_backward * 1e12:.2f} ps backward; {2 * samples} samples {step * 1e12:.2f} ps apart, "
           f"period {period * 1e9:.4f} ns, Tin {tin * 1e12:.1f} ps", flush=True)
 
+    # Correct Tin from a short run of the whole TDC in the sweep's own form, because the ring's advance between
+    # sample closes differs from the counter-less calibration ring's by a quarter state at tt
+    max_step = sweep_step(timing.tst_forward, timing.tst_backward, steps_per_state)
+    _, text, table = deck("trial", period, tin, FIRST_START, TRIAL_SAMPLES, vdd, max_step)
+    tdcbench.run_all([("trial", text)], 30)
+    trial = tdcbench.Record(folder / table, vdd)
+    closes = trial.closes_after(trial.starts[WARMUP:WARMUP + TRIAL_SAMPLES + 1])
+    advance = float(np.mean(np.diff(tdcring.fractional_position(trial.moments, trial.positions, closes))))
+    timing = refined_tin(timing, advance)
+    print(f"tdc_sweep: the trial run advanced {advance:.3f} states a cycle between sample closes; Tin now "
+          f"{timing.tin * 1e12:.1f} ps", flush=True)
+    tin = timing.tin
+
     # Sweep two quarter-turn-shifted halves side by side
     shift = 0.25 * tdccode.STATES * timing.tst_backward
-    max_step = sweep_step(timing.tst_forward, timing.tst_backward, steps_per_state)
     print(f"tdc_sweep: sweeps with steps of at most {max_step * 1e12:.3f} ps, {steps_per_state} a state time",
           flush=True)
     firsts = (FIRST_START, FIRST_START + shift)
@@ -160,7 +183,7 @@ def main():
     print(f"tdc_sweep: simulations done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
 
     # Compare every decoded difference with the ideal one and the ring's own
-    errors, position_errors, phases, moves, tsts = [], [], [], 0, []
+    errors, position_errors, phases, moves, tsts, close_states = [], [], [], 0, [], []
     for (name, _, table), first in zip(jobs, firsts):
         def run(ring_state):
             if ring_state:
@@ -180,13 +203,17 @@ def main():
         tin_each = stops - starts
         ideal = tdcring.ideal_codes(tin_each, period, tst_f, tst_b)
         errors += list(decoded.differences - ideal[1:])
-        ring = tdcring.position_at(record.moments, record.positions, starts + SAMPLE_CLOSE)
+        ring = tdcring.position_at(record.moments, record.positions, record.closes_after(starts))
         offset = (decoded.positions - ring) % tdccode.SPAN
         offset = (offset - np.median(offset) + tdccode.SPAN // 2) % tdccode.SPAN - tdccode.SPAN // 2
         position_errors += list(offset)
         fraction = tdcring.fractional_position(record.moments, record.positions, starts - RING_LEAD)
         phases += list(fraction * tst_b)
         print(f"tdc_sweep: {name}: D {np.round(decoded.differences, 1).tolist()}", flush=True)
+        states = record.turn_to_close(starts) / tst_f
+        close_states += list(states)
+        print(f"tdc_sweep: {name}: forward states from the turn to the sample close "
+              f"{np.round(states, 2).tolist()}", flush=True)
 
     # Report
     tst_f = np.mean([pair[0] for pair in tsts])
@@ -198,6 +225,7 @@ def main():
     spicerun.figure("tst_forward_ps", tst_f * 1e12)
     spicerun.figure("tst_backward_ps", tst_b * 1e12)
     spicerun.figure("max_position_error_codes", tdcring.worst(position_errors)[0])
+    spicerun.figure("sample_states", float(np.min(close_states)))
     spicerun.figure("mean_error_codes", float(np.mean(errors)))
     spicerun.figure("counter_misses", moves)
     spicerun.figure("samples", len(errors))

@@ -103,7 +103,7 @@ def test_lock_ratio_moves_against_the_path_offset():
     state_time = 33e-12
     dtarget = (2 * 0.46 - 1) * loop.REFERENCE_PERIOD / state_time
     presets = loop.Presets(band=30, fine=64.0, dtarget=dtarget, kp=1.0, ki=0.01, fine_gain=2e-3,
-                           state_time=state_time, path_offset=0.0)
+                           state_time=state_time, path_offset=0.0, stop_window=141e-12)
     assert presets.lock_ratio() == pytest.approx(0.46)
     later = loop.Presets(**{**presets.__dict__, "path_offset": 20e-12})
     assert later.lock_ratio() == pytest.approx(0.455)
@@ -239,7 +239,7 @@ def test_replay_masks_the_stop_of_cycle_4_as_the_logic_does():
     reads Ts/Tst (4 ns / 33.06 ps = 121 codes), and the first Tin is the run's within a picosecond."""
     print("the model's replay carries the trim's masked cycle")
     presets = loop.Presets(band=40, fine=64.125, dtarget=-9.6875, kp=0.2082, ki=0.00654, fine_gain=0.0025,
-                           state_time=33.06e-12, path_offset=-6.25e-12)
+                           state_time=33.06e-12, path_offset=-6.25e-12, stop_window=141e-12)
     corner = loop.replay_corner(presets, VDD)
     start = 1.1e-9
     found = [loopcycles.Cycle(start + k * 4e-9, start + k * 4e-9 + 1.86e-9, 0.465, 16) for k in range(-1, 25)]

@@ -1,9 +1,11 @@
 * Behavioural inverted-ring-oscillator TDC
 * The ring phase is integrated in states, forward from Start to Stop and
 * backward for the rest of the cycle, and coded exactly as the transistor
-* TDC codes it: node levels and two Gray turn counters, sampled just after
-* the ring turns forward at Start, so a masked cycle reads exactly Ts/Tst.
-* The state time is the deck's parameter behaviour_tst, equal both ways.
+* TDC codes it: node levels and two Gray turn counters, sampled the Stop
+* window after Start as the transistor TDC's samplers close, so a Stop within
+* that window is read in the earlier cycle and a masked cycle reads exactly
+* Ts/Tst. The state time is the deck's parameter behaviour_tst, equal both
+* ways, and the window is behaviour_stop_window.
 .subckt tdc start stop stop_mask phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 turns_a0 turns_a1 turns_a2 turns_a3 turns_a4 turns_b0 turns_b1 turns_b2 turns_b3 turns_b4 vdd vss
 
 * Take the edges into the digital domain
@@ -64,9 +66,9 @@ Bgray_b2 gray_b2 vss V = v(bit_b2) + v(bit_b3) - 2*v(bit_b2)*v(bit_b3)
 Bgray_b3 gray_b3 vss V = v(bit_b3) + v(bit_b4) - 2*v(bit_b3)*v(bit_b4)
 Bgray_b4 gray_b4 vss V = v(bit_b4)
 
-* Sample everything 10 ps after Start, once the mode has turned forward
+* Sample everything the Stop window after Start
 Asample start_d sample_d tdc_sample_delay
-.model tdc_sample_delay d_buffer(rise_delay=10e-12 fall_delay=10e-12)
+.model tdc_sample_delay d_buffer(rise_delay={behaviour_stop_window} fall_delay={behaviour_stop_window})
 Alevels [node0 node1 node2 node3 node4 node5 node6 node7 node8 node9 node10 gray_a0 gray_a1 gray_a2 gray_a3 gray_a4 gray_b0 gray_b1 gray_b2 gray_b3 gray_b4] [node0_d node1_d node2_d node3_d node4_d node5_d node6_d node7_d node8_d node9_d node10_d gray_a0_d gray_a1_d gray_a2_d gray_a3_d gray_a4_d gray_b0_d gray_b1_d gray_b2_d gray_b3_d gray_b4_d] tdc_bit
 .model tdc_bit adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 Aflop_phase0 node0_d sample_d NULL NULL phase0_d phase0_n tdc_flop
