@@ -89,4 +89,4 @@ At ss every D was 11 or 12 against an ideal of 11.15, so the worst error is quan
 
 ## A miss at ff in the whole sign-off
 
-In the whole sign-off of commit d20d073 (both pins driven through the kit buffer, the samples after the turn), `tdc_sweep` at ff gave `max_error_codes` 1.38 against the row's 1 code: the sweep's second half read a D of 10 twice where about 11.6 was due, each followed by a 12, so one sample had slipped by one state (`max_position_error_codes` 1, `counter_misses` 0). tt and ss gave 0.74 and below 1. The earlier run at ff with 1 kOhm pin sources gave 0.553. The cause is not found yet. A sample that closes closer to the turn at ff, where the ring's edge can still be settling after the reversal, is a candidate that has not been checked.
+In the whole sign-off of commit d20d073 (both pins driven through the kit buffer, the samples after the turn), `tdc_sweep` at ff gave `max_error_codes` 1.38 against the row's 1 code: the sweep's second half read a D of 10 twice where about 11.6 was due, each followed by a 12, so one sample had slipped by one state (`max_position_error_codes` 1, `counter_misses` 0). tt and ss gave 0.74 and below 1. The earlier run at ff with 1 kOhm pin sources gave 0.553. At ff the samplers closed only about two forward state times after the ring's turn, because the chain that timed the close spread with the wire loads' `cscale` far more than the ring did. The sample delay now comes from IRO-stage replicas, and the sweep corrects its own Tin (the note on the TDC sample delay from IRO-stage replicas).
