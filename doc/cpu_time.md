@@ -51,6 +51,7 @@ Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner 
 | `tdc_sweep` with the samples taken after the turn | 3.5 | 3.1 | 3.6 | 3.5 / 3.5 / 4.0 | `doc/notes/tdc-sample-after-turn.md` |
 | `tdc_psr` with the pins' buffers and the samples after the turn | 16.5 | | | 18.9 | `doc/notes/tdc-sample-after-turn.md` |
 | `logic` with the step-up cases and the trim's late-Stop cases (36 cases, merged) | 6.2 | | | 5.1 | `doc/notes/step-up-lead-pin.md` |
+| `tdc_sweep` with the sample delay of IRO-stage replicas and the trial run that corrects Tin | 4.1 | 4.0 | 4.6 | 3.5 / 3.1 / 3.6 | `doc/notes/tdc-sample-delay-replicas.md` |
 
 ## Earlier measurements
 
