@@ -1,4 +1,6 @@
 # IRO TDC
+import bisect
+
 import numpy as np
 
 from .logic import TARGET_SCALE, limit_target
@@ -50,6 +52,61 @@ def read(converter, position):
     return np.floor(position - skew_at(converter, position) / state_time(converter)).astype(int)
 
 
+def _first_turn(stops, offset, begin, end, masked):
+    """The moment the ring sees the first Stop in begin to end that is not masked, or None."""
+    index = bisect.bisect_left(stops, begin - offset)
+    while index < len(stops) and stops[index] + offset < end:
+        if masked is None or not masked(index):
+            return stops[index] + offset
+        index += 1
+    return None
+
+
+def ring_window(converter, stops, period, cycle, position, masked=None, integral=None):
+    """Ring position at the sample that ends `cycle`, a stop window after Start cycle + 1, from `position` at the
+    sample a stop window after Start `cycle`.
+
+    Start k lies at k period. `stops` holds the Stop times at the pins in rising order, at least up to the sample
+    that ends the window, and the ring sees each one path_offset later. The ring runs forward from each Start to
+    the first Stop after it that `masked(index)` lets through, and backward from there to the next Start. A second
+    Stop in a cycle, or a Start that finds the ring forward, changes nothing. A Stop within the stop window after
+    a Start therefore turns the ring before that Start's sample and is read in the earlier window.
+    `integral(begin, end)` gives the supply's deviation in volt-seconds over a span, which stretches both state
+    times by supply_coefficient a volt."""
+    window = converter.stop_window
+    offset = converter.path_offset
+    begin, end = cycle * period, (cycle + 1) * period
+    turn = _first_turn(stops, offset, begin, end, masked)
+    late = _first_turn(stops, offset, end, end + window, masked)
+
+    # List the mode changes inside the window
+    forward = turn is None or turn >= begin + window
+    changes = []
+    if turn is not None:
+        if forward:
+            changes.append(turn)
+        changes.append(end)
+    if late is not None:
+        changes.append(late)
+    changes.append(end + window)
+
+    # Run the ring from one change to the next
+    coefficient = converter.supply_coefficient
+    moment = begin + window
+    for change in changes:
+        if change > moment:
+            span = change - moment
+            if integral is not None:
+                span -= coefficient * integral(moment, change)
+            if forward:
+                position += span / converter.forward_state_time
+            else:
+                position -= span / converter.backward_state_time
+        moment = change
+        forward = not forward
+    return position
+
+
 def wrap(step):
     """A phase step wrapped into the decoder's -352 to 351 codes."""
     return (np.asarray(step) + HALF_SPAN) % SPAN - HALF_SPAN
@@ -58,12 +115,17 @@ def wrap(step):
 def codes(converter, tin, period, position=0.5):
     """D for a sequence of Tin, one a reference cycle, with the ring's memory.
 
-    The ring is never reset, so each D is the difference of two floor-quantised positions and the quantisation
-    error is first-order shaped. Returns D and the ring position at the last sample."""
-    steps = advance(converter, tin, period)
-    positions = position + np.concatenate(([0.0], np.cumsum(steps)))
+    Stop k lands Tin[k] after Start k at the pins (a period or more once it has slipped into a later cycle), and
+    each D is the step between two samples as `ring_window` takes them, from `position` at the first. The ring is
+    never reset, so the quantisation error is first-order shaped. The Stop after the last one given is taken to
+    land a stop window or more after its Start. Returns D and the ring position at the last sample."""
+    tin = np.atleast_1d(np.asarray(tin, dtype=float))
+    stops = (period * np.arange(tin.size) + tin).tolist()
+    positions = [float(position)]
+    for cycle in range(tin.size):
+        positions.append(ring_window(converter, stops, period, cycle, positions[-1]))
     samples = read(converter, positions)
-    return wrap(np.diff(samples)), float(positions[-1])
+    return wrap(np.diff(samples)), positions[-1]
 
 
 def ring_frequency(converter):

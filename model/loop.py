@@ -1,5 +1,4 @@
 # Time-domain loop
-import bisect
 import dataclasses
 import math
 
@@ -32,7 +31,8 @@ class Start:
     captures on the falling edge of cycle 1 and the sequencer loads the presets on that of cycle 2. The decoder
     needs two captured samples, so its first valid D is that of cycle 1, and the filter takes it on the falling
     edge of cycle 3, 1.5 Ts after the sample that ended cycle 1. The D of cycle k is taken on the falling edge of
-    cycle k + 2 from then on."""
+    cycle k + 2 from then on. `ring_position` is the ring's position at the first sample, a stop window after the
+    first Start."""
     tin: float
     fine_word: int
     frequency: float | None = None
@@ -80,6 +80,7 @@ class Run:
     masked: np.ndarray | None = None
     dtarget: np.ndarray | None = None
     hold: np.ndarray | None = None
+    ring: np.ndarray | None = None
 
 
 class _Supply:
@@ -114,11 +115,13 @@ def run(corner, start, cycles, noise=None, seed=0, trim=None, hold=None):
     Each cycle starts on the reference grid at k Ts. The divider's Stop is the N-th DCO edge after the previous
     counted edge plus the divider delay, and the DCO runs at the frequency of the modulator's code, constant from
     one clk_sd edge (every fourth DCO edge) to the next, so each Stop follows exactly from the phase. The ring
-    runs forward from Start to the first Stop (shifted by the path offset) and backward to the next Start, and
-    the filter and modulator run as the RTL does on the falling clk_ref edges and clk_sd edges.
+    runs forward from Start to the first Stop (shifted by the path offset) and backward to the next Start, and it
+    is sampled a stop window after each Start (`model.converter.ring_window`). The filter and modulator run as
+    the RTL does on the falling clk_ref edges and clk_sd edges.
 
     `fine_word` and `gear` are the filter's registers after the falling edge in each cycle, `error` is e of the
-    cycle's own D in codes, and `frequency` is the mean DCO frequency from one Start to the next.
+    cycle's own D in codes, `frequency` is the mean DCO frequency from one Start to the next, and `ring` holds the
+    ring's position at the sample that opens each cycle and at the one that closes the last.
 
     A `TrimSetting` runs the phase-centring trim and a `HoldSetting` the droop hold, each as `pll_ctrl` wires it
     to the filter. A masked Stop still leaves the divider, so `tin` keeps its edge, but the ring runs forward
@@ -208,8 +211,8 @@ def run(corner, start, cycles, noise=None, seed=0, trim=None, hold=None):
         # Run the falling clk_ref edges up to the clk_sd edge
         while (falling + 0.5) * period <= edge_time:
             if falling >= 1:
-                position = _ring(converter, supply, stops, period, falling - 1, positions[-1],
-                                 None if control.trim is None else stop_masked)
+                position = tdc.ring_window(converter, stops, period, falling - 1, positions[-1],
+                                           None if control.trim is None else stop_masked, supply.integral)
                 positions.append(position)
                 samples.append(int(tdc.read(converter, position)))
                 steps.append(int(tdc.wrap(samples[-1] - samples[-2])))
@@ -249,7 +252,8 @@ def run(corner, start, cycles, noise=None, seed=0, trim=None, hold=None):
                stop_times=stop_times,
                masked=np.asarray([control.trim is not None and stop_masked(cycle) for cycle in range(cycles)]),
                dtarget=np.asarray(targets[:cycles]),
-               hold=np.asarray(holds[:cycles]))
+               hold=np.asarray(holds[:cycles]),
+               ring=np.asarray(positions[:cycles + 1]))
 
 
 class _Control:
@@ -318,21 +322,6 @@ class _Control:
         if self.fast and tracking and measured:
             self.fast = False
         return word
-
-
-def _ring(converter, supply, stops, period, cycle, position, masked=None):
-    """Ring position at the Start that ends `cycle`: forward from its Start to the first Stop the ring sees within
-    the cycle (its latch ignores a second one), backward for the rest. A masked Stop never reaches the ring."""
-    begin, end = cycle * period, (cycle + 1) * period
-    offset = converter.path_offset
-    index = bisect.bisect_left(stops, begin - offset)
-    while masked is not None and index < len(stops) and stops[index] + offset < end and masked(index):
-        index += 1
-    turn = stops[index] + offset if index < len(stops) and stops[index] + offset < end else end
-    coefficient = converter.supply_coefficient
-    forward = (turn - begin) - coefficient * supply.integral(begin, turn)
-    backward = (end - turn) - coefficient * supply.integral(turn, end)
-    return position + forward / converter.forward_state_time - backward / converter.backward_state_time
 
 
 def replay(corner, start, cycles, trim=None):

@@ -88,6 +88,82 @@ def test_skew_moves_the_boundary_late():
     assert tdc.read(ring(skew=skew), 27.25) == 26
 
 
+def windows(converter, tin, position=0.3, masked=None, integral=None):
+    """Ring advance of each window, Stop k landing tin[k] after Start k."""
+    stops = (TS * np.arange(len(tin)) + np.asarray(tin)).tolist()
+    positions = [position]
+    for cycle in range(len(tin)):
+        positions.append(tdc.ring_window(converter, stops, TS, cycle, positions[-1], masked, integral))
+    return np.diff(positions)
+
+
+def test_stop_just_after_start_is_read_in_the_earlier_window():
+    """States of 40 ps, a 100 ps window and a Stop that slips 130 ps later each cycle (Tin 3800, 3930 ps, then
+    Stop 2 lands 60 ps after Start 3, so cycle 2 has none).
+
+    Windows 0 and 1 read (2 Tin - Ts)/Tst = 90 and 96.5. Window 2 runs forward from 100 ps after Start 2 to the
+    Stop 60 ps after Start 3 (99 states) and back 40 ps (1 state), 98 = (Ts - 2 (c - x))/Tst instead of 100.
+    Window 3 runs back from 100 ps after Start 3 to Start 4 (97.5 states) and forward 100 ps (2.5), -95 =
+    (2 c - Ts)/Tst, 2 states short of the -97 that the Stop's own Tin of 60 ps gives."""
+    print("converter: a Stop 60 ps after Start with a 100 ps window", flush=True)
+    converter = ring(40e-12, 40e-12, window=100e-12)
+    slipped = np.array([3800, 3930, 4060, 4190]) * 1e-12
+    assert windows(converter, slipped) == pytest.approx([90.0, 96.5, 98.0, -95.0], abs=1e-9)
+    d, end = tdc.codes(converter, slipped, TS, position=0.3)
+    assert list(d) == [90, 96, 98, -95]
+    assert end == pytest.approx(0.3 + 90 + 96.5 + 98 - 95)
+
+    # Split at Start, the window reads Ts/Tst and the next one the Stop's own Tin
+    at_start = ring(40e-12, 40e-12)
+    assert windows(at_start, slipped) == pytest.approx([90.0, 96.5, 100.0, -97.0], abs=1e-9)
+
+    # A Stop 150 ps after Start lies outside the window and is read as before
+    later = np.array([3800, 3930, 4150, 4280]) * 1e-12
+    assert windows(converter, later) == pytest.approx([90.0, 96.5, 100.0, -92.5], abs=1e-9)
+    assert windows(at_start, later) == pytest.approx([90.0, 96.5, 100.0, -92.5], abs=1e-9)
+
+
+def test_stop_window_with_unequal_state_times():
+    """Forward 40 ps and backward 50 ps, the same Stops. Window 0 is 3700/40 - 200/50 + 100/40 = 91 and window 1
+    3830/40 - 70/50 + 100/40 = 96.85. Window 2 is 3960/40 - 40/50 = 98.2 with the Stop 60 ps after Start 3, and
+    window 3 is -3900/50 + 100/40 = -75.5. With the Stop 150 ps after Start 3, window 2 runs forward the whole
+    period (100) and window 3 is 50/40 - 3850/50 + 100/40 = -73.25."""
+    converter = ring(40e-12, 50e-12, window=100e-12)
+    slipped = np.array([3800, 3930, 4060, 4190]) * 1e-12
+    assert windows(converter, slipped) == pytest.approx([91.0, 96.85, 98.2, -75.5], abs=1e-9)
+    later = np.array([3800, 3930, 4150, 4280]) * 1e-12
+    assert windows(converter, later) == pytest.approx([91.0, 96.85, 100.0, -73.25], abs=1e-9)
+
+
+def test_masked_stop_never_reaches_the_ring():
+    """Stop 1 lands 60 ps after Start 1, inside the 100 ps window. Let through, it turns the ring 40 ps before the
+    sample: window 0 is 1700/40 - 2200/40 + 100/40 - 2 (40/40) = -12 and window 1 runs back from there to Start 2,
+    -3900/40 + 100/40 = -95. Masked, window 0 reads -10 and window 1 runs forward the whole period, Ts/Tst = 100."""
+    converter = ring(40e-12, 40e-12, window=100e-12)
+    tin = np.array([1800, 60, 1900]) * 1e-12
+    assert windows(converter, tin)[:2] == pytest.approx([-12.0, -95.0], abs=1e-9)
+    assert windows(converter, tin, masked=lambda index: index == 1)[:2] == pytest.approx([-10.0, 100.0], abs=1e-9)
+
+
+def test_supply_stretches_every_piece_of_the_window():
+    """A steady 10 mV with -2.6 /V shortens both state times by 2.6 %, so every window reads 1.026 times as far."""
+    converter = ring(40e-12, 50e-12, window=100e-12)
+    tin = np.array([1800, 1900, 4060, 4190]) * 1e-12
+    steady = windows(converter, tin, integral=lambda begin, end: 0.01 * (end - begin))
+    assert steady == pytest.approx(1.026 * windows(converter, tin), rel=1e-12)
+
+
+def test_no_window_keeps_the_split_at_start():
+    """With no stop window and no skew, codes() gives exactly the D of the split at Start, the floor of the position
+    running on by the advance of each cycle."""
+    converter = ring(31e-12, 36e-12, offset=6e-12)
+    tin = np.random.default_rng(5).uniform(0.05, 0.95, 2000) * TS
+    positions = 0.3 + np.concatenate(([0.0], np.cumsum(tdc.advance(converter, tin, TS))))
+    d, end = tdc.codes(converter, tin, TS, position=0.3)
+    assert list(d) == list(tdc.wrap(np.diff(np.floor(positions).astype(int))))
+    assert end == pytest.approx(positions[-1], rel=1e-12)
+
+
 def test_skew_variance_of_a_sinusoid():
     """A sinusoidal skew of amplitude A over a turn has variance A^2/2."""
     amplitude = 2e-12

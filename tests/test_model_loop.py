@@ -77,6 +77,29 @@ def test_stop_times_follow_the_modulator_codes():
     assert np.diff(result.stop_times) == pytest.approx(intervals, abs=1e-18)
 
 
+def test_slow_clock_wrap_is_read_in_the_earlier_window():
+    """A word held 7.2 % slow moves each Stop 288 ps later, so from Tin 3156 ps the fourth Stop lands 20 ps after
+    Start 4 and cycle 3 has none. With the worked corner's 33.1 ps states and 140 ps window, windows 0 to 2 read
+    (2 Tin - Ts)/Tst = 69.85, 87.25 and 104.65. Window 3 reads (Ts - 2 (140 - 20) ps)/Tst = 113.60 instead of
+    Ts/Tst = 120.85, and window 4 (2 x 140 ps - Ts)/Tst = -112.39 instead of the -119.64 of a 20 ps Tin. Windows 5
+    and 6 read the Stops 308 and 596 ps after their Starts, -102.24 and -84.83, as at a split at Start."""
+    print("loop: a Stop 20 ps after Start in a 7.2 % slow run", flush=True)
+    corner = worked_corner()
+    start = loop.Start(tin=3156e-12, fine_word=64 * 32, frequency=RATIO / (1.072 * TS), updates_after=10 ** 6)
+    result = loop.replay(corner, start, 7)
+    assert result.tin * 1e12 == pytest.approx([3156, 3444, 3732, 4020, 4308, 4596, 4884], abs=1e-6)
+    expected = np.array([6312 - 4000, 6888 - 4000, 7464 - 4000, 4000 - 240, 280 - 4000, 616 - 4000, 1192 - 4000])
+    assert np.diff(result.ring) == pytest.approx(expected / 33.1, abs=1e-6)
+    assert list(result.d) == [70, 87, 105, 113, -112, -102, -85]
+
+    # Split at Start, the wrap reads Ts/Tst and then the Stop's own Tin
+    corner.converter.stop_window = 0.0
+    at_start = loop.replay(corner, start, 7)
+    expected[3:5] = [4000, 40 - 4000]
+    assert np.diff(at_start.ring) == pytest.approx(expected / 33.1, abs=1e-6)
+    assert list(at_start.d) == [70, 87, 105, 121, -120, -102, -85]
+
+
 def linear_tin(corner, tin, cycles, updates_after=loop.UPDATES_AFTER, shift=0.0):
     """The loop of the noise model as a difference equation, from a phase error with the DCO at N fref."""
     transfer = noise.transfer(corner)

@@ -1,5 +1,6 @@
 """The model's loop with the phase-centring trim and the droop hold, and the jitter of a run."""
 
+import bisect
 import copy
 import dataclasses
 import json
@@ -57,6 +58,41 @@ def test_runs_without_trim_or_hold_keep_every_bit(name):
             assert getattr(result, field).tolist() == data[name][field], field
         assert not np.any(result.masked) and not np.any(result.hold)
         assert np.all(result.dtarget == corner.logic.dtarget)
+
+
+def split_at_start(converter, stops, period, cycle, position, masked=None, integral=None):
+    """The ring sampled at each Start: forward to the first Stop of the cycle that is not masked, backward after
+    it, with no stop window and no skew."""
+    begin, end = cycle * period, (cycle + 1) * period
+    offset = converter.path_offset
+    index = bisect.bisect_left(stops, begin - offset)
+    while masked is not None and index < len(stops) and stops[index] + offset < end and masked(index):
+        index += 1
+    turn = stops[index] + offset if index < len(stops) and stops[index] + offset < end else end
+    coefficient = converter.supply_coefficient
+    forward = (turn - begin) - coefficient * integral(begin, turn)
+    backward = (end - turn) - coefficient * integral(turn, end)
+    return position + forward / converter.forward_state_time - backward / converter.backward_state_time
+
+
+def test_no_window_keeps_every_bit_of_the_split_at_start(monkeypatch):
+    """With no stop window and no skew the runs keep every bit of a ring sampled at each Start, with the trim, the
+    hold, a droop, thermal noise and ripple."""
+    print("loop control: a zero stop window against the split at Start", flush=True)
+    corner = made_up()
+    corner = dataclasses.replace(corner, converter=dataclasses.replace(corner.converter, stop_window=0.0,
+                                                                         skew=[0.0] * 22))
+    cases = [dict(cycles=5100, noise=droop_ripple(0.1), trim=loop.TrimSetting(), hold=loop.HoldSetting(slope=SLOPE)),
+             dict(cycles=600, noise=loop.Noise(ripple_volts=0.02), seed=5, trim=loop.TrimSetting())]
+    runs = [loop.run(corner, in_lock(corner), **case) for case in cases]
+    monkeypatch.setattr(tdc, "ring_window", split_at_start)
+    for case, result in zip(cases, runs):
+        reference = loop.run(corner, in_lock(corner), **case)
+        assert np.any(reference.masked)
+        for field in ("tin", "d", "error", "fine_word", "gear", "frequency", "stop_times", "masked", "dtarget",
+                      "hold", "ring"):
+            assert np.array_equal(getattr(result, field), getattr(reference, field)), field
+    assert np.any(runs[0].hold)
 
 
 def test_slow_trim_masks_every_256_cycles_and_keeps_lock():
