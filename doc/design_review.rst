@@ -475,9 +475,14 @@ last column names its key in ``signoff/pending``.
      - minor
      - Unshaped skew term with a test against a hand-worked answer.
      - ``tests/test_model_noise.py`` (``test_skew_with_unity_loop``, a
-       two-valued skew worked by hand); ``model`` bench ``jitter_skew_ps``.
-       The cycle-by-cycle model still reads the skew as an error of each
-       reading: ``model_tdc_skew_time_domain``
+       two-valued skew worked by hand, and
+       ``test_skew_of_scrambled_turns_is_white``);
+       ``tests/test_model_converter.py``
+       (``test_skew_of_both_turns_stays_in_the_ring``);
+       ``tests/test_model_loop.py``
+       (``test_skew_of_a_noiseless_run_matches_the_noise_model``); ``model``
+       bench ``jitter_skew_ps``. The logic bench's plant applies no skew yet:
+       ``model_tdc_skew_time_domain``
    * - M3
      - The TDC ring's own phase noise, first-order shaped and independent of
        Tin in an IRO, is missing from the model (about 0.3 ps at the output

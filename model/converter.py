@@ -1,5 +1,6 @@
 # IRO TDC
 import bisect
+import math
 
 import numpy as np
 
@@ -43,13 +44,20 @@ def skew_at(converter, position):
     return skew[nearest]
 
 
-def read(converter, position):
-    """The sampled ring code: the number of state boundaries below the position.
+def turned(converter, position):
+    """The ring position just after a mode change at `position`.
 
-    Boundary j is crossed phi_skew[j] late, which moves it by phi_skew[j]/Tst states, so the code is the floor
-    of the position less that shift at the nearest boundary."""
-    position = np.asarray(position, dtype=float)
-    return np.floor(position - skew_at(converter, position) / state_time(converter)).astype(int)
+    A mode change leaves the displacement phi_skew of the ring's phase at that moment in the ring, in the same
+    sense whichever way the ring turns. phi_skew is a lag, so the ring falls back by phi_skew/Tst states."""
+    skew = converter.skew
+    if len(skew) != SKEW_STATES:
+        raise FitError(f"the skew curve has {len(skew)} entries, expected {SKEW_STATES}")
+    return position - skew[math.floor(position + 0.5) % SKEW_STATES] / state_time(converter)
+
+
+def read(converter, position):
+    """The sampled ring code, the number of state boundaries below the position."""
+    return np.floor(np.asarray(position, dtype=float)).astype(int)
 
 
 def _first_turn(stops, offset, begin, end, masked):
@@ -70,9 +78,9 @@ def ring_window(converter, stops, period, cycle, position, masked=None, integral
     that ends the window, and the ring sees each one path_offset later. The ring runs forward from each Start to
     the first Stop after it that `masked(index)` lets through, and backward from there to the next Start. A second
     Stop in a cycle, or a Start that finds the ring forward, changes nothing. A Stop within the stop window after
-    a Start therefore turns the ring before that Start's sample and is read in the earlier window.
-    `integral(begin, end)` gives the supply's deviation in volt-seconds over a span, which stretches both state
-    times by supply_coefficient a volt."""
+    a Start therefore turns the ring before that Start's sample and is read in the earlier window. Every mode
+    change leaves its skew in the ring (`turned`). `integral(begin, end)` gives the supply's deviation in
+    volt-seconds over a span, which stretches both state times by supply_coefficient a volt."""
     window = converter.stop_window
     offset = converter.path_offset
     begin, end = cycle * period, (cycle + 1) * period
@@ -93,7 +101,7 @@ def ring_window(converter, stops, period, cycle, position, masked=None, integral
     # Run the ring from one change to the next
     coefficient = converter.supply_coefficient
     moment = begin + window
-    for change in changes:
+    for index, change in enumerate(changes):
         if change > moment:
             span = change - moment
             if integral is not None:
@@ -103,7 +111,9 @@ def ring_window(converter, stops, period, cycle, position, masked=None, integral
             else:
                 position -= span / converter.backward_state_time
         moment = change
-        forward = not forward
+        if index < len(changes) - 1:
+            position = turned(converter, position)
+            forward = not forward
     return position
 
 
@@ -148,6 +158,31 @@ def skew_variance(skew):
     if skew.size != SKEW_STATES or not np.all(np.isfinite(skew)):
         raise FitError(f"the skew curve must hold {SKEW_STATES} finite entries")
     return float(np.var(skew))
+
+
+def backward_states(converter, tin, period):
+    """States that the ring runs backward from a Stop at `tin` to the next Start."""
+    return (period - tin - converter.path_offset) / converter.backward_state_time
+
+
+def skew_pair_variance(skew, lag=None):
+    """Variance in s^2 of the skew that one D carries, that of the turn at its Stop plus that of the turn at the
+    next Start, with the ring's phase at the Stop spread evenly over a turn.
+
+    The Start's turn lies `lag` states behind the Stop's, so the two look up boundaries m or m + 1 apart (m the
+    whole part of the lag, m + 1 for the fraction f of phases) and the variance is 2 var + 2 cov at that distance.
+    Without a lag the two are taken as independent, 2 var."""
+    variance = skew_variance(skew)
+    if lag is None:
+        return 2 * variance
+    if not math.isfinite(lag):
+        raise FitError("the lag between the turns must be finite")
+    centred = np.asarray(skew, dtype=float) - np.mean(skew)
+    whole = math.floor(lag)
+    fraction = lag - whole
+    near = float(np.mean(centred * np.roll(centred, whole)))
+    far = float(np.mean(centred * np.roll(centred, whole + 1)))
+    return 2 * variance + 2 * ((1 - fraction) * near + fraction * far)
 
 
 def quantisation_variance(converter):

@@ -108,11 +108,14 @@ def quantisation_psd(tin_per_code, period, offset):
     return sampled_white(tin_per_code ** 2 / 12, period, offset) * first_difference(offset, period)
 
 
-def skew_psd(skew, period, offset):
-    """Tin-referred skew noise: every mode change leaves its displacement in the ring, so each D carries
-    phi_skew once, which is phi_skew/2 of Tin, and the noise is white at the sample rate with a quarter of the
-    variance of phi_skew over a turn."""
-    return sampled_white(tdc.skew_variance(skew) / 4, period, offset)
+def skew_psd(skew, period, offset, lag=None):
+    """Tin-referred skew noise, one-sided in s^2/Hz.
+
+    Every mode change leaves phi_skew at the ring's phase in the ring, so each D carries the skew of two turns,
+    its Stop's and the next Start's, once and unshaped. A state of D is half a state of Tin, so the density is
+    white at the sample rate with a quarter of their summed variance (`model.converter.skew_pair_variance`, with
+    `lag` the states from the Stop's turn back to the Start's, or None for turns at unrelated phases)."""
+    return sampled_white(tdc.skew_pair_variance(skew, lag) / 4, period, offset)
 
 
 def ring_psd(converter, period, offset):
@@ -228,6 +231,7 @@ def output_psd(corner, offset, gear=False):
 
     per_code = tdc.tin_per_code(corner.converter)
     oscillator = corner.oscillator
+    lag = tdc.backward_states(corner.converter, tdc.lock_tin(corner), period)
 
     # Whole multiples of fref fold onto zero, where the ring's 1/f part has no value, but their images vanish
     ring_offset = np.where(folded > 0, folded, 0.5 / period)
@@ -236,7 +240,7 @@ def output_psd(corner, offset, gear=False):
         "dco_thermal": free["thermal"] * dco_side,
         "dco_flicker": free["flicker"] * dco_side,
         "tdc": quantisation_psd(per_code, period, folded) * tdc_side,
-        "skew": skew_psd(corner.converter.skew, period, folded) * tdc_side,
+        "skew": skew_psd(corner.converter.skew, period, folded, lag) * tdc_side,
         "modulator": modulator_psd(oscillator.fine_gain, oscillator.frequency, offset) * dco_side,
         "trim": trim_psd(per_code, period, folded, tdc.lock_tin(corner) / period) * tdc_side,
         "code_without_modulator": code_psd(oscillator.fine_gain, period, offset) * dco_side,

@@ -68,24 +68,27 @@ def test_codes_wrap_like_the_decoder():
     assert -352 <= codes[0] <= 351
 
 
-def test_skew_moves_the_boundary_late():
-    """A boundary crossed 10 ps late (0.302 states at 33.1 ps) reads the state below it for 0.302 states longer."""
+def test_turn_leaves_the_skew_in_the_ring():
+    """A turn next to a boundary with 10 ps of skew (0.302 states at 33.1 ps) sets the ring back 0.302 states, so
+    a turn at 5.25 is read in the state below. The reading itself is the plain floor of the position."""
     skew = [0.0] * 22
     skew[5] = 10e-12
     converter = ring(skew=skew)
-    assert tdc.read(converter, 5.25) == 4
-    assert tdc.read(converter, 5.35) == 5
-    assert tdc.read(ring(), 5.25) == 5
+    assert tdc.turned(converter, 5.25) == pytest.approx(5.25 - 10 / 33.1)
+    assert tdc.read(converter, tdc.turned(converter, 5.25)) == 4
+    assert tdc.read(converter, tdc.turned(converter, 5.35)) == 5
+    assert tdc.read(ring(), tdc.turned(ring(), 5.25)) == 5
+    assert tdc.read(converter, 5.25) == 5
 
-    # An early boundary reads the state above it sooner
+    # Negative skew moves the ring on
     skew[5] = -10e-12
     converter = ring(skew=skew)
-    assert tdc.read(converter, 4.75) == 5
-    assert tdc.read(converter, 4.65) == 4
+    assert tdc.read(converter, tdc.turned(converter, 4.75)) == 5
+    assert tdc.read(converter, tdc.turned(converter, 4.65)) == 4
 
-    # Boundary 5 of the next turn is the same state
+    # Boundary 5 of the next turn is the same boundary
     skew[5] = 10e-12
-    assert tdc.read(ring(skew=skew), 27.25) == 26
+    assert tdc.read(ring(skew=skew), tdc.turned(ring(skew=skew), 27.25)) == 26
 
 
 def windows(converter, tin, position=0.3, masked=None, integral=None):
@@ -153,6 +156,30 @@ def test_supply_stretches_every_piece_of_the_window():
     assert steady == pytest.approx(1.026 * windows(converter, tin), rel=1e-12)
 
 
+def test_skew_of_both_turns_stays_in_the_ring():
+    """States of 40 ps, a 100 ps window and a skew of j ps at boundary j, so a turn next to boundary j sets the
+    ring back j/40 states. From 0.3 at the first sample with Tin 1800, 1900 and 1700 ps:
+
+    window 0: forward 42.5 to 42.8, Stop next to 43 (boundary 21) -0.525 to 42.275, back 55 to -12.725, Start next
+    to -13 (boundary 9) -0.225 to -12.95, forward 2.5 to -10.45; D = -11 - 0 = -11.
+    window 1: forward 45 to 34.55, Stop next to 35 (13) -0.325 to 34.225, back 52.5 to -18.275, Start next to -18
+    (4) -0.1 to -18.375, forward 2.5 to -15.875; D = -16 + 11 = -5.
+    window 2: forward 40 to 24.125, Stop next to 24 (2) -0.05 to 24.075, back 57.5 to -33.425, Start next to -33
+    (11) -0.275 to -33.7, forward 2.5 to -31.2; D = -32 + 16 = -16.
+
+    Without skew the ring ends at 0.3 - 30 = -29.7 and reads -10, -5, -15. The six turns leave -1.5 states."""
+    print("converter: skew left in the ring, worked by hand", flush=True)
+    tin = np.array([1800, 1900, 1700]) * 1e-12
+    ramp = ring(40e-12, 40e-12, window=100e-12, skew=[index * 1e-12 for index in range(22)])
+    assert windows(ramp, tin) == pytest.approx([-10.75, -5.425, -15.325], abs=1e-9)
+    d, end = tdc.codes(ramp, tin, TS, position=0.3)
+    assert list(d) == [-11, -5, -16]
+    assert end == pytest.approx(-31.2, abs=1e-9)
+    d, end = tdc.codes(ring(40e-12, 40e-12, window=100e-12), tin, TS, position=0.3)
+    assert list(d) == [-10, -5, -15]
+    assert end == pytest.approx(-29.7, abs=1e-9)
+
+
 def test_no_window_keeps_the_split_at_start():
     """With no stop window and no skew, codes() gives exactly the D of the split at Start, the floor of the position
     running on by the advance of each cycle."""
@@ -174,6 +201,28 @@ def test_skew_variance_of_a_sinusoid():
         tdc.skew_variance(skew[:21])
     with pytest.raises(FitError):
         tdc.skew_variance(list(skew[:21]) + [float("nan")])
+
+
+def test_skew_pair_variance_by_hand():
+    """+0.8 ps on boundaries 0 to 10 and -0.8 ps on 11 to 21 has a variance of 0.64 ps^2. Two turns at unrelated
+    phases carry 1.28 ps^2. A lag of 0 or a whole turn looks up the same boundary twice, 4 x 0.64 = 2.56 ps^2, and
+    half a turn always pairs opposite signs, 0. A lag of 0.25 looks up neighbours for a quarter of the phases, whose
+    product is 0.64 ps^2 at 20 of the 22 boundaries and -0.64 at 2: 1.28 + 2 (0.75 + 0.25 x 18/22) 0.64 = 2.5018."""
+    skew = [0.8e-12] * 11 + [-0.8e-12] * 11
+    assert tdc.skew_pair_variance(skew) == pytest.approx(1.28e-24)
+    assert tdc.skew_pair_variance(skew, 0.0) == pytest.approx(2.56e-24)
+    assert tdc.skew_pair_variance(skew, 66.0) == pytest.approx(2.56e-24)
+    assert tdc.skew_pair_variance(skew, 11.0) == pytest.approx(0.0, abs=1e-30)
+    assert tdc.skew_pair_variance(skew, 0.25) == pytest.approx(2.5018e-24, rel=1e-4)
+    assert tdc.skew_pair_variance(skew, -0.25) == pytest.approx(2.5018e-24, rel=1e-4)
+    with pytest.raises(FitError):
+        tdc.skew_pair_variance(skew, math.nan)
+
+
+def test_backward_states():
+    """Tin 1.84 ns at the pins and 6 ps more in the ring leave 2.154 ns backward, 59.83 states of 36 ps."""
+    converter = ring(31e-12, 36e-12, offset=6e-12)
+    assert tdc.backward_states(converter, 1.84e-9, TS) == pytest.approx(2.154e-9 / 36e-12)
 
 
 def test_quantisation_variance():

@@ -100,6 +100,26 @@ def test_slow_clock_wrap_is_read_in_the_earlier_window():
     assert list(at_start.d) == [70, 87, 105, 121, -120, -102, -85]
 
 
+def test_skew_of_a_noiseless_run_matches_the_noise_model():
+    """In lock the next Start's turn lies (Ts - Tin)/Tb = 65.27 states behind the Stop's, so each D carries two
+    looked-up skews that far apart. Over 20000 noiseless cycles with a random skew table of 1 ps rms, the D error
+    of the ring before the floor (its step less the advance of the cycle's Tin) has the variance that skew_psd
+    gives for that lag, within 10 %; the ring's phase visits the turn unevenly by a few per cent. For seeds 0 and
+    5 the value for turns at unrelated phases lies about 30 % lower, outside the tolerance."""
+    print("loop: skew in a 20000-cycle noiseless run", flush=True)
+    for seed in (0, 1, 5):
+        corner = worked_corner()
+        skew = np.random.default_rng(seed).normal(0.0, 1e-12, 22)
+        corner.converter.skew = list(skew - skew.mean())
+        result = loop.run(corner, loop.Start(tin=tdc.lock_tin(corner), fine_word=loop.lock_word(corner)), 20000)
+        error = np.diff(result.ring) - tdc.advance(corner.converter, result.tin, TS)
+        lag = tdc.backward_states(corner.converter, tdc.lock_tin(corner), TS)
+        assert lag == pytest.approx(65.27, abs=0.01)
+        density = noise.skew_psd(corner.converter.skew, TS, [1e5], lag)[0]
+        expected = density / (2 * TS) / tdc.tin_per_code(corner.converter) ** 2
+        assert np.var(error[500:]) == pytest.approx(expected, rel=0.10)
+
+
 def linear_tin(corner, tin, cycles, updates_after=loop.UPDATES_AFTER, shift=0.0):
     """The loop of the noise model as a difference equation, from a phase error with the DCO at N fref."""
     transfer = noise.transfer(corner)

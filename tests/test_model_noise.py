@@ -31,22 +31,54 @@ def test_quantisation_with_unity_loop():
 
 def test_skew_with_unity_loop():
     """A skew table of +0.8 ps at eleven boundaries and -0.8 ps at the other eleven has a variance of (0.8 ps)^2.
-    Each D carries phi_skew/2 of Tin once, so the Tin-referred density is white, 2 (0.4 ps)^2 Ts = 1.28e-33 s^2/Hz
-    at every offset, and it integrates over 0 to fref/2 to (0.4 ps)^2."""
+    Each D carries the skew of two turns, each phi_skew/2 of Tin, so with the turns at unrelated phases the
+    Tin-referred density is white, 2 x 2 (0.4 ps)^2 Ts = 2.56e-33 s^2/Hz at every offset, and it integrates over
+    0 to fref/2 to 2 (0.4 ps)^2, 0.566 ps rms."""
     print("noise: TDC skew with a unity loop", flush=True)
     skew = [0.8e-12] * 11 + [-0.8e-12] * 11
     density = noise.skew_psd(skew, TS, [1e6, 100e6])
-    assert density == pytest.approx([1.28e-33, 1.28e-33], rel=0.02, abs=0)
+    assert density == pytest.approx([2.56e-33, 2.56e-33], rel=0.02, abs=0)
     total = math.sqrt(noise.integrate(NYQUIST, noise.skew_psd(skew, TS, NYQUIST)))
-    assert total == pytest.approx(0.4e-12, rel=1e-4, abs=0)
+    assert total == pytest.approx(0.4e-12 * math.sqrt(2), rel=1e-4, abs=0)
 
-    # A sinusoid of amplitude A has a variance of A^2/2, so it gives A/(2 sqrt(2)) in Tin
+    # A sinusoid of amplitude A has a variance of A^2/2, so two turns give A/2 in Tin
     amplitude = 2e-12
     sine = amplitude * np.sin(2 * np.pi * np.arange(22) / 22)
     total = math.sqrt(noise.integrate(NYQUIST, noise.skew_psd(sine, TS, NYQUIST)))
-    assert total == pytest.approx(amplitude / (2 * math.sqrt(2)), rel=1e-4, abs=0)
+    assert total == pytest.approx(amplitude / 2, rel=1e-4, abs=0)
     with pytest.raises(FitError):
         noise.skew_psd(sine[:20], TS, NYQUIST)
+
+
+def test_skew_with_a_lag_between_the_turns():
+    """Turns a whole number of turns apart look up the same boundary, so the same table gives 4 (0.4 ps)^2 of
+    Tin, 5.12e-33 s^2/Hz. Half a turn apart they always cancel."""
+    skew = [0.8e-12] * 11 + [-0.8e-12] * 11
+    assert noise.skew_psd(skew, TS, [1e6], lag=44.0)[0] == pytest.approx(5.12e-33, rel=1e-9)
+    assert noise.skew_psd(skew, TS, [1e6], lag=33.0)[0] == pytest.approx(0.0, abs=1e-45)
+
+
+def test_skew_of_scrambled_turns_is_white():
+    """Open-loop codes with Tin spread over 0.3 to 0.6 Ts put the turns at unrelated phases. With a random skew
+    table of 5 ps rms, the D error against the ring's advance summed over blocks of 64 cycles keeps the
+    quantisation's 2/12 codes^2 a block and the skew's full variance a cycle, as a white term does: within 8 %
+    of skew_psd, whose low-offset density is 2 var Ts in Tin. One-draw skew or skew shaped by the first
+    difference would read half or almost none of it. The estimate's own spread is about 1.6 %."""
+    print("noise: skew of scrambled turns in 2^19 open-loop cycles", flush=True)
+    random = np.random.default_rng(11)
+    skew = random.normal(0.0, 5e-12, 22)
+    converter = Converter(forward_state_time=33.1e-12, backward_state_time=33.1e-12, path_offset=0.0,
+                          stop_window=140e-12, skew=skew.tolist(), supply_coefficient=-2.6, ring_thermal=0.0,
+                          ring_flicker=0.0)
+    tin = random.uniform(0.3, 0.6, 1 << 19) * TS
+    d, _ = tdc.codes(converter, tin, TS, position=0.3)
+    error = d - tdc.advance(converter, tin, TS)
+    block = 64
+    sums = error.reshape(-1, block).sum(axis=1)
+    measured = np.var(sums) / block - 2 * noise.CODE_VARIANCE / block
+    density = noise.skew_psd(skew, TS, [1e5])[0]
+    expected = density / (2 * TS) / tdc.tin_per_code(converter) ** 2
+    assert measured == pytest.approx(expected, rel=0.08)
 
 
 def ring_converter(wander=1e-12, flicker=0.0, state_time=33.1e-12):

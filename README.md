@@ -141,12 +141,12 @@ The settling form's behavioural oscillator keeps a 50 % duty whatever its duty l
 | Part | Module | Inputs |
 |---|---|---|
 | Oscillator: frequency against band, fine code and supply; phase noise from the impulse sensitivity function and `.noise` at the cycle's bias points, thermal summed over the period and flicker summed device by device in power, each device with its own effective ISF (`oscillator.flicker_devices`) | `model/oscillator.py` | the `model` bench's DCO runs |
-| TDC: state times, path offset, quantisation with the ring's memory, phi_skew(phi) entering each D once and white, the ring's own phase noise (first-order shaped, the same at any Tin), the coherent (2Tin/Ts - 1)^2 term | `model/converter.py` | the `model` bench's TDC runs with the loop's own pin drivers, and its free-running IRO runs (ISF from charge kicks, `.noise` of a stage) |
+| TDC: state times, path offset, the ring sampled a stop window after each Start, quantisation with the ring's memory, phi_skew(phi) left in the ring at every turn and white in D, the ring's own phase noise (first-order shaped, the same at any Tin), the coherent (2Tin/Ts - 1)^2 term | `model/converter.py` | the `model` bench's TDC runs with the loop's own pin drivers, and its free-running IRO runs (ISF from charge kicks, `.noise` of a stage) |
 | Logic: loop filter, gear, modulator, register words and gains | `model/logic.py` | the RTL's formats |
 | Noise sources, transfer functions, jitter | `model/noise.py` | all of the above |
 | Loop, settling time, replay | `model/loop.py` | all of the above |
 
-The `model` bench (`make model`) measures the blocks on transistors at the corner, checks that every fitted parameter lies in its physical range, writes the fit to `corner.json` in its run folder, and prints `settle_ns` (the worse of a 4 % fast and a 4 % slow start, to within 0.3 %) and `jitter_ps` (1 to 125 MHz at 4.0 GHz) with the jitter of each source alone. It also prints `trim_jitter_on_ps` and `trim_jitter_off_ps`, the deterministic jitter over the same band of a noiseless model run in lock with the phase-centring trim on and off, which shows what the trim's masked cycles and `Dtarget` steps add. It prints the DCO ring's supply current without its buffers and adjuster (`dco_ring_current_ma`), its free-running L(1 MHz) and figure of merit (`dco_l1mhz_dbc`, `dco_fom_dbc`), the flicker corner (`dco_flicker_corner_khz`), and the TDC ring's own jitter over a reference period and its share of the output jitter (`ring_period_jitter_ps`, `jitter_tdc_ring_ps`). Jitter and phase noise are model figures; currents, ISFs and noise densities come from transistors. In the cycle-by-cycle model the skew is still an error of each reading, so there it reaches D through a first difference (listed in `signoff/pending`). `python3 doc/plots/phase_noise.py corner.json doc/phase_noise_tt.png` draws the phase noise by source from a fit.
+The `model` bench (`make model`) measures the blocks on transistors at the corner, checks that every fitted parameter lies in its physical range, writes the fit to `corner.json` in its run folder, and prints `settle_ns` (the worse of a 4 % fast and a 4 % slow start, to within 0.3 %) and `jitter_ps` (1 to 125 MHz at 4.0 GHz) with the jitter of each source alone. It also prints `trim_jitter_on_ps` and `trim_jitter_off_ps`, the deterministic jitter over the same band of a noiseless model run in lock with the phase-centring trim on and off, which shows what the trim's masked cycles and `Dtarget` steps add. It prints the DCO ring's supply current without its buffers and adjuster (`dco_ring_current_ma`), its free-running L(1 MHz) and figure of merit (`dco_l1mhz_dbc`, `dco_fom_dbc`), the flicker corner (`dco_flicker_corner_khz`), and the TDC ring's own jitter over a reference period and its share of the output jitter (`ring_period_jitter_ps`, `jitter_tdc_ring_ps`). Jitter and phase noise are model figures; currents, ISFs and noise densities come from transistors. In the model's runs and replay every turn of the TDC ring leaves its skew in the ring, so each D carries the skew of its Stop's turn and the next Start's once (`doc/notes/model-tdc-skew-turns.md`); the logic bench's plant does not apply the skew yet (listed in `signoff/pending`). `python3 doc/plots/phase_noise.py corner.json doc/phase_noise_tt.png` draws the phase noise by source from a fit.
 
 ## Control logic and its bench
 

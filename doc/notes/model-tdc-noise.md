@@ -6,7 +6,7 @@ The model takes the TDC's noise from the noise model of the IRO-TDC journal arti
 
 The model multiplied the skew noise by |1 − z⁻¹|², as if φskew were an error in reading the ring. The article's Section II-B has every mode change leave its displacement in the ring's phase, so φskew enters each D once and is white at the sample rate. Its Tin-referred variance is a quarter of the variance of the skew table over one turn, because a state is half a state of Tin.
 
-`model.noise.skew_psd` now leaves out the first difference. Run on the fits of the whole sign-off of commit 350ba55, the skew term moves from 29 to 81 fs at tt, from 52 to 147 fs at ss and from 83 to 231 fs at ff (model figures). Note that the time-domain model (`model.converter.read`, which the loop runs and the replay use) still applies the skew at the sampled boundary, as before.
+`model.noise.skew_psd` now leaves out the first difference. Run on the fits of the whole sign-off of commit 350ba55, the skew term moves from 29 to 81 fs at tt, from 52 to 147 fs at ss and from 83 to 231 fs at ff (model figures). The time-domain model and the count of turns that a D carries were mended later (`model-tdc-skew-turns.md`).
 
 ## The ring's own phase noise was missing
 
