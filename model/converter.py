@@ -35,20 +35,12 @@ def tin_at(converter, code, period):
     return forward - converter.path_offset
 
 
-def skew_at(converter, position):
-    """phi_skew at the state boundary nearest the ring position, in seconds (boundary j lies at position j)."""
-    skew = np.asarray(converter.skew, dtype=float)
-    if skew.size != SKEW_STATES:
-        raise FitError(f"the skew curve has {skew.size} entries, expected {SKEW_STATES}")
-    nearest = np.floor(np.asarray(position, dtype=float) + 0.5).astype(int) % SKEW_STATES
-    return skew[nearest]
-
-
 def turned(converter, position):
     """The ring position just after a mode change at `position`.
 
     A mode change leaves the displacement phi_skew of the ring's phase at that moment in the ring, in the same
-    sense whichever way the ring turns. phi_skew is a lag, so the ring falls back by phi_skew/Tst states."""
+    sense whichever way the ring turns. phi_skew is a lag, taken at the state boundary nearest the position
+    (boundary j lies at position j), so the ring falls back by phi_skew/Tst states."""
     skew = converter.skew
     if len(skew) != SKEW_STATES:
         raise FitError(f"the skew curve has {len(skew)} entries, expected {SKEW_STATES}")
