@@ -99,6 +99,7 @@ class Presets:
     path_offset: float
     divider_delay: float = DIVIDER_DELAY
     stop_delay: float = DIVIDER_DELAY
+    stop_window: float = 0.0
 
     def lock_ratio(self):
         """Tin/Ts where D with the loop's pin drivers meets Dtarget."""
@@ -161,15 +162,18 @@ def trimmed_target(state_time, ratio=TIN_TARGET):
 
 def tdc_calibration(vdd):
     """One TDC run at Tin/Ts 0.46 with the loop's pin drivers: the ring's own forward and backward state
-    times, Dtarget as the trim sets it from them, and the path offset between the pins and the ring, which sets
-    the lock point of the loop runs (and of the model that replays them)."""
+    times, Dtarget as the trim sets it from them, the path offset between the pins and the ring, which sets
+    the lock point of the loop runs (and of the model that replays them), and the Stop window at which the
+    replay samples the ring."""
     record, differences = decoded_record("tdc_pins_46", TIN_TARGET, vdd)
     forward, backward = record.state_times()
     state_time = effective_state_time(forward, backward)
     offset = path_offset(record.starts, record.stops, differences, state_time)
+    window = record.stop_window(record.starts, record.stops[record.stops < record.starts[-1]])
     print(f"loop: ring state times {forward * 1e12:.2f} ps forward, {backward * 1e12:.2f} ps backward; "
-          f"path offset with the loop's pin drivers {offset * 1e12:.2f} ps", flush=True)
-    return trimmed_target(state_time), state_time, offset
+          f"path offset with the loop's pin drivers {offset * 1e12:.2f} ps; Stop window {window * 1e12:.1f} ps",
+          flush=True)
+    return trimmed_target(state_time), state_time, offset, window
 
 
 def fitted_divider_delay(band, fine, vdd):
@@ -199,10 +203,10 @@ def presets_at_corner(vdd, fit_divider):
         print("loop: finding the 4.0 GHz code with the loop's loads", flush=True)
         code = dcotune.find_code(RATIO / REFERENCE_PERIOD, dcotune.LOOP_LOADS, dcotune.LOOP_LOAD_LEVELS)
         delays = fitted_divider_delay(code.band, code.fine, vdd) if fit_divider else (DIVIDER_DELAY, DIVIDER_DELAY)
-        dtarget, state_time, offset = tdc.result()
+        dtarget, state_time, offset, window = tdc.result()
     kp, ki = model.logic.loop_gains(code.fine_gain, state_time)
     return Presets(code.band, code.fine, model.logic.quantised_target(dtarget), kp, ki, code.fine_gain, state_time,
-                   offset, *delays)
+                   offset, *delays, stop_window=window)
 
 
 def compile_logic(folder, presets, fine):
@@ -404,8 +408,9 @@ def correction_right(correction, tin_error):
 def replay_corner(presets, vdd, name="settling form"):
     """The blocks as the bench measured them, as the model holds them: the oscillator linear in the fine code
     about the 4.0 GHz code with the measured gain (noiseless, so its ISF and noise are placeholders of zero noise),
-    the TDC with the state time and the path offset of the loop's pin drivers, the transistor divider's delay to
-    the Stop pin and the logic's words. The behavioural oscillator of the settling form follows the same linear law."""
+    the TDC with the state time, path offset and Stop window of the loop's pin drivers, the transistor divider's
+    delay to the Stop pin and the logic's words. The behavioural oscillator of the settling form follows the same
+    linear law."""
     kp, ki, dtarget = model.logic.register_words(presets.kp, presets.ki, presets.dtarget)
     oscillator = model.params.Oscillator(
         frequency=RATIO / REFERENCE_PERIOD, band=presets.band, fine=presets.fine, fine_gain=presets.fine_gain,
@@ -413,8 +418,8 @@ def replay_corner(presets, vdd, name="settling form"):
         noise_phase=[0.0], noise_white=[0.0], noise_flicker=[0.0])
     converter = model.params.Converter(
         forward_state_time=presets.state_time, backward_state_time=presets.state_time,
-        path_offset=presets.path_offset, skew=[0.0] * 22, supply_coefficient=0.0, ring_thermal=0.0,
-        ring_flicker=0.0)
+        path_offset=presets.path_offset, stop_window=presets.stop_window, skew=[0.0] * 22, supply_coefficient=0.0,
+        ring_thermal=0.0, ring_flicker=0.0)
     return model.params.Corner(name=name, vdd=vdd, reference_period=REFERENCE_PERIOD,
                                oscillator=oscillator, converter=converter,
                                divider=model.params.Divider(delay=presets.stop_delay),
