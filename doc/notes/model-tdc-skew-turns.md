@@ -17,7 +17,7 @@ With the converter fits in `tests/cases/logic_tt.json`, `logic_ss.json` and `log
 | | tt | ss | ff |
 |---|---|---|---|
 | Skew rms of the table | 0.472 ps | 0.856 ps | 1.345 ps |
-| Lag at the lock point | 64.83 states (20.83 of a turn) | 50.06 (6.06) | 83.47 (17.47) |
+| Lag at the lock point, states (modulo a turn) | 64.83 (20.83) | 50.06 (6.06) | 83.47 (17.47) |
 | Variance a D carries, in var(φskew) | 0.68 | 3.75 | 1.90 |
 | Skew jitter, one turn a D (before) | 81 fs | 147 fs | 231 fs |
 | Skew jitter, two turns at the lag (now) | 66 fs | 284 fs | 318 fs |
