@@ -112,8 +112,8 @@ def skew_psd(skew, period, offset, lag=None):
     """Tin-referred skew noise, one-sided in s^2/Hz.
 
     Every mode change leaves phi_skew at the ring's phase in the ring, so each D carries the skew of two turns,
-    its Stop's and the next Start's, once and unshaped. A state of D is half a state of Tin, so the density is
-    white at the sample rate with a quarter of their summed variance (`model.converter.skew_pair_variance`, with
+    its Stop's and the next Start's, once and unshaped. A turn's phi_skew is phi_skew/2 of Tin, so the density is
+    white at the sample rate with a quarter of the pair's variance (`model.converter.skew_pair_variance`, with
     `lag` the states from the Stop's turn back to the Start's, or None for turns at unrelated phases)."""
     return sampled_white(tdc.skew_pair_variance(skew, lag) / 4, period, offset)
 
