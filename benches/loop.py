@@ -162,8 +162,9 @@ def trimmed_target(state_time, ratio=TIN_TARGET):
 
 def tdc_calibration(vdd):
     """One TDC run at Tin/Ts 0.46 with the loop's pin drivers: the ring's own forward and backward state
-    times, Dtarget as the trim sets it from them, and the path offset between the pins and the ring, which sets
-    the lock point of the loop runs (and of the model that replays them)."""
+    times, Dtarget as the trim sets it from them, the path offset between the pins and the ring, which sets
+    the lock point of the loop runs (and of the model that replays them), and the Stop window at which the
+    replay samples the ring."""
     record, differences = decoded_record("tdc_pins_46", TIN_TARGET, vdd)
     forward, backward = record.state_times()
     state_time = effective_state_time(forward, backward)
@@ -409,8 +410,9 @@ def correction_right(correction, tin_error):
 def replay_corner(presets, vdd, name="settling form"):
     """The blocks as the bench measured them, as the model holds them: the oscillator linear in the fine code
     about the 4.0 GHz code with the measured gain (noiseless, so its ISF and noise are placeholders of zero noise),
-    the TDC with the state time and the path offset of the loop's pin drivers, the transistor divider's delay to
-    the Stop pin and the logic's words. The behavioural oscillator of the settling form follows the same linear law."""
+    the TDC with the state time, path offset and Stop window of the loop's pin drivers, the transistor divider's
+    delay to the Stop pin and the logic's words. The behavioural oscillator of the settling form follows the same
+    linear law."""
     kp, ki, dtarget = model.logic.register_words(presets.kp, presets.ki, presets.dtarget)
     oscillator = model.params.Oscillator(
         frequency=RATIO / REFERENCE_PERIOD, band=presets.band, fine=presets.fine, fine_gain=presets.fine_gain,
@@ -418,8 +420,8 @@ def replay_corner(presets, vdd, name="settling form"):
         noise_phase=[0.0], noise_white=[0.0], noise_flicker=[0.0])
     converter = model.params.Converter(
         forward_state_time=presets.state_time, backward_state_time=presets.state_time,
-        path_offset=presets.path_offset, stop_window=presets.stop_window, skew=[0.0] * 22, supply_coefficient=0.0, ring_thermal=0.0,
-        ring_flicker=0.0)
+        path_offset=presets.path_offset, stop_window=presets.stop_window, skew=[0.0] * 22, supply_coefficient=0.0,
+        ring_thermal=0.0, ring_flicker=0.0)
     return model.params.Corner(name=name, vdd=vdd, reference_period=REFERENCE_PERIOD,
                                oscillator=oscillator, converter=converter,
                                divider=model.params.Divider(delay=presets.stop_delay),

@@ -1,4 +1,7 @@
 # IRO TDC
+import bisect
+import math
+
 import numpy as np
 
 from .logic import TARGET_SCALE, limit_target
@@ -32,22 +35,78 @@ def tin_at(converter, code, period):
     return forward - converter.path_offset
 
 
-def skew_at(converter, position):
-    """phi_skew at the state boundary nearest the ring position, in seconds (boundary j lies at position j)."""
-    skew = np.asarray(converter.skew, dtype=float)
-    if skew.size != SKEW_STATES:
-        raise FitError(f"the skew curve has {skew.size} entries, expected {SKEW_STATES}")
-    nearest = np.floor(np.asarray(position, dtype=float) + 0.5).astype(int) % SKEW_STATES
-    return skew[nearest]
+def turned(converter, position):
+    """The ring position just after a mode change at `position`.
+
+    A mode change leaves the displacement phi_skew of the ring's phase at that moment in the ring, in the same
+    sense whichever way the ring turns. phi_skew is a lag, taken at the state boundary nearest the position
+    (boundary j lies at position j), so the ring falls back by phi_skew/Tst states."""
+    skew = converter.skew
+    if len(skew) != SKEW_STATES:
+        raise FitError(f"the skew curve has {len(skew)} entries, expected {SKEW_STATES}")
+    return position - skew[math.floor(position + 0.5) % SKEW_STATES] / state_time(converter)
 
 
 def read(converter, position):
-    """The sampled ring code: the number of state boundaries below the position.
+    """The sampled ring code, the number of state boundaries below the position."""
+    return np.floor(np.asarray(position, dtype=float)).astype(int)
 
-    Boundary j is crossed phi_skew[j] late, which moves it by phi_skew[j]/Tst states, so the code is the floor
-    of the position less that shift at the nearest boundary."""
-    position = np.asarray(position, dtype=float)
-    return np.floor(position - skew_at(converter, position) / state_time(converter)).astype(int)
+
+def _first_turn(stops, offset, begin, end, masked):
+    """The moment the ring sees the first Stop in begin to end that is not masked, or None."""
+    index = bisect.bisect_left(stops, begin - offset)
+    while index < len(stops) and stops[index] + offset < end:
+        if masked is None or not masked(index):
+            return stops[index] + offset
+        index += 1
+    return None
+
+
+def ring_window(converter, stops, period, cycle, position, masked=None, integral=None):
+    """Ring position at the sample that ends `cycle`, a stop window after Start cycle + 1, from `position` at the
+    sample a stop window after Start `cycle`.
+
+    Start k lies at k period. `stops` holds the Stop times at the pins in rising order, at least up to the sample
+    that ends the window, and the ring sees each one path_offset later. The ring runs forward from each Start to
+    the first Stop after it that `masked(index)` lets through, and backward from there to the next Start. A second
+    Stop in a cycle, or a Start that finds the ring forward, changes nothing. A Stop within the stop window after
+    a Start therefore turns the ring before that Start's sample and is read in the earlier window. Every mode
+    change leaves its skew in the ring (`turned`). `integral(begin, end)` gives the supply's deviation in
+    volt-seconds over a span, which stretches both state times by supply_coefficient a volt."""
+    window = converter.stop_window
+    offset = converter.path_offset
+    begin, end = cycle * period, (cycle + 1) * period
+    turn = _first_turn(stops, offset, begin, end, masked)
+    late = _first_turn(stops, offset, end, end + window, masked)
+
+    # List the mode changes inside the window
+    forward = turn is None or turn >= begin + window
+    changes = []
+    if turn is not None:
+        if forward:
+            changes.append(turn)
+        changes.append(end)
+    if late is not None:
+        changes.append(late)
+    changes.append(end + window)
+
+    # Run the ring from one change to the next
+    coefficient = converter.supply_coefficient
+    moment = begin + window
+    for index, change in enumerate(changes):
+        if change > moment:
+            span = change - moment
+            if integral is not None:
+                span -= coefficient * integral(moment, change)
+            if forward:
+                position += span / converter.forward_state_time
+            else:
+                position -= span / converter.backward_state_time
+        moment = change
+        if index < len(changes) - 1:
+            position = turned(converter, position)
+            forward = not forward
+    return position
 
 
 def wrap(step):
@@ -58,12 +117,17 @@ def wrap(step):
 def codes(converter, tin, period, position=0.5):
     """D for a sequence of Tin, one a reference cycle, with the ring's memory.
 
-    The ring is never reset, so each D is the difference of two floor-quantised positions and the quantisation
-    error is first-order shaped. Returns D and the ring position at the last sample."""
-    steps = advance(converter, tin, period)
-    positions = position + np.concatenate(([0.0], np.cumsum(steps)))
+    Stop k lands Tin[k] after Start k at the pins (a period or more once it has slipped into a later cycle), and
+    each D is the step between two samples as `ring_window` takes them, from `position` at the first. The ring is
+    never reset, so the quantisation error is first-order shaped. The Stop after the last one given is taken to
+    land a stop window or more after its Start. Returns D and the ring position at the last sample."""
+    tin = np.atleast_1d(np.asarray(tin, dtype=float))
+    stops = (period * np.arange(tin.size) + tin).tolist()
+    positions = [float(position)]
+    for cycle in range(tin.size):
+        positions.append(ring_window(converter, stops, period, cycle, positions[-1]))
     samples = read(converter, positions)
-    return wrap(np.diff(samples)), float(positions[-1])
+    return wrap(np.diff(samples)), positions[-1]
 
 
 def ring_frequency(converter):
@@ -86,6 +150,31 @@ def skew_variance(skew):
     if skew.size != SKEW_STATES or not np.all(np.isfinite(skew)):
         raise FitError(f"the skew curve must hold {SKEW_STATES} finite entries")
     return float(np.var(skew))
+
+
+def backward_states(converter, tin, period):
+    """States that the ring runs backward from a Stop at `tin` to the next Start."""
+    return (period - tin - converter.path_offset) / converter.backward_state_time
+
+
+def skew_pair_variance(skew, lag=None):
+    """Variance in s^2 of the skew that one D carries, that of the turn at its Stop plus that of the turn at the
+    next Start, with the ring's phase at the Stop spread evenly over a turn.
+
+    The Start's turn lies `lag` states behind the Stop's, so the two look up boundaries m or m + 1 apart (m the
+    whole part of the lag, m + 1 for the fraction f of phases) and the variance is 2 var + 2 cov at that distance.
+    Without a lag the two are taken as independent, 2 var."""
+    variance = skew_variance(skew)
+    if lag is None:
+        return 2 * variance
+    if not math.isfinite(lag):
+        raise FitError("the lag between the turns must be finite")
+    centred = np.asarray(skew, dtype=float) - np.mean(skew)
+    whole = math.floor(lag)
+    fraction = lag - whole
+    near = float(np.mean(centred * np.roll(centred, whole)))
+    far = float(np.mean(centred * np.roll(centred, whole + 1)))
+    return 2 * variance + 2 * ((1 - fraction) * near + fraction * far)
 
 
 def quantisation_variance(converter):
