@@ -185,7 +185,7 @@ The duty code reaches the adjuster Gray-coded, one line a step, from flip-flops 
 | Block | Where | Made of |
 |---|---|---|
 | DCO | `cells/dco_stage`, `cells/dcc_adjust`, `cells/spine_driver`, `cells/dco_outbuf`, `spice/dco.sp` | Five RVT inverting stages with switched band drivers and switched fine load capacitors; the duty adjuster on ring4 and ring1, with a band-switched load, and its tapered driver into the spine (6-bit `duty`, see `doc/notes/dcc-adjust.md`); an output buffer on ring5 for the divider |
-| TDC | `cells/iro_stage`, `cells/iro_mode`, `cells/tdc_latch`, `cells/tdc_sampler`, `cells/turn_count`, `spice/tdc.sp` | 11-stage multi-path inverted ring oscillator, mode latch, Start-clocked sampler, two Gray turn counters |
+| TDC | `cells/iro_stage`, `cells/iro_mode`, `cells/tdc_latch`, `cells/tdc_sampler`, `cells/turn_count`, `spice/tdc.sp` | 11-stage multi-path inverted ring oscillator, mode latch, samplers that close through five IRO-stage replicas about four state times after the ring turns at Start, two Gray turn counters |
 | Divider | `cells/div23`, `cells/div_load`, `spice/div.sp` | TSPC 2/3 cells with modulus extension, ratio loaded at the output edge |
 | Divide-by-4 | `cells/tspc_div2`, `spice/div4.sp` | Two TSPC divide-by-2 stages for the modulator clock |
 | Spine | `cells/spine_rep`, `spice/spine.sp` | Four 250 um segments of top-metal wire and four repeaters |
