@@ -1,6 +1,7 @@
 """The logic bench's plant, closed in Python with the logic's twins."""
 
 import dataclasses
+import json
 
 import numpy as np
 import pytest
@@ -10,7 +11,7 @@ from benches.logic.plant import SPAN, STATES, Plant, TdcDecode, encode, ring_lev
 from model import converter as tdc
 from model import loop
 from model.logic import FineModulator, LoopFilter, limit_target
-from model.params import Corner
+from model.params import Corner, FitError
 
 CORNER = cases.ROOT / "tests" / "cases" / "model_corner.json"
 RATIO = 16
@@ -215,6 +216,70 @@ def test_stop_mask_runs_the_ring_forward_for_the_cycle():
     assert moved[21:] == pytest.approx(shift, abs=1e-9)
     assert masked.d[20] - plain.d[20] in (np.floor(shift), np.ceil(shift))
     assert np.all(np.abs(masked.d[21:] - plain.d[21:]) <= 1)
+
+
+def split_plant(window=105e-12, forward=25e-12, backward=25e-12, stops=(), masked=()):
+    """A plant whose ring holds the given Stops (seconds from the first Start), with no skew, offset or supply."""
+    model_corner = corner()
+    converter = dataclasses.replace(model_corner.converter, forward_state_time=forward, backward_state_time=backward,
+                                    stop_window=window, path_offset=0.0, supply_coefficient=0.0,
+                                    skew=[0.0] * STATES)
+    model_corner = dataclasses.replace(model_corner, converter=converter)
+    plant = Plant(model_corner, RATIO, lock_start(model_corner, 0.0))
+    plant.stops = list(stops)
+    plant.masked = [index in masked for index in range(len(stops))]
+    return plant
+
+
+def advances(plant, cycles=2):
+    """Ring advance in states over the sample windows of the first cycles."""
+    return [plant._ring(cycle, 0.0) for cycle in range(cycles)]
+
+
+def test_stop_just_after_a_start_reads_in_the_earlier_window():
+    """Cycle 0 has no Stop and the next one lands 20 ps after the second Start. With c = 105 ps and 25 ps states the
+    first window reads (4000 - 2 (105 - 20))/25 = 153.2 states, not Ts/Tst = 160, and the second (2 c - Ts)/Tst."""
+    print("logic plant: Stop 20 ps after a Start with a 105 ps Stop window", flush=True)
+    early, late = advances(split_plant(stops=[4.020e-9, 8.420e-9]))
+    assert early == pytest.approx(153.2, abs=1e-9)
+    assert late == pytest.approx(-151.6, abs=1e-9)
+
+
+def test_stop_beyond_the_window_reads_in_the_later_window():
+    print("logic plant: Stop 150 ps after a Start with a 105 ps Stop window", flush=True)
+    early, late = advances(split_plant(stops=[4.150e-9, 8.550e-9]))
+    assert early == pytest.approx(160.0, abs=1e-9)
+    assert late == pytest.approx((2 * 150 - 4000) / 25, abs=1e-9)
+
+
+def test_stop_window_splits_forward_and_backward_state_times():
+    """Forward 25 ps and backward 30 ps: the first window runs 3915 ps forward and 85 ps backward."""
+    early, _ = advances(split_plant(forward=25e-12, backward=30e-12, stops=[4.020e-9, 8.420e-9]))
+    assert early == pytest.approx(3915 / 25 - 85 / 30, abs=1e-9)
+
+
+def test_masked_stop_inside_the_window_leaves_the_ring_forward():
+    early, _ = advances(split_plant(stops=[4.020e-9, 8.420e-9], masked={0}))
+    assert early == pytest.approx(160.0, abs=1e-9)
+
+
+def test_zero_stop_window_splits_at_start():
+    early, late = advances(split_plant(window=0.0, stops=[4.020e-9, 8.420e-9]))
+    assert early == pytest.approx(160.0, abs=1e-9)
+    assert late == pytest.approx((2 * 20 - 4000) / 25, abs=1e-9)
+
+
+@pytest.mark.parametrize("window", [-1e-12, None, float("nan"), 1.5e-9])
+def test_garbled_stop_window_fails(window):
+    with pytest.raises(FitError, match="stop_window"):
+        split_plant(window=window)
+
+
+def test_missing_stop_window_fails():
+    data = json.loads(CORNER.read_text())
+    del data["converter"]["stop_window"]
+    with pytest.raises(FitError, match="stop_window"):
+        Corner.from_dict(data)
 
 
 def test_band_steps_scale_the_frequency():

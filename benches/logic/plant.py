@@ -304,6 +304,9 @@ class Plant:
 
     def __init__(self, corner, ratio, start, supply=None, band_gain=BAND_GAIN, band=None, turn_offsets=(0, 0),
                  detector=None):
+        window = getattr(corner.converter, "stop_window", None)
+        if isinstance(window, bool) or not isinstance(window, (int, float)) or not math.isfinite(window):
+            raise FitError(f"converter.stop_window {window!r} is not a time")
         validate(corner)
         if not RATIO_MIN <= ratio <= RATIO_MAX:
             raise FitError(f"the ratio {ratio} lies outside {RATIO_MIN} to {RATIO_MAX}")
@@ -393,10 +396,12 @@ class Plant:
         if kind == "ref_rise":
             self._push((cycle + 0.5) * self.period, "ref_fall", cycle)
             word = None
-            if self.converter.path_offset >= 0:
+            lag = self.converter.stop_window - self.converter.path_offset
+            if lag <= 0:
                 word = self._sample(cycle)
             else:
-                self._push(cycle * self.period - self.converter.path_offset, "tdc", cycle)
+                # Sample after every Stop that the ring sees before the close has taken its stop_mask
+                self._push(cycle * self.period + lag, "tdc", cycle)
             return Event(time, "clk_ref", 1, cycle=cycle, word=word)
         if kind == "tdc":
             return Event(time, "tdc", 0, cycle=cycle, word=self._sample(cycle))
@@ -535,7 +540,7 @@ class Plant:
         self.origin = 1000 * math.ceil((ORIGIN_MARGIN - earliest) * 1e9)
 
     def _sample(self, cycle):
-        """TDC word at the Start that begins `cycle`, and the D of the cycle before."""
+        """TDC word sampled c after the Start of `cycle`, and the D of the cycle before."""
         if cycle >= 1:
             self.positions.append(self._ring(cycle - 1, self.positions[-1]))
         code = int(tdc.read(self.converter, self.positions[-1]))
@@ -547,22 +552,39 @@ class Plant:
         self.supplies.append(self._volts(cycle * self.period))
         return encode(code, self.turn_offsets)
 
-    def _ring(self, cycle, position):
-        """Ring position at the Start that ends `cycle`: forward to the first unmasked Stop, backward after it."""
+    def _turn(self, cycle):
+        """Time at which the ring turns backward in `cycle`: its first unmasked Stop, or the next Start."""
         begin, end = cycle * self.period, (cycle + 1) * self.period
         offset = self.converter.path_offset
         index = bisect.bisect_left(self.stops, begin - offset)
         while index < len(self.stops) and self.stops[index] + offset < end and self.masked[index]:
             index += 1
         if index < len(self.stops) and self.stops[index] + offset < end:
-            turn = self.stops[index] + offset
-        else:
-            turn = end
+            return self.stops[index] + offset
+        return end
+
+    def _ring(self, cycle, position):
+        """Ring position at the sample of the cycle after `cycle`, from its position at the sample of `cycle`.
+
+        Each sample closes stop_window after its Start. The ring runs forward from a Start to the first unmasked
+        Stop after it and backward from there to the next Start, so a Stop that lands within stop_window after a
+        Start is read in the window that ends at that Start's sample."""
+        window = self.converter.stop_window
+        begin, end = cycle * self.period + window, (cycle + 1) * self.period + window
         coefficient = self.converter.supply_coefficient
-        forward = (turn - begin) - coefficient * self._integral(begin, turn)
-        backward = (end - turn) - coefficient * self._integral(turn, end)
-        return (position + forward / self.converter.forward_state_time
-                - backward / self.converter.backward_state_time)
+        forward = backward = 0.0
+        for part in (cycle, cycle + 1):
+            low, high = max(begin, part * self.period), min(end, (part + 1) * self.period)
+            if high <= low:
+                continue
+            turn = self._turn(part)
+            if turn > low:
+                until = min(high, turn)
+                forward += (until - low) - coefficient * self._integral(low, until)
+            if turn < high:
+                since = max(low, turn)
+                backward += (high - since) - coefficient * self._integral(since, high)
+        return position + forward / self.converter.forward_state_time - backward / self.converter.backward_state_time
 
     def _push(self, seconds, kind, cycle=None):
         self._sequence += 1
