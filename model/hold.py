@@ -21,7 +21,8 @@ GENTLE_WINDOWS = 4
 # 123/1024 is 0.1201 of Ts/Tst, and 524/128 is 4.094 for 0.4 x 0.32 x 32, a floor 0.4 % above the held frequency
 THRESHOLD_FACTOR = 123
 STEP_FACTOR = 524
-STOPLESS_MARGIN = 48
+# At least 2c/Tst + 1 codes (Q.4), as a Stop within the Stop window c after Start leaves a cycle up to 2c/Tst short
+STOPLESS_MARGIN = 192
 
 LOW_BELOW = 512
 HIGH_FROM = 3584

@@ -33,7 +33,9 @@ module droop_hold (
     localparam logic [17:0] STEP_MAX = 18'd4095;
     localparam logic [7:0] WINDOW_LAST_SAMPLE = 8'd255;
     localparam logic [2:0] GENTLE_WINDOWS = 3'd4;
-    localparam logic [13:0] STOPLESS_MARGIN = 14'd48;
+    // A Stop within the Stop window c after Start leaves a cycle with no Stop
+    // up to 2c/Tst short, so the margin is at least 2c/Tst + 1 codes (Q.4)
+    localparam logic [13:0] STOPLESS_MARGIN = 14'd192;
 
     // S dw is Q.9 of a Q.4 code, rounded to nearest with ties upward
     localparam logic signed [25:0] ROUND_HALF = 26'sd256;

@@ -460,7 +460,7 @@ def test_twin_hold_sequence():
     """Two steps of 15 codes hold, and two steps of 0 release it four cycles later, when the floor takes over."""
     model = armed_hold()
     assert model.floor_step == 49
-    outputs, phase = ramp(model, 14, 10)
+    outputs, phase = ramp(model, 14, 10, phase=-100)
     assert not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, 15, 4, phase)
     assert [hold for hold, _, _ in outputs] == [False, True, True, True]
@@ -637,13 +637,14 @@ def test_twin_small_lead_leaves_the_word_free():
 
 
 def test_twin_cycle_without_stop_counts_as_slow():
-    """D rising 10 codes a cycle (normal) into a D at Ts/Tst (a cycle with no Stop), then a step of 2 across the
-    wrap: the stuck sample and the one after it count as slow, so hold rises. Falling into it does not."""
+    """D rising 10 codes a cycle (normal) into a D within 12 codes of Ts/Tst (a cycle with no Stop), then a step of
+    10 across the wrap: the stuck sample and the one after it count as slow, so hold rises. Falling into it does
+    not."""
     model = armed_hold()
-    for d in range(10, 120, 10):
+    for d in range(2, 103, 10):
         model.falling(True, d, True, False, 2500, 1920, 160, False)
-    assert not model.hold
-    model.falling(True, 120, True, False, 2500, 1920, 160, False)
+    assert not model.hold and not model.stopless_last
+    model.falling(True, 112, True, False, 2500, 1920, 160, False)
     assert model.stopless_last and not model.hold
     model.falling(True, -118, True, False, 2500, 1920, 160, False)
     assert model.hold
@@ -700,3 +701,13 @@ def test_twin_slow_sample_while_not_armed():
     assert not model.hold
     model.falling(False, 73, False, False, 2500, 1920, 160, False)
     assert not model.slow_sample
+
+
+def test_twin_stopless_margin_covers_the_stop_window():
+    """A Stop just after a Start leaves the cycle up to 2c/Tst short of Ts/Tst (8.5 codes at tt), so a D rising to
+    12 codes below Ts/Tst still counts as a cycle with no Stop, and 13 codes below does not."""
+    for d, stopless in ((108, True), (107, False)):
+        model = armed_hold()
+        for value in (d - 20, d - 10, d):
+            model.falling(True, value, True, False, 2500, 1920, 160, False)
+        assert model.stopless_last == stopless, d

@@ -133,6 +133,9 @@ module droop_hold_tb;
         check(dut.floor_step == 12'd49, "W1 unchanged after the restart");
 
         $display("threshold");
+        // Keep D clear of the stopless band below Ts/Tst through the ramps
+        advance(-70);
+        advance(-70);
         repeat (10) advance(14);
         check(!hold, "14 codes a cycle is below the threshold");
         settle(2);
