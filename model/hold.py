@@ -67,6 +67,7 @@ class DroopHold:
     word_last: int = 0
     word_before: int = 0
     word_third: int = 0
+    word_fourth: int = 0
     held_word: int = 0
     restore: bool = False
     restore_word: int = 0
@@ -132,8 +133,9 @@ class DroopHold:
         return step >> 2
 
     def droop_step(self, delta, slope):
-        """Delta_droop in Q.4 codes for the phase step `delta` of a sample, less the rise of the last word change."""
-        return delta - loop_rise(slope, self.word_last - self.word_before)
+        """Delta_droop in Q.4 codes for the phase step `delta` of a sample, less the rise of the word change of three
+        edges before, the one that has reached this sample's D."""
+        return delta - loop_rise(slope, self.word_third - self.word_fourth)
 
     def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small, shift=0, band_step=0,
                 dtarget=0):
@@ -210,6 +212,7 @@ class DroopHold:
             half = self.floor_step >> 1
             base = fine_word if self.leading else floor_word
             self.restore_word = max(0, base - half) if late else min(FINE_WORD_MAX, base + half)
+        self.word_fourth = self.word_third
         self.word_third = self.word_before
         self.word_before = self.word_last
         self.word_last = fine_word

@@ -53,7 +53,7 @@ module droop_hold (
 
     logic signed [9:0]  d_last;
     logic               have_last;
-    logic [11:0]        word_last, word_before, word_third;
+    logic [11:0]        word_last, word_before, word_third, word_fourth;
     logic [2:0]         release_count;
     logic               slow_last, normal_last;
     logic               blocked;
@@ -116,8 +116,12 @@ module droop_hold (
     assign decision = accepted && have_last;
     assign delta = step_in_cycle(d, d_last, dfull);
 
-    // Remove the rise that the last word change explains
-    assign word_change = $signed({1'b0, word_last}) - $signed({1'b0, word_before});
+    // Remove the rise that the word change of three edges before explains.
+    // A word registered on one edge reaches the DCO after the crossing into
+    // clk_sd and moves the next Stop, whose D arrives three edges later, so an
+    // earlier correction would let the restore at a hold's rise, and the
+    // filter's last moves before it, read as normal steps and end the hold.
+    assign word_change = $signed({1'b0, word_third}) - $signed({1'b0, word_fourth});
     assign loop_product = $signed({14'd0, slope}) * 26'(word_change);
     assign loop_rise = 17'((loop_product + ROUND_HALF) >>> 9);
     assign droop_step = 19'(delta) - 19'(loop_rise);
@@ -214,7 +218,7 @@ module droop_hold (
                         :              held_word;
     assign pin_subtrahend = {2'd0, floor_step} + (kept_floor ? {2'd0, floor_offset} : 14'd0);
 
-    // Keep the last sample and the last two words
+    // Keep the last sample and the last four words
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             d_last      <= '0;
@@ -224,6 +228,7 @@ module droop_hold (
             word_last    <= '0;
             word_before  <= '0;
             word_third   <= '0;
+            word_fourth  <= '0;
             held_word    <= '0;
             restore      <= 1'b0;
             restore_word <= '0;
@@ -239,6 +244,7 @@ module droop_hold (
             word_last   <= fine_word;
             word_before <= word_last;
             word_third  <= word_before;
+            word_fourth <= word_third;
 
             // Take the word back to where it stood before the droop's first samples moved it,
             // or down to the floor after a time-out and after each window that lagged

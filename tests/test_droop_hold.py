@@ -693,6 +693,8 @@ def test_twin_slow_sample_while_not_armed():
     """The slow test runs unarmed: a 15-code step is slow and a 14-code step is not, one flag a sample, no hold."""
     print("droop_hold: slow samples before hold is armed", flush=True)
     model = DroopHold.after_reset()
+    for _ in range(3):
+        model.falling(False, 0, False, False, 2500, 1920, 160, False)
     flags = []
     for d in (0, 14, 28, 43, 58, 58, 43):
         model.falling(False, d, True, False, 2500, 1920, 160, False)
@@ -701,6 +703,31 @@ def test_twin_slow_sample_while_not_armed():
     assert not model.hold
     model.falling(False, 73, False, False, 2500, 1920, 160, False)
     assert not model.slow_sample
+
+
+def test_twin_hold_survives_the_loops_last_moves():
+    """A droop of 16 codes a cycle, during whose first samples the filter moves the word faster, and hold then
+    restores it. Each word change reaches D three edges after the filter registers it, which is where the twin
+    takes it out, so hold stays up."""
+    model = armed_hold(word=2087)
+    words = {edge: 2087 for edge in range(-5, 0)}
+    moves = {0: -21, 1: -122, 2: -113}
+    phase, holds = 0, []
+    for edge in range(30):
+        word = words[edge - 1]
+        if model.restore:
+            word = model.restore_word
+        elif not model.hold:
+            word += moves.get(edge, 0)
+        words[edge] = word
+        effect = twin.loop_rise(160, words[edge - 3] - words[edge - 4])
+        phase = wrap(phase + 16 + round(effect / 16))
+        model.falling(True, phase, True, False, word, 1920, 160, False)
+        holds.append(model.hold)
+    print(f"droop_hold: hold {''.join(str(int(hold)) for hold in holds)}")
+    first = holds.index(True)
+    assert first <= 3 and all(holds[first:])
+    assert words[first + 1] == 2087
 
 
 def test_twin_stopless_margin_covers_the_stop_window():

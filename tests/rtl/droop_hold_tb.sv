@@ -165,28 +165,31 @@ module droop_hold_tb;
 
         $display("word change");
         settle(40);
-        fine_word = 12'd500;
-        repeat (3) begin
-            fine_word = fine_word + 12'd512;
-            advance(0);
-        end
-        check(dut.droop_step == 19'sd0 - 19'sd160, "a rise of 16 codes explains 10 codes");
+        fine_word = fine_word + 12'd512;
+        advance(0);
+        check(dut.droop_step == 19'sd0, "a new word explains no step before it reaches D");
+        advance(0);
+        check(dut.droop_step == 19'sd0, "nor on the next edge");
+        advance(0);
+        check(dut.droop_step == 19'sd0 - 19'sd160, "a rise of 16 codes three edges before explains 10 codes");
+        advance(0);
+        check(dut.droop_step == 19'sd0, "each change is taken out once");
         slope = 12'd256;
         fine_word = fine_word + 12'd1;
-        advance(0);
+        repeat (3) advance(0);
         check(dut.droop_step == 19'sd0 - 19'sd1, "half a step rounds up");
         fine_word = fine_word - 12'd1;
-        advance(0);
+        repeat (3) advance(0);
         check(dut.droop_step == 19'sd0, "minus half a step rounds up");
         slope = 12'd160;
-        repeat (4) begin
-            fine_word = fine_word + 12'd512;
-            advance(20);
+        for (int index = 0; index < 7; index++) begin
+            if (index < 4) fine_word = fine_word + 12'd512;
+            advance((index >= 3) ? 20 : 0);
         end
-        check(!hold, "the loop's own word change is subtracted");
+        check(!hold, "the loop's own word change is subtracted when it reaches D");
         settle(3);
-        repeat (4) begin
-            fine_word = fine_word - 12'd512;
+        for (int index = 0; index < 7; index++) begin
+            if (index < 4) fine_word = fine_word - 12'd512;
             advance(10);
         end
         check(hold, "a falling word adds back the loop's correction");
