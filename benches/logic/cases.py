@@ -481,3 +481,9 @@ from .cases_duty import DUTY_CASES, DUTY_CHECKS  # noqa: E402
 
 CASES.update(DUTY_CASES)
 PIN_CHECKS.update(DUTY_CHECKS)
+
+# Add the droops through a wrap of Tin
+from .cases_wrap import WRAP_CASES, WRAP_CHECKS  # noqa: E402
+
+CASES.update(WRAP_CASES)
+PIN_CHECKS.update(WRAP_CHECKS)
