@@ -172,14 +172,21 @@ def test_plant_matches_model_run_with_supply_ripple():
 
 
 def test_numerical_supply_integral_matches_the_closed_form():
+    """Open loop at fixed codes, so a code that one integral rounds the other way cannot move the DCO. The ring
+    keeps each window's small integration error, so the positions are compared within a hundredth of a state."""
     print("logic plant: supply profile without its own integral", flush=True)
     model_corner = corner()
     begin = lock_start(model_corner)
     noise = loop.Noise(thermal=False, ripple_volts=0.02, ripple_frequency=10e6)
     ripple = Ripple(noise)
-    record = close_like_model(Plant(model_corner, RATIO, begin, supply=ripple.__call__), model_corner, begin, 300)
-    reference = loop.run(model_corner, begin, 300, noise=noise)
-    assert np.max(np.abs(record.tin[:300] - reference.tin)) < 1e-14
+    numerical_plant = Plant(model_corner, RATIO, begin, supply=ripple.__call__)
+    closed_plant = Plant(model_corner, RATIO, begin, supply=ripple)
+    numerical = hold_codes(numerical_plant, 300, 32, 64)
+    closed = hold_codes(closed_plant, 300, 32, 64)
+    assert np.array_equal(numerical.tin, closed.tin)
+    difference = np.abs(np.asarray(numerical_plant.positions[:300]) - np.asarray(closed_plant.positions[:300]))
+    print(f"logic plant: positions within {np.max(difference):.2e} states", flush=True)
+    assert 0 < np.max(difference) < 0.01
 
 
 def test_rtl_twin_matches_model_from_the_first_valid_d():
@@ -197,9 +204,12 @@ def test_rtl_twin_matches_model_from_the_first_valid_d():
 
 
 def test_stop_mask_runs_the_ring_forward_for_the_cycle():
-    """The masked cycle moves the ring forward by Ts/Tf, and the ring keeps that shift, while Tin never moves."""
+    """The masked cycle moves the ring forward by Ts/Tf, and the ring keeps that shift, while Tin never moves. The
+    skew is left out, because each turn leaves its own skew in the ring."""
     print("logic plant: one masked Stop at a fixed code", flush=True)
     model_corner = corner()
+    model_corner = dataclasses.replace(model_corner, converter=dataclasses.replace(model_corner.converter,
+                                                                                   skew=[0.0] * STATES))
     converter = model_corner.converter
     begin = lock_start(model_corner, 0.0)
     plain_plant, masked_plant = Plant(model_corner, RATIO, begin), Plant(model_corner, RATIO, begin)

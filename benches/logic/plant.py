@@ -1,5 +1,4 @@
 # Logic bench plant
-import bisect
 import dataclasses
 import heapq
 import math
@@ -552,39 +551,10 @@ class Plant:
         self.supplies.append(self._volts(cycle * self.period))
         return encode(code, self.turn_offsets)
 
-    def _turn(self, cycle):
-        """Time at which the ring turns backward in `cycle`: its first unmasked Stop, or the next Start."""
-        begin, end = cycle * self.period, (cycle + 1) * self.period
-        offset = self.converter.path_offset
-        index = bisect.bisect_left(self.stops, begin - offset)
-        while index < len(self.stops) and self.stops[index] + offset < end and self.masked[index]:
-            index += 1
-        if index < len(self.stops) and self.stops[index] + offset < end:
-            return self.stops[index] + offset
-        return end
-
     def _ring(self, cycle, position):
-        """Ring position at the sample of the cycle after `cycle`, from its position at the sample of `cycle`.
-
-        Each sample closes stop_window after its Start. The ring runs forward from a Start to the first unmasked
-        Stop after it and backward from there to the next Start, so a Stop that lands within stop_window after a
-        Start is read in the window that ends at that Start's sample."""
-        window = self.converter.stop_window
-        begin, end = cycle * self.period + window, (cycle + 1) * self.period + window
-        coefficient = self.converter.supply_coefficient
-        forward = backward = 0.0
-        for part in (cycle, cycle + 1):
-            low, high = max(begin, part * self.period), min(end, (part + 1) * self.period)
-            if high <= low:
-                continue
-            turn = self._turn(part)
-            if turn > low:
-                until = min(high, turn)
-                forward += (until - low) - coefficient * self._integral(low, until)
-            if turn < high:
-                since = max(low, turn)
-                backward += (high - since) - coefficient * self._integral(since, high)
-        return position + forward / self.converter.forward_state_time - backward / self.converter.backward_state_time
+        """Ring position at the sample that ends `cycle`, as `model.converter.ring_window` takes it."""
+        return tdc.ring_window(self.converter, self.stops, self.period, cycle, position,
+                               lambda index: self.masked[index], self._integral)
 
     def _push(self, seconds, kind, cycle=None):
         self._sequence += 1
