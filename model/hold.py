@@ -9,6 +9,9 @@ FINE_WORD_MAX = 4095
 BAND_MAX = 63
 
 HOLD_CYCLES = 500
+# The filter's moves before the rise reach D over the next samples, and together read short of the droop until
+# the restored word arrives, so a normal pair ends hold only from the eighth edge after the rise on
+HOLD_SETTLE_CYCLES = 8
 FLOOR_DELAY = 4
 CALM_SAMPLES = 16
 DIVIDE_STEPS = 18
@@ -167,7 +170,8 @@ class DroopHold:
                       and not self.pinned)
         timed_out = self.hold and not releasing and self.hold_cycles == HOLD_CYCLES - 1
         normal_pair = decision and not slow and self.normal_last
-        hold_ends = self.hold and not releasing and (normal_pair or timed_out)
+        settled = self.hold_cycles >= HOLD_SETTLE_CYCLES
+        hold_ends = self.hold and not releasing and ((normal_pair and settled) or timed_out)
         hold = self.hold
         window_ends = (armed and not self.hold and not releasing and decision
                        and self.window_count == WINDOW_SAMPLES - 1)

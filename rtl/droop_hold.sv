@@ -27,6 +27,10 @@ module droop_hold (
 
     // Hold lasts 500 cycles (2 us) at most
     localparam logic [8:0] HOLD_LAST_CYCLE = 9'd499;
+    // The filter's moves before the rise reach D over the next samples, and
+    // together read short of the droop until the restored word arrives, so a
+    // normal pair ends hold only from the eighth edge after the rise on
+    localparam logic [8:0] HOLD_SETTLE_CYCLES = 9'd8;
     localparam logic [2:0] FLOOR_DELAY = 3'd4;
     localparam logic [3:0] CALM_LAST_SAMPLE = 4'd15;
     localparam logic [4:0] DIVIDE_STEPS = 5'd18;
@@ -143,7 +147,8 @@ module droop_hold (
     assign timed_out = hold && !releasing && hold_cycles == HOLD_LAST_CYCLE;
     // A wrap of Tin gives one short step in a droop, so release takes two normal ones
     assign normal_pair = decision && !slow && normal_last;
-    assign hold_ends = hold && !releasing && (normal_pair || timed_out);
+    assign hold_ends = hold && !releasing
+                    && ((normal_pair && hold_cycles >= HOLD_SETTLE_CYCLES) || timed_out);
 
     // Sum the phase steps over windows of 256 samples: one that lags by over
     // a quarter of Ts while the floor stands moves the floor on, one that

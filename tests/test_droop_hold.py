@@ -457,16 +457,17 @@ def ramp(model, rise, cycles, phase=0, word=2500, small=False, valid=True, armed
 
 
 def test_twin_hold_sequence():
-    """Two steps of 15 codes hold, and two steps of 0 release it four cycles later, when the floor takes over."""
+    """Two steps of 15 codes hold. Steps of 0 make a normal pair at once, but only the pair on the eighth edge after
+    the rise ends the hold, which falls four cycles later, when the floor takes over."""
     model = armed_hold()
     assert model.floor_step == 49
     outputs, phase = ramp(model, 14, 10, phase=-100)
     assert not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, 15, 4, phase)
     assert [hold for hold, _, _ in outputs] == [False, True, True, True]
-    outputs, phase = ramp(model, 0, 6, phase)
-    assert [hold for hold, _, _ in outputs] == [True, True, True, True, True, False]
-    assert [floor for _, floor, _ in outputs] == [False, False, False, False, False, True]
+    outputs, phase = ramp(model, 0, 11, phase)
+    assert [hold for hold, _, _ in outputs] == [True] * 10 + [False]
+    assert [floor for _, floor, _ in outputs] == [False] * 10 + [True]
     assert outputs[-1][2] == 2500 - 49
 
     # Sixteen small errors release the floor
@@ -582,7 +583,7 @@ def test_twin_stalled_floor_lags():
     for word, late, moved in ((2451, 70, True), (2460, 70, False), (2451, 50, False)):
         model = armed_hold()
         outputs, phase = ramp(model, 30, 3)
-        outputs, phase = ramp(model, 0, 6, phase)
+        outputs, phase = ramp(model, 0, 12, phase)
         assert outputs[-1][1] and outputs[-1][2] == 2451 and not model.pinned
         for _ in range(300):
             outputs.append(model.falling(True, late, True, False, word, 1920, 160, False))
@@ -659,11 +660,11 @@ def test_twin_floors_never_stack():
     """A droop during the floor of an earlier one keeps the earlier floor."""
     model = armed_hold()
     outputs, phase = ramp(model, 30, 3)
-    outputs, phase = ramp(model, 0, 6, phase)
+    outputs, phase = ramp(model, 0, 12, phase)
     assert outputs[-1][1] and outputs[-1][2] == 2500 - 49
     outputs, phase = ramp(model, 30, 3, phase, word=2451)
     assert model.hold and model.kept_floor
-    outputs, phase = ramp(model, 0, 6, phase, word=2451)
+    outputs, phase = ramp(model, 0, 12, phase, word=2451)
     assert outputs[-1][1] and outputs[-1][2] == 2500 - 49 and not model.kept_floor
 
 
@@ -672,7 +673,7 @@ def test_twin_slow_clock_that_wraps_moves_its_floor():
     window runs on across those holds, so it ends lagging, pins the word at the floor and moves the floor by W1/8."""
     model = armed_hold()
     outputs, phase = ramp(model, 30, 3)
-    outputs, phase = ramp(model, 0, 6, phase)
+    outputs, phase = ramp(model, 0, 12, phase)
     assert outputs[-1][1] and not model.pinned and model.window_count == 0
     holds, released_counts = 0, []
     for _ in range(600):
