@@ -78,6 +78,7 @@ class DroopHold:
     hold: bool = False
     slow_last: bool = False
     stopless_last: bool = False
+    stopless_second: bool = False
     slow_sample: bool = False
     kept_floor: bool = False
     normal_last: bool = False
@@ -159,12 +160,14 @@ class DroopHold:
         # Decide on this sample
         accepted = d_valid and not withhold
         decision = accepted and self.have_last
-        # A cycle with no Stop reads D at Ts/Tst and splits a slow step in two, so it and the cycle after are slow
-        # when D was rising into it
+        # A cycle with no Stop reads D at Ts/Tst and splits a slow step in two, so it and the two cycles after are
+        # slow when D was rising into it. The second one after reads short by as much as a Stop within the Stop
+        # window took off the cycle with no Stop.
         delta = step_in_cycle(d, self.d_last, dfull)
         stopless = (accepted and self.have_last and dfull > STOPLESS_MARGIN
                     and (d << 4) >= dfull - STOPLESS_MARGIN and delta >= 0)
-        slow = self.droop_step(delta, slope) > threshold(dfull) or stopless or self.stopless_last
+        slow = (self.droop_step(delta, slope) > threshold(dfull) or stopless or self.stopless_last
+                or self.stopless_second)
         releasing = self.release_count != 0
         hold_rises = (armed and not self.hold and decision and slow and self.slow_last and not self.blocked
                       and not self.pinned)
@@ -201,6 +204,7 @@ class DroopHold:
         self.slow_sample = decision and slow
         if accepted:
             self.d_last = d
+            self.stopless_second = self.stopless_last
             self.stopless_last = stopless
         self.restore = hold_rises or pin_starts or lags or leads or nudges
         if hold_rises:

@@ -75,7 +75,7 @@ module droop_hold (
 
     logic               after_time_out, lagging, freeing, kept_floor;
     logic               leading, lead_freeing;
-    logic               stopless, stopless_last, slow_step;
+    logic               stopless, stopless_last, stopless_second, slow_step;
     logic [11:0]        floor_offset;
     logic [7:0]         window_count;
     logic signed [23:0] window_sum;
@@ -136,10 +136,12 @@ module droop_hold (
     assign slow_step = droop_step > threshold;
 
     // A cycle with no Stop reads D at Ts/Tst and splits a slow step in two,
-    // so it and the cycle after it count as slow when D was rising into it
+    // so it and the two cycles after it count as slow when D was rising into
+    // it. The second one after reads short by as much as a Stop within the
+    // Stop window took off the cycle with no Stop.
     assign stopless = decision && dfull > STOPLESS_MARGIN && delta >= 18'sd0
                    && 18'($signed({d, 4'd0})) >= $signed({4'd0, dfull - STOPLESS_MARGIN});
-    assign slow = slow_step || stopless || stopless_last;
+    assign slow = slow_step || stopless || stopless_last || stopless_second;
 
     // A word pinned at the floor already keeps the clock stretched
     assign hold_rises = armed && !hold && decision && slow && slow_last && !blocked && !pinned;
@@ -229,6 +231,7 @@ module droop_hold (
             d_last      <= '0;
             have_last   <= 1'b0;
             stopless_last <= 1'b0;
+            stopless_second <= 1'b0;
             slow_sample <= 1'b0;
             word_last    <= '0;
             word_before  <= '0;
@@ -243,8 +246,9 @@ module droop_hold (
             // The slow test runs armed or not, for the duty search's decisions
             slow_sample <= decision && slow;
             if (accepted) begin
-                d_last        <= d;
-                stopless_last <= stopless;
+                d_last          <= d;
+                stopless_second <= stopless_last;
+                stopless_last   <= stopless;
             end
             word_last   <= fine_word;
             word_before <= word_last;

@@ -739,3 +739,15 @@ def test_twin_stopless_margin_covers_the_stop_window():
         for value in (d - 20, d - 10, d):
             model.falling(True, value, True, False, 2500, 1920, 160, False)
         assert model.stopless_last == stopless, d
+
+
+def test_twin_two_samples_after_a_cycle_without_stop_are_slow():
+    """Steps of 10 codes into a cycle with no Stop: that sample and the two after it are slow, the third is not."""
+    model = DroopHold.after_reset()
+    for _ in range(3):
+        model.falling(False, 0, False, False, 2500, 1920, 160, False)
+    flags = []
+    for d in (82, 92, 102, 112, -118, -108, -98, -88):
+        model.falling(False, d, True, False, 2500, 1920, 160, False)
+        flags.append(model.slow_sample)
+    assert flags == [False, False, False, True, True, True, False, False]

@@ -112,7 +112,7 @@ The trim issues a mask on a falling edge whenever its slot is due (every 16 cycl
 
 ### Droop hold
 
-Hold is armed from the first lock after a start, once the trim has measured Ts/Tst, until the sequencer leaves TRACK. It rises on two slow samples in a row, each a per-cycle step of D with a wrap of Tin taken out (a move of 2 Ts/Tst), less the rise that the word change of three edges before explains (a new word reaches D three edges after the filter registers it), above the step of a 6 % slow clock. A cycle with no Stop, whose D reads within 12 codes of Ts/Tst while D was rising, and the sample after it also count as slow. Hold freezes the filter and loads it with the word of three cycles before. It falls four cycles after two normal samples in a row, counted only from the eighth edge after its rise because the filter's last moves reach D over those samples, or after 500 cycles.
+Hold is armed from the first lock after a start, once the trim has measured Ts/Tst, until the sequencer leaves TRACK. It rises on two slow samples in a row, each a per-cycle step of D with a wrap of Tin taken out (a move of 2 Ts/Tst), less the rise that the word change of three edges before explains (a new word reaches D three edges after the filter registers it), above the step of a 6 % slow clock. A cycle with no Stop, whose D reads within 12 codes of Ts/Tst while D was rising, and the two samples after it also count as slow. Hold freezes the filter and loads it with the word of three cycles before. It falls four cycles after two normal samples in a row, counted only from the eighth edge after its rise because the filter's last moves reach D over those samples, or after 500 cycles.
 
 When hold falls, a word floor stands W1 below the held word, W1 being the fine-word change of 0.4 % of frequency (0.4 · 10.24 · Ts/Tst / S in Q7.5, truncated). After a time-out the word is also pinned at the floor with the filter stopped. The unwrapped steps of D are summed over windows of 256 samples. A window that lags by more than a quarter of Ts moves the floor on by W1/8 for each of the first four such windows, then by W1/2, W1, 2 W1 or 4 W1 for a lag of at least 2, 4, 8 or 16 Ts (0.78 to 6.25 %), and W1/4 below that. A freed word that rests on its floor counts as lagging at a window's end when the phase then lies more than a quarter of Ts behind the lock point, because a clock just under the window's threshold would otherwise stay clamped there until Tin wraps. A window that does not lag nudges the pinned word by W1/2 toward the lock point and frees it at the next sample within the lock threshold, or at the end of the next window. A nudge toward a faster clock moves the floor with the word. The floor ends after 16 small errors in a row once the word is free. A band move of re-centring shifts the floor with the word. A hold that rises while a floor stands keeps that floor and, unless it times out, the window that was running, so a slow clock that wraps Tin every few tens of cycles still completes its windows.
 
