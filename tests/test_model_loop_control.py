@@ -184,7 +184,8 @@ def test_no_mask_during_hold_at_long_tin():
     corner = made_up()
     result = loop.run(corner, in_lock(corner), 5100, noise=droop_ripple(0.1), trim=loop.TrimSetting(),
                       hold=loop.HoldSetting(slope=SLOPE))
-    later = np.array([cycle for cycle in np.flatnonzero(result.hold) if result.hold[cycle - 1]])
+    later = np.array([cycle for cycle in np.flatnonzero(result.hold)
+                      if result.hold[cycle - 1] and cycle + 1 < result.masked.size])
     assert not np.any(result.masked[later + 1])
 
 
