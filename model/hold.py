@@ -9,6 +9,9 @@ FINE_WORD_MAX = 4095
 BAND_MAX = 63
 
 HOLD_CYCLES = 500
+# The filter's moves before the rise reach D over the next samples, and together read short of the droop until
+# the restored word arrives, so a normal pair ends hold only from the eighth edge after the rise on
+HOLD_SETTLE_CYCLES = 8
 FLOOR_DELAY = 4
 CALM_SAMPLES = 16
 DIVIDE_STEPS = 18
@@ -21,7 +24,8 @@ GENTLE_WINDOWS = 4
 # 123/1024 is 0.1201 of Ts/Tst, and 524/128 is 4.094 for 0.4 x 0.32 x 32, a floor 0.4 % above the held frequency
 THRESHOLD_FACTOR = 123
 STEP_FACTOR = 524
-STOPLESS_MARGIN = 48
+# At least 2c/Tst + 1 codes (Q.4), as a Stop within the Stop window c after Start leaves a cycle up to 2c/Tst short
+STOPLESS_MARGIN = 192
 
 LOW_BELOW = 512
 HIGH_FROM = 3584
@@ -66,6 +70,7 @@ class DroopHold:
     word_last: int = 0
     word_before: int = 0
     word_third: int = 0
+    word_fourth: int = 0
     held_word: int = 0
     restore: bool = False
     restore_word: int = 0
@@ -73,6 +78,7 @@ class DroopHold:
     hold: bool = False
     slow_last: bool = False
     stopless_last: bool = False
+    stopless_second: bool = False
     slow_sample: bool = False
     kept_floor: bool = False
     normal_last: bool = False
@@ -131,8 +137,9 @@ class DroopHold:
         return step >> 2
 
     def droop_step(self, delta, slope):
-        """Delta_droop in Q.4 codes for the phase step `delta` of a sample, less the rise of the last word change."""
-        return delta - loop_rise(slope, self.word_last - self.word_before)
+        """Delta_droop in Q.4 codes for the phase step `delta` of a sample, less the rise of the word change of three
+        edges before, the one that has reached this sample's D."""
+        return delta - loop_rise(slope, self.word_third - self.word_fourth)
 
     def falling(self, armed, d, d_valid, withhold, fine_word, dfull, slope, e_small, shift=0, band_step=0,
                 dtarget=0):
@@ -153,18 +160,21 @@ class DroopHold:
         # Decide on this sample
         accepted = d_valid and not withhold
         decision = accepted and self.have_last
-        # A cycle with no Stop reads D at Ts/Tst and splits a slow step in two, so it and the cycle after are slow
-        # when D was rising into it
+        # A cycle with no Stop reads D at Ts/Tst and splits a slow step in two, so it and the two cycles after are
+        # slow when D was rising into it. The second one after reads short by as much as a Stop within the Stop
+        # window took off the cycle with no Stop.
         delta = step_in_cycle(d, self.d_last, dfull)
         stopless = (accepted and self.have_last and dfull > STOPLESS_MARGIN
                     and (d << 4) >= dfull - STOPLESS_MARGIN and delta >= 0)
-        slow = self.droop_step(delta, slope) > threshold(dfull) or stopless or self.stopless_last
+        slow = (self.droop_step(delta, slope) > threshold(dfull) or stopless or self.stopless_last
+                or self.stopless_second)
         releasing = self.release_count != 0
         hold_rises = (armed and not self.hold and decision and slow and self.slow_last and not self.blocked
                       and not self.pinned)
         timed_out = self.hold and not releasing and self.hold_cycles == HOLD_CYCLES - 1
         normal_pair = decision and not slow and self.normal_last
-        hold_ends = self.hold and not releasing and (normal_pair or timed_out)
+        settled = self.hold_cycles >= HOLD_SETTLE_CYCLES
+        hold_ends = self.hold and not releasing and ((normal_pair and settled) or timed_out)
         hold = self.hold
         window_ends = (armed and not self.hold and not releasing and decision
                        and self.window_count == WINDOW_SAMPLES - 1)
@@ -194,6 +204,7 @@ class DroopHold:
         self.slow_sample = decision and slow
         if accepted:
             self.d_last = d
+            self.stopless_second = self.stopless_last
             self.stopless_last = stopless
         self.restore = hold_rises or pin_starts or lags or leads or nudges
         if hold_rises:
@@ -209,6 +220,7 @@ class DroopHold:
             half = self.floor_step >> 1
             base = fine_word if self.leading else floor_word
             self.restore_word = max(0, base - half) if late else min(FINE_WORD_MAX, base + half)
+        self.word_fourth = self.word_third
         self.word_third = self.word_before
         self.word_before = self.word_last
         self.word_last = fine_word

@@ -27,13 +27,19 @@ module droop_hold (
 
     // Hold lasts 500 cycles (2 us) at most
     localparam logic [8:0] HOLD_LAST_CYCLE = 9'd499;
+    // The filter's moves before the rise reach D over the next samples, and
+    // together read short of the droop until the restored word arrives, so a
+    // normal pair ends hold only from the eighth edge after the rise on
+    localparam logic [8:0] HOLD_SETTLE_CYCLES = 9'd8;
     localparam logic [2:0] FLOOR_DELAY = 3'd4;
     localparam logic [3:0] CALM_LAST_SAMPLE = 4'd15;
     localparam logic [4:0] DIVIDE_STEPS = 5'd18;
     localparam logic [17:0] STEP_MAX = 18'd4095;
     localparam logic [7:0] WINDOW_LAST_SAMPLE = 8'd255;
     localparam logic [2:0] GENTLE_WINDOWS = 3'd4;
-    localparam logic [13:0] STOPLESS_MARGIN = 14'd48;
+    // A Stop within the Stop window c after Start leaves a cycle with no Stop
+    // up to 2c/Tst short, so the margin is at least 2c/Tst + 1 codes (Q.4)
+    localparam logic [13:0] STOPLESS_MARGIN = 14'd192;
 
     // S dw is Q.9 of a Q.4 code, rounded to nearest with ties upward
     localparam logic signed [25:0] ROUND_HALF = 26'sd256;
@@ -51,7 +57,7 @@ module droop_hold (
 
     logic signed [9:0]  d_last;
     logic               have_last;
-    logic [11:0]        word_last, word_before, word_third;
+    logic [11:0]        word_last, word_before, word_third, word_fourth;
     logic [2:0]         release_count;
     logic               slow_last, normal_last;
     logic               blocked;
@@ -69,7 +75,7 @@ module droop_hold (
 
     logic               after_time_out, lagging, freeing, kept_floor;
     logic               leading, lead_freeing;
-    logic               stopless, stopless_last, slow_step;
+    logic               stopless, stopless_last, stopless_second, slow_step;
     logic [11:0]        floor_offset;
     logic [7:0]         window_count;
     logic signed [23:0] window_sum;
@@ -114,8 +120,12 @@ module droop_hold (
     assign decision = accepted && have_last;
     assign delta = step_in_cycle(d, d_last, dfull);
 
-    // Remove the rise that the last word change explains
-    assign word_change = $signed({1'b0, word_last}) - $signed({1'b0, word_before});
+    // Remove the rise that the word change of three edges before explains.
+    // A word registered on one edge reaches the DCO after the crossing into
+    // clk_sd and moves the next Stop, whose D arrives three edges later, so an
+    // earlier correction would let the restore at a hold's rise, and the
+    // filter's last moves before it, read as normal steps and end the hold.
+    assign word_change = $signed({1'b0, word_third}) - $signed({1'b0, word_fourth});
     assign loop_product = $signed({14'd0, slope}) * 26'(word_change);
     assign loop_rise = 17'((loop_product + ROUND_HALF) >>> 9);
     assign droop_step = 19'(delta) - 19'(loop_rise);
@@ -126,10 +136,12 @@ module droop_hold (
     assign slow_step = droop_step > threshold;
 
     // A cycle with no Stop reads D at Ts/Tst and splits a slow step in two,
-    // so it and the cycle after it count as slow when D was rising into it
+    // so it and the two cycles after it count as slow when D was rising into
+    // it. The second one after reads short by as much as a Stop within the
+    // Stop window took off the cycle with no Stop.
     assign stopless = decision && dfull > STOPLESS_MARGIN && delta >= 18'sd0
                    && 18'($signed({d, 4'd0})) >= $signed({4'd0, dfull - STOPLESS_MARGIN});
-    assign slow = slow_step || stopless || stopless_last;
+    assign slow = slow_step || stopless || stopless_last || stopless_second;
 
     // A word pinned at the floor already keeps the clock stretched
     assign hold_rises = armed && !hold && decision && slow && slow_last && !blocked && !pinned;
@@ -137,7 +149,8 @@ module droop_hold (
     assign timed_out = hold && !releasing && hold_cycles == HOLD_LAST_CYCLE;
     // A wrap of Tin gives one short step in a droop, so release takes two normal ones
     assign normal_pair = decision && !slow && normal_last;
-    assign hold_ends = hold && !releasing && (normal_pair || timed_out);
+    assign hold_ends = hold && !releasing
+                    && ((normal_pair && hold_cycles >= HOLD_SETTLE_CYCLES) || timed_out);
 
     // Sum the phase steps over windows of 256 samples: one that lags by over
     // a quarter of Ts while the floor stands moves the floor on, one that
@@ -212,16 +225,18 @@ module droop_hold (
                         :              held_word;
     assign pin_subtrahend = {2'd0, floor_step} + (kept_floor ? {2'd0, floor_offset} : 14'd0);
 
-    // Keep the last sample and the last two words
+    // Keep the last sample and the last four words
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             d_last      <= '0;
             have_last   <= 1'b0;
             stopless_last <= 1'b0;
+            stopless_second <= 1'b0;
             slow_sample <= 1'b0;
             word_last    <= '0;
             word_before  <= '0;
             word_third   <= '0;
+            word_fourth  <= '0;
             held_word    <= '0;
             restore      <= 1'b0;
             restore_word <= '0;
@@ -231,12 +246,14 @@ module droop_hold (
             // The slow test runs armed or not, for the duty search's decisions
             slow_sample <= decision && slow;
             if (accepted) begin
-                d_last        <= d;
-                stopless_last <= stopless;
+                d_last          <= d;
+                stopless_second <= stopless_last;
+                stopless_last   <= stopless;
             end
             word_last   <= fine_word;
             word_before <= word_last;
             word_third  <= word_before;
+            word_fourth <= word_third;
 
             // Take the word back to where it stood before the droop's first samples moved it,
             // or down to the floor after a time-out and after each window that lagged

@@ -457,16 +457,17 @@ def ramp(model, rise, cycles, phase=0, word=2500, small=False, valid=True, armed
 
 
 def test_twin_hold_sequence():
-    """Two steps of 15 codes hold, and two steps of 0 release it four cycles later, when the floor takes over."""
+    """Two steps of 15 codes hold. Steps of 0 make a normal pair at once, but only the pair on the eighth edge after
+    the rise ends the hold, which falls four cycles later, when the floor takes over."""
     model = armed_hold()
     assert model.floor_step == 49
-    outputs, phase = ramp(model, 14, 10)
+    outputs, phase = ramp(model, 14, 10, phase=-100)
     assert not any(hold for hold, _, _ in outputs)
     outputs, phase = ramp(model, 15, 4, phase)
     assert [hold for hold, _, _ in outputs] == [False, True, True, True]
-    outputs, phase = ramp(model, 0, 6, phase)
-    assert [hold for hold, _, _ in outputs] == [True, True, True, True, True, False]
-    assert [floor for _, floor, _ in outputs] == [False, False, False, False, False, True]
+    outputs, phase = ramp(model, 0, 11, phase)
+    assert [hold for hold, _, _ in outputs] == [True] * 10 + [False]
+    assert [floor for _, floor, _ in outputs] == [False] * 10 + [True]
     assert outputs[-1][2] == 2500 - 49
 
     # Sixteen small errors release the floor
@@ -582,7 +583,7 @@ def test_twin_stalled_floor_lags():
     for word, late, moved in ((2451, 70, True), (2460, 70, False), (2451, 50, False)):
         model = armed_hold()
         outputs, phase = ramp(model, 30, 3)
-        outputs, phase = ramp(model, 0, 6, phase)
+        outputs, phase = ramp(model, 0, 12, phase)
         assert outputs[-1][1] and outputs[-1][2] == 2451 and not model.pinned
         for _ in range(300):
             outputs.append(model.falling(True, late, True, False, word, 1920, 160, False))
@@ -637,13 +638,14 @@ def test_twin_small_lead_leaves_the_word_free():
 
 
 def test_twin_cycle_without_stop_counts_as_slow():
-    """D rising 10 codes a cycle (normal) into a D at Ts/Tst (a cycle with no Stop), then a step of 2 across the
-    wrap: the stuck sample and the one after it count as slow, so hold rises. Falling into it does not."""
+    """D rising 10 codes a cycle (normal) into a D within 12 codes of Ts/Tst (a cycle with no Stop), then a step of
+    10 across the wrap: the stuck sample and the one after it count as slow, so hold rises. Falling into it does
+    not."""
     model = armed_hold()
-    for d in range(10, 120, 10):
+    for d in range(2, 103, 10):
         model.falling(True, d, True, False, 2500, 1920, 160, False)
-    assert not model.hold
-    model.falling(True, 120, True, False, 2500, 1920, 160, False)
+    assert not model.hold and not model.stopless_last
+    model.falling(True, 112, True, False, 2500, 1920, 160, False)
     assert model.stopless_last and not model.hold
     model.falling(True, -118, True, False, 2500, 1920, 160, False)
     assert model.hold
@@ -658,11 +660,11 @@ def test_twin_floors_never_stack():
     """A droop during the floor of an earlier one keeps the earlier floor."""
     model = armed_hold()
     outputs, phase = ramp(model, 30, 3)
-    outputs, phase = ramp(model, 0, 6, phase)
+    outputs, phase = ramp(model, 0, 12, phase)
     assert outputs[-1][1] and outputs[-1][2] == 2500 - 49
     outputs, phase = ramp(model, 30, 3, phase, word=2451)
     assert model.hold and model.kept_floor
-    outputs, phase = ramp(model, 0, 6, phase, word=2451)
+    outputs, phase = ramp(model, 0, 12, phase, word=2451)
     assert outputs[-1][1] and outputs[-1][2] == 2500 - 49 and not model.kept_floor
 
 
@@ -671,7 +673,7 @@ def test_twin_slow_clock_that_wraps_moves_its_floor():
     window runs on across those holds, so it ends lagging, pins the word at the floor and moves the floor by W1/8."""
     model = armed_hold()
     outputs, phase = ramp(model, 30, 3)
-    outputs, phase = ramp(model, 0, 6, phase)
+    outputs, phase = ramp(model, 0, 12, phase)
     assert outputs[-1][1] and not model.pinned and model.window_count == 0
     holds, released_counts = 0, []
     for _ in range(600):
@@ -692,6 +694,8 @@ def test_twin_slow_sample_while_not_armed():
     """The slow test runs unarmed: a 15-code step is slow and a 14-code step is not, one flag a sample, no hold."""
     print("droop_hold: slow samples before hold is armed", flush=True)
     model = DroopHold.after_reset()
+    for _ in range(3):
+        model.falling(False, 0, False, False, 2500, 1920, 160, False)
     flags = []
     for d in (0, 14, 28, 43, 58, 58, 43):
         model.falling(False, d, True, False, 2500, 1920, 160, False)
@@ -700,3 +704,50 @@ def test_twin_slow_sample_while_not_armed():
     assert not model.hold
     model.falling(False, 73, False, False, 2500, 1920, 160, False)
     assert not model.slow_sample
+
+
+def test_twin_hold_survives_the_loops_last_moves():
+    """A droop of 16 codes a cycle, during whose first samples the filter moves the word faster, and hold then
+    restores it. Each word change reaches D three edges after the filter registers it, which is where the twin
+    takes it out, so hold stays up."""
+    model = armed_hold(word=2087)
+    words = {edge: 2087 for edge in range(-5, 0)}
+    moves = {0: -21, 1: -122, 2: -113}
+    phase, holds = 0, []
+    for edge in range(30):
+        word = words[edge - 1]
+        if model.restore:
+            word = model.restore_word
+        elif not model.hold:
+            word += moves.get(edge, 0)
+        words[edge] = word
+        effect = twin.loop_rise(160, words[edge - 3] - words[edge - 4])
+        phase = wrap(phase + 16 + round(effect / 16))
+        model.falling(True, phase, True, False, word, 1920, 160, False)
+        holds.append(model.hold)
+    print(f"droop_hold: hold {''.join(str(int(hold)) for hold in holds)}")
+    first = holds.index(True)
+    assert first <= 3 and all(holds[first:])
+    assert words[first + 1] == 2087
+
+
+def test_twin_stopless_margin_covers_the_stop_window():
+    """A Stop just after a Start leaves the cycle up to 2c/Tst short of Ts/Tst (8.5 codes at tt), so a D rising to
+    12 codes below Ts/Tst still counts as a cycle with no Stop, and 13 codes below does not."""
+    for d, stopless in ((108, True), (107, False)):
+        model = armed_hold()
+        for value in (d - 20, d - 10, d):
+            model.falling(True, value, True, False, 2500, 1920, 160, False)
+        assert model.stopless_last == stopless, d
+
+
+def test_twin_two_samples_after_a_cycle_without_stop_are_slow():
+    """Steps of 10 codes into a cycle with no Stop: that sample and the two after it are slow, the third is not."""
+    model = DroopHold.after_reset()
+    for _ in range(3):
+        model.falling(False, 0, False, False, 2500, 1920, 160, False)
+    flags = []
+    for d in (82, 92, 102, 112, -118, -108, -98, -88):
+        model.falling(False, d, True, False, 2500, 1920, 160, False)
+        flags.append(model.slow_sample)
+    assert flags == [False, False, False, True, True, True, False, False]

@@ -1,5 +1,4 @@
 # Logic bench plant
-import bisect
 import dataclasses
 import heapq
 import math
@@ -304,6 +303,9 @@ class Plant:
 
     def __init__(self, corner, ratio, start, supply=None, band_gain=BAND_GAIN, band=None, turn_offsets=(0, 0),
                  detector=None):
+        window = getattr(corner.converter, "stop_window", None)
+        if isinstance(window, bool) or not isinstance(window, (int, float)) or not math.isfinite(window):
+            raise FitError(f"converter.stop_window {window!r} is not a time")
         validate(corner)
         if not RATIO_MIN <= ratio <= RATIO_MAX:
             raise FitError(f"the ratio {ratio} lies outside {RATIO_MIN} to {RATIO_MAX}")
@@ -393,10 +395,12 @@ class Plant:
         if kind == "ref_rise":
             self._push((cycle + 0.5) * self.period, "ref_fall", cycle)
             word = None
-            if self.converter.path_offset >= 0:
+            lag = self.converter.stop_window - self.converter.path_offset
+            if lag <= 0:
                 word = self._sample(cycle)
             else:
-                self._push(cycle * self.period - self.converter.path_offset, "tdc", cycle)
+                # Sample after every Stop that the ring sees before the close has taken its stop_mask
+                self._push(cycle * self.period + lag, "tdc", cycle)
             return Event(time, "clk_ref", 1, cycle=cycle, word=word)
         if kind == "tdc":
             return Event(time, "tdc", 0, cycle=cycle, word=self._sample(cycle))
@@ -535,7 +539,7 @@ class Plant:
         self.origin = 1000 * math.ceil((ORIGIN_MARGIN - earliest) * 1e9)
 
     def _sample(self, cycle):
-        """TDC word at the Start that begins `cycle`, and the D of the cycle before."""
+        """TDC word sampled c after the Start of `cycle`, and the D of the cycle before."""
         if cycle >= 1:
             self.positions.append(self._ring(cycle - 1, self.positions[-1]))
         code = int(tdc.read(self.converter, self.positions[-1]))
@@ -548,21 +552,9 @@ class Plant:
         return encode(code, self.turn_offsets)
 
     def _ring(self, cycle, position):
-        """Ring position at the Start that ends `cycle`: forward to the first unmasked Stop, backward after it."""
-        begin, end = cycle * self.period, (cycle + 1) * self.period
-        offset = self.converter.path_offset
-        index = bisect.bisect_left(self.stops, begin - offset)
-        while index < len(self.stops) and self.stops[index] + offset < end and self.masked[index]:
-            index += 1
-        if index < len(self.stops) and self.stops[index] + offset < end:
-            turn = self.stops[index] + offset
-        else:
-            turn = end
-        coefficient = self.converter.supply_coefficient
-        forward = (turn - begin) - coefficient * self._integral(begin, turn)
-        backward = (end - turn) - coefficient * self._integral(turn, end)
-        return (position + forward / self.converter.forward_state_time
-                - backward / self.converter.backward_state_time)
+        """Ring position at the sample that ends `cycle`, as `model.converter.ring_window` takes it."""
+        return tdc.ring_window(self.converter, self.stops, self.period, cycle, position,
+                               lambda index: self.masked[index], self._integral)
 
     def _push(self, seconds, kind, cycle=None):
         self._sequence += 1

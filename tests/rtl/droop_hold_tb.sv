@@ -133,6 +133,9 @@ module droop_hold_tb;
         check(dut.floor_step == 12'd49, "W1 unchanged after the restart");
 
         $display("threshold");
+        // Keep D clear of the stopless band below Ts/Tst through the ramps
+        advance(-70);
+        advance(-70);
         repeat (10) advance(14);
         check(!hold, "14 codes a cycle is below the threshold");
         settle(2);
@@ -144,10 +147,13 @@ module droop_hold_tb;
         check(hold, "hold stays while the steps stay slow");
         advance(0);
         check(hold, "hold stays up after the first normal step");
-        repeat (4) advance(0);
-        check(hold && !floor_active, "hold stays up for four cycles after the second normal step");
+        repeat (6) advance(0);
+        check(hold && dut.release_count == 3'd0, "a normal pair within eight edges of the rise leaves hold up");
         advance(0);
-        check(!hold && floor_active, "hold falls four cycles after the second normal step, with the floor");
+        repeat (3) advance(0);
+        check(hold && !floor_active, "hold stays up for four cycles after the pair that ends it");
+        advance(0);
+        check(!hold && floor_active, "hold falls four cycles after that pair, with the floor");
 
         $display("direction and single steps");
         settle(40);
@@ -162,28 +168,31 @@ module droop_hold_tb;
 
         $display("word change");
         settle(40);
-        fine_word = 12'd500;
-        repeat (3) begin
-            fine_word = fine_word + 12'd512;
-            advance(0);
-        end
-        check(dut.droop_step == 19'sd0 - 19'sd160, "a rise of 16 codes explains 10 codes");
+        fine_word = fine_word + 12'd512;
+        advance(0);
+        check(dut.droop_step == 19'sd0, "a new word explains no step before it reaches D");
+        advance(0);
+        check(dut.droop_step == 19'sd0, "nor on the next edge");
+        advance(0);
+        check(dut.droop_step == 19'sd0 - 19'sd160, "a rise of 16 codes three edges before explains 10 codes");
+        advance(0);
+        check(dut.droop_step == 19'sd0, "each change is taken out once");
         slope = 12'd256;
         fine_word = fine_word + 12'd1;
-        advance(0);
+        repeat (3) advance(0);
         check(dut.droop_step == 19'sd0 - 19'sd1, "half a step rounds up");
         fine_word = fine_word - 12'd1;
-        advance(0);
+        repeat (3) advance(0);
         check(dut.droop_step == 19'sd0, "minus half a step rounds up");
         slope = 12'd160;
-        repeat (4) begin
-            fine_word = fine_word + 12'd512;
-            advance(20);
+        for (int index = 0; index < 7; index++) begin
+            if (index < 4) fine_word = fine_word + 12'd512;
+            advance((index >= 3) ? 20 : 0);
         end
-        check(!hold, "the loop's own word change is subtracted");
+        check(!hold, "the loop's own word change is subtracted when it reaches D");
         settle(3);
-        repeat (4) begin
-            fine_word = fine_word - 12'd512;
+        for (int index = 0; index < 7; index++) begin
+            if (index < 4) fine_word = fine_word - 12'd512;
             advance(10);
         end
         check(hold, "a falling word adds back the loop's correction");
@@ -288,7 +297,7 @@ module droop_hold_tb;
 
         $display("hold during the floor delay");
         fine_word = 12'd2500;
-        enter_hold(3);
+        enter_hold(5);
         advance(0);
         advance(20);
         advance(20);
@@ -374,7 +383,7 @@ module droop_hold_tb;
         settle(20);
         check(dut.floor_step == 12'hfff, "W1 saturates for a zero slope");
         fine_word = 12'd2500;
-        enter_hold(2);
+        enter_hold(7);
         advance(0);
         repeat (5) advance(0);
         check(floor_active && word_floor == 12'd0, "floor limited at zero");
