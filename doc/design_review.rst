@@ -10,8 +10,9 @@ revised architecture was read again against the specification and the
 measured figures (cases P1 to P6). The build with the model, the logic bench
 and the droop hold was read and measured (cases M1 to M9), the plan revised
 after it was read again (cases Q1 to Q5), and the build with the duty-cycle
-corrector was read and measured (cases D1 to D3). No requirement was eased for
-any of them.
+corrector was read and measured (cases D1 to D3), and so was the build with the
+samples taken after the ring's turn (cases T1 to T3). No requirement was eased
+for any of them.
 
 The last column names the test or run that covers the finding. Where that run
 does not exist yet, it names the key in ``signoff/pending`` under which it is
@@ -628,3 +629,75 @@ last column names its key in ``signoff/pending``.
        cut by its time step and curve codes.
      - ``spine`` bench with 10 seeds in CI; the 20-seed run and the cut's
        per-seed comparison in ``doc/notes/spine-bench-cost.md``
+
+Review of the TDC build
+-----------------------
+
+The landings with the samples taken after the ring's turn, the matched TDC
+pins and the trim on transistors were read and measured: a whole sign-off in
+a fresh clone, the fast corner's sweep record read node by node, and the droop
+detector's rule worked by hand for a wrap in a droop (cases T1 to T3). No
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A Stop that lands within the Stop window c after a Start is read in
+       the earlier window, so a cycle with no Stop reads up to 2c/Tst below
+       Ts/Tst. The droop detector counted a cycle as stopless only within 3
+       codes of Ts/Tst, so a wrap 20 ps after a Start in a 7 % slow clock at
+       tt read three steps of 12.7, 8.2 and 13.9 codes, none slow, and the
+       hold ended with the clock still slow (about 10 % of wraps at tt, 14 to
+       20 % at ss, by the detector's rule). No bench showed it, because every
+       model split cycles at Start.
+     - serious
+     - The stopless test allows 12 codes, more than 2c/Tst + 1 at every
+       corner, and the sample after a stopless one also counts as slow; the
+       model, its replay, the logic bench's plant and the behavioural TDC
+       split cycles at Start + c with c measured at each corner. With the
+       split in the plant, the hold was also seen to end seven to nine
+       cycles after it rose in a moderate droop, because the correction for
+       the last word change was taken on the next edge, while a new word
+       reaches D about three edges after the filter registers it; it is now
+       taken when the change reaches D, and a normal
+       pair ends a hold only from the eighth edge after its rise
+       (``doc/notes/tdc-sample-delay-replicas.md``,
+       ``doc/notes/droop-hold-wraps.md``).
+     - ``model`` bench ``stop_window_ps`` and ``loop`` bench
+       ``stop_window_ps`` at every corner; ``make stop-window`` sweeps the
+       Stop across Start in 5 ps landings and checks the figure
+       (``doc/notes/tdc-stop-window.md``); logic bench droop cases through a
+       wrap (``droop_7pct_wrap20ps_tt``, ``droop_7pct_wrap60ps_tt``,
+       ``droop_8pct_wrap20ps_ss``, ``droop_8pct_wrap60ps_ss``,
+       ``droop_7pct_wrap90ps_ff``; the last fails with the old margin);
+       ``tests/test_droop_hold.py``; ``tests/test_model_converter.py`` and
+       ``tests/test_logic_plant.py`` known answers across a wrap
+   * - T2
+     - At ff the samplers closed about two forward state times after the
+       ring's turn, because the chain that timed the close spread with the
+       wire loads more than the ring did. A forward edge just after the turn
+       was half-caught, D read 10 where 11.6 was due, and
+       ``tdc_sweep_error`` read 1.38 codes.
+     - serious
+     - The sample pulse closes through five replicas of the IRO stage's
+       forward drivers, each loaded like a ring node, about four forward
+       state times after the turn at every corner; the sweep corrects its
+       own Tin from a short run of the whole TDC so that each cycle advances
+       half a turn plus half a step.
+     - ``tdc_sweep`` at every corner: rows ``tdc_sweep_error`` and
+       ``tdc_sample_states`` (at least 3 states)
+   * - T3
+     - ``tdc_sweep_error`` was met at every corner until the samples moved
+       after the turn, then missed at ff and was listed in
+       ``signoff/pending``, so CI stayed green on a regression.
+     - serious
+     - The regression is mended (T2) and the row left the pending list; a
+       row once met fails CI when it misses.
+     - ``tdc_sweep_error`` in every sign-off
