@@ -157,7 +157,7 @@ make logic                               # every case, as the sign-off's logic b
 python3 -m benches.logic.run --case cold_start_ss
 ```
 
-It prints a line for each case, then `failures`, `unreachable_flagged` and `reset_unknowns`, the figures of the specification's logic rows. The cases run on parameter sets fitted at tt, ss and ff (`tests/cases/logic_tt.json` and its siblings, written by `python3 -m benches.logic.corners` from a sign-off's model and DCO runs) and on the made-up corner of `tests/cases/model_corner.json`. They cover cold starts at each corner, a target that no band reaches, a target one count below band b+1, 10 % droops held 5 us, a droop during the floor of an earlier one, a 70 mV ramp, lasting 70 mV steps both ways at tt and ff (the step up at ff also 3 and 8 reference cycles later) and a 35 mV step up at ff, loss of lock beyond the top band, gain calibration with residual gain errors and with a droop, the trim in lock and with the Stop late in the period (Tin/Ts 0.52 and 0.75), refused register writes, a reset during a band search and a fast start. `rtl/README.md` lists them, and `doc/results.md` gives the last run's verdicts.
+It prints a line for each case, then `failures`, `unreachable_flagged` and `reset_unknowns`, the figures of the specification's logic rows. The cases run on parameter sets fitted at tt, ss and ff (`tests/cases/logic_tt.json` and its siblings, written by `python3 -m benches.logic.corners` from a sign-off's model and DCO runs) and on the made-up corner of `tests/cases/model_corner.json`. They cover cold starts at each corner, a target that no band reaches, a target one count below band b+1, 10 % droops held 5 us, droops that slow the clock 7 % (tt, ff) or 8 % (ss) for 2 us through a wrap whose Stop lands 20, 60 or 90 ps after a Start, inside the TDC's Stop window, a droop during the floor of an earlier one, a 70 mV ramp, lasting 70 mV steps both ways at tt and ff (the step up at ff also 3 and 8 reference cycles later) and a 35 mV step up at ff, loss of lock beyond the top band, gain calibration with residual gain errors and with a droop, the trim in lock and with the Stop late in the period (Tin/Ts 0.52 and 0.75), refused register writes, a reset during a band search and a fast start. `rtl/README.md` lists them, and `doc/results.md` gives the last run's verdicts.
 
 ## Duty-cycle correction
 
