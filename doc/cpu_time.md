@@ -52,6 +52,9 @@ Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner 
 | `tdc_psr` with the pins' buffers and the samples after the turn | 16.5 | | | 18.9 | `doc/notes/tdc-sample-after-turn.md` |
 | `logic` with the step-up cases and the trim's late-Stop cases (36 cases, merged) | 6.2 | | | 5.1 | `doc/notes/step-up-lead-pin.md` |
 | `tdc_sweep` with the sample delay of IRO-stage replicas and the trial run that corrects Tin | 4.1 | 4.0 | 4.6 | 3.5 / 3.1 / 3.6 | `doc/notes/tdc-sample-delay-replicas.md` |
+| `tdc_psr` with the sample delay of IRO-stage replicas | 16.7 | 16.3 | 18.2 | 16.5 at tt | `doc/notes/tdc-sample-delay-replicas.md` |
+| `model` with the replica sample delay and the Stop window | 10.5 | 10.9 | 10.6 | 10.8 at tt | `doc/notes/tdc-sample-delay-replicas.md` |
+| `loop` with the replica sample delay and the Stop window | 31.3 | 32.1 | 38.1 | 35.1 at tt, 51.3 at ff | `doc/notes/tdc-sample-delay-replicas.md` |
 
 ## Earlier measurements
 

@@ -33,3 +33,20 @@ With the replicas in place, `signoff sim signoff/pll.toml tdc_sweep` at commit 9
 | `max_gap_ps` | 58.1 | 79.4 | 27.0 |
 | `max_position_error_codes`, `counter_misses` | 0, 0 | 1, 0 | 1, 0 |
 | `cpu_minutes` | 4.12 | 4.04 | 4.60 |
+
+## The other benches with the replicas
+
+One bench at one corner with `signoff sim signoff/pll.toml BENCH --corner C` (transistors, schematic with estimated wire loads). The loop bench ran at commit df4c286 at tt, whose model still read the ring at Start, and at 0a4ad1d (ss) and 24ec53c (ff) with the model reading it at Start + c. The model bench ran at df4c286 (tt), 7899cdf (ss) and 24ec53c (ff), the rejection bench at 24ec53c and later commits that do not change it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `loop` masked cycle's D (settling and transistor runs) against Ts/Tst | 121, +0.02 | 92, +0.22 | 156, +0.29 |
+| `loop` `tin_offset` | +0.00111 Ts | −0.00006 Ts | −0.00013 Ts |
+| `loop` `tin_ratio_min` / `tin_ratio_max` | 0.4692 / 0.4734 | 0.4695 / 0.4734 | 0.4709 / 0.4762 |
+| `loop` `model_error_pct` | 3.86 % | 3.53 % | 2.65 % |
+| `loop` `power_mw` | 4.538 | 3.836 | 5.309 |
+| `loop` `stop_window_ps` (its TDC calibration run) | 139.9 | 191.9 | 107.0 |
+| `model` `stop_window_ps` | 138.4 | 193.7 | 106.7 |
+| `tdc_psr` `rejection_db` | 18.01 dB | 19.55 dB | 19.87 dB |
+
+Both trim rows held at every corner (one masked Stop that kept the ring forward, no unmasked one that did). The first sample of the model bench's TDC runs landed in states 5 to 7, inside the readable states 4 to 9, with its ring started for a sample near the Start pin's edge.
