@@ -77,49 +77,14 @@ def fractional_position(moments, positions, when):
     return positions[index] + step * fraction
 
 
-def turning_phase(moments, positions, after, points=2):
-    """Ring phase at the first backward-to-forward turn after each moment, in states.
+def _turns(moments, positions, after, forward, points):
+    """Moment and phase of the first turn after each given moment, forward (a backward run turning forward) or
+    backward.
 
-    A crossing's phase is the boundary between the two states it joins, the
-    higher of them. A line through the last few backward crossings and one
-    through the first few forward crossings meet at the turn, so the reading
-    needs no model of the mode switch itself. Rising and falling node edges
-    alternate at unequal speeds, so an even count of points averages them.
-    """
-    moments = np.asarray(moments, dtype=float)
-    positions = np.asarray(positions)
-    if moments.shape != positions.shape or moments.size < 2 * points + 2 or points < 2:
-        raise RingError("the track is too short to read a turn")
-    steps = np.diff(positions)
-    times = moments[1:]
-    phases = np.maximum(positions[1:], positions[:-1]).astype(float)
-    turns = np.nonzero((steps[:-1] < 0) & (steps[1:] > 0))[0]
-    readings = []
-    for moment in np.atleast_1d(np.asarray(after, dtype=float)):
-        later = turns[times[turns + 1] > moment]
-        if later.size == 0:
-            raise RingError(f"the ring never turns forward after {moment:.4g} s")
-        turn = later[0]
-        backward = np.arange(turn - points + 1, turn + 1)
-        forward = np.arange(turn + 1, turn + 1 + points)
-        if backward[0] < 0 or forward[-1] >= steps.size or np.any(steps[backward] > 0) or np.any(steps[forward] < 0):
-            raise RingError(f"the turn after {moment:.4g} s has fewer than {points} steady crossings on a side")
-
-        # Meet the two lines
-        slope_back, level_back = np.polyfit(times[backward], phases[backward], 1)
-        slope_fore, level_fore = np.polyfit(times[forward], phases[forward], 1)
-        if not slope_back < 0 < slope_fore:
-            raise RingError(f"the turn after {moment:.4g} s is not a backward run followed by a forward one")
-        meeting = (level_fore - level_back) / (slope_back - slope_fore)
-        readings.append(level_back + slope_back * meeting)
-    return np.array(readings)
-
-
-def turn_moments(moments, positions, after, forward=True, points=2):
-    """Moment of the first turn after each given moment, forward (backward run to forward) or backward.
-
-    As in turning_phase, a line through the last few crossings before the turn and one through the first few after
-    it meet at the turn, so that the reading needs no model of the mode switch."""
+    A crossing's phase is the boundary between the two states it joins, the higher of them. A line through the
+    last few crossings before the turn and one through the first few after it meet at the turn, so the reading
+    needs no model of the mode switch itself. Rising and falling node edges alternate at unequal speeds, so an
+    even count of points averages them."""
     moments = np.asarray(moments, dtype=float)
     positions = np.asarray(positions)
     if moments.shape != positions.shape or moments.size < 2 * points + 2 or points < 2:
@@ -145,8 +110,20 @@ def turn_moments(moments, positions, after, forward=True, points=2):
         slope_beyond, level_beyond = np.polyfit(times[beyond], phases[beyond], 1)
         if not slope_before * way < 0 < slope_beyond * way:
             raise RingError(f"the turn after {moment:.4g} s does not reverse the ring")
-        found.append((level_beyond - level_before) / (slope_before - slope_beyond))
-    return np.array(found)
+        meeting = (level_beyond - level_before) / (slope_before - slope_beyond)
+        found.append((meeting, level_before + slope_before * meeting))
+    found = np.array(found).reshape(-1, 2)
+    return found[:, 0], found[:, 1]
+
+
+def turning_phase(moments, positions, after, points=2):
+    """Ring phase at the first backward-to-forward turn after each moment, in states."""
+    return _turns(moments, positions, after, True, points)[1]
+
+
+def turn_moments(moments, positions, after, forward=True, points=2):
+    """Moment of the first turn after each given moment, forward or backward."""
+    return _turns(moments, positions, after, forward, points)[0]
 
 
 def reading_errors(codes, readings, span=tdccode.SPAN):

@@ -70,13 +70,16 @@ def synthetic_record(tmp_path, tst_forward=30e-12, tst_backward=36e-12, tin=0.62
         outputs[:, window] = VDD * np.array(bits)[:, None]
     columns = ring + [clock(starts, 0.5e-9), clock(starts + tin, 0.2e-9)] + list(outputs) + \
         [np.full(time.size, VDD), np.full(time.size, -2e-4), clock(starts, SAMPLE_CLOSE)]
+    return write_table(tmp_path / "record.txt", time, columns), starts
+
+
+def write_table(path, time, columns):
+    """A wrdata table: the time before every column."""
     table = np.empty((time.size, 2 * len(columns)))
-    for index, column in enumerate(columns):
-        table[:, 2 * index] = time
-        table[:, 2 * index + 1] = column
-    path = tmp_path / "record.txt"
+    table[:, 0::2] = time[:, None]
+    table[:, 1::2] = np.array(columns).T
     np.savetxt(path, table)
-    return path, starts
+    return path
 
 
 def test_record_state_times_and_decode(tmp_path):
@@ -228,12 +231,7 @@ def turning_record(tmp_path, start_turn=40e-12, stop_turn=55e-12, close=150e-12,
     columns = ring + [clock(starts, 0.5e-9), clock(starts + tin, 0.2e-9)] + \
         [np.zeros(time.size)] * len(tdcbench.OUTPUTS) + \
         [np.full(time.size, VDD), np.full(time.size, -2e-4), clock(starts + 0.02e-9, close - 0.02e-9)]
-    table = np.empty((time.size, 2 * len(columns)))
-    table[:, 0::2] = time[:, None]
-    table[:, 1::2] = np.array(columns).T
-    path = tmp_path / "turning.txt"
-    np.savetxt(path, table)
-    return path, starts
+    return write_table(tmp_path / "turning.txt", time, columns), starts
 
 
 def test_stop_window_known_answer(tmp_path):
