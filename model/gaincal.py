@@ -3,6 +3,7 @@ import dataclasses
 
 OFFSET_STEP = 512
 JUMP_LIMIT = 64
+JUMP_GUARD = 2
 MIN_STEPS = 3
 MAX_ATTEMPTS = 4
 QUOTIENT_BITS = 12
@@ -76,7 +77,11 @@ class GainCalibration:
     state: int = IDLE
     cycle: int = 0
     previous: int = 0
+    previous_valid: bool = False
     previous_used: bool = False
+    queue: list = dataclasses.field(default_factory=list)
+    blocked: int = 0
+    down_first: bool = False
     sum_up: int = 0
     sum_down: int = 0
     count_up: int = 0
@@ -129,16 +134,47 @@ class GainCalibration:
         self.remainder = _wrap(trial - self.divisor if bit else trial, 15)
         self.quotient = _wrap((self.quotient << 1) | bit, QUOTIENT_BITS)
 
+    def accept(self, up, step):
+        if up:
+            self.sum_up += step
+            self.count_up += 1
+        else:
+            self.sum_down += step
+            self.count_down += 1
+
+    def queue_step(self, jump, candidate, step, last_sample):
+        """Hold each candidate step for JUMP_GUARD edges, newest first, and drop the queue at a jump.
+
+        A jump also blocks the candidates of the next JUMP_GUARD edges. The steps still queued after the second
+        phase's last sample are accepted."""
+        if jump:
+            self.queue = []
+            self.blocked = JUMP_GUARD
+        else:
+            self.queue = [(self.state == UP, step) if candidate else None] + self.queue
+            leaving = self.queue if last_sample else self.queue[JUMP_GUARD:]
+            self.queue = self.queue[:JUMP_GUARD]
+            for entry in leaving:
+                if entry is not None:
+                    self.accept(*entry)
+            self.blocked = max(0, self.blocked - 1)
+        if last_sample:
+            self.queue = []
+            self.blocked = 0
+
     def falling(self, start, d, d_valid, kp_nominal, ki_nominal, slope_nominal):
         """Register one falling edge and return the outputs after it."""
         if not D_MIN <= d <= D_MAX:
             raise ValueError(f"D {d} does not fit the 10-bit input")
 
-        # Step between two used samples in adjacent cycles
+        # Watch every step of the attempt for a jump, and offer the steps between used samples
         sampling = self.state in (UP, DOWN)
         sample_used = sampling and self.cycle >= self.settle_samples and bool(d_valid)
         step = d - self.previous
-        step_accepted = sample_used and self.previous_used and abs(step) <= JUMP_LIMIT
+        jump = sampling and bool(d_valid) and self.previous_valid and abs(step) > JUMP_LIMIT
+        candidate = sample_used and self.previous_used and not jump and self.blocked == 0
+        second = UP if self.down_first else DOWN
+        last_sample = self.state == second and self.cycle == self.phase_cycles - 1
         check = check_attempt(self.sum_up, self.count_up, self.sum_down, self.count_down)
 
         divided = self.iteration == 0
@@ -157,32 +193,33 @@ class GainCalibration:
         if start:
             self.state = UP
             self.cycle = 0
+            self.previous_valid = False
             self.previous_used = False
+            self.queue = []
+            self.blocked = 0
             self.sum_up = self.sum_down = self.count_up = self.count_down = 0
             self.busy = True
             self.word_offset = OFFSET_STEP
             self.attempts = 1
+            self.down_first = False
             self.fault = False
         elif sampling:
-            if step_accepted and self.state == UP:
-                self.sum_up += step
-                self.count_up += 1
-            if step_accepted and self.state == DOWN:
-                self.sum_down += step
-                self.count_down += 1
+            self.queue_step(jump, candidate, step, last_sample)
             self.previous = d
+            self.previous_valid = bool(d_valid)
             self.previous_used = sample_used
 
             # Turn the offset at the end of each phase
             if self.cycle == self.phase_cycles - 1:
                 self.cycle = 0
                 self.previous_used = False
-                if self.state == UP:
-                    self.state = DOWN
-                    self.word_offset = -OFFSET_STEP
+                if self.state != second:
+                    self.state = second
+                    self.word_offset = OFFSET_STEP if second == UP else -OFFSET_STEP
                 else:
                     self.state = CHECK
                     self.word_offset = 0
+                    self.previous_valid = False
             else:
                 self.cycle += 1
         elif self.state == CHECK:
@@ -197,9 +234,10 @@ class GainCalibration:
                 self.done = True
                 self.fault = True
             else:
-                self.state = UP
+                self.down_first = not self.down_first
+                self.state = DOWN if self.down_first else UP
                 self.sum_up = self.sum_down = self.count_up = self.count_down = 0
-                self.word_offset = OFFSET_STEP
+                self.word_offset = -OFFSET_STEP if self.down_first else OFFSET_STEP
                 self.attempts += 1
         elif self.state == DIVIDE_SLOPE and divided:
             self.slope_measured = slope_result

@@ -31,6 +31,7 @@ module gain_cal #(
     localparam logic signed [12:0] OFFSET_STEP = 13'sd512;
 
     localparam logic [10:0] JUMP_LIMIT = 11'd64;
+    localparam logic [1:0]  JUMP_GUARD = 2'd2;
     localparam logic [3:0]  MIN_STEPS = 4'd3;
     localparam logic [2:0]  MAX_ATTEMPTS = 3'd4;
     localparam logic [3:0]  LAST_CYCLE = 4'(PHASE_CYCLES - 1);
@@ -55,17 +56,28 @@ module gain_cal #(
     calibration_state_t state;
     logic [3:0]         cycle;
     logic signed [9:0]  previous;
+    logic               previous_valid;
     logic               previous_used;
+    logic [1:0]         queue_valid;
+    logic [1:0]         queue_up;
+    logic signed [7:0]  queue_step [0:1];
+    logic [1:0]         blocked;
+    logic               down_first;
     logic signed [10:0] sum_up, sum_down;
     logic [3:0]         count_up, count_down;
     logic [14:0]        spread;
     logic [11:0]        slope_measured;
     logic               calibrated;
 
-    logic               sample_used;
+    logic               sampling, sample_used;
     logic signed [10:0] step;
     logic [10:0]        step_size;
-    logic               step_accepted;
+    calibration_state_t second_phase;
+    logic               jump, candidate, last_sample;
+    logic               keep_oldest, keep_newer, keep_current;
+    logic signed [10:0] oldest_step, newer_step;
+    logic signed [10:0] add_up, add_down;
+    logic [3:0]         added_up, added_down;
 
     logic signed [14:0] up_product, down_product;
     logic [14:0]        up_scaled, down_scaled;
@@ -94,12 +106,39 @@ module gain_cal #(
     logic [17:0]        ki_scaled;
 
     // A phase's samples are the D values taken on the PHASE_CYCLES edges
-    // after the edge that sets its offset. A step is accepted only between
+    // after the edge that sets its offset. A step is a candidate only between
     // two used samples in adjacent cycles.
-    assign sample_used = (state == UP || state == DOWN) && cycle >= FIRST_USED && d_valid;
+    assign sampling = state == UP || state == DOWN;
+    assign sample_used = sampling && cycle >= FIRST_USED && d_valid;
     assign step = $signed({d[9], d}) - $signed({previous[9], previous});
     assign step_size = step[10] ? 11'(-step) : 11'(step);
-    assign step_accepted = sample_used && previous_used && step_size <= JUMP_LIMIT;
+    assign second_phase = calibration_state_t'(down_first ? UP : DOWN);
+    assign last_sample = state == second_phase && cycle == LAST_CYCLE;
+
+    // A wrap of Tin biases the steps next to its jump, because a Stop within
+    // the Stop window after a Start is read in the earlier window. Every step
+    // of the attempt is watched, across the turn between its phases, and a
+    // candidate is accepted only if no jump comes within JUMP_GUARD steps.
+    assign jump = sampling && d_valid && previous_valid && step_size > JUMP_LIMIT;
+    assign candidate = sample_used && previous_used && !jump && blocked == 2'd0;
+
+    // Take the oldest queued step, and at the second phase's last sample all of them
+    assign keep_oldest = sampling && !jump && queue_valid[1];
+    assign keep_newer = last_sample && !jump && queue_valid[0];
+    assign keep_current = last_sample && candidate;
+    assign oldest_step = 11'(queue_step[1]);
+    assign newer_step = 11'(queue_step[0]);
+
+    assign add_up = ((keep_oldest && queue_up[1]) ? oldest_step : 11'sd0)
+                  + ((keep_newer && queue_up[0]) ? newer_step : 11'sd0)
+                  + ((keep_current && state == UP) ? step : 11'sd0);
+    assign add_down = ((keep_oldest && !queue_up[1]) ? oldest_step : 11'sd0)
+                    + ((keep_newer && !queue_up[0]) ? newer_step : 11'sd0)
+                    + ((keep_current && state == DOWN) ? step : 11'sd0);
+    assign added_up = 4'(keep_oldest && queue_up[1]) + 4'(keep_newer && queue_up[0])
+                    + 4'(keep_current && state == UP);
+    assign added_down = 4'(keep_oldest && !queue_up[1]) + 4'(keep_newer && !queue_up[0])
+                      + 4'(keep_current && state == DOWN);
 
     // Compare the mean slopes scaled by count_up * count_down, so no division is needed
     assign up_product = $signed(sum_up) * $signed({1'b0, count_down});
@@ -173,7 +212,14 @@ module gain_cal #(
             state          <= IDLE;
             cycle          <= '0;
             previous       <= '0;
+            previous_valid <= 1'b0;
             previous_used  <= 1'b0;
+            queue_valid    <= '0;
+            queue_up       <= '0;
+            queue_step[0]  <= '0;
+            queue_step[1]  <= '0;
+            blocked        <= '0;
+            down_first     <= 1'b0;
             sum_up         <= '0;
             sum_down       <= '0;
             count_up       <= '0;
@@ -191,41 +237,58 @@ module gain_cal #(
             done <= 1'b0;
 
             if (start) begin
-                state         <= UP;
-                cycle         <= '0;
-                previous_used <= 1'b0;
-                sum_up        <= '0;
-                sum_down      <= '0;
-                count_up      <= '0;
-                count_down    <= '0;
-                busy          <= 1'b1;
-                word_offset   <= OFFSET_STEP;
-                attempts      <= 3'd1;
-                fault         <= 1'b0;
+                state          <= UP;
+                cycle          <= '0;
+                previous_valid <= 1'b0;
+                previous_used  <= 1'b0;
+                queue_valid    <= '0;
+                blocked        <= '0;
+                sum_up         <= '0;
+                sum_down       <= '0;
+                count_up       <= '0;
+                count_down     <= '0;
+                busy           <= 1'b1;
+                word_offset    <= OFFSET_STEP;
+                attempts       <= 3'd1;
+                down_first     <= 1'b0;
+                fault          <= 1'b0;
             end else begin
                 case (state)
                     UP, DOWN: begin
-                        if (step_accepted && state == UP) begin
-                            sum_up   <= sum_up + step;
-                            count_up <= count_up + 4'd1;
+                        sum_up     <= sum_up + add_up;
+                        count_up   <= count_up + added_up;
+                        sum_down   <= sum_down + add_down;
+                        count_down <= count_down + added_down;
+
+                        // Shift the queue, or clear it and block the next steps at a jump
+                        if (jump) begin
+                            queue_valid <= '0;
+                            blocked     <= JUMP_GUARD;
+                        end else begin
+                            queue_valid   <= {queue_valid[0], candidate};
+                            queue_up      <= {queue_up[0], state == UP};
+                            queue_step[1] <= queue_step[0];
+                            queue_step[0] <= 8'(step);
+                            if (blocked != 2'd0) blocked <= blocked - 2'd1;
                         end
-                        if (step_accepted && state == DOWN) begin
-                            sum_down   <= sum_down + step;
-                            count_down <= count_down + 4'd1;
-                        end
-                        previous      <= d;
-                        previous_used <= sample_used;
+
+                        previous       <= d;
+                        previous_valid <= d_valid;
+                        previous_used  <= sample_used;
 
                         // Turn the offset at the end of each phase
                         if (cycle == LAST_CYCLE) begin
                             cycle         <= '0;
                             previous_used <= 1'b0;
-                            if (state == UP) begin
-                                state       <= DOWN;
-                                word_offset <= -OFFSET_STEP;
+                            if (state != second_phase) begin
+                                state       <= second_phase;
+                                word_offset <= down_first ? OFFSET_STEP : -OFFSET_STEP;
                             end else begin
-                                state       <= CHECK;
-                                word_offset <= '0;
+                                state          <= CHECK;
+                                word_offset    <= '0;
+                                previous_valid <= 1'b0;
+                                queue_valid    <= '0;
+                                blocked        <= '0;
                             end
                         end else begin
                             cycle <= cycle + 4'd1;
@@ -245,12 +308,15 @@ module gain_cal #(
                             done       <= 1'b1;
                             fault      <= 1'b1;
                         end else begin
-                            state       <= UP;
+                            // Swap the order of the phases. The loop is frozen, so a
+                            // retry in the same order would meet a wrap at the same place.
+                            down_first  <= !down_first;
+                            state       <= calibration_state_t'(down_first ? UP : DOWN);
                             sum_up      <= '0;
                             sum_down    <= '0;
                             count_up    <= '0;
                             count_down  <= '0;
-                            word_offset <= OFFSET_STEP;
+                            word_offset <= down_first ? OFFSET_STEP : -OFFSET_STEP;
                             attempts    <= attempts + 3'd1;
                         end
                     end
