@@ -1,6 +1,7 @@
 """Gain calibration: testbench, lint, synthesis, and the RTL against its twin."""
 
 import dataclasses
+import itertools
 import math
 import random
 import re
@@ -153,11 +154,83 @@ def test_twin_symmetry_limit():
 
 
 def test_twin_jump_limit():
-    """A step of 64 codes is kept and a step of 65 is discarded, along with the step back."""
+    """A step of 64 codes is kept. A step of 65 is a jump, and in the settling samples it drops the two steps after it."""
     calibration, _, _ = feed([0, 0, 0, 64, 8, 8, 8, 8], [0, 0, 0, -8, -8, -8, -8, -8])
     assert (calibration.count_up, calibration.sum_up) == (5, 96)
-    calibration, _, _ = feed([0, 0, 0, 8, 65, -65, 8, 8], [0, 0, 0, -64, -8, -8, -8, -8])
-    assert (calibration.count_up, calibration.sum_up, calibration.count_down, calibration.sum_down) == (3, 24, 5, -96)
+    calibration, _, _ = feed([0, 65, 0, 8, 8, 8, 8, 8], [0, 0, 0, -64, -8, -8, -8, -8])
+    assert (calibration.count_up, calibration.sum_up, calibration.count_down, calibration.sum_down) == (4, 32, 5, -96)
+
+
+# Steps next to a wrap of Tin
+
+def run_steps(steps, phase_cycles=8, settle_samples=2, slope_nominal=176):
+    """Start, feed D built from the steps, one an edge, then hold D until done."""
+    calibration = GainCalibration.after_reset(phase_cycles, settle_samples)
+    outputs = [calibration.falling(True, 0, True, 84, 682, slope_nominal)]
+    code = 0
+    for step in steps:
+        code += step
+        outputs.append(calibration.falling(False, code, True, 84, 682, slope_nominal))
+    while not outputs[-1].done and len(outputs) < 400:
+        outputs.append(calibration.falling(False, code, True, 84, 682, slope_nominal))
+    return calibration, outputs
+
+
+# Twelve samples a phase, the first two settling, so steps 3 to 11 are candidates. The clean step is 10 codes, and
+# the wrap's neighbours carry the Stop window's bias. Kept alone, any of them moves the phase's mean.
+SLOW_WRAP_UP = [0, 0, 0, 10, 10, 10, 2, -230, 5, 17, 10, 10]
+FAST_WRAP_DOWN = [0, 0, 0, -10, -10, -10, -18, 3, 217, -10, -10, -10]
+CLEAN_UP = [0, 0, 0] + [10] * 9
+CLEAN_DOWN = [0, 0, 0] + [-10] * 9
+
+# Eight samples a phase: a wrap on the down phase's first sample, and a jump within two of every up step
+TURN_WRAP = [0, 0, 0, 10, 10, 10, 10, 2] + [-230, 5, 17, -10, -10, -10, -10, -10]
+BLOCKED_UP = [0, 0, 0, 10, 10, -230, 10, 10] + [0, 0, 0, -10, -10, -10, -10, -10]
+CLEAN_RETRY = [0] + [0, 0, 0, -10, -10, -10, -10, -10] + [0, 0, 0, 10, 10, 10, 10, 10]
+
+
+def test_twin_drops_the_steps_next_to_a_wrap():
+    """A slow clock biases the step before its wrap and two after it, and a fast clock the two before it.
+
+    Up keeps steps 3, 4, 10 and 11, and down keeps 3, 4, 5 and 11, so both means are 10 codes, the slope is 160
+    and the ratio 256 * 176 / 160 = 281.6. Keeping every step but the jumps would give 74/8 and -75/8, a slope of
+    149 and a ratio of 302."""
+    print("gain cal: slow wrap in the up phase, fast wrap in the down phase", flush=True)
+    calibration, outputs = run_steps(SLOW_WRAP_UP + FAST_WRAP_DOWN, phase_cycles=12)
+    assert (calibration.sum_up, calibration.count_up, calibration.sum_down, calibration.count_down) == (40, 4, -40, 4)
+    last = outputs[-1]
+    assert (last.ratio, last.slope, last.attempts, last.fault) == (282, 160, 1, False)
+
+
+def test_twin_clean_phases_unchanged():
+    """Without a jump every candidate step is kept, as before the wrap rule."""
+    calibration, outputs = run_steps(CLEAN_UP + CLEAN_DOWN, phase_cycles=12)
+    assert (calibration.sum_up, calibration.count_up, calibration.sum_down, calibration.count_down) == (90, 9, -90, 9)
+    assert (outputs[-1].ratio, outputs[-1].slope, outputs[-1].attempts) == (282, 160, 1)
+    calibration, outputs = run_steps([5, 5, 0, 9, 9, 9, 8, 9, -3, -5, 0, -9, -9, -9, -8, -9], slope_nominal=128)
+    assert (calibration.sum_up, calibration.count_up, calibration.sum_down, calibration.count_down) == (44, 5, -44, 5)
+    assert outputs[-1].ratio == 233
+
+
+def test_twin_wrap_at_the_turn():
+    """A jump on the down phase's first sample still drops the up phase's last two steps, the slow clock's short
+    step and the clean step before it, so up keeps 30/3 and the ratio is 256. Accepting the up steps at the turn
+    would keep 42/5 and give 278."""
+    calibration, outputs = run_steps(TURN_WRAP, slope_nominal=160)
+    assert (calibration.sum_up, calibration.count_up, calibration.sum_down, calibration.count_down) == (30, 3, -50, 5)
+    assert (outputs[-1].ratio, outputs[-1].slope, outputs[-1].attempts) == (256, 160, 1)
+
+
+def test_twin_phase_within_two_of_a_jump_repeats():
+    """A jump on step 5 of 3 to 7 leaves no up step. The retry, after the check's edge, runs the down phase first
+    and passes."""
+    print("gain cal: every up step next to a jump", flush=True)
+    calibration, outputs = run_steps(BLOCKED_UP + CLEAN_RETRY, slope_nominal=160)
+    assert (calibration.sum_up, calibration.count_up, calibration.sum_down, calibration.count_down) == (50, 5, -50, 5)
+    assert [output.word_offset for output in outputs[:35]] == [512] * 8 + [-512] * 8 + [0] + [-512] * 8 + [512] * 8 + [0, 0]
+    last = outputs[-1]
+    assert len(outputs) == CALIBRATION_EDGES + 17 + 1
+    assert (last.ratio, last.attempts, last.fault) == (256, 2, False)
 
 
 def test_twin_repeats_and_faults():
@@ -170,6 +243,7 @@ def test_twin_repeats_and_faults():
     assert len(outputs) == 4 * 17 + 1
     assert (last.fault, last.attempts, last.ratio, last.kp, last.ki, last.slope) == (True, 4, 256, 84, 682, 128)
     assert [outputs[17 * k].attempts for k in range(4)] == [1, 2, 3, 4]
+    assert [outputs[17 * k].word_offset for k in range(4)] == [512, -512, 512, -512]
     assert calibration.falling(False, 0, True, 84, 682, 128).fault
     assert not calibration.falling(True, 0, True, 84, 682, 128).fault
 
@@ -279,6 +353,20 @@ def fixed_steps(phase_cycles):
     ]
 
 
+def wrap_steps(phase_cycles):
+    """D around wraps of Tin from the twin's known answers, padded at the front of each phase to its length."""
+    def padded(steps, length):
+        phases = [steps[:length], steps[length:]]
+        padding = [0] * (phase_cycles - length)
+        return padding + phases[0], padding + phases[1][:length]
+
+    sequences = [(padded(TURN_WRAP, 8), Nominal(84, 682, 160)), (padded(BLOCKED_UP, 8), Nominal(84, 682, 160))]
+    if phase_cycles >= 12:
+        sequences += [(padded(SLOW_WRAP_UP + FAST_WRAP_DOWN, 12), Nominal(84, 682, 176)),
+                      (padded(CLEAN_UP + CLEAN_DOWN, 12), Nominal(84, 682, 176))]
+    return sequences
+
+
 def fixed_sequence(calibration, steps, nominal, cycles, lines):
     """Start, feed the steps of one attempt, then hold D for the rest of the cycles."""
     outputs = []
@@ -316,7 +404,7 @@ def stimulus(phase_cycles, settle_samples, delay, seed):
     lines = []
     outputs = []
     budget = 4 * (2 * phase_cycles + 1) + 2 * 13 + 20
-    for steps, nominal in fixed_steps(phase_cycles):
+    for steps, nominal in fixed_steps(phase_cycles) + wrap_steps(phase_cycles):
         outputs += fixed_sequence(calibration, steps, nominal, budget, lines)
     for plant, nominal, starts in directed_cases(delay):
         outputs += closed_loop(calibration, plant, nominal, budget + starts[-1], lines, starts)
@@ -369,6 +457,32 @@ def test_rtl_matches_twin(phase_cycles, settle_samples, delay, seed):
     assert any(244 - 5 <= ratio <= 244 + 5 for ratio in calibrated[:24])
     assert any(284 - 5 <= ratio <= 284 + 5 for ratio in calibrated[:24])
     assert len(set(calibrated)) >= 8
+
+
+KNOWN_ANSWERS = {
+    "slow_and_fast_wrap": (12, SLOW_WRAP_UP + FAST_WRAP_DOWN, 176, (282, 160, 1)),
+    "clean": (12, CLEAN_UP + CLEAN_DOWN, 176, (282, 160, 1)),
+    "wrap_at_turn": (8, TURN_WRAP, 160, (256, 160, 1)),
+    "blocked_phase_retried": (8, BLOCKED_UP + CLEAN_RETRY, 160, (256, 160, 2)),
+}
+
+
+@pytest.mark.parametrize("case", KNOWN_ANSWERS)
+def test_rtl_known_answers(case):
+    """The RTL gives the twin's known answers around wraps, edge for edge."""
+    require("vvp")
+    phase_cycles, steps, slope_nominal, expected = KNOWN_ANSWERS[case]
+    name = f"gain_cal_replay_{phase_cycles}_2"
+    image = compile_bench("gain_cal_replay_tb", name, PHASE_CYCLES=phase_cycles, SETTLE_SAMPLES=2)
+    calibration, outputs = run_steps(steps, phase_cycles=phase_cycles, slope_nominal=slope_nominal)
+    codes = [0] + list(itertools.accumulate(steps))
+    codes += [codes[-1]] * (len(outputs) - len(codes))
+    lines = [(int(edge == 0), code, 1, 84, 682, slope_nominal) for edge, code in enumerate(codes)]
+    found = replay(image, lines, BUILD / f"known_{case}")
+    print(f"gain cal: {case}, RTL outputs {found[-1]}", flush=True)
+    assert found == format_outputs(outputs)
+    last = outputs[-1]
+    assert last.done and (last.ratio, last.slope, last.attempts) == expected
 
 
 def test_comparison_catches_a_wrong_setting():

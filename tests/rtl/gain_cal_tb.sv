@@ -167,7 +167,7 @@ module gain_cal_tb;
         end
     endtask
 
-    task automatic expect_ratio(input string name, input real measured_slope);
+    task automatic expect_ratio(input string name, input real measured_slope, input int expected_attempts = 1);
         real expected;
         real tolerance;
         int  edges;
@@ -179,8 +179,9 @@ module gain_cal_tb;
         tolerance = expected * 0.2 / measured_slope + 1.0;
         calibrate(edges);
         $display("%s: ratio %0d, expected %0.1f, slope %0d, attempts %0d", name, ratio, expected, slope, attempts);
-        check(done && !fault && attempts == 3'd1, {name, ": one attempt"});
-        check(edges == CALIBRATION_EDGES, $sformatf("%s: done after %0d edges", name, edges));
+        check(done && !fault && int'(attempts) == expected_attempts, $sformatf("%s: %0d attempts", name, attempts));
+        check(edges == CALIBRATION_EDGES + 17 * (expected_attempts - 1),
+              $sformatf("%s: done after %0d edges", name, edges));
         check(magnitude(real'(ratio) - expected) <= tolerance, {name, ": ratio"});
         check(magnitude(real'(slope) - 16.0 * measured_slope) <= 16.0 * 0.2 + 1.0, {name, ": slope"});
         check(int'(kp) == scaled(int'(kp_nominal), 4095), {name, ": kp"});
@@ -254,10 +255,25 @@ module gain_cal_tb;
         feed_steps(edges);
         check(phase_count_up == 5 && phase_sum_up == 104, "a step of 64 is kept");
         check(fault && attempts == 3'd4, "slopes of 20.8 and -12 never pass");
-        up_steps = '{0, 0, 0, 65, 10, 10, 10, 10};
+        up_steps = '{0, 65, 0, 0, 10, 10, 10, 10};
         feed_steps(edges);
-        check(phase_count_up == 4 && phase_sum_up == 40, "a step of 65 is discarded");
+        check(phase_count_up == 4 && phase_sum_up == 40, "a step of 65 drops the two steps after it");
         check(!fault && attempts == 3'd1 && ratio == 10'd256, $sformatf("10 and -12 against 11 give %0d", ratio));
+
+        $display("a wrap at the turn drops the last two up steps");
+        slope_nominal = 12'd160;
+        up_steps = '{0, 0, 0, 10, 10, 10, 10, 2};
+        down_steps = '{-230, 5, 17, -10, -10, -10, -10, -10};
+        feed_steps(edges);
+        check(phase_count_up == 3 && phase_sum_up == 30, $sformatf("up keeps %0d/%0d", phase_sum_up, phase_count_up));
+        check(!fault && attempts == 3'd1 && ratio == 10'd256, $sformatf("wrap at the turn gives %0d", ratio));
+
+        $display("a jump within two of every up step");
+        up_steps = '{0, 0, 0, 10, 10, -230, 10, 10};
+        down_steps = '{0, 0, 0, -10, -10, -10, -10, -10};
+        feed_steps(edges);
+        check(phase_count_up == 0, $sformatf("up keeps %0d steps", phase_count_up));
+        check(fault && attempts == 3'd4, "too few steps, and D held after the first attempt never passes");
 
         $display("symmetry limit of 25 percent");
         slope_nominal = 12'd224;
@@ -298,15 +314,22 @@ module gain_cal_tb;
         $display("wraps of Tin in both phases");
         slope_nominal = 12'd192;
         reset_plant(125.0, 0.003, 0.0, 0.80);
-        expect_ratio("wrapped", 12.0);
-        check(dut.count_up == 4'd4 && dut.count_down == 4'd4, "one wrap discarded in each phase");
+        expect_ratio("wrapped", 12.0, 2);
+        check(dut.count_up == 4'd5 && dut.count_down == 4'd5, "the retry meets no wrap");
 
-        $display("a jump discards two steps");
+        $display("a jump in mid-phase leaves too few steps, and the retry passes");
         reset_plant(150.0, 0.0025, 0.0, 0.46);
         jump_at = 5;
         jump_size = 150;
-        expect_ratio("jump", 12.0);
-        check(dut.count_up == 4'd3 && dut.count_down == 4'd5, "both steps around the jump discarded");
+        expect_ratio("jump", 12.0, 2);
+        check(dut.count_up == 4'd5 && dut.count_down == 4'd5, "the retry keeps every step");
+
+        $display("a jump in the settling samples drops the two steps after it");
+        reset_plant(150.0, 0.0025, 0.0, 0.46);
+        jump_at = 2;
+        jump_size = 150;
+        expect_ratio("early jump", 12.0);
+        check(dut.count_up == 4'd3 && dut.count_down == 4'd5, "steps 3 and 4 dropped");
 
         $display("a droop in the first up phase repeats the attempt");
         reset_plant(150.0, 0.0025, 0.0, 0.46);
@@ -323,6 +346,13 @@ module gain_cal_tb;
         check(done && !fault && attempts == 3'd2, $sformatf("missing samples: %0d attempts", attempts));
 
         $display("four failed attempts");
+        reset_plant(150.0, 0.0, 0.0004, 0.46);
+        edge_count = 0;
+        cycle(1'b1);
+        repeat (17) cycle();
+        check(attempts == 3'd2 && word_offset == -13'sd512, "the second attempt starts with the down phase");
+        repeat (17) cycle();
+        check(attempts == 3'd3 && word_offset == 13'sd512, "the third starts with the up phase");
         reset_plant(150.0, 0.0, 0.0004, 0.46);
         calibrate(edges);
         check(done && fault && attempts == 3'd4 && !busy && !freeze, "fault after four attempts");
