@@ -40,9 +40,9 @@ class WrapDroop:
 # Each begin puts one wrap of the hold within 2 ps of its landing. The ff case lands inside that corner's 105 ps
 # Stop window, where a stopless margin of 3 codes ended the hold
 WRAPS = {wrap.name: wrap for wrap in [
-    WrapDroop("droop_7pct_wrap20ps_tt", "tests/cases/logic_tt.json", 16, 18.0035e-6, 0.07, 20e-12, 30e-6),
-    WrapDroop("droop_7pct_wrap60ps_tt", "tests/cases/logic_tt.json", 16, 18.00035e-6, 0.07, 60e-12, 30e-6),
-    WrapDroop("droop_8pct_wrap20ps_ss", "tests/cases/logic_ss.json", 16, 24.0015e-6, 0.08, 20e-12, 36e-6),
+    WrapDroop("droop_7pct_wrap20ps_tt", "tests/cases/logic_tt.json", 16, 18.00356e-6, 0.07, 20e-12, 30e-6),
+    WrapDroop("droop_7pct_wrap60ps_tt", "tests/cases/logic_tt.json", 16, 18.00041e-6, 0.07, 60e-12, 30e-6),
+    WrapDroop("droop_8pct_wrap20ps_ss", "tests/cases/logic_ss.json", 16, 24.00144e-6, 0.08, 20e-12, 36e-6),
     WrapDroop("droop_8pct_wrap60ps_ss", "tests/cases/logic_ss.json", 16, 24.002e-6, 0.08, 60e-12, 36e-6),
     WrapDroop("droop_7pct_wrap90ps_ff", "tests/cases/logic_ff.json", 16, 18.002e-6, 0.07, 90e-12, 40e-6),
 ]}
