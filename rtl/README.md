@@ -102,7 +102,7 @@ For the flow, the paths from `modulator.slot_even`, `modulator.slot_odd` and `mo
 | TRACK | 6 | loop, lock detector, trim every 256 cycles, droop hold once locked and measured, duty tracking, re-centring and loss of lock after a search | SEARCH on loss of lock |
 | FAILED | 7 | loop at the kept band, `lock` held low | IDLE when `enable` is cleared |
 
-The state code is four bits wide, and DUTY takes code 8 so that the codes of the other states are unchanged. Clearing `enable` returns the sequencer to IDLE from any state, and setting it again starts over. During reset the DCO outputs already carry the preset band and the integer part of the preset fine word. The gain calibration uses 10-cycle phases and skips the first 4 samples of each, because a new word reaches the oscillator 1.5 reference periods and three to four modulator clocks after the filter registers it. The band step that re-centring adds to the word is the register at 0x7, not yet measured by the logic itself.
+The state code is four bits wide, and DUTY takes code 8 so that the codes of the other states are unchanged. Clearing `enable` returns the sequencer to IDLE from any state, and setting it again starts over. During reset the DCO outputs already carry the preset band and the integer part of the preset fine word. The gain calibration uses 10-cycle phases and skips the first 4 samples of each, because a new word reaches the oscillator 1.5 reference periods and three to four modulator clocks after the filter registers it. A step of D counts toward the slope only if no step within two of it in the same attempt jumps by more than 64 codes, because the Stop window biases the samples next to a wrap of Tin. A repeated attempt runs its phases in the other order, because the held word would otherwise carry D across the same wrap again. The band step that re-centring adds to the word is the register at 0x7, not yet measured by the logic itself.
 
 The filter's `skip`, `offset_active` and `floor_active` inputs take the trim's withheld sample, the calibration's word offset and the droop hold's floor. With all three inactive it computes exactly what it did before they were added.
 
