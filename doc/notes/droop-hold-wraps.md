@@ -34,7 +34,7 @@ The design review's finding T1 worked this through for a clock 7.2 % slow at tt,
 ### Cases
 Each case slows the clock by a supply droop of 2 µs with 1 ns edges, from a cold start. The begin is placed so that one wrap of the hold lands within 2 ps of the named distance after a Start, and the case records that wrap. It checks that hold stays up until the supply returns, and the droop case's own checks apply (the output never above 1.01 N fref, lock again at the end). The ff case lands inside that corner's 105 ps window.
 
-The table gives the logic bench (`python3 -m benches.logic.run`) on commit b024b1a, and the same run with `STOPLESS_MARGIN` set back to 48 in a scratch copy. These are model and RTL runs, not transistors.
+The table gives the logic bench (`python3 -m benches.logic.run`) on commit b024b1a, and the same run with `STOPLESS_MARGIN` set back to 48 in a scratch copy. These are model and RTL runs, not transistors. After that run the logic corners took the Stop windows of the model bench's fits, and three droops start 60 ps earlier or later so that their wraps land within 2 ps of their targets again; the cases' landings in the last whole run are in `doc/results.md`.
 
 | Case | Clock in hold | Wrap landing | Hold | Peak after release | With the 3-code margin |
 |---|---|---|---|---|---|
