@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 
 MODEL_CORNERS ?= tt,ss,ff
 
-.PHONY: all netlists loop loop-behavioural model droop tdc-psr tdc-sweep dcc-curve dco spine spine-seeds duty-spread div logic unit-test test clean
+.PHONY: all netlists loop loop-behavioural model droop tdc-psr stop-window tdc-sweep dcc-curve dco spine spine-seeds duty-spread div logic unit-test test clean
 
 all: netlists
 
@@ -64,6 +64,10 @@ droop: netlists
 # The rejection bench's 100-cycle form at 1 ps steps, too long for CI
 tdc-psr: netlists
 	$(SIGNOFF) sim benches/long_sweeps.toml tdc_psr --corner $(CORNER)
+
+# The TDC's Stop window from a Stop swept across the Start, against the window from the delays
+stop-window: netlists
+	$(SIGNOFF) sim benches/long_sweeps.toml stop_window --corner $(CORNER)
 
 # Duty spread at clk_tile with mismatch on one block at a time, 20 seeds at 4.0 GHz, too long for CI
 duty-spread: netlists
