@@ -35,8 +35,8 @@ LEAST_POINTS = 3
 LATE_LANDING = 100e-12
 
 Kink = collections.namedtuple("Kink", "position slope flat_slope residual split")
-Sweep = collections.namedtuple("Sweep", "offsets readings delay_window close_delays turn_delays tst_forward "
-                                         "tst_backward")
+Sweep = collections.namedtuple("Sweep", "offsets readings unread delay_window close_delays turn_delays "
+                                         "tst_forward tst_backward")
 
 
 def plan(offsets, warmup=WARMUP, tin=TIN_RATIO * PERIOD):
@@ -116,14 +116,25 @@ def read_sweep(record, landings):
         raise tdcring.RingError("a cycle holds no Stop")
     stops = np.array([stops[0] for stops in following])
 
-    # Read each landing
-    closes = record.closes_after(starts[landings])
-    turns = tdcring.turn_moments(record.moments, record.positions, starts[landings], forward=True)
-    if np.any(turns >= closes):
-        raise tdcring.RingError("a sample closed before the ring turned forward")
-    readings = ring_phase(record.moments, record.positions, closes) - \
-        tdcring.turning_phase(record.moments, record.positions, starts[landings])
-    offsets = stops[landings] - starts[landings]
+    # Read each landing. The earliest Stops can turn the ring back within two forward crossings, too soon for the
+    # turn's lines, so those are left out, and the fit's room check still holds the sweep to 40 ps below the kink.
+    offsets, readings, unread = [], [], []
+    for start, stop in zip(starts[landings], stops[landings]):
+        close = record.closes_after(start)[0]
+        try:
+            turn = tdcring.turn_moments(record.moments, record.positions, start, forward=True)[0]
+            if turn >= close:
+                raise tdcring.RingError(f"the sample after the Start at {start:.4g} s closed before the ring turned "
+                                        "forward")
+            reading = ring_phase(record.moments, record.positions, close)[0] - \
+                tdcring.turning_phase(record.moments, record.positions, start)[0]
+        except tdcring.RingError as error:
+            unread.append((stop - start, str(error)))
+            continue
+        offsets.append(stop - start)
+        readings.append(reading)
+    if unread and (not offsets or max(offset for offset, _ in unread) > offsets[0]):
+        raise tdcring.RingError(f"a landing after the first readable one could not be read: {unread[-1][1]}")
 
     # Take the window from the regular cycles' delays
     regular = ~landings
@@ -132,11 +143,13 @@ def read_sweep(record, landings):
 
     # Compare the delays of the landings with those of the regular cycles
     late = landings & (stops - starts >= LATE_LANDING)
-    close_delays = [float(np.mean(record.closes_after(starts[cycles]) - starts[cycles])) for cycles in (regular, landings)]
+    close_delays = [float(np.mean(record.closes_after(starts[cycles]) - starts[cycles]))
+                    for cycles in (regular, landings)]
     turn_delays = [float(np.mean(record.stop_to_turn(stops[cycles]))) if np.any(cycles) else float("nan")
                    for cycles in (regular, late)]
     tst_forward, tst_backward = tdcring.run_state_times(record.moments, record.positions)
-    return Sweep(offsets, readings, delay_window, close_delays, turn_delays, tst_forward, tst_backward)
+    return Sweep(np.array(offsets), np.array(readings), unread, delay_window, close_delays, turn_delays, tst_forward,
+                 tst_backward)
 
 
 def fit_kink(offsets, readings, least_points=LEAST_POINTS, flat_share=FLAT_SHARE, contrast=KINK_CONTRAST):
@@ -226,6 +239,8 @@ def main():
     record, landings = simulate("sweep", offsets, vdd, folder, 60)
     sweep = read_sweep(record, landings)
     print(f"stop_window: sweep done after {spicerun.cpu_minutes():.1f} CPU minutes", flush=True)
+    for offset, message in sweep.unread:
+        print(f"stop_window: Stop {offset * 1e12:7.2f} ps after Start left out: {message}", flush=True)
     for offset, reading in zip(sweep.offsets, sweep.readings):
         print(f"stop_window: Stop {offset * 1e12:7.2f} ps after Start reads {reading:7.3f} states", flush=True)
 
@@ -255,6 +270,7 @@ def main():
     spicerun.figure("tst_forward_ps", sweep.tst_forward * 1e12)
     spicerun.figure("tst_backward_ps", sweep.tst_backward * 1e12)
     spicerun.figure("steps", sweep.offsets.size)
+    spicerun.figure("unread_landings", len(sweep.unread))
     spicerun.figure("step_ps", float(np.max(np.diff(offsets))) * 1e12)
     spicerun.figure("cpu_minutes", spicerun.cpu_minutes())
 

@@ -148,6 +148,16 @@ def test_sweep_of_a_synthetic_tdc_finds_its_window(tmp_path, tst_forward, tst_ba
     assert sweep.readings[-1] == pytest.approx((CLOSE - START_TURN) / tst_forward, abs=0.1)
 
 
+def test_early_landings_that_cannot_be_read_are_left_out(tmp_path):
+    print("a Stop that turns the ring back within one forward crossing is left out, the later ones are read")
+    offsets = np.concatenate([[10e-12, 20e-12], np.arange(WINDOW - 40e-12, WINDOW + 41e-12, 10e-12)])
+    record, landings = sweep_record(tmp_path, offsets, 30e-12, 36e-12)
+    sweep = stop_window.read_sweep(record, landings)
+    assert [round(offset * 1e12) for offset, _ in sweep.unread] == [10, 20]
+    assert sweep.offsets == pytest.approx(offsets[2:], abs=1.1e-12)
+    assert stop_window.fit_kink(sweep.offsets, sweep.readings).position == pytest.approx(WINDOW, abs=2e-12)
+
+
 def test_sweep_with_a_missing_cycle_fails(tmp_path):
     print("a record whose Starts do not match the plan")
     offsets = np.arange(WINDOW - 15e-12, WINDOW + 16e-12, 5e-12)
