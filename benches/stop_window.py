@@ -26,10 +26,13 @@ LANDING_SPAN = 60e-12
 LEAST_SIDE = 40e-12
 
 # The flat line may rise or fall by at most this share of the rising line's slope, and a single line through every
-# reading must leave at least this many times the two lines' rms residual
+# reading must leave at least this many times the two lines' rms residual. The runs of commit b85e481 left 4.1 to 6.9
+# times, and 25 flat readings with noise leave 1.05 typically and 1.35 at worst in 300 draws.
 FLAT_SHARE = 0.2
-KINK_CONTRAST = 4.0
+KINK_CONTRAST = 2.5
 LEAST_POINTS = 3
+# Kink search grid, in landing steps
+KINK_RESOLUTION = 0.01
 
 # Landings from this offset on run forward long enough for their Stop-to-turn delays to be read
 LATE_LANDING = 100e-12
@@ -152,9 +155,10 @@ def read_sweep(record, landings):
                  tst_backward)
 
 
-def fit_kink(offsets, readings, least_points=LEAST_POINTS, flat_share=FLAT_SHARE, contrast=KINK_CONTRAST):
-    """The Stop offset at which the readings stop rising: a rising and a flat line fitted on either side of the split
-    that leaves the least residual, and where they meet."""
+def fit_kink(offsets, readings, least_points=LEAST_POINTS, flat_share=FLAT_SHARE, contrast=KINK_CONTRAST,
+             resolution=KINK_RESOLUTION):
+    """The Stop offset at which the readings stop rising: a rising line and a flat one that meet at the kink, fitted
+    together by least squares, with the kink searched on a fine grid between the readings."""
     offsets = np.asarray(offsets, dtype=float)
     readings = np.asarray(readings, dtype=float)
     if offsets.ndim != 1 or offsets.shape != readings.shape:
@@ -166,16 +170,19 @@ def fit_kink(offsets, readings, least_points=LEAST_POINTS, flat_share=FLAT_SHARE
     if np.any(np.diff(offsets) <= 0):
         raise measure.MeasureError("the offsets must rise from landing to landing")
 
-    # Try every split
-    best = None
-    for split in range(least_points, offsets.size - least_points + 1):
-        rising = np.polyfit(offsets[:split], readings[:split], 1)
-        flat = np.polyfit(offsets[split:], readings[split:], 1)
-        residual = np.sum((np.polyval(rising, offsets[:split]) - readings[:split]) ** 2) + \
-            np.sum((np.polyval(flat, offsets[split:]) - readings[split:]) ** 2)
-        if best is None or residual < best[0]:
-            best = (residual, split, rising, flat)
-    residual, split, (slope, level), (flat_slope, flat_level) = best
+    def hinge(kink):
+        basis = np.column_stack([np.ones(offsets.size), np.minimum(offsets - kink, 0), np.maximum(offsets - kink, 0)])
+        solution = np.linalg.lstsq(basis, readings, rcond=None)[0]
+        return float(np.sum((basis @ solution - readings) ** 2)), solution
+
+    # Search the kink with at least least_points readings on each side
+    grid = np.arange(offsets[least_points - 1], offsets[-least_points], resolution * np.min(np.diff(offsets)))
+    residuals = [hinge(kink)[0] for kink in grid]
+    best = int(np.argmin(residuals))
+    if best in (0, grid.size - 1):
+        raise measure.MeasureError("the best kink lies at the end of its search, so the readings hold no kink")
+    position = float(grid[best])
+    residual, (_, slope, flat_slope) = hinge(position)
 
     # Check that the readings rise and then stay flat
     if not slope > 0:
@@ -187,14 +194,7 @@ def fit_kink(offsets, readings, least_points=LEAST_POINTS, flat_share=FLAT_SHARE
     rms = np.sqrt(residual / offsets.size)
     if np.sqrt(np.mean(single ** 2)) < contrast * rms:
         raise measure.MeasureError("one line fits the readings nearly as well as two, so they hold no kink")
-
-    # Meet the two lines between the readings that they split
-    position = (flat_level - level) / (slope - flat_slope)
-    step = float(np.max(np.diff(offsets)))
-    if not offsets[split - 1] - step <= position <= offsets[split] + step:
-        raise measure.MeasureError(f"the lines meet at {position:.4g} s, away from the split between "
-                                   f"{offsets[split - 1]:.4g} and {offsets[split]:.4g} s")
-    return Kink(float(position), float(slope), float(flat_slope), float(rms), split)
+    return Kink(position, float(slope), float(flat_slope), float(rms), int(np.count_nonzero(offsets < position)))
 
 
 def landing_offsets(estimate, step=LANDING_STEP, span=LANDING_SPAN):
@@ -256,7 +256,7 @@ def main():
         raise measure.MeasureError(f"the kink at {kink.position * 1e12:.1f} ps lies {room * 1e12:.1f} ps from the "
                                    f"sweep's end, less than {LEAST_SIDE * 1e12:g} ps")
     ideal = 1 / sweep.tst_forward + 1 / sweep.tst_backward
-    print(f"stop_window: kink after landing {kink.split - 1}, rms residual {kink.residual:.3f} states", flush=True)
+    print(f"stop_window: kink after {kink.split} landings, rms residual {kink.residual:.3f} states", flush=True)
 
     # Report
     spicerun.figure("sweep_window_ps", kink.position * 1e12)
