@@ -474,7 +474,9 @@ last column names its key in ``signoff/pending``.
        where every mode change leaves its displacement in the ring, so the
        skew term sits about 9 dB low over the jitter band.
      - minor
-     - Unshaped skew term with a test against a hand-worked answer.
+     - Each turn, at Stop and at Start, leaves its skew displacement in the
+       ring, so each D carries two turns' skew, white; the noise model takes
+       both turns at the lock point's lag (``doc/notes/model-tdc-skew-turns.md``).
      - ``tests/test_model_noise.py`` (``test_skew_with_unity_loop``, a
        two-valued skew worked by hand, and
        ``test_skew_of_scrambled_turns_is_white``);
@@ -482,8 +484,9 @@ last column names its key in ``signoff/pending``.
        (``test_skew_of_both_turns_stays_in_the_ring``);
        ``tests/test_model_loop.py``
        (``test_skew_of_a_noiseless_run_matches_the_noise_model``); ``model``
-       bench ``jitter_skew_ps``. The logic bench's plant applies no skew yet:
-       ``model_tdc_skew_time_domain``
+       bench ``jitter_skew_ps``; the logic bench's plant runs its ring
+       through the same ``model.converter.ring_window``
+       (``tests/test_logic_plant.py``)
    * - M3
      - The TDC ring's own phase noise, first-order shaped and independent of
        Tin in an IRO, is missing from the model (about 0.3 ps at the output
