@@ -5,24 +5,24 @@ The whole CI run, with every bench at every corner, must finish within 70 minute
 ## The last whole run
 
 <!-- cpu: begin -->
-Each figure is the `cpu_minutes` that a bench printed in the run of .ci/run in a clean clone of commit d20d073 with an empty HOME on 8 cores, nothing else running (48.3 minutes from install to verdict), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 365.5 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
+Each figure is the `cpu_minutes` that a bench printed in the run of .ci/run in a clean clone of commit 5240e61 with an empty HOME on 8 cores, nothing else running (36 minutes from install to verdict), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 277.1 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
 
-| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 365.5 |
+| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 277.1 |
 |---|---|---|---|---|---|---|---|
-| `loop` | 39.9 | 36.3 | 49.1 | 125.3 | 22.4 % | 25 % (within) | 34.3 % |
-| `spine` | 18.0 | 16.9 | 17.8 | 52.7 | 9.4 % | 12 % (within) | 14.4 % |
-| `tdc_psr` | 23.5 | 22.1 | 25.1 | 70.8 | 12.6 % | 15 % (within) | 19.4 % |
-| `model` | 14.4 | 14.9 | 15.3 | 44.7 | 8.0 % | 10 % (within) | 12.2 % |
-| `dco` | 5.8 | 5.9 | 5.1 | 16.8 | 3.0 % | 4 % (within) | 4.6 % |
-| `droop` | 4.3 | 4.1 | 4.3 | 12.7 | 2.3 % | 4 % (within) | 3.5 % |
-| `tdc_sweep` | 6.8 | 5.1 | 7.3 | 19.2 | 3.4 % | 4 % (within) | 5.3 % |
-| `div` | 5.2 | 5.7 | 4.5 | 15.3 | 2.7 % | 4 % (within) | 4.2 % |
-| `logic` | 7.9 |  |  | 7.9 | 1.4 % | 4 % (within) | 2.2 % |
+| `loop` | 31.1 | 28.9 | 35.3 | 95.3 | 17.0 % | 25 % (within) | 34.4 % |
+| `spine` | 14.0 | 13.1 | 13.2 | 40.3 | 7.2 % | 12 % (within) | 14.5 % |
+| `tdc_psr` | 18.4 | 17.5 | 19.6 | 55.4 | 9.9 % | 15 % (within) | 20.0 % |
+| `model` | 10.8 | 10.9 | 11.0 | 32.6 | 5.8 % | 10 % (within) | 11.8 % |
+| `dco` | 4.1 | 4.3 | 3.8 | 12.1 | 2.2 % | 4 % (within) | 4.4 % |
+| `droop` | 3.2 | 3.2 | 3.3 | 9.7 | 1.7 % | 4 % (within) | 3.5 % |
+| `tdc_sweep` | 4.4 | 4.2 | 4.7 | 13.3 | 2.4 % | 4 % (within) | 4.8 % |
+| `div` | 3.7 | 4.4 | 3.2 | 11.4 | 2.0 % | 4 % (within) | 4.1 % |
+| `logic` | 6.8 |  |  | 6.8 | 1.2 % | 4 % (within) | 2.5 % |
 <!-- cpu: end -->
 
-The run took 48.3 minutes from the start of `.ci/run` to its verdict, with 58 s of pytest, and its sign-off 47.3 minutes. Every bench at every corner started at once on the machine's 8 cores, the loop bench's runs at a scheduling priority of −5, and the model, droop, sweep and divider benches ended the run after the loop benches. The loop bench's block measurements took 4.9 / 5.0 / 7.5 CPU-minutes at tt / ss / ff (the calibration at ff ran twice, the note on short TDC records), its settling run 32.7 / 29.2 / 44.2 s of elapsed time a reference cycle, and its ten-cycle transistor run 113.4 / 101.7 / 120.3 s. The run ended SIGNOFF FAIL on `tdc_sweep_error` at ff (1.38 codes against 1), which `signoff/pending` now lists.
+The run took 36 minutes from the start of `.ci/run` to its verdict, with 55 s of pytest, and its sign-off 35 minutes. Every bench at every corner started at once on the machine's 8 cores, the loop bench's runs at a scheduling priority of −5. The loop bench's block measurements took 3.9 / 3.9 / 4.0 CPU-minutes at tt / ss / ff, its settling run 24.9 / 23.6 / 33.0 s of elapsed time a reference cycle, and its ten-cycle transistor run 87.5 / 77.6 / 91.4 s. The run ended SIGNOFF OPEN, open only on the three rows of the logic flow, which is not built yet.
 
-Every bench is within its share. Against the whole run of commit 350ba55 on the same machine (37.7 minutes, 288.4 CPU-minutes), the benches took 365.5 CPU-minutes: the model bench gained its TDC ring runs and the DCO's flicker by device (14.4 / 14.9 / 15.3 against 8.9 / 8.6 / 9.7), the loop bench's runs now record the trim's lines and the TDC word, the sweep at ff ran one half twice, and with more runs beside each other every CPU-minute bought less simulation (the rejection bench, whose decks did not change in size, took 23.5 / 22.1 / 25.1 against 18.9 / 17.8 / 20.0).
+Every bench is within its share. Against the whole run of commit d20d073 on the same machine (48.3 minutes, 365.5 CPU-minutes), the benches took 277.1 CPU-minutes. The TDC's replica sample delay and the trial run of the sweep add a little to each TDC bench, but every bench took less CPU time than in that run. In that run the loop bench's calibration at ff and one half of the sweep at ff ran twice; why the other benches took less time was not looked into. Whole runs on one machine have differed by up to 1.8 times, so this comparison gives sizes, not a trend.
 
 ## One-bench runs of the benches as changed
 
