@@ -26,8 +26,8 @@ LANDING_SPAN = 60e-12
 LEAST_SIDE = 40e-12
 
 # The flat line may rise or fall by at most this share of the rising line's slope, and a single line through every
-# reading must leave at least this many times the two lines' rms residual. The runs of commit b85e481 left 4.1 to 6.9
-# times, and 25 flat readings with noise leave 1.05 typically and 1.35 at worst in 300 draws.
+# reading must leave at least this many times the two lines' rms residual. The sweeps at tt, ss and ff left 4.1 to
+# 6.9 times, and 25 flat readings with noise leave 1.05 typically and 1.35 at worst in 300 draws.
 FLAT_SHARE = 0.2
 KINK_CONTRAST = 2.5
 LEAST_POINTS = 3
