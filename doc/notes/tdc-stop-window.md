@@ -60,3 +60,7 @@ These state times are the means over the 52 backward turns of each sweep record.
 ### Fit
 
 The first form of the fit took the split between two landings that left the least residual and met its two lines there. At ss the lines met 7 ps beyond the first landing of the flat part, because the readings near the kink scatter by up to 0.44 states about the fitted lines, and the fit failed (commit b85e481). Searching the meeting point directly gives one kink for every split. At tt and ff the two forms agree within 0.4 ps.
+
+### Against the model bench
+
+The model bench measures c from the delays of its own TDC runs, with the loop's drivers on both pins (the divider into Stop) and a 4 ns period. In the whole sign-off of commit 5240e61 it printed `stop_window_ps` 138.4, 193.7 and 106.7 ps at tt, ss and ff (transistors), which the logic bench's corners and the model use. The sweep's kink lies 3.0, 0.3 and 1.1 ps from those figures, within the 5 ps that the check allows at every corner.
