@@ -32,7 +32,7 @@ The project needs these tools on the path: ngspice 45 with the XSPICE `d_cosim` 
 
 `make loop` and `make model` show the bench's progress lines as they come (a bench runs for 15 minutes to an hour), then the rows that `signoff sim` judged from its figures. They exit with 0 when every row that they judged holds.
 
-Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make spine-seeds` (the spine bench with 20 seeds, outside CI), `make tdc-psr` (the rejection bench's 100-cycle records at 1 ps steps, outside CI), `make tdc-sweep`, `make div`, `make dcc-curve` (duty against every adjuster code at 4.0 and 2.0 GHz), `make duty-spread` (sigma of duty at `clk_tile` with mismatch on one block at a time) and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
+Other targets run one bench at one corner through `signoff sim`: `make dco`, `make droop`, `make spine`, `make spine-seeds` (the spine bench with 20 seeds, outside CI), `make tdc-psr` (the rejection bench's 100-cycle records at 1 ps steps, outside CI), `make tdc-sweep`, `make stop-window` (the Stop swept across the Start in 5 ps landings, which checks the TDC's Stop window against the delays, outside CI), `make div`, `make dcc-curve` (duty against every adjuster code at 4.0 and 2.0 GHz), `make duty-spread` (sigma of duty at `clk_tile` with mismatch on one block at a time) and `make loop-behavioural` (the loop with behavioural oscillator, dividers and TDC fitted to the corner's block measurements, and the real logic).
 
 ## Results
 
