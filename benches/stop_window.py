@@ -205,8 +205,8 @@ def landing_offsets(estimate, step=LANDING_STEP, span=LANDING_SPAN):
     return estimate - span + np.arange(count) * (2 * span / (count - 1))
 
 
-def simulate(name, offsets, vdd, folder, minutes):
-    stop_offsets, landings = plan(offsets)
+def simulate(name, offsets, vdd, folder, minutes, warmup=WARMUP):
+    stop_offsets, landings = plan(offsets, warmup=warmup)
     text, table = deck(name, stop_offsets, vdd)
     spicerun.run(name, text, timeout_minutes=minutes)
     return tdcbench.Record(folder / table, vdd), landings
@@ -224,10 +224,7 @@ def main():
     # Estimate the window from the delays of a few regular cycles
     print(f"stop_window: corner {corner['corner']}, {vdd:.3f} V; calibration with {CALIBRATION_CYCLES} regular "
           f"cycles of {PERIOD * 1e9:g} ns at Tin/Ts {TIN_RATIO}", flush=True)
-    stop_offsets, _ = plan([], warmup=CALIBRATION_CYCLES)
-    text, table = deck("calibration", stop_offsets, vdd)
-    spicerun.run("calibration", text, timeout_minutes=20)
-    record = tdcbench.Record(folder / table, vdd)
+    record, _ = simulate("calibration", [], vdd, folder, 20, warmup=CALIBRATION_CYCLES)
     estimate = record.stop_window(record.starts[1:], record.stops[1:])
     print(f"stop_window: calibration window {estimate * 1e12:.1f} ps after {spicerun.cpu_minutes():.1f} CPU minutes",
           flush=True)
