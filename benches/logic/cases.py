@@ -60,6 +60,7 @@ class Case:
     preset_duty: int | None = None
     lock_ratio: float | None = None  # Tin/Ts of a preset Dtarget other than the corner's
     trim: bool = False  # the trim enabled in a preset start
+    reset_gains: bool = False  # Kp, Ki and the nominal slope left at the values the logic takes at reset
 
 
 @dataclasses.dataclass(frozen=True)
@@ -174,6 +175,9 @@ CASES = {case.name: case for case in [
          start_error=0.0, check="cold_lock_band", cold=True),
     Case(name="cold_start_ff", corner="tests/cases/logic_ff.json", ratio=8, duration=30e-6,
          start_error=0.0, check="cold_lock_band", cold=True),
+    *[Case(name=f"cold_start_reset_gains_{corner}", corner=f"tests/cases/logic_{corner}.json", ratio=8,
+           duration=30e-6, start_error=0.0, check="cold_lock_band", cold=True, reset_gains=True)
+      for corner in ("tt", "ss", "ff")],
 ]}
 
 
@@ -217,6 +221,11 @@ def set_up(case):
 
     if case.preset_duty is not None:
         parameters["PRESET_DUTY"] = case.preset_duty
+
+    # Leave the gains and the slope to the logic's reset values, as a user who writes no register does
+    if case.reset_gains:
+        for name in ("KP", "KI", "SLOPE"):
+            parameters.pop(name, None)
 
     # Take the band step at the target from the band table, since re-centring never measures it
     if corner.bands is not None:

@@ -262,6 +262,7 @@ which calls `python3 -m benches.logic.run`. To run some cases alone, give `--cas
 | `unreachable_tt` | made-up | a target that no band reaches, so `cal_error` is set at the end and `lock` never rises |
 | `one_count_below_band_tt` | made-up | a cold start with the target one count below band b+1 (lock at fine word 65.56 in band 41) |
 | `cold_start_fit_tt`, `cold_start_ss`, `cold_start_ff` | tt, ss, ff | cold starts at N = 16, 16 and 8; the lock band is the table's nearest band (band 63 at ss and band 0 at ff, where the search looks for the word between mid-code and the far rail) |
+| `cold_start_reset_gains_tt`, `cold_start_reset_gains_ss`, `cold_start_reset_gains_ff` | tt, ss, ff | cold starts at N = 8 with Kp, Ki and the nominal slope left at their reset values, as after a reset with no register written, with the checks of the cold starts above |
 | `droop_10pct_tt`, `droop_10pct_ss`, `droop_10pct_ff` | tt, ss, ff | a 10 % droop of 5 µs with 1 ns edges after lock: no band search and no loss of lock, `lock` low whenever Tin/Ts leaves 0.43 to 0.49, the output never above 1.01 N·fref, lock again at the end |
 | `droop_during_floor_tt` | tt | a 1 µs droop, then a 5 µs droop during the first one's floor, with the same checks |
 | `ramp_70mv_tt` | tt | the supply ramps from 0.735 to 0.665 V over 10 µs in lock, with the same checks |
