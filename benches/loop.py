@@ -218,8 +218,9 @@ def compile_logic(folder, presets, fine):
     if not 0 <= word < 4096:
         raise spicerun.SimError(f"the fine word {fine:.3f} lies outside the fine range")
     kp, ki, dtarget = model.logic.register_words(presets.kp, presets.ki, presets.dtarget)
+    slope = model.logic.slope_word(model.logic.nominal_slope(presets.fine_gain, presets.state_time))
     values = {"PRESET_BAND": presets.band, "PRESET_FINE": word, "PRESET_DTARGET": dtarget, "RATIO": RATIO, "KP": kp,
-              "KI": ki, "TRIM_ENABLE": 1}
+              "KI": ki, "SLOPE": slope, "TRIM_ENABLE": 1}
     command = ["iverilog", "-g2012", "-s", "pll_ctrl_cosim", "-o", str(folder / "pll_ctrl_cosim.vvp")]
     command += [f"-Ppll_ctrl_cosim.{name}={value}" for name, value in values.items()]
     command += [str(spicerun.ROOT / path) for path in RTL]

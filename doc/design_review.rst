@@ -437,6 +437,12 @@ No requirement was eased.
      - W1 of 0.4 %, and W1/8 moves in the first four windows, so a 5 us droop
        ends at most 0.55 % above the held frequency.
      - logic bench ``droop_10pct_ss`` (the lock word at fine code 25)
+   * - H5
+     - Reset Kp, Ki and S matched a 6.1-code slope, not the blocks' 9.2 to
+       10.2; cold starts at N = 8 never left acquisition.
+     - serious
+     - Reset values fitted at tt.
+     - logic bench ``cold_start_reset_gains_tt``, ``_ss``, ``_ff``
 
 Review of the model and logic build, and of the revised plan
 ------------------------------------------------------------

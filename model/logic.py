@@ -10,6 +10,8 @@ DAMPING = 1.0
 
 KP_SCALE = 256
 KI_SCALE = 65536
+SLOPE_SCALE = 16
+SLOPE_BITS = 12
 TARGET_SCALE = 16
 WORD_SCALE = 32
 
@@ -44,6 +46,24 @@ def loop_gains(fine_gain, state_time):
     integral = (per_cycle / (2 * DAMPING)) ** 2
     scale = state_time / (2 * REFERENCE_PERIOD * fine_gain)
     return per_cycle * scale, integral * scale
+
+
+def nominal_slope(fine_gain, state_time):
+    """The nominal slope S that goes with `loop_gains`: D codes a cycle for a step of 16 fine codes.
+
+    A fine code moves Tin by fine_gain Ts a cycle and a TDC code is Tst/2 of Tin, so S = 32 Ts fine_gain / Tst,
+    and S Kp = 32 pi 5 MHz Ts for any DCO and TDC."""
+    if not fine_gain > 0 or not state_time > 0:
+        raise FitError("the DCO gain and the TDC state time must be positive")
+    return 32 * REFERENCE_PERIOD * fine_gain / state_time
+
+
+def slope_word(slope):
+    """The RTL's nominal slope word (Q8.4)."""
+    word = round(slope * SLOPE_SCALE)
+    if not 0 < word < 1 << SLOPE_BITS:
+        raise FitError(f"slope {slope!r} does not fit a 12-bit Q8.4 word")
+    return word
 
 
 def quantised_target(code):

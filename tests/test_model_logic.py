@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from model.logic import (FineModulator, LoopFilter, loop_gains, quantised_target, register_words)
+from model.logic import (FineModulator, LoopFilter, loop_gains, nominal_slope, quantised_target, register_words,
+                         slope_word)
 from model.params import FitError
 
 
@@ -40,6 +41,33 @@ def test_quantised_target():
     assert quantised_target(0.03) == 0.0
     assert quantised_target(0.04) == 0.0625
     assert quantised_target(-0.04) == -0.0625
+
+
+def test_nominal_slope_of_the_typical_corner():
+    # 32 x 4 ns x 0.25318 % / 33.341 ps = 9.7199 codes, the reset slope word 156
+    slope = nominal_slope(0.0025317766, 33.34073e-12)
+    assert slope == pytest.approx(9.7199, abs=1e-4)
+    assert slope_word(slope) == 156
+    # A coarser TDC gives a smaller slope, a steeper DCO a larger one
+    assert nominal_slope(0.0025317766, 2 * 33.34073e-12) == pytest.approx(slope / 2)
+    assert nominal_slope(2 * 0.0025317766, 33.34073e-12) == pytest.approx(2 * slope)
+
+
+def test_nominal_slope_matches_the_loop_gains():
+    """S Kp = 32 pi 5 MHz Ts = 2.0106 for any DCO and TDC."""
+    for fine_gain, state_time in [(0.0025317766, 33.34073e-12), (0.0031147830, 43.15561e-12),
+                                  (0.0020553692, 25.87703e-12)]:
+        kp, _ = loop_gains(fine_gain, state_time)
+        assert nominal_slope(fine_gain, state_time) * kp == pytest.approx(32 * math.pi * 5e6 * 4e-9)
+
+
+def test_nominal_slope_refuses_bad_inputs():
+    for arguments in [(0.0, 33e-12), (0.0025, 0.0), (-0.0025, 33e-12), (float("nan"), 33e-12)]:
+        with pytest.raises(FitError):
+            nominal_slope(*arguments)
+    for slope in (0.0, 0.01, 256.0, -9.7):
+        with pytest.raises(FitError):
+            slope_word(slope)
 
 
 def test_register_words():

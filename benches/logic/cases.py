@@ -6,7 +6,7 @@ import numpy as np
 
 from model import converter as tdc
 from model import loop
-from model.logic import TARGET_SCALE, WORD_SCALE, loop_gains, register_words
+from model.logic import TARGET_SCALE, WORD_SCALE, loop_gains, nominal_slope, register_words, slope_word
 from model.params import Corner, FitError
 
 from .plant import BAND_GAIN, BandTable, DutyDetector, Plant, TdcDecode, encode
@@ -182,8 +182,9 @@ CASES = {case.name: case for case in [
 
 
 def set_up(case):
-    """Presets from the model: its gains for the corner, the corner's band and Dtarget, and a start word that
-    runs the DCO `start_error` fast of the lock word. A corner with a band table also sets the band step."""
+    """Presets from the model: its gains and nominal slope for the corner, the corner's band and Dtarget, and a
+    start word that runs the DCO `start_error` fast of the lock word. A corner with a band table also sets the
+    band step."""
     corner = Corner.from_json(ROOT / case.corner)
     if corner.bands is not None and (case.lock_band, case.lock_fine, case.frequency) != (None, None, None):
         raise FitError(f"{case.name}: a corner with a band table keeps its own fitted lock point")
@@ -208,16 +209,16 @@ def set_up(case):
     if not 0 <= start_word < 1 << 12:
         raise FitError(f"{case.name}: start word {start_word} outside the 12-bit fine word")
     start = loop.Start(tin=tdc.lock_tin(corner), fine_word=start_word)
+    slope = slope_word(nominal_slope(oscillator.fine_gain, tdc.state_time(corner.converter)))
     parameters = {"RATIO": case.ratio, "PRESET_BAND": oscillator.band, "PRESET_FINE": start_word,
-                  "PRESET_DTARGET": dtarget_word, "KP": kp_word, "KI": ki_word}
+                  "PRESET_DTARGET": dtarget_word, "KP": kp_word, "KI": ki_word, "SLOPE": slope}
     if case.trim:
         parameters["TRIM_ENABLE"] = 1
     if case.cold:
         # A cold start begins at the reset band and mid-code, far from the lock point
         start = loop.Start(tin=case.start_tin * corner.reference_period, fine_word=2048)
-        slope = 32 * oscillator.fine_gain * corner.reference_period / tdc.state_time(corner.converter)
         parameters.update({"PRESET_START": 0, "TRIM_ENABLE": 1, "PRESET_BAND": case.reset_band,
-                           "PRESET_FINE": 2048, "SLOPE": round(slope * 16)})
+                           "PRESET_FINE": 2048})
 
     if case.preset_duty is not None:
         parameters["PRESET_DUTY"] = case.preset_duty

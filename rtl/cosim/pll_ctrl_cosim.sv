@@ -10,8 +10,9 @@ module pll_ctrl_cosim #(
     parameter logic [5:0]         PRESET_BAND    = 6'd32,
     parameter logic [11:0]        PRESET_FINE    = 12'd2048,
     parameter logic signed [15:0] PRESET_DTARGET = -16'sd128,
-    parameter logic [11:0]        KP             = 12'd84,
-    parameter logic [15:0]        KI             = 16'd682,
+    parameter logic [11:0]        KP             = 12'd53,
+    parameter logic [15:0]        KI             = 16'd426,
+    parameter logic [11:0]        SLOPE          = 12'd156,
     parameter logic [5:0]         PRESET_DUTY    = 6'd32
 ) (
     input  logic [25:0] d_in,
@@ -38,6 +39,7 @@ module pll_ctrl_cosim #(
         .PRESET_DTARGET (PRESET_DTARGET),
         .KP             (KP),
         .KI             (KI),
+        .SLOPE          (SLOPE),
         .PRESET_DUTY    (PRESET_DUTY)
     ) core (
         .clk_ref   (d_in[0]),

@@ -117,7 +117,7 @@ Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-o
 
 ## Closed-loop runs
 
-The `loop` bench first measures the blocks at the corner: the band and fractional fine code that put the oscillator at 4.0 GHz with its real loads, its gain a fine code, and the divider's delay. One TDC run at Tin/Ts 0.46, its pins driven as in the loop (both through the kit buffer `BUFx4_ASAP7_75t_R` with the same load, as every TDC bench drives them), gives the ring's state time from its own node crossings, `Dtarget` = (2 × 0.46 − 1) Ts/Tst as the phase-centring trim sets it, and the path offset between the pins and the ring, which sets where that run locks. The loop gains follow for a 5 MHz bandwidth with a damping of one (`model.logic.loop_gains`). The logic is then compiled with these presets as its register reset values. The block measurements take about 5 CPU-minutes a corner.
+The `loop` bench first measures the blocks at the corner: the band and fractional fine code that put the oscillator at 4.0 GHz with its real loads, its gain a fine code, and the divider's delay. One TDC run at Tin/Ts 0.46, its pins driven as in the loop (both through the kit buffer `BUFx4_ASAP7_75t_R` with the same load, as every TDC bench drives them), gives the ring's state time from its own node crossings, `Dtarget` = (2 × 0.46 − 1) Ts/Tst as the phase-centring trim sets it, and the path offset between the pins and the ring, which sets where that run locks. The loop gains follow for a 5 MHz bandwidth with a damping of one (`model.logic.loop_gains`), with the nominal slope that goes with them (`model.logic.nominal_slope`). The logic is then compiled with these presets as its register reset values. The block measurements take about 5 CPU-minutes a corner.
 
 The specification's primary form, the whole loop on transistors for 24 cycles from 0.03 Ts of phase error, runs at a corner only where those cycles take at most 30 CPU-minutes with time steps that keep the Stop edges within 2 ps of a run with 2 ps steps. Measured on transistors before the duty register bank joined the top level, 24 cycles at 2 ps take 31.8 / 36.1 / 39.0 CPU-minutes at tt / ss / ff (four-cycle runs at each corner, 79.5 / 90.1 / 97.4 CPU-seconds a cycle, and one 24-cycle run at tt), and longer steps move the Stop edges by more than 2 ps within two cycles (`doc/notes/loop-primary-form.md`), so every corner runs the specification's two-run form. Each figure names its run:
 
@@ -160,7 +160,7 @@ make logic                               # every case, as the sign-off's logic b
 python3 -m benches.logic.run --case cold_start_ss
 ```
 
-It prints a line for each case, then `failures`, `unreachable_flagged` and `reset_unknowns`, the figures of the specification's logic rows. The cases run on parameter sets fitted at tt, ss and ff (`tests/cases/logic_tt.json` and its siblings, written by `python3 -m benches.logic.corners` from a sign-off's model and DCO runs) and on the made-up corner of `tests/cases/model_corner.json`. They cover cold starts at each corner, a target that no band reaches, a target one count below band b+1, 10 % droops held 5 us, droops that slow the clock 7 % (tt, ff) or 8 % (ss) for 2 us through a wrap whose Stop lands 20, 60 or 90 ps after a Start, inside the TDC's Stop window, a droop during the floor of an earlier one, a 70 mV ramp, lasting 70 mV steps both ways at tt and ff (the step up at ff also 3 and 8 reference cycles later) and a 35 mV step up at ff, loss of lock beyond the top band, gain calibration with residual gain errors and with a droop, the trim in lock and with the Stop late in the period (Tin/Ts 0.52 and 0.75), refused register writes, a reset during a band search and a fast start. `rtl/README.md` lists them, and `doc/results.md` gives the last run's verdicts.
+It prints a line for each case, then `failures`, `unreachable_flagged` and `reset_unknowns`, the figures of the specification's logic rows. The cases run on parameter sets fitted at tt, ss and ff (`tests/cases/logic_tt.json` and its siblings, written by `python3 -m benches.logic.corners` from a sign-off's model and DCO runs) and on the made-up corner of `tests/cases/model_corner.json`. They cover cold starts at each corner, cold starts at N = 8 at each corner with Kp, Ki and the nominal slope at their reset values, a target that no band reaches, a target one count below band b+1, 10 % droops held 5 us, droops that slow the clock 7 % (tt, ff) or 8 % (ss) for 2 us through a wrap whose Stop lands 20, 60 or 90 ps after a Start, inside the TDC's Stop window, a droop during the floor of an earlier one, a 70 mV ramp, lasting 70 mV steps both ways at tt and ff (the step up at ff also 3 and 8 reference cycles later) and a 35 mV step up at ff, loss of lock beyond the top band, gain calibration with residual gain errors and with a droop, the trim in lock and with the Stop late in the period (Tin/Ts 0.52 and 0.75), refused register writes, a reset during a band search and a fast start. `rtl/README.md` lists them, and `doc/results.md` gives the last run's verdicts.
 
 ## Duty-cycle correction
 

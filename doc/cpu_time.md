@@ -55,6 +55,7 @@ Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner 
 | `tdc_psr` with the sample delay of IRO-stage replicas | 16.7 | 16.3 | 18.2 | 16.5 at tt | `doc/notes/tdc-sample-delay-replicas.md` |
 | `model` with the replica sample delay and the Stop window | 10.5 | 10.9 | 10.6 | 10.8 at tt | `doc/notes/tdc-sample-delay-replicas.md` |
 | `loop` with the replica sample delay and the Stop window | 31.3 | 32.1 | 38.1 | 35.1 at tt, 51.3 at ff | `doc/notes/tdc-sample-delay-replicas.md` |
+| `logic` with the cold starts at N = 8 on the reset gains (44 cases) | 15.5 | | | 17.5 for the 41 cases of 0b49eb3 and 18.3 for these 44, both with `python3 -m benches.logic.run` from fresh builds on the same machine | `doc/notes/reset-loop-gains.md` |
 
 ## Earlier measurements
 

@@ -151,9 +151,9 @@ The register block runs on the rising edge of `clk_ref` and is reset by the `clk
 | 0x1 | Preset band | 5:0 | band | unsigned integer, 0 to 63 | `PRESET_BAND` (32) | R/W |
 | 0x2 | Preset fine word | 11:0 | fine word | unsigned Q7.5 | `PRESET_FINE` (2048, 64.0) | R/W |
 | 0x3 | Preset `Dtarget` | 15:0 | `Dtarget` | signed Q11.4, TDC codes | `PRESET_DTARGET` (−128, −8.0) | R/W |
-| 0x4 | Kp | 11:0 | nominal Kp | unsigned Q4.8, fine codes per D code | `KP` (84, 0.33) | R/W |
-| 0x5 | Ki | 15:0 | nominal Ki | unsigned Q0.16, fine codes per D code | `KI` (682, 0.0104) | R/W |
-| 0x6 | Nominal slope S | 11:0 | S | unsigned Q8.4, D codes a cycle for 16 fine codes | `SLOPE` (98, 6.1) | R/W |
+| 0x4 | Kp | 11:0 | nominal Kp | unsigned Q4.8, fine codes per D code | `KP` (53, 0.207) | R/W |
+| 0x5 | Ki | 15:0 | nominal Ki | unsigned Q0.16, fine codes per D code | `KI` (426, 0.0065) | R/W |
+| 0x6 | Nominal slope S | 11:0 | S | unsigned Q8.4, D codes a cycle for 16 fine codes | `SLOPE` (156, 9.75) | R/W |
 | 0x7 | Band step | 11:0 | band step | unsigned Q7.5, fine codes | `BAND_STEP` (320, 10.0) | R/W |
 | 0x8 | Status band | 5:0 | band in use | unsigned integer | `PRESET_BAND` | R |
 | | | 8 | gear | 1 bit, both gains doubled | 0 | R |
@@ -185,11 +185,11 @@ The gain calibration fault sits beside the calibrated Kp because the status word
 
 A write to the control register is refused when N (bits 12:8) lies outside 8 to 16 or any of bits 15:13 is set. A write to the preset band or the preset duty is refused when any of bits 15:6 is set, which is a code above 63. A refused write leaves every field of its register unchanged and sets the write error. The error stays set through later good writes until you write the status register with bit 15 set. A write to 0xB with bit 15 clear changes nothing. The other read/write registers keep the bits that the table gives and ignore the rest, so they refuse no write.
 
-The nominal slope must match the nominal Kp. For a 5 MHz loop S·Kp = 32π·5 MHz·Ts = 2.01, so the reset values 98 (6.1 codes) and 84 (0.33) belong together.
+The nominal slope must match the nominal Kp. For a 5 MHz loop S·Kp = 32π·5 MHz·Ts = 2.01, so the reset values 156 (9.75 codes) and 53 (0.207) belong together, with Ki 426 (0.0065) for a damping of one. They are `model.logic.loop_gains` for the typical corner's DCO and TDC in `tests/cases/logic_tt.json` (fine gain 0.253 % of the frequency a code, state time 33.3 ps, from transistor runs of the sign-off that file names). The band tables of the same sign-off's tt, ss and ff runs give slopes of 0.85 to 1.01 times 9.75 codes at the lock bands of N = 8, 12 and 16, which the gain calibration measures and corrects after a cold start; a preset start tracks at that ratio of the 5 MHz gain. Write Kp, Ki and S together when the DCO or the TDC differ from these blocks.
 
 ## Co-simulation in ngspice
 
-`pll_ctrl_cosim` wraps `pll_ctrl` with one input vector and one output vector for `d_cosim`, and ties the bus off, so you set the presets as parameters when you compile it. `PRESET_DTARGET` is `Dtarget` times 16 and `PRESET_FINE` is the fine word times 32.
+`pll_ctrl_cosim` wraps `pll_ctrl` with one input vector and one output vector for `d_cosim`, and ties the bus off, so you set the presets as parameters when you compile it. `PRESET_DTARGET` is `Dtarget` times 16 and `PRESET_FINE` is the fine word times 32. `KP`, `KI` and `SLOPE` default to the reset values of the register table; the loop bench sets all three from its own block measurements (`model.logic.loop_gains` and `model.logic.nominal_slope`).
 
 ```
 iverilog -g2012 -s pll_ctrl_cosim \
