@@ -187,3 +187,34 @@ def test_cosim_smoke(dtarget, direction, trim):
         assert mean < fine / 32 - 5
     else:
         assert mean > fine / 32 + 5
+
+
+GAIN_PARAMETER = re.compile(r"parameter\s+logic\s+\[\d+:0\]\s+(KP|KI|SLOPE)\s*=\s*\d+'d(\d+)\s*,")
+
+
+def reset_gains(path):
+    """The KP, KI and SLOPE defaults that a source file declares."""
+    return {name: int(value) for name, value in GAIN_PARAMETER.findall(path.read_text())}
+
+
+def test_reset_gains_reader():
+    text = "parameter logic [11:0] KP = 12'd53,\n    parameter logic [15:0]        KI   = 16'd426,\n"
+    assert {name: int(value) for name, value in GAIN_PARAMETER.findall(text)} == {"KP": 53, "KI": 426}
+    assert GAIN_PARAMETER.findall("parameter logic [11:0] KP = 12'h35,") == []
+
+
+def test_reset_gains_are_the_typical_corners():
+    """The logic comes out of reset with the loop gains and slope of the typical corner's DCO and TDC."""
+    from model import converter
+    from model.logic import loop_gains, nominal_slope, register_words, slope_word
+    from model.params import Corner
+
+    corner = Corner.from_json(ROOT / "tests" / "cases" / "logic_tt.json")
+    state_time = converter.state_time(corner.converter)
+    kp, ki = loop_gains(corner.oscillator.fine_gain, state_time)
+    kp_word, ki_word, _ = register_words(kp, ki, 0.0)
+    expected = {"KP": kp_word, "KI": ki_word, "SLOPE": slope_word(nominal_slope(corner.oscillator.fine_gain,
+                                                                                 state_time))}
+    assert expected == {"KP": 53, "KI": 426, "SLOPE": 156}
+    for path in ("pll_ctrl.sv", "pll_regs.sv", "cosim/pll_ctrl_cosim.sv"):
+        assert reset_gains(ROOT / "rtl" / path) == expected, path

@@ -231,7 +231,7 @@ ngspice lowers the case of `sim_args`, so the vvp file must have a lowercase nam
 
 ## Tests
 
-`python3 -m pytest tests/test_rtl.py` compiles every testbench with Icarus into `build/rtl_tests/`, runs it, and also runs a Yosys synthesis (`read_slang`, `synth -top pll_ctrl`, `check -assert`, no latches), `verilator --lint-only -Wall` on `pll_ctrl` and on the wrapper, and the ngspice smoke deck.
+`python3 -m pytest tests/test_rtl.py` compiles every testbench with Icarus into `build/rtl_tests/`, runs it, and also runs a Yosys synthesis (`read_slang`, `synth -top pll_ctrl`, `check -assert`, no latches), `verilator --lint-only -Wall` on `pll_ctrl` and on the wrapper, and the ngspice smoke deck. It also checks that `pll_ctrl`, `pll_regs` and the wrapper declare the `KP`, `KI` and `SLOPE` defaults that `model.logic.loop_gains` and `model.logic.nominal_slope` give for `tests/cases/logic_tt.json`.
 
 | Testbench | What it checks |
 |---|---|
