@@ -39,7 +39,7 @@ Other targets run one bench at one corner through `signoff sim`: `make dco`, `ma
 The table is generated from the last whole sign-off run. Every row says whether its figure comes from transistors or from the model; rows still open are listed with their reasons in `signoff/pending`.
 
 <!-- results: begin -->
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 5240e61 with an empty HOME on 8 cores, nothing else running (36 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 8c8eec0 with an empty HOME on 8 cores, nothing else running (81 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|

@@ -5,24 +5,24 @@ The whole CI run, with every bench at every corner, must finish within 70 minute
 ## The last whole run
 
 <!-- cpu: begin -->
-Each figure is the `cpu_minutes` that a bench printed in the run of .ci/run in a clean clone of commit 5240e61 with an empty HOME on 8 cores, nothing else running (36 minutes from install to verdict), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 277.1 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
+Each figure is the `cpu_minutes` that a bench printed in the run of .ci/run in a clean clone of commit 8c8eec0 with an empty HOME on 8 cores, nothing else running (81 minutes, SIGNOFF OPEN), in CPU-minutes (transistor and model runs alike). `python3 doc/cpu_table.py` generated this table from that run's bench logs; do not edit it by hand. The benches took 630.4 CPU-minutes in all. A share is taken of the whole run's allowance, 70 minutes on 8 cores.
 
-| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 277.1 |
+| Bench | tt | ss | ff | Total | Share of 560 | Its share | Share of the run's 630.4 |
 |---|---|---|---|---|---|---|---|
-| `loop` | 31.1 | 28.9 | 35.3 | 95.3 | 17.0 % | 25 % (within) | 34.4 % |
-| `spine` | 14.0 | 13.1 | 13.2 | 40.3 | 7.2 % | 12 % (within) | 14.5 % |
-| `tdc_psr` | 18.4 | 17.5 | 19.6 | 55.4 | 9.9 % | 15 % (within) | 20.0 % |
-| `model` | 10.8 | 10.9 | 11.0 | 32.6 | 5.8 % | 10 % (within) | 11.8 % |
-| `dco` | 4.1 | 4.3 | 3.8 | 12.1 | 2.2 % | 4 % (within) | 4.4 % |
-| `droop` | 3.2 | 3.2 | 3.3 | 9.7 | 1.7 % | 4 % (within) | 3.5 % |
-| `tdc_sweep` | 4.4 | 4.2 | 4.7 | 13.3 | 2.4 % | 4 % (within) | 4.8 % |
-| `div` | 3.7 | 4.4 | 3.2 | 11.4 | 2.0 % | 4 % (within) | 4.1 % |
-| `logic` | 6.8 |  |  | 6.8 | 1.2 % | 4 % (within) | 2.5 % |
+| `loop` | 71.3 | 67.6 | 83.2 | 222.1 | 39.7 % | 25 % (over) | 35.2 % |
+| `spine` | 32.1 | 30.9 | 29.8 | 92.8 | 16.6 % | 12 % (over) | 14.7 % |
+| `tdc_psr` | 40.7 | 39.0 | 43.1 | 122.8 | 21.9 % | 15 % (over) | 19.5 % |
+| `model` | 24.9 | 24.9 | 25.0 | 74.8 | 13.3 % | 10 % (over) | 11.9 % |
+| `dco` | 9.8 | 9.6 | 8.6 | 28.0 | 5.0 % | 4 % (over) | 4.4 % |
+| `droop` | 7.6 | 7.0 | 7.6 | 22.2 | 4.0 % | 4 % (within) | 3.5 % |
+| `tdc_sweep` | 9.1 | 8.7 | 9.9 | 27.7 | 4.9 % | 4 % (over) | 4.4 % |
+| `div` | 8.1 | 9.3 | 6.8 | 24.2 | 4.3 % | 4 % (over) | 3.8 % |
+| `logic` | 15.7 |  |  | 15.7 | 2.8 % | 4 % (within) | 2.5 % |
 <!-- cpu: end -->
 
-The run took 36 minutes from the start of `.ci/run` to its verdict, with 55 s of pytest, and its sign-off 35 minutes. Every bench at every corner started at once on the machine's 8 cores, the loop bench's runs at a scheduling priority of −5. The loop bench's block measurements took 3.9 / 3.9 / 4.0 CPU-minutes at tt / ss / ff, its settling run 24.9 / 23.6 / 33.0 s of elapsed time a reference cycle, and its ten-cycle transistor run 87.5 / 77.6 / 91.4 s. The run ended SIGNOFF OPEN, open only on the three rows of the logic flow, which is not built yet.
+The run took 81 minutes from the start of `.ci/run` to its verdict, with 103 s of pytest (825 passed). That is over the 70 minutes that this machine is allowed, and every bench but `droop` and `logic` is over its share. Every bench at every corner started at once on the machine's 8 cores, the loop bench's runs at a scheduling priority of −5. The loop bench's block measurements took 9.7 / 9.9 / 10.0 CPU-minutes at tt / ss / ff, its settling run 63.3 / 60.6 / 79.6 s of elapsed time a reference cycle, and its ten-cycle transistor run 184.0 / 171.4 / 202.5 s. The run ended SIGNOFF OPEN, open only on the three rows of the logic flow, which is not built yet. All 70 figures of the results table are the same as in the whole run of commit 5240e61.
 
-Every bench is within its share. Against the whole run of commit d20d073 on the same machine (48.3 minutes, 365.5 CPU-minutes), the benches took 277.1 CPU-minutes. The TDC's replica sample delay and the trial run of the sweep add a little to each TDC bench, but every bench took less CPU time than in that run. In that run the loop bench's calibration at ff and one half of the sweep at ff ran twice; why the other benches took less time was not looked into. Whole runs on one machine have differed by up to 1.8 times, so this comparison gives sizes, not a trend.
+The machine, not the change, made the run longer. Against the whole run of commit 5240e61 on an earlier machine (36 minutes, 277.1 CPU-minutes), every bench took 2.1 to 2.3 times the CPU time, including benches whose blocks and decks did not change (spine, tdc_psr, model, dco, div, tdc_sweep), and each bench's share of the run moved by at most 0.8 points. On this machine the logic bench of commit 0b49eb3, which precedes the change, took 17.5 CPU-minutes with `python3 -m benches.logic.run` from fresh builds, against 6.8 in that run. A loop of 20 million integer additions in Python took 2.9 CPU-seconds here, on the idle machine, with `vmstat` showing no steal time. Nothing was cut to bring this run within 70 minutes here.
 
 ## One-bench runs of the benches as changed
 
@@ -55,6 +55,7 @@ Each bench below was measured with `signoff sim signoff/pll.toml BENCH --corner 
 | `tdc_psr` with the sample delay of IRO-stage replicas | 16.7 | 16.3 | 18.2 | 16.5 at tt | `doc/notes/tdc-sample-delay-replicas.md` |
 | `model` with the replica sample delay and the Stop window | 10.5 | 10.9 | 10.6 | 10.8 at tt | `doc/notes/tdc-sample-delay-replicas.md` |
 | `loop` with the replica sample delay and the Stop window | 31.3 | 32.1 | 38.1 | 35.1 at tt, 51.3 at ff | `doc/notes/tdc-sample-delay-replicas.md` |
+| `loop` with the nominal slope preset from its block measurements, alone on the machine | 52.4 | | | 31.1 at tt in the whole run of 5240e61 on an earlier machine; 71.3 in the whole run of 8c8eec0 on this one | `doc/notes/reset-loop-gains.md` |
 | `logic` with the cold starts at N = 8 on the reset gains (44 cases) | 15.5 | | | 17.5 for the 41 cases of 0b49eb3 and 18.3 for these 44, both with `python3 -m benches.logic.run` from fresh builds on the same machine | `doc/notes/reset-loop-gains.md` |
 
 ## Earlier measurements

@@ -1,6 +1,6 @@
 # Results
 
-Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 5240e61 with an empty HOME on 8 cores, nothing else running (36 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
+Each value below was printed by `signoff run signoff/pll.toml`, the whole sign-off, in the run of .ci/run in a clean clone of commit 8c8eec0 with an empty HOME on 8 cores, nothing else running (81 minutes, SIGNOFF OPEN). `python3 doc/results.py` generated this table from that run's values; do not edit it by hand. Every figure comes from simulated schematic netlists with no layout, and the last column names the run and which of its blocks were transistors. Rows that gave no figure are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Corner | Value | Unit | Limit | From |
 |---|---|---|---|---|---|---|
@@ -101,6 +101,9 @@ Each case ran `pll_ctrl` in Verilator closed around the phase-domain model (mode
 | `cold_start_fit_tt` | pass | 14.08 |  | 39 |  |  |
 | `cold_start_ss` | pass | 19.34 |  | 63 |  |  |
 | `cold_start_ff` | pass | 19.52 |  | 0 |  |  |
+| `cold_start_reset_gains_tt` | pass | 13.12 |  | 10 |  |  |
+| `cold_start_reset_gains_ss` | pass | 14.12 |  | 28 |  |  |
+| `cold_start_reset_gains_ff` | pass | 19.52 |  | 0 |  |  |
 | `gain_cal_plus5pct_tt` | pass | 12.96 |  | 41 |  |  |
 | `gain_cal_minus5pct_tt` | pass | 12.96 |  | 41 |  |  |
 | `gain_cal_plus10pct_tt` | pass | 13.02 |  | 41 |  |  |

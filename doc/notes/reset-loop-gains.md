@@ -43,4 +43,6 @@ The whole logic bench (`python3 -m benches.logic.run`) on the fixed tree passed 
 | `cold_start_reset_gains_ss` | 14.12 µs | 28 | 0.459 to 0.461 |
 | `cold_start_reset_gains_ff` | 19.52 µs | 0 | 0.459 to 0.461 |
 
+The loop bench at tt with S preset (`signoff sim signoff/pll.toml loop --corner tt`, transistor runs with the logic in Icarus) gave the figures of its earlier runs: lock in 10 cycles, Tin/Ts 0.4692 to 0.4734, model error 3.86 % and tin_offset 0.0011 Ts. In the whole sign-off of commit 8c8eec0 all 70 figures of the results table equal those of the run of 5240e61.
+
 The model's settle figure is unchanged. The model bench computes its gains from its own fit and does not read the logic's reset values.
