@@ -192,15 +192,15 @@ def test_cosim_smoke(dtarget, direction, trim):
 GAIN_PARAMETER = re.compile(r"parameter\s+logic\s+\[\d+:0\]\s+(KP|KI|SLOPE)\s*=\s*\d+'d(\d+)\s*,")
 
 
-def reset_gains(path):
-    """The KP, KI and SLOPE defaults that a source file declares."""
-    return {name: int(value) for name, value in GAIN_PARAMETER.findall(path.read_text())}
+def reset_gains(text):
+    """The KP, KI and SLOPE defaults that a source text declares."""
+    return {name: int(value) for name, value in GAIN_PARAMETER.findall(text)}
 
 
 def test_reset_gains_reader():
     text = "parameter logic [11:0] KP = 12'd53,\n    parameter logic [15:0]        KI   = 16'd426,\n"
-    assert {name: int(value) for name, value in GAIN_PARAMETER.findall(text)} == {"KP": 53, "KI": 426}
-    assert GAIN_PARAMETER.findall("parameter logic [11:0] KP = 12'h35,") == []
+    assert reset_gains(text) == {"KP": 53, "KI": 426}
+    assert reset_gains("parameter logic [11:0] KP = 12'h35,") == {}
 
 
 def test_reset_gains_are_the_typical_corners():
@@ -217,4 +217,4 @@ def test_reset_gains_are_the_typical_corners():
                                                                                  state_time))}
     assert expected == {"KP": 53, "KI": 426, "SLOPE": 156}
     for path in ("pll_ctrl.sv", "pll_regs.sv", "cosim/pll_ctrl_cosim.sv"):
-        assert reset_gains(ROOT / "rtl" / path) == expected, path
+        assert reset_gains((ROOT / "rtl" / path).read_text()) == expected, path
